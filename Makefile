@@ -1,0 +1,45 @@
+# ---------------------------------------------------------------------------
+# Makefile  Benches, model and sign-off of the Tarvik PLL
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/tarvik.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+BENCHES := vco_range bias comparator pump divider loop
+
+.PHONY: run test build pytest signoff model plots loop-whole $(BENCHES)
+
+# Main job: transistor loop at tt, lock-transient plot
+run: build
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m benches.plot_lock build/signoff/tarvik.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+# Tests: build, unit tests, whole sign-off
+test: build pytest signoff
+
+build:
+	$(PYTHON) -m model.build
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# One bench at one corner: make vco_range CORNER=ss
+$(BENCHES): build
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Whole loop on transistors from the phase step at tt, over two hours
+loop-whole: build
+	$(PYTHON) -m benches.loop --whole tt
+
+model: build
+	$(PYTHON) -m model.run_loop
+
+# Tuning curves from the vco_range runs at tt
+plots:
+	signoff sim $(CONFIG) vco_range --corner tt
+	$(PYTHON) -m benches.plot_tuning doc/plots/tuning_curves.png \
+	    "-40 C" build/signoff/tarvik.sim.vco_range/spec/vco_range/tt_temp_-40 \
+	    "125 C" build/signoff/tarvik.sim.vco_range/spec/vco_range/tt_temp_125

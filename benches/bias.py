@@ -1,0 +1,187 @@
+# ---------------------------------------------------------------------------
+# bias.py  Start-up, reference and window taps of the bias block
+# ---------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from tarvik import spice
+
+RAMP_NS = 100.0
+WIDE_NS = 600.0
+SOURCE_NS = 800.0
+SINK_NS = 1000.0
+STOP_NS = 1200.0
+LOAD_UA = 150.0
+CONSUMER_UNITS = 32
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+
+def deck(corner):
+    consumers = "\n".join(
+        f"Nc{k}a load nref cm{k} 0 nmos_lvt l=20n nfin=2\n"
+        f"Nc{k}b cm{k} nref 0 0 nmos_lvt l=20n nfin=2"
+        for k in range(CONSUMER_UNITS))
+    return f"""bias start-up bench
+{spice.preamble(corner)}
+.param tramp={RAMP_NS}n
+
+* supply ramp from zero
+Vsup  vdd 0 pwl(0 0 {{tramp}} {{vdd}})
+
+* wide through a driver resistance, raised after start-up
+Vwide widein 0 pwl(0 0 {WIDE_NS}n 0 {WIDE_NS + 0.02}n {{vdd}})
+Rwide widein wide 500
+
+Vidd  vdd vddb 0
+Xbias vddb 0 wide nbias pbias nref vmid vth_high vth_low bias
+
+* unit mirror read-out, drain held at 0.3 V
+Nma   meas nref mm 0 nmos_lvt l=20n nfin=2
+Nmb   mm   nref 0  0 nmos_lvt l=20n nfin=2
+Vmeas meas 0 0.3
+
+* other nref consumers across the chip
+Vload loadin 0 0.3
+Rload loadin load 10
+{consumers}
+
+* tails hanging on nbias and pbias
+Nnt1a nt1 nbias nt1m 0 nmos_lvt l=20n nfin=2
+Nnt1b nt1m nbias 0 0 nmos_lvt l=20n nfin=2
+Vnt1  nt1 0 0.35
+Npt1a pt1 pbias pt1m vdd pmos_lvt l=20n nfin=4
+Npt1b pt1m pbias vdd vdd pmos_lvt l=20n nfin=4
+Vpt1  pt1 0 0.35
+
+* loop filter returns and 150 uA load steps on vmid
+Cint  vmid 0 7.5p
+Cprop vmid 0 0.37p
+Iload vmid 0 pwl(0 0 {SOURCE_NS}n 0 {SOURCE_NS + 1}n {LOAD_UA}u
++ {SINK_NS}n {LOAD_UA}u {SINK_NS + 2}n -{LOAD_UA}u)
+
+* top-level wire loads
+Cw1 nref     0 {{2f*wire_scale}}
+Cw2 nbias    0 {{2f*wire_scale}}
+Cw3 pbias    0 {{2f*wire_scale}}
+Cw4 vmid     0 {{2f*wire_scale}}
+Cw5 vth_high 0 {{2f*wire_scale}}
+Cw6 vth_low  0 {{2f*wire_scale}}
+Cw7 wide     0 {{1f*wire_scale}}
+
+.control
+tran 20p {STOP_NS}n 0 0.2n
+wrdata bias.dat -i(Vmeas) v(vmid) v(vth_high) v(vth_low) i(Vidd) v(vdd)
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+
+
+def check_record(time_ns, signal):
+    if len(time_ns) != len(signal):
+        raise spice.SpiceError(f"{len(time_ns)} times but {len(signal)} samples")
+    if len(time_ns) == 0:
+        raise spice.SpiceError("empty record")
+    if not (np.all(np.isfinite(time_ns)) and np.all(np.isfinite(signal))):
+        raise spice.SpiceError("record holds a sample that is not finite")
+
+
+def start_time(time_ns, current, ramp_ns, final):
+    """Time after the ramp until CURRENT stays within 10 % of FINAL."""
+    if not final > 0:
+        raise spice.SpiceError("reference current never started")
+    check_record(time_ns, current)
+    outside = np.abs(current - final) > 0.1 * final
+    late = outside & (time_ns >= ramp_ns)
+    if not late.any():
+        return 0.0
+    last = np.flatnonzero(late)[-1]
+    if last + 1 >= len(time_ns):
+        raise spice.SpiceError("reference current not settled by the end of the window")
+    return time_ns[last + 1] - ramp_ns
+
+
+def settle_time(time_ns, signal, start_ns, final, band):
+    """Time after START_NS until SIGNAL stays within BAND of FINAL."""
+    check_record(time_ns, signal)
+    if not np.isfinite(final):
+        raise spice.SpiceError("final value is not finite")
+    after = time_ns >= start_ns
+    outside = after & (np.abs(signal - final) > band)
+    if not outside.any():
+        return 0.0
+    last = np.flatnonzero(outside)[-1]
+    if last + 1 >= len(time_ns):
+        raise spice.SpiceError("signal not settled by the end of the window")
+    return time_ns[last + 1] - start_ns
+
+
+def window_mean(time_ns, signal, start_ns, stop_ns):
+    check_record(time_ns, signal)
+    inside = (time_ns >= start_ns) & (time_ns < stop_ns)
+    if inside.sum() < 2:
+        raise spice.SpiceError(f"no samples between {start_ns} and {stop_ns} ns")
+    return float(np.mean(signal[inside]))
+
+
+def main():
+    corner = spice.corner_from_env()
+    directory = corner.directory / "bias"
+    spice.run(deck(corner), "bias", directory)
+    time, (iunit, vmid, vth_high, vth_low, isupply, vdd) = spice.read_wrdata(
+        directory / "bias.dat")
+    time_ns = time * 1e9
+
+    # reference start-up
+    before_wide = (WIDE_NS - 100.0, WIDE_NS)
+    final = window_mean(time_ns, iunit, *before_wide)
+    span = time_ns < WIDE_NS
+    start = start_time(time_ns[span], iunit[span], RAMP_NS, final)
+
+    # search and lock window taps
+    search_high = window_mean(time_ns, vth_high, *before_wide)
+    search_low = window_mean(time_ns, vth_low, *before_wide)
+    lock_span = (SOURCE_NS - 50.0, SOURCE_NS)
+    lock_high = window_mean(time_ns, vth_high, *lock_span)
+    lock_low = window_mean(time_ns, vth_low, *lock_span)
+    before_load = time_ns < SOURCE_NS
+    settle = max(
+        settle_time(time_ns[before_load], vth_high[before_load], WIDE_NS, lock_high, 2e-3),
+        settle_time(time_ns[before_load], vth_low[before_load], WIDE_NS, lock_low, 2e-3))
+
+    # vmid at rest and under load
+    vmid_rest = window_mean(time_ns, vmid, *lock_span)
+    vmid_source = window_mean(time_ns, vmid, SINK_NS - 50.0, SINK_NS)
+    vmid_sink = window_mean(time_ns, vmid, STOP_NS - 50.0, STOP_NS)
+
+    supply = window_mean(time_ns, isupply, *before_wide)
+    supply_lock = window_mean(time_ns, isupply, *lock_span)
+    vdd_final = window_mean(time_ns, vdd, *before_wide)
+    print(f"bias bench at {corner.name}, {corner.temp} C", file=sys.stderr)
+
+    spice.emit("start_ns", start)
+    spice.emit("iunit_ua", final * 1e6)
+    spice.emit("vmid_v", vmid_rest)
+    spice.emit("vmid_source_mv", (vmid_source - vmid_rest) * 1e3)
+    spice.emit("vmid_sink_mv", (vmid_sink - vmid_rest) * 1e3)
+    spice.emit("vth_high_v", search_high)
+    spice.emit("vth_low_v", search_low)
+    spice.emit("vth_high_wide_v", lock_high)
+    spice.emit("vth_low_wide_v", lock_low)
+    spice.emit("wide_settle_ns", settle)
+    spice.emit("supply_ua", supply * 1e6)
+    spice.emit("supply_wide_ua", supply_lock * 1e6)
+    spice.emit("power_uw", supply * vdd_final * 1e6)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,571 @@
+# ---------------------------------------------------------------------------
+# loop.py  Closed loop at 5.0 GHz: settling run and transistor run
+# ---------------------------------------------------------------------------
+
+import argparse
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from benches import vco_range
+from tarvik import measure, spice
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+REF_HZ          = 312.5e6
+TREF            = 1.0 / REF_HZ
+RATIO           = 16
+RATIO_BITS      = (1, 1)        # ratio1, ratio0 for N = 16
+PUMP_CODE       = 7             # proportional and integral codes at N = 16
+TARGET_GHZ      = 5.0
+STEP_FRACTION   = 0.1           # reference phase step of the settling run
+FIRST_REF_NS    = 1.0           # first reference edge of the settling run
+SETTLE_STOP_NS  = 560           # settling run, about 1.5 times the settling time
+SETTLE_STEP_PS  = 5
+WHOLE_STOP_NS   = 500           # whole transistor run
+CYCLES          = 10            # transistor run, reference cycles
+KICK_CYCLE      = 5             # its reference edge that is advanced
+KICK_FRACTION   = 0.01          # by this share of Tref
+PROBE_NS        = 2.5           # finds the first divided edge of a transistor run
+STEP_PS         = 2.0           # transistor runs; the comparators need 2 ps or less
+EDGE_PS         = 20            # reference edges
+RAMP_PS         = 100           # supply ramp of the dividers' own run
+SOURCE_OHM      = 200           # reference driver impedance
+GAIN_STEP       = 0.010         # V, for Kp and Ki at the operating point
+SETTLED_CYCLES  = 20
+TOLERANCE       = 2e-12
+LOAD_CELL       = "INVx8_ASAP7_75t_L"
+LEAF_CELLS      = ("bias", "comp_high", "comp_low", "counter", "cp_int", "cp_prop",
+                   "div2", "outbuf", "pfd", "vco")
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+# ---------------------------------------------------------------------------
+# Operating point of the ring
+# ---------------------------------------------------------------------------
+def operating_point(corner):
+    """Band, frequency at vmid and gains of the transistor ring near TARGET_GHZ."""
+    vdd = corner.vdd
+    vmid = 0.5 * vdd
+    runs = [(f"op_band{band:02d}", band, [vmid], [0.0],
+             vco_range.planned_ghz(band, 0.5), vco_range.planned_ghz(band, 0.5), None)
+            for band in range(vco_range.BANDS)]
+    sweep = vco_range.simulate(corner, runs)
+    middle = np.array([sweep[f"op_band{band:02d}"][0][0] for band in range(vco_range.BANDS)])
+    band = int(np.argmin(np.abs(middle - TARGET_GHZ)))
+
+    detail = vco_range.simulate(corner, [(
+        "op_detail", band,
+        [vmid, vmid + GAIN_STEP, vmid - GAIN_STEP, vmid, vmid],
+        [0.0, 0.0, 0.0, GAIN_STEP, -GAIN_STEP],
+        TARGET_GHZ * 1.2, TARGET_GHZ * 0.8, None)])
+    (f_mid, _), (fi_up, _), (fi_down, _), (fp_up, _), (fp_down, _) = detail["op_detail"]
+    ki = (fi_up - fi_down) / (2 * GAIN_STEP)
+    kp = (fp_up - fp_down) / (2 * GAIN_STEP)
+    if ki <= 0 or kp <= 0:
+        raise spice.SpiceError(f"ring gains of the wrong sign: Ki {ki:.3f}, Kp {kp:.3f} GHz/V")
+    log(f"operating point: band {band}, {f_mid:.4f} GHz at vmid, "
+        f"Ki {ki:.3f} GHz/V, Kp {kp:.3f} GHz/V")
+    return band, f_mid, kp, ki
+
+
+# ---------------------------------------------------------------------------
+# Deck parts
+# ---------------------------------------------------------------------------
+def control_sources(vdd, band):
+    levels = {f"band{k}": (band >> k) & 1 for k in range(4)}
+    levels["ratio1"], levels["ratio0"] = RATIO_BITS
+    for k in range(3):
+        levels[f"pcode{k}"] = (PUMP_CODE >> k) & 1
+        levels[f"icode{k}"] = (PUMP_CODE >> k) & 1
+    lines = [f"V{net:<8} {net:<8} 0  {bit * vdd:.4f}" for net, bit in levels.items()]
+    lines += [f"Vwide     wide     0  0",
+              f"Vsettle   settle   0  {vdd:.4f}",
+              f"Vpreset   preset   0  0"]
+    return "\n".join(lines)
+
+
+def reference_source(vdd, edges):
+    """Reference driver as a PWL source with one rising edge at each time in
+    EDGES (mid-swing), falling half a period later."""
+    if edges is None:
+        return "Vrefsrc  refsrc   0  0"
+    if not np.all(np.isfinite(edges)):
+        raise spice.SpiceError("a reference edge is not finite")
+    edge = EDGE_PS * 1e-12
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + 0.5 * TREF
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd),
+                   (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    if points[1][0] <= 0:
+        raise spice.SpiceError("first reference edge too early")
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise spice.SpiceError("reference edges are out of order or overlap")
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return f"Vrefsrc  refsrc   0  PWL({text})"
+
+
+def reference_edges(first, count, kick=None):
+    """COUNT rising edges from FIRST; edge KICK comes earlier by the kick."""
+    if not np.isfinite(first):
+        raise spice.SpiceError("first reference edge is not finite")
+    if kick is not None and not 0 <= kick < count:
+        raise spice.SpiceError(f"kick at edge {kick} lies outside {count} edges")
+    edges = first + TREF * np.arange(count)
+    if kick is not None:
+        edges[kick:] -= KICK_FRACTION * TREF
+    return edges
+
+
+def clock_load(directory):
+    kit = spice.kit_cells([LOAD_CELL], directory)
+    lines = [f".include {kit}", "Cload    clkout   0  {4f*wire_scale}"]
+    lines += [f"Xload{k}   0 vdd_drv clkout load{k} {LOAD_CELL}" for k in range(4)]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Initial state of a transistor run
+# ---------------------------------------------------------------------------
+# The whole loop has no operating point that ngspice finds: the latches of
+# div2 and the counter leave gmin and source stepping without a solution.
+# Every node is therefore given by .ic, which clamps it during the operating
+# point and lets it go at the first step. The blocks other than the dividers
+# come from their own operating point with vint, vprop and fb held, and the
+# dividers from a short run of their own that ends with the clock low, as the
+# ring's output is when one ring node is held low.
+STATE_BLOCKS = """\
+Xbias    vdd 0 wide nbias pbias nref vmid vth_high vth_low                      bias
+Xpfd     vdd 0 ref fb up upb dn dnb                                             pfd
+Xcpprop  vdd 0 nref up upb dn dnb pcode0 pcode1 pcode2 vmid vprop               cp_prop
+Xcpint   vdd 0 nref up upb dn dnb icode0 icode1 icode2 preset vmid vint         cp_int
+Xvco     vdd 0 nref settle vprop vint vmid band0 band1 band2 band3 vco_out      vco
+Xoutbuf  vdd 0 vco_out clkout                                                   outbuf
+Xcomphi  vdd 0 ref vint vth_high above                                          comp_high
+Xcomplo  vdd 0 ref vth_low vint below                                           comp_low
+"""
+HELD_NETS = {"vdd", "wide", "settle", "preset", "ref", "fb", "ratio0", "ratio1"}
+
+
+def read_operating_point(path, last=False):
+    """Node voltages of an ASCII raw file written after `op`, or at the last
+    point of a transient with LAST."""
+    if not path.exists():
+        raise spice.SpiceError(f"no operating point in {path}")
+    head, values = path.read_text().split("\nValues:")
+    names = [line.split()[1] for line in head.split("\nVariables:")[1].strip().splitlines()
+             if len(line.split()) >= 2]
+    words = values.split()
+    if last:
+        if not names or len(words) % (len(names) + 1):
+            raise spice.SpiceError(f"{path}: {len(words)} values do not fill whole points")
+        words = words[-(len(names) + 1):]
+    numbers = [float(word) for word in words[1:]]
+    if len(numbers) != len(names):
+        raise spice.SpiceError(f"{path}: {len(names)} names, {len(numbers)} values")
+    if not np.all(np.isfinite(numbers)):
+        raise spice.SpiceError(f"{path}: a value is not finite")
+    nodes = {}
+    for name, value in zip(names, numbers):
+        match = re.fullmatch(r"v\((.*)\)", name)
+        if match and "#" not in match.group(1):
+            nodes[match.group(1)] = value
+    return nodes
+
+
+def divider_state(corner):
+    """Node voltages of div2 and the counter after a few clocks, ending with
+    the clock low as the ring's output is at the operating point. The supply
+    ramps from 0 V, because the latches have no operating point of their own
+    at full supply."""
+    vdd = corner.vdd
+    name = "dividers"
+    period = 1.0 / (TARGET_GHZ * 1e9)
+    points = [(0.0, 0.0)]
+    for k in range(2 * RATIO):
+        rise = RAMP_PS * 2e-12 + (k + 0.5) * period
+        points += [(rise, 0.0), (rise + EDGE_PS * 1e-12, vdd),
+                   (rise + 0.5 * period, vdd), (rise + 0.5 * period + EDGE_PS * 1e-12, 0.0)]
+    stop_ns = (points[-1][0] + period) * 1e9
+    clock = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    deck = f"""* loop {name}
+{spice.preamble(corner)}
+.options method=trap
+Vdd      vdd      0  PWL(0 0 {RAMP_PS}p {vdd:.4f})
+Vclock   vco_out  0  PWL({clock})
+Vratio1  ratio1   0  {RATIO_BITS[0] * vdd:.4f}
+Vratio0  ratio0   0  {RATIO_BITS[1] * vdd:.4f}
+Xdiv2    vdd 0 vco_out div_q div_qb            div2
+Xcounter vdd 0 div_q ratio0 ratio1 fb          counter
+Cwfb     fb       0  {{1f*wire_scale}}
+
+.control
+set filetype=ascii
+tran 1p {stop_ns:.4f}n 0 1p
+write {name}.raw
+echo tarvik_run_complete
+.endc
+.end
+"""
+    spice.run(deck, name, corner.directory / name)
+    nodes = read_operating_point(corner.directory / name / f"{name}.raw", last=True)
+    return {node: value for node, value in nodes.items()
+            if node.startswith(("xdiv2.", "xcounter.")) or node in ("div_q", "div_qb", "fb")}
+
+
+def initial_state(corner, name, band, vint, vprop):
+    """.ic lines for a transistor run held at VINT and VPROP."""
+    vdd = corner.vdd
+    directory = corner.directory / name
+    deck = f"""* loop {name}
+{spice.preamble(corner)}
+.options method=trap
+Vdd      vdd      0  {vdd:.4f}
+Vref     ref      0  0
+Vfb      fb       0  0
+Vint     vint     0  {vint:.6f}
+Vprop    vprop    0  {vprop:.6f}
+{control_sources(vdd, band)}
+{STATE_BLOCKS}
+.ic v(xvco.ring1)=0
+
+.control
+set filetype=ascii
+op
+write {name}.raw
+echo tarvik_run_complete
+.endc
+.end
+"""
+    spice.run(deck, name, directory)
+    nodes = read_operating_point(directory / f"{name}.raw")
+    held = HELD_NETS | {net for net in nodes if re.fullmatch(r"(band|pcode|icode)\d", net)}
+    nodes = {node: value for node, value in nodes.items() if node not in held}
+    nodes.update(divider_state(corner))
+    return "\n".join(f".ic v(xpll.{node})={value:.6g}" for node, value in nodes.items())
+
+
+def transistor_deck(corner, name, band, state, edges, stop_ns):
+    vdd = corner.vdd
+    directory = corner.directory / name
+    return f"""* loop {name}
+{spice.preamble(corner)}
+.include {spice.project_root() / 'circuits' / 'pll.sp'}
+.options method=trap
+
+* ---------------------------------------------------------------------------
+* Supplies, reference and held controls
+* ---------------------------------------------------------------------------
+Vdd      vdd      0  {vdd:.4f}
+Vdrv     vdd_drv  0  {vdd:.4f}
+{reference_source(vdd, edges)}
+Rref     refsrc   ref  {SOURCE_OHM}
+{control_sources(vdd, band)}
+
+* ---------------------------------------------------------------------------
+* Loop and its load
+* ---------------------------------------------------------------------------
+Xpll vdd 0 ref wide settle preset band0 band1 band2 band3 ratio0 ratio1
++ pcode0 pcode1 pcode2 icode0 icode1 icode2 above below clkout pll
+{clock_load(directory)}
+
+{state}
+
+.control
+listing expand
+tran {STEP_PS}p {stop_ns:.4f}n 0 {STEP_PS}p
+wrdata {name}.dat v(ref) v(xpll.fb) v(xpll.vint) v(xpll.vprop) v(xpll.vmid) v(clkout) v(xpll.vco_out) i(Vdd)
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+
+def instantiated_cells(log):
+    """Leaf cells whose devices ngspice's expanded listing holds, by the
+    instance names of circuits/pll.sp."""
+    instances = {}
+    for line in (spice.project_root() / "circuits" / "pll.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            instances[words[0].lower()] = words[-1]
+    found = set(re.findall(r"^\s*\d+\s*:\s*n\.xpll\.(x\w+)\.", log,
+                           re.MULTILINE | re.IGNORECASE))
+    return sorted({instances[name.lower()] for name in found if name.lower() in instances})
+
+
+def first_divided_edge(corner, band, state):
+    """Time of the first rising divided edge with the reference held low."""
+    name = "probe"
+    directory = corner.directory / name
+    spice.run(transistor_deck(corner, name, band, state, None, PROBE_NS), name, directory)
+    time, signals = spice.read_wrdata(directory / f"{name}.dat")
+    edges = measure.crossings(time, signals[1], 0.5 * corner.vdd, "rise")
+    if edges.size == 0:
+        raise spice.SpiceError(f"no divided edge within {PROBE_NS} ns")
+    return edges[0]
+
+
+def read_loop(corner, name):
+    time, signals = spice.read_wrdata(corner.directory / name / f"{name}.dat")
+    keys = ("ref", "fb", "vint", "vprop", "vmid", "clkout", "vco_out", "current")
+    if len(signals) != len(keys):
+        raise spice.SpiceError(f"{name}: {len(signals)} signals, {len(keys)} expected")
+    return time, dict(zip(keys, signals))
+
+
+def errors_of(corner, time, waves):
+    level = 0.5 * corner.vdd
+    ref_edges = measure.crossings(time, waves["ref"], level, "rise")
+    fb_edges = measure.crossings(time, waves["fb"], level, "rise")
+    cycles, errors = measure.phase_error(ref_edges, fb_edges)
+    return ref_edges, fb_edges, cycles, errors
+
+
+# ---------------------------------------------------------------------------
+# Settling run: transistor bias, detector and pumps, behavioural ring
+# ---------------------------------------------------------------------------
+def settling_deck(corner, name, f_mid, kp, ki, vint):
+    vdd = corner.vdd
+    vmid = 0.5 * vdd
+    fdnom = TARGET_GHZ * 1e9 / RATIO
+    first_fb = FIRST_REF_NS * 1e-9 + STEP_FRACTION * TREF
+    divphase = 1.0 - (first_fb * fdnom) % 1.0
+    edges = reference_edges(FIRST_REF_NS * 1e-9, int(SETTLE_STOP_NS * 1e-9 / TREF) + 1)
+    return f"""* loop {name}
+{spice.preamble(corner)}
+.options method=trap
+
+* ---------------------------------------------------------------------------
+* Supplies, reference and held controls
+* ---------------------------------------------------------------------------
+Vdd      vdd      0  {vdd:.4f}
+{reference_source(vdd, edges)}
+Rref     refsrc   ref  {SOURCE_OHM}
+{control_sources(vdd, 0)}
+
+* ---------------------------------------------------------------------------
+* Transistor blocks
+* ---------------------------------------------------------------------------
+Xbias    vdd 0 wide nbias pbias nref vmid vth_high vth_low                      bias
+Xpfd     vdd 0 ref fb up upb dn dnb                                             pfd
+Xcpprop  vdd 0 nref up upb dn dnb pcode0 pcode1 pcode2 vmid vprop               cp_prop
+Xcpint   vdd 0 nref up upb dn dnb icode0 icode1 icode2 preset vmid vint         cp_int
+
+* ---------------------------------------------------------------------------
+* Ring and dividers, fitted at this corner
+* ---------------------------------------------------------------------------
+* The ring's own input loads the control nets, since the behavioural ring
+* reads them without current. The divided clock's edge gain of 50 gives
+* edges of about 20 ps, like the counter's.
+.model ring tarvik_vco (f0={f_mid * 1e9:.6e} fstep=0 kp0={kp * 1e9:.6e} ki0={ki * 1e9:.6e}
++                      fnom={TARGET_GHZ * 1e9:.6e} fdnom={fdnom:.6e} gain=50)
+Vbandv   bandv    0  0
+Vratiov  ratiov   0  {RATIO}
+Vtemp    tempv    0  {corner.temp}
+Nring    vco_out fb phase divphase vprop vint vmid bandv ratiov tempv vdd 0 ring
+Cgint    vint     0  1f
+Cgprop   vprop    0  0.3f
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+Cwfb     fb       0  {{1f*wire_scale}}
+Cwup     up       0  {{1f*wire_scale}}
+Cwupb    upb      0  {{1f*wire_scale}}
+Cwdn     dn       0  {{1f*wire_scale}}
+Cwdnb    dnb      0  {{1f*wire_scale}}
+Cwvprop  vprop    0  {{1f*wire_scale}}
+Cwvint   vint     0  {{1f*wire_scale}}
+Cwref    ref      0  {{1f*wire_scale}}
+Cwnref   nref     0  {{2f*wire_scale}}
+Cwvmid   vmid     0  {{2f*wire_scale}}
+
+.ic v(vint)={vint:.6f} v(vprop)={vmid:.6f} v(phase)=0 v(divphase)={divphase:.6f}
+
+.control
+tran {SETTLE_STEP_PS}p {SETTLE_STOP_NS}n 0 {SETTLE_STEP_PS}p
+wrdata {name}.dat v(ref) v(fb) v(vint) v(vprop) v(vmid) v(fb) v(fb) i(Vdd)
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+
+def settling_run(corner, f_mid, kp, ki):
+    vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
+    name = "settle"
+    osdi = spice.project_root() / "build" / "model" / "vco.osdi"
+    if not osdi.exists():
+        raise spice.SpiceError(f"{osdi} is missing; run `make build` first")
+    spice.run(settling_deck(corner, name, f_mid, kp, ki, vint), name, corner.directory / name,
+              extra_osdi=[osdi])
+    time, waves = read_loop(corner, name)
+    _, _, cycles, errors = errors_of(corner, time, waves)
+    locked = measure.settled(errors, SETTLED_CYCLES, TOLERANCE)
+    static = measure.static_phase_error(errors, SETTLED_CYCLES)
+    try:
+        settle_ns = cycles[measure.settle_index(errors, SETTLED_CYCLES, TOLERANCE)] * 1e9
+    except ValueError:
+        settle_ns = float("nan")
+    tail = time >= cycles[-SETTLED_CYCLES]
+    result = {
+        "locked": locked,
+        "static": static,
+        "settle_ns": settle_ns,
+        "peak_ps": np.max(np.abs(errors)) * 1e12,
+        "vint": float(np.mean(waves["vint"][tail])),
+        "vprop": float(np.mean(waves["vprop"][tail] - waves["vmid"][tail])),
+    }
+    np.savetxt(corner.directory / "lock_transient.csv",
+               np.column_stack([cycles * 1e9, errors * 1e12,
+                                np.interp(cycles, time, waves["vint"]),
+                                np.interp(cycles, time, waves["vprop"] - waves["vmid"])]),
+               header="time_ns phase_error_ps vint_v vprop_minus_vmid_v",
+               fmt="%.6g", delimiter=" ")
+    log(f"settling run: locked {locked}, static {static * 1e12:.2f} ps, settled at "
+        f"{settle_ns:.1f} ns, vint {result['vint']:.4f} V, vprop - vmid "
+        f"{1e3 * result['vprop']:.2f} mV")
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Transistor run: ten reference cycles started in lock
+# ---------------------------------------------------------------------------
+def vco_counts(corner, time, waves, fb_edges):
+    rises = measure.crossings(time, waves["vco_out"], 0.5 * corner.vdd, "rise")
+    return np.array([np.count_nonzero((rises >= a) & (rises < b))
+                     for a, b in zip(fb_edges[:-1], fb_edges[1:])])
+
+
+def transistor_run(corner, band, vint):
+    """Ten cycles from the ring's operating point for TARGET_GHZ with no phase
+    error, which is in lock to within the static error. It does not wait for
+    the settling run, so both run side by side."""
+    vmid = 0.5 * corner.vdd
+    state = initial_state(corner, "state", band, vint, vmid)
+    divided = first_divided_edge(corner, band, state)
+    first = divided
+    if first < 2 * EDGE_PS * 1e-12:
+        raise spice.SpiceError(f"first divided edge at {divided * 1e9:.3f} ns is too early")
+    edges = reference_edges(first, CYCLES + 1, KICK_CYCLE)
+    stop_ns = (edges[-1] + 0.25 * TREF) * 1e9
+    name = "transistor"
+    log_text = spice.run(transistor_deck(corner, name, band, state, edges, stop_ns), name,
+                         corner.directory / name)
+    cells = instantiated_cells(log_text)
+    log(f"cells in the transistor run's expanded netlist: {' '.join(cells)}")
+    if len(cells) != len(set(LEAF_CELLS)) or set(cells) != set(LEAF_CELLS):
+        raise spice.SpiceError(f"the transistor run holds {cells}, not every leaf cell")
+    time, waves = read_loop(corner, name)
+    ref_edges, fb_edges, cycles, errors = errors_of(corner, time, waves)
+    counts = vco_counts(corner, time, waves, fb_edges)
+
+    # correction after the kick: the reference leads more, so vint must rise
+    # and the error must fall back towards its value before the kick
+    before = errors[KICK_CYCLE - 1]
+    after_kick, last = errors[KICK_CYCLE], errors[-1]
+    vint_at = np.interp(ref_edges, time, waves["vint"])
+    vint_rise = vint_at[-1] - vint_at[KICK_CYCLE]
+    correction_ok = vint_rise > 0 and abs(last - before) < abs(after_kick - before)
+    count_ok = counts.size >= CYCLES - 1 and bool(np.all(counts == RATIO))
+
+    # steady cycles ahead of the kick: spur, power and duty
+    start, stop = ref_edges[1], ref_edges[KICK_CYCLE]
+    spur = measure.spur_dbc(time, waves["vco_out"], TARGET_GHZ * 1e9, REF_HZ, start, stop)
+    power = measure.power_mw(time, waves["current"], corner.vdd, start, stop)
+    duty = measure.duty_pct(time[time <= stop], waves["clkout"][time <= stop],
+                            0.5 * corner.vdd, start)
+    frequency = measure.frequency(time[time <= stop], waves["vco_out"][time <= stop],
+                                  0.5 * corner.vdd, start)
+    log(f"transistor run: counts {counts.tolist()}, errors "
+        f"{np.round(errors * 1e12, 1).tolist()} ps, vint rise {1e3 * vint_rise:.3f} mV, "
+        f"{frequency * 1e-9:.4f} GHz")
+    return {"count_ok": count_ok, "correction_ok": correction_ok, "spur": spur,
+            "power": power, "duty": duty, "frequency": frequency,
+            "kick_error_ps": (after_kick - before) * 1e12,
+            "last_error_ps": (last - before) * 1e12}
+
+
+# ---------------------------------------------------------------------------
+# Whole transistor run from the phase step (a make target, not in CI)
+# ---------------------------------------------------------------------------
+def whole_run(corner, band, f_mid, ki):
+    vmid = 0.5 * corner.vdd
+    vint = vmid + (TARGET_GHZ - f_mid) / ki
+    state = initial_state(corner, "state", band, vint, vmid)
+    divided = first_divided_edge(corner, band, state)
+    first = divided - STEP_FRACTION * TREF
+    if first < 2 * EDGE_PS * 1e-12:
+        first = divided + STEP_FRACTION * TREF
+    edges = reference_edges(first, int(WHOLE_STOP_NS * 1e-9 / TREF))
+    name = "whole"
+    spice.run(transistor_deck(corner, name, band, state, edges, WHOLE_STOP_NS), name,
+              corner.directory / name)
+    time, waves = read_loop(corner, name)
+    _, _, cycles, errors = errors_of(corner, time, waves)
+    locked = measure.settled(errors, SETTLED_CYCLES, TOLERANCE)
+    np.savetxt(corner.directory / "whole_transient.csv",
+               np.column_stack([cycles * 1e9, errors * 1e12]),
+               header="time_ns phase_error_ps", fmt="%.6g")
+    spice.emit("whole_locked", 1 if locked else 0)
+    spice.emit("whole_phase_error_ps", abs(measure.static_phase_error(errors)) * 1e12)
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--whole", metavar="CORNER",
+                        help="run the whole loop on transistors from the phase step")
+    arguments = parser.parse_args()
+    if arguments.whole:
+        corner = spice.standalone_corner(arguments.whole, "build/loop_whole")
+    else:
+        corner = spice.corner_from_env()
+    band, f_mid, kp, ki = operating_point(corner)
+
+    if arguments.whole:
+        whole_run(corner, band, f_mid, ki)
+    else:
+        vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            settling = pool.submit(settling_run, corner, f_mid, kp, ki)
+            transistor = pool.submit(transistor_run, corner, band, vint)
+            settled, result = settling.result(), transistor.result()
+        locked = settled["locked"] and result["count_ok"] and result["correction_ok"]
+
+        emit = spice.emit
+        emit("locked", 1 if locked else 0)
+        emit("phase_error_ps", abs(settled["static"]) * 1e12)
+        emit("spur_dbc", result["spur"])
+        emit("power_mw", result["power"])
+        emit("duty_pct", result["duty"])
+        emit("settle_locked", 1 if settled["locked"] else 0)
+        emit("settling_ns", settled["settle_ns"] if np.isfinite(settled["settle_ns"])
+             else SETTLE_STOP_NS)
+        emit("peak_error_ps", settled["peak_ps"])
+        emit("count_ok", 1 if result["count_ok"] else 0)
+        emit("correction_ok", 1 if result["correction_ok"] else 0)
+        emit("kick_error_ps", result["kick_error_ps"])
+        emit("last_error_ps", result["last_error_ps"])
+        emit("vco_ghz", result["frequency"] * 1e-9)
+        emit("band", band)
+        emit("kp_ghz_v", kp)
+        emit("ki_ghz_v", ki)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

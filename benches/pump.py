@@ -1,0 +1,423 @@
+# ---------------------------------------------------------------------------
+# pump.py  Phase detector and charge pumps on the bias block
+# ---------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from tarvik import measure, spice
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+TREF_NS       = 3.2            # 312.5 MHz
+EDGE_PS       = 18             # clock source edges
+SOURCE_OHM    = 300            # clock source impedance
+START_NS      = 0.4            # first reference edge
+CODES         = (3, 7)
+WINDOW        = (0.30, 0.70)   # lock window, share of vdd
+SWEEP_POINTS  = 9
+HOLD_LEVELS   = (0.30, 0.50, 0.70)
+OFFSETS_PS    = (0.0, -10.0, 10.0)
+SETTLE_CYCLES = (1, 0, 0)      # cycles before each measured cycle
+STEP_PS       = 1
+MAX_STEP_PS   = 5
+PRESET_AT_NS  = 1.0
+PRESET_STOP_NS = 30.0
+PRESET_BAND   = 5e-3
+CINT          = 7.5e-12
+RPROP         = 12e3
+WORKERS       = 2
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+# ---------------------------------------------------------------------------
+# Deck parts
+# ---------------------------------------------------------------------------
+def code_sources(prefix, code, vdd):
+    return "\n".join(f"V{prefix}{k}  {prefix}{k}  0  {((code >> k) & 1) * vdd:.4f}"
+                     for k in range(3))
+
+
+def common(corner, title):
+    """Supply, bias block and the wire loads of the nets between blocks."""
+    return f"""* {title}
+{spice.preamble(corner)}
+.option method=trap
+
+Vdd   vdd  0  {corner.vdd:.4f}
+Vwide wsrc 0  0
+Rwide wsrc wide 500
+Xbias vdd 0 wide nbias pbias nref vmid vth_high vth_low bias
+
+* wire loads
+Cwnref  nref     0 {{2f*wire_scale}}
+Cwnbias nbias    0 {{2f*wire_scale}}
+Cwpbias pbias    0 {{2f*wire_scale}}
+Cwvmid  vmid     0 {{2f*wire_scale}}
+Cwthhi  vth_high 0 {{2f*wire_scale}}
+Cwthlo  vth_low  0 {{2f*wire_scale}}
+Cwup    up       0 {{1f*wire_scale}}
+Cwupb   upb      0 {{1f*wire_scale}}
+Cwdn    dn       0 {{1f*wire_scale}}
+Cwdnb   dnb      0 {{1f*wire_scale}}
+Cwvprop vprop    0 {{1f*wire_scale}}
+Cwvint  vint     0 {{1f*wire_scale}}
+Cwwide  wide     0 {{1f*wire_scale}}
+"""
+
+
+def pumps(vdd, prop_code, int_code):
+    return f"""{code_sources("pc", prop_code, vdd)}
+{code_sources("ic", int_code, vdd)}
+Xprop vdd 0 nref up upb dn dnb pc0 pc1 pc2 vmid vprop cp_prop
+Xint  vdd 0 nref up upb dn dnb ic0 ic1 ic2 preset vmid vint cp_int
+"""
+
+
+# ---------------------------------------------------------------------------
+# Pump currents, DC sweeps of the held output
+# ---------------------------------------------------------------------------
+STATES = {"up": (1, 0), "down": (0, 1)}
+
+
+def sweep_deck(corner):
+    vdd = corner.vdd
+    low, high = (f * vdd for f in WINDOW)
+    step = (high - low) / (SWEEP_POINTS - 1)
+    runs = []
+    for code in CODES:
+        for state, (up, down) in STATES.items():
+            runs.append(f"""alter Vpc0 {((code >> 0) & 1) * vdd:.4f}
+alter Vpc1 {((code >> 1) & 1) * vdd:.4f}
+alter Vpc2 {((code >> 2) & 1) * vdd:.4f}
+alter Vic0 {((code >> 0) & 1) * vdd:.4f}
+alter Vic1 {((code >> 1) & 1) * vdd:.4f}
+alter Vic2 {((code >> 2) & 1) * vdd:.4f}
+alter Vup  {up * vdd:.4f}
+alter Vupb {(1 - up) * vdd:.4f}
+alter Vdn  {down * vdd:.4f}
+alter Vdnb {(1 - down) * vdd:.4f}
+dc Vholdp {low:.5f} {high + step / 2:.5f} {step:.5f}
+wrdata prop_{state}_c{code}.dat i(Vholdp) v(vmid)
+dc Vholdi {low:.5f} {high + step / 2:.5f} {step:.5f}
+wrdata int_{state}_c{code}.dat i(Vholdi) v(vmid)""")
+    body = "\n".join(runs)
+    return f"""{common(corner, "pump currents")}
+Vup    up     0  0
+Vupb   upb    0  {vdd:.4f}
+Vdn    dn     0  0
+Vdnb   dnb    0  {vdd:.4f}
+Vpre   preset 0  0
+Vholdp vprop  0  {0.5 * vdd:.5f}
+Vholdi vint   0  {0.5 * vdd:.5f}
+{pumps(vdd, 0, 0)}
+.control
+{body}
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+
+def pump_current(voltage, source_current, vmid, state, resistance=None):
+    """Current that the pump drives into its output, positive for up.
+
+    SOURCE_CURRENT is ngspice's branch current of the holding source, which
+    flows from the output node into the source. A filter resistor to vmid
+    takes its share first."""
+    if state not in STATES:
+        raise spice.SpiceError(f"unknown pump state {state!r}")
+    current = np.asarray(source_current, dtype=float)
+    if resistance is not None:
+        current = current + (np.asarray(voltage) - np.asarray(vmid)) / resistance
+    return current if state == "up" else -current
+
+
+def mismatch_pct(up, down):
+    """Worst |Iup - Idn| over their mean, in per cent, across paired points."""
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.shape != down.shape or up.size == 0:
+        raise spice.SpiceError("up and down sweeps differ in length or are empty")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise spice.SpiceError("a pump current is not finite")
+    mean = 0.5 * (up + down)
+    if np.any(mean <= 0):
+        raise spice.SpiceError("a pump current is not flowing the right way")
+    return float(np.max(np.abs(up - down) / mean) * 100.0)
+
+
+def at_level(voltage, current, level):
+    """CURRENT interpolated at LEVEL, which must lie inside the sweep."""
+    voltage = np.asarray(voltage, dtype=float)
+    if not voltage[0] <= level <= voltage[-1]:
+        raise spice.SpiceError(f"{level:.4f} V lies outside the sweep")
+    current = np.asarray(current, dtype=float)
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise spice.SpiceError("the sweep holds a value that is not finite")
+    return float(np.interp(level, voltage, current))
+
+
+def currents(corner, directory):
+    """Pump currents at vmid and the worst up/down mismatch of each pump."""
+    resistance = RPROP * corner.res_scale
+    result = {}
+    for pump in ("prop", "int"):
+        worst = 0.0
+        for code in CODES:
+            sweeps = {}
+            for state in STATES:
+                voltage, (current, vmid) = spice.read_wrdata(
+                    directory / f"{pump}_{state}_c{code}.dat")
+                if voltage.size != SWEEP_POINTS:
+                    raise spice.SpiceError(f"{pump} {state} sweep has {voltage.size} points")
+                sweeps[state] = pump_current(voltage, current, vmid, state,
+                                             resistance if pump == "prop" else None)
+            worst = max(worst, mismatch_pct(sweeps["up"], sweeps["down"]))
+            result[f"{pump}_c{code}"] = 0.5 * (at_level(voltage, sweeps["up"], vmid[0])
+                                               + at_level(voltage, sweeps["down"], vmid[0]))
+        result[f"{pump}_mismatch"] = worst
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Preset
+# ---------------------------------------------------------------------------
+def preset_deck(corner):
+    vdd = corner.vdd
+    return f"""{common(corner, "integral preset")}
+Vup    up     0  0
+Vupb   upb    0  {vdd:.4f}
+Vdn    dn     0  0
+Vdnb   dnb    0  {vdd:.4f}
+Vpre   presrc 0  pulse(0 {vdd:.4f} {PRESET_AT_NS}n {EDGE_PS}p {EDGE_PS}p 100n 200n)
+Rpre   presrc preset {SOURCE_OHM}
+Cwpre  preset 0 {{1f*wire_scale}}
+{pumps(vdd, 7, 7)}
+.ic v(vint)={0.7 * vdd:.5f}
+.control
+tran 5p {PRESET_STOP_NS}n 0 20p
+wrdata preset.dat v(preset) v(vint) v(vmid)
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+
+def settle_time(time, signal, target, band, start):
+    """Time from START until SIGNAL - TARGET stays within BAND."""
+    time = np.asarray(time, dtype=float)
+    error = np.abs(np.asarray(signal, dtype=float) - np.asarray(target, dtype=float))
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(error))):
+        raise spice.SpiceError("the record holds a sample that is not finite")
+    outside = np.flatnonzero((time >= start) & (error > band))
+    if outside.size == 0:
+        raise spice.SpiceError("signal was never outside the band after the start")
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise spice.SpiceError("signal has not settled by the end of the run")
+    return float(time[last + 1] - start)
+
+
+# ---------------------------------------------------------------------------
+# Static phase error and reset pulse
+# ---------------------------------------------------------------------------
+def schedule():
+    """Measured cycles as (fb offset, cycle index), and the fb offset of
+    every cycle in the run."""
+    measured, offsets = [], []
+    for offset, settle in zip(OFFSETS_PS, SETTLE_CYCLES):
+        offsets += [offset] * (settle + 1)
+        measured.append((offset, len(offsets) - 1))
+    offsets.append(offsets[-1])
+    return measured, offsets
+
+
+def window(cycle):
+    """Measuring window of a cycle in seconds. It opens a quarter cycle before
+    the reference edge, where the pump has been idle for most of a cycle."""
+    start = (START_NS + (cycle - 0.25) * TREF_NS) * 1e-9
+    return start, start + TREF_NS * 1e-9
+
+
+def clock_pwl(vdd, offsets_by_cycle, count):
+    """PWL source with one rising and one falling edge a cycle."""
+    edge = EDGE_PS * 1e-3
+    points = ["0 0"]
+    for k in range(count):
+        shift = offsets_by_cycle[k] * 1e-3
+        rise = START_NS + k * TREF_NS + shift
+        fall = rise + TREF_NS / 2
+        points += [f"{rise:.6f}n 0", f"{rise + edge:.6f}n {vdd:.4f}",
+                   f"{fall:.6f}n {vdd:.4f}", f"{fall + edge:.6f}n 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def static_deck(corner, code, level):
+    vdd = corner.vdd
+    measured, offsets = schedule()
+    count = len(offsets)
+    stop = window(measured[-1][1])[1] * 1e9 + 0.1
+    return f"""{common(corner, f"static offset, code {code}, vint {level:.2f} vdd")}
+Vref   refsrc 0  {clock_pwl(vdd, [0.0] * count, count)}
+Vfb    fbsrc  0  {clock_pwl(vdd, offsets, count)}
+Rref   refsrc ref {SOURCE_OHM}
+Rfb    fbsrc  fb  {SOURCE_OHM}
+Cwref  ref    0 {{1f*wire_scale}}
+Cwfb   fb     0 {{1f*wire_scale}}
+Xpfd   vdd 0 ref fb up upb dn dnb pfd
+Vpre   preset 0  0
+Vhold  vint   0  {level * vdd:.5f}
+{pumps(vdd, code, code)}
+.control
+tran {STEP_PS}p {stop:.4f}n 0 {MAX_STEP_PS}p
+wrdata static.dat v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(Vhold) v(vmid)
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+
+def cycle_charge(time, hold_current, vmid, start, stop, capacitance):
+    """Charge that the pump delivers into the held vint between START and STOP.
+
+    HOLD_CURRENT is ngspice's branch current of the source that holds vint,
+    which is the pump's current less that of Cint. Cint returns to vmid, so a
+    drift of vmid of a few microvolts inside the window moves tens of aC
+    through it, and that share is added back."""
+    time = np.asarray(time, dtype=float)
+    hold_current = np.asarray(hold_current, dtype=float)
+    vmid = np.asarray(vmid, dtype=float)
+    if not len(time) == len(hold_current) == len(vmid):
+        raise spice.SpiceError("time, current and vmid differ in length")
+    if not all(np.all(np.isfinite(array)) for array in (time, hold_current, vmid)):
+        raise spice.SpiceError("the record holds a sample that is not finite")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise spice.SpiceError(f"too few samples between {start} and {stop}")
+    span = np.concatenate(([start], time[inside], [stop]))
+    current = np.interp(span, time, hold_current)
+    through_source = np.trapezoid(current, span)
+    drift = np.interp(stop, time, vmid) - np.interp(start, time, vmid)
+    return float(through_source - capacitance * drift)
+
+
+def zero_offset(offsets, charges):
+    """Offset at which the charge per cycle crosses zero, by linear
+    interpolation between the neighbouring offsets that bracket it.
+
+    A later fb edge widens the up pulse, so the charge must rise with it."""
+    if len(offsets) != len(charges):
+        raise spice.SpiceError(f"{len(offsets)} offsets but {len(charges)} charges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise spice.SpiceError("an offset or a charge is not finite")
+    order = np.argsort(offsets)
+    offsets = np.asarray(offsets, dtype=float)[order]
+    charges = np.asarray(charges, dtype=float)[order]
+    if np.any(np.diff(charges) <= 0):
+        raise spice.SpiceError(f"charge does not rise with the fb delay: {charges}")
+    if not charges[0] <= 0 <= charges[-1]:
+        raise spice.SpiceError(f"no zero crossing over {offsets} ps: {charges}")
+    return float(np.interp(0.0, charges, offsets))
+
+
+def overlap(time, up, down, level, start, stop):
+    """Width of the first interval in START..STOP where both UP and DOWN are high."""
+    both = np.minimum(np.asarray(up, dtype=float), np.asarray(down, dtype=float))
+    rises = measure.crossings(time, both, level, "rise")
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size == 0:
+        raise spice.SpiceError("no reset pulse in the window")
+    falls = measure.crossings(time, both, level, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise spice.SpiceError("reset pulse does not end")
+    return float(falls[0] - rises[0])
+
+
+def skew(time, true, complement, level, start, stop):
+    """Worst distance between an edge of TRUE and the opposite edge of COMPLEMENT."""
+    worst = 0.0
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        first = measure.crossings(time, true, level, edge)
+        second = measure.crossings(time, complement, level, other)
+        first = first[(first >= start) & (first < stop)]
+        if first.size == 0:
+            raise spice.SpiceError(f"no {edge} edge in the window")
+        for moment in first:
+            nearest = second[np.argmin(np.abs(second - moment))]
+            worst = max(worst, abs(nearest - moment))
+    return float(worst)
+
+
+def static_result(corner, directory):
+    time, (ref, fb, up, upb, down, downb, hold, vmid) = spice.read_wrdata(
+        directory / "static.dat")
+    level = corner.vdd / 2
+    capacitance = CINT * corner.cap_scale
+    cycles, _ = schedule()
+    charges = []
+    width = spread = None
+    for offset, cycle in cycles:
+        start, stop = window(cycle)
+        charges.append(cycle_charge(time, hold, vmid, start, stop, capacitance))
+        if offset == 0.0:
+            width = overlap(time, up, down, level, start, stop)
+            spread = max(skew(time, up, upb, level, start, stop),
+                         skew(time, down, downb, level, start, stop))
+    offset = zero_offset(OFFSETS_PS, charges)
+    return offset, width, spread, charges
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+def main():
+    corner = spice.corner_from_env()
+    root = corner.directory
+    static_runs = [(code, level) for code in CODES for level in HOLD_LEVELS]
+    jobs = []
+    for code, level in static_runs:
+        name = f"static_c{code}_v{int(round(level * 100))}"
+        jobs.append((static_deck(corner, code, level), name, root / name))
+    jobs += [(sweep_deck(corner), "currents", root / "currents"),
+             (preset_deck(corner), "preset", root / "preset")]
+    spice.run_many(jobs, WORKERS)
+
+    pump = currents(corner, root / "currents")
+
+    time, (preset, vint, vmid) = spice.read_wrdata(root / "preset" / "preset.dat")
+    asserted = measure.crossings(time, preset, corner.vdd / 2, "rise")
+    if asserted.size != 1:
+        raise spice.SpiceError(f"preset rose {asserted.size} times")
+    preset_time = settle_time(time, vint, vmid, PRESET_BAND, asserted[0])
+
+    offsets, widths, spreads = [], [], []
+    for code, level in static_runs:
+        name = f"static_c{code}_v{int(round(level * 100))}"
+        offset, width, spread, charges = static_result(corner, root / name)
+        log(f"{name}: zero charge at {offset:+.2f} ps, reset {width * 1e12:.1f} ps, "
+            f"charges {[f'{q * 1e18:.1f} aC' for q in charges]}")
+        offsets.append(offset)
+        widths.append(width)
+        spreads.append(spread)
+
+    spice.emit("reset_ps", max(widths) * 1e12)
+    spice.emit("pfd_skew_ps", max(spreads) * 1e12)
+    spice.emit("ip_ua_c3", pump["prop_c3"] * 1e6)
+    spice.emit("ip_ua_c7", pump["prop_c7"] * 1e6)
+    spice.emit("ii_ua_c3", pump["int_c3"] * 1e6)
+    spice.emit("ii_ua_c7", pump["int_c7"] * 1e6)
+    spice.emit("ip_mismatch_pct", pump["prop_mismatch"])
+    spice.emit("ii_mismatch_pct", pump["int_mismatch"])
+    spice.emit("preset_ns", preset_time * 1e9)
+    spice.emit("static_error_ps", max(abs(offset) for offset in offsets))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,250 @@
+# ---------------------------------------------------------------------------
+# vco_range.py  Band range, overlap, drift and gains of the oscillator
+# ---------------------------------------------------------------------------
+
+import resource
+import sys
+
+import numpy as np
+
+from tarvik import measure, spice
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+BANDS          = 16
+WINDOW_LOW     = 0.42          # search window, fraction of vdd
+WINDOW_HIGH    = 0.58
+GAIN_STEP      = 0.010         # V, either side of the operating point
+TARGETS_GHZ    = {8: 2.5, 10: 3.125, 12: 3.75, 16: 5.0}
+REFERENCE_TEMP = 25.0
+WORKERS        = 2
+
+START_NS       = 0.5           # ring start-up before the first window
+SETTLE_NS      = 0.2           # after each step of vint or vprop
+PERIODS        = 3             # whole periods measured per window
+EDGE_PS        = 20            # vint and vprop steps
+STEPS          = 50            # time steps a cycle at the fastest expected rate
+LONGEST_STEP   = 4.0           # ps
+SLOW_SHARE     = 0.7           # slowest expected share of the band plan
+FAST_SHARE     = 1.3           # fastest expected share of the band plan
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+def planned_ghz(band, fraction):
+    """Band plan at the typical corner, used only to size windows and steps."""
+    return 1.7 + 0.35 * band + 7.0 * 0.7 * (fraction - WINDOW_LOW)
+
+
+def schedule(windows, slowest_ghz):
+    """Window start and stop times in ns for a list of held levels."""
+    length = SETTLE_NS + (PERIODS + 1) / (SLOW_SHARE * slowest_ghz)
+    spans = []
+    time = START_NS
+    for _ in windows:
+        spans.append((time, time + length))
+        time += length
+    return spans, time
+
+
+def pwl(levels, spans):
+    """Piecewise-linear source text holding each level over its window."""
+    points = [(0.0, levels[0])]
+    for (start, _), level in zip(spans[1:], levels[1:]):
+        points.append((start * 1e-9, points[-1][1]))
+        points.append((start * 1e-9 + EDGE_PS * 1e-12, level))
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
+
+
+def build_deck(corner, name, band, vint_levels, vprop_offsets, fastest_ghz,
+               slowest_ghz, temp=None):
+    spans, stop_ns = schedule(vint_levels, slowest_ghz)
+    step_ps = min(LONGEST_STEP, 1e3 / (FAST_SHARE * fastest_ghz * STEPS))
+    bits = [(band >> k) & 1 for k in range(4)]
+    band_sources = "\n".join(
+        f"Vband{k}   band{k}  0  {bit * corner.vdd:.4f}" for k, bit in enumerate(bits))
+    deck = f"""* vco_range {name}
+{spice.preamble(corner, temp)}
+* ---------------------------------------------------------------------------
+* Supplies and blocks
+* ---------------------------------------------------------------------------
+Vbias    vdd_bias 0  {corner.vdd:.4f}
+Vring    vdd_vco  0  {corner.vdd:.4f}
+Vwide    wide     0  0
+Xbias    vdd_bias 0 wide nbias pbias nref vmid vth_high vth_low bias
+Xvco     vdd_vco 0 nref settle vprop vint vmid band0 band1 band2 band3 out vco
+
+* ---------------------------------------------------------------------------
+* Controls
+* ---------------------------------------------------------------------------
+Vsettle  settle   0  {corner.vdd:.4f}
+{band_sources}
+Vint     vint     0  {pwl(vint_levels, spans)}
+Vprop    vprop    vmid {pwl(vprop_offsets, spans)}
+
+* ---------------------------------------------------------------------------
+* Loads
+* ---------------------------------------------------------------------------
+Cdiv     out      0  1f
+Cwout    out      0  {{2f*wire_scale}}
+Cwnref   nref     0  {{2f*wire_scale}}
+Cwvmid   vmid     0  {{2f*wire_scale}}
+Cwnbias  nbias    0  {{2f*wire_scale}}
+Cwpbias  pbias    0  {{2f*wire_scale}}
+Cwthhi   vth_high 0  {{2f*wire_scale}}
+Cwthlo   vth_low  0  {{2f*wire_scale}}
+Cwvint   vint     0  {{1f*wire_scale}}
+Cwvprop  vprop    0  {{1f*wire_scale}}
+
+* The ring sits at its metastable point after the operating point, so one
+* node is held low there to start it.
+.ic v(xvco.ring1)=0
+
+.control
+tran {step_ps:.4f}p {stop_ns:.4f}n 0 {step_ps:.4f}p
+wrdata {name}.dat v(out) i(Vring)
+echo tarvik_run_complete
+.endc
+.end
+"""
+    return deck, spans
+
+
+def window_results(corner, directory, name, spans):
+    """Frequency in GHz and vco supply current in uA for each window."""
+    time, (out, current) = spice.read_wrdata(directory / f"{name}.dat")
+    results = []
+    for start, stop in spans:
+        inside = (time >= (start + SETTLE_NS) * 1e-9) & (time <= stop * 1e-9)
+        if np.count_nonzero(inside) < 2:
+            raise spice.SpiceError(f"{name}: window at {start:.2f} ns holds no data")
+        window_time, window_out = time[inside], out[inside]
+        try:
+            hertz = measure.frequency(window_time, window_out, 0.5 * corner.vdd)
+        except ValueError as problem:
+            raise spice.SpiceError(f"{name}: window at {start:.2f} ns: {problem}") from None
+        rises = measure.crossings(window_time, window_out, 0.5 * corner.vdd, "rise")
+        milliwatt = measure.power_mw(time, current, corner.vdd, rises[0], rises[-1])
+        results.append((hertz * 1e-9, milliwatt / corner.vdd * 1e3))
+    return results
+
+
+def simulate(corner, runs):
+    """Runs (name, band, vint levels, vprop offsets, fastest, slowest, temp)
+    and returns {name: [(GHz, uA), ...]}."""
+    jobs, layout = [], {}
+    for name, band, levels, offsets, fastest, slowest, temp in runs:
+        directory = corner.directory / name
+        deck, spans = build_deck(corner, name, band, levels, offsets, fastest,
+                                 slowest, temp)
+        jobs.append((deck, name, directory))
+        layout[name] = (directory, spans)
+    spice.run_many(jobs, WORKERS)
+    return {name: window_results(corner, directory, name, spans)
+            for name, (directory, spans) in layout.items()}
+
+
+# ---------------------------------------------------------------------------
+# Operating point of a ratio
+# ---------------------------------------------------------------------------
+def vint_for(target_ghz, fractions, frequencies, vdd):
+    """vint in volts where a band reaches TARGET_GHZ, by linear interpolation
+    through its measured points (extrapolated past either end)."""
+    volts = np.asarray(fractions) * vdd
+    ghz = np.asarray(frequencies)
+    if volts.shape != ghz.shape:
+        raise spice.SpiceError(f"{volts.size} levels but {ghz.size} frequencies")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(ghz))):
+        raise spice.SpiceError("a level or a frequency is not finite")
+    if np.any(np.diff(ghz) <= 0):
+        raise spice.SpiceError("frequency does not rise with vint")
+    if target_ghz <= ghz[0]:
+        k = 0
+    elif target_ghz >= ghz[-1]:
+        k = len(ghz) - 2
+    else:
+        k = int(np.searchsorted(ghz, target_ghz)) - 1
+    slope = (ghz[k + 1] - ghz[k]) / (volts[k + 1] - volts[k])
+    return volts[k] + (target_ghz - ghz[k]) / slope
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+def main():
+    corner = spice.corner_from_env()
+    vdd = corner.vdd
+    fractions = (WINDOW_LOW, 0.5, WINDOW_HIGH)
+    levels = [f * vdd for f in fractions]
+
+    # band sweep at this temperature
+    runs = []
+    for band in range(BANDS):
+        runs.append((f"band{band:02d}", band, levels, [0.0] * 3,
+                     planned_ghz(band, WINDOW_HIGH), planned_ghz(band, WINDOW_LOW), None))
+    if abs(corner.temp - REFERENCE_TEMP) > 0.5:
+        for band in range(BANDS):
+            runs.append((f"ref{band:02d}", band, [0.5 * vdd], [0.0],
+                         planned_ghz(band, 0.5), planned_ghz(band, 0.5), REFERENCE_TEMP))
+    sweep = simulate(corner, runs)
+
+    table = np.array([[ghz for ghz, _ in sweep[f"band{band:02d}"]] for band in range(BANDS)])
+    for band in range(BANDS):
+        log(f"band {band:2d}: " + "  ".join(f"{f:6.3f}" for f in table[band]) + " GHz")
+    lows, highs = table[:, 0], table[:, 2]
+    np.savetxt(corner.directory / "tuning.csv",
+               np.column_stack([np.arange(BANDS), table]), fmt="%.6g",
+               header=f"band ghz_at_{WINDOW_LOW}vdd ghz_at_0.5vdd ghz_at_{WINDOW_HIGH}vdd")
+
+    emit = spice.emit
+    emit("fmin_ghz", lows[0])
+    emit("fmax_ghz", highs[-1])
+    emit("overlap_pct", measure.overlap_pct(lows, highs))
+    # drift against the same band at 25 C, so it reads zero at 25 C
+    for band in range(BANDS):
+        reference = (sweep[f"ref{band:02d}"][0][0] if f"ref{band:02d}" in sweep
+                     else table[band, 1])
+        emit(f"drift_ghz_b{band:02d}", table[band, 1] - reference)
+
+    # gains at each ratio's operating point
+    points = {}
+    for ratio, target in TARGETS_GHZ.items():
+        candidates = []
+        for band in range(BANDS):
+            if table[band, 0] <= target <= table[band, 2]:
+                candidates.append((abs(vint_for(target, fractions, table[band], vdd) - 0.5 * vdd), band))
+        if not candidates:
+            raise spice.SpiceError(f"no band reaches {target} GHz inside the search window")
+        _, band = min(candidates)
+        points[ratio] = (band, vint_for(target, fractions, table[band], vdd))
+
+    runs = []
+    for ratio, (band, vint) in points.items():
+        target = TARGETS_GHZ[ratio]
+        runs.append((f"gain_n{ratio:02d}", band,
+                     [vint, vint + GAIN_STEP, vint - GAIN_STEP, vint, vint],
+                     [0.0, 0.0, 0.0, GAIN_STEP, -GAIN_STEP],
+                     target * 1.1, target * 0.9, None))
+    gains = simulate(corner, runs)
+
+    for ratio, (band, vint) in points.items():
+        (f0, supply), (fi_up, _), (fi_down, _), (fp_up, _), (fp_down, _) = gains[f"gain_n{ratio:02d}"]
+        emit(f"band_n{ratio:02d}", band)
+        emit(f"vint_v_n{ratio:02d}", vint)
+        emit(f"freq_ghz_n{ratio:02d}", f0)
+        emit(f"ki_ghz_v_n{ratio:02d}", (fi_up - fi_down) / (2 * GAIN_STEP))
+        emit(f"kp_ghz_v_n{ratio:02d}", (fp_up - fp_down) / (2 * GAIN_STEP))
+        emit(f"supply_ua_n{ratio:02d}", supply)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,120 @@
+# ---------------------------------------------------------------------------
+# test_bench_comparator.py  Trip point and decision delay of the comparator bench
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import comparator
+from tarvik import spice
+from synthetic import VDD, PS, NS, NAN, GARBLED, pulses, clock, write_wrdata
+
+
+TAP = 0.406
+RAMP_START = comparator.SETTLE_NS * NS
+RAMP_STOP = RAMP_START + 16 * comparator.PERIOD_NS * NS
+
+
+def ramp(time, tap):
+    share = np.clip((time - RAMP_START) / (RAMP_STOP - RAMP_START), 0.0, 1.0)
+    return tap - 12e-3 + 24e-3 * share
+
+
+def comparator_record(offset, delay=45 * PS, rising=True, tap=TAP):
+    """Comparator that flips at the first clock edge with vint - tap above
+    OFFSET, its output edge DELAY after that clock edge."""
+    period = comparator.PERIOD_NS * NS
+    time = np.arange(0.0, RAMP_STOP + 2 * period, 10 * PS)
+    clk, edges = clock(time, period, 1.6 * NS, edge=20 * PS)
+    difference = ramp(edges, tap) - tap
+    k = int(np.flatnonzero(difference > offset)[0])
+    out = pulses(time, [edges[k] + delay], [time[-1] + 1 * NS], edge=20 * PS)
+    if not rising:
+        out = VDD - out
+    expected = 0.5 * (difference[k] + difference[k - 1])
+    return time, clk, ramp(time, tap), np.full_like(time, tap), out, expected
+
+
+@pytest.mark.parametrize("offset", [3.1e-3, -3.1e-3, 6.2e-3])
+@pytest.mark.parametrize("rising", [True, False])
+def test_trip_point_and_delay(offset, rising):
+    time, clk, vint, tap, out, expected = comparator_record(offset, rising=rising)
+    assert abs(expected - offset) <= 0.75e-3
+    point, delay = comparator.trip(time, clk, vint, tap, out, VDD, rising, 3e-3)
+    assert point * 1e3 == pytest.approx(expected * 1e3, abs=0.01)
+    assert delay / PS == pytest.approx(45.0, abs=0.5)
+
+
+def test_trip_wrong_direction_raises():
+    time, clk, vint, tap, out, _ = comparator_record(3.1e-3, rising=False)
+    with pytest.raises(spice.SpiceError):
+        comparator.trip(time, clk, vint, tap, out, VDD, True, 3e-3)
+
+
+def test_trip_chatter_raises():
+    time, clk, vint, tap, out, _ = comparator_record(3.1e-3)
+    period = comparator.PERIOD_NS * NS
+    dip = (time > RAMP_STOP - 0.5 * period) & (time < RAMP_STOP + 0.5 * period)
+    out[dip] = 0.0
+    with pytest.raises(spice.SpiceError):
+        comparator.trip(time, clk, vint, tap, out, VDD, True, 3e-3)
+
+
+def test_trip_on_fast_ramp_raises():
+    time, clk, vint, tap, out, _ = comparator_record(3.1e-3)
+    with pytest.raises(spice.SpiceError):
+        comparator.trip(time, clk, vint, tap, out, VDD, True, 1e-3)
+
+
+@pytest.mark.parametrize("case", [
+    "empty", "mismatched_out", "mismatched_clock", "nan_out",
+])
+def test_trip_garbled_raises(case):
+    time, clk, vint, tap, out, _ = comparator_record(3.1e-3)
+    if case == "empty":
+        time, clk, vint, tap, out = (array[:0] for array in (time, clk, vint, tap, out))
+    elif case == "mismatched_out":
+        out = out[:-1]
+    elif case == "mismatched_clock":
+        clk = clk[:-1]
+    else:
+        k = int(np.argmax(out > VDD / 2))
+        out[k - 30:k + 30] = NAN
+    with pytest.raises(GARBLED):
+        comparator.trip(time, clk, vint, tap, out, VDD, True, 3e-3)
+
+
+def test_rising_edges_skip_falling_edges():
+    time = np.arange(0.0, 10 * NS, 1 * PS)
+    clk, rises = clock(time, 3.2 * NS, 1.6 * NS)
+    edges = comparator.rising_edges(time, clk, VDD / 2)
+    assert edges / PS == pytest.approx(rises / PS, abs=0.01)
+
+
+def test_crossing_after_either_way():
+    time = np.arange(0.0, 10 * NS, 1 * PS)
+    signal = pulses(time, [2 * NS], [5 * NS])
+    assert comparator.crossing_after(time, signal, VDD / 2, 1 * NS) / PS == pytest.approx(
+        2000.0, abs=0.01)
+    assert comparator.crossing_after(time, signal, VDD / 2, 3 * NS) / PS == pytest.approx(
+        5000.0, abs=0.01)
+    with pytest.raises(spice.SpiceError):
+        comparator.crossing_after(time, signal, VDD / 2, 6 * NS)
+
+
+@pytest.mark.parametrize("high_delay, low_delay", [(45 * PS, 60 * PS), (60 * PS, 45 * PS)])
+def test_measure_reads_both_comparators(tmp_path, high_delay, low_delay):
+    time, clk, vinth, vth_high, above, high = comparator_record(3.1e-3, high_delay, True)
+    _, _, vintl, vth_low, below, low = comparator_record(-1.6e-3, low_delay, False, 0.294)
+    late = time >= 15 * NS
+    path = write_wrdata(tmp_path / "search.dat", *(signal[late] for signal in (
+        time, clk, vinth, vintl, vth_high, vth_low, above, below)))
+    trip_high, trip_low, delay = comparator.measure(path, VDD)
+    assert trip_high * 1e3 == pytest.approx(high * 1e3, abs=0.01)
+    assert trip_low * 1e3 == pytest.approx(low * 1e3, abs=0.01)
+    assert delay / PS == pytest.approx(60.0, abs=0.5)
+
+
+def test_measure_missing_file_raises(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        comparator.measure(tmp_path / "search.dat", VDD)

@@ -1,0 +1,258 @@
+# ---------------------------------------------------------------------------
+# test_bench_divider.py  Count, high time and ratio changes of the divider bench
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import divider
+from tarvik import spice
+from synthetic import VDD, PS, NS, NAN, GARBLED, pulses, clock, corner_at, write_wrdata
+
+
+T_IN = 200 * PS
+Q_DELAY = 30 * PS
+FB_DELAY = 25 * PS
+HIGH_PERIODS = {8: 4, 10: 4, 12: 6, 16: 6}
+
+
+def divider_record(stop, ratio_at, first=4, high_at=None, extra=(), missing=0):
+    """vco, q and fb of a divider with the ratio of each fb edge taken
+    from RATIO_AT(time). q follows every other vco rise, fb follows q."""
+    time = np.arange(0.0, stop, 10 * PS)
+    vco, vco_rises = clock(time, T_IN, divider.CLOCK_START, edge=20 * PS)
+    if missing:
+        vco = pulses(time, vco_rises[::2], vco_rises[::2] + T_IN / 2, 20 * PS)
+    q_rises = vco_rises[::2] + Q_DELAY
+    q = pulses(time, q_rises, q_rises + T_IN, 20 * PS)
+    rises, falls = [], []
+    rise = q_rises[first // 2] + FB_DELAY
+    while rise < stop - T_IN:
+        ratio = ratio_at(rise)
+        high = HIGH_PERIODS.get(ratio, 4) if high_at is None else high_at(rise, ratio)
+        rises.append(rise)
+        falls.append(rise + high * T_IN)
+        rise += ratio * T_IN
+    edges = sorted(list(zip(rises, falls)) + list(extra))
+    fb = pulses(time, [r for r, _ in edges], [f for _, f in edges], 20 * PS)
+    return time, vco, q, fb, np.array(rises)
+
+
+def test_segment_counts_and_high_time():
+    time, _, _, fb, rises = divider_record(12 * NS, lambda t: 10)
+    result = divider.segment_result(time, fb, VDD / 2, 10, T_IN, 0.0, 12 * NS)
+    assert result["counted"] and not result["runt"]
+    assert result["high_pct"] == pytest.approx(40.0, abs=0.01)
+    assert result["rises"] / PS == pytest.approx(rises / PS, abs=0.01)
+
+
+def test_segment_high_time_of_inverted_fb():
+    time, _, _, fb, _ = divider_record(12 * NS, lambda t: 10)
+    result = divider.segment_result(time, VDD - fb, VDD / 2, 10, T_IN, 0.0, 12 * NS)
+    assert result["counted"]
+    assert result["high_pct"] == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("built, expected", [(10, 20), (20, 10), (12, 10)])
+def test_segment_wrong_count(built, expected):
+    time, _, _, fb, _ = divider_record(20 * NS, lambda t: built)
+    result = divider.segment_result(time, fb, VDD / 2, expected, T_IN, 0.0, 20 * NS)
+    assert not result["counted"]
+
+
+def test_segment_runt():
+    time, _, _, fb, _ = divider_record(12 * NS, lambda t: 10, extra=[(5.8 * NS, 6.0 * NS)])
+    result = divider.segment_result(time, fb, VDD / 2, 10, T_IN, 0.0, 12 * NS)
+    assert result["runt"]
+
+
+def test_segment_too_short():
+    time, _, _, fb, rises = divider_record(12 * NS, lambda t: 10)
+    result = divider.segment_result(time, fb, VDD / 2, 10, T_IN, 0.0, rises[1] + T_IN)
+    assert not result["counted"] and result["high_pct"] is None
+
+
+@pytest.mark.parametrize("case", ["empty", "nan", "mismatched"])
+def test_segment_garbled_raises(case):
+    time, _, _, fb, _ = divider_record(12 * NS, lambda t: 10)
+    if case == "empty":
+        time, fb = time[:0], fb[:0]
+    elif case == "nan":
+        fb[600] = NAN
+    else:
+        fb = fb[:-1]
+    with pytest.raises(GARBLED):
+        divider.segment_result(time, fb, VDD / 2, 10, T_IN, 0.0, 12 * NS)
+
+
+def test_trigger_delay_from_last_earlier_edge():
+    earlier = np.array([1.0, 2.0, 3.0, 4.0])
+    later = np.array([0.5, 2.25, 2.75, 4.5])
+    assert divider.trigger_delay(later, earlier) == pytest.approx([0.25, 0.75, 0.5],
+                                                                  abs=1e-12)
+
+
+def test_trigger_delay_nan_raises():
+    with pytest.raises(GARBLED):
+        divider.trigger_delay(np.array([2.5, NAN]), np.array([1.0, 2.0]))
+
+
+def test_fb_delay_through_q():
+    time, vco, q, fb, rises = divider_record(12 * NS, lambda t: 10)
+    delays = divider.fb_delay(time, vco, q, VDD / 2, rises[1:3])
+    assert delays / PS == pytest.approx([Q_DELAY / PS + FB_DELAY / PS] * 2, abs=0.05)
+
+
+def test_clock_edges_checks_the_driver():
+    time, vco, _, _, _ = divider_record(12 * NS, lambda t: 10)
+    edges = divider.clock_edges(time, vco, VDD / 2, 1 / T_IN, 1 * NS, 11 * NS)
+    assert len(edges) == pytest.approx((12 * NS - divider.CLOCK_START) / T_IN, abs=1)
+    time, vco, _, _, _ = divider_record(12 * NS, lambda t: 10, missing=1)
+    with pytest.raises(spice.SpiceError):
+        divider.clock_edges(time, vco, VDD / 2, 1 / T_IN, 1 * NS, 11 * NS)
+
+
+def test_change_schedule_phases():
+    schedule, stop = divider.change_schedule(divider.CHANGE_CODES, divider.CHANGE_PHASES,
+                                             1 / T_IN)
+    assert [code for _, code in schedule] == list(divider.CHANGE_CODES)
+    assert schedule[0][0] == 0.0
+    changes = np.array([time for time, _ in schedule[1:]])
+    cycles = (changes - divider.CLOCK_START) / T_IN
+    assert np.mod(cycles, 1.0) == pytest.approx(np.mod(divider.CHANGE_PHASES, 1.0), abs=1e-6)
+    bounds = np.append(changes, stop)
+    starts = np.insert(changes, 0, divider.CLOCK_START)
+    for code, begin, end in zip(divider.CHANGE_CODES, starts, bounds):
+        length = divider.segment_length(divider.RATIOS[code], T_IN)
+        assert length - 1e-15 <= end - begin < length + 3 * T_IN
+
+
+def test_waveform_drops_repeated_points(tmp_path):
+    time = np.array([0.0, 1.0, 1.0, 2.0, 3.0])
+    path = write_wrdata(tmp_path / "wave.txt", time, np.array([0.0, 1.0, 1.5, 2.0, 3.0]))
+    kept, (signal,) = divider.waveform(path)
+    assert kept == pytest.approx([0.0, 1.0, 2.0, 3.0], abs=1e-12)
+    assert signal == pytest.approx([0.0, 1.5, 2.0, 3.0], abs=1e-12)
+
+
+@pytest.mark.parametrize("time", [
+    None, [5.0, 6.0, 0.0, 1.0], [0.0, 1.0, 2.0, 1.5, 3.0],
+])
+def test_waveform_garbled_raises(tmp_path, time):
+    path = tmp_path / "wave.txt"
+    if time is not None:
+        write_wrdata(path, np.array(time), np.ones(len(time)))
+    with pytest.raises(spice.SpiceError):
+        divider.waveform(path)
+
+
+# ---------------------------------------------------------------------------
+# Ratio-change run, read back from a synthetic record
+# ---------------------------------------------------------------------------
+
+CHANGE_CURRENT = {0b00: -50e-6, 0b11: -20e-6, 0b01: -50e-6, 0b10: -50e-6}
+
+
+def write_change(directory, ratio_of=None, high_at=None, runt_in=None):
+    schedule, stop = divider.change_schedule(divider.CHANGE_CODES, divider.CHANGE_PHASES,
+                                             1 / T_IN)
+    starts = np.array([time for time, _ in schedule])
+
+    def code_at(time):
+        return schedule[int(np.searchsorted(starts, time, side="right")) - 1][1]
+
+    ratio_of = ratio_of or divider.RATIOS
+    _, _, _, _, rises = divider_record(stop, lambda t: ratio_of[code_at(t)])
+    extra = []
+    if runt_in is not None:
+        # a 0.5-period pulse in the low time after the segment's third rise
+        inside = rises[rises > starts[runt_in]]
+        high = HIGH_PERIODS[divider.RATIOS[schedule[runt_in][1]]]
+        start = inside[2] + (high + 1) * T_IN
+        extra = [(start, start + 0.5 * T_IN)]
+    time, vco, q, fb, _ = divider_record(stop, lambda t: ratio_of[code_at(t)],
+                                         high_at=high_at, extra=extra)
+    segment = np.searchsorted(starts, time, side="right") - 1
+    current = np.array([CHANGE_CURRENT[code] for _, code in schedule])[segment]
+    write_wrdata(directory / "change" / "wave.txt", time, vco, q, fb, current)
+    return schedule, stop
+
+
+def test_change_run_all_right(tmp_path):
+    corner = corner_at(tmp_path)
+    schedule, stop = write_change(tmp_path)
+    counted, settled, high, delays, power = divider.read_change(corner, schedule, stop)
+    assert all(counted.values()) and set(counted) == set(divider.RATIOS)
+    assert all(settled.values()) and set(settled) == set(divider.RATIOS)
+    for code, ratio in divider.RATIOS.items():
+        assert high[code] == pytest.approx(100.0 * HIGH_PERIODS[ratio] / ratio, abs=0.01)
+        assert np.array(delays[code]) / PS == pytest.approx(55.0, abs=0.05)
+    assert power == pytest.approx([VDD * 20e-6 * 1e3], abs=1e-9)
+
+
+@pytest.mark.parametrize("first, last", [(3, 4), (4, 3)])
+def test_change_run_takes_least_high_time(tmp_path, first, last):
+    corner = corner_at(tmp_path)
+    change = divider.change_schedule(divider.CHANGE_CODES, divider.CHANGE_PHASES,
+                                     1 / T_IN)[0][-1][0]
+
+    def high_at(time, ratio):
+        if ratio != 8:
+            return HIGH_PERIODS[ratio]
+        return first if time < change else last
+
+    schedule, stop = write_change(tmp_path, high_at=high_at)
+    _, _, high, _, _ = divider.read_change(corner, schedule, stop)
+    assert high[0b00] == pytest.approx(37.5, abs=0.01)
+
+
+def test_change_run_wrong_ratio(tmp_path):
+    corner = corner_at(tmp_path)
+    schedule, stop = write_change(tmp_path, ratio_of={**divider.RATIOS, 0b01: 12})
+    counted, settled, _, _, _ = divider.read_change(corner, schedule, stop)
+    assert not counted[0b01] and not settled[0b01]
+    assert all(counted[code] and settled[code] for code in (0b00, 0b10, 0b11))
+
+
+def test_change_run_runt(tmp_path):
+    corner = corner_at(tmp_path)
+    schedule, stop = write_change(tmp_path, runt_in=3)
+    counted, settled, _, _, _ = divider.read_change(corner, schedule, stop)
+    code = schedule[3][1]
+    assert counted[code] and not settled[code]
+    assert all(settled[other] for other in divider.RATIOS if other != code)
+
+
+def test_change_run_missing_record_raises(tmp_path):
+    schedule, stop = divider.change_schedule(divider.CHANGE_CODES, divider.CHANGE_PHASES,
+                                             1 / T_IN)
+    with pytest.raises(spice.SpiceError):
+        divider.read_change(corner_at(tmp_path), schedule, stop)
+
+
+# ---------------------------------------------------------------------------
+# Power-up count, with the simulator replaced by a synthetic record
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code", [0b00, 0b11])
+@pytest.mark.parametrize("case, expected", [("right", True), ("double", False),
+                                            ("plus_two", False), ("runt", False),
+                                            ("narrow", False)])
+def test_count_run(tmp_path, monkeypatch, code, case, expected):
+    ratio = divider.RATIOS[code]
+    built = {"double": 2 * ratio, "plus_two": ratio + 2}.get(case, ratio)
+    high_at = (lambda time, ratio: 1) if case == "narrow" else None
+
+    def fake_simulate(make_deck, name, directory, log):
+        stop = divider.CLOCK_START + (3 * ratio + 8) * T_IN
+        _, _, _, _, rises = divider_record(stop, lambda t: built)
+        extra = []
+        if case == "runt":
+            start = rises[-1] - 2 * T_IN
+            extra = [(start, start + T_IN)]
+        time, vco, q, fb, _ = divider_record(stop, lambda t: built, high_at=high_at,
+                                             extra=extra)
+        write_wrdata(directory / "wave.txt", time, vco, q, fb, np.full_like(time, -5e-5))
+
+    monkeypatch.setattr(divider, "simulate", fake_simulate)
+    assert divider.count_run(corner_at(tmp_path), 1 / T_IN, code, None) is expected

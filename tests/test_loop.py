@@ -1,0 +1,142 @@
+# ---------------------------------------------------------------------------
+# test_loop.py  Closed-form loop and step-trace measures
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from model import loop
+
+
+def integrator(k):
+    return lambda f: k / (2j * np.pi * np.asarray(f, dtype=float))
+
+
+def delayed_integrator(k, delay):
+    return lambda f: integrator(k)(f) * np.exp(-2j * np.pi * np.asarray(f, dtype=float) * delay)
+
+
+# ---------------------------------------------------------------------------
+# Frequency-domain measures
+# ---------------------------------------------------------------------------
+
+def test_first_order_bandwidth():
+    k = 2 * np.pi * 8e6
+    assert loop.bandwidth(integrator(k)) == pytest.approx(8e6, rel=1e-6)
+    assert loop.crossover(integrator(k)) == pytest.approx(8e6, rel=1e-6)
+
+
+def test_bandwidth_doubles_with_gain():
+    k = 2 * np.pi * 5e6
+    assert loop.bandwidth(integrator(2 * k)) == pytest.approx(2 * loop.bandwidth(integrator(k)),
+                                                             rel=1e-6)
+
+
+def test_phase_margin_of_delayed_integrator():
+    # K/s with a delay crosses at K and loses K·delay radians there
+    k = 2 * np.pi * 10e6
+    delay = math.radians(30) / k
+    assert loop.phase_margin(delayed_integrator(k, delay)) == pytest.approx(60.0, abs=1e-4)
+
+
+def test_phase_margin_below_zero():
+    k = 2 * np.pi * 10e6
+    delay = math.radians(120) / k
+    assert loop.phase_margin(delayed_integrator(k, delay)) == pytest.approx(-30.0, abs=1e-4)
+
+
+def test_dual_path_reduces_to_first_order():
+    # huge Cint and tiny Cp leave Ip·R·Kp/(N·s)
+    p = loop.LoopParameters(ip=50e-6, ii=1e-12, r=12e3, cp=1e-21, cint=1.0, kp=1e9, ki=1e9,
+                            n=16, fref=312.5e6, delay=0.0)
+    expected = 50e-6 * 12e3 * 1e9 / 16 / (2 * np.pi)
+    assert loop.bandwidth(loop.open_loop(p)) == pytest.approx(expected, rel=1e-4)
+
+
+def test_zero_and_ripple_pole():
+    p = loop.nominal()
+    assert loop.zero_frequency(p) == pytest.approx(6e-6 * 7e9 / (2 * np.pi * 7.5e-12 * 0.6 * 1e9))
+    assert loop.ripple_pole(p) == pytest.approx(1 / (2 * np.pi * 12e3 * 0.37e-12))
+
+
+@pytest.mark.parametrize("field", ["ip", "kp", "ki", "cint", "n"])
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan")])
+def test_garbled_parameters_raise(field, value):
+    values = dict(ip=50e-6, ii=6e-6, r=12e3, cp=0.37e-12, cint=7.5e-12, kp=1e9, ki=7e9,
+                  n=16, fref=312.5e6)
+    values[field] = value
+    with pytest.raises(ValueError):
+        loop.LoopParameters(**values)
+
+
+def test_bad_pump_code_raises():
+    with pytest.raises(ValueError):
+        loop.pump_currents(8, 3)
+
+
+def test_response_that_never_crosses_raises():
+    with pytest.raises(ValueError):
+        loop.crossover(lambda f: np.full_like(np.asarray(f, dtype=float), 1e3))
+    with pytest.raises(ValueError):
+        loop.bandwidth(lambda f: np.full_like(np.asarray(f, dtype=float), np.nan, dtype=complex))
+
+
+# ---------------------------------------------------------------------------
+# Step response
+# ---------------------------------------------------------------------------
+
+def test_step_error_of_first_order_loop():
+    p = loop.LoopParameters(ip=50e-6, ii=1e-12, r=12e3, cp=1e-21, cint=1.0, kp=1e9, ki=1e9,
+                            n=16, fref=312.5e6, delay=0.0)
+    rate = 50e-6 * 12e3 * 1e9 / 16
+    times = np.linspace(0, 200e-9, 201)
+    error = loop.step_error(p, times, 320.0)
+    assert error == pytest.approx(320.0 * np.exp(-rate * times), abs=0.05)
+
+
+# ---------------------------------------------------------------------------
+# Trace measures
+# ---------------------------------------------------------------------------
+
+def test_settling_of_exponential():
+    times = np.linspace(0, 1e-6, 100001)
+    error = 100.0 * np.exp(-times / 50e-9)
+    assert loop.settling_time(times, error, 2.0, 0.0) == pytest.approx(50e-9 * np.log(50),
+                                                                     abs=2e-11)
+
+
+def test_settling_measured_from_final_value():
+    times = np.linspace(0, 1e-6, 100001)
+    error = 5.0 + 100.0 * np.exp(-times / 50e-9)
+    assert loop.settling_time(times, error, 2.0, 5.0) == pytest.approx(50e-9 * np.log(50),
+                                                                     abs=2e-11)
+
+
+def test_unsettled_trace_raises():
+    times = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        loop.settling_time(times, 10.0 * np.cos(times * 1e8), 2.0, 0.0)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_overshoot_opposite_the_step(sign):
+    times = np.linspace(0, 1e-6, 10001)
+    tau, omega = 100e-9, 2 * np.pi / 400e-9
+    error = sign * 300.0 * np.exp(-times / tau) * np.cos(omega * times)
+    trough = (np.pi - np.arctan(1 / (omega * tau))) / omega
+    expected = -300.0 * np.exp(-trough / tau) * np.cos(omega * trough)
+    assert loop.overshoot(times, error, 0.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_final_error_takes_the_tail():
+    times = np.linspace(0, 1e-6, 1001)
+    error = np.where(times < 0.9e-6, 50.0, -1.5)
+    assert loop.final_error(times, error, 64e-9) == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("error", [np.array([1.0, np.nan, 0.0]), np.array([1.0, 0.0])])
+def test_garbled_trace_raises(error):
+    with pytest.raises(ValueError):
+        loop.overshoot(np.array([0.0, 1.0, 2.0]), error, 0.0)

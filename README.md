@@ -1,0 +1,68 @@
+# Tarvik
+
+Tarvik is a clock-generator IP for a system on chip, on ASAP7 low-threshold FinFETs at 0.7 V ±5 % from −40 to 125 °C. It is an integer-N dual-path charge-pump PLL that multiplies a 312.5 MHz reference by 8, 10, 12 or 16 to give 2.5, 3.125, 3.75 or 5.0 GHz. A proportional pump drives the fast input of a five-stage current-starved ring through a small RC, and an integral pump charges a capacitor that sets the ring's slow input. A 4-bit band bank sets the ring's base current, and two reference-clocked comparators on the integral node let the logic pick the band at start-up and flag a loss of lock. The ring, its bands, both control inputs and both pumps take their current from one reference of 0.25 vdd across a resistor, so the ring's frequency goes as 1/(R·C) and holds over temperature.
+
+```
+             +-----+  up/upb  +---------+ vprop  +--------------------+
+ ref ------->|     |--------->| cp_prop |------->|                    |   +--------+
+             | pfd |  dn/dnb  +---------+        |  vco  (5 stages,   |-->| outbuf |--> clkout
+       +---->|     |--------->| cp_int  |------->|  prop + int input, |   +--------+
+       |     +-----+          +---------+  vint  |  4-bit band bank)  |
+       |                           |   |         +--------------------+
+       |  fb  +---------+  +------+|   |                   | vco_out
+       +------| counter |<-| div2 |<---(---------------------+
+              | /4 5 6 8|  +------+|   |
+              +---------+          |   +--> comp_high, comp_low (clk = ref)
+                  ^ ratio          |               | above, below
+  bias: beta multiplier, vdd/R reference, vmid buffer, window ladder
+```
+
+## 1. Pins
+
+The analog core is the subcircuit `pll` in circuits/pll.sp. The following table gives its pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V ±5 % |
+| ref | input | 312.5 MHz reference |
+| ratio1, ratio0 | input | divide ratio code: 00, 01, 10, 11 for N = 8, 10, 12, 16 |
+| band3 to band0 | input | oscillator band, 0 to 15 |
+| pcode2 to pcode0 | input | proportional pump code, Ip = (code + 1) × 6.25 µA |
+| icode2 to icode0 | input | integral pump code, Ii = (code + 1) × 0.75 µA |
+| preset | input | ties the integral node to vmid |
+| settle | input | bypasses the ring's bias filter after enable |
+| wide | input | selects the lock window (0.30 to 0.70 vdd) over the search window (0.42 to 0.58 vdd) |
+| above, below | output | comparator window on the integral node, clocked by ref |
+| clkout | output | 2.5 to 5.0 GHz into four INVx8 inputs and 4 fF |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Set-up
+
+Two commands do all the set-up on a fresh machine. The first runs the main job, the closed transistor loop locking at 5.0 GHz at the typical corner, which prints its figures and writes doc/plots/lock_transient.png. The second builds what needs building and runs the tests and the whole sign-off.
+
+```
+bash .ci/run            # installs the packages, then runs: make test
+make run                # main job: transistor loop at tt
+make test               # model build, pytest, signoff run signoff/tarvik.toml
+```
+
+`make BENCH CORNER=ss` runs one bench at one corner (vco_range, bias, comparator, pump, divider, loop), and `make model` runs the behavioural loop.
+
+The project needs ngspice 45 with OSDI, OpenVAF, the ASAP7 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off tool. `signoff run signoff/tarvik.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met yet, which CI prints.
+
+## 4. Contents
+
+The following table gives the layout of the repository.
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit per block, and the top level pll.sp |
+| benches/ | command benches, one per measurement, run by signoff |
+| model/ | behavioural loop (Verilog-A oscillator, XSPICE detector) and the closed-form loop |
+| tarvik/ | simulator driver and measurement code |
+| tests/ | unit tests of the measurement code and the loop equations |
+| doc/ | datasheet, design review table, design failure notes and plots |
+| signoff/ | sign-off configuration, the specification's limits and the pending list |
