@@ -31,7 +31,7 @@ CYCLES          = 10            # transistor run, reference cycles
 KICK_CYCLE      = 5             # its reference edge that is advanced
 KICK_FRACTION   = 0.01          # by this share of Tref
 PROBE_NS        = 2.5           # finds the first divided edge of a transistor run
-STEP_PS         = 2.0           # transistor runs; the comparators need 2 ps or less
+STEP_PS         = 1.5           # transistor runs; the dividers need 1.5 ps or less
 EDGE_PS         = 20            # reference edges
 RAMP_PS         = 100           # supply ramp of the dividers' own run
 SOURCE_OHM      = 200           # reference driver impedance
@@ -136,12 +136,12 @@ def clock_load(directory):
 # Initial state of a transistor run
 # ---------------------------------------------------------------------------
 # The whole loop has no operating point that ngspice finds: the latches of
-# div2 and the counter leave gmin and source stepping without a solution.
-# Every node is therefore given by .ic, which clamps it during the operating
-# point and lets it go at the first step. The blocks other than the dividers
-# come from their own operating point with vint, vprop and fb held, and the
-# dividers from a short run of their own that ends with the clock low, as the
-# ring's output is when one ring node is held low.
+# div2, the counter and the comparators leave gmin and source stepping without
+# a solution. Every node is therefore given by .ic, which clamps it during the
+# operating point and lets it go at the first step. The other blocks come from
+# their own operating point with vint, vprop and fb held, and the latching
+# blocks from short clocked runs of their own that end with the clock low, as
+# the ring's output and the reference are at the start.
 STATE_BLOCKS = """\
 Xbias    vdd 0 wide nbias pbias nref vmid vth_high vth_low                      bias
 Xpfd     vdd 0 ref fb up upb dn dnb                                             pfd
@@ -149,8 +149,6 @@ Xcpprop  vdd 0 nref up upb dn dnb pcode0 pcode1 pcode2 vmid vprop               
 Xcpint   vdd 0 nref up upb dn dnb icode0 icode1 icode2 preset vmid vint         cp_int
 Xvco     vdd 0 nref settle vprop vint vmid band0 band1 band2 band3 vco_out      vco
 Xoutbuf  vdd 0 vco_out clkout                                                   outbuf
-Xcomphi  vdd 0 ref vint vth_high above                                          comp_high
-Xcomplo  vdd 0 ref vth_low vint below                                           comp_low
 """
 HELD_NETS = {"vdd", "wide", "settle", "preset", "ref", "fb", "ratio0", "ratio1"}
 
@@ -181,35 +179,30 @@ def read_operating_point(path, last=False):
     return nodes
 
 
-def divider_state(corner):
-    """Node voltages of div2 and the counter after a few clocks, ending with
-    the clock low as the ring's output is at the operating point. The supply
-    ramps from 0 V, because the latches have no operating point of their own
-    at full supply."""
+def clocked_state(corner, name, clock_net, hertz, cycles, circuit, owned):
+    """Node voltages of latching blocks after CYCLES clocks on CLOCK_NET,
+    ending with the clock low as it is at the loop's operating point. The
+    supply ramps from 0 V, because the latches have no operating point of
+    their own at full supply. Only nets of the OWNED instances and outputs
+    are kept."""
     vdd = corner.vdd
-    name = "dividers"
-    period = 1.0 / (TARGET_GHZ * 1e9)
+    period = 1.0 / hertz
     points = [(0.0, 0.0)]
-    for k in range(2 * RATIO):
+    for k in range(cycles):
         rise = RAMP_PS * 2e-12 + (k + 0.5) * period
         points += [(rise, 0.0), (rise + EDGE_PS * 1e-12, vdd),
                    (rise + 0.5 * period, vdd), (rise + 0.5 * period + EDGE_PS * 1e-12, 0.0)]
-    stop_ns = (points[-1][0] + period) * 1e9
+    stop_ns = (points[-1][0] + 0.25 * period) * 1e9
     clock = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
     deck = f"""* loop {name}
 {spice.preamble(corner)}
 .options method=trap
 Vdd      vdd      0  PWL(0 0 {RAMP_PS}p {vdd:.4f})
-Vclock   vco_out  0  PWL({clock})
-Vratio1  ratio1   0  {RATIO_BITS[0] * vdd:.4f}
-Vratio0  ratio0   0  {RATIO_BITS[1] * vdd:.4f}
-Xdiv2    vdd 0 vco_out div_q div_qb            div2
-Xcounter vdd 0 div_q ratio0 ratio1 fb          counter
-Cwfb     fb       0  {{1f*wire_scale}}
-
+Vclock   {clock_net:<8} 0  PWL({clock})
+{circuit}
 .control
 set filetype=ascii
-tran 1p {stop_ns:.4f}n 0 1p
+tran {STEP_PS}p {stop_ns:.4f}n 0 {STEP_PS}p
 write {name}.raw
 echo tarvik_run_complete
 .endc
@@ -217,8 +210,37 @@ echo tarvik_run_complete
 """
     spice.run(deck, name, corner.directory / name)
     nodes = read_operating_point(corner.directory / name / f"{name}.raw", last=True)
+    prefixes = tuple(f"{instance}." for instance in owned["instances"])
     return {node: value for node, value in nodes.items()
-            if node.startswith(("xdiv2.", "xcounter.")) or node in ("div_q", "div_qb", "fb")}
+            if node.startswith(prefixes) or node in owned["nets"]}
+
+
+def divider_state(corner):
+    """div2 and the counter, clocked as by the ring at 5.0 GHz."""
+    vdd = corner.vdd
+    circuit = f"""Vratio1  ratio1   0  {RATIO_BITS[0] * vdd:.4f}
+Vratio0  ratio0   0  {RATIO_BITS[1] * vdd:.4f}
+Xdiv2    vdd 0 vco_out div_q div_qb            div2
+Xcounter vdd 0 div_q ratio0 ratio1 fb          counter
+Cwfb     fb       0  {{1f*wire_scale}}
+"""
+    return clocked_state(corner, "dividers", "vco_out", TARGET_GHZ * 1e9, 2 * RATIO, circuit,
+                         {"instances": ("xdiv2", "xcounter"), "nets": ("div_q", "div_qb", "fb")})
+
+
+def comparator_state(corner, vint):
+    """Both comparators, clocked by the reference with the search window."""
+    vdd = corner.vdd
+    circuit = f"""Vint     vint     0  {vint:.6f}
+Vthhigh  vth_high 0  {0.58 * vdd:.6f}
+Vthlow   vth_low  0  {0.42 * vdd:.6f}
+Xcomphi  vdd 0 ref vint vth_high above         comp_high
+Xcomplo  vdd 0 ref vth_low vint below          comp_low
+Cwabove  above    0  {{1f*wire_scale}}
+Cwbelow  below    0  {{1f*wire_scale}}
+"""
+    return clocked_state(corner, "comparators", "ref", REF_HZ, 3, circuit,
+                         {"instances": ("xcomphi", "xcomplo"), "nets": ("above", "below")})
 
 
 def initial_state(corner, name, band, vint, vprop):
@@ -250,6 +272,7 @@ echo tarvik_run_complete
     held = HELD_NETS | {net for net in nodes if re.fullmatch(r"(band|pcode|icode)\d", net)}
     nodes = {node: value for node, value in nodes.items() if node not in held}
     nodes.update(divider_state(corner))
+    nodes.update(comparator_state(corner, vint))
     return "\n".join(f".ic v(xpll.{node})={value:.6g}" for node, value in nodes.items())
 
 

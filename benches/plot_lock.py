@@ -31,7 +31,9 @@ def main(run_directory, plot):
     upper.plot(time_ns, error_ps, color="tab:blue", lw=1.0, marker=".", ms=2,
                label="fb − ref at the PFD")
     upper.set_ylabel("phase error (ps)")
-    upper.set_title("Phase step of 0.1 Tref at 5.0 GHz, N = 16, tt, schematic", fontsize=10)
+    upper.set_title("Phase step of 0.1 Tref, 5.0 GHz, N = 16, tt: settling run\n"
+                    "(transistor bias, detector and pumps; fitted behavioural ring and dividers)",
+                    fontsize=9)
     upper.grid(True, lw=0.4)
     upper.legend(fontsize=8)
 
