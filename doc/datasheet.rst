@@ -153,10 +153,10 @@ budget there; the other corners stay within it. The ring draws 725 µA
 --------------
 
 The whole loop on transistors does not fit the time of a sign-off run. At tt
-it simulates at about 20 s of CPU per nanosecond with the 2 ps step that
-the comparators and dividers need, so the 500 ns of the phase-step run take
-close to three hours. The loop bench therefore takes the two-run form at
-every corner.
+it simulates at about 20 s of CPU per nanosecond with a 2 ps step, and the
+dividers need 1.5 ps at ff, so the 500 ns of the phase-step run take several
+hours (section 4.2). The loop bench therefore takes the two-run form at every
+corner.
 
 - The operating point is measured first: the band whose frequency at vmid is
   nearest 5.0 GHz, and Ki and Kp there from ±10 mV steps.
@@ -179,12 +179,74 @@ and its correction has the right sign. The comparators are not in the
 settling run, since they do not act on the loop while the logic holds the
 band.
 
-LOOP_RESULTS
+The following table gives the loop bench's figures at each corner, from one
+``signoff run signoff/tarvik.toml`` on a clean clone. Static phase error and
+settling come from the settling run, the rest from the transistor run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, Ki, Kp at 5.0 GHz (GHz/V)
+     - 8, 6.94, 1.05
+     - 11, 5.41, 0.82
+     - 6, 7.95, 1.23
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - Static phase error (ps)
+     - 1.74
+     - 4.03
+     - 0.002
+   * - Settling to 2 ps after 0.1 Tref (ns)
+     - 381.8
+     - 442.6
+     - 276.2
+   * - Ring periods in each divided period
+     - 16
+     - 16
+     - 16
+   * - Error jump at the advance, and 5 cycles later (ps)
+     - 29.6, 6.8
+     - 30.2, 12.7
+     - 31.0, 8.9
+   * - Reference spur (dBc)
+     - −54.7
+     - −58.7
+     - −55.6
+   * - Power (mW)
+     - 0.849
+     - 0.714
+     - 1.084
+   * - clkout duty cycle (%)
+     - 49.8
+     - 49.3
+     - 50.1
+
+The spur is read from the ring's output over the four steady reference
+cycles ahead of the advance, with a Hann window. These runs are noiseless, so
+they give no random jitter.
+
+The loop bench takes 23 to 28 minutes of wall time per corner on a loaded
+8-core machine, and the whole sign-off run took 34.5 minutes there. The
+operating-point search, the settling run and the transistor run take about
+3, 11 and 17 minutes of CPU each at tt.
 
 4.2 Whole transistor run
 ------------------------
 
-WHOLE_RESULTS
+``make loop-whole`` runs the whole loop on transistors at tt from the same
+0.1 Tref phase step for 500 ns. A 10 ns run of the same deck at tt, started
+from its clamped initial state, took 196 s of CPU at a 2 ps step, which is
+20 s per nanosecond, so the whole run needs about 2.7 hours of CPU at 2 ps
+and about 3.6 hours at the 1.5 ps that the dividers need at ff. One whole run
+at tt with a 2 ps step was started and stopped unfinished after about an hour
+of CPU, so no whole-run result is recorded yet.
 
 5. Model
 ========
