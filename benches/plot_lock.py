@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# plot_lock.py  Lock-transient plot of the transistor loop
+# plot_lock.py  Lock-transient plot of the loop bench's settling run
 # ---------------------------------------------------------------------------
 
 import sys

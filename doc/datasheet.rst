@@ -232,10 +232,11 @@ The spur is read from the ring's output over the four steady reference
 cycles ahead of the advance, with a Hann window. These runs are noiseless, so
 they give no random jitter.
 
-The loop bench takes 23 to 28 minutes of wall time per corner on a loaded
-8-core machine, and the whole sign-off run took 34.5 minutes there. The
-operating-point search, the settling run and the transistor run take about
-3, 11 and 17 minutes of CPU each at tt.
+In the sign-off run on a clean clone on 8 cores the loop bench took at most
+21.5 minutes of wall time per corner, and the whole of ``bash .ci/run`` took
+26.9 minutes. At tt the settling run takes about 11 minutes of CPU, and the
+transistor run, which goes on beside it, most of the rest of the bench's
+30 minutes of CPU.
 
 4.2 Whole transistor run
 ------------------------
@@ -245,7 +246,7 @@ operating-point search, the settling run and the transistor run take about
 from its clamped initial state, took 196 s of CPU at a 2 ps step, which is
 20 s per nanosecond, so the whole run needs about 2.7 hours of CPU at 2 ps
 and about 3.6 hours at the 1.5 ps that the dividers need at ff. One whole run
-at tt with a 2 ps step was started and stopped unfinished after about an hour
+at tt with a 2 ps step was started and stopped unfinished after 53 minutes
 of CPU, so no whole-run result is recorded yet.
 
 5. Model

@@ -66,15 +66,14 @@ The plots in doc/plots are generated and committed with their generators: tuning
 
 ## 3. Set-up
 
-Two commands do all the set-up on a fresh machine. The first runs the main job, the closed transistor loop locking at 5.0 GHz at the typical corner, which prints its figures and writes doc/plots/lock_transient.png. The second builds what needs building and runs the tests and the whole sign-off.
+Two commands do all the set-up on a fresh machine. The first installs the packages that the project uses, builds the behavioural oscillator and runs the tests and the whole sign-off (it is what CI runs, and it ends in `make test`). The second runs the main job, the closed transistor loop locking at 5.0 GHz at the typical corner, which prints its figures and writes doc/plots/lock_transient.png.
 
 ```
-bash .ci/run            # installs the packages, then runs: make test
-make run                # main job: transistor loop at tt
-make test               # model build, pytest, signoff run signoff/tarvik.toml
+bash .ci/run            # tests: packages, model build, pytest, signoff run signoff/tarvik.toml
+make run                # main job: transistor loop at tt, about 20 minutes
 ```
 
-`make BENCH CORNER=ss` runs one bench at one corner (vco_range, bias, comparator, pump, divider, loop), and `make model` runs the behavioural loop.
+`make BENCH CORNER=ss` runs one bench at one corner (vco_range, bias, comparator, pump, divider, loop), `make model` runs the behavioural loop, and `make loop-whole` runs the whole loop on transistors from the phase step at tt, which takes several hours (datasheet, section 4.2).
 
 The project needs ngspice 45 with OSDI, OpenVAF, the ASAP7 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off tool. `signoff run signoff/tarvik.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met yet, which CI prints.
 
