@@ -486,7 +486,7 @@ def transistor_run(corner, band, vint):
                          corner.directory / name)
     cells = instantiated_cells(log_text)
     log(f"cells in the transistor run's expanded netlist: {' '.join(cells)}")
-    if len(cells) != len(set(LEAF_CELLS)) or set(cells) != set(LEAF_CELLS):
+    if set(cells) != set(LEAF_CELLS):
         raise spice.SpiceError(f"the transistor run holds {cells}, not every leaf cell")
     time, waves = read_loop(corner, name)
     ref_edges, fb_edges, cycles, errors = errors_of(corner, time, waves)

@@ -69,9 +69,11 @@ The plots in doc/plots are generated and committed with their generators: tuning
 Two commands do all the set-up on a fresh machine. The first installs the packages that the project uses, builds the behavioural oscillator and runs the tests and the whole sign-off (it is what CI runs, and it ends in `make test`). The second runs the main job, the closed transistor loop locking at 5.0 GHz at the typical corner, which prints its figures and writes doc/plots/lock_transient.png.
 
 ```
-bash .ci/run            # tests: packages, model build, pytest, signoff run signoff/tarvik.toml
+bash .ci/run            # tests: packages, then the test command, make test
 make run                # main job: transistor loop at tt, about 20 minutes
 ```
+
+The test command is `make test`, which builds the behavioural oscillator, runs pytest and runs `signoff run signoff/tarvik.toml` whole.
 
 `make BENCH CORNER=ss` runs one bench at one corner (vco_range, bias, comparator, pump, divider, loop), `make model` runs the behavioural loop, and `make loop-whole` runs the whole loop on transistors from the phase step at tt, which takes several hours (datasheet, section 4.2).
 
