@@ -232,9 +232,9 @@ The spur is read from the ring's output over the four steady reference
 cycles ahead of the advance, with a Hann window. These runs are noiseless, so
 they give no random jitter.
 
-In the sign-off run on a clean clone on 8 cores the loop bench took at most
-21.5 minutes of wall time per corner, and the whole of ``bash .ci/run`` took
-26.9 minutes. At tt the settling run takes about 11 minutes of CPU, and the
+In two sign-off runs on clean clones on 8 cores the loop bench took at most
+21.5 and 24.6 minutes of wall time per corner, and the whole of
+``bash .ci/run`` took 26.9 and 30.7 minutes, with the same figures. At tt the settling run takes about 11 minutes of CPU, and the
 transistor run, which goes on beside it, most of the rest of the bench's
 30 minutes of CPU.
 
