@@ -36,6 +36,23 @@ Cwabove  above    vss {1f*wire_scale}
 Cwbelow  below    vss {1f*wire_scale}
 Cwref    ref      vss {1f*wire_scale}
 
+* control nets from the logic
+Cwwide   wide     vss {1f*wire_scale}
+Cwsettle settle   vss {1f*wire_scale}
+Cwpreset preset   vss {1f*wire_scale}
+Cwband0  band0    vss {1f*wire_scale}
+Cwband1  band1    vss {1f*wire_scale}
+Cwband2  band2    vss {1f*wire_scale}
+Cwband3  band3    vss {1f*wire_scale}
+Cwratio0 ratio0   vss {1f*wire_scale}
+Cwratio1 ratio1   vss {1f*wire_scale}
+Cwpcode0 pcode0   vss {1f*wire_scale}
+Cwpcode1 pcode1   vss {1f*wire_scale}
+Cwpcode2 pcode2   vss {1f*wire_scale}
+Cwicode0 icode0   vss {1f*wire_scale}
+Cwicode1 icode1   vss {1f*wire_scale}
+Cwicode2 icode2   vss {1f*wire_scale}
+
 * clock outputs and bias lines
 Cwvco    vco_out  vss {2f*wire_scale}
 Cwclk    clkout   vss {2f*wire_scale}
