@@ -15,17 +15,23 @@ from tarvik import measure, spice
 BANDS          = 16
 WINDOW_LOW     = 0.42          # search window, fraction of vdd
 WINDOW_HIGH    = 0.58
+LOCK_LOW       = 0.30          # lock window, fraction of vdd
+LOCK_HIGH      = 0.70
+SEARCH_LEVELS  = (WINDOW_LOW, 0.5, WINDOW_HIGH)
+LOCK_LEVELS    = (LOCK_LOW, 0.36, WINDOW_LOW, 0.5, WINDOW_HIGH, 0.64, LOCK_HIGH)
+EXTREMES       = (-40.0, 125.0)
 GAIN_STEP      = 0.010         # V, either side of the operating point
 TARGETS_GHZ    = {8: 2.5, 10: 3.125, 12: 3.75, 16: 5.0}
-REFERENCE_TEMP = 25.0
+NOT_REACHED_MV = -1000.0       # drift margin of a band that never reaches its frequency
 WORKERS        = 2
 
 START_NS       = 0.5           # ring start-up before the first window
-SETTLE_NS      = 0.2           # after each step of vint or vprop
+SETTLE_NS      = 0.3           # after a step of GAIN_STEP or less
+SETTLE_NS_PER_V = 16.0         # added per volt of the largest step in a run
 PERIODS        = 3             # whole periods measured per window
 EDGE_PS        = 20            # vint and vprop steps
 STEPS          = 50            # time steps a cycle at the fastest expected rate
-LONGEST_STEP   = 4.0           # ps
+LONGEST_STEP   = 8.0           # ps
 SLOW_SHARE     = 0.7           # slowest expected share of the band plan
 FAST_SHARE     = 1.3           # fastest expected share of the band plan
 
@@ -42,9 +48,16 @@ def planned_ghz(band, fraction):
     return 1.7 + 0.35 * band + 7.0 * 0.7 * (fraction - WINDOW_LOW)
 
 
-def schedule(windows, slowest_ghz):
+def settle_for(levels, offsets):
+    """Settling time in ns after each step, from the largest step of vint
+    or vprop in the run."""
+    steps = [abs(b - a) for series in (levels, offsets) for a, b in zip(series, series[1:])]
+    return SETTLE_NS + SETTLE_NS_PER_V * max(steps, default=0.0)
+
+
+def schedule(windows, slowest_ghz, settle_ns=SETTLE_NS):
     """Window start and stop times in ns for a list of held levels."""
-    length = SETTLE_NS + (PERIODS + 1) / (SLOW_SHARE * slowest_ghz)
+    length = settle_ns + (PERIODS + 1) / (SLOW_SHARE * slowest_ghz)
     spans = []
     time = START_NS
     for _ in windows:
@@ -63,8 +76,8 @@ def pwl(levels, spans):
 
 
 def build_deck(corner, name, band, vint_levels, vprop_offsets, fastest_ghz,
-               slowest_ghz, temp=None):
-    spans, stop_ns = schedule(vint_levels, slowest_ghz)
+               slowest_ghz, temp=None, settle_ns=SETTLE_NS):
+    spans, stop_ns = schedule(vint_levels, slowest_ghz, settle_ns)
     step_ps = min(LONGEST_STEP, 1e3 / (FAST_SHARE * fastest_ghz * STEPS))
     bits = [(band >> k) & 1 for k in range(4)]
     band_sources = "\n".join(
@@ -116,12 +129,12 @@ echo tarvik_run_complete
     return deck, spans
 
 
-def window_results(corner, directory, name, spans):
+def window_results(corner, directory, name, spans, settle_ns=SETTLE_NS):
     """Frequency in GHz and vco supply current in uA for each window."""
     time, (out, current) = spice.read_wrdata(directory / f"{name}.dat")
     results = []
     for start, stop in spans:
-        inside = (time >= (start + SETTLE_NS) * 1e-9) & (time <= stop * 1e-9)
+        inside = (time >= (start + settle_ns) * 1e-9) & (time <= stop * 1e-9)
         if np.count_nonzero(inside) < 2:
             raise spice.SpiceError(f"{name}: window at {start:.2f} ns holds no data")
         window_time, window_out = time[inside], out[inside]
@@ -141,13 +154,14 @@ def simulate(corner, runs):
     jobs, layout = [], {}
     for name, band, levels, offsets, fastest, slowest, temp in runs:
         directory = corner.directory / name
+        settle = settle_for(levels, offsets)
         deck, spans = build_deck(corner, name, band, levels, offsets, fastest,
-                                 slowest, temp)
+                                 slowest, temp, settle)
         jobs.append((deck, name, directory))
-        layout[name] = (directory, spans)
+        layout[name] = (directory, spans, settle)
     spice.run_many(jobs, WORKERS)
-    return {name: window_results(corner, directory, name, spans)
-            for name, (directory, spans) in layout.items()}
+    return {name: window_results(corner, directory, name, spans, settle)
+            for name, (directory, spans, settle) in layout.items()}
 
 
 # ---------------------------------------------------------------------------
@@ -175,23 +189,95 @@ def vint_for(target_ghz, fractions, frequencies, vdd):
 
 
 # ---------------------------------------------------------------------------
+# Lock window: gain flatness and drift margin
+# ---------------------------------------------------------------------------
+def _curve(fractions, frequencies):
+    levels = np.asarray(fractions, dtype=float)
+    ghz = np.asarray(frequencies, dtype=float)
+    if levels.ndim != 1 or levels.shape != ghz.shape or levels.size < 2:
+        raise spice.SpiceError(f"{levels.size} levels but {ghz.size} frequencies")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(ghz))):
+        raise spice.SpiceError("a level or a frequency is not finite")
+    if np.any(np.diff(levels) <= 0):
+        raise spice.SpiceError("levels do not rise")
+    if np.any(np.diff(ghz) <= 0):
+        raise spice.SpiceError("frequency does not rise with vint")
+    return levels, ghz
+
+
+def ki_ratios(fractions, frequencies):
+    """Slope of each segment of a band's curve over the slope between the
+    search window's edges."""
+    levels, ghz = _curve(fractions, frequencies)
+    edges = [np.flatnonzero(np.isclose(levels, edge)) for edge in (WINDOW_LOW, WINDOW_HIGH)]
+    if any(found.size != 1 for found in edges):
+        raise spice.SpiceError("the curve does not hold both edges of the search window")
+    low, high = edges[0][0], edges[1][0]
+    middle = (ghz[high] - ghz[low]) / (levels[high] - levels[low])
+    return np.diff(ghz) / np.diff(levels) / middle
+
+
+def level_reaching(target_ghz, fractions, frequencies):
+    """Fraction of vdd at which a band's curve reaches TARGET_GHZ, by linear
+    interpolation between its points, or None when it never does."""
+    levels, ghz = _curve(fractions, frequencies)
+    if not np.isfinite(target_ghz):
+        raise spice.SpiceError("target frequency is not finite")
+    if target_ghz < ghz[0] or target_ghz > ghz[-1]:
+        return None
+    return float(np.interp(target_ghz, ghz, levels))
+
+
+def drift_margin_mv(start, other, fractions, vdd):
+    """Least distance in mV between the lock window's taps and the vint that
+    holds, at the other temperature, the frequency that START gives at
+    either edge of the search window. START and OTHER are one band's
+    frequencies at FRACTIONS (which span the lock window) at the start
+    temperature and at the other one."""
+    levels, _ = _curve(fractions, start)
+    if levels[0] > LOCK_LOW + 1e-9 or levels[-1] < LOCK_HIGH - 1e-9:
+        raise spice.SpiceError("the levels do not span the lock window")
+    margins = []
+    for edge in (WINDOW_LOW, WINDOW_HIGH):
+        held = float(np.interp(edge, levels, start))
+        level = level_reaching(held, fractions, other)
+        if level is None or not LOCK_LOW <= level <= LOCK_HIGH:
+            margins.append(NOT_REACHED_MV)
+        else:
+            margins.append(1e3 * vdd * min(level - LOCK_LOW, LOCK_HIGH - level))
+    return min(margins)
+
+
+def drift_bands(lows, highs, targets):
+    """Bands whose search window holds one of TARGETS."""
+    lows, highs = np.asarray(lows, dtype=float), np.asarray(highs, dtype=float)
+    if lows.shape != highs.shape or not np.all(np.isfinite(lows) & np.isfinite(highs)):
+        raise spice.SpiceError("band edges are missing or not finite")
+    return [band for band in range(lows.size)
+            if any(lows[band] <= target <= highs[band] for target in targets)]
+
+
+def other_extreme(temp):
+    """The temperature extreme farther from TEMP."""
+    cold, hot = EXTREMES
+    return hot if abs(temp - cold) < abs(temp - hot) else cold
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 def main():
     corner = spice.corner_from_env()
     vdd = corner.vdd
-    fractions = (WINDOW_LOW, 0.5, WINDOW_HIGH)
-    levels = [f * vdd for f in fractions]
+    other = other_extreme(corner.temp)
 
-    # band sweep at this temperature
+    # every band across the search window here, and at vmid at the other extreme
     runs = []
     for band in range(BANDS):
-        runs.append((f"band{band:02d}", band, levels, [0.0] * 3,
+        runs.append((f"band{band:02d}", band, [f * vdd for f in SEARCH_LEVELS], [0.0] * 3,
                      planned_ghz(band, WINDOW_HIGH), planned_ghz(band, WINDOW_LOW), None))
-    if abs(corner.temp - REFERENCE_TEMP) > 0.5:
-        for band in range(BANDS):
-            runs.append((f"ref{band:02d}", band, [0.5 * vdd], [0.0],
-                         planned_ghz(band, 0.5), planned_ghz(band, 0.5), REFERENCE_TEMP))
+        runs.append((f"far{band:02d}", band, [0.5 * vdd], [0.0],
+                     planned_ghz(band, 0.5), planned_ghz(band, 0.5), other))
     sweep = simulate(corner, runs)
 
     table = np.array([[ghz for ghz, _ in sweep[f"band{band:02d}"]] for band in range(BANDS)])
@@ -206,35 +292,64 @@ def main():
     emit("fmin_ghz", lows[0])
     emit("fmax_ghz", highs[-1])
     emit("overlap_pct", measure.overlap_pct(lows, highs))
-    # drift against the same band at 25 C, so it reads zero at 25 C
-    for band in range(BANDS):
-        reference = (sweep[f"ref{band:02d}"][0][0] if f"ref{band:02d}" in sweep
-                     else table[band, 1])
-        emit(f"drift_ghz_b{band:02d}", table[band, 1] - reference)
 
-    # gains at each ratio's operating point
+    # frozen-band drift from -40 to 125 C at vmid
+    hotter = corner.temp > other
+    for band in range(BANDS):
+        here, there = table[band, 1], sweep[f"far{band:02d}"][0][0]
+        emit(f"drift_ghz_b{band:02d}", here - there if hotter else there - here)
+
+    # operating point of each ratio
     points = {}
     for ratio, target in TARGETS_GHZ.items():
         candidates = []
         for band in range(BANDS):
             if table[band, 0] <= target <= table[band, 2]:
-                candidates.append((abs(vint_for(target, fractions, table[band], vdd) - 0.5 * vdd), band))
+                level = vint_for(target, SEARCH_LEVELS, table[band], vdd)
+                candidates.append((abs(level - 0.5 * vdd), band, level))
         if not candidates:
             raise spice.SpiceError(f"no band reaches {target} GHz inside the search window")
-        _, band = min(candidates)
-        points[ratio] = (band, vint_for(target, fractions, table[band], vdd))
+        _, band, level = min(candidates)
+        points[ratio] = (band, level)
 
+    # lock window at both extremes for the bands that hold a target, and gains
+    held = drift_bands(lows, highs, TARGETS_GHZ.values())
+    log(f"bands holding a target at {corner.temp:g} C: {held}")
+    lock = [f * vdd for f in LOCK_LEVELS]
     runs = []
+    for band in held:
+        fastest, slowest = planned_ghz(band, LOCK_HIGH), planned_ghz(band, LOCK_LOW)
+        runs.append((f"lock{band:02d}", band, lock, [0.0] * len(lock), fastest, slowest, None))
+        runs.append((f"lockfar{band:02d}", band, lock, [0.0] * len(lock), fastest, slowest,
+                     other))
     for ratio, (band, vint) in points.items():
         target = TARGETS_GHZ[ratio]
         runs.append((f"gain_n{ratio:02d}", band,
                      [vint, vint + GAIN_STEP, vint - GAIN_STEP, vint, vint],
                      [0.0, 0.0, 0.0, GAIN_STEP, -GAIN_STEP],
                      target * 1.1, target * 0.9, None))
-    gains = simulate(corner, runs)
+    detail = simulate(corner, runs)
+
+    ratios, margins = [], []
+    for band in held:
+        start = [ghz for ghz, _ in detail[f"lock{band:02d}"]]
+        far = [ghz for ghz, _ in detail[f"lockfar{band:02d}"]]
+        band_ratios = [ki_ratios(LOCK_LEVELS, start), ki_ratios(LOCK_LEVELS, far)]
+        margin = drift_margin_mv(start, far, LOCK_LEVELS, vdd)
+        log(f"band {band:2d} lock window: " + "  ".join(f"{f:6.3f}" for f in start)
+            + f" GHz here, " + "  ".join(f"{f:6.3f}" for f in far) + f" GHz at {other:g} C")
+        log(f"band {band:2d} Ki over its mid value: "
+            + "  ".join(f"{r:5.2f}" for r in np.concatenate(band_ratios))
+            + f", drift margin {margin:.1f} mV")
+        ratios.extend(band_ratios)
+        margins.append(margin)
+    ratios = np.concatenate(ratios)
+    emit("ki_ratio_min", ratios.min())
+    emit("ki_ratio_max", ratios.max())
+    emit("drift_margin_mv", min(margins))
 
     for ratio, (band, vint) in points.items():
-        (f0, supply), (fi_up, _), (fi_down, _), (fp_up, _), (fp_down, _) = gains[f"gain_n{ratio:02d}"]
+        (f0, supply), (fi_up, _), (fi_down, _), (fp_up, _), (fp_down, _) = detail[f"gain_n{ratio:02d}"]
         emit(f"band_n{ratio:02d}", band)
         emit(f"vint_v_n{ratio:02d}", vint)
         emit(f"freq_ghz_n{ratio:02d}", f0)

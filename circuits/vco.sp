@@ -44,14 +44,6 @@ Cfilt   nfilt vss   {1p*cap_scale}
 Nbyn    nref  settle  nfilt vss nmos_lvt l=20n nfin=4  $ bypass, about 20 kohm
 Nbyp    nref  settleb nfilt vdd pmos_lvt l=20n nfin=4  $ bypass, about 20 kohm
 
-* base current, six units
-Xfix1   vdd vss pctl vdd nfilt vco_unit
-Xfix2   vdd vss pctl vdd nfilt vco_unit
-Xfix3   vdd vss pctl vdd nfilt vco_unit
-Xfix4   vdd vss pctl vdd nfilt vco_unit
-Xfix5   vdd vss pctl vdd nfilt vco_unit
-Xfix6   vdd vss pctl vdd nfilt vco_unit
-
 * band bank, binary weights of repeated units
 Xb0u1   vdd vss pctl band0 nfilt vco_unit
 Xb1u1   vdd vss pctl band1 nfilt vco_unit
@@ -70,19 +62,68 @@ Xb3u7   vdd vss pctl band3 nfilt vco_unit
 Xb3u8   vdd vss pctl band3 nfilt vco_unit
 
 * tail bias
-* The pair tails are single devices so that the vint side keeps its current
-* down to 0.42 vdd at 0.665 V, where a stacked unit would leave saturation.
 Xtail   vdd vss ptail vdd nfilt vco_unit
-Ntp     ptail ptail vdd  vdd pmos_lvt l=20n nfin=8     $ local diode
+Ntp     ptail ptail vdd  vdd pmos_lvt l=20n nfin=8     $ local diode, 1.25 uA per fin
 Ntc     ntail ptail vdd  vdd pmos_lvt l=20n nfin=8     $ unit copy
 Ntd     ntail ntail vss  vss nmos_lvt l=20n nfin=40    $ weak inversion, low saturation voltage
 
-* integral transconductor
-Nia     pctl  vint  sia  vss nmos_lvt l=20n nfin=192   $ 0.2 uA per fin, low vgs at 0.42 vdd
-Nib     psub  vmid  sib  vss nmos_lvt l=20n nfin=192   $ 0.2 uA per fin
-Ria     sia   sib   {9.2k*res_scale}
-Nita    sia   ntail vss  vss nmos_lvt l=20n nfin=160   $ four units
-Nitb    sib   ntail vss  vss nmos_lvt l=20n nfin=160   $ four units
+* ---------------------------------------------------------------------------
+* Integral transconductor
+* ---------------------------------------------------------------------------
+* Rint carries (vint - vmid)/Rint between two regulated nodes: xa follows
+* vint and xb is held at vmid. No device has its gate at vint and its source
+* in series with the lock window's headroom, because at 0.665 V and -40 C an
+* lvt device needs 0.19 V of Vgs even at 10 nA per fin, which is all that
+* 0.30 vdd leaves. xb's sink therefore carries the six-unit base current plus
+* the resistor current, and its copy into pctl sets the ring's control current.
+
+* xa follows vint
+Nxt     xa    ntail vss  vss nmos_lvt l=20n nfin=160   $ four units, outlasts Rint's 40 uA at ff
+Nxo     xa    ga    vdd  vdd pmos_lvt l=20n nfin=24    $ sources 8 to 92 uA, gate stays near vdd-0.3
+Rza     ga    gaz   {10k*res_scale}
+Cza     gaz   vdd   {20f*cap_scale}
+
+* Both halves of the follower amplifier fold into ga through mirrors, so
+* its output level is free of the input's common mode. The NMOS half works
+* down to about 0.42 vdd and the PMOS half up to about 0.58 vdd.
+Nant    ant   ntail vss  vss nmos_lvt l=20n nfin=40    $ one unit
+Nan1    nd1   xa    ant  vss nmos_lvt l=20n nfin=8     $ input, weak inversion
+Nan2    nd2   vint  ant  vss nmos_lvt l=20n nfin=8     $ input, weak inversion
+Nanl1   nd1   nd1   vdd  vdd pmos_lvt l=20n nfin=8     $ diode
+Nanl2   nd2   nd2   vdd  vdd pmos_lvt l=20n nfin=8     $ diode
+Nanc1   ga    nd1   vdd  vdd pmos_lvt l=20n nfin=8     $ xa side into ga
+Nanc2   nm2   nd2   vdd  vdd pmos_lvt l=20n nfin=8     $ vint side, folded
+Nanm2   nm2   nm2   vss  vss nmos_lvt l=20n nfin=8     $ diode
+Nanm3   ga    nm2   vss  vss nmos_lvt l=20n nfin=8     $ vint side out of ga
+Napt    apt   ptail vdd  vdd pmos_lvt l=20n nfin=8     $ one unit
+Nap1    pd1   xa    apt  vdd pmos_lvt l=20n nfin=8     $ input, weak inversion
+Nap2    pd2   vint  apt  vdd pmos_lvt l=20n nfin=8     $ input, weak inversion
+Napl1   pd1   pd1   vss  vss nmos_lvt l=20n nfin=8     $ diode
+Napl2   pd2   pd2   vss  vss nmos_lvt l=20n nfin=8     $ diode
+Napc1   ga    pd1   vss  vss nmos_lvt l=20n nfin=8     $ xa side out of ga
+Napc2   pm2   pd2   vss  vss nmos_lvt l=20n nfin=8     $ vint side, folded
+Napm2   pm2   pm2   vdd  vdd pmos_lvt l=20n nfin=8     $ diode
+Napm3   ga    pm2   vdd  vdd pmos_lvt l=20n nfin=8     $ vint side into ga
+
+Rint    xa    xb    {4.6k*res_scale}
+
+* xb held at vmid
+Nyt     xb    ptail vdd  vdd pmos_lvt l=20n nfin=48    $ six units, the base current
+Nyo1    xb    gb    yo   vss nmos_lvt l=20n nfin=32    $ stacked sink, 2 to 11 uA per fin
+Nyo2    yo    gb    vss  vss nmos_lvt l=20n nfin=32    $ stacked sink
+Nyc1    pctl  gb    yc   vss nmos_lvt l=20n nfin=32    $ copy into pctl, Vds near the sink's
+Nyc2    yc    gb    vss  vss nmos_lvt l=20n nfin=32    $ copy into pctl
+Rzb     gb    gbz   {10k*res_scale}
+Czb     gbz   vss   {20f*cap_scale}
+Nynt    bnt   ntail vss  vss nmos_lvt l=20n nfin=40    $ one unit
+Nyn1    bnd1  xb    bns1 vss nmos_lvt l=20n nfin=8     $ input, stacked for gain
+Nyn1b   bns1  xb    bnt  vss nmos_lvt l=20n nfin=8     $ input, stacked for gain
+Nyn2    gb    vmid  bns2 vss nmos_lvt l=20n nfin=8     $ input, stacked for gain
+Nyn2b   bns2  vmid  bnt  vss nmos_lvt l=20n nfin=8     $ input, stacked for gain
+Nynl1   bnd1  bnd1  bnl1 vdd pmos_lvt l=20n nfin=8     $ load diode, stacked
+Nynl1b  bnl1  bnd1  vdd  vdd pmos_lvt l=20n nfin=8     $ load diode, stacked
+Nynl2   gb    bnd1  bnl2 vdd pmos_lvt l=20n nfin=8     $ load copy, stacked
+Nynl2b  bnl2  bnd1  vdd  vdd pmos_lvt l=20n nfin=8     $ load copy, stacked
 
 * proportional transconductor
 Npa     pctl  vprop spa  vss nmos_lvt l=20n nfin=48    $ 0.2 uA per fin
@@ -91,7 +132,7 @@ Rpa     spa   spb   {77k*res_scale}
 Npta    spa   ntail vss  vss nmos_lvt l=20n nfin=40    $ one unit
 Nptb    spb   ntail vss  vss nmos_lvt l=20n nfin=40    $ one unit
 
-* reference-side currents returned into pctl, so only the difference remains
+* vmid side of the proportional pair returned into pctl, so only the difference remains
 Nsda    vdd   psub  sda  vdd pmos_lvt l=20n nfin=16    $ stacked diode
 Nsdb    sda   psub  psub vdd pmos_lvt l=20n nfin=16    $ stacked diode
 Nsca    vdd   psub  sca  vdd pmos_lvt l=20n nfin=16    $ stacked copy into pctl
@@ -125,8 +166,8 @@ Cw3     pctl    vss {0.15f*wire_scale}
 Cw4     nctl    vss {0.15f*wire_scale}
 Cw5     ptail   vss {0.15f*wire_scale}
 Cw6     ntail   vss {0.15f*wire_scale}
-Cw7     sia     vss {0.15f*wire_scale}
-Cw8     sib     vss {0.15f*wire_scale}
+Cw7     xa      vss {0.15f*wire_scale}
+Cw8     xb      vss {0.15f*wire_scale}
 Cw9     spa     vss {0.15f*wire_scale}
 Cw10    spb     vss {0.15f*wire_scale}
 Cw11    psub    vss {0.15f*wire_scale}
@@ -142,5 +183,25 @@ Cw20    ring4   vss {0.15f*wire_scale}
 Cw21    ring5   vss {0.15f*wire_scale}
 Cw22    buf     vss {0.15f*wire_scale}
 Cw23    out     vss {0.15f*wire_scale}
+Cw24    ga      vss {0.15f*wire_scale}
+Cw25    gaz     vss {0.15f*wire_scale}
+Cw26    gb      vss {0.15f*wire_scale}
+Cw27    gbz     vss {0.15f*wire_scale}
+Cw28    ant     vss {0.15f*wire_scale}
+Cw29    nd1     vss {0.15f*wire_scale}
+Cw30    nd2     vss {0.15f*wire_scale}
+Cw31    nm2     vss {0.15f*wire_scale}
+Cw32    apt     vss {0.15f*wire_scale}
+Cw33    pd1     vss {0.15f*wire_scale}
+Cw34    pd2     vss {0.15f*wire_scale}
+Cw35    pm2     vss {0.15f*wire_scale}
+Cw36    yo      vss {0.15f*wire_scale}
+Cw37    yc      vss {0.15f*wire_scale}
+Cw38    bnt     vss {0.15f*wire_scale}
+Cw39    bnd1    vss {0.15f*wire_scale}
+Cw40    bns1    vss {0.15f*wire_scale}
+Cw41    bns2    vss {0.15f*wire_scale}
+Cw42    bnl1    vss {0.15f*wire_scale}
+Cw43    bnl2    vss {0.15f*wire_scale}
 
 .ends vco

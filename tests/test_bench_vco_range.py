@@ -94,3 +94,123 @@ def test_window_results_garbled_raises(tmp_path):
     late = [(start + 100.0, stop + 100.0) for start, stop in spans]
     with pytest.raises(spice.SpiceError):
         vco_range.window_results(corner_at(tmp_path), tmp_path, "band", late)
+
+
+# ---------------------------------------------------------------------------
+# Lock window: gain flatness and drift margin
+# ---------------------------------------------------------------------------
+LOCK = vco_range.LOCK_LEVELS
+VDD = 0.7
+
+
+def line(ki_ghz_v, offset_ghz=0.0):
+    """Straight tuning curve through 4 GHz at vmid plus OFFSET_GHZ."""
+    return [4.0 + offset_ghz + ki_ghz_v * VDD * (f - 0.5) for f in LOCK]
+
+
+def test_ki_ratios_of_a_straight_curve_are_one():
+    assert vco_range.ki_ratios(LOCK, line(7.0)) == pytest.approx([1.0] * 6, abs=1e-9)
+
+
+def test_ki_ratios_see_a_halved_edge():
+    curve = line(7.0)
+    curve[0] = curve[1] - 0.5 * 7.0 * VDD * (LOCK[1] - LOCK[0])
+    curve[-1] = curve[-2] + 2.0 * 7.0 * VDD * (LOCK[-1] - LOCK[-2])
+    ratios = vco_range.ki_ratios(LOCK, curve)
+    assert ratios[0] == pytest.approx(0.5, abs=1e-9)
+    assert ratios[-1] == pytest.approx(2.0, abs=1e-9)
+    assert ratios[1:-1] == pytest.approx([1.0] * 4, abs=1e-9)
+
+
+@pytest.mark.parametrize("fractions, frequencies", [
+    (LOCK, line(7.0)[:-1]), (LOCK, list(reversed(line(7.0)))),
+    (LOCK, line(7.0)[:3] + [NAN] + line(7.0)[4:]),
+    ((0.3, 0.36, 0.5, 0.64, 0.7), (3.0, 3.3, 4.0, 4.7, 5.0)),
+])
+def test_ki_ratios_garbled_raises(fractions, frequencies):
+    with pytest.raises(GARBLED):
+        vco_range.ki_ratios(fractions, frequencies)
+
+
+def test_level_reaching_interpolates_and_refuses_outside():
+    curve = line(7.0)
+    assert vco_range.level_reaching(4.0, LOCK, curve) == pytest.approx(0.5, abs=1e-12)
+    assert vco_range.level_reaching(4.0 + 7.0 * VDD * 0.13, LOCK, curve) == pytest.approx(
+        0.63, abs=1e-12)
+    assert vco_range.level_reaching(curve[0] - 0.01, LOCK, curve) is None
+    assert vco_range.level_reaching(curve[-1] + 0.01, LOCK, curve) is None
+
+
+def test_drift_margin_of_a_band_reaching_the_tap():
+    # slower by 0.12 vdd of tuning: the 0.58 edge needs exactly 0.70 vdd
+    start, hot = line(7.0), line(7.0, -7.0 * VDD * 0.12)
+    assert vco_range.drift_margin_mv(start, hot, LOCK, VDD) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_drift_margin_known_answer():
+    # slower by 0.10 vdd of tuning: the 0.58 edge needs 0.68 vdd, 14 mV from the tap
+    start, hot = line(7.0), line(7.0, -7.0 * VDD * 0.10)
+    assert vco_range.drift_margin_mv(start, hot, LOCK, VDD) == pytest.approx(14.0, abs=1e-6)
+
+
+def test_drift_margin_uses_the_whole_curve_not_the_mid_slope():
+    # Ki halves above 0.58 vdd at the other temperature, so 0.05 vdd of
+    # drift at mid slope takes 0.10 vdd there and leaves 0.02 vdd.
+    start = line(7.0)
+    hot = line(7.0, -7.0 * VDD * 0.05)
+    for k, f in enumerate(LOCK):
+        if f > 0.58:
+            hot[k] = hot[4] + 0.5 * 7.0 * VDD * (f - 0.58)
+    assert vco_range.drift_margin_mv(start, hot, LOCK, VDD) == pytest.approx(
+        1e3 * VDD * 0.02, abs=1e-6)
+
+
+def test_drift_margin_of_a_band_that_never_reaches():
+    start, hot = line(7.0), line(7.0, -7.0 * VDD * 0.2)
+    assert vco_range.drift_margin_mv(start, hot, LOCK, VDD) == vco_range.NOT_REACHED_MV
+    start, cold = line(7.0), line(7.0, +7.0 * VDD * 0.2)
+    assert vco_range.drift_margin_mv(start, cold, LOCK, VDD) == vco_range.NOT_REACHED_MV
+
+
+@pytest.mark.parametrize("shift, expected_mv", [(-0.09, 1e3 * VDD * 0.03),
+                                                (+0.07, 1e3 * VDD * 0.05)])
+def test_drift_margin_takes_the_worse_edge_in_either_direction(shift, expected_mv):
+    # slower: the 0.58 edge goes to 0.67; faster: the 0.42 edge goes to 0.35
+    start, other = line(7.0), line(7.0, 7.0 * VDD * shift)
+    assert vco_range.drift_margin_mv(start, other, LOCK, VDD) == pytest.approx(
+        expected_mv, abs=1e-6)
+    assert vco_range.drift_margin_mv(other, start, LOCK, VDD) == pytest.approx(
+        1e3 * VDD * (0.12 - abs(shift)), abs=1e-6)
+
+
+@pytest.mark.parametrize("start, other, fractions", [
+    (line(7.0), line(7.0)[:-1], LOCK),
+    (line(7.0), [NAN] + line(7.0)[1:], LOCK),
+    (line(7.0)[1:-1], line(7.0)[1:-1], LOCK[1:-1]),
+    (list(reversed(line(7.0))), line(7.0), LOCK),
+])
+def test_drift_margin_garbled_raises(start, other, fractions):
+    with pytest.raises(GARBLED):
+        vco_range.drift_margin_mv(start, other, fractions, VDD)
+
+
+def test_drift_bands_hold_a_target():
+    lows = [2.0, 2.4, 2.8, 3.2, 3.6, 4.0, 4.4, 4.8]
+    highs = [2.6, 3.0, 3.4, 3.8, 4.2, 4.6, 5.0, 5.4]
+    assert vco_range.drift_bands(lows, highs, (2.5, 3.125, 3.75, 5.0)) == [0, 1, 2, 3, 4, 6, 7]
+    assert vco_range.drift_bands(lows, highs, (4.1,)) == [4, 5]
+    with pytest.raises(GARBLED):
+        vco_range.drift_bands(lows, highs[:-1], (2.5,))
+
+
+@pytest.mark.parametrize("temp, other", [(-40, 125), (125, -40), (25, 125), (100, -40)])
+def test_other_extreme(temp, other):
+    assert vco_range.other_extreme(temp) == other
+
+
+def test_settle_grows_with_the_largest_step():
+    assert vco_range.settle_for([0.35], [0.0]) == pytest.approx(vco_range.SETTLE_NS)
+    assert vco_range.settle_for([0.3, 0.35, 0.33], [0.0, 0.0, 0.01]) == pytest.approx(
+        vco_range.SETTLE_NS + vco_range.SETTLE_NS_PER_V * 0.05)
+    assert vco_range.settle_for([0.35, 0.35], [0.01, -0.01]) == pytest.approx(
+        vco_range.SETTLE_NS + vco_range.SETTLE_NS_PER_V * 0.02)
