@@ -25,15 +25,15 @@ TARGETS_GHZ    = {8: 2.5, 10: 3.125, 12: 3.75, 16: 5.0}
 NOT_REACHED_MV = -1000.0       # drift margin of a band that never reaches its frequency
 WORKERS        = 2
 
-START_NS       = 0.5           # ring start-up before the first window
+START_NS       = 0.25          # ring start-up before the first window
 SETTLE_NS      = 0.3           # after a step of GAIN_STEP or less
-SETTLE_NS_PER_V = 16.0         # added per volt of the largest step in a run
-PERIODS        = 3             # whole periods measured per window
+SETTLE_NS_PER_V = 8.0          # added per volt of the largest step in a run
+PERIODS        = 2             # whole periods measured per window
 EDGE_PS        = 20            # vint and vprop steps
 STEPS          = 50            # time steps a cycle at the fastest expected rate
 LONGEST_STEP   = 8.0           # ps
 SLOW_SHARE     = 0.7           # slowest expected share of the band plan
-FAST_SHARE     = 1.3           # fastest expected share of the band plan
+FAST_SHARE     = 1.0           # fastest expected share of the band plan
 
 
 def log(text):
@@ -55,12 +55,22 @@ def settle_for(levels, offsets):
     return SETTLE_NS + SETTLE_NS_PER_V * max(steps, default=0.0)
 
 
-def schedule(windows, slowest_ghz, settle_ns=SETTLE_NS):
-    """Window start and stop times in ns for a list of held levels."""
-    length = settle_ns + (PERIODS + 1) / (SLOW_SHARE * slowest_ghz)
+def schedule(windows, slowest_ghz, settle_ns=SETTLE_NS, fastest_ghz=None):
+    """Window start and stop times in ns for a list of held levels.
+
+    Each window holds PERIODS + 1 periods at SLOW_SHARE of its expected
+    rate after settling. The rate is taken as rising linearly with the
+    level from SLOWEST_GHZ at the lowest to FASTEST_GHZ at the highest, or
+    as SLOWEST_GHZ throughout when FASTEST_GHZ is not given."""
+    levels = np.asarray(windows, dtype=float)
+    rates = np.full(levels.size, float(slowest_ghz))
+    span = levels.max() - levels.min() if levels.size else 0.0
+    if fastest_ghz is not None and span > 0:
+        rates += (fastest_ghz - slowest_ghz) * (levels - levels.min()) / span
     spans = []
     time = START_NS
-    for _ in windows:
+    for rate in rates:
+        length = settle_ns + (PERIODS + 1) / (SLOW_SHARE * rate)
         spans.append((time, time + length))
         time += length
     return spans, time
@@ -77,7 +87,7 @@ def pwl(levels, spans):
 
 def build_deck(corner, name, band, vint_levels, vprop_offsets, fastest_ghz,
                slowest_ghz, temp=None, settle_ns=SETTLE_NS):
-    spans, stop_ns = schedule(vint_levels, slowest_ghz, settle_ns)
+    spans, stop_ns = schedule(vint_levels, slowest_ghz, settle_ns, fastest_ghz)
     step_ps = min(LONGEST_STEP, 1e3 / (FAST_SHARE * fastest_ghz * STEPS))
     bits = [(band >> k) & 1 for k in range(4)]
     band_sources = "\n".join(
@@ -228,19 +238,23 @@ def level_reaching(target_ghz, fractions, frequencies):
     return float(np.interp(target_ghz, ghz, levels))
 
 
-def drift_margin_mv(start, other, fractions, vdd):
+def drift_margin_mv(start, other, start_fractions, other_fractions, vdd):
     """Least distance in mV between the lock window's taps and the vint that
     holds, at the other temperature, the frequency that START gives at
-    either edge of the search window. START and OTHER are one band's
-    frequencies at FRACTIONS (which span the lock window) at the start
-    temperature and at the other one."""
-    levels, _ = _curve(fractions, start)
+    either edge of the search window. START is a band's curve at the start
+    temperature over START_FRACTIONS, which hold both edges, and OTHER its
+    curve at the other temperature over OTHER_FRACTIONS, which span the lock
+    window."""
+    start_levels, start_ghz = _curve(start_fractions, start)
+    levels, _ = _curve(other_fractions, other)
     if levels[0] > LOCK_LOW + 1e-9 or levels[-1] < LOCK_HIGH - 1e-9:
         raise spice.SpiceError("the levels do not span the lock window")
     margins = []
     for edge in (WINDOW_LOW, WINDOW_HIGH):
-        held = float(np.interp(edge, levels, start))
-        level = level_reaching(held, fractions, other)
+        found = np.flatnonzero(np.isclose(start_levels, edge))
+        if found.size != 1:
+            raise spice.SpiceError(f"the start curve has no point at {edge} vdd")
+        level = level_reaching(start_ghz[found[0]], other_fractions, other)
         if level is None or not LOCK_LOW <= level <= LOCK_HIGH:
             margins.append(NOT_REACHED_MV)
         else:
@@ -271,13 +285,10 @@ def main():
     vdd = corner.vdd
     other = other_extreme(corner.temp)
 
-    # every band across the search window here, and at vmid at the other extreme
-    runs = []
-    for band in range(BANDS):
-        runs.append((f"band{band:02d}", band, [f * vdd for f in SEARCH_LEVELS], [0.0] * 3,
-                     planned_ghz(band, WINDOW_HIGH), planned_ghz(band, WINDOW_LOW), None))
-        runs.append((f"far{band:02d}", band, [0.5 * vdd], [0.0],
-                     planned_ghz(band, 0.5), planned_ghz(band, 0.5), other))
+    # every band across the search window
+    runs = [(f"band{band:02d}", band, [f * vdd for f in SEARCH_LEVELS], [0.0] * 3,
+             planned_ghz(band, WINDOW_HIGH), planned_ghz(band, WINDOW_LOW), None)
+            for band in range(BANDS)]
     sweep = simulate(corner, runs)
 
     table = np.array([[ghz for ghz, _ in sweep[f"band{band:02d}"]] for band in range(BANDS)])
@@ -293,12 +304,6 @@ def main():
     emit("fmax_ghz", highs[-1])
     emit("overlap_pct", measure.overlap_pct(lows, highs))
 
-    # frozen-band drift from -40 to 125 C at vmid
-    hotter = corner.temp > other
-    for band in range(BANDS):
-        here, there = table[band, 1], sweep[f"far{band:02d}"][0][0]
-        emit(f"drift_ghz_b{band:02d}", here - there if hotter else there - here)
-
     # operating point of each ratio
     points = {}
     for ratio, target in TARGETS_GHZ.items():
@@ -312,16 +317,23 @@ def main():
         _, band, level = min(candidates)
         points[ratio] = (band, level)
 
-    # lock window at both extremes for the bands that hold a target, and gains
+    # lock window at the other extreme for the bands that hold a target here,
+    # vmid there for the others, and the gains here
+    # The run at that extreme sweeps its own held bands at this temperature,
+    # so the two runs of a corner give Ki over the lock window at both.
     held = drift_bands(lows, highs, TARGETS_GHZ.values())
+    if not held:
+        raise spice.SpiceError("no band's search window holds a target frequency")
     log(f"bands holding a target at {corner.temp:g} C: {held}")
     lock = [f * vdd for f in LOCK_LEVELS]
     runs = []
-    for band in held:
-        fastest, slowest = planned_ghz(band, LOCK_HIGH), planned_ghz(band, LOCK_LOW)
-        runs.append((f"lock{band:02d}", band, lock, [0.0] * len(lock), fastest, slowest, None))
-        runs.append((f"lockfar{band:02d}", band, lock, [0.0] * len(lock), fastest, slowest,
-                     other))
+    for band in range(BANDS):
+        if band in held:
+            runs.append((f"lock{band:02d}", band, lock, [0.0] * len(lock),
+                         planned_ghz(band, LOCK_HIGH), planned_ghz(band, LOCK_LOW), other))
+        else:
+            runs.append((f"far{band:02d}", band, [0.5 * vdd], [0.0],
+                         planned_ghz(band, 0.5), planned_ghz(band, 0.5), other))
     for ratio, (band, vint) in points.items():
         target = TARGETS_GHZ[ratio]
         runs.append((f"gain_n{ratio:02d}", band,
@@ -330,18 +342,24 @@ def main():
                      target * 1.1, target * 0.9, None))
     detail = simulate(corner, runs)
 
+    # frozen-band drift from -40 to 125 C at vmid
+    hotter = corner.temp > other
+    middle = LOCK_LEVELS.index(0.5)
+    for band in range(BANDS):
+        here = table[band, SEARCH_LEVELS.index(0.5)]
+        there = (detail[f"lock{band:02d}"][middle][0] if band in held
+                 else detail[f"far{band:02d}"][0][0])
+        emit(f"drift_ghz_b{band:02d}", here - there if hotter else there - here)
+
     ratios, margins = [], []
     for band in held:
-        start = [ghz for ghz, _ in detail[f"lock{band:02d}"]]
-        far = [ghz for ghz, _ in detail[f"lockfar{band:02d}"]]
-        band_ratios = [ki_ratios(LOCK_LEVELS, start), ki_ratios(LOCK_LEVELS, far)]
-        margin = drift_margin_mv(start, far, LOCK_LEVELS, vdd)
-        log(f"band {band:2d} lock window: " + "  ".join(f"{f:6.3f}" for f in start)
-            + f" GHz here, " + "  ".join(f"{f:6.3f}" for f in far) + f" GHz at {other:g} C")
-        log(f"band {band:2d} Ki over its mid value: "
-            + "  ".join(f"{r:5.2f}" for r in np.concatenate(band_ratios))
+        far = [ghz for ghz, _ in detail[f"lock{band:02d}"]]
+        band_ratios = ki_ratios(LOCK_LEVELS, far)
+        margin = drift_margin_mv(table[band], far, SEARCH_LEVELS, LOCK_LEVELS, vdd)
+        log(f"band {band:2d} at {other:g} C: " + "  ".join(f"{f:6.3f}" for f in far)
+            + " GHz, Ki over its mid value " + "  ".join(f"{r:5.2f}" for r in band_ratios)
             + f", drift margin {margin:.1f} mV")
-        ratios.extend(band_ratios)
+        ratios.append(band_ratios)
         margins.append(margin)
     ratios = np.concatenate(ratios)
     emit("ki_ratio_min", ratios.min())

@@ -86,24 +86,24 @@ Cza     gaz   vdd   {20f*cap_scale}
 * Both halves of the follower amplifier fold into ga through mirrors, so
 * its output level is free of the input's common mode. The NMOS half works
 * down to about 0.42 vdd and the PMOS half up to about 0.58 vdd.
-Nant    ant   ntail vss  vss nmos_lvt l=20n nfin=40    $ one unit
-Nan1    nd1   xa    ant  vss nmos_lvt l=20n nfin=8     $ input, weak inversion
-Nan2    nd2   vint  ant  vss nmos_lvt l=20n nfin=8     $ input, weak inversion
-Nanl1   nd1   nd1   vdd  vdd pmos_lvt l=20n nfin=8     $ diode
-Nanl2   nd2   nd2   vdd  vdd pmos_lvt l=20n nfin=8     $ diode
-Nanc1   ga    nd1   vdd  vdd pmos_lvt l=20n nfin=8     $ xa side into ga
-Nanc2   nm2   nd2   vdd  vdd pmos_lvt l=20n nfin=8     $ vint side, folded
-Nanm2   nm2   nm2   vss  vss nmos_lvt l=20n nfin=8     $ diode
-Nanm3   ga    nm2   vss  vss nmos_lvt l=20n nfin=8     $ vint side out of ga
-Napt    apt   ptail vdd  vdd pmos_lvt l=20n nfin=8     $ one unit
-Nap1    pd1   xa    apt  vdd pmos_lvt l=20n nfin=8     $ input, weak inversion
-Nap2    pd2   vint  apt  vdd pmos_lvt l=20n nfin=8     $ input, weak inversion
-Napl1   pd1   pd1   vss  vss nmos_lvt l=20n nfin=8     $ diode
-Napl2   pd2   pd2   vss  vss nmos_lvt l=20n nfin=8     $ diode
-Napc1   ga    pd1   vss  vss nmos_lvt l=20n nfin=8     $ xa side out of ga
-Napc2   pm2   pd2   vss  vss nmos_lvt l=20n nfin=8     $ vint side, folded
-Napm2   pm2   pm2   vdd  vdd pmos_lvt l=20n nfin=8     $ diode
-Napm3   ga    pm2   vdd  vdd pmos_lvt l=20n nfin=8     $ vint side into ga
+Nant    ant   ntail vss  vss nmos_lvt l=20n nfin=80    $ two units
+Nan1    nd1   xa    ant  vss nmos_lvt l=20n nfin=16     $ input, weak inversion
+Nan2    nd2   vint  ant  vss nmos_lvt l=20n nfin=16     $ input, weak inversion
+Nanl1   nd1   nd1   vdd  vdd pmos_lvt l=20n nfin=16     $ diode
+Nanl2   nd2   nd2   vdd  vdd pmos_lvt l=20n nfin=16     $ diode
+Nanc1   ga    nd1   vdd  vdd pmos_lvt l=20n nfin=16     $ xa side into ga
+Nanc2   nm2   nd2   vdd  vdd pmos_lvt l=20n nfin=16     $ vint side, folded
+Nanm2   nm2   nm2   vss  vss nmos_lvt l=20n nfin=16     $ diode
+Nanm3   ga    nm2   vss  vss nmos_lvt l=20n nfin=16     $ vint side out of ga
+Napt    apt   ptail vdd  vdd pmos_lvt l=20n nfin=16    $ two units
+Nap1    pd1   xa    apt  vdd pmos_lvt l=20n nfin=16     $ input, weak inversion
+Nap2    pd2   vint  apt  vdd pmos_lvt l=20n nfin=16     $ input, weak inversion
+Napl1   pd1   pd1   vss  vss nmos_lvt l=20n nfin=16     $ diode
+Napl2   pd2   pd2   vss  vss nmos_lvt l=20n nfin=16     $ diode
+Napc1   ga    pd1   vss  vss nmos_lvt l=20n nfin=16     $ xa side out of ga
+Napc2   pm2   pd2   vss  vss nmos_lvt l=20n nfin=16     $ vint side, folded
+Napm2   pm2   pm2   vdd  vdd pmos_lvt l=20n nfin=16     $ diode
+Napm3   ga    pm2   vdd  vdd pmos_lvt l=20n nfin=16     $ vint side into ga
 
 Rint    xa    xb    {4.6k*res_scale}
 
@@ -115,15 +115,15 @@ Nyc1    pctl  gb    yc   vss nmos_lvt l=20n nfin=32    $ copy into pctl, Vds nea
 Nyc2    yc    gb    vss  vss nmos_lvt l=20n nfin=32    $ copy into pctl
 Rzb     gb    gbz   {10k*res_scale}
 Czb     gbz   vss   {20f*cap_scale}
-Nynt    bnt   ntail vss  vss nmos_lvt l=20n nfin=40    $ one unit
-Nyn1    bnd1  xb    bns1 vss nmos_lvt l=20n nfin=8     $ input, stacked for gain
-Nyn1b   bns1  xb    bnt  vss nmos_lvt l=20n nfin=8     $ input, stacked for gain
-Nyn2    gb    vmid  bns2 vss nmos_lvt l=20n nfin=8     $ input, stacked for gain
-Nyn2b   bns2  vmid  bnt  vss nmos_lvt l=20n nfin=8     $ input, stacked for gain
-Nynl1   bnd1  bnd1  bnl1 vdd pmos_lvt l=20n nfin=8     $ load diode, stacked
-Nynl1b  bnl1  bnd1  vdd  vdd pmos_lvt l=20n nfin=8     $ load diode, stacked
-Nynl2   gb    bnd1  bnl2 vdd pmos_lvt l=20n nfin=8     $ load copy, stacked
-Nynl2b  bnl2  bnd1  vdd  vdd pmos_lvt l=20n nfin=8     $ load copy, stacked
+Nynt    bnt   ntail vss  vss nmos_lvt l=20n nfin=80    $ two units
+Nyn1    bnd1  xb    bns1 vss nmos_lvt l=20n nfin=16     $ input, stacked for gain
+Nyn1b   bns1  xb    bnt  vss nmos_lvt l=20n nfin=16     $ input, stacked for gain
+Nyn2    gb    vmid  bns2 vss nmos_lvt l=20n nfin=16     $ input, stacked for gain
+Nyn2b   bns2  vmid  bnt  vss nmos_lvt l=20n nfin=16     $ input, stacked for gain
+Nynl1   bnd1  bnd1  bnl1 vdd pmos_lvt l=20n nfin=16     $ load diode, stacked
+Nynl1b  bnl1  bnd1  vdd  vdd pmos_lvt l=20n nfin=16     $ load diode, stacked
+Nynl2   gb    bnd1  bnl2 vdd pmos_lvt l=20n nfin=16     $ load copy, stacked
+Nynl2b  bnl2  bnd1  vdd  vdd pmos_lvt l=20n nfin=16     $ load copy, stacked
 
 * proportional transconductor
 Npa     pctl  vprop spa  vss nmos_lvt l=20n nfin=48    $ 0.2 uA per fin

@@ -56,6 +56,15 @@ def test_schedule_spans_follow_each_other():
         assert following == pytest.approx(end, abs=1e-12)
 
 
+def test_schedule_shortens_the_faster_windows():
+    spans, stop = vco_range.schedule([0.3, 0.5, 0.4], 2.0, 1.0, 4.0)
+    lengths = [end - start for start, end in spans]
+    periods = (vco_range.PERIODS + 1) / vco_range.SLOW_SHARE
+    assert lengths == pytest.approx([1.0 + periods / 2.0, 1.0 + periods / 4.0,
+                                     1.0 + periods / 3.0], abs=1e-12)
+    assert stop == pytest.approx(vco_range.START_NS + sum(lengths), abs=1e-12)
+
+
 def ring_record(spans, ghz, microamps):
     """Ring output whose rate and supply current change at each window start."""
     stop = spans[-1][1] * NS
@@ -109,7 +118,8 @@ def line(ki_ghz_v, offset_ghz=0.0):
 
 
 def test_ki_ratios_of_a_straight_curve_are_one():
-    assert vco_range.ki_ratios(LOCK, line(7.0)) == pytest.approx([1.0] * 6, abs=1e-9)
+    assert vco_range.ki_ratios(LOCK, line(7.0)) == pytest.approx([1.0] * (len(LOCK) - 1),
+                                                               abs=1e-9)
 
 
 def test_ki_ratios_see_a_halved_edge():
@@ -119,7 +129,7 @@ def test_ki_ratios_see_a_halved_edge():
     ratios = vco_range.ki_ratios(LOCK, curve)
     assert ratios[0] == pytest.approx(0.5, abs=1e-9)
     assert ratios[-1] == pytest.approx(2.0, abs=1e-9)
-    assert ratios[1:-1] == pytest.approx([1.0] * 4, abs=1e-9)
+    assert ratios[1:-1] == pytest.approx([1.0] * (len(LOCK) - 3), abs=1e-9)
 
 
 @pytest.mark.parametrize("fractions, frequencies", [
@@ -144,13 +154,13 @@ def test_level_reaching_interpolates_and_refuses_outside():
 def test_drift_margin_of_a_band_reaching_the_tap():
     # slower by 0.12 vdd of tuning: the 0.58 edge needs exactly 0.70 vdd
     start, hot = line(7.0), line(7.0, -7.0 * VDD * 0.12)
-    assert vco_range.drift_margin_mv(start, hot, LOCK, VDD) == pytest.approx(0.0, abs=1e-6)
+    assert vco_range.drift_margin_mv(start, hot, LOCK, LOCK, VDD) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_drift_margin_known_answer():
     # slower by 0.10 vdd of tuning: the 0.58 edge needs 0.68 vdd, 14 mV from the tap
     start, hot = line(7.0), line(7.0, -7.0 * VDD * 0.10)
-    assert vco_range.drift_margin_mv(start, hot, LOCK, VDD) == pytest.approx(14.0, abs=1e-6)
+    assert vco_range.drift_margin_mv(start, hot, LOCK, LOCK, VDD) == pytest.approx(14.0, abs=1e-6)
 
 
 def test_drift_margin_uses_the_whole_curve_not_the_mid_slope():
@@ -158,18 +168,19 @@ def test_drift_margin_uses_the_whole_curve_not_the_mid_slope():
     # drift at mid slope takes 0.10 vdd there and leaves 0.02 vdd.
     start = line(7.0)
     hot = line(7.0, -7.0 * VDD * 0.05)
+    edge = LOCK.index(vco_range.WINDOW_HIGH)
     for k, f in enumerate(LOCK):
-        if f > 0.58:
-            hot[k] = hot[4] + 0.5 * 7.0 * VDD * (f - 0.58)
-    assert vco_range.drift_margin_mv(start, hot, LOCK, VDD) == pytest.approx(
+        if f > vco_range.WINDOW_HIGH:
+            hot[k] = hot[edge] + 0.5 * 7.0 * VDD * (f - vco_range.WINDOW_HIGH)
+    assert vco_range.drift_margin_mv(start, hot, LOCK, LOCK, VDD) == pytest.approx(
         1e3 * VDD * 0.02, abs=1e-6)
 
 
 def test_drift_margin_of_a_band_that_never_reaches():
     start, hot = line(7.0), line(7.0, -7.0 * VDD * 0.2)
-    assert vco_range.drift_margin_mv(start, hot, LOCK, VDD) == vco_range.NOT_REACHED_MV
+    assert vco_range.drift_margin_mv(start, hot, LOCK, LOCK, VDD) == vco_range.NOT_REACHED_MV
     start, cold = line(7.0), line(7.0, +7.0 * VDD * 0.2)
-    assert vco_range.drift_margin_mv(start, cold, LOCK, VDD) == vco_range.NOT_REACHED_MV
+    assert vco_range.drift_margin_mv(start, cold, LOCK, LOCK, VDD) == vco_range.NOT_REACHED_MV
 
 
 @pytest.mark.parametrize("shift, expected_mv", [(-0.09, 1e3 * VDD * 0.03),
@@ -177,21 +188,31 @@ def test_drift_margin_of_a_band_that_never_reaches():
 def test_drift_margin_takes_the_worse_edge_in_either_direction(shift, expected_mv):
     # slower: the 0.58 edge goes to 0.67; faster: the 0.42 edge goes to 0.35
     start, other = line(7.0), line(7.0, 7.0 * VDD * shift)
-    assert vco_range.drift_margin_mv(start, other, LOCK, VDD) == pytest.approx(
+    assert vco_range.drift_margin_mv(start, other, LOCK, LOCK, VDD) == pytest.approx(
         expected_mv, abs=1e-6)
-    assert vco_range.drift_margin_mv(other, start, LOCK, VDD) == pytest.approx(
+    assert vco_range.drift_margin_mv(other, start, LOCK, LOCK, VDD) == pytest.approx(
         1e3 * VDD * (0.12 - abs(shift)), abs=1e-6)
 
 
-@pytest.mark.parametrize("start, other, fractions", [
-    (line(7.0), line(7.0)[:-1], LOCK),
-    (line(7.0), [NAN] + line(7.0)[1:], LOCK),
-    (line(7.0)[1:-1], line(7.0)[1:-1], LOCK[1:-1]),
-    (list(reversed(line(7.0))), line(7.0), LOCK),
+@pytest.mark.parametrize("start, other, start_fractions, other_fractions", [
+    (line(7.0), line(7.0)[:-1], LOCK, LOCK),
+    (line(7.0), [NAN] + line(7.0)[1:], LOCK, LOCK),
+    (line(7.0)[1:-1], line(7.0)[1:-1], LOCK[1:-1], LOCK[1:-1]),
+    (list(reversed(line(7.0))), line(7.0), LOCK, LOCK),
+    (line(7.0)[:2], line(7.0), LOCK[:2], LOCK),
 ])
-def test_drift_margin_garbled_raises(start, other, fractions):
+def test_drift_margin_garbled_raises(start, other, start_fractions, other_fractions):
     with pytest.raises(GARBLED):
-        vco_range.drift_margin_mv(start, other, fractions, VDD)
+        vco_range.drift_margin_mv(start, other, start_fractions, other_fractions, VDD)
+
+
+def test_drift_margin_from_the_search_window_alone():
+    # start curve known only at the search levels, as the bench measures it
+    levels = vco_range.SEARCH_LEVELS
+    start = [4.0 + 7.0 * VDD * (f - 0.5) for f in levels]
+    hot = line(7.0, -7.0 * VDD * 0.10)
+    assert vco_range.drift_margin_mv(start, hot, levels, LOCK, VDD) == pytest.approx(
+        14.0, abs=1e-6)
 
 
 def test_drift_bands_hold_a_target():
