@@ -20,7 +20,7 @@ LOCK_HIGH      = 0.70
 SEARCH_LEVELS  = (WINDOW_LOW, 0.5, WINDOW_HIGH)
 LOCK_LEVELS    = (LOCK_LOW, 0.36, WINDOW_LOW, 0.5, WINDOW_HIGH, 0.64, LOCK_HIGH)
 EXTREMES       = (-40.0, 125.0)
-GAIN_STEP      = 0.010         # V, either side of the operating point
+GAIN_STEP      = 0.025         # V, either side of the operating point
 TARGETS_GHZ    = {8: 2.5, 10: 3.125, 12: 3.75, 16: 5.0}
 NOT_REACHED_MV = -1000.0       # drift margin of a band that never reaches its frequency
 WORKERS        = 2
@@ -336,10 +336,11 @@ def main():
                          planned_ghz(band, 0.5), planned_ghz(band, 0.5), other))
     for ratio, (band, vint) in points.items():
         target = TARGETS_GHZ[ratio]
+        # vprop steps first, so that no vint step is still settling under them
         runs.append((f"gain_n{ratio:02d}", band,
-                     [vint, vint + GAIN_STEP, vint - GAIN_STEP, vint, vint],
-                     [0.0, 0.0, 0.0, GAIN_STEP, -GAIN_STEP],
-                     target * 1.1, target * 0.9, None))
+                     [vint, vint, vint, vint + GAIN_STEP, vint - GAIN_STEP],
+                     [0.0, GAIN_STEP, -GAIN_STEP, 0.0, 0.0],
+                     target * 1.2, target * 0.8, None))
     detail = simulate(corner, runs)
 
     # frozen-band drift from -40 to 125 C at vmid
@@ -367,7 +368,7 @@ def main():
     emit("drift_margin_mv", min(margins))
 
     for ratio, (band, vint) in points.items():
-        (f0, supply), (fi_up, _), (fi_down, _), (fp_up, _), (fp_down, _) = detail[f"gain_n{ratio:02d}"]
+        (f0, supply), (fp_up, _), (fp_down, _), (fi_up, _), (fi_down, _) = detail[f"gain_n{ratio:02d}"]
         emit(f"band_n{ratio:02d}", band)
         emit(f"vint_v_n{ratio:02d}", vint)
         emit(f"freq_ghz_n{ratio:02d}", f0)
