@@ -20,7 +20,7 @@ LOCK_HIGH      = 0.70
 SEARCH_LEVELS  = (WINDOW_LOW, 0.5, WINDOW_HIGH)
 LOCK_LEVELS    = (LOCK_LOW, 0.36, WINDOW_LOW, 0.5, WINDOW_HIGH, 0.64, LOCK_HIGH)
 EXTREMES       = (-40.0, 125.0)
-GAIN_STEP      = 0.025         # V, either side of the operating point
+GAIN_STEP      = 0.020         # V, either side of the operating point
 TARGETS_GHZ    = {8: 2.5, 10: 3.125, 12: 3.75, 16: 5.0}
 NOT_REACHED_MV = -1000.0       # drift margin of a band that never reaches its frequency
 WORKERS        = 2
@@ -28,7 +28,9 @@ WORKERS        = 2
 START_NS       = 0.25          # ring start-up before the first window
 SETTLE_NS      = 0.3           # after a step of GAIN_STEP or less
 SETTLE_NS_PER_V = 8.0          # added per volt of the largest step in a run
-PERIODS        = 2             # whole periods measured per window
+PERIODS        = 2             # whole periods measured per window of a sweep
+FINE_PERIODS   = 4             # in runs whose steps are all FINE_STEP or less
+FINE_STEP      = 0.045         # V, below the sweeps' 0.08 vdd at the lowest supply
 EDGE_PS        = 20            # vint and vprop steps
 STEPS          = 50            # time steps a cycle at the fastest expected rate
 LONGEST_STEP   = 8.0           # ps
@@ -55,7 +57,14 @@ def settle_for(levels, offsets):
     return SETTLE_NS + SETTLE_NS_PER_V * max(steps, default=0.0)
 
 
-def schedule(windows, slowest_ghz, settle_ns=SETTLE_NS, fastest_ghz=None):
+def periods_for(levels, offsets):
+    """Whole periods measured per window. Runs of small steps measure small
+    frequency differences, so they average over more periods."""
+    steps = [abs(b - a) for series in (levels, offsets) for a, b in zip(series, series[1:])]
+    return FINE_PERIODS if max(steps, default=0.0) <= FINE_STEP + 1e-12 else PERIODS
+
+
+def schedule(windows, slowest_ghz, settle_ns=SETTLE_NS, fastest_ghz=None, periods=PERIODS):
     """Window start and stop times in ns for a list of held levels.
 
     Each window holds PERIODS + 1 periods at SLOW_SHARE of its expected
@@ -70,7 +79,7 @@ def schedule(windows, slowest_ghz, settle_ns=SETTLE_NS, fastest_ghz=None):
     spans = []
     time = START_NS
     for rate in rates:
-        length = settle_ns + (PERIODS + 1) / (SLOW_SHARE * rate)
+        length = settle_ns + (periods + 1) / (SLOW_SHARE * rate)
         spans.append((time, time + length))
         time += length
     return spans, time
@@ -86,8 +95,8 @@ def pwl(levels, spans):
 
 
 def build_deck(corner, name, band, vint_levels, vprop_offsets, fastest_ghz,
-               slowest_ghz, temp=None, settle_ns=SETTLE_NS):
-    spans, stop_ns = schedule(vint_levels, slowest_ghz, settle_ns, fastest_ghz)
+               slowest_ghz, temp=None, settle_ns=SETTLE_NS, periods=PERIODS):
+    spans, stop_ns = schedule(vint_levels, slowest_ghz, settle_ns, fastest_ghz, periods)
     step_ps = min(LONGEST_STEP, 1e3 / (FAST_SHARE * fastest_ghz * STEPS))
     bits = [(band >> k) & 1 for k in range(4)]
     band_sources = "\n".join(
@@ -166,7 +175,7 @@ def simulate(corner, runs):
         directory = corner.directory / name
         settle = settle_for(levels, offsets)
         deck, spans = build_deck(corner, name, band, levels, offsets, fastest,
-                                 slowest, temp, settle)
+                                 slowest, temp, settle, periods_for(levels, offsets))
         jobs.append((deck, name, directory))
         layout[name] = (directory, spans, settle)
     spice.run_many(jobs, WORKERS)
