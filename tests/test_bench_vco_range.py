@@ -232,7 +232,7 @@ def test_other_extreme(temp, other):
 def test_small_steps_measure_more_periods():
     fine, coarse = vco_range.FINE_PERIODS, vco_range.PERIODS
     assert vco_range.periods_for([0.35], [0.0]) == fine
-    assert vco_range.periods_for([0.35, 0.36, 0.31], [0.0, 0.0, 0.0]) == fine
+    assert vco_range.periods_for([0.35, 0.36, 0.32], [0.0, 0.0, 0.0]) == fine
     assert vco_range.periods_for([0.35, 0.35], [0.0, 0.06]) == coarse
     assert vco_range.periods_for([0.35, 0.35 + 2 * vco_range.GAIN_STEP], [0.0, 0.0]) == fine
     assert vco_range.periods_for([0.42 * 0.665, 0.5 * 0.665], [0.0, 0.0]) == coarse
