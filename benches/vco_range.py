@@ -26,15 +26,15 @@ NOT_REACHED_MV = -1000.0       # drift margin of a band that never reaches its f
 WORKERS        = 2
 
 START_NS       = 0.25          # ring start-up before the first window
-SETTLE_NS      = 0.3           # after a step of GAIN_STEP or less
-SETTLE_NS_PER_V = 8.0          # added per volt of the largest step in a run
-PERIODS        = 2             # whole periods measured per window of a sweep
-FINE_PERIODS   = 4             # in runs whose steps are all FINE_STEP or less
+SETTLE_NS      = 0.25          # ahead of every window
+SETTLE_NS_PER_V = 6.0          # added per volt of the step into a window
+PERIODS        = 1             # whole periods measured per window of a sweep
+FINE_PERIODS   = 3             # in runs whose steps are all FINE_STEP or less
 FINE_STEP      = 0.045         # V, below the sweeps' 0.08 vdd at the lowest supply
 EDGE_PS        = 20            # vint and vprop steps
 STEPS          = 50            # time steps a cycle at the fastest expected rate
 LONGEST_STEP   = 8.0           # ps
-SLOW_SHARE     = 0.7           # slowest expected share of the band plan
+SLOW_SHARE     = 0.8           # slowest expected share of the band plan
 FAST_SHARE     = 1.0           # fastest expected share of the band plan
 
 
@@ -51,10 +51,12 @@ def planned_ghz(band, fraction):
 
 
 def settle_for(levels, offsets):
-    """Settling time in ns after each step, from the largest step of vint
-    or vprop in the run."""
-    steps = [abs(b - a) for series in (levels, offsets) for a, b in zip(series, series[1:])]
-    return SETTLE_NS + SETTLE_NS_PER_V * max(steps, default=0.0)
+    """Settling time in ns ahead of each window, from the larger of the vint
+    and vprop steps into it. The first window follows the operating point."""
+    steps = [0.0] + [max(abs(level - last_level), abs(offset - last_offset))
+                     for last_level, level, last_offset, offset
+                     in zip(levels, levels[1:], offsets, offsets[1:])]
+    return [SETTLE_NS + SETTLE_NS_PER_V * step for step in steps]
 
 
 def periods_for(levels, offsets):
@@ -68,7 +70,7 @@ def schedule(windows, slowest_ghz, settle_ns=SETTLE_NS, fastest_ghz=None, period
     """Window start and stop times in ns for a list of held levels.
 
     Each window holds PERIODS + 1 periods at SLOW_SHARE of its expected
-    rate after settling. The rate is taken as rising linearly with the
+    rate after settling for SETTLE_NS, one time or one per window. The rate is taken as rising linearly with the
     level from SLOWEST_GHZ at the lowest to FASTEST_GHZ at the highest, or
     as SLOWEST_GHZ throughout when FASTEST_GHZ is not given."""
     levels = np.asarray(windows, dtype=float)
@@ -76,10 +78,11 @@ def schedule(windows, slowest_ghz, settle_ns=SETTLE_NS, fastest_ghz=None, period
     span = levels.max() - levels.min() if levels.size else 0.0
     if fastest_ghz is not None and span > 0:
         rates += (fastest_ghz - slowest_ghz) * (levels - levels.min()) / span
+    settles = np.broadcast_to(np.asarray(settle_ns, dtype=float), levels.shape)
     spans = []
     time = START_NS
-    for rate in rates:
-        length = settle_ns + (periods + 1) / (SLOW_SHARE * rate)
+    for rate, settle in zip(rates, settles):
+        length = settle + (periods + 1) / (SLOW_SHARE * rate)
         spans.append((time, time + length))
         time += length
     return spans, time
@@ -149,19 +152,23 @@ echo tarvik_run_complete
 
 
 def window_results(corner, directory, name, spans, settle_ns=SETTLE_NS):
-    """Frequency in GHz and vco supply current in uA for each window."""
+    """Frequency in GHz and vco supply current in uA for each window, over
+    the whole periods after its settling time (one time or one per window)."""
     time, (out, current) = spice.read_wrdata(directory / f"{name}.dat")
+    settles = np.broadcast_to(np.asarray(settle_ns, dtype=float), (len(spans),))
     results = []
-    for start, stop in spans:
-        inside = (time >= (start + settle_ns) * 1e-9) & (time <= stop * 1e-9)
+    for (start, stop), settle in zip(spans, settles):
+        inside = (time >= (start + settle) * 1e-9) & (time <= stop * 1e-9)
         if np.count_nonzero(inside) < 2:
             raise spice.SpiceError(f"{name}: window at {start:.2f} ns holds no data")
         window_time, window_out = time[inside], out[inside]
         try:
-            hertz = measure.frequency(window_time, window_out, 0.5 * corner.vdd)
+            rises = measure.crossings(window_time, window_out, 0.5 * corner.vdd, "rise")
         except ValueError as problem:
             raise spice.SpiceError(f"{name}: window at {start:.2f} ns: {problem}") from None
-        rises = measure.crossings(window_time, window_out, 0.5 * corner.vdd, "rise")
+        if rises.size < 2:
+            raise spice.SpiceError(f"{name}: window at {start:.2f} ns holds no whole period")
+        hertz = (rises.size - 1) / (rises[-1] - rises[0])
         milliwatt = measure.power_mw(time, current, corner.vdd, rises[0], rises[-1])
         results.append((hertz * 1e-9, milliwatt / corner.vdd * 1e3))
     return results
@@ -205,6 +212,15 @@ def vint_for(target_ghz, fractions, frequencies, vdd):
         k = int(np.searchsorted(ghz, target_ghz)) - 1
     slope = (ghz[k + 1] - ghz[k]) / (volts[k + 1] - volts[k])
     return volts[k] + (target_ghz - ghz[k]) / slope
+
+
+def ki_at(vint, fractions, frequencies, vdd):
+    """Slope in GHz/V of the segment of a band's curve that holds VINT, the
+    end segment beyond either end."""
+    levels, ghz = _curve(fractions, frequencies)
+    volts = levels * vdd
+    k = int(np.clip(np.searchsorted(volts, vint) - 1, 0, volts.size - 2))
+    return float((ghz[k + 1] - ghz[k]) / (volts[k + 1] - volts[k]))
 
 
 # ---------------------------------------------------------------------------
@@ -345,10 +361,7 @@ def main():
                          planned_ghz(band, 0.5), planned_ghz(band, 0.5), other))
     for ratio, (band, vint) in points.items():
         target = TARGETS_GHZ[ratio]
-        # vprop steps first, so that no vint step is still settling under them
-        runs.append((f"gain_n{ratio:02d}", band,
-                     [vint, vint, vint, vint + GAIN_STEP, vint - GAIN_STEP],
-                     [0.0, GAIN_STEP, -GAIN_STEP, 0.0, 0.0],
+        runs.append((f"gain_n{ratio:02d}", band, [vint] * 3, [0.0, GAIN_STEP, -GAIN_STEP],
                      target * 1.2, target * 0.8, None))
     detail = simulate(corner, runs)
 
@@ -377,11 +390,11 @@ def main():
     emit("drift_margin_mv", min(margins))
 
     for ratio, (band, vint) in points.items():
-        (f0, supply), (fp_up, _), (fp_down, _), (fi_up, _), (fi_down, _) = detail[f"gain_n{ratio:02d}"]
+        (f0, supply), (fp_up, _), (fp_down, _) = detail[f"gain_n{ratio:02d}"]
         emit(f"band_n{ratio:02d}", band)
         emit(f"vint_v_n{ratio:02d}", vint)
         emit(f"freq_ghz_n{ratio:02d}", f0)
-        emit(f"ki_ghz_v_n{ratio:02d}", (fi_up - fi_down) / (2 * GAIN_STEP))
+        emit(f"ki_ghz_v_n{ratio:02d}", ki_at(vint, SEARCH_LEVELS, table[band], vdd))
         emit(f"kp_ghz_v_n{ratio:02d}", (fp_up - fp_down) / (2 * GAIN_STEP))
         emit(f"supply_ua_n{ratio:02d}", supply)
 

@@ -82,6 +82,17 @@ def ring_record(spans, ghz, microamps):
     return time, out, current
 
 
+def test_window_results_with_one_period_and_a_settle_each(tmp_path):
+    spans, _ = vco_range.schedule([0.3, 0.4], 2.0, [0.2, 1.0])
+    time, out, current = ring_record(spans, (2.5, 3.2), (50.0, 80.0))
+    write_wrdata(tmp_path / "band.dat", time, out, current)
+    results = vco_range.window_results(corner_at(tmp_path), tmp_path, "band", spans, [0.2, 1.0])
+    assert [ghz for ghz, _ in results] == pytest.approx([2.5, 3.2], abs=1e-4)
+    late = [(start, start + 0.3) for start, _ in spans]
+    with pytest.raises(spice.SpiceError):
+        vco_range.window_results(corner_at(tmp_path), tmp_path, "band", late, 0.0)
+
+
 def test_window_results(tmp_path):
     spans, _ = vco_range.schedule([0.3, 0.4], 2.0)
     time, out, current = ring_record(spans, (2.5, 3.0), (50.0, 80.0))
@@ -239,9 +250,27 @@ def test_small_steps_measure_more_periods():
     assert vco_range.periods_for([0.294, 0.35], [0.0, 0.0]) == coarse
 
 
-def test_settle_grows_with_the_largest_step():
-    assert vco_range.settle_for([0.35], [0.0]) == pytest.approx(vco_range.SETTLE_NS)
+def test_settle_follows_the_step_into_each_window():
+    base, per_volt = vco_range.SETTLE_NS, vco_range.SETTLE_NS_PER_V
+    assert vco_range.settle_for([0.35], [0.0]) == pytest.approx([base])
     assert vco_range.settle_for([0.3, 0.35, 0.33], [0.0, 0.0, 0.01]) == pytest.approx(
-        vco_range.SETTLE_NS + vco_range.SETTLE_NS_PER_V * 0.05)
-    assert vco_range.settle_for([0.35, 0.35], [0.01, -0.01]) == pytest.approx(
-        vco_range.SETTLE_NS + vco_range.SETTLE_NS_PER_V * 0.02)
+        [base, base + per_volt * 0.05, base + per_volt * 0.02])
+    assert vco_range.settle_for([0.35, 0.35, 0.35], [0.0, 0.01, -0.01]) == pytest.approx(
+        [base, base + per_volt * 0.01, base + per_volt * 0.02])
+
+
+def test_schedule_takes_a_settle_per_window():
+    spans, _ = vco_range.schedule([0.3, 0.3], 2.0, [0.5, 1.5])
+    periods = (vco_range.PERIODS + 1) / (vco_range.SLOW_SHARE * 2.0)
+    assert [end - start for start, end in spans] == pytest.approx(
+        [0.5 + periods, 1.5 + periods], abs=1e-12)
+
+
+@pytest.mark.parametrize("target_v, slope", [(0.30, 7.0), (0.35, 7.0), (0.38, 3.5),
+                                             (0.45, 3.5), (0.2, 7.0)])
+def test_ki_at_takes_the_segment_holding_vint(target_v, slope):
+    fractions = vco_range.SEARCH_LEVELS
+    curve = [4.0, 4.0 + 7.0 * 0.08 * VDD, 4.0 + 7.0 * 0.08 * VDD + 3.5 * 0.08 * VDD]
+    assert vco_range.ki_at(target_v, fractions, curve, VDD) == pytest.approx(slope, abs=1e-9)
+    with pytest.raises(GARBLED):
+        vco_range.ki_at(target_v, fractions, list(reversed(curve)), VDD)
