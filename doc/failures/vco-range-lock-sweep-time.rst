@@ -16,8 +16,11 @@ Fix
 Each run now sweeps the lock window only at the other temperature extreme,
 so the two runs of a corner still give Ki over the lock window at both
 extremes. The vmid run at the other extreme is kept only for bands outside
-that sweep, the window holds three periods of its own expected rate rather
-than of the run's slowest, the step is 50 a cycle of the band plan's rate
-without the 1.3 margin, the ring starts in 0.25 ns, and faster amplifiers in
-the integral input allow 0.75 ns of settling. The run at ss and -40 C then
-takes about 65,000 steps.
+that sweep. Each window settles for 0.25 ns plus 6 ns per volt of its own
+step (the first follows the operating point), holds two periods of its own
+expected rate at 0.8 of the band plan and measures one, and the step is 50
+a cycle of the band plan's rate without the 1.3 margin. The Kp runs hold
+vint still and measure three periods, and Ki at each ratio's operating point
+is taken from the search-window curve, which is flat within 7 % now. A run
+then takes 39,000 to 41,000 time steps at tt and ss, against about 52,000
+for the previous bench and 190,000 for the first cut.

@@ -19,5 +19,8 @@ zero that keeps both loops damped), the vmid-side amplifier is stacked, and
 its node carries six units so that its sink swings over a smaller range of
 current. After a step of 0.2 vdd at ss both nodes are within about 3 mV of
 their final values in 0.5 ns and within 1 mV in 0.8 ns. The bench waits
-0.3 ns plus 8 ns per volt of the largest step in each run before it
-measures, which is 0.75 ns for the steps of 0.08 vdd across the windows.
+0.25 ns plus 6 ns per volt of the step into each window before it
+measures, which is 0.59 ns after a step of 0.08 vdd. The residual lag is
+nearly the same fraction of every step in a sweep, so it scales every
+segment's slope alike and leaves Ki over its mid value and the drift
+margin unchanged to first order.
