@@ -61,12 +61,13 @@ def operating_point(corner):
     middle = np.array([sweep[f"op_band{band:02d}"][0][0] for band in range(vco_range.BANDS)])
     band = int(np.argmin(np.abs(middle - TARGET_GHZ)))
 
+    # vprop steps first, because the integral input settles in about 1 ns
     detail = vco_range.simulate(corner, [(
         "op_detail", band,
-        [vmid, vmid + GAIN_STEP, vmid - GAIN_STEP, vmid, vmid],
-        [0.0, 0.0, 0.0, GAIN_STEP, -GAIN_STEP],
+        [vmid, vmid, vmid, vmid + GAIN_STEP, vmid - GAIN_STEP],
+        [0.0, GAIN_STEP, -GAIN_STEP, 0.0, 0.0],
         TARGET_GHZ * 1.2, TARGET_GHZ * 0.8, None)])
-    (f_mid, _), (fi_up, _), (fi_down, _), (fp_up, _), (fp_down, _) = detail["op_detail"]
+    (f_mid, _), (fp_up, _), (fp_down, _), (fi_up, _), (fi_down, _) = detail["op_detail"]
     ki = (fi_up - fi_down) / (2 * GAIN_STEP)
     kp = (fp_up - fp_down) / (2 * GAIN_STEP)
     if ki <= 0 or kp <= 0:

@@ -21,6 +21,6 @@ step (the first follows the operating point), holds two periods of its own
 expected rate at 0.8 of the band plan and measures one, and the step is 50
 a cycle of the band plan's rate without the 1.3 margin. The Kp runs hold
 vint still and measure three periods, and Ki at each ratio's operating point
-is taken from the search-window curve, which is flat within 7 % now. A run
+is taken from the search-window curve, which is flat within 8 % now. A run
 then takes 39,000 to 41,000 time steps at tt and ss, against about 52,000
 for the previous bench and 190,000 for the first cut.
