@@ -19,6 +19,7 @@ test: build pytest signoff
 
 build:
 	$(PYTHON) -m model.build
+	$(PYTHON) -m model.cosim.build
 
 pytest:
 	$(PYTHON) -m pytest -q tests
