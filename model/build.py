@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# build.py  Compiles the behavioural oscillator with OpenVAF
+# build.py  Compiles the behavioural rings with OpenVAF
 # ---------------------------------------------------------------------------
 
 import shutil
@@ -8,18 +8,20 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCE = ROOT / "model" / "vco.va"
-OUTPUT = ROOT / "build" / "model" / "vco.osdi"
+SOURCES = sorted((ROOT / "model").glob("*.va"))
+BUILD = ROOT / "build" / "model"
 
 
 def main():
     if shutil.which("openvaf") is None:
         sys.exit("openvaf is not installed")
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    subprocess.run(["openvaf", str(SOURCE), "-o", str(OUTPUT)], check=True)
-    if not OUTPUT.exists():
-        sys.exit(f"openvaf wrote no {OUTPUT}")
-    print(f"built {OUTPUT.relative_to(ROOT)}", file=sys.stderr)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    for source in SOURCES:
+        output = BUILD / source.with_suffix(".osdi").name
+        subprocess.run(["openvaf", str(source), "-o", str(output)], check=True)
+        if not output.exists():
+            sys.exit(f"openvaf wrote no {output}")
+        print(f"built {output.relative_to(ROOT)}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,345 @@
+# ---------------------------------------------------------------------------
+# deck.py  Behavioural loop deck for a corner and a scenario
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tarvik.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCE = ROOT / "model" / "ring.va"
+OSDI = ROOT / "build" / "model" / "ring.osdi"
+
+FREF = 312.5e6
+TREF = 1.0 / FREF
+RATIOS = (8, 10, 12, 16)
+RATIO_CODES = {8: 0, 10: 1, 12: 2, 16: 3}
+DEFAULT_CODES = {8: 3, 10: 4, 12: 5, 16: 7}
+BANDS = 16
+FIRST_EDGE = 0.95
+CONTROLS = ("band0", "band1", "band2", "band3", "ratio0", "ratio1", "pcode0", "pcode1",
+            "pcode2", "icode0", "icode1", "icode2", "preset", "wide", "settle")
+
+
+# ---------------------------------------------------------------------------
+# Fitted blocks
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Ring:
+    """Ring and dividers: band curves f = a0 + a1 x + a2 x^2 + a3 x^3 (Hz,
+    x = vint - vmid in V) at tfit, Kp at each ratio's frequency, relative
+    temperature slopes (1/C, quadratic in x) at 8 and 16 fref below and above
+    tfit, and the counter's high share at each ratio."""
+
+    curves: list
+    kp: dict
+    tfit: float
+    cold: dict
+    hot: dict
+    high: dict
+
+    def frequency(self, band, x, temp=None):
+        a0, a1, a2, a3 = self.curves[band]
+        fband = a0 + x * (a1 + x * (a2 + x * a3))
+        if temp is None or temp == self.tfit:
+            return fband
+        share = min(max((fband / FREF - 8) / 8, 0.0), 1.0)
+        slopes = self.cold if temp < self.tfit else self.hot
+        alpha = ((1 - share) * np.polyval(slopes[8][::-1], x)
+                 + share * np.polyval(slopes[16][::-1], x))
+        return fband * (1 + alpha * (temp - self.tfit))
+
+    def ki(self, band, x):
+        _, a1, a2, a3 = self.curves[band]
+        return a1 + x * (2 * a2 + x * 3 * a3)
+
+    def kp_at(self, frequency):
+        knots = [ratio * FREF for ratio in RATIOS]
+        return float(np.interp(frequency, knots, [self.kp[ratio] for ratio in RATIOS]))
+
+    def parameters(self):
+        lines = []
+        for band, (a0, a1, a2, a3) in enumerate(self.curves):
+            lines.append(f"a0_{band}={a0:.8e} a1_{band}={a1:.8e} a2_{band}={a2:.8e} "
+                         f"a3_{band}={a3:.8e}")
+        lines.append(" ".join(f"kp{ratio}={self.kp[ratio]:.6e}" for ratio in RATIOS))
+        lines.append(f"tfit={self.tfit:g}")
+        for side, slopes in (("cold", self.cold), ("hot", self.hot)):
+            for ratio in (8, 16):
+                lines.append(" ".join(f"{side}{ratio}_{k}={value:.6e}"
+                                      for k, value in enumerate(slopes[ratio])))
+        lines.append(" ".join(f"high{ratio}={self.high[ratio]:.5f}" for ratio in RATIOS))
+        return lines
+
+
+@dataclass
+class Pumps:
+    """Up and down currents of both pumps by code (A), filter parts, and the
+    detector's reset delay."""
+
+    prop_up: list
+    prop_down: list
+    int_up: list
+    int_down: list
+    r: float
+    cp: float
+    cint: float
+    reset: float = 40e-12
+    preset_ohm: float = 500.0
+
+    def prop(self, code):
+        return 0.5 * (self.prop_up[code] + self.prop_down[code])
+
+    def integral(self, code):
+        return 0.5 * (self.int_up[code] + self.int_down[code])
+
+
+@dataclass
+class Window:
+    """Comparator taps (V) of the search and lock windows."""
+
+    search: tuple
+    lock: tuple
+
+
+@dataclass
+class Model:
+    name: str
+    vdd: float
+    temp: float
+    ring: Ring
+    pumps: Pumps
+    window: Window
+
+
+def nominal(name="nominal", vdd=0.7, temp=25.0, res_scale=1.0, cap_scale=1.0):
+    """The architecture's loop at typical, before any fit."""
+    curves = [(1.7e9 + 0.35e9 * band + 7.0e9 * 0.08 * vdd, 7.0e9, 0.0, 0.0)
+              for band in range(BANDS)]
+    ring = Ring(curves=curves, kp={ratio: 1.0e9 for ratio in RATIOS}, tfit=temp,
+                cold={8: (0.0, 0.0, 0.0), 16: (0.0, 0.0, 0.0)},
+                hot={8: (0.0, 0.0, 0.0), 16: (0.0, 0.0, 0.0)},
+                high={ratio: 1 - 2 / ratio for ratio in RATIOS})
+    pumps = Pumps(prop_up=[(code + 1) * 6.25e-6 for code in range(8)],
+                  prop_down=[(code + 1) * 6.25e-6 for code in range(8)],
+                  int_up=[(code + 1) * 0.75e-6 for code in range(8)],
+                  int_down=[(code + 1) * 0.75e-6 for code in range(8)],
+                  r=12e3 * res_scale, cp=0.37e-12 * cap_scale, cint=7.5e-12 * cap_scale)
+    return Model(name=name, vdd=vdd, temp=temp, ring=ring, pumps=pumps,
+                 window=Window(search=(0.42 * vdd, 0.58 * vdd), lock=(0.30 * vdd, 0.70 * vdd)))
+
+
+# ---------------------------------------------------------------------------
+# Scenario
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Scenario:
+    """One run. Controls are held at the given levels unless LOGIC holds the
+    deck text of a block that drives the digital control nets (d_band0 to
+    d_settle) from ref_d, fb_d, above and below."""
+
+    name: str
+    length: float
+    ratio: int = 16
+    band: int = 8
+    prop_code: int = None
+    int_code: int = None
+    preset: bool = False
+    wide: bool = False
+    vint: float = None           # start, V; vmid when None
+    vprop: float = None          # start, V; vmid when None
+    step: float = 0.0            # reference lead at the start, reference periods
+    temps: tuple = ()            # (time s, temp C) points; the corner's own when empty
+    maxstep: float = 100e-12
+    tedge: float = 1e-12
+    sample: float = 1e-9
+    logic: str = None
+    extra: str = ""
+    saves: tuple = ()
+
+
+def _si(value):
+    return f"{value:.6e}"
+
+
+DECK = """\
+Tarvik behavioural loop {model_name}, {scenario}
+* ---------------------------------------------------------------------------
+* model_{scenario}.sp  Behavioural loop, ring fitted at {model_name}
+* ---------------------------------------------------------------------------
+
+.param vdd={vdd:.4f}
+
+* ---------------------------------------------------------------------------
+* Supplies, temperature and reference
+* ---------------------------------------------------------------------------
+
+Vdd     vdd     0  {vdd:.4f}
+Vmid    vmid    0  {vmid:.5f}
+Vtemp   temp    0  {temp_source}
+Vstart  starta  0  PWL(0 {vdd:.4f} 20p {vdd:.4f} 21p 0)
+Vref    refa    0  PULSE(0 {vdd:.4f} {ref_delay} {tedge} {tedge} {ref_high} {tref})
+
+* ---------------------------------------------------------------------------
+* Controls
+* ---------------------------------------------------------------------------
+
+{controls}
+Acontrols [{digital_controls}] [{analog_controls}] control
+.model control dac_bridge (out_low=0 out_high={vdd:.4f} t_rise=1p t_fall=1p)
+
+* ---------------------------------------------------------------------------
+* Ring and dividers
+* ---------------------------------------------------------------------------
+
+.model ring tarvik_ring (fref={fref} fdnom={fref} tedge={tedge} maxstep={maxstep}
+{ring_parameters})
+Nring   fb divphase vprop vint vmid band0 band1 band2 band3 ratio0 ratio1 temp vdd 0 ring
+
+* ---------------------------------------------------------------------------
+* Phase-frequency detector
+* ---------------------------------------------------------------------------
+
+Aclocks [refa fb starta] [ref_d fb_d start_d] clockin
+Ahigh   high_d  tiehigh
+Alow    low_d   tielow
+Aup     high_d ref_d low_d reset up upb flop
+Adn     high_d fb_d  low_d reset dn dnb flop
+Areset  [up dn] both resetgate
+Aclear  [both start_d] reset cleargate
+Apumps  [up dn] [up_a dn_a] pumpdrive
+
+.model clockin   adc_bridge (in_low={half:.4f} in_high={half:.4f} rise_delay=1p fall_delay=1p)
+.model tiehigh   d_pullup
+.model tielow    d_pulldown
+.model flop      d_dff (clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p
++                       fall_delay=1p ic=0)
+.model resetgate d_and (rise_delay={reset_delay} fall_delay=1p)
+.model cleargate d_or (rise_delay=1p fall_delay=1p)
+.model pumpdrive dac_bridge (out_low=0 out_high=1 t_rise=5p t_fall=5p)
+
+* ---------------------------------------------------------------------------
+* Pumps by code, from the pump circuits at {model_name}
+* ---------------------------------------------------------------------------
+
+Bpcode  pcode   0  V = (V(pcode0) + 2*V(pcode1) + 4*V(pcode2)) / {vdd:.4f}
+Bicode  icode   0  V = (V(icode0) + 2*V(icode1) + 4*V(icode2)) / {vdd:.4f}
+Bprop   0 vprop  I = V(up_a) * pwl(V(pcode), {prop_up}) - V(dn_a) * pwl(V(pcode), {prop_down})
+Bint    0 vint   I = V(up_a) * pwl(V(icode), {int_up}) - V(dn_a) * pwl(V(icode), {int_down})
+
+* ---------------------------------------------------------------------------
+* Filters, integral capacitor and preset
+* ---------------------------------------------------------------------------
+
+Rprop   vprop   vmid  {r}
+Cprop   vprop   vmid  {cp}
+Cint    vint    vmid  {cint}
+Gpreset vint    vmid  cur = V(preset) / {vdd:.4f} * V(vint, vmid) / {preset_ohm}
+
+* ---------------------------------------------------------------------------
+* Comparator window on vint, clocked by the reference
+* ---------------------------------------------------------------------------
+
+Bhigh   over    0  V = V(vint) - ({search_high:.5f} + {high_shift:.5f} * V(wide) / {vdd:.4f})
+Blow    under   0  V = ({search_low:.5f} - {low_shift:.5f} * V(wide) / {vdd:.4f}) - V(vint)
+Asense  [over under] [over_d under_d] sense
+Aabove  over_d  ref_d  low_d low_d above  aboveb  latch
+Abelow  under_d ref_d  low_d low_d below  belowb  latch
+.model sense adc_bridge (in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
+.model latch d_dff (clk_delay=70p set_delay=1p reset_delay=1p rise_delay=1p
++                   fall_delay=1p ic=0)
+
+{extra}
+
+* ---------------------------------------------------------------------------
+* Start and run
+* ---------------------------------------------------------------------------
+
+* vmid is given too, because uic takes a capacitor's initial voltage from
+* the node values and would otherwise count vmid as 0 V.
+.ic v(vmid)={vmid:.6g} v(vint)={vint:.6g} v(vprop)={vprop:.6g} v(divphase)={divphase:.6f}
+
+.tran {sample} {length} 0 {maxstep} uic
+
+.control
+save {saves}
+run
+wrdata {scenario}.dat {saves}
+echo tarvik_run_complete
+.endc
+
+.end
+"""
+
+
+def phase_error(divphase, step=0.0):
+    """Reference lead in reference cycles, from the divided-phase state."""
+    return step + 1 - FIRST_EDGE - np.asarray(divphase, dtype=float)
+
+
+def _table(currents):
+    return ", ".join(f"{code}, {value:.6e}" for code, value in enumerate(currents))
+
+
+def controls(scenario, vdd):
+    """Digital control levels held for the whole run."""
+    prop = DEFAULT_CODES[scenario.ratio] if scenario.prop_code is None else scenario.prop_code
+    integral = DEFAULT_CODES[scenario.ratio] if scenario.int_code is None else scenario.int_code
+    ratio = RATIO_CODES[scenario.ratio]
+    bits = {f"band{k}": (scenario.band >> k) & 1 for k in range(4)}
+    bits.update({f"ratio{k}": (ratio >> k) & 1 for k in range(2)})
+    bits.update({f"pcode{k}": (prop >> k) & 1 for k in range(3)})
+    bits.update({f"icode{k}": (integral >> k) & 1 for k in range(3)})
+    bits.update(preset=int(scenario.preset), wide=int(scenario.wide), settle=0)
+    lines = [f"Ad_{net:<7} d_{net:<7} {'tiehigh' if bit else 'tielow'}"
+             for net, bit in bits.items()]
+    return "\n".join(lines)
+
+
+def deck(model, scenario):
+    """Deck text of SCENARIO with MODEL's fitted blocks."""
+    if scenario.ratio not in RATIOS:
+        raise SpiceError(f"divide ratio {scenario.ratio} is not one of {RATIOS}")
+    if not 0 <= scenario.band < BANDS:
+        raise SpiceError(f"band {scenario.band} is not 0 to 15")
+    vdd = model.vdd
+    vmid = 0.5 * vdd
+    tedge = scenario.tedge
+    # The divided clock starts high, just after a rising edge, and rises next
+    # at FIRST_EDGE reference periods. The reference rises STEP periods
+    # earlier, so a positive step is a reference lead. The detector is held
+    # in reset for the first 20 ps, because fb going high at the first time
+    # point counts as an edge.
+    if not -0.4 <= scenario.step <= 0.4:
+        raise SpiceError(f"phase step {scenario.step} lies outside -0.4 to 0.4 Tref")
+    ref_delay = (FIRST_EDGE - scenario.step) * TREF - 0.5 * tedge
+    divphase = 1 - FIRST_EDGE
+    if scenario.temps:
+        points = " ".join(f"{t:.6e} {c:.3f}" for t, c in scenario.temps)
+        temp_source = f"PWL({points})"
+    else:
+        temp_source = f"{model.temp:.3f}"
+    logic = scenario.logic if scenario.logic is not None else controls(scenario, vdd)
+    saves = ("v(divphase)", "v(vint)", "v(vprop)", "v(temp)") + tuple(scenario.saves)
+    search, lock = model.window.search, model.window.lock
+    return DECK.format(
+        model_name=model.name, scenario=scenario.name, vdd=vdd, vmid=vmid, half=0.5 * vdd,
+        temp_source=temp_source, ref_delay=_si(ref_delay), tedge=_si(tedge),
+        ref_high=_si(0.5 * TREF - tedge), tref=_si(TREF), controls=logic,
+        digital_controls=" ".join(f"d_{net}" for net in CONTROLS),
+        analog_controls=" ".join(CONTROLS), fref=_si(FREF), maxstep=_si(scenario.maxstep),
+        ring_parameters="\n".join("+ " + line for line in model.ring.parameters()),
+        reset_delay=_si(model.pumps.reset), prop_up=_table(model.pumps.prop_up),
+        prop_down=_table(model.pumps.prop_down), int_up=_table(model.pumps.int_up),
+        int_down=_table(model.pumps.int_down), r=_si(model.pumps.r), cp=_si(model.pumps.cp),
+        cint=_si(model.pumps.cint), preset_ohm=f"{model.pumps.preset_ohm:g}",
+        search_high=search[1], high_shift=lock[1] - search[1], search_low=search[0],
+        low_shift=search[0] - lock[0], extra=scenario.extra,
+        vint=vmid if scenario.vint is None else scenario.vint,
+        vprop=vmid if scenario.vprop is None else scenario.vprop, divphase=divphase,
+        sample=_si(scenario.sample), length=_si(scenario.length), saves=" ".join(saves))
