@@ -153,8 +153,12 @@ module tarvik_ctrl_seq #(
         end else if (!fb_high_i || comparator_clear) begin
           lock_count_d = '0;
         end else if (lock_count_q + 1'b1 >= LockLimit) begin
-          state_d      = StLocked;
-          lock_count_d = '0;
+          // A full count waits for a cycle with both comparators low, so that
+          // vint crossing a tap in the last cycles can still step the band.
+          if (above_run_q == '0 && below_run_q == '0) begin
+            state_d      = StLocked;
+            lock_count_d = '0;
+          end
         end else begin
           lock_count_d = lock_count_q + 1'b1;
         end

@@ -37,7 +37,10 @@ enum {
 #define READ_LATENCY  2
 // reads are ignored for this many calls after a write, until it has acted
 #define WRITE_QUIET   5
-#define START_CYCLES  4
+#define START_CYCLES  12
+#define REGISTERS     7
+#define RATIO_RESET   3
+#define WINDOW_RESET  16
 #define QUEUE_LENGTH  8
 
 // ---------------------------------------------------------------------------
@@ -135,15 +138,17 @@ static struct {
     int          quiet;
     int          status;
     int          sticky;
+    int          value[REGISTERS];
     int          band;
     int          steps;
     int          failures;
     int          change_done;
+    int          failed_seen;
     int          queue_addr[QUEUE_LENGTH];
     int          queue_data[QUEUE_LENGTH];
     int          queued;
-} run = {PHASE_START, 0, 0.0, "power_up", 0.0, {REG_STATUS, REG_STATUS}, START_CYCLES,
-         -1, -1, -1, 0, 0, 0, {0}, {0}, 0};
+} run = {PHASE_START, 0, 0.0, "power_up", 0.0, {REG_STATUS, REG_STATUS}, READ_LATENCY,
+         -1, -1, {-1, -1, -1, -1, -1, -1, -1}, -1, 0, 0, 0, 0, {0}, {0}, 0};
 
 void tarvik_bringup_time(double seconds)
 {
@@ -174,6 +179,7 @@ static void begin_step(const char *step)
     run.step_start = run.now;
     run.status = -1;
     run.sticky = -1;
+    run.failed_seen = 0;
     run.phase = PHASE_WAIT_LOCK;
 }
 
@@ -197,10 +203,24 @@ static unsigned int control_word(unsigned int extra)
 // Steps
 // ---------------------------------------------------------------------------
 
+// Reset values are checked first, because a logic that missed its reset
+// still searches and locks, only with the wrong hold count.
 static void power_up(void)
 {
+    char detail[96];
     if (run.cycle < START_CYCLES)
         return;
+    if (run.value[REG_RATIO] != RATIO_RESET || run.value[REG_WINDOW] != WINDOW_RESET
+        || run.value[REG_CONTROL] != 0 || run.value[REG_STICKY] != 0) {
+        snprintf(detail, sizeof detail, "reason=reset_values control=%d ratio=%d window=%d "
+                 "sticky=%d", run.value[REG_CONTROL], run.value[REG_RATIO],
+                 run.value[REG_WINDOW], run.value[REG_STICKY]);
+        report("power_up", "failed", detail);
+        run.steps++;
+        run.failures++;
+        run.phase = PHASE_DONE;
+        return;
+    }
     if (settings.hold)
         queue_write(REG_WINDOW, settings.hold);
     if (settings.override_band >= 0)
@@ -226,6 +246,10 @@ static void wait_lock(void)
         } else {
             run.phase = PHASE_MONITOR;
         }
+    } else if ((run.status & STATUS_FAILED) && !run.failed_seen) {
+        // the sticky flags were read a cycle before the status, so read them again
+        run.failed_seen = 1;
+        run.sticky = -1;
     } else if (run.status & STATUS_FAILED) {
         snprintf(detail, sizeof detail, "reason=search_failed sticky=%d", run.sticky);
         end_step(0, detail);
@@ -264,14 +288,18 @@ unsigned int tarvik_bringup_cycle(unsigned int rdata)
     // Read back
     if (run.quiet > 0) {
         run.quiet--;
-    } else if (address == REG_STATUS) {
-        run.status = (int)(rdata & 0xffu);
-        if ((run.status & (int)STATUS_BAND) != run.band) {
-            run.band = run.status & (int)STATUS_BAND;
-            report("band", "seen", "");
+    } else if (address >= 0 && address < REGISTERS) {
+        int data = (int)(rdata & 0xffu);
+        run.value[address] = data;
+        if (address == REG_STATUS) {
+            run.status = data;
+            if ((data & (int)STATUS_BAND) != run.band) {
+                run.band = data & (int)STATUS_BAND;
+                report("band", "seen", "");
+            }
+        } else if (address == REG_STICKY) {
+            run.sticky = data;
         }
-    } else if (address == REG_STICKY) {
-        run.sticky = (int)(rdata & 0xffu);
     }
 
     // Sequence
@@ -295,7 +323,10 @@ unsigned int tarvik_bringup_cycle(unsigned int rdata)
         run.issued[READ_LATENCY - 1] = -1;
         return word;
     }
-    address = (run.cycle & 1) ? REG_STATUS : REG_STICKY;
+    if (run.phase == PHASE_START && run.cycle <= REGISTERS)
+        address = (int)run.cycle - 1;
+    else
+        address = (run.cycle & 1) ? REG_STATUS : REG_STICKY;
     run.issued[READ_LATENCY - 1] = address;
     return (unsigned int)address;
 }

@@ -14,9 +14,10 @@
 
 #include "bringup.h"
 
-// Widths of in_i and out_o in tarvik_cosim.sv
-static constexpr unsigned InBits  = 5;
-static constexpr unsigned OutBits = 20;
+// Widths of in_i and out_o in tarvik_cosim.sv, and rst_n's place in in_i
+static constexpr unsigned InBits   = 5;
+static constexpr unsigned OutBits  = 20;
+static constexpr unsigned ResetBit = 4;
 
 namespace {
 
@@ -91,6 +92,12 @@ extern "C" void Cosim_setup(co_info *info)
     harness->context->commandArgs(static_cast<int>(args.size()), args.data());
     harness->top = std::make_unique<Vtarvik_cosim>(harness->context.get());
     harness->previous.assign(OutBits, 0);
+
+    // Verilated flops start at zero and an asynchronous reset acts only on
+    // its falling edge, so rst_n starts high here. A deck that holds rst_n
+    // low from time zero then still resets the logic.
+    harness->top->in_i = 1u << ResetBit;
+    harness->top->eval();
 
     info->handle      = harness;
     info->step        = step;
