@@ -5,9 +5,10 @@
 CONFIG  := signoff/tarvik.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := vco_range bias comparator pump divider loop
+BENCHES := vco_range bias comparator pump divider loop logic
+RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: run test build pytest signoff model plots loop-whole $(BENCHES)
+.PHONY: run test build pytest signoff model plots loop-whole lint $(BENCHES)
 
 # Main job: transistor loop at tt, lock-transient plot
 run: build
@@ -34,6 +35,11 @@ $(BENCHES): build
 # Whole loop on transistors from the phase step at tt, over two hours
 loop-whole: build
 	$(PYTHON) -m benches.loop --whole tt
+
+# Logic: Verilator lint and a Yosys read through slang
+lint:
+	verilator --lint-only -Wall --top-module tarvik_ctrl $(RTL)
+	yosys -q -p "read_slang $(RTL) --top tarvik_ctrl; hierarchy -check -top tarvik_ctrl; proc; check -assert"
 
 model: build
 	$(PYTHON) -m model.run_loop

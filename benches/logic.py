@@ -463,11 +463,13 @@ def check_case(case, model, report, waves):
 # Runs
 # ---------------------------------------------------------------------------
 
-def reset_test(directory):
-    """Outputs still unknown after reset, from the Icarus testbench."""
+def reset_test(directory, rtl=None):
+    """Outputs still unknown after reset, from the Icarus testbench on RTL
+    (the project's own by default)."""
+    directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     image = directory / "reset.vvp"
-    sources = [str(RESET_BENCH), *map(str, build.RTL)]
+    sources = [str(RESET_BENCH), *map(str, build.RTL if rtl is None else rtl)]
     try:
         subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
                         *sources], check=True, capture_output=True, text=True)
