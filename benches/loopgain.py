@@ -1,0 +1,147 @@
+# ---------------------------------------------------------------------------
+# loopgain.py  Loop bandwidth and phase margin over ratios and bands
+# ---------------------------------------------------------------------------
+
+import resource
+import sys
+
+import numpy as np
+
+from benches import vco_range
+from model import deck, fit, loop
+from tarvik import spice
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+PROBE_BANDS = (0, 5, 10, 15)       # locate the bands near each target
+MARGIN      = 0.05e9               # Hz, around a predicted band edge
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+# ---------------------------------------------------------------------------
+# Bands in which each ratio can lock
+# ---------------------------------------------------------------------------
+# A band can lock a ratio when its search window holds the ratio's target,
+# since the search stops only there. The probed bands' frequencies at both
+# taps are interpolated over the bands to find those bands and their vint,
+# and the gain runs then check each one at its own operating point.
+def probe(corner, window):
+    """Frequency in Hz of each probed band at both search-window taps."""
+    runs = [(f"probe_b{band:02d}", band, list(window), [0.0, 0.0],
+             vco_range.planned_ghz(band, 0.58), vco_range.planned_ghz(band, 0.42), None)
+            for band in PROBE_BANDS]
+    sweep = vco_range.simulate(corner, runs)
+    return {band: tuple(ghz * 1e9 for ghz, _ in sweep[f"probe_b{band:02d}"])
+            for band in PROBE_BANDS}
+
+
+def predicted(probed, target, window):
+    """{band: vint} for every band whose interpolated search range holds
+    TARGET within MARGIN, vint linear between the taps and held inside."""
+    bands = sorted(probed)
+    if len(bands) < 2:
+        raise spice.SpiceError("at least two probed bands are needed")
+    degree = min(3, len(bands) - 1)
+    every = np.arange(deck.BANDS)
+    low = np.polyval(np.polyfit(bands, [probed[b][0] for b in bands], degree), every)
+    high = np.polyval(np.polyfit(bands, [probed[b][1] for b in bands], degree), every)
+    if np.any(high <= low):
+        raise spice.SpiceError("a band does not rise across the search window")
+    found = {}
+    for band in every:
+        if low[band] - MARGIN <= target <= high[band] + MARGIN:
+            share = min(max((target - low[band]) / (high[band] - low[band]), 0.0), 1.0)
+            found[int(band)] = window[0] + share * (window[1] - window[0])
+    return found
+
+
+def operating_points(corner, window):
+    """{key: (band, vint, target)} and {key: (f, Kp, Ki)} for every band that
+    holds a ratio's target inside the search window."""
+    probed = probe(corner, window)
+    tried = {}
+    for ratio, target in fit.targets().items():
+        for band, vint in predicted(probed, target, window).items():
+            tried[f"n{ratio:02d}_b{band:02d}"] = (band, vint, target)
+
+    points, gains = {}, {}
+    for attempt in range(3):
+        measured = fit.gains(corner, tried)
+        again = {}
+        for key, (band, vint, target) in tried.items():
+            frequency, kp, ki = measured[key]
+            vint_target = vint + (target - frequency) / ki
+            if not window[0] <= vint_target <= window[1]:
+                continue
+            if abs(vint_target - vint) > fit.GAIN_STEP:
+                again[key] = (band, vint_target, target)
+                continue
+            points[key] = (band, vint_target, target)
+            gains[key] = measured[key]
+        if not again:
+            break
+        tried = again
+    else:
+        raise spice.SpiceError(f"operating points not found within {fit.GAIN_STEP * 1e3:g} mV: "
+                               f"{sorted(again)}")
+    for ratio in fit.targets():
+        if not any(key.startswith(f"n{ratio:02d}_") for key in points):
+            raise spice.SpiceError(f"no band holds N = {ratio} inside the search window")
+    return points, gains
+
+
+# ---------------------------------------------------------------------------
+# Closed-form loop at each point
+# ---------------------------------------------------------------------------
+def figures(model, points, gains):
+    rows = []
+    for key, (band, vint, target) in points.items():
+        ratio = int(key[1:3])
+        _, kp, ki = gains[key]
+        p = fit.loop_at(model, ratio, kp, ki)
+        gain = loop.open_loop(p)
+        rows.append((key, loop.bandwidth(gain), loop.phase_margin(gain), loop.crossover(gain),
+                     kp, ki, p))
+        log(f"N = {ratio:2d}, band {band:2d}, vint {vint:.4f} V: Kp {kp / 1e9:.3f} GHz/V, "
+            f"Ki {ki / 1e9:.3f} GHz/V, Ip {p.ip * 1e6:.2f} uA, Ii {p.ii * 1e6:.3f} uA, "
+            f"crossover {rows[-1][3] / 1e6:.2f} MHz, bandwidth {rows[-1][1] / 1e6:.2f} MHz, "
+            f"phase margin {rows[-1][2]:.1f} deg")
+    return rows
+
+
+def main():
+    corner = spice.corner_from_env()
+    blocks = fit.measure_blocks(corner)
+    model = deck.Model(
+        name=corner.name, vdd=corner.vdd, temp=corner.temp, ring=None,
+        pumps=deck.Pumps(prop_up=blocks.prop_up, prop_down=blocks.prop_down,
+                         int_up=blocks.int_up, int_down=blocks.int_down, r=blocks.r,
+                         cp=blocks.cp, cint=blocks.cint),
+        window=deck.Window(search=blocks.search, lock=blocks.lock))
+    points, gains = operating_points(corner, blocks.search)
+    rows = figures(model, points, gains)
+
+    emit = spice.emit
+    emit("bandwidth_min_mhz", min(row[1] for row in rows) / 1e6)
+    emit("bandwidth_max_mhz", max(row[1] for row in rows) / 1e6)
+    emit("phase_margin_deg", min(row[2] for row in rows))
+    emit("points", len(rows))
+    emit("r_kohm", blocks.r / 1e3)
+    emit("cp_ff", blocks.cp * 1e15)
+    emit("cint_pf", blocks.cint * 1e12)
+    for key, bandwidth, margin, crossover, kp, ki, _ in rows:
+        emit(f"bandwidth_mhz_{key}", bandwidth / 1e6)
+        emit(f"phase_margin_deg_{key}", margin)
+        emit(f"kp_ghz_v_{key}", kp / 1e9)
+        emit(f"ki_ghz_v_{key}", ki / 1e9)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

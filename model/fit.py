@@ -1,0 +1,349 @@
+# ---------------------------------------------------------------------------
+# fit.py  Block measurements at a corner and the fitted model
+# ---------------------------------------------------------------------------
+
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from benches import divider, pump, vco_range
+from model import deck, loop
+from tarvik import spice
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+LEVELS         = (0.30, 0.40, 0.50, 0.60, 0.70)   # band curves, share of vdd
+SLOPE_LEVELS   = (0.30, 0.50, 0.70)               # temperature runs
+SEARCH         = (0.42, 0.58)
+EXTREMES       = (-40.0, 125.0)
+GAIN_STEP      = 0.010          # V, either side of an operating point
+CODES          = (0, 3, 4, 5, 7)  # measured; the others are interpolated
+LOW_HERTZ      = 100e3          # filter resistance and Cint
+HIGH_HERTZ     = 30e6           # Cp, near the ripple pole
+CURVE_SPREAD   = 0.01           # worst cubic residual, share of the band's frequency
+RATIO_CODE     = {8: 0b00, 10: 0b01, 12: 0b10, 16: 0b11}
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+def targets():
+    return {ratio: ratio * deck.FREF for ratio in deck.RATIOS}
+
+
+# ---------------------------------------------------------------------------
+# Bias taps, filters and pump currents: one run of bias, cp_prop and cp_int
+# ---------------------------------------------------------------------------
+def blocks_deck(corner, codes):
+    vdd = corner.vdd
+    vmid = 0.5 * vdd
+    points = []
+    for code in codes:
+        bits = [((code >> k) & 1) * vdd for k in range(3)]
+        points += [f"alter Vpc{k} {bit:.4f}" for k, bit in enumerate(bits)]
+        points += [f"alter Vic{k} {bit:.4f}" for k, bit in enumerate(bits)]
+        for state, (up, down) in pump.STATES.items():
+            points.append(f"""alter Vup  {up * vdd:.4f}
+alter Vupb {(1 - up) * vdd:.4f}
+alter Vdn  {down * vdd:.4f}
+alter Vdnb {(1 - down) * vdd:.4f}
+op
+let prop_{state}_c{code} = i(Vholdp)
+let int_{state}_c{code} = i(Vholdi)
+let vmid_{state}_c{code} = v(vmid)
+print prop_{state}_c{code} int_{state}_c{code} vmid_{state}_c{code}""")
+    body = "\n".join(points)
+    return f"""{pump.common(corner, "model blocks: taps, filters, pump currents")}
+Vup    up     0  0
+Vupb   upb    0  {vdd:.4f}
+Vdn    dn     0  0
+Vdnb   dnb    0  {vdd:.4f}
+Vpre   preset 0  0
+Vholdp vprop  0  DC {vmid:.5f} AC 0
+Vholdi vint   0  DC {vmid:.5f} AC 0
+{pump.pumps(vdd, 0, 0)}
+.control
+* window taps
+op
+let search_high = v(vth_high)
+let search_low = v(vth_low)
+print search_high search_low
+alter Vwide {vdd:.4f}
+op
+let lock_high = v(vth_high)
+let lock_low = v(vth_low)
+print lock_high lock_low
+alter Vwide 0
+
+* filter admittances, every switch off
+alter @Vholdp[acmag] = 1
+ac lin 1 {LOW_HERTZ:g} {LOW_HERTZ:g}
+let prop_low_re = real(-i(Vholdp))
+print prop_low_re
+ac lin 1 {HIGH_HERTZ:g} {HIGH_HERTZ:g}
+let prop_high_im = imag(-i(Vholdp))
+print prop_high_im
+alter @Vholdp[acmag] = 0
+alter @Vholdi[acmag] = 1
+ac lin 1 {LOW_HERTZ:g} {LOW_HERTZ:g}
+let int_low_im = imag(-i(Vholdi))
+print int_low_im
+alter @Vholdi[acmag] = 0
+
+* pump currents by code, outputs held at 0.5 vdd
+{body}
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+
+@dataclass
+class Blocks:
+    search: tuple
+    lock: tuple
+    r: float
+    cp: float
+    cint: float
+    prop_up: list
+    prop_down: list
+    int_up: list
+    int_down: list
+
+
+def filter_parts(low_re, high_im, int_low_im):
+    """R from the conductance at LOW_HERTZ and Cp from the susceptance at
+    HIGH_HERTZ. Cint is read at LOW_HERTZ, because at high frequency the
+    vmid buffer's output impedance is in series with it."""
+    for name, value in (("proportional conductance", low_re),
+                        ("proportional susceptance", high_im),
+                        ("integral susceptance", int_low_im)):
+        if not (np.isfinite(value) and value > 0):
+            raise spice.SpiceError(f"{name} {value} is not positive")
+    return (1.0 / low_re, high_im / (2 * np.pi * HIGH_HERTZ),
+            int_low_im / (2 * np.pi * LOW_HERTZ))
+
+
+def measure_blocks(corner, codes=CODES):
+    """Window taps, filter parts and pump currents of CODES (the others
+    interpolated) at CORNER."""
+    directory = corner.directory / "blocks"
+    text = spice.run(blocks_deck(corner, codes), "blocks", directory)
+    found = spice.values(text)
+    needed = ["search_high", "search_low", "lock_high", "lock_low", "prop_low_re",
+              "prop_high_im", "int_low_im"]
+    needed += [f"{kind}_{state}_c{code}" for kind in ("prop", "int", "vmid")
+               for state in pump.STATES for code in codes]
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise spice.SpiceError(f"blocks run printed no {missing}")
+    r, cp, cint = filter_parts(found["prop_low_re"], found["prop_high_im"],
+                               found["int_low_im"])
+
+    hold = 0.5 * corner.vdd
+    currents = {}
+    for kind in ("prop", "int"):
+        for state in pump.STATES:
+            row = []
+            for code in codes:
+                driven = pump.pump_current([hold], [found[f"{kind}_{state}_c{code}"]],
+                                           [found[f"vmid_{state}_c{code}"]], state,
+                                           r if kind == "prop" else None)
+                row.append(float(driven[0]))
+            if np.any(np.array(row) <= 0) or np.any(np.diff(row) <= 0):
+                raise spice.SpiceError(f"{kind} {state} current does not rise with the code: "
+                                       f"{np.round(np.array(row) * 1e6, 2)} uA")
+            currents[(kind, state)] = [float(np.interp(code, codes, row)) for code in range(8)]
+    blocks = Blocks(search=(found["search_low"], found["search_high"]),
+                    lock=(found["lock_low"], found["lock_high"]), r=r, cp=cp, cint=cint,
+                    prop_up=currents[("prop", "up")], prop_down=currents[("prop", "down")],
+                    int_up=currents[("int", "up")], int_down=currents[("int", "down")])
+    log(f"blocks: search window {blocks.search[0]:.4f} to {blocks.search[1]:.4f} V, lock "
+        f"window {blocks.lock[0]:.4f} to {blocks.lock[1]:.4f} V, R {r / 1e3:.3f} kohm, "
+        f"Cp {cp * 1e15:.1f} fF, Cint {cint * 1e12:.3f} pF")
+    for code in range(8):
+        log(f"  code {code}{'' if code in codes else ' (interpolated)'}: prop up "
+            f"{blocks.prop_up[code] * 1e6:6.2f} down {blocks.prop_down[code] * 1e6:6.2f} uA, "
+            f"int up {blocks.int_up[code] * 1e6:5.3f} down {blocks.int_down[code] * 1e6:5.3f} uA")
+    return blocks
+
+
+# ---------------------------------------------------------------------------
+# Ring: band curves, temperature slope, Kp and Ki
+# ---------------------------------------------------------------------------
+def curve_runs(corner, bands, fractions, temp=None, tag="curve"):
+    runs = []
+    for band in bands:
+        name = f"{tag}_b{band:02d}" + ("" if temp is None else f"_t{int(temp)}")
+        levels = [f * corner.vdd for f in fractions]
+        runs.append((name, band, levels, [0.0] * len(levels),
+                     vco_range.planned_ghz(band, max(fractions) + 0.1),
+                     vco_range.planned_ghz(band, min(fractions) - 0.1), temp))
+    return runs
+
+
+def fit_cubic(x, hertz):
+    """Cubic coefficients, lowest first, through the points in the least squares."""
+    x = np.asarray(x, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    if x.size < 4 or x.size != hertz.size:
+        raise spice.SpiceError(f"{x.size} levels and {hertz.size} frequencies for a cubic")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(hertz))):
+        raise spice.SpiceError("a level or a frequency is not finite")
+    if np.any(np.diff(hertz) <= 0):
+        raise spice.SpiceError(f"frequency does not rise with vint: {hertz / 1e9} GHz")
+    coefficients = np.polynomial.polynomial.polyfit(x, hertz, 3)
+    spread = np.max(np.abs(np.polynomial.polynomial.polyval(x, coefficients) - hertz) / hertz)
+    if spread > CURVE_SPREAD:
+        raise spice.SpiceError(f"cubic misses a band point by {100 * spread:.2f} %")
+    return tuple(float(c) for c in coefficients)
+
+
+def band_curves(corner, bands=range(deck.BANDS)):
+    """Cubic in x = vint - vmid for each band at the corner's temperature."""
+    vmid = 0.5 * corner.vdd
+    sweep = vco_range.simulate(corner, curve_runs(corner, bands, LEVELS))
+    x = [f * corner.vdd - vmid for f in LEVELS]
+    curves = {}
+    for band in bands:
+        hertz = np.array([ghz for ghz, _ in sweep[f"curve_b{band:02d}"]]) * 1e9
+        curves[band] = fit_cubic(x, hertz)
+        log(f"band {band:2d}: " + " ".join(f"{h / 1e9:6.3f}" for h in hertz) + " GHz at "
+            + " ".join(f"{f:.2f}" for f in LEVELS) + " vdd")
+    return curves
+
+
+def slopes(corner, curves, bands):
+    """Relative temperature slope, quadratic in x, of BANDS (one for N = 8,
+    one for N = 16), below and above the corner's temperature."""
+    vmid = 0.5 * corner.vdd
+    x = np.array([f * corner.vdd - vmid for f in SLOPE_LEVELS])
+    others = [t for t in EXTREMES if abs(t - corner.temp) > 0.5]
+    runs = []
+    for temp in others:
+        runs += curve_runs(corner, sorted(set(bands.values())), SLOPE_LEVELS, temp, "slope")
+    sweep = vco_range.simulate(corner, runs) if runs else {}
+    result = {"cold": {}, "hot": {}}
+    for ratio, band in bands.items():
+        for temp in others:
+            hertz = np.array([ghz for ghz, _ in sweep[f"slope_b{band:02d}_t{int(temp)}"]]) * 1e9
+            base = np.polynomial.polynomial.polyval(x, curves[band])
+            alpha = (hertz / base - 1) / (temp - corner.temp)
+            side = "cold" if temp < corner.temp else "hot"
+            result[side][ratio] = tuple(float(c) for c in np.polyfit(x, alpha, 2)[::-1])
+            log(f"band {band:2d} at {temp:g} C: " + " ".join(f"{h / 1e9:6.3f}" for h in hertz)
+                + f" GHz, slope {1e6 * np.mean(alpha):.0f} ppm/C")
+    for ratio in bands:
+        for side, other in (("cold", "hot"), ("hot", "cold")):
+            if ratio not in result[side]:
+                result[side][ratio] = result[other].get(ratio, (0.0, 0.0, 0.0))
+    return result["cold"], result["hot"]
+
+
+def search_band(curves, target, vmid, window):
+    """Band whose search window holds TARGET with vint nearest vmid, as the
+    search would end, and its vint."""
+    found = []
+    for band, coefficients in curves.items():
+        x = vint_for(coefficients, target, window[0] - vmid, window[1] - vmid)
+        if x is not None:
+            found.append((abs(x), band, vmid + x))
+    if not found:
+        raise spice.SpiceError(f"no band reaches {target / 1e9:.3f} GHz inside the search window")
+    _, band, vint = min(found)
+    return band, vint
+
+
+def vint_for(coefficients, target, low, high):
+    """x in LOW..HIGH where the cubic reaches TARGET, or None."""
+    values = np.polynomial.polynomial.polyval([low, high], coefficients)
+    if not values[0] <= target <= values[1]:
+        return None
+    roots = np.polynomial.polynomial.polyroots(
+        (coefficients[0] - target,) + tuple(coefficients[1:]))
+    real = [r.real for r in roots if abs(r.imag) < 1e-9 and low - 1e-9 <= r.real <= high + 1e-9]
+    return min(real, key=abs) if real else None
+
+
+def gains(corner, points):
+    """Frequency, Kp and Ki (Hz, Hz/V) at each (band, vint, target) of
+    POINTS, from three windows: vint stepped by +-GAIN_STEP, then vprop
+    stepped by twice that with vint at its low step. Kp is thereby read
+    GAIN_STEP away on both inputs, where it differs by well under 1 %."""
+    runs = []
+    for key, (band, vint, target) in points.items():
+        runs.append((f"gain_{key}", band,
+                     [vint + GAIN_STEP, vint - GAIN_STEP, vint - GAIN_STEP],
+                     [0.0, 0.0, 2 * GAIN_STEP],
+                     target * 1.15e-9, target * 0.85e-9, None))
+    sweep = vco_range.simulate(corner, runs)
+    result = {}
+    for key in points:
+        (fi_up, _), (fi_down, _), (fp_up, _) = sweep[f"gain_{key}"]
+        ki = (fi_up - fi_down) / (2 * GAIN_STEP) * 1e9
+        kp = (fp_up - fi_down) / (2 * GAIN_STEP) * 1e9
+        if kp <= 0 or ki <= 0:
+            raise spice.SpiceError(f"ring gains of the wrong sign at {key}: Kp {kp:.3g}, "
+                                   f"Ki {ki:.3g} Hz/V")
+        result[key] = (0.5 * (fi_up + fi_down) * 1e9, kp, ki)
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Counter
+# ---------------------------------------------------------------------------
+def counter_high(corner):
+    """High share of the divided clock at each ratio, from the dividers' own
+    ratio-change run at 5 GHz."""
+    schedule, stop = divider.change_run(corner, sys.stderr)
+    _, _, high, _, _ = divider.read_change(corner, schedule, stop)
+    shares = {}
+    for ratio, code in RATIO_CODE.items():
+        if code not in high:
+            raise spice.SpiceError(f"no high time measured at N = {ratio}")
+        shares[ratio] = high[code] / 100.0
+    log("counter high share: " + ", ".join(f"N = {n}: {100 * s:.1f} %"
+                                           for n, s in shares.items()))
+    return shares
+
+
+# ---------------------------------------------------------------------------
+# Whole fit
+# ---------------------------------------------------------------------------
+def fit(corner):
+    """Model of CORNER from its own block runs, and the operating points."""
+    vmid = 0.5 * corner.vdd
+    blocks = measure_blocks(corner)
+    curves = band_curves(corner)
+    points = {}
+    for ratio, target in targets().items():
+        band, vint = search_band(curves, target, vmid, blocks.search)
+        points[ratio] = (band, vint, target)
+        log(f"N = {ratio}: band {band}, vint {vint:.4f} V")
+    measured = gains(corner, points)
+    kp = {ratio: measured[ratio][1] for ratio in points}
+    for ratio in points:
+        f0, kp_r, ki_r = measured[ratio]
+        log(f"N = {ratio}: {f0 / 1e9:.4f} GHz, Kp {kp_r / 1e9:.3f} GHz/V, "
+            f"Ki {ki_r / 1e9:.3f} GHz/V")
+    cold, hot = slopes(corner, curves, {8: points[8][0], 16: points[16][0]})
+    high = counter_high(corner)
+    ring = deck.Ring(curves=[curves[band] for band in range(deck.BANDS)], kp=kp,
+                     tfit=corner.temp, cold=cold, hot=hot, high=high)
+    pumps = deck.Pumps(prop_up=blocks.prop_up, prop_down=blocks.prop_down,
+                       int_up=blocks.int_up, int_down=blocks.int_down, r=blocks.r,
+                       cp=blocks.cp, cint=blocks.cint)
+    model = deck.Model(name=corner.name, vdd=corner.vdd, temp=corner.temp, ring=ring,
+                       pumps=pumps, window=deck.Window(search=blocks.search, lock=blocks.lock))
+    return model, points, measured
+
+
+def loop_at(model, ratio, kp, ki, codes=None):
+    """Closed-form loop at one operating point with the measured pump currents."""
+    prop, integral = codes if codes else (deck.DEFAULT_CODES[ratio],) * 2
+    return loop.LoopParameters(ip=model.pumps.prop(prop), ii=model.pumps.integral(integral),
+                               r=model.pumps.r, cp=model.pumps.cp, cint=model.pumps.cint,
+                               kp=kp, ki=ki, n=ratio, fref=deck.FREF)
