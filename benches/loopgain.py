@@ -97,20 +97,31 @@ def operating_points(corner, window):
 # ---------------------------------------------------------------------------
 # Closed-form loop at each point
 # ---------------------------------------------------------------------------
-def figures(model, points, gains):
+def figures(model, points, gains, delay=0.5):
+    """Rows of (key, bandwidth, phase margin, crossover, Kp, Ki) in Hz and
+    degrees, one for each operating point."""
     rows = []
     for key, (band, vint, target) in points.items():
         ratio = int(key[1:3])
         _, kp, ki = gains[key]
-        p = fit.loop_at(model, ratio, kp, ki)
+        p = fit.loop_at(model, ratio, kp, ki, delay=delay)
         gain = loop.open_loop(p)
-        rows.append((key, loop.bandwidth(gain), loop.phase_margin(gain), loop.crossover(gain),
-                     kp, ki, p))
+        margin = loop.phase_margin(gain)
+        row = (key, loop.bandwidth(gain), margin, loop.crossover(gain), kp, ki)
+        rows.append(row)
         log(f"N = {ratio:2d}, band {band:2d}, vint {vint:.4f} V: Kp {kp / 1e9:.3f} GHz/V, "
             f"Ki {ki / 1e9:.3f} GHz/V, Ip {p.ip * 1e6:.2f} uA, Ii {p.ii * 1e6:.3f} uA, "
-            f"crossover {rows[-1][3] / 1e6:.2f} MHz, bandwidth {rows[-1][1] / 1e6:.2f} MHz, "
-            f"phase margin {rows[-1][2]:.1f} deg")
+            f"crossover {row[3] / 1e6:.2f} MHz, bandwidth {row[1] / 1e6:.2f} MHz, "
+            f"phase margin {margin:.1f} deg")
     return rows
+
+
+def summary(rows):
+    """Least and greatest bandwidth and least phase margin over ROWS."""
+    if not rows:
+        raise spice.SpiceError("no operating point to judge")
+    return (min(row[1] for row in rows), max(row[1] for row in rows),
+            min(row[2] for row in rows))
 
 
 def main():
@@ -124,16 +135,17 @@ def main():
         window=deck.Window(search=blocks.search, lock=blocks.lock))
     points, gains = operating_points(corner, blocks.search)
     rows = figures(model, points, gains)
+    lowest, highest, margin = summary(rows)
 
     emit = spice.emit
-    emit("bandwidth_min_mhz", min(row[1] for row in rows) / 1e6)
-    emit("bandwidth_max_mhz", max(row[1] for row in rows) / 1e6)
-    emit("phase_margin_deg", min(row[2] for row in rows))
+    emit("bandwidth_min_mhz", lowest / 1e6)
+    emit("bandwidth_max_mhz", highest / 1e6)
+    emit("phase_margin_deg", margin)
     emit("points", len(rows))
     emit("r_kohm", blocks.r / 1e3)
     emit("cp_ff", blocks.cp * 1e15)
     emit("cint_pf", blocks.cint * 1e12)
-    for key, bandwidth, margin, crossover, kp, ki, _ in rows:
+    for key, bandwidth, margin, crossover, kp, ki in rows:
         emit(f"bandwidth_mhz_{key}", bandwidth / 1e6)
         emit(f"phase_margin_deg_{key}", margin)
         emit(f"kp_ghz_v_{key}", kp / 1e9)

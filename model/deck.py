@@ -270,6 +270,7 @@ Abelow  under_d ref_d  low_d low_d below  belowb  latch
 save {saves}
 run
 wrdata {scenario}.dat {saves}
+remcirc
 echo tarvik_run_complete
 .endc
 

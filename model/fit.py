@@ -14,7 +14,7 @@ from tarvik import spice
 # ---------------------------------------------------------------------------
 # Settings
 # ---------------------------------------------------------------------------
-LEVELS         = (0.30, 0.40, 0.50, 0.60, 0.70)   # band curves, share of vdd
+LEVELS         = (0.30, 0.4333, 0.5667, 0.70)     # band curves, share of vdd
 SLOPE_LEVELS   = (0.30, 0.50, 0.70)               # temperature runs
 SEARCH         = (0.42, 0.58)
 EXTREMES       = (-40.0, 125.0)
@@ -341,9 +341,9 @@ def fit(corner):
     return model, points, measured
 
 
-def loop_at(model, ratio, kp, ki, codes=None):
+def loop_at(model, ratio, kp, ki, codes=None, delay=0.5):
     """Closed-form loop at one operating point with the measured pump currents."""
     prop, integral = codes if codes else (deck.DEFAULT_CODES[ratio],) * 2
     return loop.LoopParameters(ip=model.pumps.prop(prop), ii=model.pumps.integral(integral),
                                r=model.pumps.r, cp=model.pumps.cp, cint=model.pumps.cint,
-                               kp=kp, ki=ki, n=ratio, fref=deck.FREF)
+                               kp=kp, ki=ki, n=ratio, fref=deck.FREF, delay=delay)

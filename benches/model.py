@@ -1,0 +1,237 @@
+# ---------------------------------------------------------------------------
+# model.py  Drift, lock time and bring-up of the fitted model with its logic
+# ---------------------------------------------------------------------------
+
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from benches import logic
+from model import deck, fit
+from model.cosim import build
+from tarvik import spice
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+WORKERS      = 2
+MAXSTEP      = 200e-12        # a ring period at 5 GHz
+TEDGE        = 1e-12
+LOCK_RUN     = 6e-6           # cold start, one ratio
+HOLD         = 6e-6           # drift runs: at the start temperature, to lock
+RAMP         = 20e-6          # drift runs: -40 to 125 C or back
+TAIL         = 0.5e-6         # drift runs: at the end temperature
+BEFORE_RAMP  = 100e-9         # locked phase, averaged before the ramp
+KICK_AT      = 6e-6           # loss of lock: current into vint
+KICK_AMPS    = 10e-6
+KICK_LENGTH  = 200e-9
+DRIFT_RATIOS = (8, 16)
+SAVES        = ("v(locked_a)",)
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+@dataclass
+class Case:
+    name: str
+    ratio: int
+    length: float
+    args: dict = field(default_factory=dict)
+    temps: tuple = ()
+    extra: str = ""
+    expect: dict = field(default_factory=dict)   # step: (result, reason or None)
+
+
+def cases(model):
+    """Cold starts at every ratio, drift ramps, and the bring-up sequences."""
+    found = [Case(f"lock_n{ratio:02d}", ratio, LOCK_RUN, expect={"lock": ("ok", None)})
+             for ratio in (8, 10, 12)]
+    found.append(Case("lock_n16_change", 16, 2 * LOCK_RUN, args={"change": 8},
+                      expect={"lock": ("ok", None), "ratio_change": ("ok", None)}))
+    for ratio in DRIFT_RATIOS:
+        for start, end in ((-40.0, 125.0), (125.0, -40.0)):
+            temps = ((0.0, start), (HOLD, start), (HOLD + RAMP, end))
+            found.append(Case(f"drift_n{ratio:02d}_{'up' if start < end else 'down'}", ratio,
+                              HOLD + RAMP + TAIL, temps=temps,
+                              expect={"lock": ("ok", None)}))
+    kick = (f"* loss of lock: {KICK_AMPS * 1e6:g} uA into vint for "
+            f"{KICK_LENGTH * 1e9:g} ns\n"
+            f"Ikick vmid vint PULSE(0 {KICK_AMPS:.3e} {KICK_AT:.6e} 1n 1n "
+            f"{KICK_LENGTH:.6e} 1)")
+    found.append(Case("bringup_recover", 12, KICK_AT + LOCK_RUN, extra=kick,
+                      expect={"lock": ("ok", None), "lost_lock": ("seen", None),
+                              "recover": ("ok", None)}))
+    found.append(Case("bringup_override", 16, LOCK_RUN, args={"override": unreachable(model)},
+                      expect={"lock": ("failed", "search_failed")}))
+    return found
+
+
+def unreachable(model):
+    """The band farthest from holding 5.0 GHz anywhere in the lock window."""
+    target = 16 * deck.FREF
+    vmid = 0.5 * model.vdd
+    low, high = model.window.lock
+    spans = {band: (model.ring.frequency(band, low - vmid), model.ring.frequency(band, high - vmid))
+             for band in range(deck.BANDS)}
+    far = [band for band, (f_low, f_high) in spans.items() if not f_low <= target <= f_high]
+    if not far:
+        raise spice.SpiceError("every band reaches 5.0 GHz inside the lock window")
+    return max(far, key=lambda band: min(abs(spans[band][0] - target),
+                                         abs(spans[band][1] - target)))
+
+
+def scenario(case, model):
+    args = {"ratio": case.ratio, **case.args}
+    return deck.Scenario(name=case.name, length=case.length, ratio=case.ratio,
+                         temps=case.temps, maxstep=MAXSTEP, tedge=TEDGE,
+                         logic=logic.logic_block(build.LIBRARY, args), extra=case.extra,
+                         saves=SAVES)
+
+
+def run_case(case, model, directory):
+    text = deck.deck(model, scenario(case, model))
+    output = spice.run(text, case.name, directory / case.name, extra_osdi=[deck.OSDI])
+    try:
+        report = logic.parse_report(output)
+    except ValueError as problem:
+        raise spice.SpiceError(f"{case.name}: {problem}") from None
+    time_points, signals = spice.read_wrdata(directory / case.name / f"{case.name}.dat")
+    return report, time_points, signals
+
+
+# ---------------------------------------------------------------------------
+# Readings
+# ---------------------------------------------------------------------------
+def step_failures(report, expect):
+    """Expected steps that did not end as expected, with the reason of each."""
+    missed = []
+    for step, (result, reason) in expect.items():
+        outcomes = [event for event in report.outcomes(step) if event.result != "pending"]
+        if not outcomes:
+            missed.append(f"{step}: no outcome")
+            continue
+        first = outcomes[0]
+        if first.result != result:
+            missed.append(f"{step}: {first.result}, not {result}")
+        elif reason is not None and first.fields.get("reason") != reason:
+            missed.append(f"{step}: reason {first.fields.get('reason')}, not {reason}")
+    pending = [event.step for event in report.events if event.result == "pending"]
+    missed += [f"{step}: still pending" for step in pending]
+    return missed
+
+
+def first_lock(report):
+    locks = [event for event in report.outcomes("lock") if event.result == "ok"]
+    return locks[0].time if locks else None
+
+
+def slips(time_points, error, ratio, start, reference):
+    """Whole ring periods by which the error strays from REFERENCE after START.
+    ERROR and REFERENCE are in reference cycles, and a ring period is 1/N."""
+    time_points = np.asarray(time_points, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if time_points.shape != error.shape or time_points.size < 2:
+        raise spice.SpiceError("slip count needs matching time and error arrays")
+    if not np.all(np.isfinite(error)):
+        raise spice.SpiceError("the phase error holds a value that is not finite")
+    after = error[time_points >= start]
+    if after.size == 0:
+        raise spice.SpiceError("no phase error after the start of the slip count")
+    return int(np.floor(np.max(np.abs(after - reference)) * ratio))
+
+
+def locked_phase(time_points, error, start, stop):
+    inside = (time_points >= start) & (time_points <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise spice.SpiceError("no samples to average the locked phase")
+    return float(np.mean(error[inside]))
+
+
+def judge(case, report, time_points, signals):
+    """Failures of the case's expected steps, lost locks, slips and lock time."""
+    error = deck.phase_error(signals[0])
+    missed = step_failures(report, case.expect)
+    locked_at = first_lock(report)
+    result = {"missed": missed, "lock_time": locked_at, "lost": 0, "slips": 0}
+    if case.name.startswith("drift"):
+        if locked_at is None or locked_at > HOLD - BEFORE_RAMP:
+            result["lost"] = 1
+            missed.append(f"no lock before the ramp (first lock at {locked_at})")
+            return result
+        lost = [event for event in report.outcomes("lost_lock") if event.time > locked_at]
+        result["lost"] = len(lost)
+        reference = locked_phase(time_points, error, HOLD - BEFORE_RAMP, HOLD)
+        result["slips"] = slips(time_points, error, case.ratio, HOLD - BEFORE_RAMP, reference)
+        vint = signals[1][time_points >= HOLD]
+        result["vint"] = (float(np.min(vint)), float(np.max(vint)))
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+def main():
+    started = time.time()
+    corner = spice.corner_from_env()
+    if not deck.OSDI.exists() or not build.LIBRARY.exists():
+        raise spice.SpiceError("the model ring or the logic library is not built; run make build")
+    model, points, measured = fit.fit(corner)
+    fitted = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"fit: {fitted.ru_utime + fitted.ru_stime:.0f} s of ngspice cpu, "
+        f"{time.time() - started:.0f} s wall")
+
+    directory = corner.directory / "runs"
+    chosen = cases(model)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {case.name: pool.submit(run_case, case, model, directory) for case in chosen}
+        outcomes = {name: future.result() for name, future in futures.items()}
+
+    results = {}
+    for case in chosen:
+        report, time_points, signals = outcomes[case.name]
+        results[case.name] = judge(case, report, time_points, signals)
+        extra = results[case.name]
+        log(f"{case.name}: lock at {extra['lock_time']}, lost {extra['lost']}, slips "
+            f"{extra['slips']}, vint {extra.get('vint', '')}, missed {extra['missed'] or 'none'}")
+
+    lock_times = []
+    for case in chosen:
+        if case.name.startswith("lock"):
+            at = results[case.name]["lock_time"]
+            lock_times.append(case.length if at is None else at)
+    drift = [results[case.name] for case in chosen if case.name.startswith("drift")]
+    bringup = [results[case.name] for case in chosen if not case.name.startswith("drift")]
+
+    emit = spice.emit
+    emit("drift_slips", sum(item["slips"] for item in drift))
+    emit("drift_lol", sum(item["lost"] for item in drift))
+    emit("lock_time_us", max(lock_times) * 1e6)
+    emit("bringup_failures", sum(len(item["missed"]) for item in bringup))
+    for ratio, (band, vint, _) in points.items():
+        emit(f"band_n{ratio:02d}", band)
+        emit(f"kp_ghz_v_n{ratio:02d}", measured[ratio][1] / 1e9)
+        emit(f"ki_ghz_v_n{ratio:02d}", measured[ratio][2] / 1e9)
+    for case in chosen:
+        if "vint" in results[case.name]:
+            low, high = results[case.name]["vint"]
+            emit(f"vint_min_v_{case.name}", low)
+            emit(f"vint_max_v_{case.name}", high)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s, of which runs "
+        f"{usage.ru_utime + usage.ru_stime - fitted.ru_utime - fitted.ru_stime:.0f} s "
+        f"over {sum(case.length for case in chosen) * 1e6:.1f} us simulated, "
+        f"{time.time() - started:.0f} s wall")
+
+
+if __name__ == "__main__":
+    main()

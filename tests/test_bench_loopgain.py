@@ -1,0 +1,120 @@
+# ---------------------------------------------------------------------------
+# test_bench_loopgain.py  Loop-gain figures and the block fit's readings
+# ---------------------------------------------------------------------------
+
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from benches import loopgain
+from model import deck, fit
+from tarvik.spice import SpiceError
+
+
+def analytic_model(cp=1e-21):
+    """Pumps of 50 uA and 6 uA on 12 kohm and 7.5 pF, Cp negligible."""
+    model = deck.nominal()
+    pumps = replace(model.pumps, prop_up=[50e-6] * 8, prop_down=[50e-6] * 8,
+                    int_up=[6e-6] * 8, int_down=[6e-6] * 8, r=12e3, cp=cp, cint=7.5e-12)
+    return replace(model, pumps=pumps)
+
+
+def second_order_bandwidth(kp, ki, n=16):
+    """-3 dB frequency of (a s + b)/(s^2 + a s + b) in Hz."""
+    a = 50e-6 * kp * 12e3 / n
+    b = 6e-6 * ki / (7.5e-12 * n)
+    omega = math.sqrt(b)
+    zeta = a / (2 * omega)
+    spread = 1 + 2 * zeta ** 2
+    return omega * math.sqrt(spread + math.sqrt(spread ** 2 + 1)) / (2 * math.pi)
+
+
+def rows_for(model, kp, ki, delay=0.0):
+    points = {"n16_b08": (8, 0.35, 5e9)}
+    gains = {"n16_b08": (5e9, kp, ki)}
+    return loopgain.figures(model, points, gains, delay=delay)
+
+
+# ---------------------------------------------------------------------------
+# Bandwidth on an analytic loop
+# ---------------------------------------------------------------------------
+
+def test_bandwidth_of_second_order_loop():
+    rows = rows_for(analytic_model(), 1e9, 7e9)
+    assert rows[0][1] == pytest.approx(second_order_bandwidth(1e9, 7e9), rel=1e-4)
+
+
+def test_bandwidth_with_gain_doubled():
+    single = rows_for(analytic_model(), 1e9, 7e9)[0][1]
+    double = rows_for(analytic_model(), 2e9, 14e9)[0][1]
+    assert double == pytest.approx(second_order_bandwidth(2e9, 14e9), rel=1e-4)
+    assert 1.8 < double / single < 2.1
+
+
+def test_sampling_delay_lowers_margin():
+    plain = rows_for(analytic_model(), 1e9, 7e9)[0][2]
+    delayed = rows_for(analytic_model(), 1e9, 7e9, delay=0.5)[0][2]
+    crossover = rows_for(analytic_model(), 1e9, 7e9, delay=0.5)[0][3]
+    assert plain - delayed == pytest.approx(180 * crossover * 0.5 / 312.5e6 * 2, rel=0.05)
+
+
+def test_capacitor_in_picofarads_loses_margin():
+    right = rows_for(analytic_model(cp=0.37e-12), 1e9, 7e9, delay=0.5)[0][2]
+    wrong = rows_for(analytic_model(cp=370e-12), 1e9, 7e9, delay=0.5)[0][2]
+    assert right > 55
+    assert wrong < 20
+
+
+# ---------------------------------------------------------------------------
+# Worst over the points
+# ---------------------------------------------------------------------------
+
+def test_summary_takes_each_worst_in_either_order():
+    rows = [("a", 8e6, 60.0, 0, 0, 0), ("b", 12e6, 55.0, 0, 0, 0)]
+    assert loopgain.summary(rows) == (8e6, 12e6, 55.0)
+    assert loopgain.summary(rows[::-1]) == (8e6, 12e6, 55.0)
+
+
+def test_summary_of_nothing_fails():
+    with pytest.raises(SpiceError):
+        loopgain.summary([])
+
+
+# ---------------------------------------------------------------------------
+# Operating points and readings
+# ---------------------------------------------------------------------------
+
+def test_predicted_band_and_vint():
+    # bands 0.35 GHz apart, each 0.8 GHz across the window
+    probed = {b: (2.0e9 + 0.35e9 * b, 2.8e9 + 0.35e9 * b) for b in (0, 5, 10, 15)}
+    found = loopgain.predicted(probed, 5.0e9, (0.294, 0.406))
+    assert sorted(found) == [7, 8]
+    # 5.0 GHz lies 0.55 of the way across band 7's window
+    assert found[7] == pytest.approx(0.294 + (0.55 / 0.8) * 0.112, abs=1e-6)
+
+
+def test_filter_parts():
+    r, cp, cint = fit.filter_parts(1 / 12e3, 2 * np.pi * fit.HIGH_HERTZ * 0.37e-12,
+                                   2 * np.pi * fit.LOW_HERTZ * 7.5e-12)
+    assert (r, cp, cint) == pytest.approx((12e3, 0.37e-12, 7.5e-12))
+
+
+@pytest.mark.parametrize("reading", [(0.0, 1e-4, 1e-6), (1e-4, -1e-4, 1e-6),
+                                     (1e-4, 1e-4, float("nan"))])
+def test_filter_parts_refuse_bad_readings(reading):
+    with pytest.raises(SpiceError):
+        fit.filter_parts(*reading)
+
+
+def test_cubic_through_band_points():
+    x = np.array([-0.105, -0.035, 0.035, 0.105])
+    hertz = 5e9 + 7e9 * x - 9e9 * x ** 2 + 30e9 * x ** 3
+    assert fit.fit_cubic(x, hertz) == pytest.approx((5e9, 7e9, -9e9, 30e9), rel=1e-6)
+
+
+def test_cubic_refuses_falling_band():
+    x = np.array([-0.105, -0.035, 0.035, 0.105])
+    with pytest.raises(SpiceError):
+        fit.fit_cubic(x, 5e9 - 7e9 * x)
