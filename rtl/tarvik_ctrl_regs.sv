@@ -64,6 +64,8 @@ module tarvik_ctrl_regs (
   logic       search_failed_d, search_failed_q;
   logic [7:0] rdata_d, rdata_q;
   logic [2:0] default_code;
+  logic [2:0] pcode_d, pcode_q;
+  logic [2:0] icode_d, icode_q;
 
   // -------------------------------------------------------------------------
   // Writes
@@ -122,17 +124,18 @@ module tarvik_ctrl_regs (
   // Pump codes by ratio
   // -------------------------------------------------------------------------
 
+  // Codes follow the written settings a cycle later, from flops, so that the
+  // pump switches never see a glitch of the selection.
   always_comb begin
-    unique case (ratio_q)
+    unique case (ratio_d)
       2'd0:    default_code = 3'd3;
       2'd1:    default_code = 3'd4;
       2'd2:    default_code = 3'd5;
       default: default_code = 3'd7;
     endcase
+    pcode_d = manual_d ? prop_d : default_code;
+    icode_d = manual_d ? int_d  : default_code;
   end
-
-  assign pcode_o = manual_q ? prop_q : default_code;
-  assign icode_o = manual_q ? int_q  : default_code;
 
   // -------------------------------------------------------------------------
   // Reads
@@ -143,7 +146,7 @@ module tarvik_ctrl_regs (
       AddrControl: rdata_d = {5'b0, enable_q, 1'b0, auto_recover_q};
       AddrRatio:   rdata_d = {6'b0, ratio_q};
       AddrBand:    rdata_d = {3'b0, override_q, band_q};
-      AddrPump:    rdata_d = {1'b0, pcode_o, icode_o, manual_q};
+      AddrPump:    rdata_d = {1'b0, pcode_q, icode_q, manual_q};
       AddrWindow:  rdata_d = hold_q;
       AddrStatus:  rdata_d = {1'b0, locked_i, searching_i, failed_i, band_i};
       AddrSticky:  rdata_d = {6'b0, lost_lock_q, search_failed_q};
@@ -170,6 +173,8 @@ module tarvik_ctrl_regs (
       hold_q          <= HoldReset;
       lost_lock_q     <= 1'b0;
       search_failed_q <= 1'b0;
+      pcode_q         <= PumpReset;
+      icode_q         <= PumpReset;
       rdata_q         <= 8'b0;
     end else begin
       enable_q        <= enable_d;
@@ -185,6 +190,8 @@ module tarvik_ctrl_regs (
       hold_q          <= hold_d;
       lost_lock_q     <= lost_lock_d;
       search_failed_q <= search_failed_d;
+      pcode_q         <= pcode_d;
+      icode_q         <= icode_d;
       rdata_q         <= rdata_d;
     end
   end
@@ -198,5 +205,7 @@ module tarvik_ctrl_regs (
   assign override_o      = override_q;
   assign override_band_o = band_q;
   assign hold_o          = hold_q;
+  assign pcode_o         = pcode_q;
+  assign icode_o         = icode_q;
 
 endmodule

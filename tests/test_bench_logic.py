@@ -4,6 +4,7 @@
 
 import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,9 +12,11 @@ import pytest
 from benches import logic
 from model import deck
 from model.cosim import build
+from tarvik import spice
 from synthetic import NS, GARBLED
 
 US = 1e-6
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def line(t_us, step, result, band, **fields):
@@ -315,3 +318,44 @@ def test_reset_test_counts_a_missing_reset(tmp_path):
             text = text.replace("      hold_q          <= HoldReset;\n", "")
         (broken / source.name).write_text(text)
     assert logic.reset_test(tmp_path / "broken", sorted(broken.glob("*.sv"))) == 8
+
+
+# ---------------------------------------------------------------------------
+# Harness in ngspice
+# ---------------------------------------------------------------------------
+
+def harness_run(tmp_path, args='"+ratio=16"', reset_low=0.0):
+    build.main()
+    deck_text = (ROOT / "tests" / "cases" / "cosim_harness.sp").read_text()
+    deck_text = deck_text.replace("LIBRARY", str(build.LIBRARY)).replace("ARGS", args)
+    deck_text = deck_text.replace(".param reset_low=0", f".param reset_low={reset_low}")
+    return spice.run(deck_text, "harness", tmp_path)
+
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None,
+                                   reason="ngspice is not installed")
+
+
+@needs_ngspice
+def test_harness_locks_after_settle_preset_and_count(tmp_path):
+    report = logic.parse_report(harness_run(tmp_path))
+    assert [e.result for e in report.outcomes("power_up")] == ["ok"]
+    lock = report.outcomes("lock")
+    assert len(lock) == 1 and lock[0].result == "ok" and lock[0].band == 8
+    # 160 settle, 8 preset and 64 lock cycles, plus the bus and read latency
+    assert float(lock[0].fields["took_us"]) == pytest.approx(0.758, abs=0.015)
+    assert report.failures == 0
+
+
+@needs_ngspice
+def test_harness_catches_a_missing_reset(tmp_path):
+    report = logic.parse_report(harness_run(tmp_path, reset_low=0.7))
+    power_up = report.outcomes("power_up")
+    assert power_up and power_up[0].result == "failed"
+    assert power_up[0].fields["reason"] == "reset_values"
+
+
+@needs_ngspice
+def test_harness_refuses_an_unknown_argument(tmp_path):
+    with pytest.raises(GARBLED):
+        harness_run(tmp_path, args='"+ratio=9"')
