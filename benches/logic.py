@@ -459,6 +459,28 @@ def check_case(case, model, report, waves):
     return problems
 
 
+def observed(case, report, waves):
+    """What a run did, in words, for the bench's log."""
+    time, columns = waves
+    words = []
+    for event in report.events:
+        if event.step in ("lock", "ratio_change", "recover") and event.result != "seen":
+            words.append(f"{event.step} {event.result} at {event.time * 1e6:.3f} us "
+                         f"in band {event.band}")
+        elif event.step == "lost_lock":
+            words.append(f"lost_lock at {event.time * 1e6:.3f} us")
+    locks = [e for e in report.outcomes("lock") if e.result == "ok"]
+    if case.dither and locks:
+        count = rises_between(time, columns["v(above_a)"], locks[0].time - 64 * deck.TREF,
+                              locks[0].time)
+        words.append(f"comp_high rose {count} times in the lock count")
+    if case.offset_ps is not None:
+        error = wrapped(deck.phase_error(columns["v(divphase)"]))
+        offset = window_mean(time, error, time[-1] - QUIET_WINDOW, time[-1])
+        words.append(f"static error {offset * deck.TREF * 1e12:+.1f} ps")
+    return ", ".join(words) if words else "no step ended"
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
@@ -531,7 +553,8 @@ def main(names=()):
         failures += len(problems)
         outcome, band = expected(case, model)
         print(f"case {case.name}: {'pass' if not problems else 'FAIL'} ({case.about}; "
-              f"expected {outcome} in band {band})", file=log)
+              f"expected {outcome} in band {band}): {observed(case, report, waves)}",
+              file=log)
         for problem in problems:
             print(f"    {problem}", file=log)
     print(f"ngspice cpu time: {cpu:.1f} s, wall {time.time() - started:.1f} s", file=log)

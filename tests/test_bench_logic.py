@@ -233,6 +233,14 @@ def test_offset_case_sign_and_size(name, offset_ps, passes):
     assert (problems == []) == passes, problems
 
 
+def test_observed_names_steps_and_offset():
+    run_waves = waves(offset_cycles=-100e-12 / deck.TREF)
+    report = logic.parse_report(lock_log(band=8, lock_us=0.8))
+    text = logic.observed(case("high60_lead"), report, run_waves)
+    assert "lock ok at 0.800 us in band 8" in text
+    assert "static error -100.0 ps" in text
+
+
 def test_toggle_case_needs_toggles():
     lock_us = 0.8
     toggling = waves(toggles_from=(lock_us - 0.5) * US)
