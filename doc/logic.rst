@@ -124,9 +124,9 @@ the lock window is selected.
 While locked, either comparator holding for the hold count raises lost_lock.
 With auto_recover set the search runs again from the frozen band, otherwise
 the logic waits with the lock window selected until restart is written.
-search_failed is raised when the search must step past band 0 or 15, on the
-24th step without lock, and, under override, when a comparator holds for the
-hold count before lock. A write of restart or of the ratio starts a new
+search_failed is raised in place of a step when the search must step past
+band 0 or 15 or when the step would be the 24th since the search started, and,
+under override, when a comparator holds for the hold count before lock. A write of restart or of the ratio starts a new
 search at band 8 without the settle time. Clearing enable returns to idle,
 where preset is held.
 
@@ -151,7 +151,7 @@ The following table gives the fixed counts.
    * - Comparator hold that clears the lock count
      - 8
      - 25.6 ns
-   * - Steps before search_failed
+   * - Step requests up to search_failed
      - 24
      -
 
