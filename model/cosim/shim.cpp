@@ -2,6 +2,7 @@
 // shim.cpp  d_cosim entry point of the Verilated harness
 // ---------------------------------------------------------------------------
 
+#include <cstdio>
 #include <cstdlib>
 #include <memory>
 #include <vector>
@@ -79,8 +80,17 @@ void cleanup(co_info *info)
 
 // sim_args reach both the bring-up code and Verilator's plusargs. The shim
 // that vlnggen links passes neither, which is why the harness has its own.
+// The bring-up code keeps one state for the whole library, so a second
+// instance in the same run is refused.
 extern "C" void Cosim_setup(co_info *info)
 {
+    static bool taken = false;
+    if (taken) {
+        std::printf("tarvik_bringup error: only one d_cosim instance a run\n");
+        std::exit(2);
+    }
+    taken = true;
+
     std::vector<const char *> args = {"tarvik_cosim"};
     for (unsigned int k = 0; k < info->sim_argc; ++k)
         args.push_back(info->sim_argv[k]);
