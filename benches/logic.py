@@ -204,9 +204,10 @@ class Case:
 
 
 def band_plan(model, plan, target):
-    """Band curves of MODEL moved for a case. Each plan keeps a1 and the
-    0.35 GHz spacing unless it is the gap."""
-    step, a1 = 0.35e9, model.ring.curves[START_BAND][1]
+    """Band curves of MODEL for a case: every band moved by one shift, or
+    for the gap, bands 1 GHz apart with the target half way between 8 and 9.
+    The threshold plan puts the target on band 8's upper search tap, and the
+    beyond plan 3 mV past it."""
     x_high = model.window.search[1] - 0.5 * model.vdd
     if plan == "nominal":
         return model.ring.curves
@@ -215,15 +216,16 @@ def band_plan(model, plan, target):
     elif plan == "high":
         shift = +3.5e9
     elif plan == "threshold":
-        shift = target - a1 * x_high - model.ring.curves[START_BAND][0]
+        shift = target - model.ring.frequency(START_BAND, x_high)
     elif plan == "beyond":
-        shift = target - a1 * (x_high + 3e-3) - model.ring.curves[START_BAND][0]
+        shift = target - model.ring.frequency(START_BAND, x_high + 3e-3)
     elif plan == "gap":
-        return [(target + 1.0e9 * (band - START_BAND - 0.5), a1, 0.0, 0.0)
+        gain = model.ring.curves[START_BAND][1]
+        return [(target + 1.0e9 * (band - START_BAND - 0.5), gain, 0.0, 0.0)
                 for band in range(deck.BANDS)]
     else:
         raise ValueError(f"no band plan {plan!r}")
-    return [(a0 + shift, b1, b2, b3) for a0, b1, b2, b3 in model.ring.curves]
+    return [(a0 + shift, a1, a2, a3) for a0, a1, a2, a3 in model.ring.curves]
 
 
 CASES = [

@@ -126,6 +126,22 @@ def test_expected_search_empty_window_raises():
         logic.expected_search(plan(), 5.0e9, (0.05, -0.05))
 
 
+def test_band_plans_place_the_target():
+    model = deck.nominal()
+    x_high = model.window.search[1] - 0.5 * model.vdd
+    for plan, x in (("threshold", x_high), ("beyond", x_high + 3e-3)):
+        curves = logic.band_plan(model, plan, 5.0e9)
+        moved = deck.Ring(curves=curves, kp=model.ring.kp, tfit=model.ring.tfit,
+                          cold=model.ring.cold, hot=model.ring.hot, high=model.ring.high)
+        assert moved.frequency(8, x) == pytest.approx(5.0e9, abs=1e3)
+    low = logic.band_plan(model, "low", 5.0e9)
+    assert low[15][0] - model.ring.curves[15][0] == pytest.approx(-3.0e9)
+    gap = logic.band_plan(model, "gap", 5.0e9)
+    assert (gap[8][0], gap[9][0]) == pytest.approx((4.5e9, 5.5e9))
+    with pytest.raises(GARBLED):
+        logic.band_plan(model, "nokit", 5.0e9)
+
+
 def test_case_plans_give_their_outcomes():
     for case in logic.CASES:
         model = logic.case_model(case)
