@@ -33,7 +33,6 @@ MAXSTEP      = 100e-12
 TEDGE        = 5e-12
 QUIET_WINDOW = 100e-9        # end of a run where a locked loop holds its phase
 DRIFT_LIMIT  = 0.02          # of a reference cycle over QUIET_WINDOW
-TARGET       = 5.0e9         # N = 16
 DISTURB_AT   = 1.4e-6
 DISTURB_RAMP = 10e-9
 DISTURB_HOT  = 125.0
@@ -330,10 +329,7 @@ def case_deck(case, library):
     text = deck.deck(model, case_scenario(case, model, library))
     # The harness prints its summary when the circuit is removed.
     if "remcirc" not in text:
-        marker = "echo tarvik_run_complete"
-        if text.count(marker) != 1:
-            raise SpiceError("the model deck has no single run-complete mark")
-        text = text.replace(marker, f"remcirc\n{marker}")
+        raise SpiceError("the model deck does not remove its circuit before the end mark")
     return model, text
 
 
