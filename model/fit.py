@@ -9,7 +9,7 @@ import numpy as np
 
 from benches import divider, pump, vco_range
 from model import deck, loop
-from tarvik import spice
+from tarvik import measure, spice
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -22,6 +22,8 @@ GAIN_STEP      = 0.010          # V, either side of an operating point
 CODES          = (0, 3, 4, 5, 7)  # measured; the others are interpolated
 LOW_HERTZ      = 100e3          # filter resistance and Cint
 HIGH_HERTZ     = 30e6           # Cp, near the ripple pole
+SLOW_GUESS     = 0.85           # of the band plan at the lowest level
+SLOW_RETRY     = 0.5
 CURVE_SPREAD   = 0.01           # worst cubic residual, share of the band's frequency
 RATIO_CODE     = {8: 0b00, 10: 0b01, 12: 0b10, 16: 0b11}
 
@@ -174,15 +176,28 @@ def measure_blocks(corner, codes=CODES):
 # ---------------------------------------------------------------------------
 # Ring: band curves, temperature slope, Kp and Ki
 # ---------------------------------------------------------------------------
-def curve_runs(corner, bands, fractions, temp=None, tag="curve"):
+def curve_runs(corner, bands, fractions, temp=None, tag="curve", slow=None):
+    slow = SLOW_GUESS if slow is None else slow
     runs = []
     for band in bands:
         name = f"{tag}_b{band:02d}" + ("" if temp is None else f"_t{int(temp)}")
         levels = [f * corner.vdd for f in fractions]
         runs.append((name, band, levels, [0.0] * len(levels),
-                     vco_range.planned_ghz(band, max(fractions) + 0.1),
-                     vco_range.planned_ghz(band, min(fractions) - 0.1), temp))
+                     vco_range.planned_ghz(band, max(fractions)),
+                     slow * vco_range.planned_ghz(band, min(fractions)), temp))
     return runs
+
+
+def simulate_runs(corner, make_runs):
+    """vco_range runs with windows sized from SLOW_GUESS, and once more with
+    longer windows when a window holds too few periods."""
+    try:
+        return vco_range.simulate(corner, make_runs(SLOW_GUESS))
+    except spice.SpiceError as problem:
+        if "crossings" not in str(problem):
+            raise
+        log(f"windows too short ({problem}); again with {SLOW_RETRY} of the band plan")
+        return vco_range.simulate(corner, make_runs(SLOW_RETRY))
 
 
 def fit_cubic(x, hertz):
@@ -205,7 +220,7 @@ def fit_cubic(x, hertz):
 def band_curves(corner, bands=range(deck.BANDS)):
     """Cubic in x = vint - vmid for each band at the corner's temperature."""
     vmid = 0.5 * corner.vdd
-    sweep = vco_range.simulate(corner, curve_runs(corner, bands, LEVELS))
+    sweep = simulate_runs(corner, lambda slow: curve_runs(corner, bands, LEVELS, slow=slow))
     x = [f * corner.vdd - vmid for f in LEVELS]
     curves = {}
     for band in bands:
@@ -222,10 +237,13 @@ def slopes(corner, curves, bands):
     vmid = 0.5 * corner.vdd
     x = np.array([f * corner.vdd - vmid for f in SLOPE_LEVELS])
     others = [t for t in EXTREMES if abs(t - corner.temp) > 0.5]
-    runs = []
-    for temp in others:
-        runs += curve_runs(corner, sorted(set(bands.values())), SLOPE_LEVELS, temp, "slope")
-    sweep = vco_range.simulate(corner, runs) if runs else {}
+    def runs(slow):
+        found = []
+        for temp in others:
+            found += curve_runs(corner, sorted(set(bands.values())), SLOPE_LEVELS, temp,
+                                "slope", slow)
+        return found
+    sweep = simulate_runs(corner, runs) if others else {}
     result = {"cold": {}, "hot": {}}
     for ratio, band in bands.items():
         for temp in others:
@@ -295,18 +313,35 @@ def gains(corner, points):
 # ---------------------------------------------------------------------------
 # Counter
 # ---------------------------------------------------------------------------
+def low_periods(time_points, fb, level, period, start):
+    """Low time of the last whole divided period after START, in input periods."""
+    rises = measure.crossings(time_points, fb, level, "rise")
+    rises = rises[rises > start]
+    if rises.size < 2:
+        raise spice.SpiceError(f"{rises.size} divided edges after {start * 1e9:.2f} ns")
+    falls = measure.crossings(time_points, fb, level, "fall")
+    falls = falls[(falls > rises[-2]) & (falls < rises[-1])]
+    if falls.size != 1:
+        raise spice.SpiceError(f"{falls.size} falling edges in the last divided period")
+    return float((rises[-1] - falls[0]) / period)
+
+
 def counter_high(corner):
-    """High share of the divided clock at each ratio, from the dividers' own
-    ratio-change run at 5 GHz."""
-    schedule, stop = divider.change_run(corner, sys.stderr)
-    _, _, high, _, _ = divider.read_change(corner, schedule, stop)
-    shares = {}
-    for ratio, code in RATIO_CODE.items():
-        if code not in high:
-            raise spice.SpiceError(f"no high time measured at N = {ratio}")
-        shares[ratio] = high[code] / 100.0
-    log("counter high share: " + ", ".join(f"N = {n}: {100 * s:.1f} %"
-                                           for n, s in shares.items()))
+    """High share of the divided clock at each ratio. The counter holds its
+    output low for one period of div2 at every ratio, so the low time is
+    measured once, at N = 8 and 5 GHz, in input periods."""
+    frequency = 5e9
+    if not divider.count_run(corner, frequency, RATIO_CODE[8], sys.stderr):
+        raise spice.SpiceError("the counter does not count 8 at 5 GHz")
+    name = f"count_{frequency / 1e9:g}ghz_n8"
+    time_points, (_, _, fb, _) = divider.waveform(corner.directory / name / "wave.txt")
+    low = low_periods(time_points, fb, 0.5 * corner.vdd, 1 / frequency, divider.CLOCK_START)
+    if not 1.0 < low < 4.0:
+        raise spice.SpiceError(f"the divided clock is low for {low:.2f} input periods, "
+                               "not about two")
+    shares = {ratio: 1 - low / ratio for ratio in deck.RATIOS}
+    log(f"counter low for {low:.3f} input periods: high share " +
+        ", ".join(f"N = {n}: {100 * s:.1f} %" for n, s in shares.items()))
     return shares
 
 
