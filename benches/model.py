@@ -176,6 +176,16 @@ def judge(case, report, time_points, signals):
     return result
 
 
+def worst_lock(chosen, results):
+    """Longest cold-start lock over the lock cases. A case that never locked
+    counts as its whole run, which is longer than the lock-time limit."""
+    times = [results[case.name]["lock_time"] or case.length
+             for case in chosen if case.name.startswith("lock")]
+    if not times:
+        raise spice.SpiceError("no lock-time case ran")
+    return max(times)
+
+
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
@@ -203,18 +213,13 @@ def main():
         log(f"{case.name}: lock at {extra['lock_time']}, lost {extra['lost']}, slips "
             f"{extra['slips']}, vint {extra.get('vint', '')}, missed {extra['missed'] or 'none'}")
 
-    lock_times = []
-    for case in chosen:
-        if case.name.startswith("lock"):
-            at = results[case.name]["lock_time"]
-            lock_times.append(case.length if at is None else at)
     drift = [results[case.name] for case in chosen if case.name.startswith("drift")]
     bringup = [results[case.name] for case in chosen if not case.name.startswith("drift")]
 
     emit = spice.emit
     emit("drift_slips", sum(item["slips"] for item in drift))
     emit("drift_lol", sum(item["lost"] for item in drift))
-    emit("lock_time_us", max(lock_times) * 1e6)
+    emit("lock_time_us", worst_lock(chosen, results) * 1e6)
     emit("bringup_failures", sum(len(item["missed"]) for item in bringup))
     for ratio, (band, vint, _) in points.items():
         emit(f"band_n{ratio:02d}", band)

@@ -1,0 +1,151 @@
+# ---------------------------------------------------------------------------
+# test_model.py  Model deck, ring and the model bench's readings
+# ---------------------------------------------------------------------------
+
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from benches import logic
+from benches import model as bench
+from model import deck
+from tarvik import measure, spice
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def test_phase_error_reads_the_step():
+    # at the start the divided phase sits just after an edge, FIRST_EDGE early
+    start = 1 - deck.FIRST_EDGE
+    assert deck.phase_error(start, 0.1) == pytest.approx(0.1)
+    assert deck.phase_error(start - 0.02, 0.1) == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("change", [{"ratio": 9}, {"band": 16}, {"step": 0.5}])
+def test_deck_refuses_bad_scenarios(change):
+    scenario = replace(deck.Scenario(name="bad", length=1e-6), **change)
+    with pytest.raises(spice.SpiceError):
+        deck.deck(deck.nominal(), scenario)
+
+
+def test_held_controls():
+    text = deck.controls(deck.Scenario(name="held", length=1e-6, ratio=12, band=9), 0.7)
+    high = {line.split()[1] for line in text.splitlines() if line.endswith("tiehigh")}
+    # band 9 = 1001, N = 12 is code 10, default codes 5 = 101
+    assert high == {"d_band0", "d_band3", "d_ratio1", "d_pcode0", "d_pcode2", "d_icode0",
+                    "d_icode2"}
+
+
+def test_ring_by_itself():
+    """Band 9 at x = 0 with Kp off: 5.05 GHz, divided by 16, high 87.5 %."""
+    if not deck.OSDI.exists():
+        pytest.fail(f"{deck.OSDI} is not built; run make build")
+    model = deck.nominal()
+    curves = list(model.ring.curves)
+    curves[9] = (5.05e9, 7e9, 0.0, 0.0)
+    ring = replace(model.ring, curves=curves)
+    parameters = "\n".join("+ " + line for line in ring.parameters())
+    text = f"""ring alone
+Vdd  vdd 0 0.7
+Vm   vmid 0 0.35
+Vb0  b0 0 0.7
+Vb3  b3 0 0.7
+Vr   r 0 0.7
+Vt   t 0 25
+.model ring tarvik_ring (fref=312.5e6 fdnom=312.5e6 tedge=1p maxstep=100p
+{parameters})
+Nring fb ph vmid vmid vmid b0 0 0 b3 r r t vdd 0 ring
+.ic v(ph)=0
+.tran 10p 20n 0 100p uic
+.control
+run
+wrdata ring.dat v(fb)
+echo tarvik_run_complete
+.endc
+.end
+"""
+    import tempfile
+    with tempfile.TemporaryDirectory() as directory:
+        spice.run(text, "ring", directory, extra_osdi=[deck.OSDI])
+        time, (fb,) = spice.read_wrdata(f"{directory}/ring.dat")
+    rises = measure.crossings(time, fb, 0.35, "rise")
+    assert np.diff(rises) == pytest.approx(16 / 5.05e9, rel=1e-3)
+    assert measure.duty_pct(time, fb, 0.35) == pytest.approx(87.5, abs=0.5)
+
+
+# ---------------------------------------------------------------------------
+# Model bench readings
+# ---------------------------------------------------------------------------
+
+def test_slips_count_whole_ring_periods():
+    time = np.linspace(0, 1e-6, 101)
+    ramp = np.linspace(0, 1, 101)
+    assert bench.slips(time, 1.5 / 16 * ramp, 16, 0.0, 0.0) == 1
+    assert bench.slips(time, -2.2 / 8 * ramp, 8, 0.0, 0.0) == 2
+    assert bench.slips(time, 0.9 / 16 * ramp, 16, 0.0, 0.0) == 0
+
+
+def test_slips_only_after_the_start():
+    time = np.linspace(0, 1e-6, 101)
+    error = np.where(time < 0.5e-6, 0.5, 0.01)
+    assert bench.slips(time, error, 16, 0.5e-6, 0.0) == 0
+    assert bench.slips(time, error, 16, 0.0, 0.0) == 8
+
+
+@pytest.mark.parametrize("error", [np.full(5, np.nan), np.zeros(4)])
+def test_slips_refuse_garbled_input(error):
+    with pytest.raises(spice.SpiceError):
+        bench.slips(np.linspace(0, 1, 5), error, 16, 0.0, 0.0)
+
+
+def report(*events):
+    return logic.Report(events=[logic.Event(time=t, step=s, result=r, band=8, fields=f)
+                                for t, s, r, f in events], steps=len(events), failures=0,
+                        end=1e-5)
+
+
+def test_step_failures():
+    expect = {"lock": ("ok", None), "ratio_change": ("ok", None)}
+    good = report((1e-6, "lock", "ok", {}), (3e-6, "ratio_change", "ok", {}))
+    assert bench.step_failures(good, expect) == []
+    bad = report((1e-6, "lock", "ok", {}), (3e-6, "ratio_change", "failed", {}))
+    assert len(bench.step_failures(bad, expect)) == 1
+    missing = report((1e-6, "lock", "ok", {}))
+    assert len(bench.step_failures(missing, expect)) == 1
+
+
+def test_expected_failure_needs_its_reason():
+    expect = {"lock": ("failed", "search_failed")}
+    right = report((1e-6, "lock", "failed", {"reason": "search_failed"}))
+    wrong = report((1e-6, "lock", "failed", {"reason": "timeout"}))
+    locked = report((1e-6, "lock", "ok", {}))
+    assert bench.step_failures(right, expect) == []
+    assert len(bench.step_failures(wrong, expect)) == 1
+    assert len(bench.step_failures(locked, expect)) == 1
+
+
+def test_pending_step_fails():
+    expect = {"lock": ("ok", None)}
+    pending = report((1e-6, "lock", "ok", {}), (5e-6, "recover", "pending", {}))
+    assert len(bench.step_failures(pending, expect)) == 1
+
+
+def test_worst_lock_in_either_order():
+    cases = [bench.Case("lock_n08", 8, 6e-6), bench.Case("lock_n16", 16, 6e-6)]
+    results = {"lock_n08": {"lock_time": 3e-6}, "lock_n16": {"lock_time": 1e-6}}
+    assert bench.worst_lock(cases, results) == 3e-6
+    assert bench.worst_lock(cases[::-1], results) == 3e-6
+    results["lock_n16"]["lock_time"] = None
+    assert bench.worst_lock(cases, results) == 6e-6
+
+
+def test_unreachable_band_misses_the_target():
+    model = deck.nominal()
+    band = bench.unreachable(model)
+    vmid = 0.5 * model.vdd
+    low, high = model.window.lock
+    reach = (model.ring.frequency(band, low - vmid), model.ring.frequency(band, high - vmid))
+    assert not reach[0] <= 5e9 <= reach[1]
