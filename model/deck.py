@@ -161,6 +161,7 @@ class Scenario:
     logic: str = None
     extra: str = ""
     saves: tuple = ()
+    ref_edges: tuple = ()        # rising reference edges (s); a PULSE train when empty
 
 
 def _si(value):
@@ -183,7 +184,7 @@ Vdd     vdd     0  {vdd:.4f}
 Vmid    vmid    0  {vmid:.5f}
 Vtemp   temp    0  {temp_source}
 Vstart  starta  0  PWL(0 {vdd:.4f} 20p {vdd:.4f} 21p 0)
-Vref    refa    0  PULSE(0 {vdd:.4f} {ref_delay} {tedge} {tedge} {ref_high} {tref})
+Vref    refa    0  {reference}
 
 * ---------------------------------------------------------------------------
 * Controls
@@ -283,6 +284,36 @@ def phase_error(divphase, step=0.0):
     return step + 1 - FIRST_EDGE - np.asarray(divphase, dtype=float)
 
 
+def reference_pwl(edges, vdd, tedge):
+    """PWL reference rising at each of EDGES (mid-swing), high for half a
+    reference period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise SpiceError("reference edges must be a list of finite times")
+    if edges[0] < tedge or np.any(np.diff(edges) < 0.6 * TREF):
+        raise SpiceError("reference edges start too early or come too close")
+    points = ["0 0"]
+    for rise in edges:
+        fall = rise + 0.5 * TREF
+        points += [f"{rise - tedge / 2:.6e} 0", f"{rise + tedge / 2:.6e} {vdd:.4f}",
+                   f"{fall - tedge / 2:.6e} {vdd:.4f}", f"{fall + tedge / 2:.6e} 0"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def fb_edges(time, divphase):
+    """Rising edges of the divided clock, where the total divided phase
+    passes a whole number, interpolated between time points."""
+    time = np.asarray(time, dtype=float)
+    total = FREF * time + np.asarray(divphase, dtype=float)
+    if time.shape != total.shape or time.size < 2 or not np.all(np.isfinite(total)):
+        raise SpiceError("divided phase and time must be matching finite arrays")
+    whole = np.floor(total)
+    index = np.flatnonzero(whole[1:] > whole[:-1])
+    level = whole[index + 1]
+    fraction = (level - total[index]) / (total[index + 1] - total[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def _table(currents):
     return ", ".join(f"{code}, {value:.6e}" for code, value in enumerate(currents))
 
@@ -320,6 +351,11 @@ def deck(model, scenario):
         raise SpiceError(f"phase step {scenario.step} lies outside -0.4 to 0.4 Tref")
     ref_delay = (FIRST_EDGE - scenario.step) * TREF - 0.5 * tedge
     divphase = 1 - FIRST_EDGE
+    if scenario.ref_edges:
+        reference = reference_pwl(scenario.ref_edges, vdd, tedge)
+    else:
+        reference = (f"PULSE(0 {vdd:.4f} {_si(ref_delay)} {_si(tedge)} {_si(tedge)} "
+                     f"{_si(0.5 * TREF - tedge)} {_si(TREF)})")
     if scenario.temps:
         points = " ".join(f"{t:.6e} {c:.3f}" for t, c in scenario.temps)
         temp_source = f"PWL({points})"
@@ -330,8 +366,7 @@ def deck(model, scenario):
     search, lock = model.window.search, model.window.lock
     return DECK.format(
         model_name=model.name, scenario=scenario.name, vdd=vdd, vmid=vmid, half=0.5 * vdd,
-        temp_source=temp_source, ref_delay=_si(ref_delay), tedge=_si(tedge),
-        ref_high=_si(0.5 * TREF - tedge), tref=_si(TREF), controls=logic,
+        temp_source=temp_source, reference=reference, tedge=_si(tedge), controls=logic,
         digital_controls=" ".join(f"d_{net}" for net in CONTROLS),
         analog_controls=" ".join(CONTROLS), fref=_si(FREF), maxstep=_si(scenario.maxstep),
         ring_parameters="\n".join("+ " + line for line in model.ring.parameters()),

@@ -62,7 +62,7 @@ Nring fb ph vmid vmid vmid b0 0 0 b3 r r t vdd 0 ring
 .tran 10p 20n 0 100p uic
 .control
 run
-wrdata ring.dat v(fb)
+wrdata ring.dat v(fb) v(ph)
 echo tarvik_run_complete
 .endc
 .end
@@ -70,10 +70,29 @@ echo tarvik_run_complete
     import tempfile
     with tempfile.TemporaryDirectory() as directory:
         spice.run(text, "ring", directory, extra_osdi=[deck.OSDI])
-        time, (fb,) = spice.read_wrdata(f"{directory}/ring.dat")
+        time, (fb, phase) = spice.read_wrdata(f"{directory}/ring.dat")
     rises = measure.crossings(time, fb, 0.35, "rise")
     assert np.diff(rises) == pytest.approx(16 / 5.05e9, rel=1e-3)
     assert measure.duty_pct(time, fb, 0.35) == pytest.approx(87.5, abs=0.5)
+    # the edges read from the phase state are the clock's own, within 0.5 ps
+    from_state = deck.fb_edges(time, phase)
+    assert from_state[from_state > rises[0] - 1e-12][:rises.size] == pytest.approx(rises,
+                                                                                abs=0.5e-12)
+
+
+def test_fb_edges_from_a_known_phase():
+    time = np.linspace(0, 10 * deck.TREF, 1001)
+    # divided clock 1 % slow: the total phase is 0.99 fref t - 0.5
+    edges = deck.fb_edges(time, -0.01 * deck.FREF * time - 0.5)
+    expected = (np.arange(12) + 0.5) / (0.99 * deck.FREF)
+    assert edges == pytest.approx(expected[expected < time[-1]], abs=1e-15)
+
+
+def test_reference_edges_as_pwl():
+    text = deck.reference_pwl([1e-9, 1e-9 + deck.TREF], 0.7, 1e-12)
+    assert text.startswith("PWL(0 0 9.995000e-10 0 1.000500e-09 0.7000")
+    with pytest.raises(spice.SpiceError):
+        deck.reference_pwl([1e-9, 1.5e-9], 0.7, 1e-12)
 
 
 # ---------------------------------------------------------------------------
