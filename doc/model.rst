@@ -5,152 +5,145 @@ Tarvik behavioural loop
 1. Design
 =========
 
-The behavioural loop is an ngspice deck that closes the PLL around a
-Verilog-A oscillator, XSPICE digital phase detection and controlled-source
-pumps. The oscillator module (``tarvik_vco``) is compiled by OpenVAF, which
-accepts continuous-time code only, so the module contains no events. It
-integrates the ring's phase and the divided phase as two node states in
-cycles, and both clocks are drawn from those states. The phase error is read
-from the states, never from sampled edges.
+The behavioural loop is one ngspice deck, built by ``model.deck`` for a
+corner and a scenario. A Verilog-A ring with its dividers
+(``tarvik_ring``, model/ring.va) drives an XSPICE phase detector, two pumps
+made of behavioural current sources, the proportional filter, the integral
+capacitor and a comparator window on vint clocked by the reference. The
+logic, tarvik_ctrl, runs through ``d_cosim`` with its bring-up code, or
+every control is held at a fixed level. Every block is fitted at the corner
+in the same bench that runs it (section 4).
 
-The oscillator frequency is
+The ring has no 5 GHz output. It integrates the divided phase as a node
+state in cycles and draws the divided clock from it, rising where the
+total divided phase is a whole number and falling at the counter's high
+share of the period. OpenVAF takes continuous-time code only, so the module
+has no events. It bounds the next time step from its own phase state instead,
+up to ``maxstep`` between edges and a quarter of ``tedge`` through an edge,
+so a run takes steps of up to a ring period and still places every divided
+edge within a fraction of a picosecond.
+
+The ring's frequency is
 
 .. math::
 
-   f = f_0 + f_\mathrm{step}\,b + (t_{c0} + t_{c1} b)(T - T_\mathrm{nom})
-       + K_p\,(v_\mathrm{prop} - v_\mathrm{mid}) + K_i\,(v_\mathrm{int} - v_\mathrm{mid})
-
-with :math:`K_p = k_{p0} + k_{p1} b` and :math:`K_i = k_{i0} + k_{i1} b`,
-floored at ``fmin``. The band *b*, divide ratio *N* and temperature *T* are
-read from input nodes, so a run can ramp the temperature or change the band.
-The states obey
+   f_b(x) = a_{0b} + a_{1b} x + a_{2b} x^2 + a_{3b} x^3, \qquad x = v_\mathrm{int} - v_\mathrm{mid}
 
 .. math::
 
-   \dot\phi = f - f_\mathrm{nom}, \qquad \dot\phi_d = f/N - f_\mathrm{dnom}
+   f = f_b(x)\,\bigl(1 + \alpha(f_b, x)\,(T - T_\mathrm{fit})\bigr)
+       + K_p(f_b)\,(v_\mathrm{prop} - v_\mathrm{mid}), \qquad
+   \dot\phi_d = f/N - f_\mathrm{ref}
 
-and each clock is :math:`v_\mathrm{dd}/2\,(1 + \tanh(g \sin 2\pi(f_\mathrm{nom} t + \phi)))`,
-rising where the total phase is a whole number. Taking a nominal ramp out of
-each state keeps the node values to a few cycles, which holds the solver's
-tolerances well below a picosecond of phase.
+with one cubic for each of the 16 bands over the whole lock window. Kp is
+linear in the band's frequency between its values at 8, 10, 12 and 16
+fref. The relative temperature slope α is quadratic in x, fitted at the N = 8
+and N = 16 operating points below and above the fitting temperature, and
+linear in frequency between them. The temperature is read from a node, so a
+run can ramp it.
 
-The following table gives the pins of ``tarvik_vco`` in order.
+The following table gives the pins of ``tarvik_ring`` in order.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 50
+   :widths: 20 12 50
 
    * - Pin
      - Direction
      - Function
-   * - out
-     - output
-     - Ring clock, 0 to vdd
    * - div
      - output
-     - Divided clock, 0 to vdd
-   * - phase
-     - state
-     - Ring phase less the ``fnom`` ramp (cycles)
+     - Divided clock, 0 to vdd, with linear edges of ``tedge``
    * - divphase
      - state
      - Divided phase less the ``fdnom`` ramp (cycles)
-   * - vprop, vint
+   * - vprop, vint, vmid
      - input
-     - Proportional and integral control voltages
-   * - vmid
+     - Control voltages and their reference
+   * - band0 to band3, ratio0, ratio1
      - input
-     - Reference of both control inputs
-   * - band
-     - input
-     - Band number in volts
-   * - ratio
-     - input
-     - Divide ratio in volts
+     - Logic levels, threshold vdd/2. Ratio codes 0 to 3 give N = 8, 10, 12, 16
    * - temp
      - input
      - Temperature in volts (1 V per °C)
    * - vdd, vss
      - input
-     - Clock swing
+     - Clock swing and logic threshold
 
-The following table gives the oscillator parameters used at tt. They are the
-nominal values of the Tarvik architecture (section 2, vco), not yet fitted
-from the block benches.
+2. Detector, pumps and comparators
+==================================
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 16 46
+Both clocks pass an ``adc_bridge`` at vdd/2 into two ``d_dff`` flip-flops
+with their data tied high, and a ``d_and`` resets both after the reset delay.
+The flip-flops are held in reset for the first 20 ps, because an input that
+starts high would count as an edge. Every other digital delay is 1 ps,
+because XSPICE gates and bridges default to 1 ns. A ``dac_bridge`` with 5 ps
+edges drives up and dn as 0 to 1 V into two B sources, whose currents are
+tables of the measured up and down currents by pump code. The codes come
+from the logic, so a ratio change changes both pump currents.
 
-   * - Parameter
-     - Value
-     - Meaning
-   * - f0
-     - 2.09 GHz
-     - Band 0 with vprop and vint at vmid
-   * - fstep
-     - 0.35 GHz
-     - Band step
-   * - kp0, kp1
-     - 1.0 GHz/V, 0
-     - Proportional gain and its change per band
-   * - ki0, ki1
-     - 7.0 GHz/V, 0
-     - Integral gain and its change per band
-   * - tc0, tc1
-     - 0, 0
-     - Temperature slope and its change per band (Hz/°C)
-   * - tnom
-     - 25 °C
-     - Temperature of f0
-   * - gain
-     - 10
-     - Clock edge sharpness
+The comparators are ``d_dff`` flip-flops clocked by the reference with a
+70 ps delay. comp_high samples whether vint is above the window's upper tap
+and comp_low whether it is below the lower tap, and wide switches both taps
+from the search window to the lock window. The taps are the bias block's own
+at the corner. preset pulls vint to vmid through 500 Ω. settle has no effect,
+since the ring's bias filter is not modelled.
 
-2. Phase detector and pumps
-===========================
+3. Readings
+===========
 
-Both clocks pass an ``adc_bridge`` with its threshold at vdd/2 into two
-``d_dff`` flip-flops with their data tied high. A ``d_and`` of up and dn
-resets both after 40 ps. Every other digital delay is set to 1 ps, because
-XSPICE gates and bridges default to 1 ns. A ``dac_bridge`` with 5 ps edges
-turns up and dn into 0 to 1 V, and voltage-controlled current sources scaled
-by the pump currents drive the filters. The reference is a second
-``tarvik_vco`` instance with no control gain and a ratio of 1, so its phase
-is a state as well.
+The first divided edge is at 0.95 Tref and the reference rises the step
+earlier, so the phase error in reference cycles is
+``deck.phase_error(v(divphase), step)``, positive for a reference lead. It
+is read from the phase state, never from sampled edges, and
+``deck.fb_edges`` gives the divided edges from the same state. A slip is
+the error straying by a whole ring period, 1/N of a reference cycle, from
+its locked value. Lock, lost_lock and search_failed are the logic's own, as
+its bring-up code reports them.
 
-The following table gives the loop parameters of the run at N = 16, with
-both pump codes at 7.
+4. Fit
+======
+
+``model.fit.fit`` measures every block through the corner's header and
+netlist, so nothing is shared between benches and nothing is cached. The
+following table gives each measurement.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 46
+   :widths: 22 40 30
 
-   * - Symbol
-     - Value
-     - Element
-   * - Ip
-     - 50 µA
-     - Proportional pump, (code + 1) × 6.25 µA
-   * - R, Cp
-     - 12 kΩ, 0.37 pF
-     - Proportional filter to vmid
-   * - Ii
-     - 6 µA
-     - Integral pump, (code + 1) × 0.75 µA
-   * - Cint
-     - 7.5 pF
-     - Integral capacitor to vmid
-   * - fref
-     - 312.5 MHz
-     - Reference
+   * - Quantity
+     - Run
+     - Cells
+   * - Window taps
+     - Operating point with wide low and high
+     - bias
+   * - R, Cp, Cint
+     - AC admittance of vprop (R at 100 kHz, Cp at 30 MHz) and of vint
+       (Cint at 100 kHz), every pump switch off
+     - bias, cp_prop, cp_int
+   * - Pump currents
+     - Operating points with up or down on, at codes 0, 3, 4, 5 and 7,
+       outputs held at vdd/2; codes 1, 2 and 6 interpolated
+     - bias, cp_prop, cp_int
+   * - Band curves
+     - vco_range windows at 0.30, 0.433, 0.567 and 0.70 vdd, every band,
+       the corner's temperature
+     - bias, vco
+   * - Kp, Ki
+     - vco_range windows stepped by 10 mV at each ratio's operating point,
+       the band that the search would end in
+     - bias, vco
+   * - Temperature slope
+     - The N = 8 and N = 16 bands at 0.30, 0.50 and 0.70 vdd at −40 and
+       125 °C, whichever differ from the corner
+     - bias, vco
+   * - High share
+     - Low time of the counter's output at N = 8 and 5 GHz, one period of
+       div2 at every ratio
+     - div2, counter
 
-The bridge detects a threshold crossing at the first time point after it, so
-each edge can be late by up to one time step. The run limits the step to
-1 ps. At 2 ps the static phase error moved by 1.9 ps, which is nearly the
-settling band itself.
-
-3. Loop equations
+5. Loop equations
 =================
 
 The pumps deliver I·Δφ/(2π) on average and the ring turns a control voltage
@@ -162,104 +155,75 @@ into 2πK/s of phase, so the open-loop gain with the phase error in cycles is
           + \frac{I_i K_i}{sC_\mathrm{int}}\right) e^{-sT_\mathrm{ref}/2}
 
 with the gains in Hz/V. The last factor is the sampling delay of half a
-reference period. The zero is at :math:`I_i K_i / (2\pi C_\mathrm{int} I_p R K_p)`
-and the ripple pole at :math:`1/(2\pi R C_p)`. Bandwidth is the closed-loop
-−3 dB frequency of the phase transfer L/(1 + L). Phase margin is 180° plus
-the phase of L at crossover, taken between −360° and 0°.
+reference period. Bandwidth is the closed-loop −3 dB frequency of the phase
+transfer L/(1 + L), and phase margin is 180° plus the phase of L at
+crossover, taken between −360° and 0°.
 
-The closed-form step response is the error transfer 1/(1 + L), with the
-delay replaced by its fourth-order Padé approximant. The closed-form crossover
-is 5 % above the proportional path's own Ip·R·Kp/(2πN) of 5.97 MHz,
-because the integral path still adds gain there.
+6. Benches
+==========
 
-4. Phase-step run
+The loopgain bench evaluates L at every ratio and in every band whose search
+window holds the ratio's target, since the search can stop only there. It
+probes bands 0, 5, 10 and 15 at both taps of the search window, interpolates
+to find those bands, and measures Kp and Ki at each band's own operating
+point with Ip and Ii of the default codes (3, 4, 5 and 7). R, Cp and Cint
+come from the AC run of the circuit, so a capacitor typed in the wrong unit
+moves the phase margin.
+
+The model bench fits the model and runs it with the logic. The following
+table gives its runs, at a maximum step of 200 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Run
+     - Scenario
+     - Expected
+   * - lock_n08, lock_n10, lock_n12
+     - Cold start with the search at N = 8, 10, 12, 6 µs
+     - lock
+   * - lock_n16_change
+     - Cold start at N = 16, then N written to 8, 12 µs
+     - lock, ratio_change
+   * - drift_n08_up, drift_n08_down, drift_n16_up, drift_n16_down
+     - Cold start at −40 °C (up) or 125 °C (down), 6 µs to lock, then a
+       20 µs ramp to the other extreme, band frozen by the lock
+     - lock, no lost_lock, no slip
+   * - bringup_recover
+     - N = 12, lock, then 10 µA into vint for 200 ns at 6 µs
+     - lock, lost_lock, recover
+   * - bringup_override
+     - N = 16 with the band overridden to one that cannot reach 5 GHz
+     - lock failed with search_failed
+
+drift_slips and drift_lol add up the slips and the lost locks after the
+first lock of the four drift runs, lock_time_us is the latest first lock of
+the four cold starts, and bringup_failures counts the expected steps that did
+not end as expected.
+
+7. Results
+==========
+
+RESULTS
+
+8. Phase-step run
 =================
 
-The run starts at tt in band 9 with vint preset to 0.3157 V, which puts the
-ring exactly on 5.0 GHz, and with vprop at vmid. The reference phase leads by
-0.1 Tref (320 ps) from the start. The run lasts 800 ns with a maximum step of
-1 ps, and the phase error (the reference's divided phase less the ring's,
-in ps) is sampled every 0.1 ns.
+``python3 -m model.run_loop`` runs the plan's loop at tt, N = 16, with band 9
+on 5.0 GHz at vmid, after a reference lead of 0.1 Tref, and compares it with
+the closed-form step response of the same parameters. ``python3 -m
+model.plot_lock`` then draws doc/plots/model_lock.png.
 
-The figures are defined as follows:
+PHASESTEP
 
-- The static phase error is the mean error over the last 20 reference cycles.
-- The settling time is the first time after which the error stays within
-  2 ps of the static error.
-- The peak error is the largest excursion past the static error on the side
-  opposite the step, so it is the undershoot, not the 320 ps step itself.
-- The loop is locked when the error has stayed within that band for at least
-  20 reference cycles before the end of the run.
-
-The following table gives the closed-form figures of the loop at tt,
-N = 16, from the loop equations with the parameters of section 2 (model).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 18
-
-   * - Figure
-     - Closed form
-   * - Crossover
-     - 6.28 MHz
-   * - Bandwidth (−3 dB)
-     - 9.69 MHz
-   * - Phase margin
-     - 63.6°
-   * - Zero
-     - 1.49 MHz
-   * - Ripple pole
-     - 35.8 MHz
-
-The following table compares the ngspice run of the behavioural loop at tt
-with the closed-form step response for the same parameters. Both columns are
-model figures, with no transistor in them. The run locked.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 16 16 14
-
-   * - Figure
-     - Model run
-     - Closed form
-     - Difference
-   * - Static phase error
-     - −0.12 ps
-     - 0 ps
-     - n/a
-   * - Settling time to 2 ps
-     - 363.4 ns
-     - 369.8 ns
-     - −1.7 %
-   * - Peak error after the step
-     - 47.1 ps
-     - 50.0 ps
-     - −5.8 %
-
-The bandwidth and phase margin meet the specification's 5 to 16 MHz and 50°
-at this one point. Only tt at N = 16 has been run. Other corners, ratios and
-bands, the temperature slope and the fit to block benches have not been run.
-The ngspice run takes 18 s of CPU time.
-
-.. figure:: plots/model_lock.png
-
-   Phase error after a 0.1 Tref reference step at 5.0 GHz, N = 16, tt,
-   model run and closed form.
-
-5. Build and run
+9. Build and run
 ================
 
-The module is compiled into the build tree, and the run and the plot are
-started from the project root:
+``make build`` compiles model/ring.va into build/model/ring.osdi with the
+logic's library. The benches run with
 
 .. code-block:: sh
 
-   openvaf model/vco.va -o build/model/vco.osdi
-   python3 -m model.run_loop
-   python3 -m model.plot_lock
-
-``model.run_loop`` fails if the compiled module is missing or older than its
-source. It writes the deck and log under build/model/loop_tt/ and the phase
-error trace to build/model/lock_tt.csv, from which ``model.plot_lock``
-draws the figure above. ``python3 -m model.loop`` prints the closed-form
-figures alone.
+   signoff sim signoff/tarvik.toml loopgain --corner tt
+   signoff sim signoff/tarvik.toml model --corner tt
