@@ -176,6 +176,12 @@ def judge(case, report, time_points, signals):
     return result
 
 
+def window_margin(spans, window):
+    """Least distance of the drift runs' vint from the lock window's taps."""
+    low, high = window
+    return min(min(lowest - low, high - highest) for lowest, highest in spans)
+
+
 def worst_lock(chosen, results):
     """Longest cold-start lock over the lock cases. A case that never locked
     counts as its whole run, which is longer than the lock-time limit."""
@@ -225,6 +231,9 @@ def main():
         emit(f"band_n{ratio:02d}", band)
         emit(f"kp_ghz_v_n{ratio:02d}", measured[ratio][1] / 1e9)
         emit(f"ki_ghz_v_n{ratio:02d}", measured[ratio][2] / 1e9)
+    spans = [item["vint"] for item in drift if "vint" in item]
+    if spans:
+        emit("drift_window_margin_mv", window_margin(spans, model.window.lock) * 1e3)
     for case in chosen:
         if "vint" in results[case.name]:
             low, high = results[case.name]["vint"]

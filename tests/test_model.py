@@ -168,3 +168,11 @@ def test_unreachable_band_misses_the_target():
     low, high = model.window.lock
     reach = (model.ring.frequency(band, low - vmid), model.ring.frequency(band, high - vmid))
     assert not reach[0] <= 5e9 <= reach[1]
+
+
+def test_window_margin_takes_the_nearer_tap():
+    window = (0.21, 0.49)
+    assert bench.window_margin([(0.30, 0.40)], window) == pytest.approx(0.09)
+    assert bench.window_margin([(0.30, 0.40), (0.25, 0.45)], window) == pytest.approx(0.04)
+    assert bench.window_margin([(0.25, 0.45), (0.30, 0.40)], window) == pytest.approx(0.04)
+    assert bench.window_margin([(0.20, 0.30)], window) == pytest.approx(-0.01)
