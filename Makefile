@@ -5,9 +5,9 @@
 CONFIG  := signoff/tarvik.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := vco_range bias comparator pump divider loop
+BENCHES := vco_range bias comparator pump divider loop loopgain model
 
-.PHONY: run test build pytest signoff model plots loop-whole $(BENCHES)
+.PHONY: run test build pytest signoff model-step plots loop-whole $(BENCHES)
 
 # Main job: transistor loop at tt, lock-transient plot
 run: build
@@ -35,7 +35,8 @@ $(BENCHES): build
 loop-whole: build
 	$(PYTHON) -m benches.loop --whole tt
 
-model: build
+# Phase step of the plan's loop, model against closed form
+model-step: build
 	$(PYTHON) -m model.run_loop
 
 # Tuning curves from the vco_range runs at tt

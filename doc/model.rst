@@ -227,3 +227,4 @@ logic's library. The benches run with
 
    signoff sim signoff/tarvik.toml loopgain --corner tt
    signoff sim signoff/tarvik.toml model --corner tt
+   make model-step         # phase-step run and closed form, then python3 -m model.plot_lock

@@ -64,8 +64,8 @@ Vupb   upb    0  {vdd:.4f}
 Vdn    dn     0  0
 Vdnb   dnb    0  {vdd:.4f}
 Vpre   preset 0  0
-Vholdp vprop  0  DC {vmid:.5f} AC 0
-Vholdi vint   0  DC {vmid:.5f} AC 0
+Vholdp vprop  0  {vmid:.5f}
+Vholdi vint   0  {vmid:.5f}
 {pump.pumps(vdd, 0, 0)}
 .control
 * window taps
@@ -80,7 +80,33 @@ let lock_low = v(vth_low)
 print lock_high lock_low
 alter Vwide 0
 
-* filter admittances, every switch off
+* pump currents by code, outputs held at 0.5 vdd
+{body}
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+
+def filters_deck(corner):
+    """Both pumps with every switch off and their vmid pins on an ideal
+    source, so the admittances of vprop and vint are the filters' own and
+    not the vmid buffer's."""
+    vdd = corner.vdd
+    vmid = 0.5 * vdd
+    return f"""{pump.common(corner, "model blocks: filters")}
+Vup    up     0  0
+Vupb   upb    0  {vdd:.4f}
+Vdn    dn     0  0
+Vdnb   dnb    0  {vdd:.4f}
+Vpre   preset 0  0
+Vquiet vmidq  0  {vmid:.5f}
+Vholdp vprop  0  DC {vmid:.5f} AC 0
+Vholdi vint   0  DC {vmid:.5f} AC 0
+{code_lines(vdd)}
+Xprop vdd 0 nref up upb dn dnb pc0 pc1 pc2 vmidq vprop cp_prop
+Xint  vdd 0 nref up upb dn dnb ic0 ic1 ic2 preset vmidq vint cp_int
+.control
 alter @Vholdp[acmag] = 1
 ac lin 1 {LOW_HERTZ:g} {LOW_HERTZ:g}
 let prop_low_re = real(-i(Vholdp))
@@ -93,14 +119,14 @@ alter @Vholdi[acmag] = 1
 ac lin 1 {LOW_HERTZ:g} {LOW_HERTZ:g}
 let int_low_im = imag(-i(Vholdi))
 print int_low_im
-alter @Vholdi[acmag] = 0
-
-* pump currents by code, outputs held at 0.5 vdd
-{body}
 echo tarvik_run_complete
 .endc
 .end
 """
+
+
+def code_lines(vdd):
+    return "\n".join([pump.code_sources("pc", 0, vdd), pump.code_sources("ic", 0, vdd)])
 
 
 @dataclass
@@ -117,9 +143,8 @@ class Blocks:
 
 
 def filter_parts(low_re, high_im, int_low_im):
-    """R from the conductance at LOW_HERTZ and Cp from the susceptance at
-    HIGH_HERTZ. Cint is read at LOW_HERTZ, because at high frequency the
-    vmid buffer's output impedance is in series with it."""
+    """R from the conductance at LOW_HERTZ, Cp from the susceptance at
+    HIGH_HERTZ and Cint from the susceptance at LOW_HERTZ."""
     for name, value in (("proportional conductance", low_re),
                         ("proportional susceptance", high_im),
                         ("integral susceptance", int_low_im)):
@@ -134,6 +159,7 @@ def measure_blocks(corner, codes=CODES):
     interpolated) at CORNER."""
     directory = corner.directory / "blocks"
     text = spice.run(blocks_deck(corner, codes), "blocks", directory)
+    text += spice.run(filters_deck(corner), "filters", corner.directory / "filters")
     found = spice.values(text)
     needed = ["search_high", "search_low", "lock_high", "lock_low", "prop_low_re",
               "prop_high_im", "int_low_im"]
