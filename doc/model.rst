@@ -205,7 +205,133 @@ not end as expected.
 7. Results
 ==========
 
-RESULTS
+Every figure below is from the model, fitted to the schematic at the stated
+corner (wire_scale 2) by the bench that reports it, and run with
+``signoff sim signoff/tarvik.toml BENCH --corner CORNER -j 1``. The following
+table gives the fitted blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 20 20
+
+   * - Quantity (model bench)
+     - tt
+     - ss
+     - ff
+   * - Search window taps (V)
+     - 0.2940, 0.4060
+     - 0.2793, 0.3857
+     - 0.3087, 0.4263
+   * - Lock window taps (V)
+     - 0.2100, 0.4900
+     - 0.1995, 0.4655
+     - 0.2205, 0.5145
+   * - R, Cp, Cint
+     - 12.00 kΩ, 372.7 fF, 7.503 pF
+     - 14.40 kΩ, 446.6 fF, 9.003 pF
+     - 9.600 kΩ, 298.7 fF, 6.003 pF
+   * - Ip, Ii at code 7, up and down (µA)
+     - 49.5, 51.3; 6.14, 6.13
+     - 38.6, 40.0; 4.81, 4.79
+     - 65.5, 68.4; 8.16, 8.16
+   * - Band and vint at N = 8, 10, 12, 16
+     - 1, 2, 4, 8; 0.336 to 0.373 V
+     - 2, 4, 6, 11; 0.320 to 0.335 V
+     - 0, 2, 3, 7; 0.345 to 0.375 V
+   * - Kp at N = 8, 10, 12, 16 (GHz/V)
+     - 1.125, 1.125, 1.078, 1.026
+     - 0.936, 0.937, 0.897, 0.790
+     - 1.265, 1.267, 1.244, 1.170
+   * - Ki at N = 8, 10, 12, 16 (GHz/V)
+     - 7.70, 7.34, 7.22, 6.83
+     - 6.37, 6.24, 5.99, 5.48
+     - 8.46, 8.50, 8.16, 8.05
+   * - Counter high share, N = 8 to 16
+     - 75.0 to 87.5 %
+     - 75.0 to 87.5 %
+     - 75.0 to 87.5 %
+
+The following table gives the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 20 20
+
+   * - Figure (bench)
+     - tt
+     - ss
+     - ff
+   * - Bandwidth, least to greatest (loopgain)
+     - 9.85 to 11.21 MHz
+     - 7.04 to 8.64 MHz
+     - 12.30 to 13.53 MHz
+   * - Phase margin, least (loopgain)
+     - 63.2°
+     - 63.8°
+     - 60.9°
+   * - Operating points judged (loopgain)
+     - 9
+     - 10
+     - 9
+   * - Slips over the drift ramps (model)
+     - 0
+     - 0
+     - 0
+   * - Lost locks over the drift ramps (model)
+     - 0
+     - 0
+     - 0
+   * - Least margin of vint to the lock window in drift (model)
+     - 63.8 mV
+     - 46.5 mV
+     - 28.3 mV
+   * - Lock time, worst ratio (model)
+     - 3.03 µs (N = 8)
+     - 3.31 µs (N = 8)
+     - 2.37 µs (N = 8)
+   * - Bring-up failures (model)
+     - 0
+     - 0
+     - 0
+
+The least drift margin at ff is the N = 8 run from −40 to 125 °C in band 0,
+whose vint falls from 0.321 to 0.249 V against the lower tap at 0.2205 V.
+
+The following table gives the run times, as ngspice CPU time and wall time
+on two workers of a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 20 20
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - loopgain, CPU and wall
+     - 205 s, 2 min 11 s
+     - 238 s, 2 min 22 s
+     - 181 s, 1 min 50 s
+   * - model, CPU and wall
+     - 678 s, 6 min 17 s
+     - 721 s, 6 min 58 s
+     - 975 s, 9 min 23 s
+   * - of which the fit
+     - 406 s
+     - 405 s
+     - 607 s
+   * - of which 154 µs of runs
+     - 272 s (1.8 s/µs)
+     - 315 s (2.0 s/µs)
+     - 368 s (2.4 s/µs)
+
+The model bench passes its budget of 10 CPU-minutes a corner by 13 to 63 %,
+all of it in the fit, whose band curves take most of the time. The model's
+runs alone take 4.5 to 6 minutes. Without the logic, the model costs about
+2 s of CPU per simulated µs at a 100 ps maximum step, against 22 s at 1 ps
+for the first behavioural loop. The time goes into the steps after each
+breakpoint of the detector, pumps and logic, not into the ring between
+edges, so a longer maximum step gains little.
 
 8. Phase-step run
 =================
@@ -215,7 +341,36 @@ on 5.0 GHz at vmid, after a reference lead of 0.1 Tref, and compares it with
 the closed-form step response of the same parameters. ``python3 -m
 model.plot_lock`` then draws doc/plots/model_lock.png.
 
-PHASESTEP
+The following table compares the run with the closed form of the same
+parameters (crossover 6.28 MHz, bandwidth 9.69 MHz, phase margin 63.6°).
+Both columns are model figures. The run takes 1.8 s of ngspice CPU for
+800 ns, at a maximum step of 100 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 14
+
+   * - Figure
+     - Model run
+     - Closed form
+     - Difference
+   * - Static phase error
+     - −0.09 ps
+     - 0 ps
+     - n/a
+   * - Settling time to 2 ps
+     - 359.7 ns
+     - 369.8 ns
+     - −2.7 %
+   * - Overshoot after the step
+     - 46.8 ps
+     - 50.0 ps
+     - −6.5 %
+
+.. figure:: plots/model_lock.png
+
+   Phase error after a 0.1 Tref reference step at 5.0 GHz, N = 16, tt,
+   model run and closed form.
 
 9. Build and run
 ================

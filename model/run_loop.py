@@ -53,8 +53,10 @@ def simulate(model):
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     print(f"ngspice CPU time at tt: {seconds:.1f} s", file=sys.stderr)
 
-    time, (divphase, _, _, _) = read_wrdata(RUN_DIRECTORY / "loop_tt.dat")
-    error = deck.phase_error(divphase, STEP) * deck.TREF * 1e12
+    # the state is resampled on an even grid for the closed-form comparison
+    points, (divphase, _, _, _) = read_wrdata(RUN_DIRECTORY / "loop_tt.dat")
+    time = np.arange(0.0, points[-1], SAMPLE)
+    error = np.interp(time, points, deck.phase_error(divphase, STEP)) * deck.TREF * 1e12
     expected = STEP * deck.TREF * 1e12
     if abs(error[0] - expected) > 0.5:
         raise SpiceError(f"phase error starts at {error[0]:.2f} ps, not {expected:.2f} ps")
