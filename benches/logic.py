@@ -33,7 +33,6 @@ MAXSTEP      = 100e-12
 TEDGE        = 5e-12
 QUIET_WINDOW = 100e-9        # end of a run where a locked loop holds its phase
 DRIFT_LIMIT  = 0.02          # of a reference cycle over QUIET_WINDOW
-TARGET       = 5.0e9         # N = 16
 DISTURB_AT   = 1.4e-6
 DISTURB_RAMP = 10e-9
 DISTURB_HOT  = 125.0
@@ -204,9 +203,10 @@ class Case:
 
 
 def band_plan(model, plan, target):
-    """Band curves of MODEL moved for a case. Each plan keeps a1 and the
-    0.35 GHz spacing unless it is the gap."""
-    step, a1 = 0.35e9, model.ring.curves[START_BAND][1]
+    """Band curves of MODEL for a case: every band moved by one shift, or
+    for the gap, bands 1 GHz apart with the target half way between 8 and 9.
+    The threshold plan puts the target on band 8's upper search tap, and the
+    beyond plan 3 mV past it."""
     x_high = model.window.search[1] - 0.5 * model.vdd
     if plan == "nominal":
         return model.ring.curves
@@ -215,15 +215,16 @@ def band_plan(model, plan, target):
     elif plan == "high":
         shift = +3.5e9
     elif plan == "threshold":
-        shift = target - a1 * x_high - model.ring.curves[START_BAND][0]
+        shift = target - model.ring.frequency(START_BAND, x_high)
     elif plan == "beyond":
-        shift = target - a1 * (x_high + 3e-3) - model.ring.curves[START_BAND][0]
+        shift = target - model.ring.frequency(START_BAND, x_high + 3e-3)
     elif plan == "gap":
-        return [(target + 1.0e9 * (band - START_BAND - 0.5), a1, 0.0, 0.0)
+        gain = model.ring.curves[START_BAND][1]
+        return [(target + 1.0e9 * (band - START_BAND - 0.5), gain, 0.0, 0.0)
                 for band in range(deck.BANDS)]
     else:
         raise ValueError(f"no band plan {plan!r}")
-    return [(a0 + shift, b1, b2, b3) for a0, b1, b2, b3 in model.ring.curves]
+    return [(a0 + shift, a1, a2, a3) for a0, a1, a2, a3 in model.ring.curves]
 
 
 CASES = [
@@ -328,10 +329,7 @@ def case_deck(case, library):
     text = deck.deck(model, case_scenario(case, model, library))
     # The harness prints its summary when the circuit is removed.
     if "remcirc" not in text:
-        marker = "echo tarvik_run_complete"
-        if text.count(marker) != 1:
-            raise SpiceError("the model deck has no single run-complete mark")
-        text = text.replace(marker, f"remcirc\n{marker}")
+        raise SpiceError("the model deck does not remove its circuit before the end mark")
     return model, text
 
 
@@ -459,15 +457,39 @@ def check_case(case, model, report, waves):
     return problems
 
 
+def observed(case, report, waves):
+    """What a run did, in words, for the bench's log."""
+    time, columns = waves
+    words = []
+    for event in report.events:
+        if event.step in ("lock", "ratio_change", "recover") and event.result != "seen":
+            words.append(f"{event.step} {event.result} at {event.time * 1e6:.3f} us "
+                         f"in band {event.band}")
+        elif event.step == "lost_lock":
+            words.append(f"lost_lock at {event.time * 1e6:.3f} us")
+    locks = [e for e in report.outcomes("lock") if e.result == "ok"]
+    if case.dither and locks:
+        count = rises_between(time, columns["v(above_a)"], locks[0].time - 64 * deck.TREF,
+                              locks[0].time)
+        words.append(f"comp_high rose {count} times in the lock count")
+    if case.offset_ps is not None:
+        error = wrapped(deck.phase_error(columns["v(divphase)"]))
+        offset = window_mean(time, error, time[-1] - QUIET_WINDOW, time[-1])
+        words.append(f"static error {offset * deck.TREF * 1e12:+.1f} ps")
+    return ", ".join(words) if words else "no step ended"
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
-def reset_test(directory):
-    """Outputs still unknown after reset, from the Icarus testbench."""
+def reset_test(directory, rtl=None):
+    """Outputs still unknown after reset, from the Icarus testbench on RTL
+    (the project's own by default)."""
+    directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     image = directory / "reset.vvp"
-    sources = [str(RESET_BENCH), *map(str, build.RTL)]
+    sources = [str(RESET_BENCH), *map(str, build.RTL if rtl is None else rtl)]
     try:
         subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
                         *sources], check=True, capture_output=True, text=True)
@@ -529,7 +551,8 @@ def main(names=()):
         failures += len(problems)
         outcome, band = expected(case, model)
         print(f"case {case.name}: {'pass' if not problems else 'FAIL'} ({case.about}; "
-              f"expected {outcome} in band {band})", file=log)
+              f"expected {outcome} in band {band}): {observed(case, report, waves)}",
+              file=log)
         for problem in problems:
             print(f"    {problem}", file=log)
     print(f"ngspice cpu time: {cpu:.1f} s, wall {time.time() - started:.1f} s", file=log)
