@@ -236,16 +236,16 @@ table gives the fitted blocks.
      - 65.5, 68.4; 8.16, 8.16
    * - Band and vint at N = 8, 10, 12, 16
      - 1, 2, 4, 8; 0.336 to 0.373 V
-     - 2, 4, 6, 11; 0.320 to 0.335 V
+     - 2, 4, 6, 11; 0.321 to 0.335 V
      - 0, 2, 3, 7; 0.345 to 0.375 V
    * - Kp at N = 8, 10, 12, 16 (GHz/V)
-     - 1.125, 1.125, 1.078, 1.026
-     - 0.936, 0.937, 0.897, 0.790
-     - 1.265, 1.267, 1.244, 1.170
+     - 1.127, 1.124, 1.094, 1.027
+     - 0.939, 0.934, 0.874, 0.789
+     - 1.241, 1.254, 1.258, 1.167
    * - Ki at N = 8, 10, 12, 16 (GHz/V)
-     - 7.70, 7.34, 7.22, 6.83
-     - 6.37, 6.24, 5.99, 5.48
-     - 8.46, 8.50, 8.16, 8.05
+     - 7.69, 7.36, 7.22, 6.83
+     - 6.37, 6.24, 5.97, 5.47
+     - 8.44, 8.49, 8.16, 8.05
    * - Counter high share, N = 8 to 16
      - 75.0 to 87.5 %
      - 75.0 to 87.5 %
@@ -282,13 +282,13 @@ The following table gives the rows.
      - 0
      - 0
    * - Least margin of vint to the lock window in drift (model)
-     - 63.8 mV
+     - 63.6 mV
      - 46.5 mV
      - 28.3 mV
    * - Lock time, worst ratio (model)
-     - 3.03 µs (N = 8)
-     - 3.31 µs (N = 8)
-     - 2.37 µs (N = 8)
+     - 3.00 µs (N = 8)
+     - 3.29 µs (N = 8)
+     - 2.36 µs (N = 8)
    * - Bring-up failures (model)
      - 0
      - 0
@@ -313,21 +313,22 @@ on two workers of a loaded machine.
      - 238 s, 2 min 22 s
      - 181 s, 1 min 50 s
    * - model, CPU and wall
-     - 678 s, 6 min 17 s
-     - 721 s, 6 min 58 s
-     - 975 s, 9 min 23 s
+     - 807 s, 7 min 27 s
+     - 666 s, 6 min 17 s
+     - 914 s, 8 min 40 s
    * - of which the fit
-     - 406 s
-     - 405 s
-     - 607 s
+     - 473 s
+     - 365 s
+     - 610 s
    * - of which 154 µs of runs
-     - 272 s (1.8 s/µs)
-     - 315 s (2.0 s/µs)
-     - 368 s (2.4 s/µs)
+     - 333 s (2.2 s/µs)
+     - 301 s (2.0 s/µs)
+     - 304 s (2.0 s/µs)
 
-The model bench passes its budget of 10 CPU-minutes a corner by 13 to 63 %,
+The model bench passes its budget of 10 CPU-minutes a corner by 11 to 52 %,
 all of it in the fit, whose band curves take most of the time. The model's
-runs alone take 4.5 to 6 minutes. Without the logic, the model costs about
+runs alone take 5 to 5.6 minutes. CPU times on this machine moved by up to
+20 % between runs of the same bench with the load of other work. Without the logic, the model costs about
 2 s of CPU per simulated µs at a 100 ps maximum step, against 22 s at 1 ps
 for the first behavioural loop. The time goes into the steps after each
 breakpoint of the detector, pumps and logic, not into the ring between
