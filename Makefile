@@ -5,10 +5,10 @@
 CONFIG  := signoff/tarvik.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := vco_range bias comparator pump divider loop logic
+BENCHES := vco_range bias comparator pump divider loop logic loopgain model
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: run test build pytest signoff model plots loop-whole lint $(BENCHES)
+.PHONY: run test build pytest signoff model-step plots loop-whole lint $(BENCHES)
 
 # Main job: transistor loop at tt, lock-transient plot
 run: build
@@ -41,7 +41,8 @@ lint:
 	verilator --lint-only -Wall --top-module tarvik_ctrl $(RTL)
 	yosys -q -p "read_slang $(RTL) --top tarvik_ctrl; hierarchy -check -top tarvik_ctrl; proc; check -assert"
 
-model: build
+# Phase step of the plan's loop, model against closed form
+model-step: build
 	$(PYTHON) -m model.run_loop
 
 # Tuning curves from the vco_range runs at tt

@@ -27,8 +27,8 @@ RAMP         = 20e-6          # drift runs: -40 to 125 C or back
 TAIL         = 0.5e-6         # drift runs: at the end temperature
 BEFORE_RAMP  = 100e-9         # locked phase, averaged before the ramp
 KICK_AT      = 6e-6           # loss of lock: current into vint
-KICK_AMPS    = 10e-6
-KICK_LENGTH  = 200e-9
+KICK_AMPS    = 30e-6
+KICK_LENGTH  = 100e-9
 DRIFT_RATIOS = (8, 16)
 SAVES        = ("v(locked_a)",)
 
@@ -176,6 +176,22 @@ def judge(case, report, time_points, signals):
     return result
 
 
+def window_margin(spans, window):
+    """Least distance of the drift runs' vint from the lock window's taps."""
+    low, high = window
+    return min(min(lowest - low, high - highest) for lowest, highest in spans)
+
+
+def worst_lock(chosen, results):
+    """Longest cold-start lock over the lock cases. A case that never locked
+    counts as its whole run, which is longer than the lock-time limit."""
+    times = [results[case.name]["lock_time"] or case.length
+             for case in chosen if case.name.startswith("lock")]
+    if not times:
+        raise spice.SpiceError("no lock-time case ran")
+    return max(times)
+
+
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
@@ -203,23 +219,21 @@ def main():
         log(f"{case.name}: lock at {extra['lock_time']}, lost {extra['lost']}, slips "
             f"{extra['slips']}, vint {extra.get('vint', '')}, missed {extra['missed'] or 'none'}")
 
-    lock_times = []
-    for case in chosen:
-        if case.name.startswith("lock"):
-            at = results[case.name]["lock_time"]
-            lock_times.append(case.length if at is None else at)
     drift = [results[case.name] for case in chosen if case.name.startswith("drift")]
     bringup = [results[case.name] for case in chosen if not case.name.startswith("drift")]
 
     emit = spice.emit
     emit("drift_slips", sum(item["slips"] for item in drift))
     emit("drift_lol", sum(item["lost"] for item in drift))
-    emit("lock_time_us", max(lock_times) * 1e6)
+    emit("lock_time_us", worst_lock(chosen, results) * 1e6)
     emit("bringup_failures", sum(len(item["missed"]) for item in bringup))
     for ratio, (band, vint, _) in points.items():
         emit(f"band_n{ratio:02d}", band)
         emit(f"kp_ghz_v_n{ratio:02d}", measured[ratio][1] / 1e9)
         emit(f"ki_ghz_v_n{ratio:02d}", measured[ratio][2] / 1e9)
+    spans = [item["vint"] for item in drift if "vint" in item]
+    if spans:
+        emit("drift_window_margin_mv", window_margin(spans, model.window.lock) * 1e3)
     for case in chosen:
         if "vint" in results[case.name]:
             low, high = results[case.name]["vint"]
