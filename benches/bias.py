@@ -30,7 +30,7 @@ def deck(corner):
 {spice.preamble(corner)}
 .param tramp={RAMP_NS}n
 
-* supply ramp from zero
+* supply ramp from zero, read-out drains ramped with it
 Vsup  vdd 0 pwl(0 0 {{tramp}} {{vdd}})
 
 * wide through a driver resistance, raised after start-up
@@ -43,20 +43,20 @@ Xbias vddb 0 wide nbias pbias nref vmid vth_high vth_low bias
 * unit mirror read-out, drain held at 0.3 V
 Nma   meas nref mm 0 nmos_lvt l=20n nfin=2
 Nmb   mm   nref 0  0 nmos_lvt l=20n nfin=2
-Vmeas meas 0 0.3
+Vmeas meas 0 pwl(0 0 {{tramp}} 0.3)
 
 * other nref consumers across the chip
-Vload loadin 0 0.3
+Vload loadin 0 pwl(0 0 {{tramp}} 0.3)
 Rload loadin load 10
 {consumers}
 
 * tails hanging on nbias and pbias
 Nnt1a nt1 nbias nt1m 0 nmos_lvt l=20n nfin=2
 Nnt1b nt1m nbias 0 0 nmos_lvt l=20n nfin=2
-Vnt1  nt1 0 0.35
+Vnt1  nt1 0 pwl(0 0 {{tramp}} 0.35)
 Npt1a pt1 pbias pt1m vdd pmos_lvt l=20n nfin=4
 Npt1b pt1m pbias vdd vdd pmos_lvt l=20n nfin=4
-Vpt1  pt1 0 0.35
+Vpt1  pt1 0 pwl(0 0 {{tramp}} 0.35)
 
 * loop filter returns and 150 uA load steps on vmid
 Cint  vmid 0 7.5p
@@ -73,8 +73,10 @@ Cw5 vth_high 0 {{2f*wire_scale}}
 Cw6 vth_low  0 {{2f*wire_scale}}
 Cw7 wide     0 {{1f*wire_scale}}
 
+* Every source starts at 0 V, so the run starts from the all-zero state
+* and no operating point is solved.
 .control
-tran 20p {STOP_NS}n 0 0.2n
+tran 20p {STOP_NS}n 0 0.2n uic
 wrdata bias.dat -i(Vmeas) v(vmid) v(vth_high) v(vth_low) i(Vidd) v(vdd)
 echo tarvik_run_complete
 .endc

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from tarvik import spice
+from tarvik import spice, start
 
 PERIOD_NS = 3.2
 EDGE_PS = 20
@@ -164,7 +164,7 @@ def measure(path, vdd):
 def main():
     corner = spice.corner_from_env()
     jobs = [(deck(corner, wide), wide, corner.directory / wide) for wide in WINDOWS]
-    spice.run_many(jobs, workers=2)
+    start.run_many(jobs, 2, log=sys.stderr)
     search_high, search_low, search_delay = measure(
         corner.directory / "search" / "search.dat", corner.vdd)
     wide_high, wide_low, wide_delay = measure(

@@ -107,9 +107,11 @@ def ratio_source(pin, points):
 
 
 def transient(period, stop, max_step, probes):
+    # Every source starts at 0 V, so uic starts from the all-zero state
+    # without solving an operating point.
     step = min(period / STEPS, max_step)
     return "\n".join([
-        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
         ".control",
         "run",
         f"wrdata wave.txt {probes}",

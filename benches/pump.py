@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from tarvik import measure, spice
+from tarvik import measure, spice, start
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -387,7 +387,7 @@ def main():
         jobs.append((static_deck(corner, code, level), name, root / name))
     jobs += [(sweep_deck(corner), "currents", root / "currents"),
              (preset_deck(corner), "preset", root / "preset")]
-    spice.run_many(jobs, WORKERS)
+    start.run_many(jobs, WORKERS, log=sys.stderr)
 
     pump = currents(corner, root / "currents")
 
