@@ -14,8 +14,12 @@ SETTLE_NS = 5.0
 SPAN_MV = 12.0
 STEP_MV = 1.5
 
-# A maximum step of 4 ps or more aborts at the latch's evaluation edge.
-MAX_STEP_PS = 2
+# The default charge tolerance hides the latch's femtofarad nodes from the
+# truncation error, and a maximum step of 4 ps or more then aborts at the
+# evaluation edge. At 1e-18 C the error control follows the edge, and a 20 ps
+# maximum step gives the same trip points and delays as the old 2 ps step.
+MAX_STEP_PS = 20
+CHARGE_TOLERANCE = 1e-18
 SAMPLE_AFTER_NS = 1.6
 
 # search window taps (wide low) and lock window taps (wide high) as vdd fractions
@@ -83,6 +87,7 @@ Cw8 nref     0 {{2f*wire_scale}}
 Cw9 nbias    0 {{2f*wire_scale}}
 Cw10 pbias   0 {{2f*wire_scale}}
 
+.options chgtol={CHARGE_TOLERANCE:g}
 .control
 tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p
 wrdata {wide}.dat v(clk) v(vinth) v(vintl) v(vth_high) v(vth_low) v(above) v(below)

@@ -2,6 +2,7 @@
 # pump.py  Phase detector and charge pumps on the bias block
 # ---------------------------------------------------------------------------
 
+import resource
 import sys
 
 import numpy as np
@@ -22,7 +23,7 @@ HOLD_LEVELS   = (0.30, 0.50, 0.70)
 OFFSETS_PS    = (0.0, -10.0, 10.0)
 SETTLE_CYCLES = (1, 0, 0)      # cycles before each measured cycle
 STEP_PS       = 1
-MAX_STEP_PS   = 5
+MAX_STEP_PS   = 20
 PRESET_AT_NS  = 1.0
 PRESET_STOP_NS = 30.0
 PRESET_BAND   = 5e-3
@@ -44,10 +45,15 @@ def code_sources(prefix, code, vdd):
 
 
 def common(corner, title):
-    """Supply, bias block and the wire loads of the nets between blocks."""
+    """Supply, bias block and the wire loads of the nets between blocks.
+
+    The default charge tolerance of 1e-14 C hides every femtofarad node from
+    the truncation error, so the step used to be held by a 5 ps maximum. At
+    1e-18 C the error control follows the detector's edges, and a 20 ps
+    maximum step lands within 0.05 ps of a 1 ps reference run."""
     return f"""* {title}
 {spice.preamble(corner)}
-.option method=trap
+.option method=trap chgtol=1e-18
 
 Vdd   vdd  0  {corner.vdd:.4f}
 Vwide wsrc 0  0
@@ -326,6 +332,25 @@ def zero_offset(offsets, charges):
     return float(np.interp(0.0, charges, offsets))
 
 
+def charge_gain(offsets, charges, current):
+    """Slope of the charge per cycle between the outermost fb offsets, as a
+    share of CURRENT. Both pumps conduct fully through the reset pulse when
+    it is 1, while a dead zone leaves it short of 1."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.size < 2:
+        raise spice.SpiceError(f"{offsets.size} offsets but {charges.size} charges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise spice.SpiceError("an offset or a charge is not finite")
+    if not (np.isfinite(current) and current > 0):
+        raise spice.SpiceError(f"pump current {current} is not positive")
+    low, high = np.argmin(offsets), np.argmax(offsets)
+    if offsets[high] <= offsets[low]:
+        raise spice.SpiceError("the offsets do not differ")
+    slope = (charges[high] - charges[low]) / ((offsets[high] - offsets[low]) * 1e-12)
+    return float(slope / current)
+
+
 def overlap(time, up, down, level, start, stop):
     """Width of the first interval in START..STOP where both UP and DOWN are high."""
     both = np.minimum(np.asarray(up, dtype=float), np.asarray(down, dtype=float))
@@ -397,17 +422,21 @@ def main():
         raise spice.SpiceError(f"preset rose {asserted.size} times")
     preset_time = settle_time(time, vint, vmid, PRESET_BAND, asserted[0])
 
-    offsets, widths, spreads = [], [], []
+    offsets, widths, spreads, gains = [], [], [], []
     for code, level in static_runs:
         name = f"static_c{code}_v{int(round(level * 100))}"
         offset, width, spread, charges = static_result(corner, root / name)
+        gain = charge_gain(OFFSETS_PS, charges, pump[f"int_c{code}"])
         log(f"{name}: zero charge at {offset:+.2f} ps, reset {width * 1e12:.1f} ps, "
-            f"charges {[f'{q * 1e18:.1f} aC' for q in charges]}")
+            f"gain {gain:.3f}, charges {[f'{q * 1e18:.1f} aC' for q in charges]}")
         offsets.append(offset)
         widths.append(width)
         spreads.append(spread)
+        gains.append(gain)
 
     spice.emit("reset_ps", max(widths) * 1e12)
+    spice.emit("reset_min_ps", min(widths) * 1e12)
+    spice.emit("gain_pct_min", min(gains) * 100)
     spice.emit("pfd_skew_ps", max(spreads) * 1e12)
     spice.emit("ip_ua_c3", pump["prop_c3"] * 1e6)
     spice.emit("ip_ua_c7", pump["prop_c7"] * 1e6)
@@ -417,6 +446,9 @@ def main():
     spice.emit("ii_mismatch_pct", pump["int_mismatch"])
     spice.emit("preset_ns", preset_time * 1e9)
     spice.emit("static_error_ps", max(abs(offset) for offset in offsets))
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")
 
 
 if __name__ == "__main__":

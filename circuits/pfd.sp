@@ -25,7 +25,7 @@ Nak5  arm   armb kan   vss  nmos_lvt l=20n nfin=1   $ weak hold, stacked pair
 Nak6  kan   armb vss   vss  nmos_lvt l=20n nfin=1   $ weak hold, stacked pair
 
 * output stage, low while asserted
-Nlp1  low   arm  vdd   vdd  pmos_lvt l=20n nfin=2   $ releases on reset
+Nlp1  low   arm  vdd   vdd  pmos_lvt l=20n nfin=6   $ 3x, its rise ends the reset pulse
 Nln1  low   clk  xlow  vss  nmos_lvt l=20n nfin=3   $ series pair sets fast edge
 Nln2  xlow  arm  vss   vss  nmos_lvt l=20n nfin=3   $ series pair sets fast edge
 
@@ -107,8 +107,8 @@ Xfup  vdd vss ref rst uplow pfd_flop
 Xfdn  vdd vss fb  rst dnlow pfd_flop
 
 * reset gate, NOR of the active-low flop outputs
-Nrp1  xr    uplow vdd  vdd  pmos_lvt l=20n nfin=2   $ series pair of NOR
-Nrp2  both  dnlow xr   vdd  pmos_lvt l=20n nfin=2   $ series pair of NOR
+Nrp1  xr    uplow vdd  vdd  pmos_lvt l=20n nfin=3   $ series pair of NOR, widened for the wire load
+Nrp2  both  dnlow xr   vdd  pmos_lvt l=20n nfin=3   $ series pair of NOR, widened for the wire load
 Nrn1  both  uplow vss  vss  nmos_lvt l=20n nfin=1   $ NOR pull-down
 Nrn2  both  dnlow vss  vss  nmos_lvt l=20n nfin=1   $ NOR pull-down
 

@@ -252,3 +252,41 @@ def test_measured_cycles_follow_the_offsets():
     reference = (pump.START_NS + measured[0][1] * pump.TREF_NS) * NS
     assert (reference - start) / NS == pytest.approx(0.25 * pump.TREF_NS, abs=1e-9)
     assert (stop - start) / NS == pytest.approx(pump.TREF_NS, abs=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Charge gain through the reset pulse
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("offsets, charges", [
+    ((0.0, -10.0, 10.0), (2e-18, -48e-18, 52e-18)),
+    ((10.0, 0.0, -10.0), (52e-18, 2e-18, -48e-18)),
+])
+def test_charge_gain_full_pumps(offsets, charges):
+    # 5 uA through both edges gives 50 aC per 10 ps
+    assert pump.charge_gain(offsets, charges, 5e-6) == pytest.approx(1.0, abs=1e-9)
+    assert pump.charge_gain(offsets, charges, 2.5e-6) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_charge_gain_sees_a_dead_zone():
+    # pumps that stay off for the first 6 ps of each extra pulse
+    gain = pump.charge_gain((0.0, -10.0, 10.0), (0.0, -20e-18, 20e-18), 5e-6)
+    assert gain == pytest.approx(0.4, abs=1e-9)
+
+
+def test_charge_gain_sign_follows_the_charge():
+    gain = pump.charge_gain((0.0, -10.0, 10.0), (0.0, 50e-18, -50e-18), 5e-6)
+    assert gain == pytest.approx(-1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("offsets, charges, current", [
+    ((0.0, -10.0), (0.0, -5e-17, 5e-17), 5e-6),
+    ((0.0,), (0.0,), 5e-6),
+    ((0.0, -10.0, 10.0), (0.0, NAN, 5e-17), 5e-6),
+    ((0.0, -10.0, 10.0), (0.0, -5e-17, 5e-17), 0.0),
+    ((0.0, -10.0, 10.0), (0.0, -5e-17, 5e-17), -5e-6),
+    ((0.0, -10.0, 10.0), (0.0, -5e-17, 5e-17), NAN),
+    ((5.0, 5.0), (0.0, 1e-17), 5e-6),
+])
+def test_charge_gain_garbled_raises(offsets, charges, current):
+    with pytest.raises(GARBLED):
+        pump.charge_gain(offsets, charges, current)
