@@ -2,6 +2,7 @@
 # bias.py  Start-up, reference and window taps of the bias block
 # ---------------------------------------------------------------------------
 
+import resource
 import sys
 
 import numpy as np
@@ -183,6 +184,9 @@ def main():
     spice.emit("supply_ua", supply * 1e6)
     spice.emit("supply_wide_ua", supply_lock * 1e6)
     spice.emit("power_uw", supply * vdd_final * 1e6)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # comparator.py  Window comparator trip points against the ladder taps
 # ---------------------------------------------------------------------------
 
+import resource
 import sys
 
 import numpy as np
@@ -183,6 +184,9 @@ def main():
     spice.emit("trip_low_wide_mv", wide_low * 1e3)
     spice.emit("trip_error_mv", max(abs(value) for value in trips) * 1e3)
     spice.emit("decision_ns", max(search_delay, wide_delay) * 1e9)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

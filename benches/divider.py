@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -421,6 +422,9 @@ def main():
     if power:
         emit("div_power_uw", float(np.mean(power)) * 1e3)
     emit("outbuf_power_uw", buffer_power * 1e3)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
