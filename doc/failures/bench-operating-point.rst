@@ -33,6 +33,6 @@ step. The deck itself keeps trapezoidal integration and gets every node of
 the ramp's last point as .nodeset, for the DC sweeps, and as .ic, for the
 transients. All 90 decks at tt, ss, ff and the six crossings reached their
 operating point this way, against 89 from ngspice's own operating point
-and 85 with .nodeset alone. The bias and divider benches already ramp their
+and 88 with .nodeset alone. The bias and divider benches already ramp their
 supplies from zero, and every source of theirs now starts at 0 V, so they
 start with uic from the all-zero state.
