@@ -2,11 +2,12 @@
 # comparator.py  Window comparator trip points against the ladder taps
 # ---------------------------------------------------------------------------
 
+import resource
 import sys
 
 import numpy as np
 
-from tarvik import spice
+from tarvik import spice, start
 
 PERIOD_NS = 3.2
 EDGE_PS = 20
@@ -14,8 +15,12 @@ SETTLE_NS = 5.0
 SPAN_MV = 12.0
 STEP_MV = 1.5
 
-# A maximum step of 4 ps or more aborts at the latch's evaluation edge.
-MAX_STEP_PS = 2
+# The default charge tolerance hides the latch's femtofarad nodes from the
+# truncation error, and a maximum step of 4 ps or more then aborts at the
+# evaluation edge. At 1e-18 C the error control follows the edge, and a 20 ps
+# maximum step gives the same trip points and delays as the old 2 ps step.
+MAX_STEP_PS = 20
+CHARGE_TOLERANCE = 1e-18
 SAMPLE_AFTER_NS = 1.6
 
 # search window taps (wide low) and lock window taps (wide high) as vdd fractions
@@ -83,6 +88,7 @@ Cw8 nref     0 {{2f*wire_scale}}
 Cw9 nbias    0 {{2f*wire_scale}}
 Cw10 pbias   0 {{2f*wire_scale}}
 
+.options chgtol={CHARGE_TOLERANCE:g}
 .control
 tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p
 wrdata {wide}.dat v(clk) v(vinth) v(vintl) v(vth_high) v(vth_low) v(above) v(below)
@@ -164,7 +170,7 @@ def measure(path, vdd):
 def main():
     corner = spice.corner_from_env()
     jobs = [(deck(corner, wide), wide, corner.directory / wide) for wide in WINDOWS]
-    spice.run_many(jobs, workers=2)
+    start.run_many(jobs, 2, log=sys.stderr)
     search_high, search_low, search_delay = measure(
         corner.directory / "search" / "search.dat", corner.vdd)
     wide_high, wide_low, wide_delay = measure(
@@ -178,6 +184,9 @@ def main():
     spice.emit("trip_low_wide_mv", wide_low * 1e3)
     spice.emit("trip_error_mv", max(abs(value) for value in trips) * 1e3)
     spice.emit("decision_ns", max(search_delay, wide_delay) * 1e9)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

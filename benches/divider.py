@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -107,9 +108,11 @@ def ratio_source(pin, points):
 
 
 def transient(period, stop, max_step, probes):
+    # Every source starts at 0 V, so uic starts from the all-zero state
+    # without solving an operating point.
     step = min(period / STEPS, max_step)
     return "\n".join([
-        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
         ".control",
         "run",
         f"wrdata wave.txt {probes}",
@@ -419,6 +422,9 @@ def main():
     if power:
         emit("div_power_uw", float(np.mean(power)) * 1e3)
     emit("outbuf_power_uw", buffer_power * 1e3)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
