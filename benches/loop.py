@@ -30,7 +30,7 @@ WHOLE_STOP_NS   = 500           # whole transistor run
 CYCLES          = 10            # transistor run, reference cycles
 KICK_CYCLE      = 5             # its reference edge that is advanced
 KICK_FRACTION   = 0.01          # by this share of Tref
-PROBE_NS        = 2.5           # finds the first divided edge of a transistor run
+PROBE_NS        = 2.5           # least trim run, so it holds a divided edge
 STEP_PS         = 1.5           # transistor runs; the dividers need 1.5 ps or less
 EDGE_PS         = 20            # reference edges
 RAMP_PS         = 100           # supply ramp of the dividers' own run
@@ -38,6 +38,15 @@ SOURCE_OHM      = 200           # reference driver impedance
 GAIN_STEP       = 0.010         # V, for Kp and Ki at the operating point
 SETTLED_CYCLES  = 20
 TOLERANCE       = 2e-12
+ERROR_MARGIN    = 0.1           # share of the advance the error must win back on its trend
+VINT_MARGIN     = 20e-6         # V that vint must rise above its trend
+TRIM_RUNS       = 3             # ring-alone runs that trim vint
+TRIM_START_NS   = 0.6           # ring start-up from its held state
+TRIM_WINDOW_NS  = 3.0
+TRIM_TOLERANCE  = 0.3e6         # Hz, about 0.2 ps of drift a reference cycle
+BIAS_RAMP_NS    = 20
+BIAS_STOP_NS    = 400
+SEARCH_BANDS    = 3             # bands measured around the predicted one
 LOAD_CELL       = "INVx8_ASAP7_75t_L"
 LEAF_CELLS      = ("bias", "comp_high", "comp_low", "counter", "cp_int", "cp_prop",
                    "div2", "outbuf", "pfd", "vco")
@@ -50,16 +59,52 @@ def log(text):
 # ---------------------------------------------------------------------------
 # Operating point of the ring
 # ---------------------------------------------------------------------------
-def operating_point(corner):
-    """Band, frequency at vmid and gains of the transistor ring near TARGET_GHZ."""
-    vdd = corner.vdd
-    vmid = 0.5 * vdd
+def band_runs(corner, bands):
+    vmid = 0.5 * corner.vdd
     runs = [(f"op_band{band:02d}", band, [vmid], [0.0],
              vco_range.planned_ghz(band, 0.5), vco_range.planned_ghz(band, 0.5), None)
-            for band in range(vco_range.BANDS)]
+            for band in bands]
     sweep = vco_range.simulate(corner, runs)
-    middle = np.array([sweep[f"op_band{band:02d}"][0][0] for band in range(vco_range.BANDS)])
-    band = int(np.argmin(np.abs(middle - TARGET_GHZ)))
+    return {band: sweep[f"op_band{band:02d}"][0][0] for band in bands}
+
+
+def nearest_band(measured, bands=vco_range.BANDS):
+    """Band nearest TARGET_GHZ among MEASURED ({band: GHz at vmid}), and the
+    bands still to measure before it can be trusted: both neighbours of the
+    nearest one must be known, so that the choice is a local minimum."""
+    band = min(measured, key=lambda b: (abs(measured[b] - TARGET_GHZ), b))
+    missing = [b for b in (band - 1, band + 1) if 0 <= b < bands and b not in measured]
+    return band, missing
+
+
+def predicted_band(scale, bands=vco_range.BANDS):
+    """Band nearest TARGET_GHZ if the corner scales the whole band plan by SCALE."""
+    if not np.isfinite(scale) or scale <= 0:
+        raise spice.SpiceError(f"band plan scale {scale} is not a positive number")
+    plan = np.array([scale * vco_range.planned_ghz(b, 0.5) for b in range(bands)])
+    return int(np.argmin(np.abs(plan - TARGET_GHZ)))
+
+
+def operating_point(corner):
+    """Band, frequency at vmid and gains of the transistor ring near TARGET_GHZ.
+
+    One band of the plan predicts the band nearest the target at this
+    corner, and only it and its neighbours are measured, not all 16."""
+    vmid = 0.5 * corner.vdd
+    start = predicted_band(1.0)
+    measured = band_runs(corner, [start])
+    guess = predicted_band(measured[start] / vco_range.planned_ghz(start, 0.5))
+    wanted = [b for b in range(guess - SEARCH_BANDS // 2, guess + SEARCH_BANDS // 2 + 1)
+              if 0 <= b < vco_range.BANDS and b not in measured]
+    for _ in range(vco_range.BANDS):
+        if not wanted:
+            break
+        measured.update(band_runs(corner, wanted))
+        band, wanted = nearest_band(measured)
+    else:
+        raise spice.SpiceError("the band search did not end")
+    band, _ = nearest_band(measured)
+    log("bands at vmid: " + ", ".join(f"{b} {measured[b]:.4f} GHz" for b in sorted(measured)))
 
     detail = vco_range.simulate(corner, [(
         "op_detail", band,
@@ -151,6 +196,7 @@ Xvco     vdd 0 nref settle vprop vint vmid band0 band1 band2 band3 vco_out      
 Xoutbuf  vdd 0 vco_out clkout                                                   outbuf
 """
 HELD_NETS = {"vdd", "wide", "settle", "preset", "ref", "fb", "ratio0", "ratio1"}
+BIAS_NETS = ("nbias", "pbias", "nref", "vmid", "vth_high", "vth_low")
 
 
 def read_operating_point(path, last=False):
@@ -177,6 +223,44 @@ def read_operating_point(path, last=False):
         if match and "#" not in match.group(1):
             nodes[match.group(1)] = value
     return nodes
+
+
+def node_lines(card, nodes, prefix=""):
+    return "\n".join(f"{card} v({prefix}{node})={value:.6g}" for node, value in nodes.items())
+
+
+def bias_state(corner):
+    """Bias block alone, settled after a supply ramp. Its beta multiplier has
+    no operating point that Newton finds at every corner ("trouble with node
+    nbias" at ff with doubled wire loads), and from a ramp the start-up leg
+    brings it up as it does on the chip."""
+    vdd = corner.vdd
+    name = "bias"
+    deck = f"""* loop {name}
+{spice.preamble(corner)}
+.options method=trap
+Vdd      vdd      0  PWL(0 0 {BIAS_RAMP_NS}n {vdd:.4f})
+Vwide    wide     0  0
+Xbias    vdd 0 wide nbias pbias nref vmid vth_high vth_low                      bias
+Cwnref   nref     0  {{2f*wire_scale}}
+Cwnbias  nbias    0  {{2f*wire_scale}}
+Cwpbias  pbias    0  {{2f*wire_scale}}
+Cwvmid   vmid     0  {{2f*wire_scale}}
+Cwthhi   vth_high 0  {{2f*wire_scale}}
+Cwthlo   vth_low  0  {{2f*wire_scale}}
+
+.control
+set filetype=ascii
+tran 0.1n {BIAS_STOP_NS}n 0 0.5n
+write {name}.raw
+echo tarvik_run_complete
+.endc
+.end
+"""
+    spice.run(deck, name, corner.directory / name)
+    nodes = read_operating_point(corner.directory / name / f"{name}.raw", last=True)
+    return {node: value for node, value in nodes.items()
+            if node.startswith("xbias.") or node in BIAS_NETS}
 
 
 def clocked_state(corner, name, clock_net, hertz, cycles, circuit, owned):
@@ -243,8 +327,9 @@ Cwbelow  below    0  {{1f*wire_scale}}
                          {"instances": ("xcomphi", "xcomplo"), "nets": ("above", "below")})
 
 
-def initial_state(corner, name, band, vint, vprop):
-    """.ic lines for a transistor run held at VINT and VPROP."""
+def block_state(corner, name, band, vint, bias):
+    """Operating point of the non-latching blocks with vint held at VINT and
+    vprop at vmid, found from the bias block's own state given as .nodeset."""
     vdd = corner.vdd
     directory = corner.directory / name
     deck = f"""* loop {name}
@@ -254,10 +339,11 @@ Vdd      vdd      0  {vdd:.4f}
 Vref     ref      0  0
 Vfb      fb       0  0
 Vint     vint     0  {vint:.6f}
-Vprop    vprop    0  {vprop:.6f}
+Vprop    vprop    vmid  0
 {control_sources(vdd, band)}
 {STATE_BLOCKS}
 .ic v(xvco.ring1)=0
+{node_lines(".nodeset", bias)}
 
 .control
 set filetype=ascii
@@ -270,10 +356,7 @@ echo tarvik_run_complete
     spice.run(deck, name, directory)
     nodes = read_operating_point(directory / f"{name}.raw")
     held = HELD_NETS | {net for net in nodes if re.fullmatch(r"(band|pcode|icode)\d", net)}
-    nodes = {node: value for node, value in nodes.items() if node not in held}
-    nodes.update(divider_state(corner))
-    nodes.update(comparator_state(corner, vint))
-    return "\n".join(f".ic v(xpll.{node})={value:.6g}" for node, value in nodes.items())
+    return {node: value for node, value in nodes.items() if node not in held}
 
 
 def transistor_deck(corner, name, band, state, edges, stop_ns):
@@ -325,16 +408,133 @@ def instantiated_cells(log):
     return sorted({instances[name.lower()] for name in found if name.lower() in instances})
 
 
-def first_divided_edge(corner, band, state):
-    """Time of the first rising divided edge with the reference held low."""
-    name = "probe"
+# ---------------------------------------------------------------------------
+# Trim of vint: the ring alone with its loop loads
+# ---------------------------------------------------------------------------
+# The ring in the loop runs up to 0.09 % away from the vint that the band
+# sweep predicts, because div2, the output buffer and the wires load it. That
+# is nearly 3 ps of drift a reference cycle, so vint is trimmed on the ring
+# with exactly the loop's loads, held at vint and vmid, before the whole run.
+TRIM_BLOCKS = """\
+Xbias    vdd 0 wide nbias pbias nref vmid vth_high vth_low                      bias
+Xpfd     vdd 0 ref fb up upb dn dnb                                             pfd
+Xvco     vdd 0 nref settle vprop vint vmid band0 band1 band2 band3 vco_out      vco
+Xdiv2    vdd 0 vco_out div_q div_qb                                             div2
+Xcounter vdd 0 div_q ratio0 ratio1 fb                                           counter
+Xoutbuf  vdd 0 vco_out clkout                                                   outbuf
+"""
+TRIM_NETS = {"nbias", "pbias", "nref", "vmid", "vth_high", "vth_low", "up", "upb", "dn",
+             "dnb", "vco_out", "div_q", "div_qb", "fb", "clkout"}
+
+
+def trim_nodes(nodes):
+    """Nodes of the whole loop's state that the trim deck holds."""
+    instances = tuple(f"{line.split()[0].lower()}." for line in TRIM_BLOCKS.splitlines())
+    return {node: value for node, value in nodes.items()
+            if node.startswith(instances) or node in TRIM_NETS}
+
+
+def trim_deck(corner, name, band, nodes, vint):
+    vdd = corner.vdd
+    stop_ns = max(TRIM_START_NS + TRIM_WINDOW_NS, PROBE_NS) + 0.05
+    return f"""* loop {name}
+{spice.preamble(corner)}
+.options method=trap
+
+* ---------------------------------------------------------------------------
+* Supplies and held inputs
+* ---------------------------------------------------------------------------
+Vdd      vdd      0  {vdd:.4f}
+Vdrv     vdd_drv  0  {vdd:.4f}
+Vref     ref      0  0
+Vint     vint     0  {vint:.6f}
+Vprop    vprop    vmid  0
+{control_sources(vdd, band)}
+
+* ---------------------------------------------------------------------------
+* Ring, dividers, output buffer and the detector's input
+* ---------------------------------------------------------------------------
+{TRIM_BLOCKS}
+{clock_load(corner.directory / name)}
+
+* ---------------------------------------------------------------------------
+* Wire loads, as in the loop
+* ---------------------------------------------------------------------------
+Cwfb     fb       0  {{1f*wire_scale}}
+Cwup     up       0  {{1f*wire_scale}}
+Cwupb    upb      0  {{1f*wire_scale}}
+Cwdn     dn       0  {{1f*wire_scale}}
+Cwdnb    dnb      0  {{1f*wire_scale}}
+Cwdivq   div_q    0  {{1f*wire_scale}}
+Cwdivqb  div_qb   0  {{1f*wire_scale}}
+Cwvco    vco_out  0  {{2f*wire_scale}}
+Cwnref   nref     0  {{2f*wire_scale}}
+Cwnbias  nbias    0  {{2f*wire_scale}}
+Cwpbias  pbias    0  {{2f*wire_scale}}
+Cwvmid   vmid     0  {{2f*wire_scale}}
+Cwthhi   vth_high 0  {{2f*wire_scale}}
+Cwthlo   vth_low  0  {{2f*wire_scale}}
+
+{node_lines(".ic", trim_nodes(nodes))}
+
+.control
+tran {STEP_PS}p {stop_ns:.4f}n 0 {STEP_PS}p
+wrdata {name}.dat v(vco_out) v(fb)
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+
+def trim_run(corner, name, band, nodes, vint):
+    """Ring frequency over the trim window and the first rising divided edge."""
     directory = corner.directory / name
-    spice.run(transistor_deck(corner, name, band, state, None, PROBE_NS), name, directory)
-    time, signals = spice.read_wrdata(directory / f"{name}.dat")
-    edges = measure.crossings(time, signals[1], 0.5 * corner.vdd, "rise")
-    if edges.size == 0:
-        raise spice.SpiceError(f"no divided edge within {PROBE_NS} ns")
-    return edges[0]
+    spice.run(trim_deck(corner, name, band, nodes, vint), name, directory)
+    time, (vco_out, fb) = spice.read_wrdata(directory / f"{name}.dat")
+    level = 0.5 * corner.vdd
+    window = time <= (TRIM_START_NS + TRIM_WINDOW_NS) * 1e-9
+    hertz = measure.frequency(time[window], vco_out[window], level, TRIM_START_NS * 1e-9)
+    divided = measure.crossings(time, fb, level, "rise")
+    if divided.size == 0:
+        raise spice.SpiceError(f"{name}: no divided edge within {time[-1] * 1e9:.2f} ns")
+    return hertz, divided[0]
+
+
+def next_vint(history, ki):
+    """Secant step towards TARGET_GHZ through the last two trim runs, or
+    along KI (GHz/V) after the first or when the secant slope is unusable."""
+    vint, hertz = history[-1]
+    slope = ki * 1e9
+    if len(history) >= 2:
+        (earlier_vint, earlier_hertz) = history[-2]
+        if abs(vint - earlier_vint) > 1e-6:
+            secant = (hertz - earlier_hertz) / (vint - earlier_vint)
+            if 0.5 * slope < secant < 2.0 * slope:
+                slope = secant
+    return vint + (TARGET_GHZ * 1e9 - hertz) / slope
+
+
+def trimmed_start(corner, band, vint, ki, latched):
+    """vint at which the ring with its loop loads runs at TARGET_GHZ, the
+    whole loop's state there and its first divided edge. LATCHED holds the
+    states of the bias block, the dividers and the comparators."""
+    history, best = [], None
+    for k in range(TRIM_RUNS):
+        nodes = block_state(corner, f"state{k}", band, vint, latched["bias"])
+        nodes.update(latched["dividers"])
+        nodes.update(latched["comparators"])
+        hertz, divided = trim_run(corner, f"trim{k}", band, nodes, vint)
+        log(f"trim {k}: vint {vint:.6f} V, ring alone {hertz * 1e-9:.5f} GHz")
+        history.append((vint, hertz))
+        if best is None or abs(hertz - TARGET_GHZ * 1e9) < abs(best[1] - TARGET_GHZ * 1e9):
+            best = (vint, hertz, nodes, divided)
+        if abs(hertz - TARGET_GHZ * 1e9) <= TRIM_TOLERANCE:
+            break
+        vint = next_vint(history, ki)
+    else:
+        log(f"trim: no run within {TRIM_TOLERANCE * 1e-6:.2f} MHz of {TARGET_GHZ} GHz, "
+            f"the nearest is taken")
+    return best
 
 
 def read_loop(corner, name):
@@ -469,17 +669,99 @@ def vco_counts(corner, time, waves, fb_edges):
                      for a, b in zip(fb_edges[:-1], fb_edges[1:])])
 
 
-def transistor_run(corner, band, vint):
-    """Ten cycles from the ring's operating point for TARGET_GHZ with no phase
-    error, which is in lock to within the static error. It does not wait for
-    the settling run, so both run side by side."""
-    vmid = 0.5 * corner.vdd
-    state = initial_state(corner, "state", band, vint, vmid)
-    divided = first_divided_edge(corner, band, state)
-    first = divided
-    if first < 2 * EDGE_PS * 1e-12:
+def counts_right(counts):
+    """Every divided period of the run holds RATIO ring periods."""
+    counts = np.asarray(counts)
+    return bool(counts.size >= CYCLES - 1 and np.all(counts == RATIO))
+
+
+def trend(values, count):
+    """Straight line through VALUES, extended to COUNT points."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 3 or not np.all(np.isfinite(values)):
+        raise spice.SpiceError(f"a trend needs three finite values, not {values}")
+    slope, offset = np.polyfit(np.arange(values.size), values, 1)
+    return offset + slope * np.arange(count), slope
+
+
+def correction(corner, time, waves, edges):
+    """Error and vint after the advance, each against the straight line
+    through its own cycles before the advance.
+
+    Errors are taken at every reference edge of EDGES, and vint half a
+    period after each one, once that edge's pump pulse has ended. The
+    advance puts the reference ahead by KICK_FRACTION of a period, so the
+    error jumps by as much above its trend. The loop must then win back at
+    least ERROR_MARGIN of the advance on the trend within the run, and vint
+    must stand VINT_MARGIN above its own trend at the end."""
+    edges = np.asarray(edges, dtype=float)
+    _, _, cycles, errors = errors_of(corner, time, waves)
+    if cycles.size != edges.size or np.any(np.abs(cycles - edges) > 0.25 * TREF):
+        raise spice.SpiceError(f"{cycles.size} reference cycles paired, {edges.size} driven")
+    middles = edges[:-1] + 0.5 * TREF
+    if not np.all(np.isfinite(waves["vint"])):
+        raise spice.SpiceError("vint holds a value that is not finite")
+    if middles[-1] > time[-1]:
+        raise spice.SpiceError("the run ends before the last vint sample")
+    vint = np.interp(middles, time, waves["vint"])
+
+    error_trend, drift = trend(errors[:KICK_CYCLE], errors.size)
+    vint_trend, vint_drift = trend(vint[:KICK_CYCLE], vint.size)
+    deviation = errors - error_trend
+    advance = KICK_FRACTION * TREF
+    result = {
+        "drift": drift,
+        "vint_drift": vint_drift,
+        "kick": deviation[KICK_CYCLE],
+        "last": deviation[-1],
+        "vint_rise": vint[-1] - vint_trend[-1],
+    }
+    result["ok"] = bool(result["kick"] > 0.5 * advance
+                        and result["last"] < result["kick"] - ERROR_MARGIN * advance
+                        and result["vint_rise"] > VINT_MARGIN)
+    return result
+
+
+def steady_window(ref_edges):
+    """Whole reference cycles ahead of the advance, the first left out."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size <= KICK_CYCLE:
+        raise spice.SpiceError(f"{ref_edges.size} reference edges, the advance is edge "
+                               f"{KICK_CYCLE}")
+    return ref_edges[1], ref_edges[KICK_CYCLE]
+
+
+def steady_figures(corner, time, waves, ref_edges):
+    """Spur, power, duty and ring frequency over the steady cycles."""
+    start, stop = steady_window(ref_edges)
+    level = 0.5 * corner.vdd
+    ahead = time <= stop
+    return {
+        "spur": measure.spur_dbc(time, waves["vco_out"], TARGET_GHZ * 1e9, REF_HZ, start, stop),
+        "power": measure.power_mw(time, waves["current"], corner.vdd, start, stop),
+        "duty": measure.duty_pct(time[ahead], waves["clkout"][ahead], level, start),
+        "frequency": measure.frequency(time[ahead], waves["vco_out"][ahead], level, start),
+    }
+
+
+def lock_verdict(settled, transistor):
+    """Lock needs the settling run settled and the transistor run counting
+    right and correcting the advance."""
+    return bool(settled["locked"] and transistor["count_ok"] and transistor["correction_ok"])
+
+
+def transistor_run(corner, band, vint, ki):
+    """Ten cycles of the whole loop on transistors, started in lock: vint is
+    trimmed on the ring with its loop loads, and the first reference edge
+    meets the first divided edge. It does not wait for the settling run, so
+    both run side by side."""
+    latched = {"bias": bias_state(corner), "dividers": divider_state(corner),
+               "comparators": comparator_state(corner, vint)}
+    vint, trim_hertz, nodes, divided = trimmed_start(corner, band, vint, ki, latched)
+    if divided < 2 * EDGE_PS * 1e-12:
         raise spice.SpiceError(f"first divided edge at {divided * 1e9:.3f} ns is too early")
-    edges = reference_edges(first, CYCLES + 1, KICK_CYCLE)
+    state = node_lines(".ic", nodes, "xpll.")
+    edges = reference_edges(divided, CYCLES + 1, KICK_CYCLE)
     stop_ns = (edges[-1] + 0.25 * TREF) * 1e9
     name = "transistor"
     log_text = spice.run(transistor_deck(corner, name, band, state, edges, stop_ns), name,
@@ -488,44 +770,31 @@ def transistor_run(corner, band, vint):
     log(f"cells in the transistor run's expanded netlist: {' '.join(cells)}")
     if set(cells) != set(LEAF_CELLS):
         raise spice.SpiceError(f"the transistor run holds {cells}, not every leaf cell")
+
     time, waves = read_loop(corner, name)
-    ref_edges, fb_edges, cycles, errors = errors_of(corner, time, waves)
+    ref_edges, fb_edges, _, errors = errors_of(corner, time, waves)
     counts = vco_counts(corner, time, waves, fb_edges)
-
-    # correction after the kick: the reference leads more, so vint must rise
-    # and the error must fall back towards its value before the kick
-    before = errors[KICK_CYCLE - 1]
-    after_kick, last = errors[KICK_CYCLE], errors[-1]
-    vint_at = np.interp(ref_edges, time, waves["vint"])
-    vint_rise = vint_at[-1] - vint_at[KICK_CYCLE]
-    correction_ok = vint_rise > 0 and abs(last - before) < abs(after_kick - before)
-    count_ok = counts.size >= CYCLES - 1 and bool(np.all(counts == RATIO))
-
-    # steady cycles ahead of the kick: spur, power and duty
-    start, stop = ref_edges[1], ref_edges[KICK_CYCLE]
-    spur = measure.spur_dbc(time, waves["vco_out"], TARGET_GHZ * 1e9, REF_HZ, start, stop)
-    power = measure.power_mw(time, waves["current"], corner.vdd, start, stop)
-    duty = measure.duty_pct(time[time <= stop], waves["clkout"][time <= stop],
-                            0.5 * corner.vdd, start)
-    frequency = measure.frequency(time[time <= stop], waves["vco_out"][time <= stop],
-                                  0.5 * corner.vdd, start)
+    check = correction(corner, time, waves, edges)
+    steady = steady_figures(corner, time, waves, ref_edges)
     log(f"transistor run: counts {counts.tolist()}, errors "
-        f"{np.round(errors * 1e12, 1).tolist()} ps, vint rise {1e3 * vint_rise:.3f} mV, "
-        f"{frequency * 1e-9:.4f} GHz")
-    return {"count_ok": count_ok, "correction_ok": correction_ok, "spur": spur,
-            "power": power, "duty": duty, "frequency": frequency,
-            "kick_error_ps": (after_kick - before) * 1e12,
-            "last_error_ps": (last - before) * 1e12}
+        f"{np.round(errors * 1e12, 2).tolist()} ps, {steady['frequency'] * 1e-9:.5f} GHz")
+    log(f"transistor run: drift {check['drift'] * 1e12:+.3f} ps and "
+        f"{check['vint_drift'] * 1e6:+.2f} uV a cycle before the advance; on the trend the "
+        f"error jumps {check['kick'] * 1e12:.2f} ps and ends at {check['last'] * 1e12:.2f} ps, "
+        f"vint ends {check['vint_rise'] * 1e6:+.2f} uV")
+    return {"count_ok": counts_right(counts), "correction_ok": check["ok"], **steady,
+            "check": check, "trim_vint": vint, "trim_hertz": trim_hertz}
 
 
 # ---------------------------------------------------------------------------
 # Whole transistor run from the phase step (a make target, not in CI)
 # ---------------------------------------------------------------------------
 def whole_run(corner, band, f_mid, ki):
-    vmid = 0.5 * corner.vdd
-    vint = vmid + (TARGET_GHZ - f_mid) / ki
-    state = initial_state(corner, "state", band, vint, vmid)
-    divided = first_divided_edge(corner, band, state)
+    vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
+    latched = {"bias": bias_state(corner), "dividers": divider_state(corner),
+               "comparators": comparator_state(corner, vint)}
+    _, _, nodes, divided = trimmed_start(corner, band, vint, ki, latched)
+    state = node_lines(".ic", nodes, "xpll.")
     first = divided - STEP_FRACTION * TREF
     if first < 2 * EDGE_PS * 1e-12:
         first = divided + STEP_FRACTION * TREF
@@ -563,12 +832,12 @@ def main():
         vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
         with ThreadPoolExecutor(max_workers=2) as pool:
             settling = pool.submit(settling_run, corner, f_mid, kp, ki)
-            transistor = pool.submit(transistor_run, corner, band, vint)
+            transistor = pool.submit(transistor_run, corner, band, vint, ki)
             settled, result = settling.result(), transistor.result()
-        locked = settled["locked"] and result["count_ok"] and result["correction_ok"]
+        check = result["check"]
 
         emit = spice.emit
-        emit("locked", 1 if locked else 0)
+        emit("locked", 1 if lock_verdict(settled, result) else 0)
         emit("phase_error_ps", abs(settled["static"]) * 1e12)
         emit("spur_dbc", result["spur"])
         emit("power_mw", result["power"])
@@ -579,8 +848,13 @@ def main():
         emit("peak_error_ps", settled["peak_ps"])
         emit("count_ok", 1 if result["count_ok"] else 0)
         emit("correction_ok", 1 if result["correction_ok"] else 0)
-        emit("kick_error_ps", result["kick_error_ps"])
-        emit("last_error_ps", result["last_error_ps"])
+        emit("drift_ps_per_cycle", check["drift"] * 1e12)
+        emit("vint_drift_uv_per_cycle", check["vint_drift"] * 1e6)
+        emit("kick_deviation_ps", check["kick"] * 1e12)
+        emit("last_deviation_ps", check["last"] * 1e12)
+        emit("vint_rise_uv", check["vint_rise"] * 1e6)
+        emit("trim_vint_v", result["trim_vint"])
+        emit("trim_ghz", result["trim_hertz"] * 1e-9)
         emit("vco_ghz", result["frequency"] * 1e-9)
         emit("band", band)
         emit("kp_ghz_v", kp)

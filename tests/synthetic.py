@@ -46,3 +46,46 @@ def write_wrdata(path, time, *signals):
     np.savetxt(path, np.column_stack([column for signal in signals
                                       for column in (time, signal)]), fmt="%.12e")
     return path
+
+
+def loop_record(edges, ratio=16, offset=0.0, proportional=0.1, integral=0.01,
+                integral_sign=1.0, vint_per_second=0.4e6, step=1 * PS):
+    """Waveforms of a discrete loop driven by the reference EDGES, with the
+    first divided edge on the first reference edge.
+
+    Each divided period is the reference period shortened by OFFSET (a fast
+    ring), by PROPORTIONAL of the last error and by INTEGRAL of the summed
+    errors. vint follows the summed errors by VINT_PER_SECOND, and
+    INTEGRAL_SIGN of -1 turns both round, as a reversed integral pump would.
+    Returns (time, waves, fb edges, vint after each edge's pulse)."""
+    edges = np.asarray(edges, dtype=float)
+    period = np.median(np.diff(edges))
+    fb, summed, levels = [edges[0]], 0.0, []
+    for k, ref in enumerate(edges):
+        error = fb[k] - ref
+        summed += error
+        levels.append(VDD / 2 + integral_sign * vint_per_second * summed)
+        fb.append(fb[k] + period * (1 - offset) - proportional * error
+                  - integral_sign * integral * summed)
+    fb = np.array(fb)
+
+    time = np.arange(0.0, edges[-1] + 0.3 * period, step)
+    vco_rises = np.concatenate([start + (stop - start) * np.arange(ratio) / ratio
+                                for start, stop in zip(fb[:-1], fb[1:])])
+    vco_rises = vco_rises[vco_rises < time[-1] - period / ratio]
+    half = 0.5 * period / ratio
+    # vint steps to each level over 5 ps, 50 ps after its reference edge
+    corners = np.concatenate([(t + 50 * PS, t + 55 * PS) for t in edges])
+    values = np.concatenate([(old, new) for old, new in zip([VDD / 2] + levels[:-1], levels)])
+    vint = np.interp(time, corners, values)
+    waves = {
+        "ref": pulses(time, edges, edges + period / 2),
+        "fb": pulses(time, fb[:-1], fb[:-1] + 0.8 * period),
+        "vint": vint,
+        "vprop": np.full(time.size, VDD / 2),
+        "vmid": np.full(time.size, VDD / 2),
+        "vco_out": pulses(time, vco_rises, vco_rises + half, edge=5 * PS),
+        "current": np.full(time.size, -1e-3),
+    }
+    waves["clkout"] = waves["vco_out"]
+    return time, waves, fb[:-1], np.array(levels)

@@ -7,7 +7,8 @@ import pytest
 
 from benches import loop
 from tarvik import measure, spice
-from synthetic import VDD, PS, NS, NAN, GARBLED, pulses, clock, corner_at, write_wrdata
+from synthetic import (VDD, PS, NS, NAN, GARBLED, pulses, clock, corner_at, write_wrdata,
+                       loop_record)
 
 
 def test_reference_edges_with_kick():
@@ -187,3 +188,203 @@ def test_read_operating_point_last_needs_whole_points(tmp_path):
     values = ["7.0e-01", "0.0e+00", "1.0e-01", "3.0e-01", "-2.5e-04", "1", "7.0e-01"]
     with pytest.raises(GARBLED):
         loop.read_operating_point(write_raw(tmp_path / "run.raw", values), last=True)
+
+
+# ---------------------------------------------------------------------------
+# Correction check of the transistor run
+# ---------------------------------------------------------------------------
+
+FIRST = 1.3 * NS
+ADVANCE = loop.KICK_FRACTION * loop.TREF
+
+
+def kicked_edges(kick=loop.KICK_CYCLE):
+    return loop.reference_edges(FIRST, loop.CYCLES + 1, kick)
+
+
+def test_correction_of_a_loop_in_lock():
+    time, waves, fb, levels = loop_record(kicked_edges())
+    check = loop.correction(corner_at("."), time, waves, kicked_edges())
+    errors = fb - kicked_edges()
+    assert check["drift"] / PS == pytest.approx(0.0, abs=1e-3)
+    assert check["vint_drift"] == pytest.approx(0.0, abs=1e-9)
+    assert check["kick"] / PS == pytest.approx(ADVANCE / PS, abs=0.05)
+    assert check["last"] / PS == pytest.approx(errors[-1] / PS, abs=0.05)
+    assert check["last"] / PS == pytest.approx(15.3, abs=0.5)
+    assert check["vint_rise"] == pytest.approx(levels[-2] - levels[0], abs=0.2e-6)
+    assert check["vint_rise"] / 1e-6 == pytest.approx(55.0, abs=5.0)
+    assert check["ok"]
+
+
+def test_correction_fails_a_drifting_loop_with_no_loop_action():
+    """A ring 0.086 % fast drifts 2.75 ps a cycle the way a correction would
+    go, which the check of one sample before and one after took for loop
+    action."""
+    time, waves, fb, _ = loop_record(kicked_edges(), offset=8.6e-4, proportional=0.0,
+                                     integral=0.0)
+    errors = fb - kicked_edges()
+    assert abs(errors[-1] - errors[loop.KICK_CYCLE - 1]) < abs(
+        errors[loop.KICK_CYCLE] - errors[loop.KICK_CYCLE - 1])
+    check = loop.correction(corner_at("."), time, waves, kicked_edges())
+    assert check["drift"] / PS == pytest.approx(-2.752, abs=0.01)
+    assert check["kick"] / PS == pytest.approx(ADVANCE / PS, abs=0.05)
+    assert check["last"] / PS == pytest.approx(ADVANCE / PS, abs=0.05)
+    assert not check["ok"]
+
+
+def test_correction_fails_a_reversed_integral_path():
+    time, waves, _, _ = loop_record(kicked_edges(), integral_sign=-1.0)
+    check = loop.correction(corner_at("."), time, waves, kicked_edges())
+    assert check["last"] < check["kick"] - loop.ERROR_MARGIN * ADVANCE
+    assert check["vint_rise"] / 1e-6 == pytest.approx(-55.0, abs=6.0)
+    assert not check["ok"]
+
+
+def test_correction_fails_a_loop_with_a_weak_proportional_path():
+    time, waves, _, _ = loop_record(kicked_edges(), proportional=0.0, integral=0.0)
+    check = loop.correction(corner_at("."), time, waves, kicked_edges())
+    assert check["vint_rise"] > loop.VINT_MARGIN
+    assert check["last"] / PS == pytest.approx(ADVANCE / PS, abs=0.05)
+    assert not check["ok"]
+
+
+def test_correction_needs_the_advance():
+    plain = loop.reference_edges(FIRST, loop.CYCLES + 1)
+    time, waves, _, _ = loop_record(plain)
+    check = loop.correction(corner_at("."), time, waves, plain)
+    assert check["kick"] / PS == pytest.approx(0.0, abs=0.05)
+    assert not check["ok"]
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "shifted"])
+def test_correction_garbled_raises(case):
+    edges = kicked_edges()
+    time, waves, _, _ = loop_record(edges)
+    if case == "short":
+        keep = time < edges[-2] + 0.3 * loop.TREF
+        time, waves = time[keep], {key: wave[keep] for key, wave in waves.items()}
+    elif case == "nan":
+        waves["vint"][len(time) // 2] = NAN
+    else:
+        edges = edges + 0.4 * loop.TREF
+    with pytest.raises(GARBLED):
+        loop.correction(corner_at("."), time, waves, edges)
+
+
+def test_trend_extends_a_straight_line():
+    line, slope = loop.trend([1.0, 3.0, 5.0, 7.0], 6)
+    assert slope == pytest.approx(2.0)
+    assert line == pytest.approx([1.0, 3.0, 5.0, 7.0, 9.0, 11.0])
+    with pytest.raises(GARBLED):
+        loop.trend([1.0, 2.0], 6)
+    with pytest.raises(GARBLED):
+        loop.trend([1.0, NAN, 2.0], 6)
+
+
+# ---------------------------------------------------------------------------
+# Count, steady cycles and the lock verdict
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("counts, right", [
+    ([16] * 9, True),
+    ([16] * 10, True),
+    ([16] * 4 + [8] + [16] * 4, False),
+    ([8] * 9, False),
+    ([16] * 8, False),
+    ([16] * 8 + [17], False),
+    ([], False),
+])
+def test_counts_right(counts, right):
+    assert loop.counts_right(counts) is right
+
+
+def test_steady_window_ends_at_the_advance():
+    edges = kicked_edges()
+    start, stop = loop.steady_window(edges)
+    assert start == edges[1]
+    assert stop == edges[loop.KICK_CYCLE]
+    assert (stop - start) / loop.TREF == pytest.approx(
+        loop.KICK_CYCLE - 1 - loop.KICK_FRACTION, abs=1e-9)
+    with pytest.raises(GARBLED):
+        loop.steady_window(edges[:loop.KICK_CYCLE])
+
+
+def test_steady_figures_stay_clear_of_the_advance():
+    """The ring's phase jumps by a fifth of a period after the advance, as
+    the loop's answer does; the steady cycles must not see it."""
+    edges = kicked_edges()
+    time, waves, fb, _ = loop_record(edges, proportional=0.0, integral=0.0)
+    period = 1 / (loop.TARGET_GHZ * 1e9)
+    rises = np.arange(FIRST, time[-1] - period, period)
+    rises[rises > edges[loop.KICK_CYCLE] + 0.2 * loop.TREF] += 0.2 * period
+    waves["vco_out"] = pulses(time, rises, rises + 0.4 * period, edge=5 * PS)
+    waves["clkout"] = waves["vco_out"]
+    figures = loop.steady_figures(corner_at("."), time, waves, edges)
+    assert figures["spur"] < -80
+    assert figures["power"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["duty"] == pytest.approx(40.0, abs=0.1)
+    assert figures["frequency"] / 1e9 == pytest.approx(loop.TARGET_GHZ, rel=1e-6)
+    later = measure.spur_dbc(time, waves["vco_out"], loop.TARGET_GHZ * 1e9, loop.REF_HZ,
+                             edges[2], edges[loop.KICK_CYCLE + 1])
+    assert later > -50
+
+
+@pytest.mark.parametrize("settled", [True, False])
+@pytest.mark.parametrize("count_ok", [True, False])
+@pytest.mark.parametrize("correction_ok", [True, False])
+def test_lock_needs_both_runs(settled, count_ok, correction_ok):
+    verdict = loop.lock_verdict({"locked": settled},
+                                {"count_ok": count_ok, "correction_ok": correction_ok})
+    assert verdict is (settled and count_ok and correction_ok)
+
+
+# ---------------------------------------------------------------------------
+# Band search and trim of vint
+# ---------------------------------------------------------------------------
+
+def test_predicted_band_scales_the_plan():
+    assert loop.predicted_band(1.0) == 8
+    assert loop.predicted_band(0.88) == 10
+    assert loop.predicted_band(1.145) == 6
+    with pytest.raises(GARBLED):
+        loop.predicted_band(NAN)
+    with pytest.raises(GARBLED):
+        loop.predicted_band(0.0)
+
+
+@pytest.mark.parametrize("measured, band, missing", [
+    ({7: 4.6, 8: 4.95, 9: 5.3}, 8, []),
+    ({8: 5.3, 9: 5.65, 10: 6.0}, 8, [7]),
+    ({9: 4.3, 10: 4.6, 11: 4.9}, 11, [12]),
+    ({0: 5.1, 1: 5.4}, 0, []),
+    ({14: 4.5, 15: 4.8}, 15, []),
+    ({7: 4.75, 8: 5.2, 9: 5.6}, 8, []),
+    ({7: 4.8, 8: 5.3, 9: 5.6}, 7, [6]),
+])
+def test_nearest_band_asks_for_both_neighbours(measured, band, missing):
+    assert loop.nearest_band(measured) == (band, missing)
+
+
+def test_next_vint_steps_along_ki_then_by_secant():
+    ki = 7.0
+    first = loop.next_vint([(0.350, 5.0043e9)], ki)
+    assert (first - 0.350) / 1e-6 == pytest.approx(-614.3, abs=0.1)
+    secant = loop.next_vint([(0.350, 5.0043e9), (0.3494, 5.0006e9)], ki)
+    assert (secant - 0.3494) / 1e-6 == pytest.approx(-97.30, abs=0.05)
+    steep = loop.next_vint([(0.350, 5.0043e9), (0.34999, 4.9e9)], ki)
+    assert steep == pytest.approx(0.34999 + 0.1e9 / 7e9, abs=1e-9)
+    below = loop.next_vint([(0.350, 4.9957e9)], ki)
+    assert below > 0.350
+
+
+def test_trim_nodes_keep_the_trim_deck_blocks():
+    nodes = {"xvco.ring1": 0.0, "xcpint.top": 0.3, "xcomphi.x": 0.7, "vmid": 0.35,
+             "vint": 0.36, "vprop": 0.35, "fb": 0.0, "xdiv2.a": 0.7, "above": 0.0,
+             "xbias.bd": 0.2, "xpfd.q": 0.0, "xoutbuf.b1": 0.7, "xcounter.y": 0.7}
+    assert set(loop.trim_nodes(nodes)) == {"xvco.ring1", "vmid", "fb", "xdiv2.a", "xbias.bd",
+                                           "xpfd.q", "xoutbuf.b1", "xcounter.y"}
+
+
+def test_node_lines():
+    text = loop.node_lines(".ic", {"vmid": 0.35, "xvco.ring1": 0.0}, "xpll.")
+    assert text.splitlines() == [".ic v(xpll.vmid)=0.35", ".ic v(xpll.xvco.ring1)=0"]
