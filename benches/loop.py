@@ -25,11 +25,12 @@ TARGET_GHZ      = 5.0
 STEP_FRACTION   = 0.1           # reference phase step of the settling run
 FIRST_REF_NS    = 1.0           # first reference edge of the settling run
 SETTLE_STOP_NS  = 560           # settling run, about 1.5 times the settling time
-SETTLE_STEP_PS  = 5
+SETTLE_STEP_PS  = 10            # longest step that the transistor detector takes
 WHOLE_STOP_NS   = 500           # whole transistor run
 CYCLES          = 10            # transistor run, reference cycles
 KICK_CYCLE      = 5             # its reference edge that is advanced
 KICK_FRACTION   = 0.01          # by this share of Tref
+TREND_START     = 1             # first cycle of the trends, after the ring's start-up
 PROBE_NS        = 2.5           # least trim run, so it holds a divided edge
 STEP_PS         = 1.5           # transistor runs; the dividers need 1.5 ps or less
 EDGE_PS         = 20            # reference edges
@@ -559,7 +560,7 @@ def errors_of(corner, time, waves):
 def settling_deck(corner, name, f_mid, kp, ki, vint):
     vdd = corner.vdd
     vmid = 0.5 * vdd
-    fdnom = TARGET_GHZ * 1e9 / RATIO
+    fdnom = REF_HZ
     first_fb = FIRST_REF_NS * 1e-9 + STEP_FRACTION * TREF
     divphase = 1.0 - (first_fb * fdnom) % 1.0
     edges = reference_edges(FIRST_REF_NS * 1e-9, int(SETTLE_STOP_NS * 1e-9 / TREF) + 1)
@@ -586,15 +587,16 @@ Xcpint   vdd 0 nref up upb dn dnb icode0 icode1 icode2 preset vmid vint         
 * ---------------------------------------------------------------------------
 * Ring and dividers, fitted at this corner
 * ---------------------------------------------------------------------------
-* The ring's own input loads the control nets, since the behavioural ring
-* reads them without current. The divided clock's edge gain of 50 gives
-* edges of about 20 ps, like the counter's.
-.model ring tarvik_vco (f0={f_mid * 1e9:.6e} fstep=0 kp0={kp * 1e9:.6e} ki0={ki * 1e9:.6e}
-+                      fnom={TARGET_GHZ * 1e9:.6e} fdnom={fdnom:.6e} gain=50)
-Vbandv   bandv    0  0
-Vratiov  ratiov   0  {RATIO}
+* Only the divided clock leaves the behavioural ring, so the step is bounded
+* by its edges and the detector's, not by a 5 GHz output. Its edges take
+* 20 ps, like the counter's, and the ring's own input loads the control
+* nets, since the behavioural ring reads them without current.
+.model ring tarvik_ring (a0_0={f_mid * 1e9:.6e} a1_0={ki * 1e9:.6e}
++                       kp8={kp * 1e9:.6e} kp10={kp * 1e9:.6e} kp12={kp * 1e9:.6e} kp16={kp * 1e9:.6e}
++                       fref={REF_HZ:.6e} fdnom={fdnom:.6e} high16={1 - 2 / RATIO:.4f}
++                       tfit={corner.temp} tedge={EDGE_PS}p maxstep={SETTLE_STEP_PS}p)
 Vtemp    tempv    0  {corner.temp}
-Nring    vco_out fb phase divphase vprop vint vmid bandv ratiov tempv vdd 0 ring
+Nring    fb divphase vprop vint vmid band0 band1 band2 band3 ratio0 ratio1 tempv vdd 0 ring
 Cgint    vint     0  1f
 Cgprop   vprop    0  0.3f
 
@@ -612,7 +614,7 @@ Cwref    ref      0  {{1f*wire_scale}}
 Cwnref   nref     0  {{2f*wire_scale}}
 Cwvmid   vmid     0  {{2f*wire_scale}}
 
-.ic v(vint)={vint:.6f} v(vprop)={vmid:.6f} v(phase)=0 v(divphase)={divphase:.6f}
+.ic v(vint)={vint:.6f} v(vprop)={vmid:.6f} v(divphase)={divphase:.6f}
 
 .control
 tran {SETTLE_STEP_PS}p {SETTLE_STOP_NS}n 0 {SETTLE_STEP_PS}p
@@ -626,7 +628,7 @@ echo tarvik_run_complete
 def settling_run(corner, f_mid, kp, ki):
     vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
     name = "settle"
-    osdi = spice.project_root() / "build" / "model" / "vco.osdi"
+    osdi = spice.project_root() / "build" / "model" / "ring.osdi"
     if not osdi.exists():
         raise spice.SpiceError(f"{osdi} is missing; run `make build` first")
     spice.run(settling_deck(corner, name, f_mid, kp, ki, vint), name, corner.directory / name,
@@ -686,7 +688,7 @@ def trend(values, count):
 
 def correction(corner, time, waves, edges):
     """Error and vint after the advance, each against the straight line
-    through its own cycles before the advance.
+    through its own cycles before the advance, the first left out.
 
     Errors are taken at every reference edge of EDGES, and vint half a
     period after each one, once that edge's pump pulse has ended. The
@@ -705,14 +707,15 @@ def correction(corner, time, waves, edges):
         raise spice.SpiceError("the run ends before the last vint sample")
     vint = np.interp(middles, time, waves["vint"])
 
-    error_trend, drift = trend(errors[:KICK_CYCLE], errors.size)
-    vint_trend, vint_drift = trend(vint[:KICK_CYCLE], vint.size)
+    error_trend, drift = trend(errors[TREND_START:KICK_CYCLE], errors.size - TREND_START)
+    vint_trend, vint_drift = trend(vint[TREND_START:KICK_CYCLE], vint.size - TREND_START)
+    errors, vint = errors[TREND_START:], vint[TREND_START:]
     deviation = errors - error_trend
     advance = KICK_FRACTION * TREF
     result = {
         "drift": drift,
         "vint_drift": vint_drift,
-        "kick": deviation[KICK_CYCLE],
+        "kick": deviation[KICK_CYCLE - TREND_START],
         "last": deviation[-1],
         "vint_rise": vint[-1] - vint_trend[-1],
     }
