@@ -41,10 +41,10 @@ SETTLED_CYCLES  = 20
 TOLERANCE       = 2e-12
 ERROR_MARGIN    = 0.1           # share of the advance the error must win back on its trend
 VINT_MARGIN     = 20e-6         # V that vint must rise above its trend
-TRIM_RUNS       = 3             # ring-alone runs that trim vint
-TRIM_START_NS   = 0.6           # ring start-up from its held state
+TRIM_RUNS       = 1             # ring-alone runs that trim vint, each with one step after it
+TRIM_START_NS   = 3.0           # the ring's frequency settles within 3 ns of its start
 TRIM_WINDOW_NS  = 3.0
-TRIM_TOLERANCE  = 0.3e6         # Hz, about 0.2 ps of drift a reference cycle
+TRIM_TOLERANCE  = 0.1e6         # Hz, 0.06 ps of drift a reference cycle
 BIAS_RAMP_NS    = 20
 BIAS_STOP_NS    = 400
 SEARCH_BANDS    = 3             # bands measured around the predicted one
@@ -61,12 +61,16 @@ def log(text):
 # Operating point of the ring
 # ---------------------------------------------------------------------------
 def band_runs(corner, bands):
+    """Frequency at vmid of each of BANDS, one run at a time, because the
+    latched blocks' state runs go on beside them."""
     vmid = 0.5 * corner.vdd
-    runs = [(f"op_band{band:02d}", band, [vmid], [0.0],
-             vco_range.planned_ghz(band, 0.5), vco_range.planned_ghz(band, 0.5), None)
-            for band in bands]
-    sweep = vco_range.simulate(corner, runs)
-    return {band: sweep[f"op_band{band:02d}"][0][0] for band in bands}
+    measured = {}
+    for band in bands:
+        planned = vco_range.planned_ghz(band, 0.5)
+        sweep = vco_range.simulate(corner, [(f"op_band{band:02d}", band, [vmid], [0.0],
+                                             planned, planned, None)])
+        measured[band] = sweep[f"op_band{band:02d}"][0][0]
+    return measured
 
 
 def nearest_band(measured, bands=vco_range.BANDS):
@@ -518,24 +522,32 @@ def next_vint(history, ki):
 def trimmed_start(corner, band, vint, ki, latched):
     """vint at which the ring with its loop loads runs at TARGET_GHZ, the
     whole loop's state there and its first divided edge. LATCHED holds the
-    states of the bias block, the dividers and the comparators."""
-    history, best = [], None
+    states of the bias block, the dividers and the comparators.
+
+    Each trim run is followed by a step towards the target. The last step is
+    not run again: its first divided edge is scaled from the last run's by
+    the change of frequency, which the ring has kept since its start."""
+    history = []
     for k in range(TRIM_RUNS):
-        nodes = block_state(corner, f"state{k}", band, vint, latched["bias"])
-        nodes.update(latched["dividers"])
-        nodes.update(latched["comparators"])
+        nodes = trim_state(corner, k, band, vint, latched)
         hertz, divided = trim_run(corner, f"trim{k}", band, nodes, vint)
-        log(f"trim {k}: vint {vint:.6f} V, ring alone {hertz * 1e-9:.5f} GHz")
+        log(f"trim {k}: vint {vint:.6f} V, ring alone {hertz * 1e-9:.5f} GHz, "
+            f"first divided edge {divided * 1e9:.4f} ns")
         history.append((vint, hertz))
-        if best is None or abs(hertz - TARGET_GHZ * 1e9) < abs(best[1] - TARGET_GHZ * 1e9):
-            best = (vint, hertz, nodes, divided)
         if abs(hertz - TARGET_GHZ * 1e9) <= TRIM_TOLERANCE:
-            break
+            return vint, history, nodes, divided
         vint = next_vint(history, ki)
-    else:
-        log(f"trim: no run within {TRIM_TOLERANCE * 1e-6:.2f} MHz of {TARGET_GHZ} GHz, "
-            f"the nearest is taken")
-    return best
+    nodes = trim_state(corner, TRIM_RUNS, band, vint, latched)
+    divided *= hertz / (TARGET_GHZ * 1e9)
+    log(f"trim: vint {vint:.6f} V for {TARGET_GHZ} GHz, first divided edge {divided * 1e9:.4f} ns")
+    return vint, history, nodes, divided
+
+
+def trim_state(corner, index, band, vint, latched):
+    nodes = block_state(corner, f"state{index}", band, vint, latched["bias"])
+    nodes.update(latched["dividers"])
+    nodes.update(latched["comparators"])
+    return nodes
 
 
 def read_loop(corner, name):
@@ -753,14 +765,19 @@ def lock_verdict(settled, transistor):
     return bool(settled["locked"] and transistor["count_ok"] and transistor["correction_ok"])
 
 
-def transistor_run(corner, band, vint, ki):
+def latched_states(corner):
+    """Bias block, dividers and comparators, none of which waits for the
+    operating point of the ring."""
+    return {"bias": bias_state(corner), "dividers": divider_state(corner),
+            "comparators": comparator_state(corner, 0.5 * corner.vdd)}
+
+
+def transistor_run(corner, band, vint, ki, latched):
     """Ten cycles of the whole loop on transistors, started in lock: vint is
     trimmed on the ring with its loop loads, and the first reference edge
     meets the first divided edge. It does not wait for the settling run, so
-    both run side by side."""
-    latched = {"bias": bias_state(corner), "dividers": divider_state(corner),
-               "comparators": comparator_state(corner, vint)}
-    vint, trim_hertz, nodes, divided = trimmed_start(corner, band, vint, ki, latched)
+    both run side by side. LATCHED is a future of latched_states()."""
+    vint, history, nodes, divided = trimmed_start(corner, band, vint, ki, latched.result())
     if divided < 2 * EDGE_PS * 1e-12:
         raise spice.SpiceError(f"first divided edge at {divided * 1e9:.3f} ns is too early")
     state = node_lines(".ic", nodes, "xpll.")
@@ -786,7 +803,7 @@ def transistor_run(corner, band, vint, ki):
         f"error jumps {check['kick'] * 1e12:.2f} ps and ends at {check['last'] * 1e12:.2f} ps, "
         f"vint ends {check['vint_rise'] * 1e6:+.2f} uV")
     return {"count_ok": counts_right(counts), "correction_ok": check["ok"], **steady,
-            "check": check, "trim_vint": vint, "trim_hertz": trim_hertz}
+            "check": check, "start_vint": vint, "trim": history[-1]}
 
 
 # ---------------------------------------------------------------------------
@@ -794,9 +811,7 @@ def transistor_run(corner, band, vint, ki):
 # ---------------------------------------------------------------------------
 def whole_run(corner, band, f_mid, ki):
     vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
-    latched = {"bias": bias_state(corner), "dividers": divider_state(corner),
-               "comparators": comparator_state(corner, vint)}
-    _, _, nodes, divided = trimmed_start(corner, band, vint, ki, latched)
+    _, _, nodes, divided = trimmed_start(corner, band, vint, ki, latched_states(corner))
     state = node_lines(".ic", nodes, "xpll.")
     first = divided - STEP_FRACTION * TREF
     if first < 2 * EDGE_PS * 1e-12:
@@ -827,15 +842,19 @@ def main():
         corner = spice.standalone_corner(arguments.whole, "build/loop_whole")
     else:
         corner = spice.corner_from_env()
-    band, f_mid, kp, ki = operating_point(corner)
 
     if arguments.whole:
+        band, f_mid, kp, ki = operating_point(corner)
         whole_run(corner, band, f_mid, ki)
     else:
-        vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
+        # Two ngspice runs at a time: the latched states beside the band
+        # runs, then the settling run beside the transistor side.
         with ThreadPoolExecutor(max_workers=2) as pool:
+            latched = pool.submit(latched_states, corner)
+            band, f_mid, kp, ki = operating_point(corner)
+            vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
             settling = pool.submit(settling_run, corner, f_mid, kp, ki)
-            transistor = pool.submit(transistor_run, corner, band, vint, ki)
+            transistor = pool.submit(transistor_run, corner, band, vint, ki, latched)
             settled, result = settling.result(), transistor.result()
         check = result["check"]
 
@@ -856,8 +875,9 @@ def main():
         emit("kick_deviation_ps", check["kick"] * 1e12)
         emit("last_deviation_ps", check["last"] * 1e12)
         emit("vint_rise_uv", check["vint_rise"] * 1e6)
-        emit("trim_vint_v", result["trim_vint"])
-        emit("trim_ghz", result["trim_hertz"] * 1e-9)
+        emit("ring_alone_vint_v", result["trim"][0])
+        emit("ring_alone_ghz", result["trim"][1] * 1e-9)
+        emit("start_vint_v", result["start_vint"])
         emit("vco_ghz", result["frequency"] * 1e-9)
         emit("band", band)
         emit("kp_ghz_v", kp)
