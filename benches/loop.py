@@ -41,8 +41,8 @@ SETTLED_CYCLES  = 20
 TOLERANCE       = 2e-12
 ERROR_MARGIN    = 0.1           # share of the advance the error must win back on its trend
 VINT_MARGIN     = 20e-6         # V that vint must rise above its trend
-TRIM_RUNS       = 1             # ring-alone runs that trim vint, each with one step after it
-TRIM_START_NS   = 3.0           # the ring's frequency settles within 3 ns of its start
+TRIM_RUNS       = 2             # ring-alone runs that trim vint, a step after each but the last
+TRIM_START_NS   = 1.0           # the ring's frequency settles within 1 ns of its start
 TRIM_WINDOW_NS  = 3.0
 TRIM_TOLERANCE  = 0.1e6         # Hz, 0.06 ps of drift a reference cycle
 BIAS_RAMP_NS    = 20
@@ -419,7 +419,10 @@ def instantiated_cells(log):
 # The ring in the loop runs up to 0.09 % away from the vint that the band
 # sweep predicts, because div2, the output buffer and the wires load it. That
 # is nearly 3 ps of drift a reference cycle, so vint is trimmed on the ring
-# with exactly the loop's loads, held at vint and vmid, before the whole run.
+# with exactly the loop's loads before the whole run. vint and vprop are held
+# against vmid, as Cint and Cp hold them in the loop: vmid rises by nearly
+# 1 mV as the ring starts and takes 5 ns to recover, and a vint held against
+# ground would read that recovery as a slow drift of the ring.
 TRIM_BLOCKS = """\
 Xbias    vdd 0 wide nbias pbias nref vmid vth_high vth_low                      bias
 Xpfd     vdd 0 ref fb up upb dn dnb                                             pfd
@@ -452,7 +455,7 @@ def trim_deck(corner, name, band, nodes, vint):
 Vdd      vdd      0  {vdd:.4f}
 Vdrv     vdd_drv  0  {vdd:.4f}
 Vref     ref      0  0
-Vint     vint     0  {vint:.6f}
+Vint     vint     vmid  {vint - nodes["vmid"]:.6f}
 Vprop    vprop    vmid  0
 {control_sources(vdd, band)}
 
@@ -524,9 +527,10 @@ def trimmed_start(corner, band, vint, ki, latched):
     whole loop's state there and its first divided edge. LATCHED holds the
     states of the bias block, the dividers and the comparators.
 
-    Each trim run is followed by a step towards the target. The last step is
-    not run again: its first divided edge is scaled from the last run's by
-    the change of frequency, which the ring has kept since its start."""
+    Each trim run but the last is followed by a step towards the target. The
+    whole run starts from the last run's state and takes its first divided
+    edge, because the ring's start from its held state moves that edge by
+    several picoseconds for a millivolt of vint."""
     history = []
     for k in range(TRIM_RUNS):
         nodes = trim_state(corner, k, band, vint, latched)
@@ -534,13 +538,10 @@ def trimmed_start(corner, band, vint, ki, latched):
         log(f"trim {k}: vint {vint:.6f} V, ring alone {hertz * 1e-9:.5f} GHz, "
             f"first divided edge {divided * 1e9:.4f} ns")
         history.append((vint, hertz))
-        if abs(hertz - TARGET_GHZ * 1e9) <= TRIM_TOLERANCE:
+        if abs(hertz - TARGET_GHZ * 1e9) <= TRIM_TOLERANCE or k == TRIM_RUNS - 1:
             return vint, history, nodes, divided
         vint = next_vint(history, ki)
-    nodes = trim_state(corner, TRIM_RUNS, band, vint, latched)
-    divided *= hertz / (TARGET_GHZ * 1e9)
-    log(f"trim: vint {vint:.6f} V for {TARGET_GHZ} GHz, first divided edge {divided * 1e9:.4f} ns")
-    return vint, history, nodes, divided
+    raise spice.SpiceError("no trim run")
 
 
 def trim_state(corner, index, band, vint, latched):
@@ -730,6 +731,10 @@ def correction(corner, time, waves, edges):
         "kick": deviation[KICK_CYCLE - TREND_START],
         "last": deviation[-1],
         "vint_rise": vint[-1] - vint_trend[-1],
+        "errors": errors,
+        "error_trend": error_trend,
+        "vint": vint,
+        "vint_trend": vint_trend,
     }
     result["ok"] = bool(result["kick"] > 0.5 * advance
                         and result["last"] < result["kick"] - ERROR_MARGIN * advance
@@ -796,6 +801,13 @@ def transistor_run(corner, band, vint, ki, latched):
     counts = vco_counts(corner, time, waves, fb_edges)
     check = correction(corner, time, waves, edges)
     steady = steady_figures(corner, time, waves, ref_edges)
+    cycles = np.arange(TREND_START, CYCLES + 1)
+    np.savetxt(corner.directory / "transistor_cycles.csv",
+               np.column_stack([cycles, check["errors"] * 1e12, check["error_trend"] * 1e12,
+                                np.append(check["vint"], np.nan) * 1e6,
+                                np.append(check["vint_trend"], np.nan) * 1e6]),
+               header="cycle error_ps error_trend_ps vint_half_cycle_later_uv vint_trend_uv",
+               fmt="%.6g")
     log(f"transistor run: counts {counts.tolist()}, errors "
         f"{np.round(errors * 1e12, 2).tolist()} ps, {steady['frequency'] * 1e-9:.5f} GHz")
     log(f"transistor run: drift {check['drift'] * 1e12:+.3f} ps and "
