@@ -31,7 +31,7 @@ CYCLES          = 10            # transistor run, reference cycles
 KICK_CYCLE      = 5             # its reference edge that is advanced
 KICK_FRACTION   = 0.01          # by this share of Tref
 TREND_START     = 1             # first cycle of the trends, after the ring's start-up
-PROBE_NS        = 2.5           # least trim run, so it holds a divided edge
+PROBE_NS        = 2.5           # finds the first divided edge of the whole run
 STEP_PS         = 1.5           # transistor runs; the dividers need 1.5 ps or less
 EDGE_PS         = 20            # reference edges
 RAMP_PS         = 100           # supply ramp of the dividers' own run
@@ -41,7 +41,7 @@ SETTLED_CYCLES  = 20
 TOLERANCE       = 2e-12
 ERROR_MARGIN    = 0.1           # share of the advance the error must win back on its trend
 VINT_MARGIN     = 20e-6         # V that vint must rise above its trend
-TRIM_RUNS       = 2             # ring-alone runs that trim vint, a step after each but the last
+TRIM_RUNS       = 1             # ring-alone runs that trim vint, each with a step after it
 TRIM_START_NS   = 1.0           # the ring's frequency settles within 1 ns of its start
 TRIM_WINDOW_NS  = 3.0
 TRIM_TOLERANCE  = 0.1e6         # Hz, 0.06 ps of drift a reference cycle
@@ -413,6 +413,21 @@ def instantiated_cells(log):
     return sorted({instances[name.lower()] for name in found if name.lower() in instances})
 
 
+def first_divided_edge(corner, band, state):
+    """Time of the first rising divided edge of the whole loop with the
+    reference held low. It is found in the whole loop itself, because the
+    ring's start from its held state can put that edge a whole ring period
+    apart in another deck."""
+    name = "probe"
+    directory = corner.directory / name
+    spice.run(transistor_deck(corner, name, band, state, None, PROBE_NS), name, directory)
+    time, signals = spice.read_wrdata(directory / f"{name}.dat")
+    edges = measure.crossings(time, signals[1], 0.5 * corner.vdd, "rise")
+    if edges.size == 0:
+        raise spice.SpiceError(f"no divided edge within {PROBE_NS} ns")
+    return edges[0]
+
+
 # ---------------------------------------------------------------------------
 # Trim of vint: the ring alone with its loop loads
 # ---------------------------------------------------------------------------
@@ -444,7 +459,7 @@ def trim_nodes(nodes):
 
 def trim_deck(corner, name, band, nodes, vint):
     vdd = corner.vdd
-    stop_ns = max(TRIM_START_NS + TRIM_WINDOW_NS, PROBE_NS) + 0.05
+    stop_ns = TRIM_START_NS + TRIM_WINDOW_NS + 0.05
     return f"""* loop {name}
 {spice.preamble(corner)}
 .options method=trap
@@ -487,7 +502,7 @@ Cwthlo   vth_low  0  {{2f*wire_scale}}
 
 .control
 tran {STEP_PS}p {stop_ns:.4f}n 0 {STEP_PS}p
-wrdata {name}.dat v(vco_out) v(fb)
+wrdata {name}.dat v(vco_out)
 echo tarvik_run_complete
 .endc
 .end
@@ -495,17 +510,13 @@ echo tarvik_run_complete
 
 
 def trim_run(corner, name, band, nodes, vint):
-    """Ring frequency over the trim window and the first rising divided edge."""
+    """Ring frequency over the trim window."""
     directory = corner.directory / name
     spice.run(trim_deck(corner, name, band, nodes, vint), name, directory)
-    time, (vco_out, fb) = spice.read_wrdata(directory / f"{name}.dat")
+    time, (vco_out,) = spice.read_wrdata(directory / f"{name}.dat")
     level = 0.5 * corner.vdd
     window = time <= (TRIM_START_NS + TRIM_WINDOW_NS) * 1e-9
-    hertz = measure.frequency(time[window], vco_out[window], level, TRIM_START_NS * 1e-9)
-    divided = measure.crossings(time, fb, level, "rise")
-    if divided.size == 0:
-        raise spice.SpiceError(f"{name}: no divided edge within {time[-1] * 1e9:.2f} ns")
-    return hertz, divided[0]
+    return measure.frequency(time[window], vco_out[window], level, TRIM_START_NS * 1e-9)
 
 
 def next_vint(history, ki):
@@ -523,25 +534,21 @@ def next_vint(history, ki):
 
 
 def trimmed_start(corner, band, vint, ki, latched):
-    """vint at which the ring with its loop loads runs at TARGET_GHZ, the
-    whole loop's state there and its first divided edge. LATCHED holds the
-    states of the bias block, the dividers and the comparators.
-
-    Each trim run but the last is followed by a step towards the target. The
-    whole run starts from the last run's state and takes its first divided
-    edge, because the ring's start from its held state moves that edge by
-    several picoseconds for a millivolt of vint."""
+    """vint at which the ring with its loop loads runs at TARGET_GHZ and the
+    whole loop's state there. LATCHED holds the states of the bias block,
+    the dividers and the comparators. Each trim run is followed by a step
+    towards the target, and the last step is not run again."""
     history = []
     for k in range(TRIM_RUNS):
         nodes = trim_state(corner, k, band, vint, latched)
-        hertz, divided = trim_run(corner, f"trim{k}", band, nodes, vint)
-        log(f"trim {k}: vint {vint:.6f} V, ring alone {hertz * 1e-9:.5f} GHz, "
-            f"first divided edge {divided * 1e9:.4f} ns")
+        hertz = trim_run(corner, f"trim{k}", band, nodes, vint)
+        log(f"trim {k}: vint {vint:.6f} V, ring alone {hertz * 1e-9:.5f} GHz")
         history.append((vint, hertz))
-        if abs(hertz - TARGET_GHZ * 1e9) <= TRIM_TOLERANCE or k == TRIM_RUNS - 1:
-            return vint, history, nodes, divided
+        if abs(hertz - TARGET_GHZ * 1e9) <= TRIM_TOLERANCE:
+            return vint, history, nodes
         vint = next_vint(history, ki)
-    raise spice.SpiceError("no trim run")
+    log(f"trim: vint {vint:.6f} V for {TARGET_GHZ} GHz")
+    return vint, history, trim_state(corner, TRIM_RUNS, band, vint, latched)
 
 
 def trim_state(corner, index, band, vint, latched):
@@ -782,10 +789,11 @@ def transistor_run(corner, band, vint, ki, latched):
     trimmed on the ring with its loop loads, and the first reference edge
     meets the first divided edge. It does not wait for the settling run, so
     both run side by side. LATCHED is a future of latched_states()."""
-    vint, history, nodes, divided = trimmed_start(corner, band, vint, ki, latched.result())
+    vint, history, nodes = trimmed_start(corner, band, vint, ki, latched.result())
+    state = node_lines(".ic", nodes, "xpll.")
+    divided = first_divided_edge(corner, band, state)
     if divided < 2 * EDGE_PS * 1e-12:
         raise spice.SpiceError(f"first divided edge at {divided * 1e9:.3f} ns is too early")
-    state = node_lines(".ic", nodes, "xpll.")
     edges = reference_edges(divided, CYCLES + 1, KICK_CYCLE)
     stop_ns = (edges[-1] + 0.25 * TREF) * 1e9
     name = "transistor"
@@ -823,8 +831,9 @@ def transistor_run(corner, band, vint, ki, latched):
 # ---------------------------------------------------------------------------
 def whole_run(corner, band, f_mid, ki):
     vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
-    _, _, nodes, divided = trimmed_start(corner, band, vint, ki, latched_states(corner))
+    _, _, nodes = trimmed_start(corner, band, vint, ki, latched_states(corner))
     state = node_lines(".ic", nodes, "xpll.")
+    divided = first_divided_edge(corner, band, state)
     first = divided - STEP_FRACTION * TREF
     if first < 2 * EDGE_PS * 1e-12:
         first = divided + STEP_FRACTION * TREF

@@ -23,10 +23,24 @@ def load(path):
     return data
 
 
+def load_cycles(path):
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run the loop bench first")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 6 or data.shape[1] != 5 or not np.all(np.isfinite(data[:-1])):
+        raise ValueError(f"{path} holds no usable cycle record")
+    return data
+
+
 def main(run_directory, plot):
     time_ns, error_ps, vint, vprop = load(Path(run_directory) / "lock_transient.csv").T
+    cycle, error, error_trend, _, _ = load_cycles(Path(run_directory)
+                                                  / "transistor_cycles.csv").T
 
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    figure = plt.figure(figsize=(6, 6.5), dpi=100)
+    upper = figure.add_subplot(3, 1, 1)
+    lower = figure.add_subplot(3, 1, 2, sharex=upper)
+    cycles = figure.add_subplot(3, 1, 3)
     upper.axhspan(-TOLERANCE_PS, TOLERANCE_PS, color="0.85", label="±2 ps")
     upper.plot(time_ns, error_ps, color="tab:blue", lw=1.0, marker=".", ms=2,
                label="fb − ref at the PFD")
@@ -45,6 +59,15 @@ def main(run_directory, plot):
     lower.grid(True, lw=0.4)
     lower.legend(fontsize=8)
     lower.set_xlim(0, time_ns[-1])
+
+    cycles.plot(cycle, error, color="tab:blue", marker="o", ms=3, lw=1.0,
+                label="fb − ref, transistor run")
+    cycles.plot(cycle, error_trend, color="0.4", ls="--", lw=1.0,
+                label="trend of cycles 1 to 4")
+    cycles.set_xlabel("reference cycle (the reference advances 0.01 Tref at cycle 5)")
+    cycles.set_ylabel("phase error (ps)")
+    cycles.grid(True, lw=0.4)
+    cycles.legend(fontsize=8)
     figure.tight_layout()
 
     Path(plot).parent.mkdir(parents=True, exist_ok=True)

@@ -16,17 +16,19 @@ A first trim on the ring alone held vint against ground and missed by up to
 3 MHz. vmid rises by nearly 1 mV as the ring starts and takes 5 ns to
 recover, and in the loop Cint and Cp carry vint and vprop with it, so the
 ring's frequency there settles within 1 ns while the trim read the recovery
-as a slow rise. A trim step that was not run again missed the first divided
-edge by 6.5 ps, because the ring's start from its held state moves that edge
-by several picoseconds for a millivolt of vint.
+as a slow rise. The first divided edge, taken from the trim run, missed the
+whole run's by 6.5 ps in one try and by a whole ring period (206 ps) in
+another, because the ring's start from its held state is not the same in
+another deck.
 
 Fix
 ---
 vint is trimmed on the ring with exactly its loop loads (bias, ring, div2,
 counter, output buffer with its fanout, and the detector's input on fb),
-with vint and vprop held against vmid, over 1 to 4 ns after the start. One
-step along Ki is run again, and the transistor run starts from that second
-run's state and first divided edge. Error and vint after the advance are
+with vint and vprop held against vmid, over 1 to 4 ns after the start, and
+stepped along Ki to 5.0 GHz. The first divided edge is found in the whole
+loop itself, with the reference held low for 2.5 ns from the same state,
+and the transistor run puts its first reference edge there. Error and vint after the advance are
 judged against the straight line through their own cycles 1 to 4 before the
 advance (cycle 0 holds the ring's start-up): the error must win back at
 least 10 % of the advance on its trend, and vint must end at least 20 µV
