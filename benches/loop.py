@@ -25,7 +25,7 @@ TARGET_GHZ      = 5.0
 STEP_FRACTION   = 0.1           # reference phase step of the settling run
 FIRST_REF_NS    = 1.0           # first reference edge of the settling run
 SETTLE_STOP_NS  = 560           # settling run, about 1.5 times the settling time
-SETTLE_STEP_PS  = 10            # longest step that the transistor detector takes
+SETTLE_STEP_PS  = 5             # longest step that the transistor detector takes at ff
 WHOLE_STOP_NS   = 500           # whole transistor run
 CYCLES          = 10            # transistor run, reference cycles
 KICK_CYCLE      = 5             # its reference edge that is advanced
@@ -332,7 +332,7 @@ Cwbelow  below    0  {{1f*wire_scale}}
                          {"instances": ("xcomphi", "xcomplo"), "nets": ("above", "below")})
 
 
-def block_state(corner, name, band, vint, bias):
+def block_state(corner, name, band, vint, bias, blocks=STATE_BLOCKS):
     """Operating point of the non-latching blocks with vint held at VINT and
     vprop at vmid, found from the bias block's own state given as .nodeset."""
     vdd = corner.vdd
@@ -346,8 +346,8 @@ Vfb      fb       0  0
 Vint     vint     0  {vint:.6f}
 Vprop    vprop    vmid  0
 {control_sources(vdd, band)}
-{STATE_BLOCKS}
-.ic v(xvco.ring1)=0
+{blocks}
+{".ic v(xvco.ring1)=0" if "Xvco" in blocks else ""}
 {node_lines(".nodeset", bias)}
 
 .control
@@ -577,7 +577,11 @@ def errors_of(corner, time, waves):
 # ---------------------------------------------------------------------------
 # Settling run: transistor bias, detector and pumps, behavioural ring
 # ---------------------------------------------------------------------------
-def settling_deck(corner, name, f_mid, kp, ki, vint):
+SETTLE_INSTANCES = ("xbias.", "xpfd.", "xcpprop.", "xcpint.")
+SETTLE_NETS      = set(BIAS_NETS) | {"up", "upb", "dn", "dnb"}
+
+
+def settling_deck(corner, name, f_mid, kp, ki, vint, state):
     vdd = corner.vdd
     vmid = 0.5 * vdd
     fdnom = REF_HZ
@@ -610,10 +614,13 @@ Xcpint   vdd 0 nref up upb dn dnb icode0 icode1 icode2 preset vmid vint         
 * Only the divided clock leaves the behavioural ring, so the step is bounded
 * by its edges and the detector's, not by a 5 GHz output. Its edges take
 * 20 ps, like the counter's, and the ring's own input loads the control
-* nets, since the behavioural ring reads them without current.
+* nets, since the behavioural ring reads them without current. The clock is
+* high for half its period, not the counter's 87.5 %, so that it is low at
+* the operating point: with it high there, the detector has no operating
+* point at ff. No lock detector reads it in this run.
 .model ring tarvik_ring (a0_0={f_mid * 1e9:.6e} a1_0={ki * 1e9:.6e}
 +                       kp8={kp * 1e9:.6e} kp10={kp * 1e9:.6e} kp12={kp * 1e9:.6e} kp16={kp * 1e9:.6e}
-+                       fref={REF_HZ:.6e} fdnom={fdnom:.6e} high16={1 - 2 / RATIO:.4f}
++                       fref={REF_HZ:.6e} fdnom={fdnom:.6e} high16=0.5
 +                       tfit={corner.temp} tedge={EDGE_PS}p maxstep={SETTLE_STEP_PS}p)
 Vtemp    tempv    0  {corner.temp}
 Nring    fb divphase vprop vint vmid band0 band1 band2 band3 ratio0 ratio1 tempv vdd 0 ring
@@ -635,6 +642,7 @@ Cwnref   nref     0  {{2f*wire_scale}}
 Cwvmid   vmid     0  {{2f*wire_scale}}
 
 .ic v(vint)={vint:.6f} v(vprop)={vmid:.6f} v(divphase)={divphase:.6f}
+{node_lines(".ic", state)}
 
 .control
 tran {SETTLE_STEP_PS}p {SETTLE_STOP_NS}n 0 {SETTLE_STEP_PS}p
@@ -645,13 +653,24 @@ echo tarvik_run_complete
 """
 
 
-def settling_run(corner, f_mid, kp, ki):
+def settling_run(corner, f_mid, kp, ki, bias):
+    """Phase step on the transistor bias, detector and pumps with the fitted
+    ring. Every transistor node starts from the blocks' own operating point
+    with vint, vprop, ref and fb held, found from the bias block's ramped
+    state, because the deck's own operating point fails at ff with doubled
+    wire loads."""
     vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
     name = "settle"
     osdi = spice.project_root() / "build" / "model" / "ring.osdi"
     if not osdi.exists():
         raise spice.SpiceError(f"{osdi} is missing; run `make build` first")
-    spice.run(settling_deck(corner, name, f_mid, kp, ki, vint), name, corner.directory / name,
+    blocks = "".join(line + "\n" for line in STATE_BLOCKS.splitlines()
+                     if line.split()[0] not in ("Xvco", "Xoutbuf"))
+    nodes = block_state(corner, "settle_state", 0, vint, bias, blocks)
+    state = {node: value for node, value in nodes.items()
+             if node.startswith(SETTLE_INSTANCES) or node in SETTLE_NETS}
+    spice.run(settling_deck(corner, name, f_mid, kp, ki, vint, state), name,
+              corner.directory / name,
               extra_osdi=[osdi])
     time, waves = read_loop(corner, name)
     _, _, cycles, errors = errors_of(corner, time, waves)
@@ -777,10 +796,10 @@ def lock_verdict(settled, transistor):
     return bool(settled["locked"] and transistor["count_ok"] and transistor["correction_ok"])
 
 
-def latched_states(corner):
-    """Bias block, dividers and comparators, none of which waits for the
-    operating point of the ring."""
-    return {"bias": bias_state(corner), "dividers": divider_state(corner),
+def latched_states(corner, bias):
+    """Dividers and comparators, neither of which waits for the operating
+    point of the ring, with the bias block's state BIAS."""
+    return {"bias": bias, "dividers": divider_state(corner),
             "comparators": comparator_state(corner, 0.5 * corner.vdd)}
 
 
@@ -831,7 +850,8 @@ def transistor_run(corner, band, vint, ki, latched):
 # ---------------------------------------------------------------------------
 def whole_run(corner, band, f_mid, ki):
     vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
-    _, _, nodes = trimmed_start(corner, band, vint, ki, latched_states(corner))
+    _, _, nodes = trimmed_start(corner, band, vint, ki,
+                                latched_states(corner, bias_state(corner)))
     state = node_lines(".ic", nodes, "xpll.")
     divided = first_divided_edge(corner, band, state)
     first = divided - STEP_FRACTION * TREF
@@ -871,10 +891,11 @@ def main():
         # Two ngspice runs at a time: the latched states beside the band
         # runs, then the settling run beside the transistor side.
         with ThreadPoolExecutor(max_workers=2) as pool:
-            latched = pool.submit(latched_states, corner)
+            bias = bias_state(corner)
+            latched = pool.submit(latched_states, corner, bias)
             band, f_mid, kp, ki = operating_point(corner)
             vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
-            settling = pool.submit(settling_run, corner, f_mid, kp, ki)
+            settling = pool.submit(settling_run, corner, f_mid, kp, ki, bias)
             transistor = pool.submit(transistor_run, corner, band, vint, ki, latched)
             settled, result = settling.result(), transistor.result()
         check = result["check"]
