@@ -615,9 +615,9 @@ Xcpint   vdd 0 nref up upb dn dnb icode0 icode1 icode2 preset vmid vint         
 * by its edges and the detector's, not by a 5 GHz output. Its edges take
 * 20 ps, like the counter's, and the ring's own input loads the control
 * nets, since the behavioural ring reads them without current. The clock is
-* high for half its period, not the counter's 87.5 %, so that it is low at
-* the operating point: with it high there, the detector has no operating
-* point at ff. No lock detector reads it in this run.
+* high for half its period, not the counter's 87.5 %, so that it starts low,
+* as in the state that the detector starts from. No lock detector reads it
+* in this run.
 .model ring tarvik_ring (a0_0={f_mid * 1e9:.6e} a1_0={ki * 1e9:.6e}
 +                       kp8={kp * 1e9:.6e} kp10={kp * 1e9:.6e} kp12={kp * 1e9:.6e} kp16={kp * 1e9:.6e}
 +                       fref={REF_HZ:.6e} fdnom={fdnom:.6e} high16=0.5
