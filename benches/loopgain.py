@@ -71,6 +71,8 @@ def operating_points(corner, window):
     points, gains = {}, {}
     for attempt in range(3):
         measured = fit.gains(corner, tried)
+        log(f"gain runs, attempt {attempt + 1}: {len(tried)} points, "
+            f"{fit.children_cpu():.0f} s of ngspice cpu so far")
         again = {}
         for key, (band, vint, target) in tried.items():
             frequency, kp, ki = measured[key]

@@ -21,8 +21,10 @@ from tarvik import spice
 WORKERS      = 2
 MAXSTEP      = 200e-12        # a ring period at 5 GHz
 TEDGE        = 1e-12
+TFALL        = 50e-12         # falling edges, which time nothing but the lock sample
 LOCK_RUN     = 6e-6           # cold start, one ratio
 HOLD         = 6e-6           # drift runs: at the start temperature, to lock
+HOLD_MARGIN  = 2.0e-6         # past the cold start's own lock time
 RAMP         = 20e-6          # drift runs: -40 to 125 C or back
 TAIL         = 0.5e-6         # drift runs: at the end temperature
 BEFORE_RAMP  = 100e-9         # locked phase, averaged before the ramp
@@ -30,7 +32,8 @@ KICK_AT      = 6e-6           # loss of lock: current into vint
 KICK_AMPS    = 30e-6
 KICK_LENGTH  = 100e-9
 DRIFT_RATIOS = (8, 16)
-SAVES        = ("v(locked_a)",)
+SAVES        = ("v(locked_a)", "v(band0)", "v(band1)", "v(band2)", "v(band3)")
+BAND_HELD    = 3e-9           # shortest stay that counts as a visit to a band
 
 
 def log(text):
@@ -49,29 +52,50 @@ class Case:
     temps: tuple = ()
     extra: str = ""
     expect: dict = field(default_factory=dict)   # step: (result, reason or None)
+    hold: float = HOLD
 
 
 def cases(model):
-    """Cold starts at every ratio, drift ramps, and the bring-up sequences."""
+    """Cold starts at every ratio and the override, which need nothing
+    from another run."""
     found = [Case(f"lock_n{ratio:02d}", ratio, LOCK_RUN, expect={"lock": ("ok", None)})
              for ratio in (8, 10, 12)]
     found.append(Case("lock_n16_change", 16, 2 * LOCK_RUN, args={"change": 8},
                       expect={"lock": ("ok", None), "ratio_change": ("ok", None)}))
-    for ratio in DRIFT_RATIOS:
-        for start, end in ((-40.0, 125.0), (125.0, -40.0)):
-            temps = ((0.0, start), (HOLD, start), (HOLD + RAMP, end))
-            found.append(Case(f"drift_n{ratio:02d}_{'up' if start < end else 'down'}", ratio,
-                              HOLD + RAMP + TAIL, temps=temps,
-                              expect={"lock": ("ok", None)}))
-    kick = (f"* loss of lock: {KICK_AMPS * 1e6:g} uA into vint for "
-            f"{KICK_LENGTH * 1e9:g} ns\n"
-            f"Ikick vmid vint PULSE(0 {KICK_AMPS:.3e} {KICK_AT:.6e} 1n 1n "
-            f"{KICK_LENGTH:.6e} 1)")
-    found.append(Case("bringup_recover", 12, KICK_AT + LOCK_RUN, extra=kick,
-                      expect={"lock": ("ok", None), "lost_lock": ("seen", None),
-                              "recover": ("ok", None)}))
     found.append(Case("bringup_override", 16, LOCK_RUN, args={"override": unreachable(model)},
                       expect={"lock": ("failed", "search_failed")}))
+    return found
+
+
+def held_for(lock_time):
+    """Time at the start temperature before a ramp or a kick: the cold
+    start's lock time at the same ratio and HOLD_MARGIN, or HOLD when that
+    is longer or the cold start never locked. A drift run that has not
+    locked before its ramp counts as a lost lock."""
+    if lock_time is None:
+        return HOLD
+    return min(HOLD, lock_time + HOLD_MARGIN)
+
+
+def later_cases(lock_times):
+    """Drift ramps and loss of lock, each held at its start for as long as
+    its ratio's cold start took to lock (LOCK_TIMES, s or None by ratio)."""
+    found = []
+    for ratio in DRIFT_RATIOS:
+        hold = held_for(lock_times.get(ratio))
+        for start, end in ((-40.0, 125.0), (125.0, -40.0)):
+            temps = ((0.0, start), (hold, start), (hold + RAMP, end))
+            found.append(Case(f"drift_n{ratio:02d}_{'up' if start < end else 'down'}", ratio,
+                              hold + RAMP + TAIL, temps=temps,
+                              expect={"lock": ("ok", None)}, hold=hold))
+    kick_at = held_for(lock_times.get(12))
+    kick = (f"* loss of lock: {KICK_AMPS * 1e6:g} uA into vint for "
+            f"{KICK_LENGTH * 1e9:g} ns\n"
+            f"Ikick vmid vint PULSE(0 {KICK_AMPS:.3e} {kick_at:.6e} 1n 1n "
+            f"{KICK_LENGTH:.6e} 1)")
+    found.append(Case("bringup_recover", 12, kick_at + LOCK_RUN, extra=kick,
+                      expect={"lock": ("ok", None), "lost_lock": ("seen", None),
+                              "recover": ("ok", None)}, hold=kick_at))
     return found
 
 
@@ -81,7 +105,7 @@ def unreachable(model):
     vmid = 0.5 * model.vdd
     low, high = model.window.lock
     spans = {band: (model.ring.frequency(band, low - vmid), model.ring.frequency(band, high - vmid))
-             for band in range(deck.BANDS)}
+             for band in model.measured_bands}
     far = [band for band, (f_low, f_high) in spans.items() if not f_low <= target <= f_high]
     if not far:
         raise spice.SpiceError("every band reaches 5.0 GHz inside the lock window")
@@ -92,7 +116,7 @@ def unreachable(model):
 def scenario(case, model):
     args = {"ratio": case.ratio, **case.args}
     return deck.Scenario(name=case.name, length=case.length, ratio=case.ratio,
-                         temps=case.temps, maxstep=MAXSTEP, tedge=TEDGE,
+                         temps=case.temps, maxstep=MAXSTEP, tedge=TEDGE, tfall=TFALL, linear=True,
                          logic=logic.logic_block(build.LIBRARY, args), extra=case.extra,
                          saves=SAVES)
 
@@ -163,17 +187,40 @@ def judge(case, report, time_points, signals):
     locked_at = first_lock(report)
     result = {"missed": missed, "lock_time": locked_at, "lost": 0, "slips": 0}
     if case.name.startswith("drift"):
-        if locked_at is None or locked_at > HOLD - BEFORE_RAMP:
+        hold = case.hold
+        if locked_at is None or locked_at > hold - BEFORE_RAMP:
             result["lost"] = 1
             missed.append(f"no lock before the ramp (first lock at {locked_at})")
             return result
         lost = [event for event in report.outcomes("lost_lock") if event.time > locked_at]
         result["lost"] = len(lost)
-        reference = locked_phase(time_points, error, HOLD - BEFORE_RAMP, HOLD)
-        result["slips"] = slips(time_points, error, case.ratio, HOLD - BEFORE_RAMP, reference)
-        vint = signals[1][time_points >= HOLD]
+        reference = locked_phase(time_points, error, hold - BEFORE_RAMP, hold)
+        result["slips"] = slips(time_points, error, case.ratio, hold - BEFORE_RAMP, reference)
+        vint = signals[1][time_points >= hold]
         result["vint"] = (float(np.min(vint)), float(np.max(vint)))
     return result
+
+
+def visited_bands(time_points, bits, vdd, held=BAND_HELD):
+    """Bands that the band bits (band0 first) hold for at least HELD. A
+    shorter stay is the bits passing through other codes while they change."""
+    time_points = np.asarray(time_points, dtype=float)
+    if len(bits) != 4 or any(np.shape(bit) != time_points.shape for bit in bits):
+        raise spice.SpiceError("band visits need four band bits matching the time points")
+    if time_points.size < 2 or not all(np.all(np.isfinite(bit)) for bit in bits):
+        raise spice.SpiceError("band bits hold too few points or a value that is not finite")
+    code = sum((np.asarray(bit) > 0.5 * vdd).astype(int) << k for k, bit in enumerate(bits))
+    changes = np.flatnonzero(np.diff(code)) + 1
+    starts = np.concatenate(([0], changes))
+    stops = np.concatenate((changes, [code.size - 1]))
+    return {int(code[start]) for start, stop in zip(starts, stops)
+            if time_points[stop] - time_points[start] >= held}
+
+
+def unmeasured_visits(results, measured):
+    """Names and bands of the runs that entered a band without a measured curve."""
+    return {name: sorted(bands - set(measured)) for name, bands in results.items()
+            if bands - set(measured)}
 
 
 def window_margin(spans, window):
@@ -206,10 +253,22 @@ def main():
         f"{time.time() - started:.0f} s wall")
 
     directory = corner.directory / "runs"
-    chosen = cases(model)
+    first = cases(model)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {case.name: pool.submit(run_case, case, model, directory) for case in chosen}
+        futures = {case.name: pool.submit(run_case, case, model, directory) for case in first}
         outcomes = {name: future.result() for name, future in futures.items()}
+        lock_times = {case.ratio: first_lock(outcomes[case.name][0])
+                      for case in first if case.name.startswith("lock")}
+        later = later_cases(lock_times)
+        futures = {case.name: pool.submit(run_case, case, model, directory) for case in later}
+        outcomes.update({name: future.result() for name, future in futures.items()})
+    chosen = first + later
+
+    visits = {name: visited_bands(time_points, signals[-4:], model.vdd)
+              for name, (_, time_points, signals) in outcomes.items()}
+    strays = unmeasured_visits(visits, model.measured_bands)
+    if strays:
+        raise spice.SpiceError(f"runs entered bands whose curves were not measured: {strays}")
 
     results = {}
     for case in chosen:

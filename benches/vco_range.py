@@ -174,20 +174,22 @@ def window_results(corner, directory, name, spans, settle_ns=SETTLE_NS):
     return results
 
 
+def job(corner, name, band, levels, offsets, fastest, slowest, temp):
+    """((deck, name, directory), (spans, settle)) of one run."""
+    directory = corner.directory / name
+    settle = settle_for(levels, offsets)
+    deck, spans = build_deck(corner, name, band, levels, offsets, fastest,
+                             slowest, temp, settle, periods_for(levels, offsets))
+    return (deck, name, directory), (spans, settle)
+
+
 def simulate(corner, runs):
     """Runs (name, band, vint levels, vprop offsets, fastest, slowest, temp)
     and returns {name: [(GHz, uA), ...]}."""
-    jobs, layout = [], {}
-    for name, band, levels, offsets, fastest, slowest, temp in runs:
-        directory = corner.directory / name
-        settle = settle_for(levels, offsets)
-        deck, spans = build_deck(corner, name, band, levels, offsets, fastest,
-                                 slowest, temp, settle, periods_for(levels, offsets))
-        jobs.append((deck, name, directory))
-        layout[name] = (directory, spans, settle)
-    spice.run_many(jobs, WORKERS)
+    jobs = [job(corner, *run) for run in runs]
+    spice.run_many([item for item, _ in jobs], WORKERS)
     return {name: window_results(corner, directory, name, spans, settle)
-            for name, (directory, spans, settle) in layout.items()}
+            for (_, name, directory), (spans, settle) in jobs}
 
 
 # ---------------------------------------------------------------------------

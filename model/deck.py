@@ -114,6 +114,7 @@ class Model:
     ring: Ring
     pumps: Pumps
     window: Window
+    measured_bands: tuple = tuple(range(BANDS))
 
 
 def nominal(name="nominal", vdd=0.7, temp=25.0, res_scale=1.0, cap_scale=1.0):
@@ -157,6 +158,8 @@ class Scenario:
     temps: tuple = ()            # (time s, temp C) points; the corner's own when empty
     maxstep: float = 100e-12
     tedge: float = 1e-12
+    tfall: float = None          # falling edges of fb and the reference; tedge when None
+    linear: bool = False         # write the record on the SAMPLE grid, not at every step
     sample: float = 1e-9
     logic: str = None
     extra: str = ""
@@ -198,7 +201,7 @@ Acontrols [{digital_controls}] [{analog_controls}] control
 * Ring and dividers
 * ---------------------------------------------------------------------------
 
-.model ring tarvik_ring (fref={fref} fdnom={fref} tedge={tedge} maxstep={maxstep}
+.model ring tarvik_ring (fref={fref} fdnom={fref} tedge={tedge} tfall={tfall} maxstep={maxstep}
 {ring_parameters})
 Nring   fb divphase vprop vint vmid band0 band1 band2 band3 ratio0 ratio1 temp vdd 0 ring
 
@@ -270,7 +273,7 @@ Abelow  under_d ref_d  low_d low_d below  belowb  latch
 .control
 save {saves}
 run
-wrdata {scenario}.dat {saves}
+{linearize}wrdata {scenario}.dat {saves}
 remcirc
 echo tarvik_run_complete
 .endc
@@ -342,6 +345,7 @@ def deck(model, scenario):
     vdd = model.vdd
     vmid = 0.5 * vdd
     tedge = scenario.tedge
+    tfall = tedge if scenario.tfall is None else scenario.tfall
     # The divided clock starts high, just after a rising edge, and rises next
     # at FIRST_EDGE reference periods. The reference rises STEP periods
     # earlier, so a positive step is a reference lead. The detector is held
@@ -354,8 +358,8 @@ def deck(model, scenario):
     if scenario.ref_edges:
         reference = reference_pwl(scenario.ref_edges, vdd, tedge)
     else:
-        reference = (f"PULSE(0 {vdd:.4f} {_si(ref_delay)} {_si(tedge)} {_si(tedge)} "
-                     f"{_si(0.5 * TREF - tedge)} {_si(TREF)})")
+        reference = (f"PULSE(0 {vdd:.4f} {_si(ref_delay)} {_si(tedge)} {_si(tfall)} "
+                     f"{_si(0.5 * TREF - 0.5 * (tedge + tfall))} {_si(TREF)})")
     if scenario.temps:
         points = " ".join(f"{t:.6e} {c:.3f}" for t, c in scenario.temps)
         temp_source = f"PWL({points})"
@@ -366,7 +370,8 @@ def deck(model, scenario):
     search, lock = model.window.search, model.window.lock
     return DECK.format(
         model_name=model.name, scenario=scenario.name, vdd=vdd, vmid=vmid, half=0.5 * vdd,
-        temp_source=temp_source, reference=reference, tedge=_si(tedge), controls=logic,
+        temp_source=temp_source, reference=reference, tedge=_si(tedge), tfall=_si(tfall),
+        controls=logic,
         digital_controls=" ".join(f"d_{net}" for net in CONTROLS),
         analog_controls=" ".join(CONTROLS), fref=_si(FREF), maxstep=_si(scenario.maxstep),
         ring_parameters="\n".join("+ " + line for line in model.ring.parameters()),
@@ -378,4 +383,5 @@ def deck(model, scenario):
         low_shift=search[0] - lock[0], extra=scenario.extra,
         vint=vmid if scenario.vint is None else scenario.vint,
         vprop=vmid if scenario.vprop is None else scenario.vprop, divphase=divphase,
-        sample=_si(scenario.sample), length=_si(scenario.length), saves=" ".join(saves))
+        sample=_si(scenario.sample), length=_si(scenario.length), saves=" ".join(saves),
+        linearize="linearize\n" if scenario.linear else "")

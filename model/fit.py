@@ -2,6 +2,7 @@
 # fit.py  Block measurements at a corner and the fitted model
 # ---------------------------------------------------------------------------
 
+import resource
 import sys
 from dataclasses import dataclass
 
@@ -25,11 +26,19 @@ HIGH_HERTZ     = 30e6           # Cp, near the ripple pole
 SLOW_GUESS     = 1.0            # of the band plan at the lowest level
 SLOW_RETRY     = 0.5
 CURVE_SPREAD   = 0.01           # worst cubic residual, share of the band's frequency
+START_BAND     = 8              # where every search begins
+FIRST_BANDS    = tuple(range(10))
+BAND_ROUNDS    = 3
 RATIO_CODE     = {8: 0b00, 10: 0b01, 12: 0b10, 16: 0b11}
 
 
 def log(text):
     print(text, file=sys.stderr)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def targets():
@@ -215,15 +224,25 @@ def curve_runs(corner, bands, fractions, temp=None, tag="curve", slow=None):
 
 
 def simulate_runs(corner, make_runs):
-    """vco_range runs with windows sized from SLOW_GUESS, and once more with
-    longer windows when a window holds too few periods."""
-    try:
-        return vco_range.simulate(corner, make_runs(SLOW_GUESS))
-    except spice.SpiceError as problem:
-        if "crossings" not in str(problem):
-            raise
-        log(f"windows too short ({problem}); again with {SLOW_RETRY} of the band plan")
-        return vco_range.simulate(corner, make_runs(SLOW_RETRY))
+    """vco_range runs with windows sized from SLOW_GUESS. A run whose window
+    holds too few periods is run once more, alone, with longer windows."""
+    jobs, layout = [], {}
+    for name, band, levels, offsets, fastest, slowest, temp in make_runs(SLOW_GUESS):
+        jobs.append(vco_range.job(corner, name, band, levels, offsets, fastest, slowest, temp))
+    spice.run_many([job for job, _ in jobs], vco_range.WORKERS)
+    found, short = {}, []
+    for (_, name, directory), spans in jobs:
+        try:
+            found[name] = vco_range.window_results(corner, directory, name, *spans)
+        except spice.SpiceError as problem:
+            if "period" not in str(problem) and "crossings" not in str(problem):
+                raise
+            log(f"{name}: windows too short ({problem}); again with {SLOW_RETRY} of the band plan")
+            short.append(name)
+    if short:
+        retry = [run for run in make_runs(SLOW_RETRY) if run[0] in short]
+        found.update(vco_range.simulate(corner, retry))
+    return found
 
 
 def fit_cubic(x, hertz):
@@ -255,6 +274,69 @@ def band_curves(corner, bands=range(deck.BANDS)):
         log(f"band {band:2d}: " + " ".join(f"{h / 1e9:6.3f}" for h in hertz) + " GHz at "
             + " ".join(f"{f:.2f}" for f in LEVELS) + " vdd")
     return curves
+
+
+def holding_bands(curves, target, vmid, window):
+    """Measured bands whose search window holds TARGET."""
+    return [band for band, coefficients in curves.items()
+            if vint_for(coefficients, target, window[0] - vmid, window[1] - vmid) is not None]
+
+
+def wanted_bands(curves, vmid, window):
+    """Bands the runs can meet: every band from START_BAND to each band that
+    holds a target, and one more beyond either end. A target that no
+    measured band holds reaches out past the measured bands by as many
+    band spacings at vmid as it lies beyond them."""
+    measured = sorted(curves)
+    centre = np.array([curves[band][0] for band in measured])
+    spacing = float(np.median(np.diff(centre))) if len(measured) > 1 else 0.0
+    ends = [START_BAND]
+    for target in targets().values():
+        holding = holding_bands(curves, target, vmid, window)
+        if holding:
+            ends += [min(holding), max(holding)]
+        elif spacing <= 0:
+            raise spice.SpiceError("band curves do not rise from band to band")
+        elif target > centre[-1]:
+            ends.append(measured[-1] + int(np.ceil((target - centre[-1]) / spacing)))
+        elif target < centre[0]:
+            ends.append(measured[0] - int(np.ceil((centre[0] - target) / spacing)))
+        else:
+            raise spice.SpiceError(f"no measured band holds {target / 1e9:.3f} GHz in the "
+                                   "search window, although the bands span it")
+    low, high = min(ends) - 1, max(ends) + 1
+    return set(range(max(low, 0), min(high, deck.BANDS - 1) + 1))
+
+
+def needed_curves(corner, window):
+    """Band curves of the bands the runs can meet, measured in rounds from
+    FIRST_BANDS until no wanted band is missing. The bands outside carry no
+    curve, and the model bench fails a run that enters one."""
+    vmid = 0.5 * corner.vdd
+    curves = {}
+    wanted = set(FIRST_BANDS)
+    for _ in range(BAND_ROUNDS):
+        missing = sorted(wanted - set(curves))
+        if not missing:
+            break
+        curves.update(band_curves(corner, missing))
+        wanted = wanted_bands(curves, vmid, window)
+    else:
+        if wanted - set(curves):
+            raise spice.SpiceError(f"bands {sorted(wanted - set(curves))} still wanted after "
+                                   f"{BAND_ROUNDS} rounds")
+    log(f"band curves measured: {sorted(curves)}")
+    return curves
+
+
+def filled(curves):
+    """Sixteen curves for the ring, each band without a measurement taking
+    the nearest measured band's curve. No run may use those (see
+    benches.model.unmeasured_visits)."""
+    measured = sorted(curves)
+    return [curves[band] if band in curves
+            else curves[min(measured, key=lambda known: (abs(known - band), known))]
+            for band in range(deck.BANDS)]
 
 
 def slopes(corner, curves, bands):
@@ -377,28 +459,39 @@ def counter_high(corner):
 def fit(corner):
     """Model of CORNER from its own block runs, and the operating points."""
     vmid = 0.5 * corner.vdd
+    spent = children_cpu()
+    def took(stage):
+        nonlocal spent
+        log(f"fit {stage}: {children_cpu() - spent:.0f} s of ngspice cpu")
+        spent = children_cpu()
     blocks = measure_blocks(corner)
-    curves = band_curves(corner)
+    took("blocks")
+    curves = needed_curves(corner, blocks.search)
+    took("band curves")
     points = {}
     for ratio, target in targets().items():
         band, vint = search_band(curves, target, vmid, blocks.search)
         points[ratio] = (band, vint, target)
         log(f"N = {ratio}: band {band}, vint {vint:.4f} V")
     measured = gains(corner, points)
+    took("gains")
     kp = {ratio: measured[ratio][1] for ratio in points}
     for ratio in points:
         f0, kp_r, ki_r = measured[ratio]
         log(f"N = {ratio}: {f0 / 1e9:.4f} GHz, Kp {kp_r / 1e9:.3f} GHz/V, "
             f"Ki {ki_r / 1e9:.3f} GHz/V")
     cold, hot = slopes(corner, curves, {8: points[8][0], 16: points[16][0]})
+    took("temperature slopes")
     high = counter_high(corner)
-    ring = deck.Ring(curves=[curves[band] for band in range(deck.BANDS)], kp=kp,
+    took("counter")
+    ring = deck.Ring(curves=filled(curves), kp=kp,
                      tfit=corner.temp, cold=cold, hot=hot, high=high)
     pumps = deck.Pumps(prop_up=blocks.prop_up, prop_down=blocks.prop_down,
                        int_up=blocks.int_up, int_down=blocks.int_down, r=blocks.r,
                        cp=blocks.cp, cint=blocks.cint)
     model = deck.Model(name=corner.name, vdd=corner.vdd, temp=corner.temp, ring=ring,
-                       pumps=pumps, window=deck.Window(search=blocks.search, lock=blocks.lock))
+                       pumps=pumps, window=deck.Window(search=blocks.search, lock=blocks.lock),
+                       measured_bands=tuple(sorted(curves)))
     return model, points, measured
 
 

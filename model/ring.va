@@ -64,6 +64,7 @@ module tarvik_ring(div, divphase, vprop, vint, vmid, band0, band1, band2, band3,
     parameter real high16  = 0.875 from (0:1);
     parameter real fdnom   = 312.5e6 from [0:inf);    // ramp left out of divphase (Hz)
     parameter real tedge   = 1e-12 from (0:inf);      // 0 to vdd edge time (s)
+    parameter real tfall   = 0 from [0:inf);          // vdd to 0 edge time (s), tedge when 0
     parameter real maxstep = 100e-12 from (0:inf);    // longest step between edges (s)
     parameter real fmin    = 0.1e9 from (0:inf);      // floor on the frequency (Hz)
 
@@ -74,7 +75,7 @@ module tarvik_ring(div, divphase, vprop, vint, vmid, band0, band1, band2, band3,
 
     integer band, n;
     real logic, x, a0, a1, a2, a3, fband, kp, share, alpha, cold, hot, f, fdiv;
-    real high, total, p, width, rise, next, fall, level, until, bound;
+    real high, total, p, width, drop, rise, next, fall, level, until, bound;
 
     analog begin
 
@@ -136,21 +137,27 @@ module tarvik_ring(div, divphase, vprop, vint, vmid, band0, band1, band2, band3,
         I(divphase, vss) <+ cunit * (ddt(V(divphase, vss)) - (fdiv - fdnom));
 
         // Divided clock, rising where the total phase is a whole number and
-        // falling at the high share, with ramps of tedge
+        // falling at the high share. The falling edge may be slower than the
+        // rising one, because nothing times it but the lock detector's sample
+        // half a reference period away, and a slow edge takes fewer steps.
         total = fdnom * $abstime + V(divphase, vss);
         p     = total - floor(total);
         width = tedge * fdiv;
+        drop  = (tfall > 0 ? tfall : tedge) * fdiv;
         rise  = min(max(0.5 + p / width, 0), 1);
         next  = min(max(0.5 + (p - 1) / width, 0), 1);
-        fall  = min(max(0.5 - (p - high) / width, 0), 1);
+        fall  = min(max(0.5 - (p - high) / drop, 0), 1);
         level = p < high ? min(rise, fall) : max(fall, next);
         V(div, vss) <+ V(vdd, vss) * level;
 
-        // Step bound: a quarter of tedge through an edge, else up to the next edge
-        if (p < 0.5 * width || p > 1 - 0.5 * width || abs(p - high) < 0.5 * width)
+        // Step bound: a quarter of the edge time through an edge, else up to
+        // the next edge
+        if (p < 0.5 * width || p > 1 - 0.5 * width)
             bound = 0.25 * tedge;
+        else if (abs(p - high) < 0.5 * drop)
+            bound = 0.25 * drop / fdiv;
         else begin
-            until = ((p < high ? high : 1) - 0.5 * width - p) / fdiv;
+            until = ((p < high ? high - 0.5 * drop : 1 - 0.5 * width) - p) / fdiv;
             bound = min(maxstep, max(until + 0.1 * tedge, 0.25 * tedge));
         end
         $bound_step(bound);

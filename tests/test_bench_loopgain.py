@@ -118,3 +118,101 @@ def test_cubic_refuses_falling_band():
     x = np.array([-0.105, -0.035, 0.035, 0.105])
     with pytest.raises(SpiceError):
         fit.fit_cubic(x, 5e9 - 7e9 * x)
+
+
+# ---------------------------------------------------------------------------
+# Bands the fit measures
+# ---------------------------------------------------------------------------
+
+def plan_curve(band):
+    """Bands 0.35 GHz apart, 7 GHz/V, 2.0 GHz for band 0 at x = 0."""
+    return (2.0e9 + 0.35e9 * band, 7e9, 0.0, 0.0)
+
+
+WINDOW = (0.294, 0.406)   # search window about vmid 0.35, x from -0.056 to 0.056
+
+
+def test_wanted_bands_run_from_the_start_band_to_each_target():
+    curves = {band: plan_curve(band) for band in range(10)}
+    # 2.5 GHz is held by bands 1 and 2, 5.0 GHz by bands 8 and 9
+    assert fit.holding_bands(curves, 2.5e9, 0.35, WINDOW) == [1, 2]
+    assert fit.holding_bands(curves, 5.0e9, 0.35, WINDOW) == [8, 9]
+    assert fit.wanted_bands(curves, 0.35, WINDOW) == set(range(0, 11))
+
+
+def test_wanted_bands_reach_up_past_a_high_target():
+    # a slow ring: every band 1.4 GHz lower, so 2.5 GHz needs bands 5 and 6
+    # and 5.0 GHz bands 12 and 13
+    curves = {band: (0.6e9 + 0.35e9 * band, 7e9, 0.0, 0.0) for band in range(16)}
+    assert fit.wanted_bands(curves, 0.35, WINDOW) == set(range(4, 15))
+    # measured only to band 9, 5.0 GHz lies 3.6 spacings above band 9's centre
+    first = {band: curves[band] for band in range(10)}
+    assert fit.wanted_bands(first, 0.35, WINDOW) == set(range(4, 15))
+
+
+def test_wanted_bands_reach_down_past_a_low_target():
+    # a fast ring: 2.5 GHz, held by bands 3 and 4, lies 2.7 spacings below
+    # the centre of band 6, the lowest measured
+    curves = {band: (1.35e9 + 0.35e9 * band, 7e9, 0.0, 0.0) for band in range(6, 12)}
+    assert min(fit.wanted_bands(curves, 0.35, WINDOW)) == 2
+
+
+def test_needed_curves_measure_in_rounds(monkeypatch):
+    asked = []
+    def measured(corner, bands):
+        asked.append(list(bands))
+        return {band: (0.6e9 + 0.35e9 * band, 7e9, 0.0, 0.0) for band in bands}
+    monkeypatch.setattr(fit, "band_curves", measured)
+    corner = type("Corner", (), {"vdd": 0.7})()
+    curves = fit.needed_curves(corner, WINDOW)
+    assert asked == [list(fit.FIRST_BANDS), [10, 11, 12, 13, 14]]
+    assert sorted(curves) == list(range(15))
+
+
+def test_needed_curves_give_up_after_their_rounds(monkeypatch):
+    # a band plan that never holds 5 GHz keeps wanting more than it measures
+    monkeypatch.setattr(fit, "band_curves",
+                        lambda corner, bands: {band: plan_curve(band) for band in bands})
+    monkeypatch.setattr(fit, "wanted_bands", lambda curves, vmid, window:
+                        set(range(min(len(curves) + 2, 16))) | {15})
+    monkeypatch.setattr(fit, "BAND_ROUNDS", 2)
+    corner = type("Corner", (), {"vdd": 0.7})()
+    with pytest.raises(SpiceError):
+        fit.needed_curves(corner, WINDOW)
+
+
+def test_unmeasured_bands_take_the_nearest_curve():
+    curves = {band: plan_curve(band) for band in (3, 4, 5)}
+    every = fit.filled(curves)
+    assert len(every) == deck.BANDS
+    assert every[0] == plan_curve(3) and every[15] == plan_curve(5)
+    assert every[4] == plan_curve(4)
+
+
+def test_only_short_runs_are_retried(monkeypatch):
+    runs_of = lambda slow: [(name, 0, [0.3], [0.0], 2.0, slow, None) for name in ("a", "b")]
+    monkeypatch.setattr(fit.vco_range, "job", lambda corner, name, *rest: ((None, name, name),
+                                                                          ([(0, 1)], [0.0])))
+    monkeypatch.setattr(fit.spice, "run_many", lambda jobs, workers: None)
+    def results(corner, directory, name, spans, settle):
+        if name == "b":
+            raise SpiceError("b: window at 0.25 ns holds no whole period")
+        return [(2.0, 100.0)]
+    monkeypatch.setattr(fit.vco_range, "window_results", results)
+    retried = []
+    monkeypatch.setattr(fit.vco_range, "simulate",
+                        lambda corner, runs: retried.extend(runs) or {"b": [(1.5, 90.0)]})
+    found = fit.simulate_runs(None, runs_of)
+    assert [run[0] for run in retried] == ["b"] and retried[0][5] == fit.SLOW_RETRY
+    assert found == {"a": [(2.0, 100.0)], "b": [(1.5, 90.0)]}
+
+
+def test_other_run_failures_are_not_retried(monkeypatch):
+    monkeypatch.setattr(fit.vco_range, "job", lambda corner, name, *rest: ((None, name, name),
+                                                                          ([(0, 1)], [0.0])))
+    monkeypatch.setattr(fit.spice, "run_many", lambda jobs, workers: None)
+    def results(corner, directory, name, spans, settle):
+        raise SpiceError(f"no waveform file {name}.dat")
+    monkeypatch.setattr(fit.vco_range, "window_results", results)
+    with pytest.raises(SpiceError, match="no waveform"):
+        fit.simulate_runs(None, lambda slow: [("a", 0, [0.3], [0.0], 2.0, slow, None)])

@@ -176,3 +176,87 @@ def test_window_margin_takes_the_nearer_tap():
     assert bench.window_margin([(0.30, 0.40), (0.25, 0.45)], window) == pytest.approx(0.04)
     assert bench.window_margin([(0.25, 0.45), (0.30, 0.40)], window) == pytest.approx(0.04)
     assert bench.window_margin([(0.20, 0.30)], window) == pytest.approx(-0.01)
+
+
+# ---------------------------------------------------------------------------
+# Shortened runs and measured bands
+# ---------------------------------------------------------------------------
+
+def band_bits(codes, vdd=0.7):
+    return [np.array([((code >> k) & 1) * vdd for code in codes]) for k in range(4)]
+
+
+def test_visits_count_bands_held_long_enough():
+    # band 8 (1000) to 7 (0111) passes through 15 and 0 for a few ps each
+    time = np.array([0, 10e-9, 10.001e-9, 10.002e-9, 10.003e-9, 20e-9, 30e-9])
+    codes = [8, 8, 15, 0, 7, 7, 6]
+    assert bench.visited_bands(time, band_bits(codes), 0.7) == {8, 7}
+    # a stay of 4 ns counts at the default minimum, not at 4.5 ns
+    time = np.array([0, 5e-9, 9e-9, 15e-9])
+    assert bench.visited_bands(time, band_bits([3, 4, 5, 5]), 0.7) == {3, 4, 5}
+    assert bench.visited_bands(time, band_bits([3, 4, 5, 5]), 0.7, held=4.5e-9) == {3, 5}
+
+
+@pytest.mark.parametrize("bits", [band_bits([1, 2])[:3],
+                                  [np.array([0.0, np.nan])] * 4,
+                                  [np.array([0.0])] * 4])
+def test_visits_refuse_garbled_bits(bits):
+    with pytest.raises(spice.SpiceError):
+        bench.visited_bands(np.array([0.0, 1e-9]), bits, 0.7)
+
+
+def test_unmeasured_visits_name_the_run_and_band():
+    found = bench.unmeasured_visits({"a": {8, 9}, "b": {8, 12, 13}}, range(0, 10))
+    assert found == {"b": [12, 13]}
+    assert bench.unmeasured_visits({"a": {0, 9}}, range(0, 10)) == {}
+
+
+def test_hold_follows_the_cold_start_lock():
+    assert bench.held_for(1.0e-6) == pytest.approx(1.0e-6 + bench.HOLD_MARGIN)
+    assert bench.held_for(None) == bench.HOLD
+    assert bench.held_for(bench.HOLD) == bench.HOLD
+
+
+def test_later_cases_hold_by_ratio():
+    found = {case.name: case for case in bench.later_cases({8: 3e-6, 16: 1e-6, 12: None})}
+    up8, down16 = found["drift_n08_up"], found["drift_n16_down"]
+    assert up8.hold == pytest.approx(3e-6 + bench.HOLD_MARGIN)
+    assert down16.hold == pytest.approx(1e-6 + bench.HOLD_MARGIN)
+    assert up8.length == pytest.approx(up8.hold + bench.RAMP + bench.TAIL)
+    # the ramp starts at the hold and runs the specification's 20 us
+    assert down16.temps == ((0.0, 125.0), (down16.hold, 125.0), (down16.hold + bench.RAMP, -40.0))
+    assert found["bringup_recover"].hold == bench.HOLD
+
+
+def test_unreachable_band_only_among_measured():
+    model = replace(deck.nominal(), measured_bands=tuple(range(4, 12)))
+    band = bench.unreachable(model)
+    assert band in range(4, 12)
+    vmid, (low, high) = 0.35, model.window.lock
+    assert not (model.ring.frequency(band, low - vmid) <= 5e9 <= model.ring.frequency(band, high - vmid))
+
+
+def test_slow_falling_edge_keeps_its_crossing():
+    """fb falls at the high share whatever its falling edge time, and the
+    reference falls half a period after it rises."""
+    if not deck.OSDI.exists():
+        pytest.fail(f"{deck.OSDI} is not built; run make build")
+    text = deck.deck(deck.nominal(), deck.Scenario(name="fall", length=20e-9, tfall=50e-12,
+                                                   saves=("v(fb)", "v(refa)")))
+    assert "tfall=5.000000e-11" in text
+    assert "PULSE(0 0.7000" in text and "5.000000e-11 1.574500e-09" in text
+    import tempfile
+    with tempfile.TemporaryDirectory() as directory:
+        spice.run(text, "fall", directory, extra_osdi=[deck.OSDI])
+        time, signals = spice.read_wrdata(f"{directory}/fall.dat")
+    fb, ref = signals[4], signals[5]
+    rises = measure.crossings(time, fb, 0.35, "rise")
+    falls = measure.crossings(time, fb, 0.35, "fall")
+    falls = falls[falls > rises[0]][:rises.size - 1]
+    period = np.diff(rises)
+    assert (falls - rises[:-1]) / period == pytest.approx(1 - 2 / 16, abs=2e-3)
+    ref_rises = measure.crossings(time, ref, 0.35, "rise")
+    ref_falls = measure.crossings(time, ref, 0.35, "fall")
+    held = ref_falls[:ref_rises.size] - ref_rises[:ref_falls.size]
+    assert np.median(held) == pytest.approx(0.5 * deck.TREF, abs=0.1e-12)
+    assert held == pytest.approx(0.5 * deck.TREF, abs=5e-12)
