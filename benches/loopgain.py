@@ -15,6 +15,7 @@ from tarvik import spice
 # Settings
 # ---------------------------------------------------------------------------
 PROBE_BANDS = (0, 5, 10, 15)       # locate the bands near each target
+PROBE_SHARES = (0.0, 0.5, 1.0)     # probe levels across the search window
 MARGIN      = 0.05e9               # Hz, around a predicted band edge
 
 
@@ -30,8 +31,9 @@ def log(text):
 # taps are interpolated over the bands to find those bands and their vint,
 # and the gain runs then check each one at its own operating point.
 def probe(corner, window):
-    """Frequency in Hz of each probed band at both search-window taps."""
-    runs = [(f"probe_b{band:02d}", band, list(window), [0.0, 0.0],
+    """Frequency in Hz of each probed band at PROBE_SHARES of the search window."""
+    levels = [window[0] + share * (window[1] - window[0]) for share in PROBE_SHARES]
+    runs = [(f"probe_b{band:02d}", band, levels, [0.0] * len(levels),
              vco_range.planned_ghz(band, 0.58), vco_range.planned_ghz(band, 0.42), None)
             for band in PROBE_BANDS]
     sweep = vco_range.simulate(corner, runs)
@@ -41,20 +43,27 @@ def probe(corner, window):
 
 def predicted(probed, target, window):
     """{band: vint} for every band whose interpolated search range holds
-    TARGET within MARGIN, vint linear between the taps and held inside."""
+    TARGET within MARGIN. Each probed level is interpolated over the bands,
+    and vint piecewise linearly between the levels (evenly spread across the
+    window, both taps included), held inside the window."""
     bands = sorted(probed)
     if len(bands) < 2:
         raise spice.SpiceError("at least two probed bands are needed")
+    count = len(probed[bands[0]])
+    if count < 2 or any(len(probed[band]) != count for band in bands):
+        raise spice.SpiceError("every probed band needs the same two or more levels")
     degree = min(3, len(bands) - 1)
     every = np.arange(deck.BANDS)
-    low = np.polyval(np.polyfit(bands, [probed[b][0] for b in bands], degree), every)
-    high = np.polyval(np.polyfit(bands, [probed[b][1] for b in bands], degree), every)
-    if np.any(high <= low):
+    table = np.column_stack([
+        np.polyval(np.polyfit(bands, [probed[band][level] for band in bands], degree), every)
+        for level in range(count)])
+    if np.any(np.diff(table, axis=1) <= 0):
         raise spice.SpiceError("a band does not rise across the search window")
+    shares = np.linspace(0.0, 1.0, count)
     found = {}
     for band in every:
-        if low[band] - MARGIN <= target <= high[band] + MARGIN:
-            share = min(max((target - low[band]) / (high[band] - low[band]), 0.0), 1.0)
+        if table[band, 0] - MARGIN <= target <= table[band, -1] + MARGIN:
+            share = float(np.interp(target, table[band], shares))
             found[int(band)] = window[0] + share * (window[1] - window[0])
     return found
 

@@ -28,7 +28,7 @@ SLOW_RETRY     = 0.5
 CURVE_SPREAD   = 0.01           # worst cubic residual, share of the band's frequency
 START_BAND     = 8              # where every search begins
 FIRST_BANDS    = tuple(range(10))
-BAND_ROUNDS    = 3
+BAND_ROUNDS    = 6
 RATIO_CODE     = {8: 0b00, 10: 0b01, 12: 0b10, 16: 0b11}
 
 
@@ -284,9 +284,10 @@ def holding_bands(curves, target, vmid, window):
 
 def wanted_bands(curves, vmid, window):
     """Bands the runs can meet: every band from START_BAND to each band that
-    holds a target, and one more beyond either end. A target that no
-    measured band holds reaches out past the measured bands by as many
-    band spacings at vmid as it lies beyond them."""
+    holds a target, and one more beyond either end, so that the last band
+    wanted is one that does not hold the target. A target that no measured
+    band holds reaches out past the measured bands by one band more than
+    the band spacings at vmid by which it lies beyond them."""
     measured = sorted(curves)
     centre = np.array([curves[band][0] for band in measured])
     spacing = float(np.median(np.diff(centre))) if len(measured) > 1 else 0.0
@@ -298,9 +299,9 @@ def wanted_bands(curves, vmid, window):
         elif spacing <= 0:
             raise spice.SpiceError("band curves do not rise from band to band")
         elif target > centre[-1]:
-            ends.append(measured[-1] + int(np.ceil((target - centre[-1]) / spacing)))
+            ends.append(measured[-1] + int(np.ceil((target - centre[-1]) / spacing)) + 1)
         elif target < centre[0]:
-            ends.append(measured[0] - int(np.ceil((centre[0] - target) / spacing)))
+            ends.append(measured[0] - int(np.ceil((centre[0] - target) / spacing)) - 1)
         else:
             raise spice.SpiceError(f"no measured band holds {target / 1e9:.3f} GHz in the "
                                    "search window, although the bands span it")

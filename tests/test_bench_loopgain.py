@@ -95,6 +95,27 @@ def test_predicted_band_and_vint():
     assert found[7] == pytest.approx(0.294 + (0.55 / 0.8) * 0.112, abs=1e-6)
 
 
+def test_predicted_vint_follows_a_curved_band():
+    # every band rises 0.5 GHz over the window's lower half and 0.3 GHz over
+    # its upper half, so 5.0 GHz lies two thirds of the way up the upper half of band 8
+    probed = {b: (4.3e9 + 0.35e9 * (b - 8), 4.8e9 + 0.35e9 * (b - 8), 5.1e9 + 0.35e9 * (b - 8))
+              for b in (0, 5, 10, 15)}
+    found = loopgain.predicted(probed, 5.0e9, (0.294, 0.406))
+    assert found[8] == pytest.approx(0.294 + (0.5 + 0.5 * 0.2 / 0.3) * 0.112, abs=1e-6)
+    # with the taps alone the same band reads 0.875 of the way across
+    taps = {b: (low, high) for b, (low, _, high) in probed.items()}
+    assert loopgain.predicted(taps, 5.0e9, (0.294, 0.406))[8] == pytest.approx(
+        0.294 + 0.875 * 0.112, abs=1e-6)
+
+
+@pytest.mark.parametrize("probed", [{0: (2e9, 3e9), 5: (3e9,)},
+                                    {0: (2e9, 3e9, 2.5e9), 5: (3e9, 4e9, 3.5e9)},
+                                    {0: (2e9, 3e9)}])
+def test_predicted_refuses_garbled_probes(probed):
+    with pytest.raises(SpiceError):
+        loopgain.predicted(probed, 2.5e9, (0.294, 0.406))
+
+
 def test_filter_parts():
     r, cp, cint = fit.filter_parts(1 / 12e3, 2 * np.pi * fit.HIGH_HERTZ * 0.37e-12,
                                    2 * np.pi * fit.LOW_HERTZ * 7.5e-12)
@@ -147,14 +168,14 @@ def test_wanted_bands_reach_up_past_a_high_target():
     assert fit.wanted_bands(curves, 0.35, WINDOW) == set(range(4, 15))
     # measured only to band 9, 5.0 GHz lies 3.6 spacings above band 9's centre
     first = {band: curves[band] for band in range(10)}
-    assert fit.wanted_bands(first, 0.35, WINDOW) == set(range(4, 15))
+    assert fit.wanted_bands(first, 0.35, WINDOW) == set(range(4, 16))
 
 
 def test_wanted_bands_reach_down_past_a_low_target():
     # a fast ring: 2.5 GHz, held by bands 3 and 4, lies 2.7 spacings below
-    # the centre of band 6, the lowest measured
+    # the centre of band 6, the lowest measured, so bands from 1 are wanted
     curves = {band: (1.35e9 + 0.35e9 * band, 7e9, 0.0, 0.0) for band in range(6, 12)}
-    assert min(fit.wanted_bands(curves, 0.35, WINDOW)) == 2
+    assert min(fit.wanted_bands(curves, 0.35, WINDOW)) == 1
 
 
 def test_needed_curves_measure_in_rounds(monkeypatch):
@@ -165,8 +186,21 @@ def test_needed_curves_measure_in_rounds(monkeypatch):
     monkeypatch.setattr(fit, "band_curves", measured)
     corner = type("Corner", (), {"vdd": 0.7})()
     curves = fit.needed_curves(corner, WINDOW)
-    assert asked == [list(fit.FIRST_BANDS), [10, 11, 12, 13, 14]]
-    assert sorted(curves) == list(range(15))
+    assert asked == [list(fit.FIRST_BANDS), [10, 11, 12, 13, 14, 15]]
+    assert sorted(curves) == list(range(16))
+
+
+def test_needed_curves_follow_a_target_held_at_the_edge(monkeypatch):
+    # 5.0 GHz is held by bands 10 to 12 of a band plan 0.2 GHz apart, so each
+    # band measured past band 9 still holds it until band 13
+    asked = []
+    def measured(corner, bands):
+        asked.append(list(bands))
+        return {band: (2.8e9 + 0.2e9 * band, 7e9, 0.0, 0.0) for band in bands}
+    monkeypatch.setattr(fit, "band_curves", measured)
+    corner = type("Corner", (), {"vdd": 0.7})()
+    curves = fit.needed_curves(corner, WINDOW)
+    assert max(curves) == 13 and asked[1][0] == 10
 
 
 def test_needed_curves_give_up_after_their_rounds(monkeypatch):
