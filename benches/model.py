@@ -22,9 +22,9 @@ WORKERS      = 2
 MAXSTEP      = 200e-12        # a ring period at 5 GHz
 TEDGE        = 1e-12
 TFALL        = 50e-12         # falling edges, which time nothing but the lock sample
-LOCK_RUN     = 6e-6           # cold start, one ratio
+LOCK_RUN     = 5.5e-6         # cold start, one ratio, past the lock-time limit
 HOLD         = 6e-6           # drift runs: at the start temperature, to lock
-HOLD_MARGIN  = 2.0e-6         # past the cold start's own lock time
+HOLD_MARGIN  = 1.0e-6         # past the cold start's own lock time
 RAMP         = 20e-6          # drift runs: -40 to 125 C or back
 TAIL         = 0.5e-6         # drift runs: at the end temperature
 BEFORE_RAMP  = 100e-9         # locked phase, averaged before the ramp
@@ -79,7 +79,9 @@ def held_for(lock_time):
 
 def later_cases(lock_times):
     """Drift ramps and loss of lock, each held at its start for as long as
-    its ratio's cold start took to lock (LOCK_TIMES, s or None by ratio)."""
+    its ratio's cold start took to lock (LOCK_TIMES, s or None by ratio).
+    The recovery after the kick, which searches again from the start band,
+    is given as long again."""
     found = []
     for ratio in DRIFT_RATIOS:
         hold = held_for(lock_times.get(ratio))
@@ -93,7 +95,7 @@ def later_cases(lock_times):
             f"{KICK_LENGTH * 1e9:g} ns\n"
             f"Ikick vmid vint PULSE(0 {KICK_AMPS:.3e} {kick_at:.6e} 1n 1n "
             f"{KICK_LENGTH:.6e} 1)")
-    found.append(Case("bringup_recover", 12, kick_at + LOCK_RUN, extra=kick,
+    found.append(Case("bringup_recover", 12, kick_at + held_for(lock_times.get(12)), extra=kick,
                       expect={"lock": ("ok", None), "lost_lock": ("seen", None),
                               "recover": ("ok", None)}, hold=kick_at))
     return found

@@ -226,6 +226,10 @@ def test_later_cases_hold_by_ratio():
     # the ramp starts at the hold and runs the specification's 20 us
     assert down16.temps == ((0.0, 125.0), (down16.hold, 125.0), (down16.hold + bench.RAMP, -40.0))
     assert found["bringup_recover"].hold == bench.HOLD
+    assert found["bringup_recover"].length == pytest.approx(2 * bench.HOLD)
+    recover = bench.later_cases({12: 1.5e-6})[-1]
+    assert recover.length == pytest.approx(2 * (1.5e-6 + bench.HOLD_MARGIN))
+    assert "Ikick vmid vint PULSE(0 3.000e-05 2.500000e-06" in recover.extra
 
 
 def test_unreachable_band_only_among_measured():
