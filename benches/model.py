@@ -28,7 +28,6 @@ HOLD_MARGIN  = 1.0e-6         # past the cold start's own lock time
 RAMP         = 20e-6          # drift runs: -40 to 125 C or back
 TAIL         = 0.5e-6         # drift runs: at the end temperature
 BEFORE_RAMP  = 100e-9         # locked phase, averaged before the ramp
-KICK_AT      = 6e-6           # loss of lock: current into vint
 KICK_AMPS    = 30e-6
 KICK_LENGTH  = 100e-9
 DRIFT_RATIOS = (8, 16)

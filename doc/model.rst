@@ -21,7 +21,9 @@ share of the period. OpenVAF takes continuous-time code only, so the module
 has no events. It bounds the next time step from its own phase state instead,
 up to ``maxstep`` between edges and a quarter of ``tedge`` through an edge,
 so a run takes steps of up to a ring period and still places every divided
-edge within a fraction of a picosecond.
+edge within a fraction of a picosecond. The falling edge may take its own
+time ``tfall``, because only the lock detector's sample half a reference
+period away depends on it.
 
 The ring's frequency is
 
@@ -35,7 +37,7 @@ The ring's frequency is
        + K_p(f_b)\,(v_\mathrm{prop} - v_\mathrm{mid}), \qquad
    \dot\phi_d = f/N - f_\mathrm{ref}
 
-with one cubic for each of the 16 bands over the whole lock window. Kp is
+with one cubic for each band over the whole lock window. Kp is
 linear in the band's frequency between its values at 8, 10, 12 and 16
 fref. The relative temperature slope α is quadratic in x, fitted at the N = 8
 and N = 16 operating points below and above the fitting temperature, and
@@ -127,12 +129,13 @@ following table gives each measurement.
        outputs held at vdd/2; codes 1, 2 and 6 interpolated
      - bias, cp_prop, cp_int
    * - Band curves
-     - vco_range windows at 0.30, 0.433, 0.567 and 0.70 vdd, every band,
-       the corner's temperature
+     - vco_range windows at 0.30, 0.433, 0.567 and 0.70 vdd at the
+       corner's temperature, in the bands that the runs can meet (below)
      - bias, vco
    * - Kp, Ki
      - vco_range windows stepped by 10 mV at each ratio's operating point,
-       the band that the search would end in
+       the band that the search would end in, with windows and step sized
+       for 0.97 to 1.03 of the target
      - bias, vco
    * - Temperature slope
      - The N = 8 and N = 16 bands at 0.30, 0.50 and 0.70 vdd at −40 and
@@ -142,6 +145,16 @@ following table gives each measurement.
      - Low time of the counter's output at N = 8 and 5 GHz, one period of
        div2 at every ratio
      - div2, counter
+
+The band curves are measured only in the bands that a run can meet: every
+band from band 8, where each search starts, to each band whose search
+window holds a target, and one band beyond either end. The fit starts with
+bands 0 to 9 and adds bands in rounds until a band at the edge no longer
+holds a target. A band without a measurement takes the nearest measured
+band's curve, the override picks its band among the measured ones, and the
+model bench fails if the band bits of any run stay for 3 ns or longer in a
+band without a measurement. A band window that holds too few periods is run
+again alone with windows twice as long.
 
 5. Loop equations
 =================
@@ -164,14 +177,19 @@ crossover, taken between −360° and 0°.
 
 The loopgain bench evaluates L at every ratio and in every band whose search
 window holds the ratio's target, since the search can stop only there. It
-probes bands 0, 5, 10 and 15 at both taps of the search window, interpolates
-to find those bands, and measures Kp and Ki at each band's own operating
+probes bands 0, 5, 10 and 15 at both taps and the middle of the search
+window, interpolates to find those bands, and measures Kp and Ki at each band's own operating
 point with Ip and Ii of the default codes (3, 4, 5 and 7). R, Cp and Cint
 come from the AC run of the circuit, so a capacitor typed in the wrong unit
 moves the phase margin.
 
 The model bench fits the model and runs it with the logic. The following
-table gives its runs, at a maximum step of 200 ps.
+table gives its runs, at a maximum step of 200 ps, with rising edges of
+1 ps and falling edges of 50 ps, and records written on a 1 ns grid. The
+cold starts and the override run first, and each drift run and the
+recovery then waits at its start for the cold start's own lock time at its
+ratio and 1 µs more (at most 6 µs). A drift run that has not locked 100 ns
+before its ramp counts as a lost lock.
 
 .. list-table::
    :header-rows: 1
@@ -181,17 +199,19 @@ table gives its runs, at a maximum step of 200 ps.
      - Scenario
      - Expected
    * - lock_n08, lock_n10, lock_n12
-     - Cold start with the search at N = 8, 10, 12, 6 µs
+     - Cold start with the search at N = 8, 10, 12, 5.5 µs
      - lock
    * - lock_n16_change
-     - Cold start at N = 16, then N written to 8, 12 µs
+     - Cold start at N = 16, then N written to 8, 11 µs
      - lock, ratio_change
    * - drift_n08_up, drift_n08_down, drift_n16_up, drift_n16_down
-     - Cold start at −40 °C (up) or 125 °C (down), 6 µs to lock, then a
-       20 µs ramp to the other extreme, band frozen by the lock
+     - Cold start at −40 °C (up) or 125 °C (down), the hold to lock, then
+       a 20 µs ramp to the other extreme, band frozen by the lock, and 0.5 µs
+       at the end
      - lock, no lost_lock, no slip
    * - bringup_recover
-     - N = 12, lock, then 10 µA into vint for 200 ns at 6 µs
+     - N = 12, lock, then 30 µA into vint for 100 ns at the end of the
+       hold, and as long again to recover
      - lock, lost_lock, recover
    * - bringup_override
      - N = 16 with the band overridden to one that cannot reach 5 GHz
