@@ -134,8 +134,7 @@ following table gives each measurement.
      - bias, vco
    * - Kp, Ki
      - vco_range windows stepped by 10 mV at each ratio's operating point,
-       the band that the search would end in, with windows and step sized
-       for 0.97 to 1.03 of the target
+       the band that the search would end in
      - bias, vco
    * - Temperature slope
      - The N = 8 and N = 16 bands at 0.30, 0.50 and 0.70 vdd at −40 and
