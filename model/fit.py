@@ -20,7 +20,6 @@ SLOPE_LEVELS   = (0.30, 0.50, 0.70)               # temperature runs
 SEARCH         = (0.42, 0.58)
 EXTREMES       = (-40.0, 125.0)
 GAIN_STEP      = 0.010          # V, either side of an operating point
-GAIN_SPAN      = (0.97, 1.03)   # slowest and fastest of a gain run, share of its target
 CODES          = (0, 3, 4, 5, 7)  # measured; the others are interpolated
 LOW_HERTZ      = 100e3          # filter resistance and Cint
 HIGH_HERTZ     = 30e6           # Cp, near the ripple pole
@@ -400,15 +399,13 @@ def gains(corner, points):
     """Frequency, Kp and Ki (Hz, Hz/V) at each (band, vint, target) of
     POINTS, from three windows: vint stepped by +-GAIN_STEP, then vprop
     stepped by twice that with vint at its low step. Kp is thereby read
-    GAIN_STEP away on both inputs, where it differs by well under 1 %. The
-    windows and the time step are sized for GAIN_SPAN of the target, the
-    range that GAIN_STEP of vint spans at the lowest target."""
+    GAIN_STEP away on both inputs, where it differs by well under 1 %."""
     runs = []
     for key, (band, vint, target) in points.items():
         runs.append((f"gain_{key}", band,
                      [vint + GAIN_STEP, vint - GAIN_STEP, vint - GAIN_STEP],
                      [0.0, 0.0, 2 * GAIN_STEP],
-                     target * GAIN_SPAN[1] * 1e-9, target * GAIN_SPAN[0] * 1e-9, None))
+                     target * 1.15e-9, target * 0.85e-9, None))
     sweep = vco_range.simulate(corner, runs)
     result = {}
     for key in points:
