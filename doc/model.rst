@@ -281,16 +281,16 @@ The following table gives the rows.
      - ss
      - ff
    * - Bandwidth, least to greatest (loopgain)
-     - 9.85 to 11.21 MHz
-     - 7.04 to 8.64 MHz
-     - 12.30 to 13.53 MHz
+     - 9.88 to 11.69 MHz
+     - 6.65 to 8.85 MHz
+     - 11.91 to 13.52 MHz
    * - Phase margin, least (loopgain)
-     - 63.2°
-     - 63.8°
-     - 60.9°
+     - 63.5°
+     - 62.8°
+     - 61.5°
    * - Operating points judged (loopgain)
-     - 9
      - 10
+     - 9
      - 9
    * - Slips over the drift ramps (model)
      - 0
@@ -301,23 +301,23 @@ The following table gives the rows.
      - 0
      - 0
    * - Least margin of vint to the lock window in drift (model)
-     - 63.6 mV
-     - 46.5 mV
-     - 28.3 mV
+     - 109.1 mV
+     - 80.3 mV
+     - 99.4 mV
    * - Lock time, worst ratio (model)
-     - 3.00 µs (N = 8)
-     - 3.29 µs (N = 8)
-     - 2.36 µs (N = 8)
+     - 2.92 µs (N = 8)
+     - 3.34 µs (N = 8)
+     - 2.51 µs (N = 8)
    * - Bring-up failures (model)
      - 0
      - 0
      - 0
 
-The least drift margin at ff is the N = 8 run from −40 to 125 °C in band 0,
-whose vint falls from 0.321 to 0.249 V against the lower tap at 0.2205 V.
+The least drift margin is at ss, in the N = 8 runs, whose vint stays
+between 0.297 and 0.307 V against the lower tap at 0.1995 V.
 
 The following table gives the run times, as ngspice CPU time and wall time
-on two workers of a loaded machine.
+on two workers of a loaded machine (load average 4 to 5 on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -328,30 +328,36 @@ on two workers of a loaded machine.
      - ss
      - ff
    * - loopgain, CPU and wall
-     - 205 s, 2 min 11 s
-     - 238 s, 2 min 22 s
-     - 181 s, 1 min 50 s
+     - 171 s, 1 min 48 s
+     - 149 s, 1 min 29 s
+     - 190 s, 1 min 53 s
    * - model, CPU and wall
-     - 807 s, 7 min 27 s
-     - 666 s, 6 min 17 s
-     - 914 s, 8 min 40 s
+     - 429 s, 4 min 10 s
+     - 391 s, 3 min 58 s
+     - 503 s, 4 min 50 s
    * - of which the fit
-     - 473 s
-     - 365 s
-     - 610 s
-   * - of which 154 µs of runs
-     - 333 s (2.2 s/µs)
-     - 301 s (2.0 s/µs)
-     - 304 s (2.0 s/µs)
+     - 238 s (bands 0 to 9)
+     - 231 s (bands 0 to 12)
+     - 269 s (bands 0 to 9)
+   * - of which the runs
+     - 191 s, 131.6 µs (1.45 s/µs)
+     - 160 s, 132.7 µs (1.21 s/µs)
+     - 234 s, 131.0 µs (1.79 s/µs)
 
-The model bench passes its budget of 10 CPU-minutes a corner by 11 to 52 %,
-all of it in the fit, whose band curves take most of the time. The model's
-runs alone take 5 to 5.6 minutes. CPU times on this machine moved by up to
-20 % between runs of the same bench with the load of other work. Without the logic, the model costs about
-2 s of CPU per simulated µs at a 100 ps maximum step, against 22 s at 1 ps
-for the first behavioural loop. The time goes into the steps after each
-breakpoint of the detector, pumps and logic, not into the ring between
-edges, so a longer maximum step gains little.
+The model bench passes its budget of 10 CPU-minutes a corner, but not the
+6 minutes a corner that the whole sign-off's ngspice budget asks of it, and
+the loopgain bench still takes 2.5 to 3.2 CPU-minutes a corner against 2.
+In the fit the band curves take about half the time, and the gain, slope,
+counter and block runs 100 to 120 s together. The runs cost 1.2 to 1.8 s of
+CPU per simulated µs with the logic, and 80 µs of that are the four drift
+ramps. CPU times on this machine moved by up to 40 % between runs of the
+same bench with the load of other work. The time goes into the steps after
+each breakpoint of the detector, pumps and logic, not into the ring between
+edges, so a maximum step of 1 ns instead of 200 ps gains nothing (48 s
+against 44 s for the same drift run). Slow falling edges (50 ps) cut the
+steps per reference period from 121 to 98, and writing the record on the
+1 ns grid instead of at every step saves another 13 % of CPU and a 280 MB
+file per drift run.
 
 8. Phase-step run
 =================

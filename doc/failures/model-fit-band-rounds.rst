@@ -18,4 +18,4 @@ Fix
 A target that no measured band holds now reaches past the measured bands by
 the band spacing at vmid and one band more, and the rounds go on while a
 band at the edge still holds a target, up to six rounds. At ss the fit
-measures bands 0 to 12 in two rounds.
+now measures bands 0 to 12, at tt and ff bands 0 to 9.
