@@ -313,8 +313,8 @@ The following table gives the rows.
      - 0
      - 0
 
-The least drift margin is at ss, in the N = 8 runs, whose vint stays
-between 0.297 and 0.307 V against the lower tap at 0.1995 V.
+The least drift margin is at ss, in the N = 16 runs in band 10, whose vint
+rises to 0.385 V against the upper tap at 0.4655 V.
 
 The following table gives the run times, as ngspice CPU time and wall time
 on two workers of a loaded machine (load average 4 to 5 on 8 cores).
