@@ -21,7 +21,9 @@ share of the period. OpenVAF takes continuous-time code only, so the module
 has no events. It bounds the next time step from its own phase state instead,
 up to ``maxstep`` between edges and a quarter of ``tedge`` through an edge,
 so a run takes steps of up to a ring period and still places every divided
-edge within a fraction of a picosecond.
+edge within a fraction of a picosecond. The falling edge may take its own
+time ``tfall``, because only the lock detector's sample half a reference
+period away depends on it.
 
 The ring's frequency is
 
@@ -35,7 +37,7 @@ The ring's frequency is
        + K_p(f_b)\,(v_\mathrm{prop} - v_\mathrm{mid}), \qquad
    \dot\phi_d = f/N - f_\mathrm{ref}
 
-with one cubic for each of the 16 bands over the whole lock window. Kp is
+with one cubic for each band over the whole lock window. Kp is
 linear in the band's frequency between its values at 8, 10, 12 and 16
 fref. The relative temperature slope α is quadratic in x, fitted at the N = 8
 and N = 16 operating points below and above the fitting temperature, and
@@ -127,8 +129,8 @@ following table gives each measurement.
        outputs held at vdd/2; codes 1, 2 and 6 interpolated
      - bias, cp_prop, cp_int
    * - Band curves
-     - vco_range windows at 0.30, 0.433, 0.567 and 0.70 vdd, every band,
-       the corner's temperature
+     - vco_range windows at 0.30, 0.433, 0.567 and 0.70 vdd at the
+       corner's temperature, in the bands that the runs can meet (below)
      - bias, vco
    * - Kp, Ki
      - vco_range windows stepped by 10 mV at each ratio's operating point,
@@ -142,6 +144,16 @@ following table gives each measurement.
      - Low time of the counter's output at N = 8 and 5 GHz, one period of
        div2 at every ratio
      - div2, counter
+
+The band curves are measured only in the bands that a run can meet: every
+band from band 8, where each search starts, to each band whose search
+window holds a target, and one band beyond either end. The fit starts with
+bands 0 to 9 and adds bands in rounds until a band at the edge no longer
+holds a target. A band without a measurement takes the nearest measured
+band's curve, the override picks its band among the measured ones, and the
+model bench fails if the band bits of any run stay for 3 ns or longer in a
+band without a measurement. A band window that holds too few periods is run
+again alone with windows twice as long.
 
 5. Loop equations
 =================
@@ -164,14 +176,19 @@ crossover, taken between −360° and 0°.
 
 The loopgain bench evaluates L at every ratio and in every band whose search
 window holds the ratio's target, since the search can stop only there. It
-probes bands 0, 5, 10 and 15 at both taps of the search window, interpolates
-to find those bands, and measures Kp and Ki at each band's own operating
+probes bands 0, 5, 10 and 15 at both taps and the middle of the search
+window, interpolates to find those bands, and measures Kp and Ki at each band's own operating
 point with Ip and Ii of the default codes (3, 4, 5 and 7). R, Cp and Cint
 come from the AC run of the circuit, so a capacitor typed in the wrong unit
 moves the phase margin.
 
 The model bench fits the model and runs it with the logic. The following
-table gives its runs, at a maximum step of 200 ps.
+table gives its runs, at a maximum step of 200 ps, with rising edges of
+1 ps and falling edges of 50 ps, and records written on a 1 ns grid. The
+cold starts and the override run first, and each drift run and the
+recovery then waits at its start for the cold start's own lock time at its
+ratio and 1 µs more (at most 6 µs). A drift run that has not locked 100 ns
+before its ramp counts as a lost lock.
 
 .. list-table::
    :header-rows: 1
@@ -181,17 +198,19 @@ table gives its runs, at a maximum step of 200 ps.
      - Scenario
      - Expected
    * - lock_n08, lock_n10, lock_n12
-     - Cold start with the search at N = 8, 10, 12, 6 µs
+     - Cold start with the search at N = 8, 10, 12, 5.5 µs
      - lock
    * - lock_n16_change
-     - Cold start at N = 16, then N written to 8, 12 µs
+     - Cold start at N = 16, then N written to 8, 11 µs
      - lock, ratio_change
    * - drift_n08_up, drift_n08_down, drift_n16_up, drift_n16_down
-     - Cold start at −40 °C (up) or 125 °C (down), 6 µs to lock, then a
-       20 µs ramp to the other extreme, band frozen by the lock
+     - Cold start at −40 °C (up) or 125 °C (down), the hold to lock, then
+       a 20 µs ramp to the other extreme, band frozen by the lock, and 0.5 µs
+       at the end
      - lock, no lost_lock, no slip
    * - bringup_recover
-     - N = 12, lock, then 10 µA into vint for 200 ns at 6 µs
+     - N = 12, lock, then 30 µA into vint for 100 ns at the end of the
+       hold, and as long again to recover
      - lock, lost_lock, recover
    * - bringup_override
      - N = 16 with the band overridden to one that cannot reach 5 GHz
@@ -262,16 +281,16 @@ The following table gives the rows.
      - ss
      - ff
    * - Bandwidth, least to greatest (loopgain)
-     - 9.85 to 11.21 MHz
-     - 7.04 to 8.64 MHz
-     - 12.30 to 13.53 MHz
+     - 9.88 to 11.69 MHz
+     - 6.65 to 8.85 MHz
+     - 11.91 to 13.52 MHz
    * - Phase margin, least (loopgain)
-     - 63.2°
-     - 63.8°
-     - 60.9°
+     - 63.5°
+     - 62.8°
+     - 61.5°
    * - Operating points judged (loopgain)
-     - 9
      - 10
+     - 9
      - 9
    * - Slips over the drift ramps (model)
      - 0
@@ -282,23 +301,23 @@ The following table gives the rows.
      - 0
      - 0
    * - Least margin of vint to the lock window in drift (model)
-     - 63.6 mV
-     - 46.5 mV
-     - 28.3 mV
+     - 109.1 mV
+     - 80.3 mV
+     - 99.4 mV
    * - Lock time, worst ratio (model)
-     - 3.00 µs (N = 8)
-     - 3.29 µs (N = 8)
-     - 2.36 µs (N = 8)
+     - 2.92 µs (N = 8)
+     - 3.34 µs (N = 8)
+     - 2.51 µs (N = 8)
    * - Bring-up failures (model)
      - 0
      - 0
      - 0
 
-The least drift margin at ff is the N = 8 run from −40 to 125 °C in band 0,
-whose vint falls from 0.321 to 0.249 V against the lower tap at 0.2205 V.
+The least drift margin is at ss, in the N = 16 runs in band 10, whose vint
+rises to 0.385 V against the upper tap at 0.4655 V.
 
 The following table gives the run times, as ngspice CPU time and wall time
-on two workers of a loaded machine.
+on two workers of a loaded machine (load average 4 to 5 on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -309,30 +328,36 @@ on two workers of a loaded machine.
      - ss
      - ff
    * - loopgain, CPU and wall
-     - 205 s, 2 min 11 s
-     - 238 s, 2 min 22 s
-     - 181 s, 1 min 50 s
+     - 171 s, 1 min 48 s
+     - 149 s, 1 min 29 s
+     - 190 s, 1 min 53 s
    * - model, CPU and wall
-     - 807 s, 7 min 27 s
-     - 666 s, 6 min 17 s
-     - 914 s, 8 min 40 s
+     - 429 s, 4 min 10 s
+     - 391 s, 3 min 58 s
+     - 503 s, 4 min 50 s
    * - of which the fit
-     - 473 s
-     - 365 s
-     - 610 s
-   * - of which 154 µs of runs
-     - 333 s (2.2 s/µs)
-     - 301 s (2.0 s/µs)
-     - 304 s (2.0 s/µs)
+     - 238 s (bands 0 to 9)
+     - 231 s (bands 0 to 12)
+     - 269 s (bands 0 to 9)
+   * - of which the runs
+     - 191 s, 131.6 µs (1.45 s/µs)
+     - 160 s, 132.7 µs (1.21 s/µs)
+     - 234 s, 131.0 µs (1.79 s/µs)
 
-The model bench passes its budget of 10 CPU-minutes a corner by 11 to 52 %,
-all of it in the fit, whose band curves take most of the time. The model's
-runs alone take 5 to 5.6 minutes. CPU times on this machine moved by up to
-20 % between runs of the same bench with the load of other work. Without the logic, the model costs about
-2 s of CPU per simulated µs at a 100 ps maximum step, against 22 s at 1 ps
-for the first behavioural loop. The time goes into the steps after each
-breakpoint of the detector, pumps and logic, not into the ring between
-edges, so a longer maximum step gains little.
+The model bench passes its budget of 10 CPU-minutes a corner, but not the
+6 minutes a corner that the whole sign-off's ngspice budget asks of it, and
+the loopgain bench still takes 2.5 to 3.2 CPU-minutes a corner against 2.
+In the fit the band curves take about half the time, and the gain, slope,
+counter and block runs 100 to 120 s together. The runs cost 1.2 to 1.8 s of
+CPU per simulated µs with the logic, and 80 µs of that are the four drift
+ramps. CPU times on this machine moved by up to 40 % between runs of the
+same bench with the load of other work. The time goes into the steps after
+each breakpoint of the detector, pumps and logic, not into the ring between
+edges, so a maximum step of 1 ns instead of 200 ps gains nothing (48 s
+against 44 s for the same drift run). Slow falling edges (50 ps) cut the
+steps per reference period from 121 to 98, and writing the record on the
+1 ns grid instead of at every step saves another 13 % of CPU and a 280 MB
+file per drift run.
 
 8. Phase-step run
 =================
