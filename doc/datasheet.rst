@@ -9,17 +9,24 @@ Tarvik is an integer-N dual-path charge-pump PLL on ASAP7 low-threshold
 FinFETs. It multiplies a 312.5 MHz reference by 8, 10, 12 or 16. The
 proportional pump drives the ring's fast input through 12 kΩ and 0.37 pF to
 vmid, and the integral pump charges 7.5 pF to vmid, whose voltage sets a
-second, slow input. A 4-bit band bank sets the ring's base current. The ring,
-its bands, both inputs and both pumps take their current from one 10 µA unit,
-0.25 vdd forced across a resistor, so the ring's frequency goes as 1/(R·C).
+second, slow input. The integral input forces vint − vmid across a resistor
+between a follower of vint and a node held at vmid, so its gain holds over
+the whole lock window. A 4-bit band bank sets the ring's base current. The
+ring, its bands, both inputs and both pumps take their current from one
+10 µA unit, 0.25 vdd forced across a resistor, so the ring's frequency goes
+as 1/(R·C). The control logic, tarvik_ctrl, picks the band at start-up from
+two comparators on vint, declares lock and flags a loss of lock (section 5).
 
 Every figure in this datasheet is from the schematic, simulated in ngspice 45
 with the kit's BSIM-CMG models and the stated wire loads, unless it says
-model. Each figure names the bench that made it, run
-with ``signoff sim signoff/tarvik.toml BENCH --corner CORNER``. The corners
-are tt (0.700 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, passives
-+20 %) and ff (0.735 V, −40 °C, passives −20 %), and the range benches also
-run each corner at −40 and 125 °C.
+model. Nothing analog is drawn, so no figure comes from an extracted layout,
+and every corner carries wire_scale 2.0, doubled wire loads in place of a
+layout's parasitics. Each figure names the bench that made it, run with
+``signoff sim signoff/tarvik.toml BENCH --corner CORNER`` or within
+``signoff run signoff/tarvik.toml``. The corners are tt (0.700 V, 25 °C,
+passives nominal), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V,
+−40 °C, passives −20 %), and the range and bias benches also run each corner
+at −40 and 125 °C.
 
 2. Blocks
 =========
@@ -40,14 +47,14 @@ measured figure.
      - Beta multiplier with start-up leg, 0.25 vdd/R reference into the
        nref unit, class-AB vmid buffer, switched window ladder with 200 fF
        on each threshold line
-     - Start within 41.5 ns of a 100 ns ramp (bias, ss 125 °C). Iunit
+     - Start within 41.7 ns of a 100 ns ramp (bias, ss 125 °C). Iunit
        7.58 / 9.75 / 12.97 µA (bias, ss / tt / ff at −40 °C)
    * - pfd
      - 84
      - Tri-state detector of own flip-flops with keepers, NOR reset with a
        delay, inverter arrays for the complements
-     - Reset pulse 40.8 / 55.6 / 32.1 ps, up and down skew under 1.7 ps
-       (pump, tt / ss / ff)
+     - Reset pulse 34.1 / 46.0 / 26.1 ps, up and down skew under 1.9 ps,
+       charge gain through the pulse 106.5 to 107.3 % (pump, tt / ss / ff)
    * - cp_prop
      - 52
      - Binary weights of stacked mirrors, current steering into vmid,
@@ -57,18 +64,20 @@ measured figure.
      - 98
      - Stacked mirrors, current steering with the dump node held at vint by
        a unity-gain buffer, 7.5 pF to vmid, preset switch
-     - 6.13 µA at code 7, static offset 2.1 / 5.1 / 1.6 ps over vint
+     - 6.13 µA at code 7, static offset 1.96 / 3.96 / 1.64 ps over vint
        0.30 to 0.70 vdd (pump, tt / ss / ff)
    * - vco
-     - 125
-     - Five current-starved stages with stacked starving pairs, 6 fixed and
-       15 switched units, degenerated integral (9.2 kΩ) and proportional
-       (77 kΩ) inputs, 1.5 MΩ and 1 pF bias filter bypassed by settle
-     - Ki 6.94 GHz/V and Kp 1.05 GHz/V in band 8 at 5.0 GHz (loop, tt)
+     - 137
+     - Five current-starved stages with stacked starving pairs, 15 switched
+       units, integral input through 4.6 kΩ between a rail-to-rail follower
+       of vint and a node held at vmid, degenerated proportional input
+       (77 kΩ), 1.5 MΩ and 1 pF bias filter bypassed by settle
+     - Ki within 0.93 to 1.08 of its mid value over 0.30 to 0.70 vdd
+       (vco_range, every corner at −40 and 125 °C)
    * - div2
      - 13
      - TSPC divide-by-2
-     - Counts right up to 18 GHz (divider, ss)
+     - Counts right up to 14 GHz (divider, ss)
    * - counter
      - 126
      - 3-bit counter of static flip-flops with a registered terminal count
@@ -77,74 +86,95 @@ measured figure.
    * - outbuf
      - 8
      - Four tapered inverters into four INVx8 inputs and 4 fF
-     - Duty 48.96 / 47.98 / 49.48 % at 5 GHz (divider, tt / ss / ff)
+     - Duty 48.57 / 46.88 / 49.40 % at 5 GHz (divider, tt / ss / ff)
    * - comp_high, comp_low
      - 69, 71
      - StrongARM latch with a clocked tail and 16 input devices a side,
        then a set-reset latch
-     - Trip within 1.51 mV of its tap, decision in 57 / 74 / 45 ps
+     - Trip within 1.51 mV of its tap, decision in 70 / 93 / 54 ps
        (comparator, tt / ss / ff)
 
 3. Oscillator range
 ===================
 
-The vco_range bench runs the bias block and the ring, sweeps every band at
-vint of 0.42, 0.50 and 0.58 vdd with vprop at vmid, and measures each
-frequency over six periods. The following table gives its figures.
+The vco_range bench runs the bias block and the ring at one temperature
+extreme. It sweeps every band at vint of 0.42, 0.50 and 0.58 vdd with vprop
+at vmid, finds the bands whose search window holds one of the four target
+frequencies, and sweeps those bands over the whole lock window (0.30 to
+0.70 vdd) at the other extreme. Kp comes from vprop steps alone at each
+ratio's operating point. The drift margin is the least distance between the
+lock window's tap and the vint that holds the frequency at the other
+extreme, starting from either edge of the search window, taken on the
+measured curve. The following table gives its figures (vco_range,
+schematic). Ki over its mid value is measured at the other extreme of each
+run, over 0.30 to 0.70 vdd.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 14 14 14 20 20
+   :widths: 16 11 11 11 19 14 18
 
    * - Corner, temperature
      - fmin (GHz)
      - fmax (GHz)
      - Overlap (%)
-     - Ki over bands (GHz/V)
-     - Kp over bands (GHz/V)
+     - Ki over its mid value
+     - Drift margin (mV)
+     - Bands at N = 8, 10, 12, 16
    * - tt, −40 °C
-     - 1.821
-     - 7.504
-     - 61.2
-     - 7.33 to 8.45
-     - 1.12 to 1.24
+     - 1.922
+     - 7.506
+     - 58.1
+     - 0.958 to 1.029
+     - 71.1
+     - 0, 2, 4, 8
    * - tt, 125 °C
-     - 1.863
-     - 7.181
-     - 54.2
-     - 6.07 to 6.62
-     - 0.93 to 1.00
+     - 1.946
+     - 7.342
+     - 56.5
+     - 0.931 to 1.062
+     - 76.5
+     - 0, 2, 4, 8
    * - ss, −40 °C
-     - 1.643
-     - 6.689
-     - 63.2
-     - 7.12 to 7.91
-     - 1.07 to 1.25
+     - 1.726
+     - 6.652
+     - 58.8
+     - 0.933 to 1.049
+     - 49.6
+     - 1, 3, 5, 10
    * - ss, 125 °C
-     - 1.648
-     - 6.294
-     - 55.6
-     - 5.57 to 6.43
-     - 0.83 to 0.96
+     - 1.682
+     - 6.397
+     - 57.9
+     - 0.927 to 1.073
+     - 57.5
+     - 1, 3, 6, 10
    * - ff, −40 °C
-     - 2.005
-     - 8.338
-     - 60.5
-     - 8.09 to 8.54
-     - 1.15 to 1.30
+     - 2.158
+     - 8.396
+     - 57.1
+     - 0.963 to 1.035
+     - 75.8
+     - 0, 1, 3, 6
    * - ff, 125 °C
-     - 2.105
-     - 8.099
-     - 53.7
-     - 6.77 to 6.91
-     - 1.00 to 1.05
+     - 2.249
+     - 8.321
+     - 55.1
+     - 0.953 to 1.075
+     - 86.3
+     - 0, 1, 3, 6
 
 The specification's range (2.5 to 5.0 GHz) and overlap (at least 40 %) hold
-at every corner and both temperature extremes. Kp reaches 30 % above its
-nominal 1.0 GHz/V at ff, −40 °C. The drift of a frozen band against 25 °C is
-−0.09 to −0.24 GHz at ss, 125 °C, so bands 11 to 15 exceed the 0.2 GHz drift
-budget there; the other corners stay within it. The ring draws 725 µA
-(−40 °C) to 851 µA (125 °C) at 5.0 GHz at tt.
+at every corner and both temperature extremes, and the project row
+drift_margin_mv (at least 15 mV) holds with 49.6 mV at ss, −40 °C. The
+frozen-band drift from −40 to 125 °C at vmid is −0.011 to −0.137 GHz at tt,
+−0.076 (band 0) to −0.235 GHz (band 15) at ss, and +0.054 to −0.037 GHz at
+ff. Kp at the operating points is 0.87 to 1.12 GHz/V at 125 °C and 1.06 to
+1.29 GHz/V at −40 °C, so it reaches 29 % above its nominal 1.0 GHz/V at ff,
+−40 °C, outside the plan's ±25 %. The loop-gain rows hold with it
+(section 7). The ring draws 0.60 mW (−40 °C) to 0.71 mW (125 °C) at 5.0 GHz
+at tt, against its budget of 0.6 mW. With the starving devices forced fully
+on, the ring runs at 17.5 GHz (−40 °C) and 14.8 GHz (125 °C) at ss, so
+5.0 GHz is 34 % of its unstarved speed.
 
 4. Closed loop
 ==============
@@ -249,17 +279,235 @@ and about 3.6 hours at the 1.5 ps that the dividers need at ff. One whole run
 at tt with a 2 ps step was started and stopped unfinished after 53 minutes
 of CPU, so no whole-run result is recorded yet.
 
-5. Model
-========
+5. Control logic
+================
 
-The behavioural loop of doc/model.rst locks at tt, N = 16, after the same
-phase step and settles to 2 ps in 363.4 ns against 369.8 ns from the loop
-equations (model). Its parameters are still the architecture's nominal
-values, not those fitted at each corner.
+``tarvik_ctrl`` (rtl/, SystemVerilog, four modules) runs on the rising edge
+of the reference and holds the sequencer, the band search, the lock and
+loss-of-lock detectors and the register block. Its design, ports and
+sequence are in doc/logic.rst. The register port is synchronous (addr[3:0],
+wdata[7:0], write, rdata[7:0]). Fields are listed from the most significant
+bit used. The following table gives the register map.
 
-6. Not built
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 14
+
+   * - Addr
+     - Register
+     - Fields (bits)
+     - Reset
+   * - 0
+     - control
+     - enable (2), restart (1, reads 0), auto_recover (0)
+     - 0
+   * - 1
+     - ratio
+     - n_code (1:0) for N = 8, 10, 12, 16; a write restarts the search
+     - 3
+   * - 2
+     - band
+     - override (4), band (3:0)
+     - 0
+   * - 3
+     - pump
+     - prop (6:4), int (3:1), manual (0); reads the codes in use
+     - 7, 7, 0
+   * - 4
+     - window
+     - hold count in reference cycles (7:0); 0 acts as 1
+     - 16
+   * - 5
+     - status
+     - locked (6), searching (5), failed (4), band (3:0); read only
+     - 0, 0, 0, 8
+   * - 6
+     - sticky
+     - lost_lock (1), search_failed (0); a written 1 clears
+     - 0
+
+With manual clear, both pump codes follow the ratio: 3, 4, 5 and 7 for
+N = 8, 10, 12 and 16. On enable, settle and preset are held for 160
+reference cycles. The search starts at band 8 with the search window,
+presets vint for 8 cycles at every band, and steps up when comp_high has held
+for the hold count or down when comp_low has, until lock. Lock is declared
+after 64 reference cycles with the divided clock sampled high on every
+falling reference edge, on a cycle with both comparators low. A low sample
+clears the count at once, and a comparator clears it only after holding for
+8 consecutive cycles. At lock the band freezes and the lock window is
+selected. search_failed is set in place of a step past band 0 or 15, in
+place of the 24th step, and under override when a comparator holds for the
+count before lock.
+
+The logic is clean under ``verilator --lint-only -Wall`` and reads in Yosys
+through read_slang (``make lint``). The Icarus reset test finds no output
+unknown after reset (logic.reset_unknowns = 0).
+
+The logic bench runs tarvik_ctrl through d_cosim and Verilator around the
+behavioural loop at the architecture's nominal values, with the C bring-up
+code compiled into the harness driving the register port. Every case checks
+its own outcome. The following table gives the cases and their results
+(logic bench, model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Case
+     - Set-up
+     - Outcome
+   * - lock_n16
+     - Power-up at N = 16
+     - Lock at 0.797 µs in band 8
+   * - lock_n8
+     - Power-up at N = 8
+     - Lock at 2.723 µs in band 2
+   * - ratio_change
+     - Locked at N = 16, then N = 8
+     - Relock at 2.973 µs in band 2
+   * - lost_auto
+     - Ring 20 % slow from 1.4 µs, auto_recover set
+     - lost_lock at 1.715 µs, lock again at 2.512 µs in band 11
+   * - lost_manual
+     - The same with auto_recover clear, restart written by the bring-up
+       code
+     - lost_lock at 1.715 µs, lock again at 2.531 µs in band 11
+   * - off_top
+     - Every band 3 GHz low
+     - search_failed at 2.041 µs in band 15
+   * - off_bottom
+     - Every band 3.5 GHz high
+     - search_failed at 2.265 µs in band 0
+   * - override
+     - Override to band 0
+     - search_failed at 0.755 µs
+   * - gap
+     - Bands 1 GHz apart, target between bands 8 and 9
+     - search_failed at 5.747 µs
+   * - toggle
+     - Target on the upper tap, 30 mV triangle on vint
+     - Lock at 0.841 µs in band 8
+   * - beyond_window
+     - Target 3 mV past band 8's search window
+     - Lock at 1.117 µs in band 9
+   * - high60_lag
+     - Divided clock high 60 %, fb lagging
+     - Lock in band 8, static error +102.8 ps
+   * - high60_lead
+     - Divided clock high 60 %, fb leading
+     - Lock in band 8, static error −97.2 ps
+
+Two margins are thin. In beyond_window vint crosses the tap 12 to 15 ns
+before the lock count would complete, and in gap search_failed comes at
+5.75 µs, inside the 6 µs that the case allows.
+
+6. Crossings
 ============
 
-The logic, the loop-gain, noise, mismatch and model benches, the planned
-faults and the flow are not built yet. signoff/pending lists every row that
-they hold, with its reason.
+The pump, comparator, bias and divider benches were run once outside CI at
+the crossings that the specification's ranges allow, with
+``signoff sim signoff/tarvik.toml BENCH --corner C --at NAME=VALUE``
+(schematic, wire_scale 2). The following table gives the results. Bias start
+is given at −40 and 125 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Crossing
+     - PFD reset, static error (ps)
+     - Comparator trip (mV), decision (ps)
+     - Bias start (ns)
+     - Divider fmax (GHz)
+   * - ss, −40 °C
+     - 40.1, 1.99
+     - 1.514, 98.7
+     - 40.3
+     - 16
+   * - ff, 125 °C, 0.665 V
+     - 32.9, 3.78
+     - 1.500, 68.6
+     - 8.3
+     - 20
+   * - tt, passives 0.8
+     - 34.2, 2.24
+     - 1.499, 70.9
+     - 7.5, 10.7
+     - 20
+   * - tt, passives 1.2
+     - 34.1, 1.76
+     - 1.515, 69.8
+     - 32.7, 26.5
+     - 20
+   * - ss, passives 0.8
+     - 46.0, 5.25
+     - 1.497, 94.2
+     - 10.7, 17.5
+     - 14
+   * - ff, passives 1.2
+     - 26.0, 1.45
+     - 1.497, 53.5
+     - 28.3, 10.9
+     - 20
+
+Every run reached its operating point and met every row. The charge gain
+through the reset pulse is at least 105.5 % and the preset time at most
+12.2 ns at every crossing, and the divider's count and ratio-change errors
+are 0 with a high time of at least 74.95 %. The vco_range and loop benches
+have not been run at the crossings.
+
+7. Model
+========
+
+The behavioural loop (doc/model.rst) is one ngspice deck: a Verilog-A ring
+with the counter's high time and no 5 GHz output, XSPICE detector and pumps,
+a comparator window on vint and tarvik_ctrl through d_cosim. The model and
+loopgain benches fit it at each corner from the blocks, through the corner's
+own netlist and models, in the same run. The following table gives the
+model's rows (model bench and loopgain bench, model fitted to the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (bench)
+     - tt
+     - ss
+     - ff
+   * - Bandwidth, least to greatest (loopgain)
+     - 9.88 to 11.69 MHz
+     - 6.65 to 8.85 MHz
+     - 11.91 to 13.52 MHz
+   * - Phase margin, least (loopgain)
+     - 63.5°
+     - 62.8°
+     - 61.5°
+   * - Slips over the drift ramps (model)
+     - 0
+     - 0
+     - 0
+   * - Lost locks over the drift ramps (model)
+     - 0
+     - 0
+     - 0
+   * - Least margin of vint to the lock window in drift (model)
+     - 109.1 mV
+     - 80.3 mV
+     - 99.4 mV
+   * - Lock time from a cold start, worst ratio (model)
+     - 2.92 µs (N = 8)
+     - 3.34 µs (N = 8)
+     - 2.51 µs (N = 8)
+   * - Bring-up failures (model)
+     - 0
+     - 0
+     - 0
+
+The drift runs ramp the temperature between −40 and 125 °C over 20 µs in
+both directions with the band frozen, at N = 8 and 16. The loopgain bench
+judges every ratio and every band whose search window holds the target.
+With the proportional filter capacitor typed as 370 pF, the planted fault
+prop_cap_units, the loopgain bench reads a phase margin of −1.8° and a least
+bandwidth of 4.68 MHz at tt.
+
+@RUNTIMES@

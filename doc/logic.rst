@@ -58,49 +58,8 @@ The following table gives the ports of ``tarvik_ctrl``.
 2. Registers
 ============
 
-Fields are listed from the most significant bit used. The following table
-gives the register map.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 12 34 14
-
-   * - Addr
-     - Register
-     - Fields (bits)
-     - Reset
-   * - 0
-     - control
-     - enable (2), restart (1, reads 0), auto_recover (0)
-     - 0
-   * - 1
-     - ratio
-     - n_code (1:0); a write restarts the search
-     - 3
-   * - 2
-     - band
-     - override (4), band (3:0)
-     - 0
-   * - 3
-     - pump
-     - prop (6:4), int (3:1), manual (0); reads the codes in use
-     - 7, 7, 0
-   * - 4
-     - window
-     - hold count in reference cycles (7:0); 0 acts as 1
-     - 16
-   * - 5
-     - status
-     - locked (6), searching (5), failed (4), band (3:0); read only
-     - 0, 0, 0, 8
-   * - 6
-     - sticky
-     - lost_lock (1), search_failed (0); a written 1 clears
-     - 0
-
-With manual clear, both pump codes follow the ratio: 3, 4, 5 and 7 for
-N = 8, 10, 12 and 16. A flag raised in the cycle of its clearing write stays
-raised. Addresses 7 to 15 read 0.
+The register map is given in the datasheet, section 5. A flag raised in the
+cycle of its clearing write stays raised. Addresses 7 to 15 read 0.
 
 3. Sequence
 ===========
