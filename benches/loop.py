@@ -540,8 +540,10 @@ def trimmed_start(corner, band, vint, ki, latched):
     the dividers and the comparators. Each trim run is followed by a step
     towards the target, and the last step is not run again."""
     history = []
+    guess = None
     for k in range(TRIM_RUNS):
-        nodes = trim_state(corner, k, band, vint, latched)
+        nodes = trim_state(corner, k, band, vint, latched, guess)
+        guess = own_nodes(nodes, latched)
         hertz = trim_run(corner, f"trim{k}", band, nodes, vint)
         log(f"trim {k}: vint {vint:.6f} V, ring alone {hertz * 1e-9:.5f} GHz")
         history.append((vint, hertz))
@@ -549,11 +551,22 @@ def trimmed_start(corner, band, vint, ki, latched):
             return vint, history, nodes
         vint = next_vint(history, ki)
     log(f"trim: vint {vint:.6f} V for {TARGET_GHZ} GHz")
-    return vint, history, trim_state(corner, TRIM_RUNS, band, vint, latched)
+    return vint, history, trim_state(corner, TRIM_RUNS, band, vint, latched, guess)
 
 
-def trim_state(corner, index, band, vint, latched):
-    nodes = block_state(corner, f"state{index}", band, vint, latched["bias"])
+def own_nodes(nodes, latched):
+    """Nodes of a trim state that its block deck solves for itself."""
+    return {node: value for node, value in nodes.items()
+            if node not in latched["dividers"] and node not in latched["comparators"]
+            and node not in ("vint", "vprop")}
+
+
+def trim_state(corner, index, band, vint, latched, guess=None):
+    # Every state after the first starts from the one before, because from
+    # the bias block's state alone the operating point at tt stopped with
+    # "trouble with node vprop" after a 1.3 mV trim step in vint.
+    nodes = block_state(corner, f"state{index}", band, vint,
+                        latched["bias"] if guess is None else guess)
     nodes.update(latched["dividers"])
     nodes.update(latched["comparators"])
     return nodes
