@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import vco_range
+from benches import loop_agreement, vco_range
 from tarvik import measure, spice
 
 # ---------------------------------------------------------------------------
@@ -900,6 +900,10 @@ def main():
             transistor = pool.submit(transistor_run, corner, band, vint, ki, latched)
             settled, result = settling.result(), transistor.result()
         check = result["check"]
+        time, waves = read_loop(corner, "transistor")
+        _, _, transistor_edges, transistor_errors = errors_of(corner, time, waves)
+        agreed = loop_agreement.figures(corner, f_mid * 1e9, kp * 1e9, ki * 1e9,
+                                        transistor_edges, transistor_errors)
 
         emit = spice.emit
         emit("locked", 1 if lock_verdict(settled, result) else 0)
@@ -925,6 +929,9 @@ def main():
         emit("band", band)
         emit("kp_ghz_v", kp)
         emit("ki_ghz_v", ki)
+        emit("peak_error_diff_pct", agreed["peak_error_diff_pct"])
+        emit("settling_diff_pct", agreed["settling_diff_pct"])
+        emit("cycle_diff_pct", agreed["cycle_diff_pct"])
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")

@@ -1,0 +1,189 @@
+# ---------------------------------------------------------------------------
+# loop_agreement.py  Model against the loop bench's transistor runs
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+
+import numpy as np
+
+from model import agreement, deck, fit
+from tarvik import measure, spice
+
+TREF            = 1.0 / deck.FREF
+STEP_FRACTION   = 0.1           # the settling run's reference lead
+KICK_CYCLE      = 5             # advanced edge of the ten-cycle run
+KICK_FRACTION   = 0.01          # its advance, share of Tref
+TREND_START     = 1             # first cycle of the pre-advance trend
+SETTLED_CYCLES  = 20
+TOLERANCE       = 2e-12
+STEP_LENGTH     = 560e-9
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+def read_settling(path):
+    """Reference edge times and errors (s) of the settling run's record."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SpiceError(f"cannot read the settling record {path}: {error}")
+    if table.shape[0] < 2 or table.shape[1] < 2 or not np.all(np.isfinite(table[:, :2])):
+        raise spice.SpiceError(f"the settling record {path} is empty or garbled")
+    return table[:, 0] * 1e-9, table[:, 1] * 1e-12
+
+
+def step_figures(cycles, errors):
+    """Overshoot past zero after the first crossing, and settling time from
+    the first reference edge to the first cycle from which every error lies
+    within TOLERANCE of the final value."""
+    cycles = np.asarray(cycles, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    overshoot = agreement.overshoot(cycles, errors)
+    try:
+        index = measure.settle_index(errors, SETTLED_CYCLES, TOLERANCE)
+    except ValueError as error:
+        raise spice.SpiceError(f"the record does not settle: {error}")
+    return {"overshoot": overshoot, "settling": float(cycles[index] - cycles[0])}
+
+
+def after_advance(errors, kick=KICK_CYCLE, start=TREND_START):
+    """Errors from the advanced cycle on, each against the straight line
+    through the record's own cycles START to KICK - 1."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size <= kick or kick - start < 3 or not np.all(np.isfinite(errors)):
+        raise spice.SpiceError(f"a record of {errors.size} cycles cannot be judged from "
+                               f"cycle {kick}")
+    slope, offset = np.polyfit(np.arange(start, kick), errors[start:kick], 1)
+    later = np.arange(kick, errors.size)
+    return errors[kick:] - (offset + slope * later)
+
+
+def cycle_difference_pct(model, transistor, advance):
+    """Largest difference between the two records over the cycles from the
+    advance on, each against its own pre-advance trend, in per cent of the
+    advance. The advance, not the error, is the scale, so an error that
+    passes near zero is judged like any other."""
+    if not advance > 0:
+        raise spice.SpiceError(f"advance {advance} is not positive")
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.shape != transistor.shape:
+        raise spice.SpiceError(f"{model.size} model cycles against {transistor.size}")
+    difference = after_advance(model) - after_advance(transistor)
+    return float(100 * np.max(np.abs(difference)) / advance)
+
+
+# ---------------------------------------------------------------------------
+# Model runs
+# ---------------------------------------------------------------------------
+def model_step(model, step, length, directory, name="model_step"):
+    """Per-cycle errors of the model after a reference lead of STEP periods,
+    read as the bench reads a transistor run: divided edge less reference
+    edge at each reference edge."""
+    vint = agreement.vint_for(model, agreement.RATIO * deck.FREF)
+    scenario = deck.Scenario(name=name, length=length, ratio=agreement.RATIO, band=0,
+                             prop_code=7, int_code=7, vint=vint, step=step,
+                             maxstep=agreement.MAXSTEP, sample=agreement.SAMPLE)
+    spice.run(deck.deck(model, scenario), name, directory, extra_osdi=[deck.OSDI])
+    time, (divphase, _, _, _) = spice.read_wrdata(f"{directory}/{name}.dat")
+    first = (deck.FIRST_EDGE - step) * TREF
+    ref_edges = first + TREF * np.arange(int((time[-1] - first) / TREF) + 1)
+    return measure.phase_error(ref_edges, deck.fb_edges(time, divphase))
+
+
+def model_advance(model, ref_edges, directory):
+    """Per-cycle errors of the model driven by REF_EDGES, moved so that the
+    first one meets the model's first divided edge, from its locked state."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    edges = ref_edges - ref_edges[0] + deck.FIRST_EDGE * TREF
+    vint = agreement.vint_for(model, agreement.RATIO * deck.FREF)
+    _, errors = agreement.edge_run(model, edges, vint, 0.5 * model.vdd, directory)
+    return errors
+
+
+# ---------------------------------------------------------------------------
+# Figures of the loop bench
+# ---------------------------------------------------------------------------
+def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors):
+    """The three agreement figures at CORNER: the model at the loop's own
+    operating point (F_MID in Hz, KP and KI in Hz/V, measured in this run)
+    with pumps, filters and taps measured now, against the settling run's
+    record and the ten-cycle run's edges and errors."""
+    model = agreement.point_model(corner, f_mid, kp, ki)
+    pumps = model.pumps
+    log(f"agreement: model at {f_mid * 1e-9:.4f} GHz, Kp {kp * 1e-9:.3f} GHz/V, Ki "
+        f"{ki * 1e-9:.3f} GHz/V; pumps at code 7 up/down prop "
+        f"{pumps.prop_up[7] * 1e6:.2f}/{pumps.prop_down[7] * 1e6:.2f} uA, int "
+        f"{pumps.int_up[7] * 1e6:.2f}/{pumps.int_down[7] * 1e6:.2f} uA, R {pumps.r:.0f} ohm, "
+        f"Cp {pumps.cp * 1e15:.1f} fF, Cint {pumps.cint * 1e12:.3f} pF")
+
+    cycles, errors = read_settling(corner.directory / "lock_transient.csv")
+    settled = step_figures(cycles, errors)
+    model_cycles, model_errors = model_step(model, STEP_FRACTION, STEP_LENGTH,
+                                            corner.directory / "model_step")
+    modelled = step_figures(model_cycles, model_errors)
+    peak = agreement.difference_pct(modelled["overshoot"], settled["overshoot"])
+    settling = agreement.difference_pct(modelled["settling"], settled["settling"])
+    log(f"agreement, settling run after a {STEP_FRACTION} Tref step: overshoot "
+        f"{settled['overshoot'] * 1e12:.2f} ps (model {modelled['overshoot'] * 1e12:.2f} ps, "
+        f"{peak:.1f} %), settled {settled['settling'] * 1e9:.1f} ns after the step (model "
+        f"{modelled['settling'] * 1e9:.1f} ns, {settling:.1f} %)")
+
+    model_errors = model_advance(model, transistor_ref_edges, corner.directory / "model_edges")
+    if model_errors.size != np.size(transistor_errors):
+        raise spice.SpiceError(f"the model paired {model_errors.size} cycles, the transistor "
+                               f"run {np.size(transistor_errors)}")
+    advance = KICK_FRACTION * TREF
+    cycles_pct = cycle_difference_pct(model_errors, transistor_errors, advance)
+    log(f"agreement, ten-cycle transistor run after a {advance * 1e12:.1f} ps advance: "
+        f"against the trend, transistor "
+        f"{np.round(after_advance(transistor_errors) * 1e12, 2).tolist()} ps, model "
+        f"{np.round(after_advance(model_errors) * 1e12, 2).tolist()} ps, worst "
+        f"{cycles_pct:.1f} % of the advance")
+    return {"peak_error_diff_pct": peak, "settling_diff_pct": settling,
+            "cycle_diff_pct": cycles_pct}
+
+
+# ---------------------------------------------------------------------------
+# Whole transistor run, recorded outside CI
+# ---------------------------------------------------------------------------
+def whole(corner, f_mid, kp, ki, record, step, length):
+    """The model at a given operating point against a whole-run record."""
+    model = agreement.point_model(corner, f_mid, kp, ki)
+    cycles, errors = read_settling(record)
+    model_cycles, model_errors = model_step(model, step, length, corner.directory / "whole")
+    for label, times, values in (("transistor", cycles, errors),
+                                 ("model", model_cycles, model_errors)):
+        times = times - times[0]
+        crossed = np.flatnonzero(np.sign(values) != np.sign(values[0]))[0]
+        outside = np.flatnonzero(np.abs(values) > TOLERANCE)
+        peak = crossed + int(np.argmax(-np.sign(values[0]) * values[crossed:]))
+        print(f"{label}: start {values[0] * 1e12:.1f} ps, crossing {times[crossed] * 1e9:.1f} ns, "
+              f"overshoot {values[peak] * 1e12:+.2f} ps at {times[peak] * 1e9:.1f} ns, last "
+              f"outside 2 ps at {times[outside[-1]] * 1e9:.1f} ns, end "
+              f"{values[-1] * 1e12:+.2f} ps at {times[-1] * 1e9:.1f} ns")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", help="whole-run record: time_ns phase_error_ps")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--f-mid", type=float, required=True, help="GHz at vmid")
+    parser.add_argument("--kp", type=float, required=True, help="GHz/V")
+    parser.add_argument("--ki", type=float, required=True, help="GHz/V")
+    parser.add_argument("--step", type=float, default=-STEP_FRACTION)
+    parser.add_argument("--length", type=float, default=300e-9)
+    arguments = parser.parse_args()
+    corner = spice.standalone_corner(arguments.corner, "build/loop_agreement")
+    whole(corner, arguments.f_mid * 1e9, arguments.kp * 1e9, arguments.ki * 1e9,
+          arguments.record, arguments.step, arguments.length)
+
+
+if __name__ == "__main__":
+    main()
