@@ -549,7 +549,17 @@ def trimmed_start(corner, band, vint, ki, latched):
             return vint, history, nodes
         vint = next_vint(history, ki)
     log(f"trim: vint {vint:.6f} V for {TARGET_GHZ} GHz")
-    return vint, history, trim_state(corner, TRIM_RUNS, band, vint, latched)
+    return vint, history, trim_state(corner, TRIM_RUNS, band, vint, nodeset_from(latched, nodes))
+
+
+def nodeset_from(latched, nodes):
+    """LATCHED with the blocks' last solution added to the bias block's
+    nodesets. At tt the operating point at the trimmed vint fails from the
+    bias block's nodesets alone, 1.3 mV from a vint at which it solves."""
+    instances = tuple(f"{line.split()[0].lower()}." for line in STATE_BLOCKS.splitlines())
+    solved = {node: value for node, value in nodes.items()
+              if node.startswith(instances) or node in BIAS_NETS}
+    return {**latched, "bias": {**solved, **latched["bias"]}}
 
 
 def trim_state(corner, index, band, vint, latched):

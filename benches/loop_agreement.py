@@ -154,20 +154,27 @@ def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors):
 # Whole transistor run, recorded outside CI
 # ---------------------------------------------------------------------------
 def whole(corner, f_mid, kp, ki, record, step, length):
-    """The model at a given operating point against a whole-run record."""
+    """The model at a given operating point against a whole-run record,
+    times counted from each run's first reference edge."""
     model = agreement.point_model(corner, f_mid, kp, ki)
     cycles, errors = read_settling(record)
     model_cycles, model_errors = model_step(model, step, length, corner.directory / "whole")
+    found = {}
     for label, times, values in (("transistor", cycles, errors),
                                  ("model", model_cycles, model_errors)):
         times = times - times[0]
         crossed = np.flatnonzero(np.sign(values) != np.sign(values[0]))[0]
         outside = np.flatnonzero(np.abs(values) > TOLERANCE)
         peak = crossed + int(np.argmax(-np.sign(values[0]) * values[crossed:]))
+        found[label] = (abs(values[peak]), times[outside[-1]])
         print(f"{label}: start {values[0] * 1e12:.1f} ps, crossing {times[crossed] * 1e9:.1f} ns, "
               f"overshoot {values[peak] * 1e12:+.2f} ps at {times[peak] * 1e9:.1f} ns, last "
               f"outside 2 ps at {times[outside[-1]] * 1e9:.1f} ns, end "
               f"{values[-1] * 1e12:+.2f} ps at {times[-1] * 1e9:.1f} ns")
+    print(f"overshoot differs by "
+          f"{agreement.difference_pct(found['model'][0], found['transistor'][0]):.1f} %, "
+          f"last time outside 2 ps by "
+          f"{agreement.difference_pct(found['model'][1], found['transistor'][1]):.1f} %")
 
 
 def main():
