@@ -373,8 +373,80 @@ Both columns are model figures. The run takes 1.8 s of ngspice CPU for
    Phase error after a 0.1 Tref reference step at 5.0 GHz, N = 16, tt,
    model run and closed form.
 
-9. Build and run
-================
+9. Agreement with the transistor loop
+=====================================
+
+The loop bench compares the model with its own two transistor runs at each
+corner (benches/loop_agreement.py). The model takes the operating point that
+the bench measures in the same run (band, f at vmid, Kp and Ki) as band 0 at
+N = 16, and the pump currents at codes 0 and 7, R, Cp, Cint and the window
+taps from the blocks run of model/fit.py at that corner. The model's runs
+and the blocks run take about 16 s of CPU.
+
+The following table defines the three figures. Each difference is the
+magnitude of (model - transistor)/transistor, except the cycle figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Figure
+     - Transistor record
+     - Definition
+   * - peak_error_diff_pct
+     - settling run, 0.1 Tref reference lead
+     - largest error past zero after the first zero crossing, per cycle
+   * - settling_diff_pct
+     - settling run, 0.1 Tref reference lead
+     - time from the first reference edge to the first cycle after which
+       every error stays within 2 ps of the final value
+   * - cycle_diff_pct
+     - ten-cycle run, 0.01 Tref advance of edge 5
+     - largest difference over cycles 5 to 10, each error taken against
+       the straight line through its own cycles 1 to 4, in per cent of the
+       advance
+
+The settling run shares the model's fitted ring, so only the ten-cycle run
+can see a wrong ring fit. The model is driven there by the transistor run's
+own reference edges, moved to its first divided edge, and starts in lock.
+
+The following table gives the figures of `signoff sim signoff/tarvik.toml
+loop --corner tt -j 1` (model against schematic, wire_scale 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at tt
+     - Transistor
+     - Model
+     - Difference
+   * - Overshoot after the step
+     - 37.04 ps
+     - 41.68 ps
+     - 12.5 %
+   * - Settling time to 2 ps
+     - 380.8 ns
+     - 377.6 ns
+     - 0.8 %
+   * - Error 5 cycles after the advance, on its trend
+     - 17.66 ps
+     - 16.20 ps
+     - 4.6 % of the advance (worst cycle)
+
+A whole transistor run of the loop at tt and wire_scale 2, taken before the
+ring and the detector were reworked, with a 0.1 Tref reference lag, crossed
+zero at 51.8 ns, overshot by 24.5 ps at 96.6 ns and stayed within 2 ps
+from 259.8 ns (300 ns, 5604 s of ngspice CPU). The model fitted to the
+present circuits at tt, with the same lag, crosses zero near 45 ns and
+overshoots by 43.9 ps at 86 ns, 79 % more, and is still 5.7 ps off at
+294 ns. The two loops differ in their circuits, so this comparison does not
+judge the model, but the present settling run overshoots by 37 ps after a
+lead, so the overshoot of the present whole loop after a lag is not yet
+known.
+
+10. Build and run
+=================
 
 ``make build`` compiles model/ring.va into build/model/ring.osdi with the
 logic's library. The benches run with
