@@ -20,8 +20,7 @@ point then starts a millivolt away from its solution and solves in 0.2 s.
 A supply ramp of the same deck was tried first and was stopped after
 10 minutes of CPU, because the ring oscillates through the ramp.
 
-At ss the state run at the untrimmed vint (state0, 0.3 V region of band
-10) fails the same way ("trouble with node vprop"), where no earlier
-solution exists, so the bench still stops at ss after its settling run.
+At ss the state run at the untrimmed vint (0.341788 V, band 10) fails the
+same way ("trouble with node vprop"), where no earlier solution exists, so the bench still stops at ss after its settling run.
 Starting that run from the solution of the settling run's state deck, which
 holds the same blocks but the ring and solves at ss, has not been tried.
