@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import vco_range
+from benches import loop_agreement, vco_range
 from tarvik import measure, spice
 
 # ---------------------------------------------------------------------------
@@ -37,6 +37,7 @@ EDGE_PS         = 20            # reference edges
 RAMP_PS         = 100           # supply ramp of the dividers' own run
 SOURCE_OHM      = 200           # reference driver impedance
 GAIN_STEP       = 0.010         # V, for Kp and Ki at the operating point
+NEIGHBOUR_OFFSETS = (-0.002, 0.002, -0.005, 0.005)   # V, vint of a state run's fallbacks
 SETTLED_CYCLES  = 20
 TOLERANCE       = 2e-12
 ERROR_MARGIN    = 0.1           # share of the advance the error must win back on its trend
@@ -335,7 +336,26 @@ Cwbelow  below    0  {{1f*wire_scale}}
 
 def block_state(corner, name, band, vint, bias, blocks=STATE_BLOCKS):
     """Operating point of the non-latching blocks with vint held at VINT and
-    vprop at vmid, found from the bias block's own state given as .nodeset."""
+    vprop at vmid, found from the bias block's own state given as .nodeset.
+    Where it fails, the solution a few millivolts away is the nodeset."""
+    try:
+        return block_operating_point(corner, name, band, vint, bias, blocks)
+    except spice.SpiceError as failure:
+        log(f"{name}: no operating point at vint {vint:.6f} V, starting from a neighbour")
+        for k, offset in enumerate(NEIGHBOUR_OFFSETS):
+            try:
+                near = block_operating_point(corner, f"{name}_near{k}", band, vint + offset,
+                                             bias, blocks)
+            except spice.SpiceError:
+                continue
+            guess = {node: value for node, value in near.items()
+                     if node not in ("vint", "vprop")}
+            return block_operating_point(corner, f"{name}_again", band, vint,
+                                         {**bias, **guess}, blocks)
+        raise failure
+
+
+def block_operating_point(corner, name, band, vint, bias, blocks):
     vdd = corner.vdd
     directory = corner.directory / name
     deck = f"""* loop {name}
@@ -913,6 +933,10 @@ def main():
             transistor = pool.submit(transistor_run, corner, band, vint, ki, latched)
             settled, result = settling.result(), transistor.result()
         check = result["check"]
+        time, waves = read_loop(corner, "transistor")
+        _, _, transistor_edges, transistor_errors = errors_of(corner, time, waves)
+        agreed = loop_agreement.figures(corner, f_mid * 1e9, kp * 1e9, ki * 1e9,
+                                        transistor_edges, transistor_errors)
 
         emit = spice.emit
         emit("locked", 1 if lock_verdict(settled, result) else 0)
@@ -938,6 +962,9 @@ def main():
         emit("band", band)
         emit("kp_ghz_v", kp)
         emit("ki_ghz_v", ki)
+        emit("peak_error_diff_pct", agreed["peak_error_diff_pct"])
+        emit("settling_diff_pct", agreed["settling_diff_pct"])
+        emit("cycle_diff_pct", agreed["cycle_diff_pct"])
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")
