@@ -1,19 +1,29 @@
-Trim state's operating point lost after the trim step
-=====================================================
+Loop state operating point lost a millivolt away
+=================================================
 
 Cause
 -----
 The transistor run's state is solved twice: once at the vint that the band
 sweep predicts, for the trim run, and once at the vint after the trim step.
-Both operating points started from the bias block's ramped state alone. With
-the present ring and detector sizes at tt, the first (vint 0.339485 V) was
-found, but the second (vint 0.338151 V, 1.3 mV lower) stopped with "timestep
-too small, trouble with node vprop" after 2.7 minutes of CPU, and the bench
-gave no figures.
+Both operating points started from the bias block's ramped state alone, so
+the ring's and the pumps' nodes started from zero, and whether gmin and
+source stepping reached the solution depended on a millivolt of vint. At tt
+with wire_scale 2 the first (vint 0.339485 V) was found, but the second
+(0.338151 V) stopped with "timestep too small, trouble with node vprop"
+after 2.7 minutes of CPU, and the bench gave no figures. At ss the first
+state (0.341788 V, band 10) failed the same way, while the same deck
+solved in seconds at 0.3325, 0.3370, 0.3400 and 0.3450 V. Gear integration
+and a charge tolerance of 1e-18 C in the operating point's transient
+fallback did not help (three runs of 3 minutes each, all failed).
 
 Fix
 ---
 Every state after the first is given the one before as .nodeset, with vint
-and vprop left out because their sources hold them. The same tt deck then
-solves in 0.15 s of CPU. Its bias nodes agree with the first state's to
-within 3 nV and the ring's first node moves by 1.4 uV.
+and vprop left out because their sources hold them. The tt deck then solves
+in 0.15 s of CPU, its bias nodes agree with the first state's to within
+3 nV and the ring's first node moves by 1.4 µV. A state that still fails is
+solved at a vint 2 or 5 mV to either side, and that solution is the
+.nodeset of a second try at the vint asked for. The failing ss deck solves
+in 0.1 s from the solution at 0.3400 V. A supply ramp of the same deck was
+tried first and was stopped after 10 minutes of CPU, because the ring
+oscillates through the ramp.

@@ -66,18 +66,18 @@ The plots in doc/plots are generated and committed with their generators: tuning
 
 ## 3. Set-up
 
-Two commands do all the set-up on a fresh machine. The first installs the packages that the project uses, builds the behavioural oscillator and runs the tests and the whole sign-off (it is what CI runs, and it ends in `make test`). The second runs the main job, the closed transistor loop locking at 5.0 GHz at the typical corner, which prints its figures and writes doc/plots/lock_transient.png.
+Two commands do all the set-up on a fresh machine. The first installs the packages that the project uses, builds the behavioural ring and the logic's co-simulation library and runs the tests and the whole sign-off (it is what CI runs, and it ends in `make test`). The second runs the main job, the closed transistor loop locking at 5.0 GHz at the typical corner, which prints its figures and writes doc/plots/lock_transient.png.
 
 ```
 bash .ci/run            # tests: packages, then the test command, make test
-make run                # main job: transistor loop at tt, about 20 minutes
+make run                # main job: transistor loop at tt, about 16 minutes
 ```
 
-The test command is `make test`, which builds the behavioural oscillator, runs pytest and runs `signoff run signoff/tarvik.toml` whole.
+The test command is `make test`, which builds the behavioural ring and the co-simulation library, runs pytest and runs `signoff run signoff/tarvik.toml` whole.
 
-`make BENCH CORNER=ss` runs one bench at one corner (vco_range, bias, comparator, pump, divider, loop), `make model` runs the behavioural loop, and `make loop-whole` runs the whole loop on transistors from the phase step at tt, which takes several hours (datasheet, section 4.2).
+`make BENCH CORNER=ss` runs one bench at one corner (vco_range, bias, comparator, pump, divider, loop, loopgain, model, logic), `make lint` runs the Verilator lint and the Yosys read of the logic, `make model-step` runs the behavioural loop after a phase step against the loop equations, and `make loop-whole` runs the whole loop on transistors from the phase step at tt, which takes several hours (datasheet, section 4.3).
 
-The project needs ngspice 45 with OSDI, OpenVAF, the ASAP7 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off tool. `signoff run signoff/tarvik.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met yet, which CI prints.
+The project needs ngspice 45 with OSDI and XSPICE, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, g++, the ASAP7 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off tool. `signoff run signoff/tarvik.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met yet, which CI prints.
 
 ## 4. Contents
 
@@ -87,8 +87,9 @@ The following table gives the layout of the repository.
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the top level pll.sp |
 | benches/ | command benches, one per measurement, run by signoff |
-| model/ | behavioural loop (Verilog-A oscillator, XSPICE detector) and the closed-form loop |
+| rtl/ | tarvik_ctrl, the control logic in SystemVerilog, one module a file |
+| model/ | behavioural loop (Verilog-A ring, XSPICE detector and pumps, deck builder, fit) and the closed-form loop; model/cosim/ holds the d_cosim harness and the C bring-up code |
 | tarvik/ | simulator driver and measurement code |
-| tests/ | unit tests of the measurement code and the loop equations |
+| tests/ | unit tests of the measurement code, the loop equations and the logic; planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design failure notes and plots |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
