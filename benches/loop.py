@@ -554,13 +554,12 @@ def next_vint(history, ki):
     return vint + (TARGET_GHZ * 1e9 - hertz) / slope
 
 
-def trimmed_start(corner, band, vint, ki, latched):
+def trimmed_start(corner, band, vint, ki, latched, guess=None):
     """vint at which the ring with its loop loads runs at TARGET_GHZ and the
     whole loop's state there. LATCHED holds the states of the bias block,
     the dividers and the comparators. Each trim run is followed by a step
     towards the target, and the last step is not run again."""
     history = []
-    guess = None
     for k in range(TRIM_RUNS):
         nodes = trim_state(corner, k, band, vint, latched, guess)
         guess = own_nodes(nodes, latched)
@@ -687,21 +686,17 @@ echo tarvik_run_complete
 """
 
 
-def settling_run(corner, f_mid, kp, ki, bias):
+def settling_run(corner, f_mid, kp, ki, start):
     """Phase step on the transistor bias, detector and pumps with the fitted
-    ring. Every transistor node starts from the blocks' own operating point
-    with vint, vprop, ref and fb held, found from the bias block's ramped
-    state, because the deck's own operating point fails at ff with doubled
-    wire loads."""
+    ring. Every transistor node starts from START, the blocks' own operating
+    point with vint, vprop, ref and fb held, because the deck's own operating
+    point fails at ff with doubled wire loads."""
     vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
     name = "settle"
     osdi = spice.project_root() / "build" / "model" / "ring.osdi"
     if not osdi.exists():
         raise spice.SpiceError(f"{osdi} is missing; run `make build` first")
-    blocks = "".join(line + "\n" for line in STATE_BLOCKS.splitlines()
-                     if line.split()[0] not in ("Xvco", "Xoutbuf"))
-    nodes = block_state(corner, "settle_state", 0, vint, bias, blocks)
-    state = {node: value for node, value in nodes.items()
+    state = {node: value for node, value in start.items()
              if node.startswith(SETTLE_INSTANCES) or node in SETTLE_NETS}
     spice.run(settling_deck(corner, name, f_mid, kp, ki, vint, state), name,
               corner.directory / name,
@@ -837,12 +832,14 @@ def latched_states(corner, bias):
             "comparators": comparator_state(corner, 0.5 * corner.vdd)}
 
 
-def transistor_run(corner, band, vint, ki, latched):
+def transistor_run(corner, band, vint, ki, latched, start):
     """Ten cycles of the whole loop on transistors, started in lock: vint is
     trimmed on the ring with its loop loads, and the first reference edge
     meets the first divided edge. It does not wait for the settling run, so
-    both run side by side. LATCHED is a future of latched_states()."""
-    vint, history, nodes = trimmed_start(corner, band, vint, ki, latched.result())
+    both run side by side. LATCHED is a future of latched_states(), and
+    START the blocks' state at VINT."""
+    guess = {node: value for node, value in start.items() if node not in ("vint", "vprop")}
+    vint, history, nodes = trimmed_start(corner, band, vint, ki, latched.result(), guess)
     state = node_lines(".ic", nodes, "xpll.")
     divided = first_divided_edge(corner, band, state)
     if divided < 2 * EDGE_PS * 1e-12:
@@ -929,8 +926,13 @@ def main():
             latched = pool.submit(latched_states, corner, bias)
             band, f_mid, kp, ki = operating_point(corner)
             vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
-            settling = pool.submit(settling_run, corner, f_mid, kp, ki, bias)
-            transistor = pool.submit(transistor_run, corner, band, vint, ki, latched)
+
+            # One state of the blocks with the ring serves both runs. At ff
+            # the blocks without the ring found no operating point within
+            # 5 mV of this vint, while the same blocks with the ring did.
+            start = block_state(corner, "state", band, vint, bias)
+            settling = pool.submit(settling_run, corner, f_mid, kp, ki, start)
+            transistor = pool.submit(transistor_run, corner, band, vint, ki, latched, start)
             settled, result = settling.result(), transistor.result()
         check = result["check"]
         time, waves = read_loop(corner, "transistor")

@@ -183,101 +183,72 @@ on, the ring runs at 17.5 GHz (−40 °C) and 14.8 GHz (125 °C) at ss, so
 --------------
 
 The whole loop on transistors does not fit the time of a sign-off run. At tt
-it simulates at about 20 s of CPU per nanosecond with a 2 ps step, and the
-dividers need 1.5 ps at ff, so the 500 ns of the phase-step run take several
-hours (section 4.2). The loop bench therefore takes the two-run form at every
+it simulates at about 20 s of CPU per nanosecond, and the dividers need a
+1.5 ps step, so the 500 ns of the phase-step run take several hours
+(section 4.3). The loop bench therefore takes the two-run form at every
 corner.
 
-- The operating point is measured first: the band whose frequency at vmid is
-  nearest 5.0 GHz, and Ki and Kp there from ±10 mV steps.
+- The operating point is measured first: the band nearest 5.0 GHz from the
+  band that the plan predicts and its neighbours, and Kp and Ki there.
 - The settling run closes the loop on the transistor bias, detector and
-  pumps, with the behavioural ring and dividers of model/vco.va fitted to
-  that operating point. It starts with a reference phase step of 0.1 Tref
-  and runs 560 ns at a 5 ps step. locked, phase_error_ps, settling_ns and
-  peak_error_ps come from it.
+  pumps, with the behavioural ring and dividers of model/ring.va fitted to
+  that operating point (divided clock only, with the counter's 87.5 % high
+  time). It starts from the blocks' own operating point with a reference
+  phase step of 0.1 Tref and runs 560 ns at a 5 ps step. phase_error_ps,
+  settling_ns and peak_error_ps come from it.
 - The transistor run is the whole loop on transistors (circuits/pll.sp,
-  every block), started at the operating point with no phase error and run
-  for ten reference cycles. Before the sixth cycle the reference edge is
-  advanced by 0.01 Tref. The run checks that every divided period holds 16
-  ring periods and that vint rises and the phase error turns back after the
-  advance. spur_dbc, power_mw and duty_pct come from its four steady cycles
+  every block). vint is first trimmed on the ring alone with its loop loads
+  (bias, ring, div2, counter, output buffer and the detector's input),
+  held against vmid as Cint and Cp hold it, and the first reference edge is
+  placed on the whole loop's first divided edge, so the run starts in lock.
+  It runs ten reference cycles, and from cycle 5 on the reference edges are advanced by
+  0.01 Tref. spur_dbc, power_mw and duty_pct come from the steady cycles
   ahead of the advance.
 
-locked is 1 only when the settling run has stayed within 2 ps for 20
-reference cycles, the count is right in every cycle of the transistor run
-and its correction has the right sign. The comparators are not in the
-settling run, since they do not act on the loop while the logic holds the
-band.
+The correction after the advance is judged against the straight line
+through cycles 1 to 4, since cycle 0 holds the ring's start-up. The error
+must win back at least 10 % of the advance on that trend, and vint must end
+at least 20 µV above its own trend. locked is 1 only when the settling run
+has stayed within 2 ps for 20 reference cycles, every divided period of the
+transistor run holds 16 ring periods and the correction holds. The
+comparators are not in the settling run, since they do not act on the loop
+while the logic holds the band.
 
-The following table gives the loop bench's figures at each corner, from one
-``signoff run signoff/tarvik.toml`` on a clean clone. Static phase error and
-settling come from the settling run, the rest from the transistor run.
+The same bench then runs the model at the operating point it measured, with
+the pumps, filters and window taps measured at that corner, once after the
+same 0.1 Tref step and once driven by the transistor run's own reference
+edges. peak_error_diff_pct compares the overshoot after the first zero
+crossing, settling_diff_pct the settling time to 2 ps, both against the
+settling run, and cycle_diff_pct the largest difference over cycles 5 to 10
+against the transistor run, each record taken against its own trend through
+cycles 1 to 4, in per cent of the advance.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 16 16 16
+@LOOPTABLE@
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Band, Ki, Kp at 5.0 GHz (GHz/V)
-     - 8, 6.94, 1.05
-     - 11, 5.41, 0.82
-     - 6, 7.95, 1.23
-   * - locked
-     - 1
-     - 1
-     - 1
-   * - Static phase error (ps)
-     - 1.74
-     - 4.03
-     - 0.002
-   * - Settling to 2 ps after 0.1 Tref (ns)
-     - 381.8
-     - 442.6
-     - 276.2
-   * - Ring periods in each divided period
-     - 16
-     - 16
-     - 16
-   * - Error jump at the advance, and 5 cycles later (ps)
-     - 29.6, 6.8
-     - 30.2, 12.7
-     - 31.0, 8.9
-   * - Reference spur (dBc)
-     - −54.7
-     - −58.7
-     - −55.6
-   * - Power (mW)
-     - 0.849
-     - 0.714
-     - 1.084
-   * - clkout duty cycle (%)
-     - 49.8
-     - 49.3
-     - 50.1
+4.2 Static phase error and spur
+-------------------------------
 
-The spur is read from the ring's output over the four steady reference
-cycles ahead of the advance, with a Hann window. These runs are noiseless, so
-they give no random jitter.
+The spur is read from the ring's output over the steady reference cycles
+ahead of the advance, with a Hann window. These runs are noiseless, so they
+give no random jitter.
 
-In two sign-off runs on clean clones on 8 cores the loop bench took at most
-21.5 and 24.6 minutes of wall time per corner, and the whole of
-``bash .ci/run`` took 26.9 and 30.7 minutes, with the same figures. At tt the settling run takes about 11 minutes of CPU, and the
-transistor run, which goes on beside it, most of the rest of the bench's
-30 minutes of CPU.
-
-4.2 Whole transistor run
+4.3 Whole transistor run
 ------------------------
 
 ``make loop-whole`` runs the whole loop on transistors at tt from the same
-0.1 Tref phase step for 500 ns. A 10 ns run of the same deck at tt, started
-from its clamped initial state, took 196 s of CPU at a 2 ps step, which is
-20 s per nanosecond, so the whole run needs about 2.7 hours of CPU at 2 ps
-and about 3.6 hours at the 1.5 ps that the dividers need at ff. One whole run
-at tt with a 2 ps step was started and stopped unfinished after 53 minutes
-of CPU, so no whole-run result is recorded yet.
+0.1 Tref phase step. One run was made outside CI on the circuits before the
+present ring and detector sizes (tt, wire_scale 2, reference lagging by
+0.1 Tref, error starting at −320.6 ps), taken to 300 ns in 5604 s of ngspice
+CPU. Its error crossed zero at 51.8 ns, overshot by +24.5 ps at 96.6 ns,
+stayed within 2 ps from 259.8 ns and read 0.49 ps at 295 ns. The run ended
+before 20 settled cycles, so it printed whole_locked = 0. The model fitted on
+the present circuits, driven by the same step, overshoots by 43.9 ps at
+86 ns and is still 5.7 ps off at 294 ns (``python3 -m benches.loop_agreement``
+on that record). The settling run of the present circuits, with the
+reference leading, overshoots by about 37 ps at tt, close to the model, so
+the difference lies either in the old circuits or in the step's direction,
+and these have not been told apart. No whole run of the present circuits
+has been made.
 
 5. Control logic
 ================
