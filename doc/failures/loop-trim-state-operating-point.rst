@@ -27,3 +27,12 @@ solved at a vint 2 or 5 mV to either side, and that solution is the
 in 0.1 s from the solution at 0.3400 V. A supply ramp of the same deck was
 tried first and was stopped after 10 minutes of CPU, because the ring
 oscillates through the ramp.
+
+In the sign-off run of commit 724d356 the settling run's own state (bias,
+detector and pumps without the ring) found no operating point at ff at its
+vint (0.376268 V) or at any neighbour 2 or 5 mV away, each try failing after
+about 3 minutes of CPU, so the loop bench stopped at ff. The same blocks
+with the ring solved from a neighbour at that vint. One state of the blocks
+with the ring is now solved before the two runs start, and both take it:
+the settling run keeps the nodes of its own blocks, and the first trim
+state takes it as .nodeset.

@@ -37,32 +37,47 @@ The analog core is the subcircuit `pll` in circuits/pll.sp. The following table 
 
 ## 2. Results
 
-Every figure below is from the schematic, from one `signoff run signoff/tarvik.toml` on a clean clone (schematic netlists, ngspice 45, the kit's BSIM-CMG models), and gives the worst value over the corners that the row names. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
+The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 724d356 (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner), except the loop bench's figures at ff, which come from `signoff sim signoff/tarvik.toml loop --corner ff` on the next commit, because in that sign-off run the loop bench at ff stopped at its settling run's operating point (datasheet, section 4.1). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
 
-| Row | Limit | Result | Worst at | Bench |
+| Row | Limit | Result | Worst at | Bench, source |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 2.105 GHz | ff, 125 °C | vco_range |
-| range_high | ≥ 5.0 GHz | 6.294 GHz | ss, 125 °C | vco_range |
-| band_overlap | ≥ 40 % | 53.7 % | ff, 125 °C | vco_range |
-| bias_start | ≤ 200 ns | 41.5 ns | ss, 125 °C | bias |
-| lock_typical | locked | locked | tt | loop |
-| lock_corners | locked | locked at tt, ss, ff | every corner | loop |
-| phase_error | ≤ 25 ps | 4.03 ps | ss | loop (settling run) |
-| spur | ≤ −30 dBc | −58.7 dBc | ss | loop (transistor run) |
-| power | ≤ 20 mW | 0.849 mW | tt | loop (transistor run) |
-| power_stretch | ≤ 12 mW | 0.849 mW | tt | loop (transistor run) |
-| duty (stretch) | 45 to 55 % | 49.3 % | ss | loop (transistor run) |
-| comparator_trip | ≤ 15 mV | 1.51 mV | tt | comparator |
-| comparator_decision | ≤ 0.5 ns | 74 ps | ss | comparator |
-| pfd_reset | ≤ 60 ps | 55.6 ps | ss | pump |
-| preset_time | ≤ 20 ns | 11.1 ns | ss | pump |
-| divider_speed | ≥ 10 GHz | 18 GHz | ss | divider |
-| divider_count, divider_ratio_change | 0 | 0 | every corner | divider |
-| divider_high_time | ≥ 60 % | 74.9 % | tt | divider |
+| range_low | ≤ 2.5 GHz | 2.249 GHz | ff, 125 °C | vco_range, schematic |
+| range_high | ≥ 5.0 GHz | 6.397 GHz | ss, 125 °C | vco_range, schematic |
+| band_overlap | ≥ 40 % | 55.1 % | ff, 125 °C | vco_range, schematic |
+| drift_margin_mv | ≥ 15 mV | 49.6 mV | ss, −40 °C | vco_range, schematic |
+| bias_start | ≤ 200 ns | 41.7 ns | ss, 125 °C | bias, schematic |
+| bandwidth_low | ≥ 5 MHz | 6.66 MHz | ss | loopgain, model |
+| bandwidth_high | ≤ 16 MHz | 13.52 MHz | ff | loopgain, model |
+| phase_margin | ≥ 50° | 61.5° | ff | loopgain, model |
+| drift_slips, drift_lol | 0 | 0 | every corner | model, model |
+| lock_time | ≤ 5 µs | 3.34 µs | ss, N = 8 | model, model |
+| bringup | 0 | 0 | every corner | model, model |
+| lock_typical | locked | locked | tt | loop, schematic |
+| lock_corners | locked | @LOCKCORNERS@ | every corner | loop, schematic |
+| phase_error | ≤ 25 ps | @PHASEERR@ | ss | loop (settling run) |
+| spur | ≤ −30 dBc | −65.7 dBc | ss | loop (transistor run) |
+| power | ≤ 20 mW | 0.970 mW | tt | loop (transistor run) |
+| power_stretch | ≤ 12 mW | 0.970 mW | tt | loop (transistor run) |
+| duty (stretch) | 45 to 55 % | 48.8 % | ss | loop (transistor run) |
+| agreement_peak | ≤ 20 % | 25.7 %, unmet | ss | loop, model against settling run |
+| agreement_settling | ≤ 20 % | @AGSET@ | @AGSETAT@ | loop, model against settling run |
+| agreement_cycles | ≤ 20 % | @AGCYC@ | @AGCYCAT@ | loop, model against transistor run |
+| logic_failures | 0 | 0 of 13 cases | no corner | logic, model with the logic |
+| logic_cases | ≥ 6 | 13 | no corner | logic |
+| logic_reset | 0 | 0 | no corner | logic (Icarus reset test) |
+| comparator_trip | ≤ 15 mV | 1.50 mV | ff | comparator, schematic |
+| comparator_decision | ≤ 0.5 ns | 93 ps | ss | comparator, schematic |
+| pfd_reset | ≤ 60 ps | 46.0 ps | ss | pump, schematic |
+| pfd_skew | ≤ 3 ps | 1.85 ps | ss | pump, schematic |
+| pfd_dead_zone | ≥ 90 % | 106.5 % | ss | pump, schematic |
+| preset_time | ≤ 20 ns | 11.1 ns | ss | pump, schematic |
+| divider_speed | ≥ 10 GHz | 14 GHz | ss | divider, schematic |
+| divider_count, divider_ratio_change | 0 | 0 | every corner | divider, schematic |
+| divider_high_time | ≥ 60 % | 74.95 % | ff | divider, schematic |
 
-The loop-gain, drift, lock-time, bring-up, jitter, mismatch, agreement, logic and flow rows are not built yet and stand in signoff/pending with their reasons. The behavioural loop (doc/model.rst) locks after the same phase step at tt and settles in 363 ns, against 370 ns from the loop equations (model).
+The jitter, mismatch and flow rows are not built yet, and agreement_peak is unmet at ss. They stand in signoff/pending with their reasons. Both planted faults (the proportional filter capacitor typed as 370 pF, and an inverted search direction) were caught in that run.
 
-The plots in doc/plots are generated and committed with their generators: tuning_curves.png by `make plots` (benches/plot_tuning.py, vco_range at tt), lock_transient.png by `make run` (benches/plot_lock.py, the loop bench's settling run at tt) and model_lock.png by `python3 -m model.plot_lock` after `make model`.
+The plots in doc/plots are generated and committed with their generators: tuning_curves.png by `make plots` (benches/plot_tuning.py, vco_range at tt), lock_transient.png by `make run` (benches/plot_lock.py, the loop bench at tt) and model_lock.png by `python3 -m model.plot_lock` after `make model-step`.
 
 ## 3. Set-up
 
