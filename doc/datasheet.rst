@@ -201,8 +201,8 @@ corner.
   (bias, ring, div2, counter, output buffer and the detector's input),
   held against vmid as Cint and Cp hold it, and the first reference edge is
   placed on the whole loop's first divided edge, so the run starts in lock.
-  It runs ten reference cycles, and from cycle 5 on the reference edges are advanced by
-  0.01 Tref. spur_dbc, power_mw and duty_pct come from the steady cycles
+  It runs ten reference cycles, and from cycle 5 on the reference edges
+  are advanced by 0.01 Tref. spur_dbc, power_mw and duty_pct come from the steady cycles
   ahead of the advance.
 
 The correction after the advance is judged against the straight line
@@ -223,7 +223,93 @@ settling run, and cycle_diff_pct the largest difference over cycles 5 to 10
 against the transistor run, each record taken against its own trend through
 cycles 1 to 4, in per cent of the advance.
 
-@LOOPTABLE@
+The following table gives the loop bench's figures at each corner. The tt
+and ss columns come from the sign-off run on a clean clone of commit
+724d356, and the ff column from ``signoff sim signoff/tarvik.toml loop
+--corner ff`` on the commit after it, whose only change to the bench is the
+shared starting state (schematic, wire_scale 2, settling run with the
+fitted ring where marked).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, Kp, Ki at 5.0 GHz (GHz/V)
+     - 8, 1.068, 6.806
+     - 10, 0.871, 5.670
+     - @FF_BAND@
+   * - locked
+     - 1
+     - 1
+     - @FF_LOCKED@
+   * - Static phase error (ps, settling run)
+     - 0.10
+     - 1.81
+     - @FF_PE@
+   * - Settling to 2 ps after 0.1 Tref (ns, settling run)
+     - 381.8
+     - 439.4
+     - @FF_SET@
+   * - Ring alone at the trim's first vint (GHz)
+     - 5.0091
+     - 5.0122
+     - @FF_RING@
+   * - Ring in the transistor run (GHz)
+     - 5.0007
+     - 5.0013
+     - @FF_VCO@
+   * - Ring periods in each divided period
+     - 16
+     - 16
+     - @FF_COUNT@
+   * - Error drift before the advance (ps a cycle)
+     - −0.487
+     - −0.795
+     - @FF_DRIFT@
+   * - Error on its trend at the advance, and 5 cycles later (ps)
+     - 32.13, 17.67
+     - 31.78, 20.83
+     - @FF_KICK@
+   * - vint above its trend 5 cycles after the advance (µV)
+     - 88.6
+     - 62.2
+     - @FF_VINT@
+   * - Reference spur (dBc)
+     - −72.5
+     - −65.7
+     - @FF_SPUR@
+   * - Power (mW)
+     - 0.970
+     - 0.812
+     - @FF_POW@
+   * - clkout duty cycle (%)
+     - 49.6
+     - 48.8
+     - @FF_DUTY@
+   * - Overshoot, model against settling run (%)
+     - 12.5
+     - 25.7
+     - @FF_AGP@
+   * - Settling time, model against settling run (%)
+     - 0.84
+     - 0.00
+     - @FF_AGS@
+   * - Cycles 5 to 10, model against transistor run (% of the advance)
+     - 4.58
+     - 1.09
+     - @FF_AGC@
+
+The error before the advance still drifts by 0.49 ps a cycle at tt and
+0.79 ps a cycle at ss, above the 0.2 ps aimed at, because one trim run
+leaves the ring alone 9 to 12 MHz fast. The check is taken against that
+trend, so it holds, but a second trim run is the expected fix and has not
+been tried. The overshoot at ss is 25.7 % larger in the model than in the
+settling run, and the cause has not been found (doc/failures). The row
+agreement_peak stands in the pending list with that figure.
 
 4.2 Static phase error and spur
 -------------------------------
@@ -435,7 +521,8 @@ with the counter's high time and no 5 GHz output, XSPICE detector and pumps,
 a comparator window on vint and tarvik_ctrl through d_cosim. The model and
 loopgain benches fit it at each corner from the blocks, through the corner's
 own netlist and models, in the same run. The following table gives the
-model's rows (model bench and loopgain bench, model fitted to the schematic).
+model's rows (model bench and loopgain bench, model fitted to the schematic,
+from the sign-off run on a clean clone of commit 724d356).
 
 .. list-table::
    :header-rows: 1
@@ -481,4 +568,80 @@ With the proportional filter capacitor typed as 370 pF, the planted fault
 prop_cap_units, the loopgain bench reads a phase margin of −1.8° and a least
 bandwidth of 4.68 MHz at tt.
 
-@RUNTIMES@
+8. Run times
+============
+
+The following table gives each bench's wall time per run and its ngspice
+CPU time summed over its runs, from the sign-off run on a clean clone of
+commit 724d356 (``bash .ci/run``, 8 cores). signoff starts every run of
+every bench at once, so about 15 ngspice processes shared the 8 cores for
+the first 15 minutes, and every time below includes that load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 24 24
+
+   * - Bench
+     - Runs
+     - Wall per run (s)
+     - ngspice CPU in all (s)
+   * - vco_range
+     - 6
+     - 382 to 402
+     - 2488
+   * - bias
+     - 6
+     - 25 to 35
+     - 100
+   * - comparator
+     - 3
+     - 67 to 88
+     - 242
+   * - pump
+     - 3
+     - 119 to 163
+     - 410
+   * - divider
+     - 3
+     - 212 to 306
+     - 857
+   * - loopgain
+     - 3
+     - 201 to 214
+     - 556
+   * - model
+     - 3
+     - 467 to 532
+     - 1376
+   * - logic
+     - 1
+     - 89
+     - 74
+   * - loop
+     - 3
+     - 1307 (tt), 1468 (ss), 1679 (ff, stopped)
+     - 1883 (tt), 2079 (ss)
+   * - faults (loopgain at three corners, logic)
+     - 4
+     - 100 in all
+     - not logged
+
+The sign-off took 2075 s for its benches and 100 s for the faults, and the
+whole of ``bash .ci/run`` took 36 min 55 s with 209 minutes of user CPU.
+Both are over their budgets of 30 minutes on 8 cores and 2.0 hours of
+ngspice CPU (about 3.5 hours counted with the fault reruns and a loop bench
+at ff like the other two). The loop bench alone takes about 30 minutes of
+CPU a corner: its settling run needs a 5 ps step because of the transistor
+detector, and its transistor run a 1.5 ps step because of the dividers. A
+tight charge tolerance did not lengthen either step (doc/failures). The
+model bench takes 7.4 to 7.8 minutes of CPU a corner, within its 10, of
+which 3.5 to 3.8 minutes are the 131 µs of model runs (1.6 to 1.7 s of CPU
+per simulated µs with the logic through d_cosim).
+
+9. Not built
+============
+
+The noise bench and the jitter rows, the mismatch bench and its row, the
+band-transition mismatch run with its planted fault, and the logic's flow
+with its planted fault are not built yet. signoff/pending lists each with its
+reason, and agreement_peak with its figure at ss.

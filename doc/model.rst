@@ -226,8 +226,11 @@ not end as expected.
 
 Every figure below is from the model, fitted to the schematic at the stated
 corner (wire_scale 2) by the bench that reports it, and run with
-``signoff sim signoff/tarvik.toml BENCH --corner CORNER -j 1``. The following
-table gives the fitted blocks.
+``signoff sim signoff/tarvik.toml BENCH --corner CORNER -j 1``. The band,
+Kp and Ki rows of the first table come from the sign-off run on a clean
+clone of commit 724d356, and its other rows from the same bench on the
+circuits before the present ring, whose pumps, filters and taps are the
+same. The following table gives the fitted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -253,18 +256,18 @@ table gives the fitted blocks.
      - 49.5, 51.3; 6.14, 6.13
      - 38.6, 40.0; 4.81, 4.79
      - 65.5, 68.4; 8.16, 8.16
-   * - Band and vint at N = 8, 10, 12, 16
-     - 1, 2, 4, 8; 0.336 to 0.373 V
-     - 2, 4, 6, 11; 0.321 to 0.335 V
-     - 0, 2, 3, 7; 0.345 to 0.375 V
+   * - Band at N = 8, 10, 12, 16
+     - 0, 2, 4, 8
+     - 1, 3, 6, 10
+     - 0, 1, 3, 6
    * - Kp at N = 8, 10, 12, 16 (GHz/V)
-     - 1.127, 1.124, 1.094, 1.027
-     - 0.939, 0.934, 0.874, 0.789
-     - 1.241, 1.254, 1.258, 1.167
+     - 1.202, 1.091, 1.090, 1.020
+     - 0.978, 0.855, 0.849, 0.759
+     - 1.300, 1.224, 1.239, 1.210
    * - Ki at N = 8, 10, 12, 16 (GHz/V)
-     - 7.69, 7.36, 7.22, 6.83
-     - 6.37, 6.24, 5.97, 5.47
-     - 8.44, 8.49, 8.16, 8.05
+     - 7.78, 7.54, 7.40, 6.86
+     - 7.12, 6.84, 6.55, 5.85
+     - 8.16, 7.97, 7.79, 7.42
    * - Counter high share, N = 8 to 16
      - 75.0 to 87.5 %
      - 75.0 to 87.5 %
