@@ -241,67 +241,67 @@ fitted ring where marked).
    * - Band, Kp, Ki at 5.0 GHz (GHz/V)
      - 8, 1.068, 6.806
      - 10, 0.871, 5.670
-     - @FF_BAND@
+     - 6, 1.226, 7.336
    * - locked
      - 1
      - 1
-     - @FF_LOCKED@
+     - 1
    * - Static phase error (ps, settling run)
      - 0.10
      - 1.81
-     - @FF_PE@
+     - 1.06
    * - Settling to 2 ps after 0.1 Tref (ns, settling run)
      - 381.8
      - 439.4
-     - @FF_SET@
+     - 289.0
    * - Ring alone at the trim's first vint (GHz)
      - 5.0091
      - 5.0122
-     - @FF_RING@
+     - 5.0122
    * - Ring in the transistor run (GHz)
      - 5.0007
      - 5.0013
-     - @FF_VCO@
+     - 5.0000
    * - Ring periods in each divided period
      - 16
      - 16
-     - @FF_COUNT@
+     - 16
    * - Error drift before the advance (ps a cycle)
      - −0.487
      - −0.795
-     - @FF_DRIFT@
+     - −0.012
    * - Error on its trend at the advance, and 5 cycles later (ps)
      - 32.13, 17.67
      - 31.78, 20.83
-     - @FF_KICK@
+     - 31.93, 12.15
    * - vint above its trend 5 cycles after the advance (µV)
      - 88.6
      - 62.2
-     - @FF_VINT@
+     - 141.9
    * - Reference spur (dBc)
      - −72.5
      - −65.7
-     - @FF_SPUR@
+     - −74.5
    * - Power (mW)
      - 0.970
      - 0.812
-     - @FF_POW@
+     - 1.250
    * - clkout duty cycle (%)
      - 49.6
      - 48.8
-     - @FF_DUTY@
+     - 50.0
    * - Overshoot, model against settling run (%)
      - 12.5
      - 25.7
-     - @FF_AGP@
+     - 6.8
    * - Settling time, model against settling run (%)
      - 0.84
      - 0.00
-     - @FF_AGS@
+     - 5.56
    * - Cycles 5 to 10, model against transistor run (% of the advance)
      - 4.58
      - 1.09
-     - @FF_AGC@
+     - 1.72
 
 The error before the advance still drifts by 0.49 ps a cycle at tt and
 0.79 ps a cycle at ss, above the 0.2 ps aimed at, because one trim run
@@ -625,6 +625,10 @@ the first 15 minutes, and every time below includes that load.
      - 4
      - 100 in all
      - not logged
+
+The loop bench on the commit after 724d356, run alone at the three corners
+side by side, took 986, 1194 and 1550 s of wall time and 1804, 2033 and
+2612 s of ngspice CPU at tt, ss and ff.
 
 The sign-off took 2075 s for its benches and 100 s for the faults, and the
 whole of ``bash .ci/run`` took 36 min 55 s with 209 minutes of user CPU.

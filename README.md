@@ -53,15 +53,15 @@ The figures below come from one `signoff run signoff/tarvik.toml` on a clean clo
 | lock_time | ≤ 5 µs | 3.34 µs | ss, N = 8 | model, model |
 | bringup | 0 | 0 | every corner | model, model |
 | lock_typical | locked | locked | tt | loop, schematic |
-| lock_corners | locked | @LOCKCORNERS@ | every corner | loop, schematic |
-| phase_error | ≤ 25 ps | @PHASEERR@ | ss | loop (settling run) |
+| lock_corners | locked | locked at tt, ss, ff | every corner | loop, schematic |
+| phase_error | ≤ 25 ps | 1.81 ps | ss | loop (settling run) |
 | spur | ≤ −30 dBc | −65.7 dBc | ss | loop (transistor run) |
 | power | ≤ 20 mW | 0.970 mW | tt | loop (transistor run) |
 | power_stretch | ≤ 12 mW | 0.970 mW | tt | loop (transistor run) |
 | duty (stretch) | 45 to 55 % | 48.8 % | ss | loop (transistor run) |
 | agreement_peak | ≤ 20 % | 25.7 %, unmet | ss | loop, model against settling run |
-| agreement_settling | ≤ 20 % | @AGSET@ | @AGSETAT@ | loop, model against settling run |
-| agreement_cycles | ≤ 20 % | @AGCYC@ | @AGCYCAT@ | loop, model against transistor run |
+| agreement_settling | ≤ 20 % | 5.56 % | ff | loop, model against settling run |
+| agreement_cycles | ≤ 20 % | 4.58 % | tt | loop, model against transistor run |
 | logic_failures | 0 | 0 of 13 cases | no corner | logic, model with the logic |
 | logic_cases | ≥ 6 | 13 | no corner | logic |
 | logic_reset | 0 | 0 | no corner | logic (Icarus reset test) |
