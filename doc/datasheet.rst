@@ -226,7 +226,7 @@ cycles 1 to 4, in per cent of the advance.
 The following table gives the loop bench's figures at each corner. The tt
 and ss columns come from the sign-off run on a clean clone of commit
 724d356, and the ff column from ``signoff sim signoff/tarvik.toml loop
---corner ff`` on the commit after it, whose only change to the bench is the
+--corner ff`` on commit ad304ca, whose only change to the bench is the
 shared starting state (schematic, wire_scale 2, settling run with the
 fitted ring where marked).
 
@@ -626,7 +626,7 @@ the first 15 minutes, and every time below includes that load.
      - 100 in all
      - not logged
 
-The loop bench on the commit after 724d356, run alone at the three corners
+The loop bench on commit ad304ca, run alone at the three corners
 side by side, took 986, 1194 and 1550 s of wall time and 1804, 2033 and
 2612 s of ngspice CPU at tt, ss and ff.
 

@@ -37,7 +37,7 @@ The analog core is the subcircuit `pll` in circuits/pll.sp. The following table 
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 724d356 (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner), except the loop bench's figures at ff, which come from `signoff sim signoff/tarvik.toml loop --corner ff` on the next commit, because in that sign-off run the loop bench at ff stopped at its settling run's operating point (datasheet, section 4.1). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
+The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 724d356 (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner), except the loop bench's figures at ff, which come from `signoff sim signoff/tarvik.toml loop --corner ff` on commit ad304ca, because in that sign-off run the loop bench at ff stopped at its settling run's operating point (datasheet, section 4.1). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
 
 | Row | Limit | Result | Worst at | Bench, source |
 |---|---|---|---|---|
