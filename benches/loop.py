@@ -686,12 +686,11 @@ echo tarvik_run_complete
 """
 
 
-def settling_run(corner, f_mid, kp, ki, start):
+def settling_run(corner, f_mid, kp, ki, vint, start):
     """Phase step on the transistor bias, detector and pumps with the fitted
     ring. Every transistor node starts from START, the blocks' own operating
     point with vint, vprop, ref and fb held, because the deck's own operating
     point fails at ff with doubled wire loads."""
-    vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
     name = "settle"
     osdi = spice.project_root() / "build" / "model" / "ring.osdi"
     if not osdi.exists():
@@ -838,8 +837,9 @@ def transistor_run(corner, band, vint, ki, latched, start):
     meets the first divided edge. It does not wait for the settling run, so
     both run side by side. LATCHED is a future of latched_states(), and
     START the blocks' state at VINT."""
-    guess = {node: value for node, value in start.items() if node not in ("vint", "vprop")}
-    vint, history, nodes = trimmed_start(corner, band, vint, ki, latched.result(), guess)
+    latched = latched.result()
+    vint, history, nodes = trimmed_start(corner, band, vint, ki, latched,
+                                         own_nodes(start, latched))
     state = node_lines(".ic", nodes, "xpll.")
     divided = first_divided_edge(corner, band, state)
     if divided < 2 * EDGE_PS * 1e-12:
@@ -931,7 +931,7 @@ def main():
             # the blocks without the ring found no operating point within
             # 5 mV of this vint, while the same blocks with the ring did.
             start = block_state(corner, "state", band, vint, bias)
-            settling = pool.submit(settling_run, corner, f_mid, kp, ki, start)
+            settling = pool.submit(settling_run, corner, f_mid, kp, ki, vint, start)
             transistor = pool.submit(transistor_run, corner, band, vint, ki, latched, start)
             settled, result = settling.result(), transistor.result()
         check = result["check"]
