@@ -881,8 +881,10 @@ def transistor_run(corner, band, vint, ki, latched, start):
 # ---------------------------------------------------------------------------
 def whole_run(corner, band, f_mid, ki):
     vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
-    _, _, nodes = trimmed_start(corner, band, vint, ki,
-                                latched_states(corner, bias_state(corner)))
+    bias = bias_state(corner)
+    latched = latched_states(corner, bias)
+    start = block_state(corner, "state", band, vint, bias)
+    _, _, nodes = trimmed_start(corner, band, vint, ki, latched, own_nodes(start, latched))
     state = node_lines(".ic", nodes, "xpll.")
     divided = first_divided_edge(corner, band, state)
     first = divided - STEP_FRACTION * TREF
