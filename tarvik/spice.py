@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -70,11 +71,12 @@ def osdi_path():
     return path
 
 
-def run(deck, name, directory, extra_osdi=(), timeout=None):
+def run(deck, name, directory, extra_osdi=()):
     """Writes DECK as NAME.sp in DIRECTORY, runs it and returns the log.
 
     The deck's control block must end with `echo tarvik_run_complete`,
-    because ngspice exits 0 after an aborted transient."""
+    because ngspice exits 0 after an aborted transient. The run's CPU time
+    goes to stderr, so that each bench's log shows where its time goes."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
@@ -82,17 +84,26 @@ def run(deck, name, directory, extra_osdi=(), timeout=None):
     init += [f"osdi {Path(p).resolve()}" for p in extra_osdi]
     (directory / ".spiceinit").write_text("\n".join(init) + "\n")
     (directory / f"{name}.sp").write_text(deck)
+    out_path, err_path = directory / f"{name}.stdout", directory / f"{name}.stderr"
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", f"{name}.sp"], cwd=directory, capture_output=True,
-            text=True, timeout=timeout)
+        with open(out_path, "w") as out, open(err_path, "w") as err:
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=directory,
+                                       stdout=out, stderr=err, text=True)
+            # wait4 rather than wait, for this child's own CPU time
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise SpiceError("ngspice is not installed") from None
-    log = result.stdout + result.stderr
+    stdout, stderr = out_path.read_text(), err_path.read_text()
+    out_path.unlink()
+    err_path.unlink()
+    log = stdout + stderr
     (directory / f"{name}.log").write_text(log)
-    if result.returncode != 0 or DONE_MARK not in result.stdout:
+    print(f"ngspice {directory.name}/{name}: {usage.ru_utime + usage.ru_stime:.1f} s cpu",
+          file=sys.stderr)
+    if process.returncode != 0 or DONE_MARK not in stdout:
         tail = "\n".join(log.splitlines()[-15:])
-        raise SpiceError(f"{name}: ngspice did not finish (exit {result.returncode})\n{tail}")
+        raise SpiceError(f"{name}: ngspice did not finish (exit {process.returncode})\n{tail}")
     for line in log.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "measure" not in line.lower():
             raise SpiceError(f"{name}: {line.strip()}")
