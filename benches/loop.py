@@ -27,6 +27,7 @@ FIRST_REF_NS    = 1.0           # first reference edge of the settling run
 SETTLE_STOP_NS  = 560           # settling run, about 1.5 times the settling time
 SETTLE_STEP_PS  = 5             # longest step that the transistor detector takes at ff
 WHOLE_STOP_NS   = 500           # whole transistor run
+WHOLE_WRITE_NS  = 25            # the whole run writes its data this often
 CYCLES          = 10            # transistor run, reference cycles
 KICK_CYCLE      = 5             # its reference edge that is advanced
 KICK_FRACTION   = 0.01          # by this share of Tref
@@ -385,9 +386,25 @@ echo tarvik_run_complete
     return {node: value for node, value in nodes.items() if node not in held}
 
 
-def transistor_deck(corner, name, band, state, edges, stop_ns):
+def transistor_deck(corner, name, band, state, edges, stop_ns, checkpoint_ns=None):
     vdd = corner.vdd
     directory = corner.directory / name
+    probes = ("v(ref) v(xpll.fb) v(xpll.vint) v(xpll.vprop) v(xpll.vmid) v(clkout) "
+              "v(xpll.vco_out) i(Vdd)")
+    tran = f"tran {STEP_PS}p {stop_ns:.4f}n 0 {STEP_PS}p"
+    if checkpoint_ns:
+        # stop, run to it, write; then resume to the next
+        marks = np.arange(checkpoint_ns, stop_ns, checkpoint_ns)
+        control = []
+        for index, mark in enumerate(marks):
+            control.append(f"stop when time > {mark:.4f}n")
+            control.append(tran if index == 0 else "resume")
+            control.append(f"wrdata {name}.dat {probes}")
+            control.append("delete all")
+        control.append("resume" if marks.size else tran)
+        control = "\n".join(control)
+    else:
+        control = tran
     return f"""* loop {name}
 {spice.preamble(corner)}
 .include {spice.project_root() / 'circuits' / 'pll.sp'}
@@ -413,8 +430,8 @@ Xpll vdd 0 ref wide settle preset band0 band1 band2 band3 ratio0 ratio1
 
 .control
 listing expand
-tran {STEP_PS}p {stop_ns:.4f}n 0 {STEP_PS}p
-wrdata {name}.dat v(ref) v(xpll.fb) v(xpll.vint) v(xpll.vprop) v(xpll.vmid) v(clkout) v(xpll.vco_out) i(Vdd)
+{control}
+wrdata {name}.dat {probes}
 echo tarvik_run_complete
 .endc
 .end
@@ -892,8 +909,8 @@ def whole_run(corner, band, f_mid, ki):
         first = divided + STEP_FRACTION * TREF
     edges = reference_edges(first, int(WHOLE_STOP_NS * 1e-9 / TREF))
     name = "whole"
-    spice.run(transistor_deck(corner, name, band, state, edges, WHOLE_STOP_NS), name,
-              corner.directory / name)
+    spice.run(transistor_deck(corner, name, band, state, edges, WHOLE_STOP_NS,
+                              checkpoint_ns=WHOLE_WRITE_NS), name, corner.directory / name)
     time, waves = read_loop(corner, name)
     _, _, cycles, errors = errors_of(corner, time, waves)
     locked = measure.settled(errors, SETTLED_CYCLES, TOLERANCE)
