@@ -3,7 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import shutil
 import sys
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
@@ -36,6 +39,18 @@ def read_settling(path):
     if table.shape[0] < 2 or table.shape[1] < 2 or not np.all(np.isfinite(table[:, :2])):
         raise spice.SpiceError(f"the settling record {path} is empty or garbled")
     return table[:, 0] * 1e-9, table[:, 1] * 1e-12
+
+
+def read_settling_start(path):
+    """vint and vprop - vmid (V) of the settling run at its first reference
+    edge, before any pump pulse."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SpiceError(f"cannot read the settling record {path}: {error}")
+    if table.shape[0] < 1 or table.shape[1] < 4 or not np.all(np.isfinite(table[0, 2:4])):
+        raise spice.SpiceError(f"the settling record {path} holds no start of vint and vprop")
+    return float(table[0, 2]), float(table[0, 3])
 
 
 def step_figures(cycles, errors):
@@ -82,13 +97,17 @@ def cycle_difference_pct(model, transistor, advance):
 # ---------------------------------------------------------------------------
 # Model runs
 # ---------------------------------------------------------------------------
-def model_step(model, step, length, directory, name="model_step"):
+def model_step(model, step, length, directory, start=None, name="model_step"):
     """Per-cycle errors of the model after a reference lead of STEP periods,
     read as the bench reads a transistor run: divided edge less reference
-    edge at each reference edge."""
-    vint = agreement.vint_for(model, agreement.RATIO * deck.FREF)
+    edge at each reference edge. START holds vint and vprop - vmid (V), in
+    lock when None."""
+    if start is None:
+        vint, vprop = agreement.vint_for(model, agreement.RATIO * deck.FREF), None
+    else:
+        vint, vprop = start[0], agreement.vmid_of(model) + start[1]
     scenario = deck.Scenario(name=name, length=length, ratio=agreement.RATIO, band=0,
-                             prop_code=7, int_code=7, vint=vint, step=step,
+                             prop_code=7, int_code=7, vint=vint, vprop=vprop, step=step,
                              maxstep=agreement.MAXSTEP, sample=agreement.SAMPLE)
     spice.run(deck.deck(model, scenario), name, directory, extra_osdi=[deck.OSDI])
     time, (divphase, _, _, _) = spice.read_wrdata(f"{directory}/{name}.dat")
@@ -103,7 +122,7 @@ def model_advance(model, ref_edges, directory):
     ref_edges = np.asarray(ref_edges, dtype=float)
     edges = ref_edges - ref_edges[0] + deck.FIRST_EDGE * TREF
     vint = agreement.vint_for(model, agreement.RATIO * deck.FREF)
-    _, errors = agreement.edge_run(model, edges, vint, 0.5 * model.vdd, directory)
+    _, errors = agreement.edge_run(model, edges, vint, agreement.vmid_of(model), directory)
     return errors
 
 
@@ -118,15 +137,22 @@ def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors):
     model = agreement.point_model(corner, f_mid, kp, ki)
     pumps = model.pumps
     log(f"agreement: model at {f_mid * 1e-9:.4f} GHz, Kp {kp * 1e-9:.3f} GHz/V, Ki "
-        f"{ki * 1e-9:.3f} GHz/V; pumps at code 7 up/down prop "
+        f"{ki * 1e-9:.3f} GHz/V, vmid {agreement.vmid_of(model):.6f} V; pumps at code 7 "
+        f"up/down prop "
         f"{pumps.prop_up[7] * 1e6:.2f}/{pumps.prop_down[7] * 1e6:.2f} uA, int "
         f"{pumps.int_up[7] * 1e6:.2f}/{pumps.int_down[7] * 1e6:.2f} uA, R {pumps.r:.0f} ohm, "
         f"Cp {pumps.cp * 1e15:.1f} fF, Cint {pumps.cint * 1e12:.3f} pF")
 
-    cycles, errors = read_settling(corner.directory / "lock_transient.csv")
+    # The settling run sets vint and vprop from vdd/2, while its ring reads
+    # them against the bias block's vmid, so it starts off the target
+    # frequency (2 MHz low at ss). The model starts from the same voltages
+    # against its own measured vmid, so that both meet the same error.
+    record = corner.directory / "lock_transient.csv"
+    cycles, errors = read_settling(record)
+    start = read_settling_start(record)
     settled = step_figures(cycles, errors)
     model_cycles, model_errors = model_step(model, STEP_FRACTION, STEP_LENGTH,
-                                            corner.directory / "model_step")
+                                            corner.directory / "model_step", start)
     modelled = step_figures(model_cycles, model_errors)
     peak = agreement.difference_pct(modelled["overshoot"], settled["overshoot"])
     settling = agreement.difference_pct(modelled["settling"], settled["settling"])
@@ -177,9 +203,28 @@ def whole(corner, f_mid, kp, ki, record, step, length):
           f"{agreement.difference_pct(found['model'][1], found['transistor'][1]):.1f} %")
 
 
+# ---------------------------------------------------------------------------
+# Figures again from a finished loop bench run
+# ---------------------------------------------------------------------------
+def rerun(corner, f_mid, kp, ki, run):
+    """The loop bench's three agreement figures from its run folder RUN:
+    the settling record and the ten-cycle transistor run are read, and the
+    model's side is run again here."""
+    from benches import loop
+    run = Path(run)
+    shutil.copy(run / "lock_transient.csv", corner.directory / "lock_transient.csv")
+    recorded = replace(corner, directory=run)
+    time, waves = loop.read_loop(recorded, "transistor")
+    _, _, edges, errors = loop.errors_of(recorded, time, waves)
+    for name, value in figures(corner, f_mid, kp, ki, edges, errors).items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", help="whole-run record: time_ns phase_error_ps")
+    parser.add_argument("record", nargs="?", help="whole-run record: time_ns phase_error_ps")
+    parser.add_argument("--loop-run", metavar="DIR",
+                        help="loop bench run folder whose agreement figures are made again")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--f-mid", type=float, required=True, help="GHz at vmid")
     parser.add_argument("--kp", type=float, required=True, help="GHz/V")
@@ -187,9 +232,14 @@ def main():
     parser.add_argument("--step", type=float, default=-STEP_FRACTION)
     parser.add_argument("--length", type=float, default=300e-9)
     arguments = parser.parse_args()
+    if (arguments.record is None) == (arguments.loop_run is None):
+        parser.error("give either a whole-run record or --loop-run")
     corner = spice.standalone_corner(arguments.corner, "build/loop_agreement")
-    whole(corner, arguments.f_mid * 1e9, arguments.kp * 1e9, arguments.ki * 1e9,
-          arguments.record, arguments.step, arguments.length)
+    gains = (arguments.f_mid * 1e9, arguments.kp * 1e9, arguments.ki * 1e9)
+    if arguments.loop_run:
+        rerun(corner, *gains, arguments.loop_run)
+    else:
+        whole(corner, *gains, arguments.record, arguments.step, arguments.length)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ from model import deck, fit
 from tarvik import measure, spice
 
 RATIO = 16
+CODE = 7
 MAXSTEP = 20e-12
 SAMPLE = 0.1e-9
 
@@ -20,9 +21,10 @@ SAMPLE = 0.1e-9
 def point_model(corner, f_mid, kp, ki, blocks=None):
     """The model at one fitted operating point: band 0 is the ring at vint
     = vmid with the gains Kp and Ki (Hz, Hz/V), at N = 16, with the pumps,
-    filters and taps measured at CORNER unless BLOCKS is given."""
+    filters, taps and the bias block's vmid measured at CORNER unless BLOCKS
+    is given."""
     if blocks is None:
-        blocks = fit.measure_blocks(corner, codes=(0, 7))
+        blocks = fit.measure_blocks(corner, codes=(0, CODE))
     model = deck.nominal(name=corner.name, vdd=corner.vdd, temp=corner.temp)
     curves = list(model.ring.curves)
     curves[0] = (f_mid, ki, 0.0, 0.0)
@@ -30,25 +32,30 @@ def point_model(corner, f_mid, kp, ki, blocks=None):
     pumps = deck.Pumps(prop_up=blocks.prop_up, prop_down=blocks.prop_down,
                        int_up=blocks.int_up, int_down=blocks.int_down, r=blocks.r,
                        cp=blocks.cp, cint=blocks.cint)
-    return replace(model, ring=ring, pumps=pumps,
+    return replace(model, ring=ring, pumps=pumps, vmid=blocks.vmid[CODE],
                    window=deck.Window(search=blocks.search, lock=blocks.lock))
 
 
+def vmid_of(model):
+    return 0.5 * model.vdd if model.vmid is None else model.vmid
+
+
 def vint_for(model, target):
-    """vint that puts band 0 on TARGET."""
+    """vint that puts band 0 on TARGET, against the model's vmid."""
     f_mid, ki = model.ring.curves[0][:2]
-    return 0.5 * model.vdd + (target - f_mid) / ki
+    return vmid_of(model) + (target - f_mid) / ki
 
 
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def step_run(model, step, length, directory, vint=None, name="model_step"):
+def step_run(model, step, length, directory, vint=None, vprop=None, name="model_step"):
     """Phase error (s) against time after a reference lead of STEP periods,
-    read from the divided-phase state, N = 16, band 0, codes 7."""
+    read from the divided-phase state, N = 16, band 0, codes 7, started at
+    VINT and VPROP (in lock when None)."""
     vint = vint_for(model, RATIO * deck.FREF) if vint is None else vint
     scenario = deck.Scenario(name=name, length=length, ratio=RATIO, band=0, prop_code=7,
-                             int_code=7, vint=vint, step=step, maxstep=MAXSTEP,
+                             int_code=7, vint=vint, vprop=vprop, step=step, maxstep=MAXSTEP,
                              sample=SAMPLE)
     spice.run(deck.deck(model, scenario), name, directory, extra_osdi=[deck.OSDI])
     time, (divphase, _, _, _) = spice.read_wrdata(f"{directory}/{name}.dat")

@@ -115,6 +115,7 @@ class Model:
     pumps: Pumps
     window: Window
     measured_bands: tuple = tuple(range(BANDS))
+    vmid: float = None           # the bias block's, V; vdd/2 when None
 
 
 def nominal(name="nominal", vdd=0.7, temp=25.0, res_scale=1.0, cap_scale=1.0):
@@ -184,7 +185,7 @@ Tarvik behavioural loop {model_name}, {scenario}
 * ---------------------------------------------------------------------------
 
 Vdd     vdd     0  {vdd:.4f}
-Vmid    vmid    0  {vmid:.5f}
+Vmid    vmid    0  {vmid:.6f}
 Vtemp   temp    0  {temp_source}
 Vstart  starta  0  PWL(0 {vdd:.4f} 20p {vdd:.4f} 21p 0)
 Vref    refa    0  {reference}
@@ -343,7 +344,7 @@ def deck(model, scenario):
     if not 0 <= scenario.band < BANDS:
         raise SpiceError(f"band {scenario.band} is not 0 to 15")
     vdd = model.vdd
-    vmid = 0.5 * vdd
+    vmid = 0.5 * vdd if model.vmid is None else model.vmid
     tedge = scenario.tedge
     tfall = tedge if scenario.tfall is None else scenario.tfall
     # The divided clock starts high, just after a rising edge, and rises next

@@ -23,6 +23,7 @@ GAIN_STEP      = 0.010          # V, either side of an operating point
 CODES          = (0, 3, 4, 5, 7)  # measured; the others are interpolated
 LOW_HERTZ      = 100e3          # filter resistance and Cint
 HIGH_HERTZ     = 30e6           # Cp, near the ripple pole
+VMID_SPREAD    = 0.02           # share of vdd that vmid may lie from vdd/2
 SLOW_GUESS     = 1.0            # of the band plan at the lowest level
 SLOW_RETRY     = 0.5
 CURVE_SPREAD   = 0.01           # worst cubic residual, share of the band's frequency
@@ -56,6 +57,13 @@ def blocks_deck(corner, codes):
         bits = [((code >> k) & 1) * vdd for k in range(3)]
         points += [f"alter Vpc{k} {bit:.4f}" for k, bit in enumerate(bits)]
         points += [f"alter Vic{k} {bit:.4f}" for k, bit in enumerate(bits)]
+        points.append(f"""alter Vup  0
+alter Vupb {vdd:.4f}
+alter Vdn  0
+alter Vdnb {vdd:.4f}
+op
+let vmid_idle_c{code} = v(vmid)
+print vmid_idle_c{code}""")
         for state, (up, down) in pump.STATES.items():
             points.append(f"""alter Vup  {up * vdd:.4f}
 alter Vupb {(1 - up) * vdd:.4f}
@@ -149,6 +157,7 @@ class Blocks:
     prop_down: list
     int_up: list
     int_down: list
+    vmid: list = None             # idle, by code
 
 
 def filter_parts(low_re, high_im, int_low_im):
@@ -163,15 +172,31 @@ def filter_parts(low_re, high_im, int_low_im):
             int_low_im / (2 * np.pi * LOW_HERTZ))
 
 
+def idle_vmid(levels, codes, vdd):
+    """vmid of the bias block with both pumps idle, by code (the others
+    interpolated). The steering switches return the idle currents to vmid,
+    so their mismatch moves it with the code. Every level must lie within
+    VMID_SPREAD of vdd/2."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size != len(codes) or levels.size == 0:
+        raise spice.SpiceError(f"{levels.size} vmid levels for codes {list(codes)}")
+    if not (np.all(np.isfinite(levels))
+            and np.all(np.abs(levels - 0.5 * vdd) <= VMID_SPREAD * vdd)):
+        raise spice.SpiceError(f"vmid {levels} V lies more than {100 * VMID_SPREAD:g} % of "
+                               f"vdd from vdd/2 = {0.5 * vdd:.4f} V")
+    return [float(np.interp(code, codes, levels)) for code in range(8)]
+
+
 def measure_blocks(corner, codes=CODES):
-    """Window taps, filter parts and pump currents of CODES (the others
-    interpolated) at CORNER."""
+    """Window taps, filter parts, pump currents and idle vmid of CODES (the
+    others interpolated) at CORNER."""
     directory = corner.directory / "blocks"
     text = spice.run(blocks_deck(corner, codes), "blocks", directory)
     text += spice.run(filters_deck(corner), "filters", corner.directory / "filters")
     found = spice.values(text)
     needed = ["search_high", "search_low", "lock_high", "lock_low", "prop_low_re",
               "prop_high_im", "int_low_im"]
+    needed += [f"vmid_idle_c{code}" for code in codes]
     needed += [f"{kind}_{state}_c{code}" for kind in ("prop", "int", "vmid")
                for state in pump.STATES for code in codes]
     missing = [name for name in needed if name not in found]
@@ -197,14 +222,17 @@ def measure_blocks(corner, codes=CODES):
     blocks = Blocks(search=(found["search_low"], found["search_high"]),
                     lock=(found["lock_low"], found["lock_high"]), r=r, cp=cp, cint=cint,
                     prop_up=currents[("prop", "up")], prop_down=currents[("prop", "down")],
-                    int_up=currents[("int", "up")], int_down=currents[("int", "down")])
+                    int_up=currents[("int", "up")], int_down=currents[("int", "down")],
+                    vmid=idle_vmid([found[f"vmid_idle_c{code}"] for code in codes], codes,
+                                   corner.vdd))
     log(f"blocks: search window {blocks.search[0]:.4f} to {blocks.search[1]:.4f} V, lock "
         f"window {blocks.lock[0]:.4f} to {blocks.lock[1]:.4f} V, R {r / 1e3:.3f} kohm, "
         f"Cp {cp * 1e15:.1f} fF, Cint {cint * 1e12:.3f} pF")
     for code in range(8):
         log(f"  code {code}{'' if code in codes else ' (interpolated)'}: prop up "
             f"{blocks.prop_up[code] * 1e6:6.2f} down {blocks.prop_down[code] * 1e6:6.2f} uA, "
-            f"int up {blocks.int_up[code] * 1e6:5.3f} down {blocks.int_down[code] * 1e6:5.3f} uA")
+            f"int up {blocks.int_up[code] * 1e6:5.3f} down {blocks.int_down[code] * 1e6:5.3f} uA, "
+            f"vmid {blocks.vmid[code]:.6f} V")
     return blocks
 
 

@@ -2,10 +2,13 @@
 # test_agreement.py  Measures of the model-against-transistor comparison
 # ---------------------------------------------------------------------------
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
-from model import agreement
+from model import agreement, deck, fit
+from tarvik import spice
 from tarvik.spice import SpiceError
 
 
@@ -50,3 +53,52 @@ def test_cycle_difference():
         agreement.cycle_difference_pct(model[:-1], reference, 1e-12)
     with pytest.raises(SpiceError):
         agreement.cycle_difference_pct(model, reference * 0, 1e-12)
+
+
+# ---------------------------------------------------------------------------
+# vmid of the bias block
+# ---------------------------------------------------------------------------
+def test_idle_vmid_by_code():
+    levels = fit.idle_vmid([0.332898, 0.332848], (0, 7), 0.665)
+    assert len(levels) == 8
+    assert levels[0] == pytest.approx(0.332898, abs=1e-9)
+    assert levels[7] == pytest.approx(0.332848, abs=1e-9)
+    assert levels[3] == pytest.approx(0.332898 - 3 / 7 * 50e-6, abs=1e-9)
+    rising = fit.idle_vmid([0.332848, 0.332898], (0, 7), 0.665)
+    assert rising[7] == pytest.approx(0.332898, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels", [[0.3329, np.nan], [0.3329], [0.3329, 0.35],
+                                    [0.3329, 0.5 * 0.3329]])
+def test_idle_vmid_refuses_garbled_levels(levels):
+    with pytest.raises(SpiceError):
+        fit.idle_vmid(levels, (0, 7), 0.665)
+
+
+def test_blocks_deck_reads_vmid_with_both_pumps_idle(tmp_path):
+    corner = spice.Corner(name="ss", process="ss", vdd=0.665, temp=125.0, res_scale=1.2,
+                          cap_scale=1.2, wire_scale=2.0, header=tmp_path / "header.spice",
+                          netlist=tmp_path / "cells.spice", directory=tmp_path)
+    text = fit.blocks_deck(corner, (0, 7))
+    idle = text.index("let vmid_idle_c7 = v(vmid)")
+    before = text[:idle].rsplit("alter Vpc0", 1)[1]
+    assert "alter Vpc2 0.6650" in before
+    assert "alter Vup  0\n" in before and "alter Vdn  0\n" in before
+    assert "alter Vupb 0.6650" in before and "alter Vdnb 0.6650" in before
+
+
+def test_model_runs_against_its_own_vmid():
+    model = replace(deck.nominal(vdd=0.665), vmid=0.332848)
+    curves = list(model.ring.curves)
+    curves[0] = (4.9473e9, 5.67e9, 0.0, 0.0)
+    model = replace(model, ring=replace(model.ring, curves=curves))
+    target = agreement.RATIO * deck.FREF
+    assert agreement.vint_for(model, target) == pytest.approx(
+        0.332848 + (5e9 - 4.9473e9) / 5.67e9, abs=1e-9)
+    text = deck.deck(model, deck.Scenario(name="step", length=1e-6, band=0))
+    assert "Vmid    vmid    0  0.332848" in text
+    assert ".ic v(vmid)=0.332848 v(vint)=0.332848 v(vprop)=0.332848" in text
+    ideal = replace(model, vmid=None)
+    assert agreement.vint_for(ideal, target) == pytest.approx(
+        0.3325 + (5e9 - 4.9473e9) / 5.67e9, abs=1e-9)
+    assert "Vmid    vmid    0  0.332500" in deck.deck(ideal, deck.Scenario(name="s", length=1e-6))

@@ -143,3 +143,25 @@ def test_missing_or_garbled_settling_record_fails(tmp_path):
     unfinished.write_text("1.0 318.2\n4.2 nan\n")
     with pytest.raises(SpiceError):
         loop_agreement.read_settling(unfinished)
+
+
+def test_settling_start_is_the_first_row(tmp_path):
+    path = tmp_path / "lock_transient.csv"
+    path.write_text("# time_ns phase_error_ps vint_v vprop_minus_vmid_v\n"
+                    "1.00044 319.63 0.341788 -0.000298737\n4.20044 308.179 0.341764 0.0169986\n")
+    vint, vprop = loop_agreement.read_settling_start(path)
+    assert vint == pytest.approx(0.341788, abs=1e-9)
+    assert vprop == pytest.approx(-0.000298737, abs=1e-12)
+
+
+def test_settling_start_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        loop_agreement.read_settling_start(tmp_path / "absent.csv")
+    two = tmp_path / "two.csv"
+    two.write_text("1.0 318.2\n4.2 286.7\n")
+    with pytest.raises(SpiceError):
+        loop_agreement.read_settling_start(two)
+    unfinished = tmp_path / "nan.csv"
+    unfinished.write_text("1.0 318.2 nan 0.0\n4.2 286.7 0.34 0.01\n")
+    with pytest.raises(SpiceError):
+        loop_agreement.read_settling_start(unfinished)
