@@ -129,12 +129,13 @@ def model_advance(model, ref_edges, directory):
 # ---------------------------------------------------------------------------
 # Figures of the loop bench
 # ---------------------------------------------------------------------------
-def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors):
+def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors, model=None):
     """The three agreement figures at CORNER: the model at the loop's own
     operating point (F_MID in Hz, KP and KI in Hz/V, measured in this run)
-    with pumps, filters and taps measured now, against the settling run's
-    record and the ten-cycle run's edges and errors."""
-    model = agreement.point_model(corner, f_mid, kp, ki)
+    with pumps, filters and taps measured now unless MODEL is given, against
+    the settling run's record and the ten-cycle run's edges and errors."""
+    if model is None:
+        model = agreement.point_model(corner, f_mid, kp, ki)
     pumps = model.pumps
     log(f"agreement: model at {f_mid * 1e-9:.4f} GHz, Kp {kp * 1e-9:.3f} GHz/V, Ki "
         f"{ki * 1e-9:.3f} GHz/V, vmid {agreement.vmid_of(model):.6f} V; pumps at code 7 "
@@ -206,18 +207,64 @@ def whole(corner, f_mid, kp, ki, record, step, length):
 # ---------------------------------------------------------------------------
 # Figures again from a finished loop bench run
 # ---------------------------------------------------------------------------
-def rerun(corner, f_mid, kp, ki, run):
+def rerun(corner, f_mid, kp, ki, run, charges=0):
     """The loop bench's three agreement figures from its run folder RUN:
     the settling record and the ten-cycle transistor run are read, and the
-    model's side is run again here."""
+    model's side is run again here. With CHARGES, the first CHARGES cycles
+    of both step runs are printed side by side."""
     from benches import loop
     run = Path(run)
     shutil.copy(run / "lock_transient.csv", corner.directory / "lock_transient.csv")
     recorded = replace(corner, directory=run)
     time, waves = loop.read_loop(recorded, "transistor")
     _, _, edges, errors = loop.errors_of(recorded, time, waves)
-    for name, value in figures(corner, f_mid, kp, ki, edges, errors).items():
+    model = agreement.point_model(corner, f_mid, kp, ki)
+    for name, value in figures(corner, f_mid, kp, ki, edges, errors, model).items():
         print(f"{name} = {value:.6g}")
+    if charges:
+        settling = loop.read_loop(recorded, "settle")
+        print_charges(corner, model, settling, charges)
+
+
+def print_charges(corner, model, settling, count):
+    """Per cycle, in both step runs: the error, and vint - vmid and each
+    pump's charge from half a period after one reference edge to half a
+    period after the next. A charge is given over the next pulse's width
+    times the current of the pulse's sign at code 7."""
+    from benches import loop
+    pumps = model.pumps
+    time, waves = settling
+    _, _, cycles, errors = loop.errors_of(corner, time, waves)
+    model_time, (divphase, model_vint, model_vprop, _) = spice.read_wrdata(
+        corner.directory / "model_step" / "model_step.dat")
+    first = (deck.FIRST_EDGE - STEP_FRACTION) * TREF
+    model_refs = first + TREF * np.arange(int((model_time[-1] - first) / TREF) + 1)
+    model_cycles, model_errors = measure.phase_error(model_refs,
+                                                     deck.fb_edges(model_time, divphase))
+    vmid = np.full_like(model_time, agreement.vmid_of(model))
+    count = min(count, errors.size - 1, model_errors.size - 1)
+    rows = []
+    for label, t, vint, vprop, mid, edges, width in (
+            ("transistor", time, waves["vint"], waves["vprop"], waves["vmid"], cycles, errors),
+            ("model", model_time, model_vint, model_vprop, vmid, model_cycles, model_errors)):
+        samples = edges[:count + 1] + 0.5 * TREF
+        integral, proportional = agreement.cycle_charges(t, vint, vprop, mid, samples,
+                                                         pumps.r, pumps.cp, pumps.cint)
+        pulse = width[1:count + 1]
+        up = pulse > 0
+        with np.errstate(divide="ignore", invalid="ignore"):
+            rows.append((width[:count],
+                         integral / (pulse * np.where(up, pumps.int_up[7], pumps.int_down[7])),
+                         proportional / (pulse * np.where(up, pumps.prop_up[7],
+                                                          pumps.prop_down[7])),
+                         np.interp(samples[:-1], t, vint - mid)))
+    print("cycle  error (ps)       int charge       prop charge      vint - vmid (mV)")
+    print("       trans   model    trans  model     trans  model     trans   model")
+    for k in range(count):
+        (e_t, i_t, p_t, x_t), (e_m, i_m, p_m, x_m) = ((row[0][k], row[1][k], row[2][k],
+                                                       row[3][k]) for row in rows)
+        print(f"{k:5d}  {e_t * 1e12:7.2f} {e_m * 1e12:7.2f}  {i_t:6.3f} {i_m:6.3f}    "
+              f"{p_t:6.3f} {p_m:6.3f}    {x_t * 1e3:7.3f} {x_m * 1e3:7.3f}")
 
 
 def main():
@@ -225,6 +272,8 @@ def main():
     parser.add_argument("record", nargs="?", help="whole-run record: time_ns phase_error_ps")
     parser.add_argument("--loop-run", metavar="DIR",
                         help="loop bench run folder whose agreement figures are made again")
+    parser.add_argument("--charges", type=int, default=0, metavar="CYCLES",
+                        help="with --loop-run, print each pump's charge of the first CYCLES")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--f-mid", type=float, required=True, help="GHz at vmid")
     parser.add_argument("--kp", type=float, required=True, help="GHz/V")
@@ -237,7 +286,7 @@ def main():
     corner = spice.standalone_corner(arguments.corner, "build/loop_agreement")
     gains = (arguments.f_mid * 1e9, arguments.kp * 1e9, arguments.ki * 1e9)
     if arguments.loop_run:
-        rerun(corner, *gains, arguments.loop_run)
+        rerun(corner, *gains, arguments.loop_run, arguments.charges)
     else:
         whole(corner, *gains, arguments.record, arguments.step, arguments.length)
 

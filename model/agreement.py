@@ -129,3 +129,25 @@ def cycle_difference_pct(model, reference, floor):
     if scale <= floor:
         raise spice.SpiceError("the reference record does not move past its floor")
     return float(100 * np.max(np.abs(model - reference)) / scale)
+
+
+def cycle_charges(time, vint, vprop, vmid, samples, r, cp, cint):
+    """Charge (C) that each pump puts on its filter between consecutive
+    SAMPLES: the integral pump's from the change of vint - vmid on CINT, the
+    proportional pump's from the change of vprop - vmid on CP and the
+    current through R over the same time."""
+    try:
+        time, integral = measure._waveform(time, np.asarray(vint) - np.asarray(vmid))
+        _, proportional = measure._waveform(time, np.asarray(vprop) - np.asarray(vmid))
+        samples = measure._increasing(samples, "samples")
+    except ValueError as error:
+        raise spice.SpiceError(f"pump charges: {error}")
+    if samples.size < 2 or samples[0] < time[0] or samples[-1] > time[-1]:
+        raise spice.SpiceError("pump charges need two or more samples inside the waveform")
+    if not all(np.isfinite(value) and value > 0 for value in (r, cp, cint)):
+        raise spice.SpiceError(f"filter parts R {r}, Cp {cp}, Cint {cint} must be positive")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * np.diff(time)
+                                            * (proportional[1:] + proportional[:-1]))])
+    leak = np.diff(np.interp(samples, time, area)) / r
+    return (cint * np.diff(np.interp(samples, time, integral)),
+            cp * np.diff(np.interp(samples, time, proportional)) + leak)

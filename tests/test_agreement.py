@@ -102,3 +102,48 @@ def test_model_runs_against_its_own_vmid():
     assert agreement.vint_for(ideal, target) == pytest.approx(
         0.3325 + (5e9 - 4.9473e9) / 5.67e9, abs=1e-9)
     assert "Vmid    vmid    0  0.332500" in deck.deck(ideal, deck.Scenario(name="s", length=1e-6))
+
+
+# ---------------------------------------------------------------------------
+# Pump charge per cycle
+# ---------------------------------------------------------------------------
+def filter_waves(pulses, r=14.4e3, cp=446.6e-15, cint=9e-12):
+    """vint and vprop of both filters driven by current PULSES (start s,
+    width s, amperes), the same current in both pumps, on a 0.1 ps grid."""
+    time = np.arange(0, 12e-9, 0.1e-12)
+    current = np.zeros_like(time)
+    for start, width, amperes in pulses:
+        current[(time >= start) & (time < start + width)] += amperes
+    vint = np.concatenate([[0.0], np.cumsum(current[:-1] * np.diff(time))]) / cint
+    vprop = np.zeros_like(time)
+    for k in range(1, time.size):
+        step = time[k] - time[k - 1]
+        vprop[k] = vprop[k - 1] + step * (current[k - 1] - vprop[k - 1] / r) / cp
+    vmid = np.full_like(time, 0.3325)
+    return time, vint + 0.342, vprop + 0.3325, vmid
+
+
+def test_cycle_charges_of_known_pulses():
+    pulses = [(1e-9, 300e-12, 40e-6), (4.2e-9, 100e-12, -40e-6)]
+    time, vint, vprop, vmid = filter_waves(pulses)
+    integral, proportional = agreement.cycle_charges(
+        time, vint, vprop, vmid, [0.5e-9, 3.0e-9, 6.0e-9, 11e-9], 14.4e3, 446.6e-15, 9e-12)
+    assert integral == pytest.approx([12e-15, -4e-15, 0.0], abs=0.02e-15)
+    assert proportional == pytest.approx([12e-15, -4e-15, 0.0], abs=0.1e-15)
+
+
+def test_cycle_charges_refuse_garbled_input():
+    time, vint, vprop, vmid = filter_waves([(1e-9, 300e-12, 40e-6)])
+    samples = [0.5e-9, 3.0e-9, 6.0e-9]
+    parts = (14.4e3, 446.6e-15, 9e-12)
+    bad_vint = vint.copy()
+    bad_vint[100] = np.nan
+    for arguments in ((time, bad_vint, vprop, vmid, samples),
+                      (time, vint[:-1], vprop, vmid, samples),
+                      (time, vint, vprop, vmid, [3.0e-9, 0.5e-9]),
+                      (time, vint, vprop, vmid, [0.5e-9, 13e-9]),
+                      (time, vint, vprop, vmid, [0.5e-9])):
+        with pytest.raises(SpiceError):
+            agreement.cycle_charges(*arguments, *parts)
+    with pytest.raises(SpiceError):
+        agreement.cycle_charges(time, vint, vprop, vmid, samples, 0.0, 446.6e-15, 9e-12)
