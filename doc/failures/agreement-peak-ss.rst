@@ -34,7 +34,8 @@ Attempts
 2. The settling run (ss record) and the model's step run were compared cycle
    by cycle: the charge of each pump in each cycle, from vint - vmid and from
    vprop - vmid with the filter's own R and Cp, against the pulse width times
-   the pump current at vdd/2. During the 16 cycles of long up pulses the
+   the pump current at vdd/2 (python -m benches.loop_agreement --loop-run
+   prints them with --charges). During the 16 cycles of long up pulses the
    integral pump gave 1.00 to 1.03 of that charge in the settling run and
    1.00 in the model, the proportional pump 0.97 against 0.98 to 0.99. Pump
    currents, pulse charge, detector delays and net capacitances therefore
@@ -77,6 +78,28 @@ lock, puts the model's vint and vprop in lock against the measured vmid.
 
 What remains is smaller. During the overshoot the integral pump of the
 settling run gives about 5 % more charge per down pulse than the down
-current times the pulse width, and the model does not. The settling run
-itself was not changed. Started from the bias block's vmid, it would be a
-phase step alone.
+current times the pulse width, and the model does not. A run of the
+detector and both pumps alone at ss, with vint held at 0.3422 V and vprop
+on vmid (python -m benches.pulse_charge --corner ss --vint 0.3422), shows
+where it comes from. Each exclusive pulse of 20 to 80 ps carries a fixed
+charge beyond the pump current times the fb delay, in the pulse's own
+direction. The table gives that excess at code 7.
+
+================  ===================  =======================
+fb delay (ps)     Integral pump (aC)   Proportional pump (aC)
+================  ===================  =======================
++320 (up)         +0.5                 +20.1
++40 (up)          +5.2                 -7.1
+0                 -0.9                 -56.6
+-40 (down)        -8.7                 -147.3
+-80 (down)        -8.4                 -160.4
+================  ===================  =======================
+
+The proportional pump's -56.6 aC at zero delay is its mismatch of 1.46 uA
+through the reset pulse, which the model holds too. The rest amounts to
+about 1 ps of pulse width on up pulses and 2 ps on down pulses, and it
+explains why the model still overshoots by about 0.5 ps more. It is left
+out of the model, because the overshoot already agrees within 2 %.
+
+The settling run itself was not changed. Started from the bias block's
+vmid, it would be a phase step alone.
