@@ -97,9 +97,10 @@ fb delay (ps)     Integral pump (aC)   Proportional pump (aC)
 
 The proportional pump's -56.6 aC at zero delay is its mismatch of 1.46 uA
 through the reset pulse, which the model holds too. The rest amounts to
-about 1 ps of pulse width on up pulses and 2 ps on down pulses, and it
-explains why the model still overshoots by about 0.5 ps more. It is left
-out of the model, because the overshoot already agrees within 2 %.
+about 1 ps of pulse width on up pulses and 2 ps on down pulses. The extra
+down charge fits the model's overshoot being still 0.5 ps larger at ss, but
+that was not tested. It is left out of the model, because the overshoot
+already agrees within 2 %.
 
 The settling run itself was not changed. Started from the bias block's
 vmid, it would be a phase step alone.
