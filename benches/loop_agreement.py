@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import agreement, deck, fit
+from model import agreement, deck
 from tarvik import measure, spice
 
 TREF            = 1.0 / deck.FREF
@@ -244,9 +244,9 @@ def print_charges(corner, model, settling, count):
     vmid = np.full_like(model_time, agreement.vmid_of(model))
     count = min(count, errors.size - 1, model_errors.size - 1)
     rows = []
-    for label, t, vint, vprop, mid, edges, width in (
-            ("transistor", time, waves["vint"], waves["vprop"], waves["vmid"], cycles, errors),
-            ("model", model_time, model_vint, model_vprop, vmid, model_cycles, model_errors)):
+    for t, vint, vprop, mid, edges, width in (
+            (time, waves["vint"], waves["vprop"], waves["vmid"], cycles, errors),
+            (model_time, model_vint, model_vprop, vmid, model_cycles, model_errors)):
         samples = edges[:count + 1] + 0.5 * TREF
         integral, proportional = agreement.cycle_charges(t, vint, vprop, mid, samples,
                                                          pumps.r, pumps.cp, pumps.cint)

@@ -136,14 +136,18 @@ def cycle_charges(time, vint, vprop, vmid, samples, r, cp, cint):
     SAMPLES: the integral pump's from the change of vint - vmid on CINT, the
     proportional pump's from the change of vprop - vmid on CP and the
     current through R over the same time."""
-    try:
-        time, integral = measure._waveform(time, np.asarray(vint) - np.asarray(vmid))
-        _, proportional = measure._waveform(time, np.asarray(vprop) - np.asarray(vmid))
-        samples = measure._increasing(samples, "samples")
-    except ValueError as error:
-        raise spice.SpiceError(f"pump charges: {error}")
+    arrays = [np.asarray(values, dtype=float) for values in (time, vint, vprop, vmid)]
+    if any(array.ndim != 1 or array.shape != arrays[0].shape for array in arrays):
+        raise spice.SpiceError("pump charges need matching waveforms")
+    time, vint, vprop, vmid = arrays
+    samples = np.asarray(samples, dtype=float)
+    if not all(np.all(np.isfinite(array)) for array in arrays + [samples]):
+        raise spice.SpiceError("a waveform or sample point of the pump charges is not finite")
+    if time.size < 2 or np.any(np.diff(time) <= 0) or np.any(np.diff(samples) <= 0):
+        raise spice.SpiceError("pump charges need rising time and sample points")
     if samples.size < 2 or samples[0] < time[0] or samples[-1] > time[-1]:
         raise spice.SpiceError("pump charges need two or more samples inside the waveform")
+    integral, proportional = vint - vmid, vprop - vmid
     if not all(np.isfinite(value) and value > 0 for value in (r, cp, cint)):
         raise spice.SpiceError(f"filter parts R {r}, Cp {cp}, Cint {cint} must be positive")
     area = np.concatenate([[0.0], np.cumsum(0.5 * np.diff(time)
