@@ -22,12 +22,14 @@ from tarvik.spice import (SpiceError, corner_from_env, emit, preamble,
 RATIOS       = {0b00: 8, 0b01: 10, 0b10: 12, 0b11: 16}
 CHECK_GHZ    = 5.0
 SWEEP_GHZ    = (20.0, 18.0, 16.0, 14.0, 12.0, 10.0, 8.0, 6.0)
-STEPS        = 50                        # time steps per input period
+STEPS        = 32                        # time steps per input period, at least
 MAX_STEPS    = (1.5e-12, 1e-12)          # tried in turn, see simulate
 RAMP         = 100e-12                   # supply ramp
 CLOCK_START  = 200e-12
 EDGE         = 15e-12                    # source edges, clock and ratio pins
 PERIOD_TOL   = 0.25                      # of an input period
+OUTBUF_START = 4                         # input periods before the outbuf window
+OUTBUF_SPAN  = 10                        # even, div2 loads alternate cycles unequally
 SHORTEST     = 1.5                       # least pulse at fb, in input periods
 LOAD_CELL    = "INVx8_ASAP7_75t_L"
 LOAD_COUNT   = 4
@@ -347,22 +349,28 @@ def count_run(corner, frequency, code, log):
 
 
 def counts_at(corner, frequency, pool, log):
-    """True when every ratio counts right at FREQUENCY."""
-    futures = {code: pool.submit(count_run, corner, frequency, code, log)
-               for code in RATIOS}
+    """True when every ratio counts right at FREQUENCY. The shortest ratio
+    runs first and alone, so that a frequency at which it fails costs one
+    run rather than four."""
+    codes = sorted(RATIOS, key=RATIOS.get)
     passed = True
-    for code, future in futures.items():
-        ok = future.result()
-        print(f"{frequency / 1e9:g} GHz, N = {RATIOS[code]}: "
-              f"{'counts' if ok else 'fails'}", file=log)
-        passed &= ok
+    for batch in (codes[:1], codes[1:]):
+        futures = {code: pool.submit(count_run, corner, frequency, code, log)
+                   for code in batch}
+        for code, future in futures.items():
+            ok = future.result()
+            print(f"{frequency / 1e9:g} GHz, N = {RATIOS[code]}: "
+                  f"{'counts' if ok else 'fails'}", file=log)
+            passed &= ok
+        if not passed:
+            break
     return passed
 
 
 def outbuf_run(corner, log):
     frequency = CHECK_GHZ * 1e9
     period = 1.0 / frequency
-    stop = CLOCK_START + 30 * period
+    stop = CLOCK_START + (OUTBUF_START + OUTBUF_SPAN) * period
     directory = corner.directory / "outbuf"
     load = kit_cell(LOAD_CELL, directory)
     simulate(lambda max_step: outbuf_deck(corner, frequency, stop, load, max_step),
@@ -370,13 +378,13 @@ def outbuf_run(corner, log):
 
     level = corner.vdd / 2
     time, (vco, clkout, current) = waveform(directory / "wave.txt")
-    start = CLOCK_START + 10 * period
+    start = CLOCK_START + OUTBUF_START * period
     edges = clock_edges(time, vco, level, frequency, start, stop)
     duty = measure.duty_pct(time, clkout, level, start=start)
     out_rises = measure.crossings(time, clkout, level, "rise")
     out_rises = out_rises[out_rises > start]
     delay = trigger_delay(out_rises, edges)
-    if len(delay) < 10:
+    if len(delay) < OUTBUF_SPAN - 1:
         raise SpiceError(f"clkout made {len(delay)} rising edges after {start:.3g} s")
     power = measure.power_mw(time, current, corner.vdd, out_rises[0], out_rises[-1])
     return duty, float(np.mean(delay)), power
