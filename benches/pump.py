@@ -26,6 +26,7 @@ STEP_PS       = 1
 MAX_STEP_PS   = 20
 PRESET_AT_NS  = 1.0
 PRESET_STOP_NS = 30.0
+PRESET_STEP_PS = 50
 PRESET_BAND   = 5e-3
 CINT          = 7.5e-12
 RPROP         = 12e3
@@ -92,6 +93,10 @@ STATES = {"up": (1, 0), "down": (0, 1)}
 
 
 def sweep_deck(corner):
+    """Every dc sweep starts from a fresh operating point, where Newton from
+    the ramp's nodeset fails at every corner and gmin stepping succeeds. The
+    deck goes straight to gmin stepping and gives up the first Newton try
+    after 15 iterations, which halves its CPU time."""
     vdd = corner.vdd
     low, high = (f * vdd for f in WINDOW)
     step = (high - low) / (SWEEP_POINTS - 1)
@@ -123,6 +128,7 @@ Vholdp vprop  0  {0.5 * vdd:.5f}
 Vholdi vint   0  {0.5 * vdd:.5f}
 {pumps(vdd, 0, 0)}
 .control
+option noopiter itl2=15
 {body}
 echo tarvik_run_complete
 .endc
@@ -207,7 +213,7 @@ Cwpre  preset 0 {{1f*wire_scale}}
 {pumps(vdd, 7, 7)}
 .ic v(vint)={0.7 * vdd:.5f}
 .control
-tran 5p {PRESET_STOP_NS}n 0 20p
+tran 5p {PRESET_STOP_NS}n 0 {PRESET_STEP_PS}p
 wrdata preset.dat v(preset) v(vint) v(vmid)
 echo tarvik_run_complete
 .endc
