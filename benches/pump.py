@@ -95,8 +95,10 @@ STATES = {"up": (1, 0), "down": (0, 1)}
 def sweep_deck(corner):
     """Every dc sweep starts from a fresh operating point, where Newton from
     the ramp's nodeset fails at every corner and gmin stepping succeeds. The
-    deck goes straight to gmin stepping and gives up the first Newton try
-    after 15 iterations, which halves its CPU time."""
+    deck therefore skips the direct Newton try of the operating point and
+    bounds the first try at each point to 20 iterations (itl2). The later
+    points converge within 8, and at a bound of 5 every one of them fell
+    back to gmin stepping."""
     vdd = corner.vdd
     low, high = (f * vdd for f in WINDOW)
     step = (high - low) / (SWEEP_POINTS - 1)
@@ -128,7 +130,7 @@ Vholdp vprop  0  {0.5 * vdd:.5f}
 Vholdi vint   0  {0.5 * vdd:.5f}
 {pumps(vdd, 0, 0)}
 .control
-option noopiter itl2=15
+option noopiter itl2=20
 {body}
 echo tarvik_run_complete
 .endc
