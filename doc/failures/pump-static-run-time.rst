@@ -6,7 +6,7 @@ Cause
 After the current sweeps and the preset run were made cheaper, the six
 static-offset decks and the eight supply ramps still take about 90 % of the
 pump bench's ngspice CPU, and the bench stays above 100 s a corner at tt
-and ff. Three ways to cut them were tried against the figures, taking
+and ff. Four ways to cut them were tried against the figures, taking
 0.01 ps for the static error, 0.1 ps for the reset pulse and skew and 0.1 %
 for the charge gain as their resolution.
 
@@ -28,6 +28,12 @@ A 2 ns instead of 0.5 ns maximum step on the ramp cut its CPU by about
 18 % at ff. The ramp's last point moved by up to 0.46 mV on a node inside
 the detector, and at ff, code 7, 0.7 vdd the reset pulse by 0.014 ps, the
 offset by 0.003 ps and the charges by up to 0.14 aC.
+
+Dropping the settling cycle, with the first reference edge at 1.2 ns so
+that the first window still opens after the start, moved the offset at tt,
+code 3, 0.7 vdd from 1.96 to 2.22 ps and the reset pulse from 33.8 to
+35.7 ps. The first pulse after the start is not yet that of the steady
+state.
 
 Fix
 ---
