@@ -37,6 +37,16 @@ LONGEST_STEP   = 8.0           # ps
 SLOW_SHARE     = 0.8           # slowest expected share of the band plan
 FAST_SHARE     = 1.0           # fastest expected share of the band plan
 
+SEED_BAND      = 8             # band of the seed operating point
+SEED_LEVEL     = 0.5           # fraction of vdd
+UNSEEDED       = ("xvco.xb",)  # band units, whose nodes differ from band to band
+START_PERIODS  = 1.0           # periods from a start to the first measured crossing
+NEIGHBOUR_SHARE = 0.93         # of a rate scaled from the same band's vmid reading
+OTHER_SHARE    = 0.9           # of a rate taken from the other temperature's readings
+ENDING_SHARE   = 1.03          # spare time after the last measured crossing
+RETRIES        = 2
+RETRY_STRETCH  = 1.6
+
 
 def log(text):
     print(text, file=sys.stderr)
@@ -193,6 +203,198 @@ def simulate(corner, runs):
 
 
 # ---------------------------------------------------------------------------
+# Restarted windows
+# ---------------------------------------------------------------------------
+# Every window below starts the ring afresh from its own operating point, so
+# it needs no settling after a step of vint or vprop. The period that ends on
+# the second rising edge runs fast by up to 0.3 %, so the readings begin at
+# the first crossing after the first rising edge, about START_PERIODS in.
+# Each operating point starts from a nodeset, the initial solution of one
+# band at the same temperature, which takes it from about 800 Newton
+# iterations to about 50. The band units are left out of the nodeset,
+# because their nodes move with the band and a nodeset that holds them fails
+# to converge. The windows keep the time step of the stepped runs above.
+
+def window_stop_ns(rate_ghz, periods):
+    """Length of a restarted window that measures PERIODS at RATE_GHZ."""
+    return ENDING_SHARE * (START_PERIODS + periods) / rate_ghz
+
+
+def step_ps_for(fastest_ghz):
+    return min(LONGEST_STEP, 1e3 / (FAST_SHARE * fastest_ghz * STEPS))
+
+
+def circuit_text(corner, band, temp, nodeset):
+    bits = [(band >> k) & 1 for k in range(4)]
+    band_sources = "\n".join(
+        f"Vband{k}   band{k}  0  {bit * corner.vdd:.4f}" for k, bit in enumerate(bits))
+    seeds = sorted(nodeset.items())
+    nodeset_text = "\n".join(
+        ("+ " if k else ".nodeset ") + " ".join(f"v({node})={volts:.9g}"
+                                                 for node, volts in seeds[k:k + 6])
+        for k in range(0, len(seeds), 6))
+    return f"""{spice.preamble(corner, temp)}
+* ---------------------------------------------------------------------------
+* Supplies and blocks
+* ---------------------------------------------------------------------------
+Vbias    vdd_bias 0  {corner.vdd:.4f}
+Vring    vdd_vco  0  {corner.vdd:.4f}
+Vwide    wide     0  0
+Xbias    vdd_bias 0 wide nbias pbias nref vmid vth_high vth_low bias
+Xvco     vdd_vco 0 nref settle vprop vint vmid band0 band1 band2 band3 out vco
+
+* ---------------------------------------------------------------------------
+* Controls
+* ---------------------------------------------------------------------------
+Vsettle  settle   0  {corner.vdd:.4f}
+{band_sources}
+Vint     vint     0  {SEED_LEVEL * corner.vdd:.6f}
+Vprop    vprop    vmid 0
+
+* ---------------------------------------------------------------------------
+* Loads
+* ---------------------------------------------------------------------------
+Cdiv     out      0  1f
+Cwout    out      0  {{2f*wire_scale}}
+Cwnref   nref     0  {{2f*wire_scale}}
+Cwvmid   vmid     0  {{2f*wire_scale}}
+Cwnbias  nbias    0  {{2f*wire_scale}}
+Cwpbias  pbias    0  {{2f*wire_scale}}
+Cwthhi   vth_high 0  {{2f*wire_scale}}
+Cwthlo   vth_low  0  {{2f*wire_scale}}
+Cwvint   vint     0  {{1f*wire_scale}}
+Cwvprop  vprop    0  {{1f*wire_scale}}
+
+* The ring sits at its metastable point after the operating point, so one
+* node is held low there to start it.
+.ic v(xvco.ring1)=0
+{nodeset_text}
+"""
+
+
+def seed_deck(corner, name, temp):
+    return f"""* vco_range {name}
+{circuit_text(corner, SEED_BAND, temp, {})}
+.control
+tran 1p 1p 0 1p
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+
+def seed_solution(log):
+    """Node voltages of the initial transient solution in an ngspice log."""
+    if "Initial Transient Solution" not in log:
+        raise spice.SpiceError("the seed run printed no initial solution")
+    table = log.split("Initial Transient Solution", 1)[1]
+    found = {}
+    for line in table.splitlines():
+        words = line.split()
+        if len(words) != 2 or "#" in words[0]:
+            if found and not words:
+                break
+            continue
+        try:
+            found[words[0].lower()] = float(words[1])
+        except ValueError:
+            continue
+    fixed = {"vdd_bias", "vdd_vco", "wide", "settle", "vint",
+             "band0", "band1", "band2", "band3"}
+    seed = {node: volts for node, volts in found.items()
+            if node not in fixed and not node.startswith(UNSEEDED)}
+    if len(seed) < 20:
+        raise spice.SpiceError(f"the seed run gave only {len(seed)} node voltages")
+    return seed
+
+
+def seeds(corner, temps):
+    """{temp: nodeset} for the given temperatures, None being the corner's own."""
+    jobs = [(seed_deck(corner, f"seed{k}", temp), f"seed{k}", corner.directory / f"seed{k}")
+            for k, temp in enumerate(temps)]
+    logs = spice.run_many(jobs, WORKERS)
+    return {temp: seed_solution(log) for temp, log in zip(temps, logs)}
+
+
+def group_deck(corner, name, band, windows, temp, nodeset):
+    """WINDOWS are (vint V, vprop offset V, step ps, stop ns, periods)."""
+    lines = []
+    for k, (level, offset, step_ps, stop_ns, _) in enumerate(windows):
+        lines += [f"alter vint dc = {level:.6f}",
+                  f"alter vprop dc = {offset:.6f}",
+                  f"tran {step_ps:.4f}p {stop_ns:.4f}n 0 {step_ps:.4f}p",
+                  f"wrdata {name}_{k}.dat v(out) i(Vring)"]
+    control = "\n".join(lines)
+    return f"""* vco_range {name}
+{circuit_text(corner, band, temp, nodeset)}
+.control
+{control}
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+
+def restarted_reading(corner, path, periods):
+    """(GHz, uA) over PERIODS whole periods after the first rising edge of a
+    restarted window."""
+    name = path.stem
+    time, (out, current) = spice.read_wrdata(path)
+    try:
+        rises = measure.crossings(time, out, 0.5 * corner.vdd, "rise")
+        falls = measure.crossings(time, out, 0.5 * corner.vdd, "fall")
+    except ValueError as problem:
+        raise spice.SpiceError(f"{name}: {problem}") from None
+    if rises.size == 0:
+        raise spice.SpiceError(f"{name}: holds no whole period")
+    edges = [rises[rises > rises[0]], falls[falls > rises[0]]]
+    edges = [found for found in edges if found.size > periods]
+    if not edges:
+        raise spice.SpiceError(f"{name}: holds no whole period")
+    first = min(edges, key=lambda found: found[0])
+    start, stop = first[0], first[periods]
+    milliwatt = measure.power_mw(time, current, corner.vdd, start, stop)
+    return periods / (stop - start) * 1e-9, milliwatt / corner.vdd * 1e3
+
+
+def run_groups(corner, groups, seed):
+    """Runs GROUPS, each (name, band, temp, {key: window}), and returns
+    {name: {key: (GHz, uA)}}. A window that ends before its periods is run
+    again with a longer window, RETRIES times at most."""
+    found = {name: {} for name, _, _, _ in groups}
+    pending = groups
+    for attempt in range(RETRIES + 1):
+        jobs = []
+        for name, band, temp, windows in pending:
+            label = name if attempt == 0 else f"{name}_retry{attempt}"
+            keys = list(windows)
+            deck = group_deck(corner, label, band, [windows[key] for key in keys],
+                              temp, seed[temp])
+            jobs.append(((deck, label, corner.directory / label), (name, band, temp, windows, keys)))
+        spice.run_many([job for job, _ in jobs], WORKERS)
+        short = []
+        for (_, label, directory), (name, band, temp, windows, keys) in jobs:
+            again = {}
+            for k, key in enumerate(keys):
+                periods = windows[key][4]
+                try:
+                    found[name][key] = restarted_reading(
+                        corner, directory / f"{label}_{k}.dat", periods)
+                except spice.SpiceError as problem:
+                    if "whole period" not in str(problem) or attempt == RETRIES:
+                        raise
+                    log(f"{problem}; again with a longer window")
+                    level, offset, step_ps, stop_ns, _ = windows[key]
+                    again[key] = (level, offset, step_ps, RETRY_STRETCH * stop_ns, periods)
+            if again:
+                short.append((name, band, temp, again))
+        if not short:
+            break
+        pending = short
+    return found
+
+
+# ---------------------------------------------------------------------------
 # Operating point of a ratio
 # ---------------------------------------------------------------------------
 def vint_for(target_ghz, fractions, frequencies, vdd):
@@ -307,18 +509,57 @@ def other_extreme(temp):
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
+def search_sweep(corner, seed):
+    """Each band's frequency at the search window's levels, [band, level] in GHz.
+    The end bands at vmid size the other bands' vmid windows, and each
+    band's vmid reading sizes its windows at the edges."""
+    vdd = corner.vdd
+    steps = [step_ps_for(planned_ghz(band, WINDOW_HIGH)) for band in range(BANDS)]
+
+    def at_vmid(bands, rates):
+        return run_groups(corner, [
+            (f"mid{band:02d}", band, None,
+             {0.5: (0.5 * vdd, 0.0, steps[band], window_stop_ns(rate, PERIODS), PERIODS)})
+            for band, rate in zip(bands, rates)], seed)
+
+    ends = (0, BANDS - 1)
+    middle = at_vmid(ends, [SLOW_SHARE * planned_ghz(band, 0.5) for band in ends])
+    shares = [middle[f"mid{band:02d}"][0.5][0] / planned_ghz(band, 0.5) for band in ends]
+    inner = range(1, BANDS - 1)
+    middle.update(at_vmid(inner, [NEIGHBOUR_SHARE * planned_ghz(band, 0.5)
+                                  * np.interp(band, ends, shares) for band in inner]))
+
+    groups = []
+    for band in range(BANDS):
+        vmid_ghz = middle[f"mid{band:02d}"][0.5][0]
+        windows = {}
+        for fraction in (WINDOW_LOW, WINDOW_HIGH):
+            rate = (NEIGHBOUR_SHARE * vmid_ghz * planned_ghz(band, fraction)
+                    / planned_ghz(band, 0.5))
+            windows[fraction] = (fraction * vdd, 0.0, steps[band],
+                                 window_stop_ns(rate, PERIODS), PERIODS)
+        groups.append((f"edge{band:02d}", band, None, windows))
+    edges = run_groups(corner, groups, seed)
+    return np.array([[edges[f"edge{band:02d}"][WINDOW_LOW][0],
+                      middle[f"mid{band:02d}"][0.5][0],
+                      edges[f"edge{band:02d}"][WINDOW_HIGH][0]] for band in range(BANDS)])
+
+
+def expected_ghz(fraction, curve):
+    """A band's frequency at FRACTION, on the straight line through its search
+    window readings."""
+    slope, offset = np.polyfit(SEARCH_LEVELS, curve, 1)
+    return slope * fraction + offset
+
+
 def main():
     corner = spice.corner_from_env()
     vdd = corner.vdd
     other = other_extreme(corner.temp)
+    seed = seeds(corner, [None, other])
 
     # every band across the search window
-    runs = [(f"band{band:02d}", band, [f * vdd for f in SEARCH_LEVELS], [0.0] * 3,
-             planned_ghz(band, WINDOW_HIGH), planned_ghz(band, WINDOW_LOW), None)
-            for band in range(BANDS)]
-    sweep = simulate(corner, runs)
-
-    table = np.array([[ghz for ghz, _ in sweep[f"band{band:02d}"]] for band in range(BANDS)])
+    table = search_sweep(corner, seed)
     for band in range(BANDS):
         log(f"band {band:2d}: " + "  ".join(f"{f:6.3f}" for f in table[band]) + " GHz")
     lows, highs = table[:, 0], table[:, 2]
@@ -352,33 +593,41 @@ def main():
     if not held:
         raise spice.SpiceError("no band's search window holds a target frequency")
     log(f"bands holding a target at {corner.temp:g} C: {held}")
-    lock = [f * vdd for f in LOCK_LEVELS]
-    runs = []
+    groups = []
     for band in range(BANDS):
         if band in held:
-            runs.append((f"lock{band:02d}", band, lock, [0.0] * len(lock),
-                         planned_ghz(band, LOCK_HIGH), planned_ghz(band, LOCK_LOW), other))
+            step = step_ps_for(planned_ghz(band, LOCK_HIGH))
+            windows = {}
+            for fraction in LOCK_LEVELS:
+                rate = OTHER_SHARE * expected_ghz(fraction, table[band])
+                windows[fraction] = (fraction * vdd, 0.0, step,
+                                     window_stop_ns(rate, PERIODS), PERIODS)
+            groups.append((f"lock{band:02d}", band, other, windows))
         else:
-            runs.append((f"far{band:02d}", band, [0.5 * vdd], [0.0],
-                         planned_ghz(band, 0.5), planned_ghz(band, 0.5), other))
+            rate = OTHER_SHARE * table[band, SEARCH_LEVELS.index(0.5)]
+            groups.append((f"far{band:02d}", band, other,
+                           {0.5: (0.5 * vdd, 0.0, step_ps_for(planned_ghz(band, 0.5)),
+                                  window_stop_ns(rate, PERIODS), PERIODS)}))
     for ratio, (band, vint) in points.items():
         target = TARGETS_GHZ[ratio]
-        runs.append((f"gain_n{ratio:02d}", band, [vint] * 3, [0.0, GAIN_STEP, -GAIN_STEP],
-                     target * 1.2, target * 0.8, None))
-    detail = simulate(corner, runs)
+        step = step_ps_for(1.2 * target)
+        stop = window_stop_ns(NEIGHBOUR_SHARE * target, FINE_PERIODS)
+        groups.append((f"gain_n{ratio:02d}", band, None,
+                       {offset: (vint, offset, step, stop, FINE_PERIODS)
+                        for offset in (0.0, GAIN_STEP, -GAIN_STEP)}))
+    detail = run_groups(corner, groups, seed)
 
     # frozen-band drift from -40 to 125 C at vmid
     hotter = corner.temp > other
-    middle = LOCK_LEVELS.index(0.5)
     for band in range(BANDS):
         here = table[band, SEARCH_LEVELS.index(0.5)]
-        there = (detail[f"lock{band:02d}"][middle][0] if band in held
-                 else detail[f"far{band:02d}"][0][0])
+        there = (detail[f"lock{band:02d}"][0.5][0] if band in held
+                 else detail[f"far{band:02d}"][0.5][0])
         emit(f"drift_ghz_b{band:02d}", here - there if hotter else there - here)
 
     ratios, margins = [], []
     for band in held:
-        far = [ghz for ghz, _ in detail[f"lock{band:02d}"]]
+        far = [detail[f"lock{band:02d}"][fraction][0] for fraction in LOCK_LEVELS]
         band_ratios = ki_ratios(LOCK_LEVELS, far)
         margin = drift_margin_mv(table[band], far, SEARCH_LEVELS, LOCK_LEVELS, vdd)
         log(f"band {band:2d} at {other:g} C: " + "  ".join(f"{f:6.3f}" for f in far)
@@ -392,7 +641,8 @@ def main():
     emit("drift_margin_mv", min(margins))
 
     for ratio, (band, vint) in points.items():
-        (f0, supply), (fp_up, _), (fp_down, _) = detail[f"gain_n{ratio:02d}"]
+        gain = detail[f"gain_n{ratio:02d}"]
+        (f0, supply), (fp_up, _), (fp_down, _) = gain[0.0], gain[GAIN_STEP], gain[-GAIN_STEP]
         emit(f"band_n{ratio:02d}", band)
         emit(f"vint_v_n{ratio:02d}", vint)
         emit(f"freq_ghz_n{ratio:02d}", f0)

@@ -274,3 +274,133 @@ def test_ki_at_takes_the_segment_holding_vint(target_v, slope):
     assert vco_range.ki_at(target_v, fractions, curve, VDD) == pytest.approx(slope, abs=1e-9)
     with pytest.raises(GARBLED):
         vco_range.ki_at(target_v, fractions, list(reversed(curve)), VDD)
+
+
+# ---------------------------------------------------------------------------
+# Restarted windows
+# ---------------------------------------------------------------------------
+def restarted_record(ghz, microamps, first_ghz=None, stop_periods=2.2):
+    """Ring output started at t = 0 whose first rising edge comes after half
+    a period at FIRST_GHZ, regular from its first falling edge on."""
+    period = 1 / (ghz * 1e9)
+    first = period if first_ghz is None else 1 / (first_ghz * 1e9)
+    stop = stop_periods * period
+    time = np.arange(0.0, stop, 2 * PS)
+    falls = period * np.arange(1, stop_periods + 1)
+    rises = np.concatenate(([0.5 * first], falls + period / 2))
+    falls = np.append(falls, falls[-1] + period)
+    out = pulses(time, rises, falls[:rises.size], edge=10 * PS)
+    current = np.full(time.size, -microamps * 1e-6)
+    return time, out, current
+
+
+def test_window_stop_covers_the_start_and_the_periods():
+    assert vco_range.window_stop_ns(2.0, 1) == pytest.approx(
+        vco_range.ENDING_SHARE * (vco_range.START_PERIODS + 1) / 2.0, abs=1e-12)
+    assert vco_range.window_stop_ns(2.0, 3) > vco_range.window_stop_ns(2.0, 1)
+
+
+def test_restarted_reading_leaves_out_the_first_rise(tmp_path):
+    time, out, current = restarted_record(3.0, 60.0, first_ghz=3.3)
+    path = write_wrdata(tmp_path / "mid_0.dat", time, out, current)
+    ghz, microamps = vco_range.restarted_reading(corner_at(tmp_path), path, 1)
+    assert ghz == pytest.approx(3.0, rel=1e-3)
+    assert microamps == pytest.approx(60.0, rel=1e-6)
+
+
+def test_restarted_reading_over_three_periods(tmp_path):
+    time, out, current = restarted_record(2.5, 40.0, first_ghz=2.6, stop_periods=4.3)
+    path = write_wrdata(tmp_path / "gain_0.dat", time, out, current)
+    ghz, _ = vco_range.restarted_reading(corner_at(tmp_path), path, 3)
+    assert ghz == pytest.approx(2.5, rel=1e-3)
+
+
+def test_restarted_reading_of_a_short_window_raises(tmp_path):
+    time, out, current = restarted_record(3.0, 60.0, stop_periods=1.6)
+    path = write_wrdata(tmp_path / "mid_0.dat", time, out, current)
+    with pytest.raises(spice.SpiceError, match="whole period"):
+        vco_range.restarted_reading(corner_at(tmp_path), path, 1)
+    flat = write_wrdata(tmp_path / "flat_0.dat", time, np.zeros(time.size), current)
+    with pytest.raises(spice.SpiceError):
+        vco_range.restarted_reading(corner_at(tmp_path), flat, 1)
+
+
+SEED_LOG = """
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd_vco                                    0.7
+vint                                      0.35
+nbias                                 0.292317
+xvco.ring1                                   0
+xvco.xb0u1.mid                         0.31234
+""" + "\n".join(f"xvco.node{k}                        0.{k + 10}" for k in range(25)) + """
+vring#branch                      -0.000518493
+
+No. of Data Rows : 1
+"""
+
+
+def test_seed_solution_leaves_out_sources_branches_and_band_units():
+    seed = vco_range.seed_solution(SEED_LOG)
+    assert seed["nbias"] == pytest.approx(0.292317)
+    assert seed["xvco.ring1"] == 0.0
+    assert "vint" not in seed and "vdd_vco" not in seed
+    assert not any(node.startswith("xvco.xb") or "#" in node for node in seed)
+    assert len(seed) == 27
+
+
+def test_seed_solution_without_a_table_raises():
+    with pytest.raises(spice.SpiceError):
+        vco_range.seed_solution("ngspice stopped before the transient")
+    with pytest.raises(spice.SpiceError):
+        vco_range.seed_solution(SEED_LOG.split("xvco.node0")[0])
+
+
+def test_expected_ghz_follows_the_search_line():
+    curve = [4.0 + 7.0 * VDD * (f - 0.5) for f in vco_range.SEARCH_LEVELS]
+    assert vco_range.expected_ghz(0.30, curve) == pytest.approx(4.0 - 7.0 * VDD * 0.2, abs=1e-9)
+    assert vco_range.expected_ghz(0.70, curve) == pytest.approx(4.0 + 7.0 * VDD * 0.2, abs=1e-9)
+
+
+def test_group_deck_restarts_every_window(tmp_path):
+    windows = [(0.294, 0.0, 4.0, 1.2, 1), (0.35, 0.02, 4.0, 1.0, 3)]
+    deck = vco_range.group_deck(corner_at(tmp_path), "gain_n08", 0, windows, -40.0,
+                                {"nbias": 0.29, "xvco.ring2": 0.7})
+    assert deck.count("tran 4.0000p") == 2
+    assert "alter vint dc = 0.350000" in deck and "alter vprop dc = 0.020000" in deck
+    assert "wrdata gain_n08_1.dat v(out) i(Vring)" in deck
+    assert ".nodeset v(nbias)=0.29 v(xvco.ring2)=0.7" in deck
+    assert ".temp -40.0" in deck and ".ic v(xvco.ring1)=0" in deck
+    assert deck.rstrip().endswith(".end") and spice.DONE_MARK in deck
+
+
+def test_run_groups_retries_a_short_window(tmp_path, monkeypatch):
+    corner = corner_at(tmp_path)
+    runs = []
+
+    def fake_run_many(jobs, workers):
+        for deck, name, directory in jobs:
+            runs.append(name)
+            stops = [float(line.split()[2][:-1]) for line in deck.splitlines()
+                     if line.startswith("tran ")]
+            for k, stop in enumerate(stops):
+                time, out, current = restarted_record(3.0, 50.0, stop_periods=stop * 3.0)
+                write_wrdata(directory / f"{name}_{k}.dat", time, out, current)
+        return ["" for _ in jobs]
+
+    monkeypatch.setattr(vco_range.spice, "run_many", fake_run_many)
+    groups = [("mid00", 0, None, {0.5: (0.35, 0.0, 2.0, 0.5, 1),
+                                  0.42: (0.294, 0.0, 2.0, 0.8, 1)})]
+    found = vco_range.run_groups(corner, groups, {None: {}})
+    assert runs == ["mid00", "mid00_retry1"]
+    assert found["mid00"][0.5][0] == pytest.approx(3.0, rel=1e-3)
+    assert found["mid00"][0.42][0] == pytest.approx(3.0, rel=1e-3)
+
+    runs.clear()
+    hopeless = [("mid01", 1, None, {0.5: (0.35, 0.0, 2.0, 0.1, 1)})]
+    with pytest.raises(spice.SpiceError, match="whole period"):
+        vco_range.run_groups(corner, hopeless, {None: {}})
+    assert len(runs) == vco_range.RETRIES + 1
