@@ -41,11 +41,11 @@ SEED_BAND      = 8             # band of the seed operating point
 SEED_LEVEL     = 0.5           # fraction of vdd
 UNSEEDED       = ("xvco.xb",)  # band units, whose nodes differ from band to band
 START_PERIODS  = 1.0           # periods from a start to the first measured crossing
-NEIGHBOUR_SHARE = 0.93         # of a rate scaled from the same band's vmid reading
-OTHER_SHARE    = 0.9           # of a rate taken from the other temperature's readings
-ENDING_SHARE   = 1.03          # spare time after the last measured crossing
-RETRIES        = 2
-RETRY_STRETCH  = 1.6
+NEIGHBOUR_SHARE = 0.93         # slowest share of a rate scaled from a measured one
+OTHER_SHARE    = 0.9           # slowest share of a rate from the other temperature
+ENDING_SHARE   = 1.03          # window length over the expected last crossing
+RETRIES        = 2             # longer runs of a window that ends too soon
+RETRY_STRETCH  = 1.6           # length of each over the last
 
 
 def log(text):
@@ -53,8 +53,11 @@ def log(text):
 
 
 # ---------------------------------------------------------------------------
-# Deck
+# Stepped runs
 # ---------------------------------------------------------------------------
+# One ring run steps vint and vprop through its windows. The loop, loopgain
+# and model benches use these runs; this bench restarts every window below.
+
 def planned_ghz(band, fraction):
     """Band plan at the typical corner, used only to size windows and steps."""
     return 1.7 + 0.35 * band + 7.0 * 0.7 * (fraction - WINDOW_LOW)
@@ -607,7 +610,7 @@ def main():
             rate = OTHER_SHARE * table[band, SEARCH_LEVELS.index(0.5)]
             groups.append((f"far{band:02d}", band, other,
                            {0.5: (0.5 * vdd, 0.0, step_ps_for(planned_ghz(band, 0.5)),
-                                  window_stop_ns(rate, PERIODS), PERIODS)}))
+                                  window_stop_ns(rate, FINE_PERIODS), FINE_PERIODS)}))
     for ratio, (band, vint) in points.items():
         target = TARGETS_GHZ[ratio]
         step = step_ps_for(1.2 * target)
