@@ -36,7 +36,7 @@ def probe(corner, window):
     runs = [(f"probe_b{band:02d}", band, levels, [0.0] * len(levels),
              vco_range.planned_ghz(band, 0.58), vco_range.planned_ghz(band, 0.42), None)
             for band in PROBE_BANDS]
-    sweep = vco_range.simulate(corner, runs)
+    sweep = fit.simulate(corner, runs)
     return {band: tuple(ghz * 1e9 for ghz, _ in sweep[f"probe_b{band:02d}"])
             for band in PROBE_BANDS}
 
@@ -137,7 +137,7 @@ def summary(rows):
 
 def main():
     corner = spice.corner_from_env()
-    blocks = fit.measure_blocks(corner)
+    blocks = fit.measure_blocks(corner, fit.USED_CODES, idle=False, lock=False)
     model = deck.Model(
         name=corner.name, vdd=corner.vdd, temp=corner.temp, ring=None,
         pumps=deck.Pumps(prop_up=blocks.prop_up, prop_down=blocks.prop_down,

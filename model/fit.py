@@ -2,6 +2,7 @@
 # fit.py  Block measurements at a corner and the fitted model
 # ---------------------------------------------------------------------------
 
+import re
 import resource
 import sys
 from dataclasses import dataclass
@@ -21,6 +22,7 @@ SEARCH         = (0.42, 0.58)
 EXTREMES       = (-40.0, 125.0)
 GAIN_STEP      = 0.010          # V, either side of an operating point
 CODES          = (0, 3, 4, 5, 7)  # measured; the others are interpolated
+USED_CODES     = tuple(sorted(set(deck.DEFAULT_CODES.values())))   # the logic's codes
 LOW_HERTZ      = 100e3          # filter resistance and Cint
 HIGH_HERTZ     = 30e6           # Cp, near the ripple pole
 VMID_SPREAD    = 0.02           # share of vdd that vmid may lie from vdd/2
@@ -31,6 +33,7 @@ START_BAND     = 8              # where every search begins
 FIRST_BANDS    = tuple(range(10))
 BAND_ROUNDS    = 6
 RATIO_CODE     = {8: 0b00, 10: 0b01, 12: 0b10, 16: 0b11}
+COUNT_LEAD     = 5              # input periods ahead of the counter's first edge
 
 
 def log(text):
@@ -49,7 +52,9 @@ def targets():
 # ---------------------------------------------------------------------------
 # Bias taps, filters and pump currents: one run of bias, cp_prop and cp_int
 # ---------------------------------------------------------------------------
-def blocks_deck(corner, codes):
+def blocks_deck(corner, codes, idle=True, lock=True):
+    """Window taps, and pump currents by code. IDLE adds vmid with both
+    pumps idle at each code, and LOCK the lock window's taps."""
     vdd = corner.vdd
     vmid = 0.5 * vdd
     points = []
@@ -57,7 +62,8 @@ def blocks_deck(corner, codes):
         bits = [((code >> k) & 1) * vdd for k in range(3)]
         points += [f"alter Vpc{k} {bit:.4f}" for k, bit in enumerate(bits)]
         points += [f"alter Vic{k} {bit:.4f}" for k, bit in enumerate(bits)]
-        points.append(f"""alter Vup  0
+        if idle:
+            points.append(f"""alter Vup  0
 alter Vupb {vdd:.4f}
 alter Vdn  0
 alter Vdnb {vdd:.4f}
@@ -75,6 +81,13 @@ let int_{state}_c{code} = i(Vholdi)
 let vmid_{state}_c{code} = v(vmid)
 print prop_{state}_c{code} int_{state}_c{code} vmid_{state}_c{code}""")
     body = "\n".join(points)
+    lock_taps = f"""alter Vwide {vdd:.4f}
+op
+let lock_high = v(vth_high)
+let lock_low = v(vth_low)
+print lock_high lock_low
+alter Vwide 0
+"""
     return f"""{pump.common(corner, "model blocks: taps, filters, pump currents")}
 Vup    up     0  0
 Vupb   upb    0  {vdd:.4f}
@@ -90,13 +103,7 @@ op
 let search_high = v(vth_high)
 let search_low = v(vth_low)
 print search_high search_low
-alter Vwide {vdd:.4f}
-op
-let lock_high = v(vth_high)
-let lock_low = v(vth_low)
-print lock_high lock_low
-alter Vwide 0
-
+{lock_taps if lock else ""}
 * pump currents by code, outputs held at 0.5 vdd
 {body}
 echo tarvik_run_complete
@@ -187,16 +194,17 @@ def idle_vmid(levels, codes, vdd):
     return [float(np.interp(code, codes, levels)) for code in range(8)]
 
 
-def measure_blocks(corner, codes=CODES):
+def measure_blocks(corner, codes=CODES, idle=True, lock=True):
     """Window taps, filter parts, pump currents and idle vmid of CODES (the
-    others interpolated) at CORNER."""
+    others interpolated) at CORNER. Without IDLE the idle vmid is left out,
+    and without LOCK the lock window's taps."""
     directory = corner.directory / "blocks"
-    text = spice.run(blocks_deck(corner, codes), "blocks", directory)
+    text = spice.run(blocks_deck(corner, codes, idle, lock), "blocks", directory)
     text += spice.run(filters_deck(corner), "filters", corner.directory / "filters")
     found = spice.values(text)
-    needed = ["search_high", "search_low", "lock_high", "lock_low", "prop_low_re",
-              "prop_high_im", "int_low_im"]
-    needed += [f"vmid_idle_c{code}" for code in codes]
+    needed = ["search_high", "search_low", "prop_low_re", "prop_high_im", "int_low_im"]
+    needed += ["lock_high", "lock_low"] if lock else []
+    needed += [f"vmid_idle_c{code}" for code in codes] if idle else []
     needed += [f"{kind}_{state}_c{code}" for kind in ("prop", "int", "vmid")
                for state in pump.STATES for code in codes]
     missing = [name for name in needed if name not in found]
@@ -219,21 +227,88 @@ def measure_blocks(corner, codes=CODES):
                 raise spice.SpiceError(f"{kind} {state} current does not rise with the code: "
                                        f"{np.round(np.array(row) * 1e6, 2)} uA")
             currents[(kind, state)] = [float(np.interp(code, codes, row)) for code in range(8)]
+    vmid = None
+    if idle:
+        vmid = idle_vmid([found[f"vmid_idle_c{code}"] for code in codes], codes, corner.vdd)
     blocks = Blocks(search=(found["search_low"], found["search_high"]),
-                    lock=(found["lock_low"], found["lock_high"]), r=r, cp=cp, cint=cint,
+                    lock=(found["lock_low"], found["lock_high"]) if lock else None,
+                    r=r, cp=cp, cint=cint,
                     prop_up=currents[("prop", "up")], prop_down=currents[("prop", "down")],
                     int_up=currents[("int", "up")], int_down=currents[("int", "down")],
-                    vmid=idle_vmid([found[f"vmid_idle_c{code}"] for code in codes], codes,
-                                   corner.vdd))
-    log(f"blocks: search window {blocks.search[0]:.4f} to {blocks.search[1]:.4f} V, lock "
-        f"window {blocks.lock[0]:.4f} to {blocks.lock[1]:.4f} V, R {r / 1e3:.3f} kohm, "
-        f"Cp {cp * 1e15:.1f} fF, Cint {cint * 1e12:.3f} pF")
+                    vmid=vmid)
+    log(f"blocks: search window {blocks.search[0]:.4f} to {blocks.search[1]:.4f} V"
+        + (f", lock window {blocks.lock[0]:.4f} to {blocks.lock[1]:.4f} V" if lock else "")
+        + f", R {r / 1e3:.3f} kohm, Cp {cp * 1e15:.1f} fF, Cint {cint * 1e12:.3f} pF")
     for code in range(8):
+        if not min(codes) <= code <= max(codes):
+            continue
         log(f"  code {code}{'' if code in codes else ' (interpolated)'}: prop up "
             f"{blocks.prop_up[code] * 1e6:6.2f} down {blocks.prop_down[code] * 1e6:6.2f} uA, "
-            f"int up {blocks.int_up[code] * 1e6:5.3f} down {blocks.int_down[code] * 1e6:5.3f} uA, "
-            f"vmid {blocks.vmid[code]:.6f} V")
+            f"int up {blocks.int_up[code] * 1e6:5.3f} down {blocks.int_down[code] * 1e6:5.3f} uA"
+            + (f", vmid {blocks.vmid[code]:.6f} V" if idle else ""))
     return blocks
+
+
+# ---------------------------------------------------------------------------
+# Ring runs from a stored operating point
+# ---------------------------------------------------------------------------
+# The operating point of the bias block and ring takes about 700 Newton
+# iterations from scratch (dynamic gmin stepping), a fifth of a short ring
+# run. A short run of band 0 stores its solution, and every later ring run
+# starts Newton there, which converges in about 40 iterations at any band,
+# level and temperature to the same point. A stored point with band bits
+# set does not serve band 0, because the nodes inside the band switches
+# then sit far from where they settle with the bits clear.
+_nodesets = set()
+
+
+def nodeset(corner):
+    """Path of the .nodeset lines of the ring deck at CORNER, made once."""
+    path = corner.directory / "nodeset" / "ring.nodeset"
+    if path in _nodesets:
+        return path
+    vmid = 0.5 * corner.vdd
+    (text, name, directory), _ = vco_range.job(
+        corner, "nodeset", 0, [vmid], [0.0], vco_range.planned_ghz(0, 0.5),
+        vco_range.planned_ghz(0, 0.5), None)
+    control = text.index("\n.control\n")
+    spice.run(text[:control] + "\n.control\ntran 0.1p 0.2p 0 0.1p\nwrnodev nodes.txt\n"
+              "echo tarvik_run_complete\n.endc\n.end\n", name, path.parent)
+    lines = nodeset_lines((path.parent / "nodes.txt").read_text(), text)
+    if len(lines) < 10:
+        raise spice.SpiceError(f"the ring's operating point holds {len(lines)} nodes")
+    path.write_text("\n".join(lines) + "\n")
+    _nodesets.add(path)
+    return path
+
+
+def nodeset_lines(nodes, deck_text):
+    """.nodeset lines from wrnodev's .ic lines in NODES, without the nodes
+    that DECK_TEXT holds by .ic, since those are held in every run."""
+    held = {node.lower() for node in
+            re.findall(r"^\.ic\s+(v\([^)]*\))", deck_text, re.MULTILINE | re.IGNORECASE)}
+    lines = []
+    for line in nodes.splitlines():
+        match = re.match(r"\.ic\s+(v\([^)]*\))\s*=\s*(\S+)", line)
+        if match and match.group(1).lower() not in held:
+            lines.append(f".nodeset {match.group(1)}={match.group(2)}")
+    return lines
+
+
+def ring_job(corner, run):
+    """vco_range job of RUN, starting from the stored operating point."""
+    (text, name, directory), spans = vco_range.job(corner, *run)
+    control = text.index("\n.control\n")
+    text = text[:control] + f"\n.include {nodeset(corner)}" + text[control:]
+    return (text, name, directory), spans
+
+
+def simulate(corner, runs):
+    """vco_range.simulate from the stored operating point."""
+    jobs = [ring_job(corner, run) for run in runs]
+    spice.run_many([job for job, _ in jobs], vco_range.WORKERS)
+    return {name: vco_range.window_results(corner, directory, name, spans, settle)
+            for (_, name, directory), (spans, settle) in jobs}
 
 
 # ---------------------------------------------------------------------------
@@ -254,9 +329,7 @@ def curve_runs(corner, bands, fractions, temp=None, tag="curve", slow=None):
 def simulate_runs(corner, make_runs):
     """vco_range runs with windows sized from SLOW_GUESS. A run whose window
     holds too few periods is run once more, alone, with longer windows."""
-    jobs, layout = [], {}
-    for name, band, levels, offsets, fastest, slowest, temp in make_runs(SLOW_GUESS):
-        jobs.append(vco_range.job(corner, name, band, levels, offsets, fastest, slowest, temp))
+    jobs = [ring_job(corner, run) for run in make_runs(SLOW_GUESS)]
     spice.run_many([job for job, _ in jobs], vco_range.WORKERS)
     found, short = {}, []
     for (_, name, directory), spans in jobs:
@@ -269,7 +342,7 @@ def simulate_runs(corner, make_runs):
             short.append(name)
     if short:
         retry = [run for run in make_runs(SLOW_RETRY) if run[0] in short]
-        found.update(vco_range.simulate(corner, retry))
+        found.update(simulate(corner, retry))
     return found
 
 
@@ -434,7 +507,7 @@ def gains(corner, points):
                      [vint + GAIN_STEP, vint - GAIN_STEP, vint - GAIN_STEP],
                      [0.0, 0.0, 2 * GAIN_STEP],
                      target * 1.15e-9, target * 0.85e-9, None))
-    sweep = vco_range.simulate(corner, runs)
+    sweep = simulate(corner, runs)
     result = {}
     for key in points:
         (fi_up, _), (fi_down, _), (fp_up, _) = sweep[f"gain_{key}"]
@@ -463,15 +536,43 @@ def low_periods(time_points, fb, level, period, start):
     return float((rises[-1] - falls[0]) / period)
 
 
+def count_run(corner, frequency, ratio):
+    """Time points and fb from power-up at FREQUENCY, long enough for two
+    whole divided periods after the first rising edge. Each of them must be
+    RATIO input periods, with no runt pulse."""
+    period = 1.0 / frequency
+    stop = divider.CLOCK_START + (2 * ratio + COUNT_LEAD) * period
+    name = f"count_{frequency / 1e9:g}ghz_n{ratio}"
+    directory = corner.directory / name
+    divider.simulate(lambda max_step: divider.divider_deck(
+                         corner, f"N = {ratio} at {frequency / 1e9:g} GHz", frequency,
+                         [(0.0, RATIO_CODE[ratio])], stop, max_step),
+                     name, directory, sys.stderr)
+
+    level = 0.5 * corner.vdd
+    time_points, (vco, _, fb, _) = divider.waveform(directory / "wave.txt")
+    divider.clock_edges(time_points, vco, level, frequency, divider.CLOCK_START + period, stop)
+    rises = measure.crossings(time_points, fb, level, "rise")
+    rises = rises[rises > divider.CLOCK_START]
+    falls = measure.crossings(time_points, fb, level, "fall")
+    if rises.size < 3:
+        raise spice.SpiceError(f"the counter made {rises.size} rising edges in "
+                               f"{(stop - divider.CLOCK_START) / period:.0f} input periods")
+    changes = np.sort(np.concatenate([rises, falls]))
+    periods = np.diff(rises[-3:]) / period
+    widths = np.diff(changes[changes >= rises[-3]]) / period
+    if np.any(np.abs(periods - ratio) >= divider.PERIOD_TOL) or np.any(widths < divider.SHORTEST):
+        raise spice.SpiceError(f"the counter does not count {ratio} at "
+                               f"{frequency / 1e9:g} GHz: periods {np.round(periods, 2)}")
+    return time_points, fb
+
+
 def counter_high(corner):
     """High share of the divided clock at each ratio. The counter holds its
     output low for one period of div2 at every ratio, so the low time is
     measured once, at N = 8 and 5 GHz, in input periods."""
     frequency = 5e9
-    if not divider.count_run(corner, frequency, RATIO_CODE[8], sys.stderr):
-        raise spice.SpiceError("the counter does not count 8 at 5 GHz")
-    name = f"count_{frequency / 1e9:g}ghz_n8"
-    time_points, (_, _, fb, _) = divider.waveform(corner.directory / name / "wave.txt")
+    time_points, fb = count_run(corner, frequency, 8)
     low = low_periods(time_points, fb, 0.5 * corner.vdd, 1 / frequency, divider.CLOCK_START)
     if not 1.0 < low < 4.0:
         raise spice.SpiceError(f"the divided clock is low for {low:.2f} input periods, "
@@ -493,7 +594,7 @@ def fit(corner):
         nonlocal spent
         log(f"fit {stage}: {children_cpu() - spent:.0f} s of ngspice cpu")
         spent = children_cpu()
-    blocks = measure_blocks(corner)
+    blocks = measure_blocks(corner, USED_CODES, idle=False)
     took("blocks")
     curves = needed_curves(corner, blocks.search)
     took("band curves")

@@ -8,8 +8,9 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from benches import loopgain
+from benches import loopgain, pump
 from model import deck, fit
+from tarvik import spice
 from tarvik.spice import SpiceError
 
 
@@ -225,8 +226,8 @@ def test_unmeasured_bands_take_the_nearest_curve():
 
 def test_only_short_runs_are_retried(monkeypatch):
     runs_of = lambda slow: [(name, 0, [0.3], [0.0], 2.0, slow, None) for name in ("a", "b")]
-    monkeypatch.setattr(fit.vco_range, "job", lambda corner, name, *rest: ((None, name, name),
-                                                                          ([(0, 1)], [0.0])))
+    monkeypatch.setattr(fit, "ring_job", lambda corner, run: ((None, run[0], run[0]),
+                                                             ([(0, 1)], [0.0])))
     monkeypatch.setattr(fit.spice, "run_many", lambda jobs, workers: None)
     def results(corner, directory, name, spans, settle):
         if name == "b":
@@ -234,7 +235,7 @@ def test_only_short_runs_are_retried(monkeypatch):
         return [(2.0, 100.0)]
     monkeypatch.setattr(fit.vco_range, "window_results", results)
     retried = []
-    monkeypatch.setattr(fit.vco_range, "simulate",
+    monkeypatch.setattr(fit, "simulate",
                         lambda corner, runs: retried.extend(runs) or {"b": [(1.5, 90.0)]})
     found = fit.simulate_runs(None, runs_of)
     assert [run[0] for run in retried] == ["b"] and retried[0][5] == fit.SLOW_RETRY
@@ -242,11 +243,41 @@ def test_only_short_runs_are_retried(monkeypatch):
 
 
 def test_other_run_failures_are_not_retried(monkeypatch):
-    monkeypatch.setattr(fit.vco_range, "job", lambda corner, name, *rest: ((None, name, name),
-                                                                          ([(0, 1)], [0.0])))
+    monkeypatch.setattr(fit, "ring_job", lambda corner, run: ((None, run[0], run[0]),
+                                                             ([(0, 1)], [0.0])))
     monkeypatch.setattr(fit.spice, "run_many", lambda jobs, workers: None)
     def results(corner, directory, name, spans, settle):
         raise SpiceError(f"no waveform file {name}.dat")
     monkeypatch.setattr(fit.vco_range, "window_results", results)
     with pytest.raises(SpiceError, match="no waveform"):
         fit.simulate_runs(None, lambda slow: [("a", 0, [0.3], [0.0], 2.0, slow, None)])
+
+
+# ---------------------------------------------------------------------------
+# Stored operating point of the ring runs
+# ---------------------------------------------------------------------------
+
+def test_nodeset_leaves_out_held_nodes():
+    nodes = ("* Intermediate Transient Solution\n.ic v(vdd_vco) = 0.7\n"
+             ".ic v(xvco.ring1) = 0\n.ic v(xbias.bd) = 0.0334451\n")
+    deck_text = "Vring vdd_vco 0 0.7\n.ic v(xvco.ring1)=0\n.control\n"
+    assert fit.nodeset_lines(nodes, deck_text) == [".nodeset v(vdd_vco)=0.7",
+                                                   ".nodeset v(xbias.bd)=0.0334451"]
+
+
+def test_ring_job_starts_from_the_stored_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit, "nodeset", lambda corner: tmp_path / "ring.nodeset")
+    monkeypatch.setattr(fit.vco_range, "job", lambda corner, *run: (
+        ("* deck\nV1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n", run[0], tmp_path), None))
+    (text, _, _), _ = fit.ring_job(None, ("a", 0, [0.3], [0.0], 2.0, 1.0, None))
+    assert text.index(f".include {tmp_path / 'ring.nodeset'}") < text.index(".control")
+
+
+def test_blocks_deck_leaves_out_idle_and_lock_taps(tmp_path):
+    corner = spice.Corner(name="tt", process="tt", vdd=0.7, temp=25.0, res_scale=1.0,
+                          cap_scale=1.0, wire_scale=2.0, header=tmp_path / "header.spice",
+                          netlist=tmp_path / "cells.spice", directory=tmp_path)
+    text = fit.blocks_deck(corner, (3, 7), idle=False, lock=False)
+    assert "vmid_idle" not in text and "lock_high" not in text
+    assert text.count("\nop\n") == 1 + 2 * len(pump.STATES)
+    assert "prop_up_c3" in text and "int_down_c7" in text
