@@ -32,6 +32,9 @@ KICK_AMPS    = 30e-6
 KICK_LENGTH  = 100e-9
 DRIFT_RATIOS = (8, 16)
 SAVES        = ("v(locked_a)", "v(band0)", "v(band1)", "v(band2)", "v(band3)")
+LOCKED       = "v(locked_a) > 0.5"
+UNLOCKED     = "v(locked_a) < 0.5"
+AFTER_LOCK   = 100e-9         # run on past the last lock, for the code to report it
 BAND_HELD    = 3e-9           # shortest stay that counts as a visit to a band
 
 
@@ -52,15 +55,19 @@ class Case:
     extra: str = ""
     expect: dict = field(default_factory=dict)   # step: (result, reason or None)
     hold: float = HOLD
+    until: tuple = ()             # lock flag changes after which the run may end
 
 
 def cases(model):
     """Cold starts at every ratio and the override, which need nothing
-    from another run."""
-    found = [Case(f"lock_n{ratio:02d}", ratio, LOCK_RUN, expect={"lock": ("ok", None)})
+    from another run. A cold start ends AFTER_LOCK past its last lock,
+    since nothing is expected of it after that."""
+    found = [Case(f"lock_n{ratio:02d}", ratio, LOCK_RUN, expect={"lock": ("ok", None)},
+                  until=(LOCKED,))
              for ratio in (8, 10, 12)]
     found.append(Case("lock_n16_change", 16, 2 * LOCK_RUN, args={"change": 8},
-                      expect={"lock": ("ok", None), "ratio_change": ("ok", None)}))
+                      expect={"lock": ("ok", None), "ratio_change": ("ok", None)},
+                      until=(LOCKED, UNLOCKED, LOCKED)))
     found.append(Case("bringup_override", 16, LOCK_RUN, args={"override": unreachable(model)},
                       expect={"lock": ("failed", "search_failed")}))
     return found
@@ -96,7 +103,8 @@ def later_cases(lock_times):
             f"{KICK_LENGTH:.6e} 1)")
     found.append(Case("bringup_recover", 12, kick_at + held_for(lock_times.get(12)), extra=kick,
                       expect={"lock": ("ok", None), "lost_lock": ("seen", None),
-                              "recover": ("ok", None)}, hold=kick_at))
+                              "recover": ("ok", None)}, hold=kick_at,
+                      until=(LOCKED, UNLOCKED, LOCKED)))
     return found
 
 
@@ -117,9 +125,10 @@ def unreachable(model):
 def scenario(case, model):
     args = {"ratio": case.ratio, **case.args}
     return deck.Scenario(name=case.name, length=case.length, ratio=case.ratio,
-                         temps=case.temps, maxstep=MAXSTEP, tedge=TEDGE, tfall=TFALL, linear=True,
+                         temps=case.temps, maxstep=MAXSTEP, land=True, tedge=TEDGE, tfall=TFALL,
+                         linear=True,
                          logic=logic.logic_block(build.LIBRARY, args), extra=case.extra,
-                         saves=SAVES)
+                         saves=SAVES, until=case.until, after=AFTER_LOCK)
 
 
 def run_case(case, model, directory):
@@ -130,6 +139,12 @@ def run_case(case, model, directory):
     except ValueError as problem:
         raise spice.SpiceError(f"{case.name}: {problem}") from None
     time_points, signals = spice.read_wrdata(directory / case.name / f"{case.name}.dat")
+    if case.until:
+        end = spice.values(output).get("run_end")
+        if end is None:
+            raise spice.SpiceError(f"{case.name}: the run printed no end time")
+        kept = time_points <= end
+        time_points, signals = time_points[kept], [signal[kept] for signal in signals]
     return report, time_points, signals
 
 
@@ -303,7 +318,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s, of which runs "
         f"{usage.ru_utime + usage.ru_stime - fitted.ru_utime - fitted.ru_stime:.0f} s "
-        f"over {sum(case.length for case in chosen) * 1e6:.1f} us simulated, "
+        f"over {sum(outcomes[case.name][1][-1] for case in chosen) * 1e6:.1f} us simulated, "
         f"{time.time() - started:.0f} s wall")
 
 

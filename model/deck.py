@@ -158,6 +158,7 @@ class Scenario:
     step: float = 0.0            # reference lead at the start, reference periods
     temps: tuple = ()            # (time s, temp C) points; the corner's own when empty
     maxstep: float = 100e-12
+    land: bool = False           # ring steps land just past each edge (see ring.va)
     tedge: float = 1e-12
     tfall: float = None          # falling edges of fb and the reference; tedge when None
     linear: bool = False         # write the record on the SAMPLE grid, not at every step
@@ -166,6 +167,8 @@ class Scenario:
     extra: str = ""
     saves: tuple = ()
     ref_edges: tuple = ()        # rising reference edges (s); a PULSE train when empty
+    until: tuple = ()            # stop conditions met in turn, then the run ends after
+    after: float = 0.0           # AFTER more, or at LENGTH when one is never met
 
 
 def _si(value):
@@ -203,6 +206,7 @@ Acontrols [{digital_controls}] [{analog_controls}] control
 * ---------------------------------------------------------------------------
 
 .model ring tarvik_ring (fref={fref} fdnom={fref} tedge={tedge} tfall={tfall} maxstep={maxstep}
++ land={land}
 {ring_parameters})
 Nring   fb divphase vprop vint vmid band0 band1 band2 band3 ratio0 ratio1 temp vdd 0 ring
 
@@ -273,7 +277,7 @@ Abelow  under_d ref_d  low_d low_d below  belowb  latch
 
 .control
 save {saves}
-run
+{run}
 {linearize}wrdata {scenario}.dat {saves}
 remcirc
 echo tarvik_run_complete
@@ -316,6 +320,25 @@ def fb_edges(time, divphase):
     level = whole[index + 1]
     fraction = (level - total[index]) / (total[index + 1] - total[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def run_text(scenario):
+    """Control lines that run the transient. With UNTIL, the run stops at
+    each condition in turn and ends AFTER the last one, and run_end gives
+    the time reached. Linearize fills the record up to LENGTH whatever the
+    time reached, so a reader must drop the points after run_end."""
+    if not scenario.until:
+        return "run"
+    length = scenario.length * (1 - 1e-9)
+    lines = [f"stop when {scenario.until[0]}", "run", "let run_end = time[length(time)-1]"]
+    for condition in scenario.until[1:]:
+        lines += [f"if run_end < {length:.9e}", "delete all", f"stop when {condition}",
+                  "resume", "let run_end = time[length(time)-1]", "end"]
+    lines += [f"if run_end < {length:.9e}", f"let stop_at = run_end + {scenario.after:.6e}",
+              "delete all", "stop when time > $&stop_at", "resume",
+              "let run_end = time[length(time)-1]", "unlet stop_at", "end",
+              "print run_end", "unlet run_end"]
+    return "\n".join(lines)
 
 
 def _table(currents):
@@ -375,6 +398,7 @@ def deck(model, scenario):
         controls=logic,
         digital_controls=" ".join(f"d_{net}" for net in CONTROLS),
         analog_controls=" ".join(CONTROLS), fref=_si(FREF), maxstep=_si(scenario.maxstep),
+        land=int(scenario.land),
         ring_parameters="\n".join("+ " + line for line in model.ring.parameters()),
         reset_delay=_si(model.pumps.reset), prop_up=_table(model.pumps.prop_up),
         prop_down=_table(model.pumps.prop_down), int_up=_table(model.pumps.int_up),
@@ -385,4 +409,4 @@ def deck(model, scenario):
         vint=vmid if scenario.vint is None else scenario.vint,
         vprop=vmid if scenario.vprop is None else scenario.vprop, divphase=divphase,
         sample=_si(scenario.sample), length=_si(scenario.length), saves=" ".join(saves),
-        linearize="linearize\n" if scenario.linear else "")
+        run=run_text(scenario), linearize="linearize\n" if scenario.linear else "")

@@ -66,6 +66,7 @@ module tarvik_ring(div, divphase, vprop, vint, vmid, band0, band1, band2, band3,
     parameter real tedge   = 1e-12 from (0:inf);      // 0 to vdd edge time (s)
     parameter real tfall   = 0 from [0:inf);          // vdd to 0 edge time (s), tedge when 0
     parameter real maxstep = 100e-12 from (0:inf);    // longest step between edges (s)
+    parameter integer land = 0 from [0:1];            // 1: steps land just past each edge
     parameter real fmin    = 0.1e9 from (0:inf);      // floor on the frequency (Hz)
 
     // The divided phase is in cycles. Its capacitance only scales the
@@ -75,7 +76,7 @@ module tarvik_ring(div, divphase, vprop, vint, vmid, band0, band1, band2, band3,
 
     integer band, n;
     real logic, x, a0, a1, a2, a3, fband, kp, share, alpha, cold, hot, f, fdiv;
-    real high, total, p, width, drop, rise, next, fall, level, until, bound;
+    real high, total, p, width, drop, rise, next, fall, level, centre, until, bound;
 
     analog begin
 
@@ -150,9 +151,21 @@ module tarvik_ring(div, divphase, vprop, vint, vmid, band0, band1, band2, band3,
         level = p < high ? min(rise, fall) : max(fall, next);
         V(div, vss) <+ V(vdd, vss) * level;
 
-        // Step bound: a quarter of the edge time through an edge, else up to
-        // the next edge
-        if (p < 0.5 * width || p > 1 - 0.5 * width)
+        // Step bound, by one of two rules. With land, equal steps of at most
+        // maxstep land just past the middle of the next edge, where the
+        // bridge sees it. ngspice takes the bound at a new time point as a
+        // limit on the step that reached it, so a bound that shrinks ahead
+        // of an edge rejects that step and restarts far behind the edge.
+        // The landing point lies past the middle by a tenth of the edge and
+        // a thousandth of the distance, which covers the change of
+        // frequency over the step. Without land, a quarter of the edge time
+        // through an edge, else up to the next edge.
+        if (land) begin
+            centre = p < high ? high : 1;
+            until  = (centre - p) / fdiv;
+            until  = until * 1.001 + 0.1 * (p < high ? drop / fdiv : tedge);
+            bound  = until / (floor(until / maxstep) + 1);
+        end else if (p < 0.5 * width || p > 1 - 0.5 * width)
             bound = 0.25 * tedge;
         else if (abs(p - high) < 0.5 * drop)
             bound = 0.25 * drop / fdiv;

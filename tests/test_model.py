@@ -264,3 +264,36 @@ def test_slow_falling_edge_keeps_its_crossing():
     held = ref_falls[:ref_rises.size] - ref_rises[:ref_falls.size]
     assert np.median(held) == pytest.approx(0.5 * deck.TREF, abs=0.1e-12)
     assert held == pytest.approx(0.5 * deck.TREF, abs=5e-12)
+
+
+# ---------------------------------------------------------------------------
+# Runs that end after their last lock
+# ---------------------------------------------------------------------------
+
+def test_plain_run_has_no_stop():
+    text = deck.deck(deck.nominal(), deck.Scenario(name="s", length=1e-6))
+    assert "\nrun\n" in text and "stop when" not in text and "land=0" in text
+
+
+def test_run_stops_at_each_condition_in_turn():
+    scenario = deck.Scenario(name="s", length=5e-6, until=("v(a) > 0.5", "v(a) < 0.5"),
+                             after=100e-9, land=True)
+    text = deck.deck(deck.nominal(), scenario)
+    first, second = text.index("stop when v(a) > 0.5"), text.index("stop when v(a) < 0.5")
+    last = text.index("stop when time > $&stop_at")
+    assert first < text.index("\nrun\n") < second < last < text.index("print run_end")
+    assert text.count("resume") == 2 and "let stop_at = run_end + 1.000000e-07" in text
+    # a condition never met leaves the run at its full length, with no resume
+    assert text.count("if run_end < 4.999999995e-06") == 2
+    assert "land=1" in text
+
+
+def test_cold_starts_end_after_their_last_lock():
+    found = {case.name: case for case in bench.cases(deck.nominal())}
+    assert found["lock_n08"].until == (bench.LOCKED,)
+    assert found["lock_n16_change"].until == (bench.LOCKED, bench.UNLOCKED, bench.LOCKED)
+    assert found["bringup_override"].until == ()
+    later = {case.name: case for case in bench.later_cases({8: 3e-6, 16: 1e-6, 12: 1.5e-6})}
+    assert later["bringup_recover"].until == (bench.LOCKED, bench.UNLOCKED, bench.LOCKED)
+    assert all(not case.until for name, case in later.items() if name.startswith("drift"))
+    assert bench.scenario(found["lock_n08"], deck.nominal()).land
