@@ -54,7 +54,8 @@ def targets():
 # ---------------------------------------------------------------------------
 def blocks_deck(corner, codes, idle=True, lock=True):
     """Window taps, and pump currents by code. IDLE adds vmid with both
-    pumps idle at each code, and LOCK the lock window's taps."""
+    pumps idle at each code, and LOCK the lock window's taps. The operating
+    point after the first is written to nodes.txt for the filters run."""
     vdd = corner.vdd
     vmid = 0.5 * vdd
     points = []
@@ -62,8 +63,10 @@ def blocks_deck(corner, codes, idle=True, lock=True):
         bits = [((code >> k) & 1) * vdd for k in range(3)]
         points += [f"alter Vpc{k} {bit:.4f}" for k, bit in enumerate(bits)]
         points += [f"alter Vic{k} {bit:.4f}" for k, bit in enumerate(bits)]
-        if idle:
-            points.append(f"""alter Vup  0
+        if not idle:
+            points.append(pump_sweep(code))
+            continue
+        points.append(f"""alter Vup  0
 alter Vupb {vdd:.4f}
 alter Vdn  0
 alter Vdnb {vdd:.4f}
@@ -89,10 +92,7 @@ print lock_high lock_low
 alter Vwide 0
 """
     return f"""{pump.common(corner, "model blocks: taps, filters, pump currents")}
-Vup    up     0  0
-Vupb   upb    0  {vdd:.4f}
-Vdn    dn     0  0
-Vdnb   dnb    0  {vdd:.4f}
+{held_sources(vdd) if idle else switch_sources(vdd)}
 Vpre   preset 0  0
 Vholdp vprop  0  {vmid:.5f}
 Vholdi vint   0  {vmid:.5f}
@@ -103,6 +103,7 @@ op
 let search_high = v(vth_high)
 let search_low = v(vth_low)
 print search_high search_low
+wrnodev nodes.txt
 {lock_taps if lock else ""}
 * pump currents by code, outputs held at 0.5 vdd
 {body}
@@ -112,17 +113,48 @@ echo tarvik_run_complete
 """
 
 
-def filters_deck(corner):
+# Without the idle vmid, the up and down states of a code are the two points
+# of one DC sweep of Vstate (0 idle, 1 up, 2 down). An operating point from
+# scratch takes some 700 Newton iterations of gmin stepping, and the second
+# point of a sweep starts from the first.
+SWEPT_STATES = ("up", "down")
+
+
+def switch_sources(vdd):
+    """Switch drivers of both pumps from Vstate."""
+    return f"""Vstate state  0  0
+Bup    up     0  V = abs(V(state) - 1) < 0.5 ? {vdd:.4f} : 0
+Bupb   upb    0  V = abs(V(state) - 1) < 0.5 ? 0 : {vdd:.4f}
+Bdn    dn     0  V = abs(V(state) - 2) < 0.5 ? {vdd:.4f} : 0
+Bdnb   dnb    0  V = abs(V(state) - 2) < 0.5 ? 0 : {vdd:.4f}"""
+
+
+def held_sources(vdd):
+    return f"""Vup    up     0  0
+Vupb   upb    0  {vdd:.4f}
+Vdn    dn     0  0
+Vdnb   dnb    0  {vdd:.4f}"""
+
+
+def pump_sweep(code):
+    lines = [f"dc Vstate 1 {len(SWEPT_STATES)} 1"]
+    for index, state in enumerate(SWEPT_STATES):
+        lines += [f"let prop_{state}_c{code} = i(Vholdp)[{index}]",
+                  f"let int_{state}_c{code} = i(Vholdi)[{index}]",
+                  f"let vmid_{state}_c{code} = v(vmid)[{index}]",
+                  f"print prop_{state}_c{code} int_{state}_c{code} vmid_{state}_c{code}"]
+    return "\n".join(lines)
+
+
+def filters_deck(corner, nodeset=None):
     """Both pumps with every switch off and their vmid pins on an ideal
     source, so the admittances of vprop and vint are the filters' own and
-    not the vmid buffer's."""
+    not the vmid buffer's. NODESET, the blocks run's first operating point,
+    spares each AC run's operating point its gmin stepping."""
     vdd = corner.vdd
     vmid = 0.5 * vdd
     return f"""{pump.common(corner, "model blocks: filters")}
-Vup    up     0  0
-Vupb   upb    0  {vdd:.4f}
-Vdn    dn     0  0
-Vdnb   dnb    0  {vdd:.4f}
+{held_sources(vdd)}
 Vpre   preset 0  0
 Vquiet vmidq  0  {vmid:.5f}
 Vholdp vprop  0  DC {vmid:.5f} AC 0
@@ -130,6 +162,7 @@ Vholdi vint   0  DC {vmid:.5f} AC 0
 {code_lines(vdd)}
 Xprop vdd 0 nref up upb dn dnb pc0 pc1 pc2 vmidq vprop cp_prop
 Xint  vdd 0 nref up upb dn dnb ic0 ic1 ic2 preset vmidq vint cp_int
+{f".include {nodeset}" if nodeset else ""}
 .control
 alter @Vholdp[acmag] = 1
 ac lin 1 {LOW_HERTZ:g} {LOW_HERTZ:g}
@@ -200,7 +233,9 @@ def measure_blocks(corner, codes=CODES, idle=True, lock=True):
     and without LOCK the lock window's taps."""
     directory = corner.directory / "blocks"
     text = spice.run(blocks_deck(corner, codes, idle, lock), "blocks", directory)
-    text += spice.run(filters_deck(corner), "filters", corner.directory / "filters")
+    nodeset = directory / "blocks.nodeset"
+    nodeset.write_text("\n".join(nodeset_lines((directory / "nodes.txt").read_text(), "")) + "\n")
+    text += spice.run(filters_deck(corner, nodeset), "filters", corner.directory / "filters")
     found = spice.values(text)
     needed = ["search_high", "search_low", "prop_low_re", "prop_high_im", "int_low_im"]
     needed += ["lock_high", "lock_low"] if lock else []

@@ -279,5 +279,12 @@ def test_blocks_deck_leaves_out_idle_and_lock_taps(tmp_path):
                           netlist=tmp_path / "cells.spice", directory=tmp_path)
     text = fit.blocks_deck(corner, (3, 7), idle=False, lock=False)
     assert "vmid_idle" not in text and "lock_high" not in text
-    assert text.count("\nop\n") == 1 + 2 * len(pump.STATES)
-    assert "prop_up_c3" in text and "int_down_c7" in text
+    assert text.count("\nop\n") == 1 and text.count("dc Vstate 1 2 1") == 2
+    assert "let prop_up_c3 = i(Vholdp)[0]" in text and "let int_down_c7 = i(Vholdi)[1]" in text
+    # state 1 drives up, state 2 down, as pump.STATES
+    assert list(pump.STATES) == list(fit.SWEPT_STATES)
+    assert pump.STATES["up"] == (1, 0) and pump.STATES["down"] == (0, 1)
+    assert "Bup    up     0  V = abs(V(state) - 1) < 0.5 ? 0.7000 : 0" in text
+    assert "Bdnb   dnb    0  V = abs(V(state) - 2) < 0.5 ? 0 : 0.7000" in text
+    with_lock = fit.blocks_deck(corner, (3, 7), idle=False, lock=True)
+    assert with_lock.index("lock_high") < with_lock.index("dc Vstate")
