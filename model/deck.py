@@ -206,7 +206,7 @@ Acontrols [{digital_controls}] [{analog_controls}] control
 * ---------------------------------------------------------------------------
 
 .model ring tarvik_ring (fref={fref} fdnom={fref} tedge={tedge} tfall={tfall} maxstep={maxstep}
-+ land={land}
++ land={land} tref0={tref0}
 {ring_parameters})
 Nring   fb divphase vprop vint vmid band0 band1 band2 band3 ratio0 ratio1 temp vdd 0 ring
 
@@ -398,7 +398,7 @@ def deck(model, scenario):
         controls=logic,
         digital_controls=" ".join(f"d_{net}" for net in CONTROLS),
         analog_controls=" ".join(CONTROLS), fref=_si(FREF), maxstep=_si(scenario.maxstep),
-        land=int(scenario.land),
+        land=int(scenario.land), tref0=-1 if scenario.ref_edges else _si(ref_delay),
         ring_parameters="\n".join("+ " + line for line in model.ring.parameters()),
         reset_delay=_si(model.pumps.reset), prop_up=_table(model.pumps.prop_up),
         prop_down=_table(model.pumps.prop_down), int_up=_table(model.pumps.int_up),

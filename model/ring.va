@@ -67,6 +67,7 @@ module tarvik_ring(div, divphase, vprop, vint, vmid, band0, band1, band2, band3,
     parameter real tfall   = 0 from [0:inf);          // vdd to 0 edge time (s), tedge when 0
     parameter real maxstep = 100e-12 from (0:inf);    // longest step between edges (s)
     parameter integer land = 0 from [0:1];            // 1: steps land just past each edge
+    parameter real tref0   = -1;                      // first reference rise (s), none if < 0
     parameter real fmin    = 0.1e9 from (0:inf);      // floor on the frequency (Hz)
 
     // The divided phase is in cycles. Its capacitance only scales the
@@ -76,7 +77,7 @@ module tarvik_ring(div, divphase, vprop, vint, vmid, band0, band1, band2, band3,
 
     integer band, n;
     real logic, x, a0, a1, a2, a3, fband, kp, share, alpha, cold, hot, f, fdiv;
-    real high, total, p, width, drop, rise, next, fall, level, centre, until, bound;
+    real high, total, p, width, drop, rise, next, fall, level, centre, until, bound, since;
 
     analog begin
 
@@ -165,6 +166,12 @@ module tarvik_ring(div, divphase, vprop, vint, vmid, band0, band1, band2, band3,
             until  = (centre - p) / fdiv;
             until  = until * 1.001 + 0.1 * (p < high ? drop / fdiv : tedge);
             bound  = until / (floor(until / maxstep) + 1);
+            // At the start of a reference rise, a breakpoint that can fall
+            // just ahead of a divided edge in lock, the step that reached it
+            // is kept, because ngspice takes a tenth of the edge time next.
+            since = $abstime - tref0;
+            if (tref0 >= 0 && abs(since - floor(since * fref + 0.5) / fref) < 1e-15)
+                bound = maxstep;
         end else if (p < 0.5 * width || p > 1 - 0.5 * width)
             bound = 0.25 * tedge;
         else if (abs(p - high) < 0.5 * drop)

@@ -288,6 +288,15 @@ def test_run_stops_at_each_condition_in_turn():
     assert "land=1" in text
 
 
+def test_ring_knows_the_reference_rise():
+    text = deck.deck(deck.nominal(), deck.Scenario(name="s", length=1e-6, land=True))
+    pulse = text.split("Vref    refa    0  PULSE(0 ")[1].split()[1]
+    assert f"land=1 tref0={pulse}" in text
+    edges = deck.deck(deck.nominal(), deck.Scenario(name="s", length=1e-6, land=True,
+                                                   ref_edges=(3e-9, 6.2e-9)))
+    assert "land=1 tref0=-1" in edges
+
+
 def test_cold_starts_end_after_their_last_lock():
     found = {case.name: case for case in bench.cases(deck.nominal())}
     assert found["lock_n08"].until == (bench.LOCKED,)
