@@ -21,9 +21,19 @@ share of the period. OpenVAF takes continuous-time code only, so the module
 has no events. It bounds the next time step from its own phase state instead,
 up to ``maxstep`` between edges and a quarter of ``tedge`` through an edge,
 so a run takes steps of up to a ring period and still places every divided
-edge within a fraction of a picosecond. The falling edge may take its own
-time ``tfall``, because only the lock detector's sample half a reference
-period away depends on it.
+edge within a fraction of a picosecond. With ``land=1`` (the model bench) it
+takes equal steps of up to ``maxstep`` that land just past the middle of
+the next edge instead, by a tenth of the edge and a thousandth of the
+distance. ngspice takes the bound at a new time point as a limit on the
+step that reached it, so a bound that shrinks inside an edge rejects the
+step into it and restarts a quarter of ``tedge`` behind. The same holds for
+a breakpoint that falls just ahead of a divided edge, which the reference's
+rise does in lock, so the ring keeps the step that reached the start of a
+reference rise (``tref0``), where ngspice takes a tenth of the edge time
+next in any case. The two rules take the locked loop from 109 to 47 time
+points a reference period. The falling edge may take
+its own time ``tfall``, because only the lock detector's sample half a
+reference period away depends on it.
 
 The ring's frequency is
 
@@ -125,8 +135,8 @@ following table gives each measurement.
        (Cint at 100 kHz), every pump switch off
      - bias, cp_prop, cp_int
    * - Pump currents
-     - Operating points with up or down on, at codes 0, 3, 4, 5 and 7,
-       outputs held at vdd/2; codes 1, 2 and 6 interpolated
+     - Operating points with up or down on, at codes 3, 4, 5 and 7 (the
+       logic's), outputs held at vdd/2; code 6 interpolated
      - bias, cp_prop, cp_int
    * - Band curves
      - vco_range windows at 0.30, 0.433, 0.567 and 0.70 vdd at the
@@ -142,7 +152,7 @@ following table gives each measurement.
      - bias, vco
    * - High share
      - Low time of the counter's output at N = 8 and 5 GHz, one period of
-       div2 at every ratio
+       div2 at every ratio, from a run of 2N + 5 input periods
      - div2, counter
 
 The band curves are measured only in the bands that a run can meet: every
@@ -154,6 +164,12 @@ band's curve, the override picks its band among the measured ones, and the
 model bench fails if the band bits of any run stay for 3 ns or longer in a
 band without a measurement. A band window that holds too few periods is run
 again alone with windows twice as long.
+
+Every ring run of the fit, and of the loopgain bench, starts Newton at the
+operating point of a short run of band 0 at vdd/2 (``.nodeset``), which
+takes about 40 iterations instead of some 720 of gmin stepping. A point
+taken at band 8 does not serve band 0, because the nodes inside the band
+switches then sit far from where they settle with the bits clear.
 
 5. Loop equations
 =================
@@ -198,10 +214,12 @@ before its ramp counts as a lost lock.
      - Scenario
      - Expected
    * - lock_n08, lock_n10, lock_n12
-     - Cold start with the search at N = 8, 10, 12, 5.5 µs
+     - Cold start with the search at N = 8, 10, 12, 5.5 µs, ended 100 ns
+       after the lock flag rises
      - lock
    * - lock_n16_change
-     - Cold start at N = 16, then N written to 8, 11 µs
+     - Cold start at N = 16, then N written to 8, 11 µs, ended 100 ns after
+       the second lock
      - lock, ratio_change
    * - drift_n08_up, drift_n08_down, drift_n16_up, drift_n16_down
      - Cold start at −40 °C (up) or 125 °C (down), the hold to lock, then
@@ -210,7 +228,7 @@ before its ramp counts as a lost lock.
      - lock, no lost_lock, no slip
    * - bringup_recover
      - N = 12, lock, then 30 µA into vint for 100 ns at the end of the
-       hold, and as long again to recover
+       hold, and as long again to recover, ended 100 ns after the recovery
      - lock, lost_lock, recover
    * - bringup_override
      - N = 16 with the band overridden to one that cannot reach 5 GHz
@@ -320,47 +338,59 @@ The least drift margin is at ss, in the N = 16 runs in band 10, whose vint
 rises to 0.385 V against the upper tap at 0.4655 V.
 
 The following table gives the run times, as ngspice CPU time and wall time
-on two workers of a loaded machine (load average 4 to 5 on 8 cores).
+on two workers of a loaded machine (load average 7 to 8 on 8 cores), for
+the benches before the cuts of section 4 and 6 (main at 3effd9f) and after
+them, each pair run within the same hour. CPU times on this machine moved
+by up to 40 % between runs of the same bench with the load of other work,
+so only runs of a pair compare. ff was not rerun.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 20 20 20
+   :widths: 34 22 22
 
-   * - Bench
+   * - Bench, before and after
      - tt
      - ss
-     - ff
-   * - loopgain, CPU and wall
-     - 171 s, 1 min 48 s
-     - 149 s, 1 min 29 s
-     - 190 s, 1 min 53 s
+   * - loopgain, CPU
+     - 234 s, 186 s
+     - 226 s, 177 s
+   * - of which blocks and filters
+     - 30 s, 8.5 s
+     - 24 s, 6.1 s
+   * - of which probe and gain runs
+     - 204 s, 176 s (11 gain runs)
+     - 202 s, 170 s (12 gain runs)
    * - model, CPU and wall
-     - 429 s, 4 min 10 s
-     - 391 s, 3 min 58 s
-     - 503 s, 4 min 50 s
+     - 563 s, 6 min 19 s; 363 s, 3 min 55 s
+     - 570 s, 6 min 26 s; 387 s, 4 min 36 s
    * - of which the fit
-     - 238 s (bands 0 to 9)
-     - 231 s (bands 0 to 12)
-     - 269 s (bands 0 to 9)
+     - 338 s, 262 s (bands 0 to 9)
+     - 345 s, 291 s (bands 0 to 12)
    * - of which the runs
-     - 191 s, 131.6 µs (1.45 s/µs)
-     - 160 s, 132.7 µs (1.21 s/µs)
-     - 234 s, 131.0 µs (1.79 s/µs)
+     - 225 s over 131.6 µs, 101 s over 112.2 µs
+     - 225 s over 132.7 µs, 96 s over 114.5 µs
 
-The model bench passes its budget of 10 CPU-minutes a corner, but not the
-6 minutes a corner that the whole sign-off's ngspice budget asks of it, and
-the loopgain bench still takes 2.5 to 3.2 CPU-minutes a corner against 2.
-In the fit the band curves take about half the time, and the gain, slope,
-counter and block runs 100 to 120 s together. The runs cost 1.2 to 1.8 s of
-CPU per simulated µs with the logic, and 80 µs of that are the four drift
-ramps. CPU times on this machine moved by up to 40 % between runs of the
-same bench with the load of other work. The time goes into the steps after
-each breakpoint of the detector, pumps and logic, not into the ring between
-edges, so a maximum step of 1 ns instead of 200 ps gains nothing (48 s
-against 44 s for the same drift run). Slow falling edges (50 ps) cut the
-steps per reference period from 121 to 98, and writing the record on the
-1 ns grid instead of at every step saves another 13 % of CPU and a 280 MB
-file per drift run.
+The fit's ring runs start from a stored operating point, the blocks run
+takes the logic's four codes with the up and down states of each as one DC
+sweep, the filters run starts from the blocks run's operating point, and
+the count run holds 2N + 5 input periods. The ring runs themselves are
+unchanged, so the band curves, gains and slopes still take about 250 s a
+corner, and the loopgain bench's gain runs about 135 s. Their windows and
+step set the resolution of Kp, about 6 %, so they were left as they are.
+The model runs take less than half the time points a reference period
+(section 1), and the cold starts, the ratio change and the recovery end
+100 ns after their last lock. The drift ramps are now about 80 of the
+100 s of runs.
+
+Of the model bench's figures, only the worst lock time moved: 2.9214 to
+2.9278 µs at tt and 3.3374 to 3.3246 µs at ss (both N = 8), one and two
+polls of the status register, which the bring-up code reads every second
+reference cycle. The same N = 8 deck with 0.25 ps edges and 50 ps steps
+gives 2.9278 µs at tt with either step rule, and at ss 3.3374 µs with the
+old rule and 3.3246 µs with the new, so the lock time is settled to about
+two polls by the step rule alone. Kp and Ki moved by less than 0.02 %, the
+drift runs' vint by less than 5 µV, and the slip, lost-lock and bring-up
+counts not at all. The loopgain figures moved by less than 0.05 %.
 
 8. Phase-step run
 =================
