@@ -17,9 +17,24 @@ STOP_NS = 1200.0
 LOAD_UA = 150.0
 CONSUMER_UNITS = 32
 
+# Between events the block is at rest, so the maximum step is long. The taps
+# settle within 1.5 ns of wide rising, which a 1 ns step would not resolve,
+# so a source with a breakpoint every GRID_NS holds the step down there.
+MAX_STEP_NS = 1.0
+GRID_NS = 0.1
+GRID_SPAN_NS = 4.0
+
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
+
+
+def grid_points():
+    """Breakpoints through the settling of the taps after wide rises."""
+    count = int(round(GRID_SPAN_NS / GRID_NS))
+    times = [WIDE_NS + 0.02 + k * GRID_NS for k in range(count + 1)]
+    lines = [" ".join(f"{t:.3f}n 0" for t in times[k:k + 8]) for k in range(0, len(times), 8)]
+    return "\n+ ".join(lines)
 
 
 def deck(corner):
@@ -37,6 +52,10 @@ Vsup  vdd 0 pwl(0 0 {{tramp}} {{vdd}})
 * wide through a driver resistance, raised after start-up
 Vwide widein 0 pwl(0 0 {WIDE_NS}n 0 {WIDE_NS + 0.02}n {{vdd}})
 Rwide widein wide 500
+
+* breakpoints alone, through the taps' settling
+Vgrid grid 0 pwl(0 0
++ {grid_points()})
 
 Vidd  vdd vddb 0
 Xbias vddb 0 wide nbias pbias nref vmid vth_high vth_low bias
@@ -77,7 +96,7 @@ Cw7 wide     0 {{1f*wire_scale}}
 * Every source starts at 0 V, so the run starts from the all-zero state
 * and no operating point is solved.
 .control
-tran 20p {STOP_NS}n 0 0.2n uic
+tran 20p {STOP_NS}n 0 {MAX_STEP_NS}n uic
 wrdata bias.dat -i(Vmeas) v(vmid) v(vth_high) v(vth_low) i(Vidd) v(vdd)
 echo tarvik_run_complete
 .endc
@@ -98,34 +117,43 @@ def check_record(time_ns, signal):
         raise spice.SpiceError("record holds a sample that is not finite")
 
 
+def entry_time(time_ns, deviation, band, last):
+    """Time between samples LAST and LAST + 1 at which DEVIATION falls to BAND."""
+    before, after = deviation[last], deviation[last + 1]
+    share = (before - band) / (before - after)
+    return time_ns[last] + share * (time_ns[last + 1] - time_ns[last])
+
+
 def start_time(time_ns, current, ramp_ns, final):
-    """Time after the ramp until CURRENT stays within 10 % of FINAL."""
+    """Time after the ramp until CURRENT stays within 10 % of FINAL,
+    interpolated between samples."""
     if not final > 0:
         raise spice.SpiceError("reference current never started")
     check_record(time_ns, current)
-    outside = np.abs(current - final) > 0.1 * final
-    late = outside & (time_ns >= ramp_ns)
+    deviation = np.abs(current - final)
+    late = (deviation > 0.1 * final) & (time_ns >= ramp_ns)
     if not late.any():
         return 0.0
     last = np.flatnonzero(late)[-1]
     if last + 1 >= len(time_ns):
         raise spice.SpiceError("reference current not settled by the end of the window")
-    return time_ns[last + 1] - ramp_ns
+    return max(entry_time(time_ns, deviation, 0.1 * final, last), ramp_ns) - ramp_ns
 
 
 def settle_time(time_ns, signal, start_ns, final, band):
-    """Time after START_NS until SIGNAL stays within BAND of FINAL."""
+    """Time after START_NS until SIGNAL stays within BAND of FINAL,
+    interpolated between samples."""
     check_record(time_ns, signal)
     if not np.isfinite(final):
         raise spice.SpiceError("final value is not finite")
-    after = time_ns >= start_ns
-    outside = after & (np.abs(signal - final) > band)
+    deviation = np.abs(signal - final)
+    outside = (deviation > band) & (time_ns >= start_ns)
     if not outside.any():
         return 0.0
     last = np.flatnonzero(outside)[-1]
     if last + 1 >= len(time_ns):
         raise spice.SpiceError("signal not settled by the end of the window")
-    return time_ns[last + 1] - start_ns
+    return max(entry_time(time_ns, deviation, band, last), start_ns) - start_ns
 
 
 def window_mean(time_ns, signal, start_ns, stop_ns):

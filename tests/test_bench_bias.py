@@ -89,6 +89,14 @@ def test_settle_time_either_direction(start, final):
         expected, abs=0.25)
 
 
+def test_times_interpolate_between_coarse_samples():
+    time_ns = np.array([0.0, 100.0, 103.0, 104.0, 600.0, 601.0, 601.4, 602.0, 700.0])
+    current = np.array([0.0, 5.0, 8.5, 9.5, 10.0, 10.0, 10.0, 10.0, 10.0]) * 1e-6
+    assert bias.start_time(time_ns, current, 100.0, 10e-6) == pytest.approx(3.5, abs=1e-9)
+    tap = np.array([0.406] * 5 + [0.47, 0.486, 0.489, 0.49])
+    assert bias.settle_time(time_ns, tap, 600.0, 0.49, 2e-3) == pytest.approx(1.8, abs=1e-9)
+
+
 def test_settle_time_ignores_excursion_before_start():
     time_ns, signal = tap_step(0.49, 0.49)
     signal[time_ns < 300.0] = 0.0

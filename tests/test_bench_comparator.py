@@ -11,57 +11,76 @@ from synthetic import VDD, PS, NS, NAN, GARBLED, pulses, clock, write_wrdata
 
 
 TAP = 0.406
-RAMP_START = comparator.SETTLE_NS * NS
-RAMP_STOP = RAMP_START + 16 * comparator.PERIOD_NS * NS
+RAMP = comparator.Ramp(TAP)
+RAMP_START = RAMP.start_ns * NS
+RAMP_STOP = RAMP.stop_ns * NS
+MAX_STEP = comparator.RESOLUTION_MV * 1e-3
 
 
 def ramp(time, tap):
     share = np.clip((time - RAMP_START) / (RAMP_STOP - RAMP_START), 0.0, 1.0)
-    return tap - 12e-3 + 24e-3 * share
+    return tap + RAMP.low - TAP + (RAMP.high - RAMP.low) * share
 
 
 def comparator_record(offset, delay=45 * PS, rising=True, tap=TAP):
     """Comparator that flips at the first clock edge with vint - tap above
     OFFSET, its output edge DELAY after that clock edge."""
     period = comparator.PERIOD_NS * NS
-    time = np.arange(0.0, RAMP_STOP + 2 * period, 10 * PS)
-    clk, edges = clock(time, period, 1.6 * NS, edge=20 * PS)
+    time = np.arange(0.0, comparator.stop_ns() * NS, 10 * PS)
+    clk, edges = clock(time, period, comparator.FIRST_EDGE_NS * NS, edge=20 * PS)
     difference = ramp(edges, tap) - tap
-    k = int(np.flatnonzero(difference > offset)[0])
-    out = pulses(time, [edges[k] + delay], [time[-1] + 1 * NS], edge=20 * PS)
+    above = np.flatnonzero(difference > offset)
+    if len(above):
+        k = int(above[0])
+        out = pulses(time, [edges[k] + delay], [time[-1] + 1 * NS], edge=20 * PS)
+        expected = 0.5 * (difference[k] + difference[max(k - 1, 0)])
+    else:
+        out, expected = np.zeros_like(time), None
     if not rising:
         out = VDD - out
-    expected = 0.5 * (difference[k] + difference[k - 1])
     return time, clk, ramp(time, tap), np.full_like(time, tap), out, expected
 
 
-@pytest.mark.parametrize("offset", [3.1e-3, -3.1e-3, 6.2e-3])
+@pytest.mark.parametrize("offset", [2.9e-3, -2.9e-3, 0.4e-3])
 @pytest.mark.parametrize("rising", [True, False])
 def test_trip_point_and_delay(offset, rising):
     time, clk, vint, tap, out, expected = comparator_record(offset, rising=rising)
     assert abs(expected - offset) <= 0.75e-3
-    point, delay = comparator.trip(time, clk, vint, tap, out, VDD, rising, 3e-3)
+    point, delay = comparator.trip(time, clk, vint, tap, out, VDD, rising, MAX_STEP)
     assert point * 1e3 == pytest.approx(expected * 1e3, abs=0.01)
     assert delay / PS == pytest.approx(45.0, abs=0.5)
 
 
-def test_trip_wrong_direction_raises():
-    time, clk, vint, tap, out, _ = comparator_record(3.1e-3, rising=False)
+def test_ramp_keeps_the_resolution():
+    assert comparator.STEP_MV <= comparator.RESOLUTION_MV <= 1.5
+    assert RAMP.low < TAP - 3e-3 and RAMP.high > TAP + 3e-3
+    assert comparator.stop_ns() > RAMP.stop_ns
+
+
+@pytest.mark.parametrize("offset", [6.2e-3, -6.2e-3, -4.8e-3])
+def test_trip_outside_the_ramp_raises(offset):
+    time, clk, vint, tap, out, _ = comparator_record(offset)
     with pytest.raises(spice.SpiceError):
-        comparator.trip(time, clk, vint, tap, out, VDD, True, 3e-3)
+        comparator.trip(time, clk, vint, tap, out, VDD, True, MAX_STEP)
+
+
+def test_trip_wrong_direction_raises():
+    time, clk, vint, tap, out, _ = comparator_record(2.9e-3, rising=False)
+    with pytest.raises(spice.SpiceError):
+        comparator.trip(time, clk, vint, tap, out, VDD, True, MAX_STEP)
 
 
 def test_trip_chatter_raises():
-    time, clk, vint, tap, out, _ = comparator_record(3.1e-3)
+    time, clk, vint, tap, out, _ = comparator_record(2.9e-3)
     period = comparator.PERIOD_NS * NS
     dip = (time > RAMP_STOP - 0.5 * period) & (time < RAMP_STOP + 0.5 * period)
     out[dip] = 0.0
     with pytest.raises(spice.SpiceError):
-        comparator.trip(time, clk, vint, tap, out, VDD, True, 3e-3)
+        comparator.trip(time, clk, vint, tap, out, VDD, True, MAX_STEP)
 
 
 def test_trip_on_fast_ramp_raises():
-    time, clk, vint, tap, out, _ = comparator_record(3.1e-3)
+    time, clk, vint, tap, out, _ = comparator_record(2.9e-3)
     with pytest.raises(spice.SpiceError):
         comparator.trip(time, clk, vint, tap, out, VDD, True, 1e-3)
 
@@ -70,7 +89,7 @@ def test_trip_on_fast_ramp_raises():
     "empty", "mismatched_out", "mismatched_clock", "nan_out",
 ])
 def test_trip_garbled_raises(case):
-    time, clk, vint, tap, out, _ = comparator_record(3.1e-3)
+    time, clk, vint, tap, out, _ = comparator_record(2.9e-3)
     if case == "empty":
         time, clk, vint, tap, out = (array[:0] for array in (time, clk, vint, tap, out))
     elif case == "mismatched_out":
@@ -81,7 +100,7 @@ def test_trip_garbled_raises(case):
         k = int(np.argmax(out > VDD / 2))
         out[k - 30:k + 30] = NAN
     with pytest.raises(GARBLED):
-        comparator.trip(time, clk, vint, tap, out, VDD, True, 3e-3)
+        comparator.trip(time, clk, vint, tap, out, VDD, True, MAX_STEP)
 
 
 def test_rising_edges_skip_falling_edges():
@@ -104,9 +123,9 @@ def test_crossing_after_either_way():
 
 @pytest.mark.parametrize("high_delay, low_delay", [(45 * PS, 60 * PS), (60 * PS, 45 * PS)])
 def test_measure_reads_both_comparators(tmp_path, high_delay, low_delay):
-    time, clk, vinth, vth_high, above, high = comparator_record(3.1e-3, high_delay, True)
+    time, clk, vinth, vth_high, above, high = comparator_record(2.9e-3, high_delay, True)
     _, _, vintl, vth_low, below, low = comparator_record(-1.6e-3, low_delay, False, 0.294)
-    late = time >= 15 * NS
+    late = time >= 3 * NS
     path = write_wrdata(tmp_path / "search.dat", *(signal[late] for signal in (
         time, clk, vinth, vintl, vth_high, vth_low, above, below)))
     trip_high, trip_low, delay = comparator.measure(path, VDD)
