@@ -25,7 +25,8 @@ TARGET_GHZ      = 5.0
 STEP_FRACTION   = 0.1           # reference phase step of the settling run
 FIRST_REF_NS    = 1.0           # first reference edge of the settling run
 SETTLE_STOP_NS  = 560           # settling run, about 1.5 times the settling time
-SETTLE_STEP_PS  = 5             # longest step that the transistor detector takes at ff
+SETTLE_STEPS    = ((1, 20, "1e-17"),    # settling run: first and longest step (ps) and
+                   (5, 5, None))         # charge tolerance, the second where the first fails
 WHOLE_STOP_NS   = 500           # whole transistor run
 WHOLE_WRITE_NS  = 25            # the whole run writes its data this often
 CYCLES          = 10            # transistor run, reference cycles
@@ -33,7 +34,9 @@ KICK_CYCLE      = 5             # its reference edge that is advanced
 KICK_FRACTION   = 0.01          # by this share of Tref
 TREND_START     = 1             # first cycle of the trends, after the ring's start-up
 PROBE_NS        = 2.5           # finds the first divided edge of the whole run
-STEP_PS         = 1.5           # transistor runs; the dividers need 1.5 ps or less
+PROBE_STOP_SHARE = 0.9          # of vdd on fb, where the probe may stop
+STEP_PS         = 1.5           # dividers' and comparators' own runs
+LOOP_STEP_PS    = 2.0           # trim, probe and transistor runs
 EDGE_PS         = 20            # reference edges
 RAMP_PS         = 100           # supply ramp of the dividers' own run
 SOURCE_OHM      = 200           # reference driver impedance
@@ -44,8 +47,8 @@ TOLERANCE       = 2e-12
 ERROR_MARGIN    = 0.1           # share of the advance the error must win back on its trend
 VINT_MARGIN     = 20e-6         # V that vint must rise above its trend
 TRIM_RUNS       = 1             # ring-alone runs that trim vint, each with a step after it
-TRIM_START_NS   = 1.0           # the ring's frequency settles within 1 ns of its start
-TRIM_WINDOW_NS  = 3.0
+TRIM_START_NS   = 5.0           # vmid has recovered from the ring's start by then
+TRIM_WINDOW_NS  = 3.2           # one divided period
 TRIM_TOLERANCE  = 0.1e6         # Hz, 0.06 ps of drift a reference cycle
 BIAS_RAMP_NS    = 20
 BIAS_STOP_NS    = 400
@@ -386,12 +389,13 @@ echo tarvik_run_complete
     return {node: value for node, value in nodes.items() if node not in held}
 
 
-def transistor_deck(corner, name, band, state, edges, stop_ns, checkpoint_ns=None):
+def transistor_deck(corner, name, band, state, edges, stop_ns, checkpoint_ns=None,
+                    stop_on_fb=False):
     vdd = corner.vdd
     directory = corner.directory / name
     probes = ("v(ref) v(xpll.fb) v(xpll.vint) v(xpll.vprop) v(xpll.vmid) v(clkout) "
               "v(xpll.vco_out) i(Vdd)")
-    tran = f"tran {STEP_PS}p {stop_ns:.4f}n 0 {STEP_PS}p"
+    tran = f"tran {LOOP_STEP_PS}p {stop_ns:.4f}n 0 {LOOP_STEP_PS}p"
     if checkpoint_ns:
         # stop, run to it, write; then resume to the next
         marks = np.arange(checkpoint_ns, stop_ns, checkpoint_ns)
@@ -403,6 +407,8 @@ def transistor_deck(corner, name, band, state, edges, stop_ns, checkpoint_ns=Non
             control.append("delete all")
         control.append("resume" if marks.size else tran)
         control = "\n".join(control)
+    elif stop_on_fb:
+        control = f"stop when v(xpll.fb) > {PROBE_STOP_SHARE * vdd:.4f}\n{tran}"
     else:
         control = tran
     return f"""* loop {name}
@@ -451,14 +457,17 @@ def instantiated_cells(log):
     return sorted({instances[name.lower()] for name in found if name.lower() in instances})
 
 
-def first_divided_edge(corner, band, state):
+def first_divided_edge(corner, band, nodes):
     """Time of the first rising divided edge of the whole loop with the
     reference held low. It is found in the whole loop itself, because the
     ring's start from its held state can put that edge a whole ring period
     apart in another deck."""
     name = "probe"
     directory = corner.directory / name
-    spice.run(transistor_deck(corner, name, band, state, None, PROBE_NS), name, directory)
+    # stop once fb has risen, unless it starts high
+    low = nodes["fb"] < 0.5 * corner.vdd
+    spice.run(transistor_deck(corner, name, band, node_lines(".ic", nodes, "xpll."), None,
+                              PROBE_NS, stop_on_fb=low), name, directory)
     time, signals = spice.read_wrdata(directory / f"{name}.dat")
     edges = measure.crossings(time, signals[1], 0.5 * corner.vdd, "rise")
     if edges.size == 0:
@@ -475,7 +484,10 @@ def first_divided_edge(corner, band, state):
 # with exactly the loop's loads before the whole run. vint and vprop are held
 # against vmid, as Cint and Cp hold them in the loop: vmid rises by nearly
 # 1 mV as the ring starts and takes 5 ns to recover, and a vint held against
-# ground would read that recovery as a slow drift of the ring.
+# ground would read that recovery as a slow drift of the ring. Even held
+# against vmid the ring runs about 1 MHz slow while vmid is up, which the
+# loop, where vmid stays within 30 uV, does not see, so the window opens
+# at 5 ns.
 TRIM_BLOCKS = """\
 Xbias    vdd 0 wide nbias pbias nref vmid vth_high vth_low                      bias
 Xpfd     vdd 0 ref fb up upb dn dnb                                             pfd
@@ -539,7 +551,7 @@ Cwthlo   vth_low  0  {{2f*wire_scale}}
 {node_lines(".ic", trim_nodes(nodes))}
 
 .control
-tran {STEP_PS}p {stop_ns:.4f}n 0 {STEP_PS}p
+tran {LOOP_STEP_PS}p {stop_ns:.4f}n 0 {LOOP_STEP_PS}p
 wrdata {name}.dat v(vco_out)
 echo tarvik_run_complete
 .endc
@@ -631,8 +643,10 @@ SETTLE_INSTANCES = ("xbias.", "xpfd.", "xcpprop.", "xcpint.")
 SETTLE_NETS      = set(BIAS_NETS) | {"up", "upb", "dn", "dnb"}
 
 
-def settling_deck(corner, name, f_mid, kp, ki, vint, state):
+def settling_deck(corner, name, f_mid, kp, ki, vint, state, steps):
     vdd = corner.vdd
+    first_ps, step_ps, chgtol = steps
+    options = "method=trap" + (f" chgtol={chgtol}" if chgtol else "")
     vmid = 0.5 * vdd
     fdnom = REF_HZ
     first_fb = FIRST_REF_NS * 1e-9 + STEP_FRACTION * TREF
@@ -640,7 +654,7 @@ def settling_deck(corner, name, f_mid, kp, ki, vint, state):
     edges = reference_edges(FIRST_REF_NS * 1e-9, int(SETTLE_STOP_NS * 1e-9 / TREF) + 1)
     return f"""* loop {name}
 {spice.preamble(corner)}
-.options method=trap
+.options {options}
 
 * ---------------------------------------------------------------------------
 * Supplies, reference and held controls
@@ -671,7 +685,7 @@ Xcpint   vdd 0 nref up upb dn dnb icode0 icode1 icode2 preset vmid vint         
 .model ring tarvik_ring (a0_0={f_mid * 1e9:.6e} a1_0={ki * 1e9:.6e}
 +                       kp8={kp * 1e9:.6e} kp10={kp * 1e9:.6e} kp12={kp * 1e9:.6e} kp16={kp * 1e9:.6e}
 +                       fref={REF_HZ:.6e} fdnom={fdnom:.6e} high16=0.5
-+                       tfit={corner.temp} tedge={EDGE_PS}p maxstep={SETTLE_STEP_PS}p)
++                       tfit={corner.temp} tedge={EDGE_PS}p maxstep={step_ps}p)
 Vtemp    tempv    0  {corner.temp}
 Nring    fb divphase vprop vint vmid band0 band1 band2 band3 ratio0 ratio1 tempv vdd 0 ring
 Cgint    vint     0  1f
@@ -695,7 +709,7 @@ Cwvmid   vmid     0  {{2f*wire_scale}}
 {node_lines(".ic", state)}
 
 .control
-tran {SETTLE_STEP_PS}p {SETTLE_STOP_NS}n 0 {SETTLE_STEP_PS}p
+tran {first_ps}p {SETTLE_STOP_NS}n 0 {step_ps}p
 wrdata {name}.dat v(ref) v(fb) v(vint) v(vprop) v(vmid) v(fb) v(fb) i(Vdd)
 echo tarvik_run_complete
 .endc
@@ -714,9 +728,16 @@ def settling_run(corner, f_mid, kp, ki, vint, start):
         raise spice.SpiceError(f"{osdi} is missing; run `make build` first")
     state = {node: value for node, value in start.items()
              if node.startswith(SETTLE_INSTANCES) or node in SETTLE_NETS}
-    spice.run(settling_deck(corner, name, f_mid, kp, ki, vint, state), name,
-              corner.directory / name,
-              extra_osdi=[osdi])
+    for k, steps in enumerate(SETTLE_STEPS):
+        try:
+            spice.run(settling_deck(corner, name, f_mid, kp, ki, vint, state, steps),
+                      name, corner.directory / name, extra_osdi=[osdi])
+            break
+        except spice.SpiceError as failure:
+            if k == len(SETTLE_STEPS) - 1 or "timestep too small" not in str(failure).lower():
+                raise
+            log(f"settling run at a {steps[1]} ps step stopped short, again at "
+                f"{SETTLE_STEPS[k + 1][1]} ps")
     time, waves = read_loop(corner, name)
     _, _, cycles, errors = errors_of(corner, time, waves)
     locked = measure.settled(errors, SETTLED_CYCLES, TOLERANCE)
@@ -858,7 +879,7 @@ def transistor_run(corner, band, vint, ki, latched, start):
     vint, history, nodes = trimmed_start(corner, band, vint, ki, latched,
                                          own_nodes(start, latched))
     state = node_lines(".ic", nodes, "xpll.")
-    divided = first_divided_edge(corner, band, state)
+    divided = first_divided_edge(corner, band, nodes)
     if divided < 2 * EDGE_PS * 1e-12:
         raise spice.SpiceError(f"first divided edge at {divided * 1e9:.3f} ns is too early")
     edges = reference_edges(divided, CYCLES + 1, KICK_CYCLE)
@@ -903,7 +924,7 @@ def whole_run(corner, band, f_mid, ki):
     start = block_state(corner, "state", band, vint, bias)
     _, _, nodes = trimmed_start(corner, band, vint, ki, latched, own_nodes(start, latched))
     state = node_lines(".ic", nodes, "xpll.")
-    divided = first_divided_edge(corner, band, state)
+    divided = first_divided_edge(corner, band, nodes)
     first = divided - STEP_FRACTION * TREF
     if first < 2 * EDGE_PS * 1e-12:
         first = divided + STEP_FRACTION * TREF
