@@ -388,3 +388,76 @@ def test_trim_nodes_keep_the_trim_deck_blocks():
 def test_node_lines():
     text = loop.node_lines(".ic", {"vmid": 0.35, "xvco.ring1": 0.0}, "xpll.")
     assert text.splitlines() == [".ic v(xpll.vmid)=0.35", ".ic v(xpll.xvco.ring1)=0"]
+
+
+def settle_deck(tmp_path, steps):
+    state = {"xpfd.q": 0.0, "nbias": 0.3}
+    return loop.settling_deck(corner_at(tmp_path), "settle", 5.07, 1.07, 6.8, 0.339, state,
+                              steps)
+
+
+def test_settling_deck_takes_its_steps(tmp_path):
+    fast = settle_deck(tmp_path, loop.SETTLE_STEPS[0])
+    assert ".options method=trap chgtol=1e-17" in fast
+    assert f"tran 1p {loop.SETTLE_STOP_NS}n 0 20p" in fast
+    assert "maxstep=20p" in fast
+    fallback = settle_deck(tmp_path, loop.SETTLE_STEPS[-1])
+    assert ".options method=trap\n" in fallback
+    assert f"tran 5p {loop.SETTLE_STOP_NS}n 0 5p" in fallback
+    assert "maxstep=5p" in fallback
+
+
+class Stop(Exception):
+    pass
+
+
+def settle_with(tmp_path, monkeypatch, failures):
+    """Decks that settling_run hands to ngspice while each run raises the
+    next of FAILURES (None for a finished run)."""
+    (tmp_path / "build" / "model").mkdir(parents=True)
+    (tmp_path / "build" / "model" / "ring.osdi").write_text("")
+    monkeypatch.setattr(loop.spice, "project_root", lambda: tmp_path)
+    decks, queue = [], list(failures)
+
+    def run(deck, name, directory, extra_osdi=()):
+        decks.append(deck)
+        failure = queue.pop(0)
+        if failure:
+            raise spice.SpiceError(failure)
+        return ""
+
+    def read_loop(corner, name):
+        raise Stop
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "read_loop", read_loop)
+    with pytest.raises(Stop):
+        loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {"nbias": 0.3})
+    return decks
+
+
+def test_settling_run_falls_back_after_a_short_step(tmp_path, monkeypatch):
+    decks = settle_with(tmp_path, monkeypatch, [
+        "settle: ngspice did not finish (exit 1)\ndoAnalyses: TRAN:  Timestep too small", None])
+    assert len(decks) == 2
+    assert "chgtol=1e-17" in decks[0] and "chgtol" not in decks[1]
+
+
+def test_settling_run_takes_the_first_step_that_runs(tmp_path, monkeypatch):
+    assert len(settle_with(tmp_path, monkeypatch, [None])) == 1
+
+
+def test_settling_run_raises_other_failures(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.spice, "project_root", lambda: tmp_path)
+    (tmp_path / "build" / "model").mkdir(parents=True)
+    (tmp_path / "build" / "model" / "ring.osdi").write_text("")
+    calls = []
+
+    def run(deck, name, directory, extra_osdi=()):
+        calls.append(deck)
+        raise spice.SpiceError("settle: no such node")
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    with pytest.raises(spice.SpiceError, match="no such node"):
+        loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {"nbias": 0.3})
+    assert len(calls) == 1
