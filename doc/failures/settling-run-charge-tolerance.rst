@@ -87,4 +87,8 @@ a static error of −0.34 ps (0.10 ps before) and a settling time of 372.2 ns
 from the 1e-18 C reference and the new one 0.04 ps, so these moves are of
 the size of the old run's own integration error. Where the first try stops
 with "timestep too small", the run is made again at the old 5 ps step with
-the default charge tolerance.
+the default charge tolerance. At ss the first try ran
+through (531.4 s against 1016.9 s, static error −1.93 ps against −1.81 ps,
+settling time 433.0 ns against 439.4 ns). At ff it stopped at 0.20 ns with
+"timestep too small" on node ref, before the first reference edge, after
+3.9 s of CPU, so ff keeps the 5 ps run.
