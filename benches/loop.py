@@ -35,6 +35,7 @@ KICK_FRACTION   = 0.01          # by this share of Tref
 TREND_START     = 1             # first cycle of the trends, after the ring's start-up
 PROBE_NS        = 2.5           # finds the first divided edge of the whole run
 PROBE_STOP_SHARE = 0.9          # of vdd on fb, where the probe may stop
+PROBE2_PERIODS  = 1.05          # finds the second divided edge
 STEP_PS         = 1.5           # dividers' and comparators' own runs
 LOOP_STEP_PS    = 2.0           # trim, probe and transistor runs
 EDGE_PS         = 20            # reference edges
@@ -475,6 +476,23 @@ def first_divided_edge(corner, band, nodes):
     return edges[0]
 
 
+def second_divided_edge(corner, band, nodes, first):
+    """Time of the second rising divided edge, with one reference edge on
+    the FIRST. The counter leaves its held state with a delay of its own, so
+    the first divided period differs from the next ones by up to 20 ps."""
+    name = "probe2"
+    directory = corner.directory / name
+    stop_ns = (first + PROBE2_PERIODS * TREF) * 1e9
+    spice.run(transistor_deck(corner, name, band, node_lines(".ic", nodes, "xpll."), [first],
+                              stop_ns), name, directory)
+    time, signals = spice.read_wrdata(directory / f"{name}.dat")
+    edges = measure.crossings(time, signals[1], 0.5 * corner.vdd, "rise")
+    edges = edges[edges > first + 0.5 * TREF]
+    if edges.size == 0:
+        raise spice.SpiceError(f"no second divided edge within {stop_ns:.3f} ns")
+    return edges[0]
+
+
 # ---------------------------------------------------------------------------
 # Trim of vint: the ring alone with its loop loads
 # ---------------------------------------------------------------------------
@@ -871,8 +889,8 @@ def latched_states(corner, bias):
 
 def transistor_run(corner, band, vint, ki, latched, start):
     """Ten cycles of the whole loop on transistors, started in lock: vint is
-    trimmed on the ring with its loop loads, and the first reference edge
-    meets the first divided edge. It does not wait for the settling run, so
+    trimmed on the ring with its loop loads, and the first two reference
+    edges meet the first two divided edges. It does not wait for the settling run, so
     both run side by side. LATCHED is a future of latched_states(), and
     START the blocks' state at VINT."""
     latched = latched.result()
@@ -882,7 +900,11 @@ def transistor_run(corner, band, vint, ki, latched, start):
     divided = first_divided_edge(corner, band, nodes)
     if divided < 2 * EDGE_PS * 1e-12:
         raise spice.SpiceError(f"first divided edge at {divided * 1e9:.3f} ns is too early")
-    edges = reference_edges(divided, CYCLES + 1, KICK_CYCLE)
+    # the first reference period is the first divided period, the rest Tref
+    second = second_divided_edge(corner, band, nodes, divided)
+    edges = reference_edges(second - TREF, CYCLES + 1, KICK_CYCLE)
+    edges[0] = divided
+    log(f"first divided period {(second - divided) * 1e12:.2f} ps")
     stop_ns = (edges[-1] + 0.25 * TREF) * 1e9
     name = "transistor"
     log_text = spice.run(transistor_deck(corner, name, band, state, edges, stop_ns), name,
