@@ -183,8 +183,8 @@ on, the ring runs at 17.5 GHz (−40 °C) and 14.8 GHz (125 °C) at ss, so
 --------------
 
 The whole loop on transistors does not fit the time of a sign-off run. At tt
-it simulates at about 20 s of CPU per nanosecond, and the dividers need a
-1.5 ps step, so the 500 ns of the phase-step run take several hours
+it simulates at 11 to 20 s of CPU per nanosecond at the 2 ps step that the
+dividers need, so the 500 ns of the phase-step run take several hours
 (section 4.3). The loop bench therefore takes the two-run form at every
 corner.
 
@@ -194,14 +194,19 @@ corner.
   pumps, with the behavioural ring and dividers of model/ring.va fitted to
   that operating point (divided clock only, with the counter's 87.5 % high
   time). It starts from the blocks' own operating point with a reference
-  phase step of 0.1 Tref and runs 560 ns at a 5 ps step. phase_error_ps,
+  phase step of 0.1 Tref and runs 560 ns at steps of up to 20 ps with a
+  charge tolerance of 1e-17 C. Where that run stops short (at ff, on node
+  ref), it runs again at 5 ps with the default tolerance. phase_error_ps,
   settling_ns and peak_error_ps come from it.
 - The transistor run is the whole loop on transistors (circuits/pll.sp,
   every block). vint is first trimmed on the ring alone with its loop loads
   (bias, ring, div2, counter, output buffer and the detector's input),
-  held against vmid as Cint and Cp hold it, and the first reference edge is
-  placed on the whole loop's first divided edge, so the run starts in lock.
-  It runs ten reference cycles, and from cycle 5 on the reference edges
+  held against vmid as Cint and Cp hold it, over one divided period from
+  5 ns, once vmid has recovered from the ring's start. Two short probes of
+  the whole loop find its first two divided edges, and the first two
+  reference edges are placed on them, because the counter leaves its held
+  state with a delay of its own. The run thus starts in lock. It runs ten
+  reference cycles at a 2 ps step, and from cycle 5 on the reference edges
   are advanced by 0.01 Tref. spur_dbc, power_mw and duty_pct come from the steady cycles
   ahead of the advance.
 

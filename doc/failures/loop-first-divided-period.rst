@@ -21,7 +21,11 @@ that of the following edges.
 
 Fix
 ---
-Not made. The reference would have to meet the second divided edge, which
-needs a second probe from the first divided edge on with the first
-reference edge in place (about 3.7 ns of the whole loop), or a first
-reference period that is as long as the first divided period found there.
+A second probe runs the whole loop from the same state with one reference
+edge on the first divided edge, and finds the second divided edge. The
+transistor run's first reference period is that first divided period, and
+the later edges follow at Tref from the second divided edge. The probe
+takes about 50 s of CPU. With it the first divided period read 3219.18 ps
+at ss and 3200.02 ps at tt, and the error drifted −0.084 and −0.083 ps a
+cycle before the advance (``signoff sim signoff/tarvik.toml loop --corner
+ss,tt`` on commit 09bb030, schematic).
