@@ -363,6 +363,10 @@ def block_state(corner, name, band, vint, bias, blocks=STATE_BLOCKS):
 def block_operating_point(corner, name, band, vint, bias, blocks):
     vdd = corner.vdd
     directory = corner.directory / name
+    # optran with a zero step leaves op to Newton, gmin and source stepping.
+    # Where these fail, ngspice's transient fallback spends about 150 s of
+    # CPU and has not once found the point, while the neighbour's solution
+    # serves within seconds.
     deck = f"""* loop {name}
 {spice.preamble(corner)}
 .options method=trap
@@ -378,6 +382,7 @@ Vprop    vprop    vmid  0
 
 .control
 set filetype=ascii
+optran 1 1 1 0 0 0
 op
 write {name}.raw
 echo tarvik_run_complete
