@@ -22,5 +22,12 @@ second run therefore only confirms the step, at about 100 s of CPU.
 Fix
 ---
 The trim window opens 5 ns after the ring's start and lasts one divided
-period (3.2 ns), and one trim run with one step along Ki is kept. The
-transistor run at tt then drifts −0.083 ps a cycle before the advance.
+period (3.2 ns). The transistor run at tt then drifts −0.083 ps a cycle
+before the advance.
+
+One trim run with one step along Ki was kept at first, but at ff that step
+left the ring about 0.4 MHz slow, and the error drifted +0.268 ps a cycle
+(sign-off run on commit 09bb030), because the loaded ring's gain there lies
+about 4 % above the band sweep's Ki. A second trim run is therefore taken,
+with a secant step through both, and it ends the trim at once where the
+first step already lies within the tolerance.
