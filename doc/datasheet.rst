@@ -47,7 +47,7 @@ measured figure.
      - Beta multiplier with start-up leg, 0.25 vdd/R reference into the
        nref unit, class-AB vmid buffer, switched window ladder with 200 fF
        on each threshold line
-     - Start within 41.7 ns of a 100 ns ramp (bias, ss 125 °C). Iunit
+     - Start within 41.5 ns of a 100 ns ramp (bias, ss 125 °C). Iunit
        7.58 / 9.75 / 12.97 µA (bias, ss / tt / ff at −40 °C)
    * - pfd
      - 84
@@ -72,7 +72,7 @@ measured figure.
        units, integral input through 4.6 kΩ between a rail-to-rail follower
        of vint and a node held at vmid, degenerated proportional input
        (77 kΩ), 1.5 MΩ and 1 pF bias filter bypassed by settle
-     - Ki within 0.93 to 1.08 of its mid value over 0.30 to 0.70 vdd
+     - Ki within 0.94 to 1.07 of its mid value over 0.30 to 0.70 vdd
        (vco_range, every corner at −40 and 125 °C)
    * - div2
      - 13
@@ -86,12 +86,12 @@ measured figure.
    * - outbuf
      - 8
      - Four tapered inverters into four INVx8 inputs and 4 fF
-     - Duty 48.57 / 46.88 / 49.40 % at 5 GHz (divider, tt / ss / ff)
+     - Duty 48.56 / 46.88 / 49.39 % at 5 GHz (divider, tt / ss / ff)
    * - comp_high, comp_low
      - 69, 71
      - StrongARM latch with a clocked tail and 16 input devices a side,
        then a set-reset latch
-     - Trip within 1.51 mV of its tap, decision in 70 / 93 / 54 ps
+     - Trip within 1.48 mV of its tap, decision in 71 / 94 / 55 ps
        (comparator, tt / ss / ff)
 
 3. Oscillator range
@@ -105,9 +105,12 @@ frequencies, and sweeps those bands over the whole lock window (0.30 to
 ratio's operating point. The drift margin is the least distance between the
 lock window's tap and the vint that holds the frequency at the other
 extreme, starting from either edge of the search window, taken on the
-measured curve. The following table gives its figures (vco_range,
-schematic). Ki over its mid value is measured at the other extreme of each
-run, over 0.30 to 0.70 vdd.
+measured curve. Every level of a sweep is a transient of its own, started
+from its own operating point, and its frequency is read over the first
+whole ring period after the first one, so no window waits for the control
+inputs to settle. The following table gives its figures (vco_range in the
+sign-off run on commit 9170d45, schematic). Ki over its mid value is
+measured at the other extreme of each run, over 0.30 to 0.70 vdd.
 
 .. list-table::
    :header-rows: 1
@@ -121,56 +124,56 @@ run, over 0.30 to 0.70 vdd.
      - Drift margin (mV)
      - Bands at N = 8, 10, 12, 16
    * - tt, −40 °C
-     - 1.922
-     - 7.506
-     - 58.1
-     - 0.958 to 1.029
-     - 71.1
+     - 1.921
+     - 7.513
+     - 58.2
+     - 0.957 to 1.044
+     - 70.3
      - 0, 2, 4, 8
    * - tt, 125 °C
-     - 1.946
-     - 7.342
+     - 1.947
+     - 7.347
      - 56.5
-     - 0.931 to 1.062
-     - 76.5
+     - 0.936 to 1.067
+     - 76.3
      - 0, 2, 4, 8
    * - ss, −40 °C
-     - 1.726
-     - 6.652
-     - 58.8
-     - 0.933 to 1.049
-     - 49.6
+     - 1.725
+     - 6.658
+     - 59.1
+     - 0.939 to 1.058
+     - 50.7
      - 1, 3, 5, 10
    * - ss, 125 °C
-     - 1.682
-     - 6.397
-     - 57.9
-     - 0.927 to 1.073
-     - 57.5
+     - 1.681
+     - 6.405
+     - 58.8
+     - 0.946 to 1.072
+     - 56.2
      - 1, 3, 6, 10
    * - ff, −40 °C
-     - 2.158
-     - 8.396
-     - 57.1
-     - 0.963 to 1.035
-     - 75.8
+     - 2.159
+     - 8.400
+     - 56.5
+     - 0.945 to 1.043
+     - 76.0
      - 0, 1, 3, 6
    * - ff, 125 °C
-     - 2.249
-     - 8.321
-     - 55.1
-     - 0.953 to 1.075
-     - 86.3
+     - 2.250
+     - 8.324
+     - 54.4
+     - 0.980 to 1.074
+     - 86.6
      - 0, 1, 3, 6
 
 The specification's range (2.5 to 5.0 GHz) and overlap (at least 40 %) hold
 at every corner and both temperature extremes, and the project row
-drift_margin_mv (at least 15 mV) holds with 49.6 mV at ss, −40 °C. The
-frozen-band drift from −40 to 125 °C at vmid is −0.011 to −0.137 GHz at tt,
-−0.076 (band 0) to −0.235 GHz (band 15) at ss, and +0.054 to −0.037 GHz at
-ff. Kp at the operating points is 0.87 to 1.12 GHz/V at 125 °C and 1.06 to
-1.29 GHz/V at −40 °C, so it reaches 29 % above its nominal 1.0 GHz/V at ff,
-−40 °C, outside the plan's ±25 %. The loop-gain rows hold with it
+drift_margin_mv (at least 15 mV) holds with 50.7 mV at ss, −40 °C. The
+frozen-band drift from −40 to 125 °C at vmid is −0.009 to −0.137 GHz at tt,
+−0.068 (band 0) to −0.226 GHz (band 15) at ss, and +0.050 to −0.041 GHz at
+ff. Kp at the operating points is 0.88 to 1.15 GHz/V at 125 °C and 1.08 to
+1.30 GHz/V at −40 °C, so it reaches 30 % above its nominal 1.0 GHz/V at
+ss and ff, −40 °C, outside the plan's ±25 %. The loop-gain rows hold with it
 (section 7). The ring draws 0.60 mW (−40 °C) to 0.71 mW (125 °C) at 5.0 GHz
 at tt, against its budget of 0.6 mW. With the starving devices forced fully
 on, the ring runs at 17.5 GHz (−40 °C) and 14.8 GHz (125 °C) at ss, so
@@ -326,20 +329,54 @@ give no random jitter.
 4.3 Whole transistor run
 ------------------------
 
-``make loop-whole`` runs the whole loop on transistors at tt from the same
-0.1 Tref phase step. One run was made outside CI on the circuits before the
-present ring and detector sizes (tt, wire_scale 2, reference lagging by
-0.1 Tref, error starting at −320.6 ps), taken to 300 ns in 5604 s of ngspice
-CPU. Its error crossed zero at 51.8 ns, overshot by +24.5 ps at 96.6 ns,
-stayed within 2 ps from 259.8 ns and read 0.49 ps at 295 ns. The run ended
-before 20 settled cycles, so it printed whole_locked = 0. The model fitted on
-the present circuits, driven by the same step, overshoots by 43.9 ps at
-86 ns and is still 5.7 ps off at 294 ns (``python3 -m benches.loop_agreement``
-on that record). The settling run of the present circuits, with the
-reference leading, overshoots by about 37 ps at tt, close to the model, so
-the difference lies either in the old circuits or in the step's direction,
-and these have not been told apart. No whole run of the present circuits
-has been made.
+``make loop-whole`` runs the whole loop on transistors at tt (circuits/pll.sp,
+wire_scale 2) from the loop bench's start: vint trimmed on the ring with its
+loop loads, the blocks' state, and the reference leading by 0.1 Tref from
+the first divided edge, the same step as the settling run's. It writes its
+record every 25 ns. One run was made outside CI on commit 770433a, whose
+circuits are those of the sign-off run but whose loop bench still took a
+1.5 ps step and one trim run read from 1 to 4 ns. It ran its 500 ns in
+10567 s of ngspice CPU and printed whole_locked = 1, the error within 2 ps
+of its mean over the last 20 reference cycles. The following table gives
+it beside the model at the same operating point (band 8, 5.0716 GHz at
+vmid, Kp 1.068 GHz/V, Ki 6.805 GHz/V, ``python3 -m benches.loop_agreement``
+on the whole run's record, and the loop bench's settling rule).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Whole run
+     - Model
+   * - Error at the first reference edge (ps)
+     - +319.1
+     - +318.6
+   * - Zero crossing (ns)
+     - 44.8
+     - 48.0
+   * - Overshoot (ps), and its time (ns)
+     - −47.85 at 86.4
+     - −41.68 at 86.4
+   * - Settled within 2 ps of its final value (ns)
+     - 361.6
+     - 364.8
+   * - Final value, mean of the last 20 cycles (ps)
+     - −3.26
+     - −0.81
+
+The model overshoots 12.9 % less than the whole loop and settles 0.9 %
+later. Over the first nine cycles the two records agree within 2.3 ps, and
+the difference builds up once the error has fallen below about 70 ps. The
+ring's gains in the loop, fitted to the ring's frequency in every period
+against vprop − vmid and vint − vmid of the same period, are Kp 1.046 and
+Ki 6.892 GHz/V, within 2 % of the band sweep's, and with them the model
+overshoots by 43.35 ps, 9.4 % less. The rest of the difference, and the
+whole loop's static error of −3.26 ps against the settling run's −0.34 ps,
+have not been traced. The settling run overshoots 37.47 ps at tt, because
+it starts with its ring 1.5 MHz off 5.0 GHz against the bias block's vmid
+(doc/failures), and the model started from the same state agrees with it
+within 0.3 % (section 4.1).
 
 5. Control logic
 ================
@@ -527,7 +564,7 @@ a comparator window on vint and tarvik_ctrl through d_cosim. The model and
 loopgain benches fit it at each corner from the blocks, through the corner's
 own netlist and models, in the same run. The following table gives the
 model's rows (model bench and loopgain bench, model fitted to the schematic,
-from the sign-off run on a clean clone of commit 724d356).
+from the sign-off run on a clean clone of commit 9170d45).
 
 .. list-table::
    :header-rows: 1
@@ -558,9 +595,9 @@ from the sign-off run on a clean clone of commit 724d356).
      - 80.3 mV
      - 99.4 mV
    * - Lock time from a cold start, worst ratio (model)
-     - 2.92 µs (N = 8)
-     - 3.34 µs (N = 8)
-     - 2.51 µs (N = 8)
+     - 2.93 µs (N = 8)
+     - 3.32 µs (N = 8)
+     - 2.52 µs (N = 8)
    * - Bring-up failures (model)
      - 0
      - 0
@@ -572,6 +609,13 @@ judges every ratio and every band whose search window holds the target.
 With the proportional filter capacitor typed as 370 pF, the planted fault
 prop_cap_units, the loopgain bench reads a phase margin of −1.8° and a least
 bandwidth of 4.68 MHz at tt.
+
+The model's ring takes a step that lands just past each divided edge, and
+the cold starts, the ratio change and the recovery end 100 ns after their
+last lock, so the model bench's runs take 96 to 101 s of CPU for 112 to
+115 µs of simulated time (model bench at tt and ss, run apart from the
+sign-off). The bring-up code reads the status every second reference
+cycle, so the lock time moves in steps of 6.4 ns with the step rule.
 
 8. Run times
 ============
