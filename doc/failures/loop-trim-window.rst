@@ -25,9 +25,13 @@ The trim window opens 5 ns after the ring's start and lasts one divided
 period (3.2 ns). The transistor run at tt then drifts −0.083 ps a cycle
 before the advance.
 
-One trim run with one step along Ki was kept at first, but at ff that step
-left the ring about 0.4 MHz slow, and the error drifted +0.268 ps a cycle
-(sign-off run on commit 09bb030), because the loaded ring's gain there lies
-about 4 % above the band sweep's Ki. A second trim run is therefore taken,
-with a secant step through both, and it ends the trim at once where the
-first step already lies within the tolerance.
+One trim run with one step along Ki is kept. A second trim run with a
+secant step was tried for the +0.268 ps a cycle that the transistor run at
+ff drifted (sign-off run on commit 09bb030). In the sign-off run on commit
+9170d45 that second run read the ring alone at 4.99993, 4.99950 and
+4.99996 GHz at tt, ss and ff, so the first step had already put the ring
+alone within 0.5 MHz of 5.0 GHz, and the drift at ff stayed +0.268 ps a
+cycle while at ss the second step took it from −0.084 to −0.395 ps a cycle.
+The ring alone and the ring in the loop therefore differ by up to 0.5 MHz,
+which a trim of the ring alone cannot take out, and the second run was
+dropped. The drift at ff stays above the 0.2 ps aimed at.

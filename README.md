@@ -37,36 +37,36 @@ The analog core is the subcircuit `pll` in circuits/pll.sp. The following table 
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 724d356 (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner), except the loop bench's figures at ff, which come from `signoff sim signoff/tarvik.toml loop --corner ff` on commit ad304ca, because in that sign-off run the loop bench at ff stopped at its settling run's operating point (datasheet, section 4.1). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
+The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 9170d45 (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
 
 | Row | Limit | Result | Worst at | Bench, source |
 |---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 2.249 GHz | ff, 125 °C | vco_range, schematic |
-| range_high | ≥ 5.0 GHz | 6.397 GHz | ss, 125 °C | vco_range, schematic |
-| band_overlap | ≥ 40 % | 55.1 % | ff, 125 °C | vco_range, schematic |
-| drift_margin_mv | ≥ 15 mV | 49.6 mV | ss, −40 °C | vco_range, schematic |
-| bias_start | ≤ 200 ns | 41.7 ns | ss, 125 °C | bias, schematic |
-| bandwidth_low | ≥ 5 MHz | 6.66 MHz | ss | loopgain, model |
+| range_low | ≤ 2.5 GHz | 2.250 GHz | ff, 125 °C | vco_range, schematic |
+| range_high | ≥ 5.0 GHz | 6.405 GHz | ss, 125 °C | vco_range, schematic |
+| band_overlap | ≥ 40 % | 54.4 % | ff, 125 °C | vco_range, schematic |
+| drift_margin_mv | ≥ 15 mV | 50.7 mV | ss, −40 °C | vco_range, schematic |
+| bias_start | ≤ 200 ns | 41.5 ns | ss, 125 °C | bias, schematic |
+| bandwidth_low | ≥ 5 MHz | 6.65 MHz | ss | loopgain, model |
 | bandwidth_high | ≤ 16 MHz | 13.52 MHz | ff | loopgain, model |
 | phase_margin | ≥ 50° | 61.5° | ff | loopgain, model |
 | drift_slips, drift_lol | 0 | 0 | every corner | model, model |
-| lock_time | ≤ 5 µs | 3.34 µs | ss, N = 8 | model, model |
+| lock_time | ≤ 5 µs | 3.32 µs | ss, N = 8 | model, model |
 | bringup | 0 | 0 | every corner | model, model |
-| lock_typical | locked | locked | tt | loop, schematic |
-| lock_corners | locked | locked at tt, ss, ff | every corner | loop, schematic |
-| phase_error | ≤ 25 ps | 1.81 ps | ss | loop (settling run) |
-| spur | ≤ −30 dBc | −65.7 dBc | ss | loop (transistor run) |
-| power | ≤ 20 mW | 0.970 mW | tt | loop (transistor run) |
-| power_stretch | ≤ 12 mW | 0.970 mW | tt | loop (transistor run) |
-| duty (stretch) | 45 to 55 % | 48.8 % | ss | loop (transistor run) |
-| agreement_peak | ≤ 20 % | 25.7 %, unmet | ss | loop, model against settling run |
-| agreement_settling | ≤ 20 % | 5.56 % | ff | loop, model against settling run |
-| agreement_cycles | ≤ 20 % | 4.58 % | tt | loop, model against transistor run |
+| lock_typical | locked | LOOP_TT | tt | loop, schematic |
+| lock_corners | locked | LOOP_CORNERS | every corner | loop, schematic |
+| phase_error | ≤ 25 ps | LOOP_PE | ss | loop (settling run) |
+| spur | ≤ −30 dBc | LOOP_SPUR | ss | loop (transistor run) |
+| power | ≤ 20 mW | LOOP_POWER | tt | loop (transistor run) |
+| power_stretch | ≤ 12 mW | LOOP_POWER | tt | loop (transistor run) |
+| duty (stretch) | 45 to 55 % | LOOP_DUTY | ss | loop (transistor run) |
+| agreement_peak | ≤ 20 % | LOOP_AP | LOOP_APC | loop, model against settling run |
+| agreement_settling | ≤ 20 % | LOOP_AS | LOOP_ASC | loop, model against settling run |
+| agreement_cycles | ≤ 20 % | LOOP_AC | LOOP_ACC | loop, model against transistor run |
 | logic_failures | 0 | 0 of 13 cases | no corner | logic, model with the logic |
 | logic_cases | ≥ 6 | 13 | no corner | logic |
 | logic_reset | 0 | 0 | no corner | logic (Icarus reset test) |
-| comparator_trip | ≤ 15 mV | 1.50 mV | ff | comparator, schematic |
-| comparator_decision | ≤ 0.5 ns | 93 ps | ss | comparator, schematic |
+| comparator_trip | ≤ 15 mV | 1.48 mV | ff | comparator, schematic |
+| comparator_decision | ≤ 0.5 ns | 94 ps | ss | comparator, schematic |
 | pfd_reset | ≤ 60 ps | 46.0 ps | ss | pump, schematic |
 | pfd_skew | ≤ 3 ps | 1.85 ps | ss | pump, schematic |
 | pfd_dead_zone | ≥ 90 % | 106.5 % | ss | pump, schematic |
@@ -75,7 +75,11 @@ The figures below come from one `signoff run signoff/tarvik.toml` on a clean clo
 | divider_count, divider_ratio_change | 0 | 0 | every corner | divider, schematic |
 | divider_high_time | ≥ 60 % | 74.95 % | ff | divider, schematic |
 
-The jitter, mismatch and flow rows are not built yet, and agreement_peak is unmet at ss. They stand in signoff/pending with their reasons. Both planted faults (the proportional filter capacitor typed as 370 pF, and an inverted search direction) were caught in that run.
+The jitter, mismatch and flow rows are not built yet. They stand in signoff/pending with their reasons. Both planted faults (the proportional filter capacitor typed as 370 pF, and an inverted search direction) were caught in that run. The register map of tarvik_ctrl is a table in doc/datasheet.rst, section 5.
+
+The following table gives each bench's wall time per run and its ngspice CPU over its runs in that sign-off run (8 cores, every bench and corner started at once, so every figure includes that load). The datasheet, section 8, breaks them down.
+
+RUNTIME_TABLE
 
 The plots in doc/plots are generated and committed with their generators: tuning_curves.png by `make plots` (benches/plot_tuning.py, vco_range at tt), lock_transient.png by `make run` (benches/plot_lock.py, the loop bench at tt) and model_lock.png by `python3 -m model.plot_lock` after `make model-step`.
 
@@ -85,12 +89,12 @@ Two commands do all the set-up on a fresh machine. The first installs the packag
 
 ```
 bash .ci/run            # tests: packages, then the test command, make test
-make run                # main job: transistor loop at tt, about 16 minutes
+make run                # main job: transistor loop at tt, about 12 minutes
 ```
 
 The test command is `make test`, which builds the behavioural ring and the co-simulation library, runs pytest and runs `signoff run signoff/tarvik.toml` whole.
 
-`make BENCH CORNER=ss` runs one bench at one corner (vco_range, bias, comparator, pump, divider, loop, loopgain, model, logic), `make lint` runs the Verilator lint and the Yosys read of the logic, `make model-step` runs the behavioural loop after a phase step against the loop equations, and `make loop-whole` runs the whole loop on transistors from the phase step at tt, which takes several hours (datasheet, section 4.3).
+`make BENCH CORNER=ss` runs one bench at one corner (vco_range, bias, comparator, pump, divider, loop, loopgain, model, logic), `make lint` runs the Verilator lint and the Yosys read of the logic, `make model-step` runs the behavioural loop after a phase step against the loop equations, and `make loop-whole` runs the whole loop on transistors from the phase step at tt, which takes about three hours of one core (datasheet, section 4.3).
 
 The project needs ngspice 45 with OSDI and XSPICE, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, g++, the ASAP7 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off tool. `signoff run signoff/tarvik.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met yet, which CI prints.
 
