@@ -109,7 +109,7 @@ measured curve. Every level of a sweep is a transient of its own, started
 from its own operating point, and its frequency is read over the first
 whole ring period after the first one, so no window waits for the control
 inputs to settle. The following table gives its figures (vco_range in the
-sign-off run on commit 9170d45, schematic). Ki over its mid value is
+sign-off run on commit 881b786, schematic). Ki over its mid value is
 measured at the other extreme of each run, over 0.30 to 0.70 vdd.
 
 .. list-table::
@@ -231,12 +231,9 @@ settling run, and cycle_diff_pct the largest difference over cycles 5 to 10
 against the transistor run, each record taken against its own trend through
 cycles 1 to 4, in per cent of the advance.
 
-The following table gives the loop bench's figures at each corner. The tt
-and ss columns come from the sign-off run on a clean clone of commit
-724d356, and the ff column from ``signoff sim signoff/tarvik.toml loop
---corner ff`` on commit ad304ca, whose only change to the bench is the
-shared starting state (schematic, wire_scale 2, settling run with the
-fitted ring where marked).
+The following table gives the loop bench's figures at each corner, from the
+sign-off run on a clean clone of commit 881b786 (schematic, wire_scale 2,
+settling run with the fitted ring).
 
 .. list-table::
    :header-rows: 1
@@ -255,69 +252,83 @@ fitted ring where marked).
      - 1
      - 1
    * - Static phase error (ps, settling run)
-     - 0.10
-     - 1.81
+     - 0.34
+     - 1.93
      - 1.06
    * - Settling to 2 ps after 0.1 Tref (ns, settling run)
-     - 381.8
-     - 439.4
+     - 372.2
+     - 433.0
      - 289.0
+   * - Overshoot after 0.1 Tref (ps, settling run)
+     - 37.47
+     - 31.92
+     - 43.30
+   * - Settling run's maximum step
+     - 20 ps
+     - 20 ps
+     - 5 ps
    * - Ring alone at the trim's first vint (GHz)
-     - 5.0091
-     - 5.0122
-     - 5.0122
+     - 5.0079
+     - 5.0110
+     - 5.0104
+   * - First divided period (ps)
+     - 3200.02
+     - 3219.18
+     - 3200.61
    * - Ring in the transistor run (GHz)
-     - 5.0007
-     - 5.0013
-     - 5.0000
+     - 5.0001
+     - 5.0002
+     - 4.9996
    * - Ring periods in each divided period
      - 16
      - 16
      - 16
    * - Error drift before the advance (ps a cycle)
-     - −0.487
-     - −0.795
-     - −0.012
+     - −0.083
+     - −0.084
+     - +0.268
    * - Error on its trend at the advance, and 5 cycles later (ps)
-     - 32.13, 17.67
-     - 31.78, 20.83
-     - 31.93, 12.15
+     - 31.98, 16.38
+     - 31.91, 20.54
+     - 31.82, 11.31
    * - vint above its trend 5 cycles after the advance (µV)
-     - 88.6
-     - 62.2
-     - 141.9
+     - 94.2
+     - 64.3
+     - 145.4
    * - Reference spur (dBc)
-     - −72.5
-     - −65.7
-     - −74.5
+     - −83.1
+     - −76.6
+     - −93.9
    * - Power (mW)
      - 0.970
      - 0.812
-     - 1.250
+     - 1.251
    * - clkout duty cycle (%)
      - 49.6
      - 48.8
      - 50.0
    * - Overshoot, model against settling run (%)
-     - 12.5
-     - 25.7
-     - 6.8
+     - 0.32
+     - 1.75
+     - 0.38
    * - Settling time, model against settling run (%)
-     - 0.84
-     - 0.00
-     - 5.56
+     - 0.86
+     - 0.74
+     - 7.78
    * - Cycles 5 to 10, model against transistor run (% of the advance)
-     - 4.58
-     - 1.09
-     - 1.72
+     - 0.46
+     - 6.90
+     - 0.46
 
-The error before the advance still drifts by 0.49 ps a cycle at tt and
-0.79 ps a cycle at ss, above the 0.2 ps aimed at, because one trim run
-leaves the ring alone 9 to 12 MHz fast. The check is taken against that
-trend, so it holds, but a second trim run is the expected fix and has not
-been tried. The overshoot at ss is 25.7 % larger in the model than in the
-settling run, and the cause has not been found (doc/failures). The row
-agreement_peak stands in the pending list with that figure.
+The transistor run starts in lock at tt and ss, where its error drifts by
+less than 0.1 ps a cycle before the advance. At ff it drifts +0.27 ps a
+cycle, above the 0.2 ps aimed at. The trim leaves the ring alone within
+0.5 MHz of 5.0 GHz, and the ring in the whole loop differs from the ring
+alone by about as much, which a further trim run of the ring alone did not
+take out (doc/failures). The check is taken against each run's own trend,
+so it holds at every corner. The model agrees with the settling run's
+overshoot within 1.8 % and with its settling time within 7.8 %, and with
+the transistor run's cycles after the advance within 6.9 % of the advance.
 
 4.2 Static phase error and spur
 -------------------------------
@@ -564,7 +575,7 @@ a comparator window on vint and tarvik_ctrl through d_cosim. The model and
 loopgain benches fit it at each corner from the blocks, through the corner's
 own netlist and models, in the same run. The following table gives the
 model's rows (model bench and loopgain bench, model fitted to the schematic,
-from the sign-off run on a clean clone of commit 9170d45).
+from the sign-off run on a clean clone of commit 881b786).
 
 .. list-table::
    :header-rows: 1
@@ -697,4 +708,4 @@ per simulated µs with the logic through d_cosim).
 The noise bench and the jitter rows, the mismatch bench and its row, the
 band-transition mismatch run with its planted fault, and the logic's flow
 with its planted fault are not built yet. signoff/pending lists each with its
-reason, and agreement_peak with its figure at ss.
+reason.

@@ -105,7 +105,7 @@ already agrees within 2 %.
 The settling run itself was not changed. Started from the bias block's
 vmid, it would be a phase step alone.
 
-In the sign-off run on a clean clone of commit 9170d45 the loop bench gave
+In the sign-off run on a clean clone of commit 881b786 the loop bench gave
 an overshoot difference of 0.32 % at tt, 1.75 % at ss and 0.38 % at ff, and
 a settling-time difference of 0.86, 0.74 and 7.78 %, so agreement_peak and
 agreement_settling are met at every corner.

@@ -37,7 +37,7 @@ The analog core is the subcircuit `pll` in circuits/pll.sp. The following table 
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 9170d45 (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
+The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 881b786 (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
 
 | Row | Limit | Result | Worst at | Bench, source |
 |---|---|---|---|---|
@@ -52,16 +52,16 @@ The figures below come from one `signoff run signoff/tarvik.toml` on a clean clo
 | drift_slips, drift_lol | 0 | 0 | every corner | model, model |
 | lock_time | ≤ 5 µs | 3.32 µs | ss, N = 8 | model, model |
 | bringup | 0 | 0 | every corner | model, model |
-| lock_typical | locked | LOOP_TT | tt | loop, schematic |
-| lock_corners | locked | LOOP_CORNERS | every corner | loop, schematic |
-| phase_error | ≤ 25 ps | LOOP_PE | ss | loop (settling run) |
-| spur | ≤ −30 dBc | LOOP_SPUR | ss | loop (transistor run) |
-| power | ≤ 20 mW | LOOP_POWER | tt | loop (transistor run) |
-| power_stretch | ≤ 12 mW | LOOP_POWER | tt | loop (transistor run) |
-| duty (stretch) | 45 to 55 % | LOOP_DUTY | ss | loop (transistor run) |
-| agreement_peak | ≤ 20 % | LOOP_AP | LOOP_APC | loop, model against settling run |
-| agreement_settling | ≤ 20 % | LOOP_AS | LOOP_ASC | loop, model against settling run |
-| agreement_cycles | ≤ 20 % | LOOP_AC | LOOP_ACC | loop, model against transistor run |
+| lock_typical | locked | locked | tt | loop, schematic |
+| lock_corners | locked | locked at tt, ss, ff | every corner | loop, schematic |
+| phase_error | ≤ 25 ps | 1.93 ps | ss | loop (settling run) |
+| spur | ≤ −30 dBc | −76.6 dBc | ss | loop (transistor run) |
+| power | ≤ 20 mW | 0.970 mW | tt | loop (transistor run) |
+| power_stretch | ≤ 12 mW | 0.970 mW | tt | loop (transistor run) |
+| duty (stretch) | 45 to 55 % | 48.8 % | ss | loop (transistor run) |
+| agreement_peak | ≤ 20 % | 1.75 % | ss | loop, model against settling run |
+| agreement_settling | ≤ 20 % | 7.78 % | ff | loop, model against settling run |
+| agreement_cycles | ≤ 20 % | 6.90 % | ss | loop, model against transistor run |
 | logic_failures | 0 | 0 of 13 cases | no corner | logic, model with the logic |
 | logic_cases | ≥ 6 | 13 | no corner | logic |
 | logic_reset | 0 | 0 | no corner | logic (Icarus reset test) |
