@@ -633,74 +633,27 @@ cycle, so the lock time moves in steps of 6.4 ns with the step rule.
 
 The following table gives each bench's wall time per run and its ngspice
 CPU time summed over its runs, from the sign-off run on a clean clone of
-commit 724d356 (``bash .ci/run``, 8 cores). signoff starts every run of
-every bench at once, so about 15 ngspice processes shared the 8 cores for
-the first 15 minutes, and every time below includes that load.
+commit 881b786 (``bash .ci/run``, 8 cores). signoff starts every run of
+every bench at once, so more ngspice processes than cores share the machine
+for most of the run, and every time below includes that load. Each ngspice
+run logs its own CPU time, read from the operating system when it ends.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 10 24 24
+RUNTIME_RST
 
-   * - Bench
-     - Runs
-     - Wall per run (s)
-     - ngspice CPU in all (s)
-   * - vco_range
-     - 6
-     - 382 to 402
-     - 2488
-   * - bias
-     - 6
-     - 25 to 35
-     - 100
-   * - comparator
-     - 3
-     - 67 to 88
-     - 242
-   * - pump
-     - 3
-     - 119 to 163
-     - 410
-   * - divider
-     - 3
-     - 212 to 306
-     - 857
-   * - loopgain
-     - 3
-     - 201 to 214
-     - 556
-   * - model
-     - 3
-     - 467 to 532
-     - 1376
-   * - logic
-     - 1
-     - 89
-     - 74
-   * - loop
-     - 3
-     - 1307 (tt), 1468 (ss), 1679 (ff, stopped)
-     - 1883 (tt), 2079 (ss)
-   * - faults (loopgain at three corners, logic)
-     - 4
-     - 100 in all
-     - not logged
-
-The loop bench on commit ad304ca, run alone at the three corners
-side by side, took 986, 1194 and 1550 s of wall time and 1804, 2033 and
-2612 s of ngspice CPU at tt, ss and ff.
-
-The sign-off took 2075 s for its benches and 100 s for the faults, and the
-whole of ``bash .ci/run`` took 36 min 55 s with 209 minutes of user CPU.
-Both are over their budgets of 30 minutes on 8 cores and 2.0 hours of
-ngspice CPU (about 3.5 hours counted with the fault reruns and a loop bench
-at ff like the other two). The loop bench alone takes about 30 minutes of
-CPU a corner: its settling run needs a 5 ps step because of the transistor
-detector, and its transistor run a 1.5 ps step because of the dividers. A
-tight charge tolerance did not lengthen either step (doc/failures). The
-model bench takes 7.4 to 7.8 minutes of CPU a corner, within its 10, of
-which 3.5 to 3.8 minutes are the 131 µs of model runs (1.6 to 1.7 s of CPU
-per simulated µs with the logic through d_cosim).
+The sign-off took SIGNOFF_S s, and the whole of ``bash .ci/run`` took
+CI_TIME, within its 30 minutes on 8 cores. The ngspice CPU of the sign-off,
+fault reruns included, came to CPU_H hours, above its budget of 2.0 hours,
+and this stays open. The same benches and decks took 2.26 hours in the
+sign-off run on commit 09bb030 and 2.64 hours on commit 9170d45, so on this
+machine the CPU time of the same decks moves by about 15 % with the load.
+The loop bench takes about half of it: its transistor run needs a 2 ps step
+for the dividers, its settling run a step of at most 20 ps for the
+transistor detector (5 ps at ff, where the 20 ps run stops at its start),
+and both run at every corner. Run alone with its two ngspice processes,
+the loop bench took 1018 s of CPU at tt and 1054 s at ss in 11.5 minutes of
+wall time for both corners side by side (commit 09bb030). The attempts that
+failed to cut it further, and those on the range, divider, pump, model and
+loopgain benches, are in doc/failures.
 
 9. Not built
 ============
