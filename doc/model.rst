@@ -468,8 +468,11 @@ The settling run shares the model's fitted ring, so only the ten-cycle run
 can see a wrong ring fit. The model is driven there by the transistor run's
 own reference edges, moved to its first divided edge, and starts in lock.
 
-The following table gives the figures of `signoff sim signoff/tarvik.toml
-loop --corner tt -j 1` (model against schematic, wire_scale 2).
+The model holds the bias block's vmid as measured at the corner with both
+pumps idle at code 7, and its step run starts from the settling run's own
+first vint and vprop − vmid, so both rings start equally far off 5.0 GHz.
+The following table gives the figures at tt from the sign-off run on a
+clean clone of commit 881b786 (model against schematic, wire_scale 2).
 
 .. list-table::
    :header-rows: 1
@@ -480,28 +483,22 @@ loop --corner tt -j 1` (model against schematic, wire_scale 2).
      - Model
      - Difference
    * - Overshoot after the step
-     - 37.04 ps
-     - 41.68 ps
-     - 12.5 %
-   * - Settling time to 2 ps
-     - 380.8 ns
-     - 377.6 ns
-     - 0.8 %
+     - 37.47 ps
+     - 37.35 ps
+     - 0.32 %
+   * - Settling time to 2 ps, from the step
+     - 371.2 ns
+     - 368.0 ns
+     - 0.86 %
    * - Error 5 cycles after the advance, on its trend
-     - 17.66 ps
-     - 16.20 ps
-     - 4.6 % of the advance (worst cycle)
+     - 16.38 ps
+     - 16.23 ps
+     - 0.46 % of the advance (worst cycle)
 
-A whole transistor run of the loop at tt and wire_scale 2, taken before the
-ring and the detector were reworked, with a 0.1 Tref reference lag, crossed
-zero at 51.8 ns, overshot by 24.5 ps at 96.6 ns and stayed within 2 ps
-from 259.8 ns (300 ns, 5604 s of ngspice CPU). The model fitted to the
-present circuits at tt, with the same lag, crosses zero near 45 ns and
-overshoots by 43.9 ps at 86 ns, 79 % more, and is still 5.7 ps off at
-294 ns. The two loops differ in their circuits, so this comparison does not
-judge the model, but the present settling run overshoots by 37 ps after a
-lead, so the overshoot of the present whole loop after a lag is not yet
-known.
+The whole loop on transistors at tt, after the same 0.1 Tref lead and
+started in lock, overshoots by 47.85 ps, where the model at the same
+operating point overshoots by 41.68 ps, and both settle within 2 ps of
+their final values after 362 and 365 ns (datasheet, section 4.3).
 
 10. Build and run
 =================
