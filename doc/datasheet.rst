@@ -638,14 +638,71 @@ every bench at once, so more ngspice processes than cores share the machine
 for most of the run, and every time below includes that load. Each ngspice
 run logs its own CPU time, read from the operating system when it ends.
 
-RUNTIME_RST
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 22 22
 
-The sign-off took SIGNOFF_S s, and the whole of ``bash .ci/run`` took
-CI_TIME, within its 30 minutes on 8 cores. The ngspice CPU of the sign-off,
-fault reruns included, came to CPU_H hours, above its budget of 2.0 hours,
-and this stays open. The same benches and decks took 2.26 hours in the
-sign-off run on commit 09bb030 and 2.64 hours on commit 9170d45, so on this
-machine the CPU time of the same decks moves by about 15 % with the load.
+   * - Bench
+     - Runs
+     - Wall per run (s)
+     - ngspice CPU in all (s)
+   * - vco_range
+     - 6
+     - 179 to 213
+     - 1194
+   * - bias
+     - 6
+     - 8 to 11
+     - 28
+   * - comparator
+     - 3
+     - 31 to 47
+     - 120
+   * - pump
+     - 3
+     - 137 to 160
+     - 418
+   * - divider
+     - 3
+     - 235 to 246
+     - 697
+   * - loopgain
+     - 3
+     - 166 to 191
+     - 503
+   * - model
+     - 3
+     - 376 to 452
+     - 1069
+   * - logic
+     - 1
+     - 119
+     - 106
+   * - loop
+     - 3
+     - 1144 to 1261
+     - 4829
+   * - fault prop_cap_units (loopgain)
+     - 3
+     - 91 to 99
+     - 472
+   * - fault search_direction (logic)
+     - 1
+     - 61
+     - 104
+   * - all
+     -
+     -
+     - 9540
+
+The sign-off took 1580 s (1477 s for the benches, 103 s for the faults),
+and the whole of ``bash .ci/run`` took 27 min 5 s, within its 30 minutes on
+8 cores. The ngspice CPU of the sign-off, fault reruns included, came to
+2.65 hours, above its budget of 2.0 hours, and this stays open. The
+sign-off run on commit 09bb030, whose decks differ only in the loop bench's
+failed operating points (about 450 s of CPU more), took 2.26 hours, and its
+vco_range runs took 970 s against 1194 s here for the same decks, so on
+this machine the CPU time of a deck moves by up to a quarter with the load.
 The loop bench takes about half of it: its transistor run needs a 2 ps step
 for the dividers, its settling run a step of at most 20 ps for the
 transistor detector (5 ps at ff, where the 20 ps run stops at its start),

@@ -79,7 +79,22 @@ The jitter, mismatch and flow rows are not built yet. They stand in signoff/pend
 
 The following table gives each bench's wall time per run and its ngspice CPU over its runs in that sign-off run (8 cores, every bench and corner started at once, so every figure includes that load). The datasheet, section 8, breaks them down.
 
-RUNTIME_TABLE
+| Bench | Runs | Wall per run (s) | ngspice CPU in all (s) |
+|---|---|---|---|
+| vco_range | 6 | 179 to 213 | 1194 |
+| bias | 6 | 8 to 11 | 28 |
+| comparator | 3 | 31 to 47 | 120 |
+| pump | 3 | 137 to 160 | 418 |
+| divider | 3 | 235 to 246 | 697 |
+| loopgain | 3 | 166 to 191 | 503 |
+| model | 3 | 376 to 452 | 1069 |
+| logic | 1 | 119 | 106 |
+| loop | 3 | 1144 to 1261 | 4829 |
+| fault prop_cap_units (loopgain) | 3 | 91 to 99 | 472 |
+| fault search_direction (logic) | 1 | 61 | 104 |
+| all |  |  | 9540 |
+
+The sign-off took 1580 s and the whole of `bash .ci/run` 27 min 5 s, within its 30 minutes. Its ngspice CPU came to 2.65 hours, fault reruns included, above the budget of 2.0 hours (datasheet, section 8).
 
 The plots in doc/plots are generated and committed with their generators: tuning_curves.png by `make plots` (benches/plot_tuning.py, vco_range at tt), lock_transient.png by `make run` (benches/plot_lock.py, the loop bench at tt) and model_lock.png by `python3 -m model.plot_lock` after `make model-step`.
 
