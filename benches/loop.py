@@ -463,19 +463,23 @@ def instantiated_cells(log):
     return sorted({instances[name.lower()] for name in found if name.lower() in instances})
 
 
+def divided_edges(corner, name, band, nodes, edges, stop_ns, stop_on_fb=False):
+    """Rising divided edges of a short run of the whole loop from NODES."""
+    directory = corner.directory / name
+    spice.run(transistor_deck(corner, name, band, node_lines(".ic", nodes, "xpll."), edges,
+                              stop_ns, stop_on_fb=stop_on_fb), name, directory)
+    time, signals = spice.read_wrdata(directory / f"{name}.dat")
+    return measure.crossings(time, signals[1], 0.5 * corner.vdd, "rise")
+
+
 def first_divided_edge(corner, band, nodes):
     """Time of the first rising divided edge of the whole loop with the
     reference held low. It is found in the whole loop itself, because the
     ring's start from its held state can put that edge a whole ring period
     apart in another deck."""
-    name = "probe"
-    directory = corner.directory / name
     # stop once fb has risen, unless it starts high
     low = nodes["fb"] < 0.5 * corner.vdd
-    spice.run(transistor_deck(corner, name, band, node_lines(".ic", nodes, "xpll."), None,
-                              PROBE_NS, stop_on_fb=low), name, directory)
-    time, signals = spice.read_wrdata(directory / f"{name}.dat")
-    edges = measure.crossings(time, signals[1], 0.5 * corner.vdd, "rise")
+    edges = divided_edges(corner, "probe", band, nodes, None, PROBE_NS, stop_on_fb=low)
     if edges.size == 0:
         raise spice.SpiceError(f"no divided edge within {PROBE_NS} ns")
     return edges[0]
@@ -485,13 +489,8 @@ def second_divided_edge(corner, band, nodes, first):
     """Time of the second rising divided edge, with one reference edge on
     the FIRST. The counter leaves its held state with a delay of its own, so
     the first divided period differs from the next ones by up to 20 ps."""
-    name = "probe2"
-    directory = corner.directory / name
     stop_ns = (first + PROBE2_PERIODS * TREF) * 1e9
-    spice.run(transistor_deck(corner, name, band, node_lines(".ic", nodes, "xpll."), [first],
-                              stop_ns), name, directory)
-    time, signals = spice.read_wrdata(directory / f"{name}.dat")
-    edges = measure.crossings(time, signals[1], 0.5 * corner.vdd, "rise")
+    edges = divided_edges(corner, "probe2", band, nodes, [first], stop_ns)
     edges = edges[edges > first + 0.5 * TREF]
     if edges.size == 0:
         raise spice.SpiceError(f"no second divided edge within {stop_ns:.3f} ns")
@@ -895,9 +894,9 @@ def latched_states(corner, bias):
 def transistor_run(corner, band, vint, ki, latched, start):
     """Ten cycles of the whole loop on transistors, started in lock: vint is
     trimmed on the ring with its loop loads, and the first two reference
-    edges meet the first two divided edges. It does not wait for the settling run, so
-    both run side by side. LATCHED is a future of latched_states(), and
-    START the blocks' state at VINT."""
+    edges meet the first two divided edges. It does not wait for the
+    settling run, so both run side by side. LATCHED is a future of
+    latched_states(), and START the blocks' state at VINT."""
     latched = latched.result()
     vint, history, nodes = trimmed_start(corner, band, vint, ki, latched,
                                          own_nodes(start, latched))
