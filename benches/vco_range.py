@@ -110,15 +110,22 @@ def pwl(levels, spans):
     return "PWL(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
 
 
-def build_deck(corner, name, band, vint_levels, vprop_offsets, fastest_ghz,
-               slowest_ghz, temp=None, settle_ns=SETTLE_NS, periods=PERIODS):
-    spans, stop_ns = schedule(vint_levels, slowest_ghz, settle_ns, fastest_ghz, periods)
-    step_ps = min(LONGEST_STEP, 1e3 / (FAST_SHARE * fastest_ghz * STEPS))
+def step_ps_for(fastest_ghz):
+    return min(LONGEST_STEP, 1e3 / (FAST_SHARE * fastest_ghz * STEPS))
+
+
+def circuit_text(corner, band, temp, vint, vprop, nodeset=None):
+    """Bias block and ring with their loads, VINT and VPROP (less vmid) given
+    as source values, and NODESET as .nodeset lines."""
     bits = [(band >> k) & 1 for k in range(4)]
     band_sources = "\n".join(
         f"Vband{k}   band{k}  0  {bit * corner.vdd:.4f}" for k, bit in enumerate(bits))
-    deck = f"""* vco_range {name}
-{spice.preamble(corner, temp)}
+    seeds = sorted((nodeset or {}).items())
+    nodeset_text = "\n".join(
+        ("+ " if k else ".nodeset ") + " ".join(f"v({node})={volts:.9g}"
+                                                 for node, volts in seeds[k:k + 6])
+        for k in range(0, len(seeds), 6))
+    return f"""{spice.preamble(corner, temp)}
 * ---------------------------------------------------------------------------
 * Supplies and blocks
 * ---------------------------------------------------------------------------
@@ -133,8 +140,8 @@ Xvco     vdd_vco 0 nref settle vprop vint vmid band0 band1 band2 band3 out vco
 * ---------------------------------------------------------------------------
 Vsettle  settle   0  {corner.vdd:.4f}
 {band_sources}
-Vint     vint     0  {pwl(vint_levels, spans)}
-Vprop    vprop    vmid {pwl(vprop_offsets, spans)}
+Vint     vint     0  {vint}
+Vprop    vprop    vmid {vprop}
 
 * ---------------------------------------------------------------------------
 * Loads
@@ -153,8 +160,16 @@ Cwvprop  vprop    0  {{1f*wire_scale}}
 * The ring sits at its metastable point after the operating point, so one
 * node is held low there to start it.
 .ic v(xvco.ring1)=0
+{nodeset_text}
+"""
 
-.control
+
+def build_deck(corner, name, band, vint_levels, vprop_offsets, fastest_ghz,
+               slowest_ghz, temp=None, settle_ns=SETTLE_NS, periods=PERIODS):
+    spans, stop_ns = schedule(vint_levels, slowest_ghz, settle_ns, fastest_ghz, periods)
+    step_ps = step_ps_for(fastest_ghz)
+    deck = f"""* vco_range {name}
+{circuit_text(corner, band, temp, pwl(vint_levels, spans), pwl(vprop_offsets, spans))}.control
 tran {step_ps:.4f}p {stop_ns:.4f}n 0 {step_ps:.4f}p
 wrdata {name}.dat v(out) i(Vring)
 echo tarvik_run_complete
@@ -223,61 +238,9 @@ def window_stop_ns(rate_ghz, periods):
     return ENDING_SHARE * (START_PERIODS + periods) / rate_ghz
 
 
-def step_ps_for(fastest_ghz):
-    return min(LONGEST_STEP, 1e3 / (FAST_SHARE * fastest_ghz * STEPS))
-
-
-def circuit_text(corner, band, temp, nodeset):
-    bits = [(band >> k) & 1 for k in range(4)]
-    band_sources = "\n".join(
-        f"Vband{k}   band{k}  0  {bit * corner.vdd:.4f}" for k, bit in enumerate(bits))
-    seeds = sorted(nodeset.items())
-    nodeset_text = "\n".join(
-        ("+ " if k else ".nodeset ") + " ".join(f"v({node})={volts:.9g}"
-                                                 for node, volts in seeds[k:k + 6])
-        for k in range(0, len(seeds), 6))
-    return f"""{spice.preamble(corner, temp)}
-* ---------------------------------------------------------------------------
-* Supplies and blocks
-* ---------------------------------------------------------------------------
-Vbias    vdd_bias 0  {corner.vdd:.4f}
-Vring    vdd_vco  0  {corner.vdd:.4f}
-Vwide    wide     0  0
-Xbias    vdd_bias 0 wide nbias pbias nref vmid vth_high vth_low bias
-Xvco     vdd_vco 0 nref settle vprop vint vmid band0 band1 band2 band3 out vco
-
-* ---------------------------------------------------------------------------
-* Controls
-* ---------------------------------------------------------------------------
-Vsettle  settle   0  {corner.vdd:.4f}
-{band_sources}
-Vint     vint     0  {SEED_LEVEL * corner.vdd:.6f}
-Vprop    vprop    vmid 0
-
-* ---------------------------------------------------------------------------
-* Loads
-* ---------------------------------------------------------------------------
-Cdiv     out      0  1f
-Cwout    out      0  {{2f*wire_scale}}
-Cwnref   nref     0  {{2f*wire_scale}}
-Cwvmid   vmid     0  {{2f*wire_scale}}
-Cwnbias  nbias    0  {{2f*wire_scale}}
-Cwpbias  pbias    0  {{2f*wire_scale}}
-Cwthhi   vth_high 0  {{2f*wire_scale}}
-Cwthlo   vth_low  0  {{2f*wire_scale}}
-Cwvint   vint     0  {{1f*wire_scale}}
-Cwvprop  vprop    0  {{1f*wire_scale}}
-
-* The ring sits at its metastable point after the operating point, so one
-* node is held low there to start it.
-.ic v(xvco.ring1)=0
-{nodeset_text}
-"""
-
-
 def seed_deck(corner, name, temp):
     return f"""* vco_range {name}
-{circuit_text(corner, SEED_BAND, temp, {})}
+{circuit_text(corner, SEED_BAND, temp, f"{SEED_LEVEL * corner.vdd:.6f}", 0)}
 .control
 tran 1p 1p 0 1p
 echo tarvik_run_complete
@@ -329,7 +292,7 @@ def group_deck(corner, name, band, windows, temp, nodeset):
                   f"wrdata {name}_{k}.dat v(out) i(Vring)"]
     control = "\n".join(lines)
     return f"""* vco_range {name}
-{circuit_text(corner, band, temp, nodeset)}
+{circuit_text(corner, band, temp, f"{SEED_LEVEL * corner.vdd:.6f}", 0, nodeset)}
 .control
 {control}
 echo tarvik_run_complete
