@@ -321,12 +321,13 @@ def read_change(corner, schedule, stop):
     return counted, settled, high, delays, power
 
 
-def count_run(corner, frequency, code, log):
+def count_run(corner, frequency, code, log, periods=None):
     """True when fb's last two periods from power-up at FREQUENCY are N
-    input periods and no pulse in them is a runt."""
+    input periods and no pulse in them is a runt. The run lasts PERIODS
+    input periods after the clock starts, 3 N + 8 when not given."""
     period = 1.0 / frequency
     ratio = RATIOS[code]
-    stop = CLOCK_START + (3 * ratio + 8) * period
+    stop = CLOCK_START + (3 * ratio + 8 if periods is None else periods) * period
     name = f"count_{frequency / 1e9:g}ghz_n{ratio}"
     simulate(lambda max_step: divider_deck(
                  corner, f"N = {ratio} at {frequency / 1e9:g} GHz", frequency,

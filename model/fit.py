@@ -571,43 +571,17 @@ def low_periods(time_points, fb, level, period, start):
     return float((rises[-1] - falls[0]) / period)
 
 
-def count_run(corner, frequency, ratio):
-    """Time points and fb from power-up at FREQUENCY, long enough for two
-    whole divided periods after the first rising edge. Each of them must be
-    RATIO input periods, with no runt pulse."""
-    period = 1.0 / frequency
-    stop = divider.CLOCK_START + (2 * ratio + COUNT_LEAD) * period
-    name = f"count_{frequency / 1e9:g}ghz_n{ratio}"
-    directory = corner.directory / name
-    divider.simulate(lambda max_step: divider.divider_deck(
-                         corner, f"N = {ratio} at {frequency / 1e9:g} GHz", frequency,
-                         [(0.0, RATIO_CODE[ratio])], stop, max_step),
-                     name, directory, sys.stderr)
-
-    level = 0.5 * corner.vdd
-    time_points, (vco, _, fb, _) = divider.waveform(directory / "wave.txt")
-    divider.clock_edges(time_points, vco, level, frequency, divider.CLOCK_START + period, stop)
-    rises = measure.crossings(time_points, fb, level, "rise")
-    rises = rises[rises > divider.CLOCK_START]
-    falls = measure.crossings(time_points, fb, level, "fall")
-    if rises.size < 3:
-        raise spice.SpiceError(f"the counter made {rises.size} rising edges in "
-                               f"{(stop - divider.CLOCK_START) / period:.0f} input periods")
-    changes = np.sort(np.concatenate([rises, falls]))
-    periods = np.diff(rises[-3:]) / period
-    widths = np.diff(changes[changes >= rises[-3]]) / period
-    if np.any(np.abs(periods - ratio) >= divider.PERIOD_TOL) or np.any(widths < divider.SHORTEST):
-        raise spice.SpiceError(f"the counter does not count {ratio} at "
-                               f"{frequency / 1e9:g} GHz: periods {np.round(periods, 2)}")
-    return time_points, fb
-
-
 def counter_high(corner):
     """High share of the divided clock at each ratio. The counter holds its
     output low for one period of div2 at every ratio, so the low time is
     measured once, at N = 8 and 5 GHz, in input periods."""
     frequency = 5e9
-    time_points, fb = count_run(corner, frequency, 8)
+    # two whole divided periods after the first rising edge
+    if not divider.count_run(corner, frequency, RATIO_CODE[8], sys.stderr,
+                             periods=2 * 8 + COUNT_LEAD):
+        raise spice.SpiceError("the counter does not count 8 at 5 GHz")
+    name = f"count_{frequency / 1e9:g}ghz_n8"
+    time_points, (_, _, fb, _) = divider.waveform(corner.directory / name / "wave.txt")
     low = low_periods(time_points, fb, 0.5 * corner.vdd, 1 / frequency, divider.CLOCK_START)
     if not 1.0 < low < 4.0:
         raise spice.SpiceError(f"the divided clock is low for {low:.2f} input periods, "
