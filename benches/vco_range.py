@@ -211,10 +211,11 @@ def job(corner, name, band, levels, offsets, fastest, slowest, temp):
     return (deck, name, directory), (spans, settle)
 
 
-def simulate(corner, runs):
+def simulate(corner, runs, make_job=None):
     """Runs (name, band, vint levels, vprop offsets, fastest, slowest, temp)
-    and returns {name: [(GHz, uA), ...]}."""
-    jobs = [job(corner, *run) for run in runs]
+    and returns {name: [(GHz, uA), ...]}. MAKE_JOB(corner, run) builds each
+    job in place of job()."""
+    jobs = [make_job(corner, run) if make_job else job(corner, *run) for run in runs]
     spice.run_many([item for item, _ in jobs], WORKERS)
     return {name: window_results(corner, directory, name, spans, settle)
             for (_, name, directory), (spans, settle) in jobs}

@@ -340,10 +340,7 @@ def ring_job(corner, run):
 
 def simulate(corner, runs):
     """vco_range.simulate from the stored operating point."""
-    jobs = [ring_job(corner, run) for run in runs]
-    spice.run_many([job for job, _ in jobs], vco_range.WORKERS)
-    return {name: vco_range.window_results(corner, directory, name, spans, settle)
-            for (_, name, directory), (spans, settle) in jobs}
+    return vco_range.simulate(corner, runs, ring_job)
 
 
 # ---------------------------------------------------------------------------
