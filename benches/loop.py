@@ -199,9 +199,15 @@ def clock_load(directory):
 # their own operating point with vint, vprop and fb held, and the latching
 # blocks from short clocked runs of their own that end with the clock low, as
 # the ring's output and the reference are at the start.
+#
+# The detector is one of the latching blocks. Its flops hold their outputs
+# with keepers while the clocks are low, so with both inputs held low it has
+# a second solution with both outputs half asserted. Newton found that one
+# at ff, and from it the first 100 ps of a run put the pumps' mismatch on
+# vprop and stopped the settling run's long steps. The pumps therefore see
+# the detector's outputs held in reset.
 STATE_BLOCKS = """\
 Xbias    vdd 0 wide nbias pbias nref vmid vth_high vth_low                      bias
-Xpfd     vdd 0 ref fb up upb dn dnb                                             pfd
 Xcpprop  vdd 0 nref up upb dn dnb pcode0 pcode1 pcode2 vmid vprop               cp_prop
 Xcpint   vdd 0 nref up upb dn dnb icode0 icode1 icode2 preset vmid vint         cp_int
 Xvco     vdd 0 nref settle vprop vint vmid band0 band1 band2 band3 vco_out      vco
@@ -339,34 +345,54 @@ Cwbelow  below    0  {{1f*wire_scale}}
                          {"instances": ("xcomphi", "xcomplo"), "nets": ("above", "below")})
 
 
-def block_state(corner, name, band, vint, bias, blocks=STATE_BLOCKS):
+def detector_state(corner):
+    """The detector with both inputs on the reference, ending in reset."""
+    circuit = f"""Xpfd     vdd 0 ref ref up upb dn dnb           pfd
+Cwup     up       0  {{1f*wire_scale}}
+Cwupb    upb      0  {{1f*wire_scale}}
+Cwdn     dn       0  {{1f*wire_scale}}
+Cwdnb    dnb      0  {{1f*wire_scale}}
+"""
+    return clocked_state(corner, "detector", "ref", REF_HZ, 2, circuit,
+                         {"instances": ("xpfd",), "nets": ("up", "upb", "dn", "dnb")})
+
+
+def detector_outputs(vdd):
+    """Sources that hold the detector's outputs in reset."""
+    return "\n".join(f"V{net:<8} {net:<8} 0  {level:.4f}"
+                     for net, level in (("up", 0.0), ("upb", vdd), ("dn", 0.0), ("dnb", vdd)))
+
+
+def block_state(corner, name, band, vint, bias, blocks=STATE_BLOCKS, vprop=0.0):
     """Operating point of the non-latching blocks with vint held at VINT and
-    vprop at vmid, found from the bias block's own state given as .nodeset.
-    Where it fails, the solution a few millivolts away is the nodeset."""
+    vprop at VPROP above vmid, found from the bias block's own state given as
+    .nodeset. Where it fails, the solution a few millivolts away is the
+    nodeset."""
     try:
-        return block_operating_point(corner, name, band, vint, bias, blocks)
+        return block_operating_point(corner, name, band, vint, bias, blocks, vprop)
     except spice.SpiceError as failure:
         log(f"{name}: no operating point at vint {vint:.6f} V, starting from a neighbour")
         for k, offset in enumerate(NEIGHBOUR_OFFSETS):
             try:
                 near = block_operating_point(corner, f"{name}_near{k}", band, vint + offset,
-                                             bias, blocks)
+                                             bias, blocks, vprop)
             except spice.SpiceError:
                 continue
             guess = {node: value for node, value in near.items()
                      if node not in ("vint", "vprop")}
             return block_operating_point(corner, f"{name}_again", band, vint,
-                                         {**bias, **guess}, blocks)
+                                         {**bias, **guess}, blocks, vprop)
         raise failure
 
 
-def block_operating_point(corner, name, band, vint, bias, blocks):
+def block_operating_point(corner, name, band, vint, bias, blocks, vprop=0.0):
     vdd = corner.vdd
     directory = corner.directory / name
     # optran with a zero step leaves op to Newton, gmin and source stepping.
     # Where these fail, ngspice's transient fallback spends about 150 s of
     # CPU and has not once found the point, while the neighbour's solution
     # serves within seconds.
+    held = "" if "Xpfd" in blocks else detector_outputs(vdd)
     deck = f"""* loop {name}
 {spice.preamble(corner)}
 .options method=trap
@@ -374,8 +400,9 @@ Vdd      vdd      0  {vdd:.4f}
 Vref     ref      0  0
 Vfb      fb       0  0
 Vint     vint     0  {vint:.6f}
-Vprop    vprop    vmid  0
+Vprop    vprop    vmid  {vprop:.6f}
 {control_sources(vdd, band)}
+{held}
 {blocks}
 {".ic v(xvco.ring1)=0" if "Xvco" in blocks else ""}
 {node_lines(".nodeset", bias)}
@@ -503,23 +530,32 @@ def second_divided_edge(corner, band, nodes, first):
 # The ring in the loop runs up to 0.09 % away from the vint that the band
 # sweep predicts, because div2, the output buffer and the wires load it. That
 # is nearly 3 ps of drift a reference cycle, so vint is trimmed on the ring
-# with exactly the loop's loads before the whole run. vint and vprop are held
-# against vmid, as Cint and Cp hold them in the loop: vmid rises by nearly
-# 1 mV as the ring starts and takes 5 ns to recover, and a vint held against
-# ground would read that recovery as a slow drift of the ring. Even held
-# against vmid the ring runs about 1 MHz slow while vmid is up, which the
-# loop, where vmid stays within 30 uV, does not see, so the window opens
-# at 5 ns.
+# with exactly the loop's loads before the whole run. vint is held against
+# vmid, as Cint holds it in the loop: vmid rises by nearly 1 mV as the ring
+# starts and takes 5 ns to recover, and a vint held against ground would
+# read that recovery as a slow drift of the ring. Even held against vmid the
+# ring runs about 1 MHz slow while vmid is up, which the loop, where vmid
+# stays within 30 uV, does not see, so the window opens at 5 ns.
+#
+# Both detector inputs take the divided clock, so that every divided edge
+# gives the reset pulse of a locked loop. The proportional pump's up and
+# down currents differ by up to 4 % (ff), and over the pulse that puts a
+# net charge on Cp every cycle. vprop then sits 0.1 to 0.3 mV off vmid in
+# lock, a third of a picosecond of drift a cycle at ff, so vprop is left to
+# its filter here and the whole run starts from its mean over the window.
+# The integral pump would only drive the held vint, and it moved the ring
+# by under 1 kHz, so it is left out.
 TRIM_BLOCKS = """\
 Xbias    vdd 0 wide nbias pbias nref vmid vth_high vth_low                      bias
-Xpfd     vdd 0 ref fb up upb dn dnb                                             pfd
+Xpfd     vdd 0 fb fb up upb dn dnb                                              pfd
+Xcpprop  vdd 0 nref up upb dn dnb pcode0 pcode1 pcode2 vmid vprop               cp_prop
 Xvco     vdd 0 nref settle vprop vint vmid band0 band1 band2 band3 vco_out      vco
 Xdiv2    vdd 0 vco_out div_q div_qb                                             div2
 Xcounter vdd 0 div_q ratio0 ratio1 fb                                           counter
 Xoutbuf  vdd 0 vco_out clkout                                                   outbuf
 """
 TRIM_NETS = {"nbias", "pbias", "nref", "vmid", "vth_high", "vth_low", "up", "upb", "dn",
-             "dnb", "vco_out", "div_q", "div_qb", "fb", "clkout"}
+             "dnb", "vco_out", "div_q", "div_qb", "fb", "clkout", "vprop"}
 
 
 def trim_nodes(nodes):
@@ -543,11 +579,10 @@ Vdd      vdd      0  {vdd:.4f}
 Vdrv     vdd_drv  0  {vdd:.4f}
 Vref     ref      0  0
 Vint     vint     vmid  {vint - nodes["vmid"]:.6f}
-Vprop    vprop    vmid  0
 {control_sources(vdd, band)}
 
 * ---------------------------------------------------------------------------
-* Ring, dividers, output buffer and the detector's input
+* Ring, dividers, output buffer, detector and proportional pump
 * ---------------------------------------------------------------------------
 {TRIM_BLOCKS}
 {clock_load(corner.directory / name)}
@@ -574,7 +609,7 @@ Cwthlo   vth_low  0  {{2f*wire_scale}}
 
 .control
 tran {LOOP_STEP_PS}p {stop_ns:.4f}n 0 {LOOP_STEP_PS}p
-wrdata {name}.dat v(vco_out)
+wrdata {name}.dat v(vco_out) v(vprop) v(vmid)
 echo tarvik_run_complete
 .endc
 .end
@@ -582,13 +617,16 @@ echo tarvik_run_complete
 
 
 def trim_run(corner, name, band, nodes, vint):
-    """Ring frequency over the trim window."""
+    """Ring frequency and mean vprop - vmid over the trim window."""
     directory = corner.directory / name
     spice.run(trim_deck(corner, name, band, nodes, vint), name, directory)
-    time, (vco_out,) = spice.read_wrdata(directory / f"{name}.dat")
+    time, (vco_out, vprop, vmid) = spice.read_wrdata(directory / f"{name}.dat")
     level = 0.5 * corner.vdd
     window = time <= (TRIM_START_NS + TRIM_WINDOW_NS) * 1e-9
-    return measure.frequency(time[window], vco_out[window], level, TRIM_START_NS * 1e-9)
+    hertz = measure.frequency(time[window], vco_out[window], level, TRIM_START_NS * 1e-9)
+    inside = window & (time >= TRIM_START_NS * 1e-9)
+    offset = np.trapezoid((vprop - vmid)[inside], time[inside]) / np.ptp(time[inside])
+    return hertz, float(offset)
 
 
 def next_vint(history, ki):
@@ -607,36 +645,40 @@ def next_vint(history, ki):
 
 def trimmed_start(corner, band, vint, ki, latched, guess=None):
     """vint at which the ring with its loop loads runs at TARGET_GHZ and the
-    whole loop's state there. LATCHED holds the states of the bias block,
-    the dividers and the comparators. Each trim run is followed by a step
-    towards the target, and the last step is not run again."""
+    whole loop's state there, with vprop at its mean in the last trim run.
+    LATCHED holds the states of the bias block, the detector, the dividers
+    and the comparators. Each trim run is followed by a step towards the
+    target, and the last step is not run again."""
     history = []
+    vprop = 0.0
     for k in range(TRIM_RUNS):
-        nodes = trim_state(corner, k, band, vint, latched, guess)
+        nodes = trim_state(corner, k, band, vint, latched, guess, vprop)
         guess = own_nodes(nodes, latched)
-        hertz = trim_run(corner, f"trim{k}", band, nodes, vint)
-        log(f"trim {k}: vint {vint:.6f} V, ring alone {hertz * 1e-9:.5f} GHz")
+        hertz, vprop = trim_run(corner, f"trim{k}", band, nodes, vint)
+        log(f"trim {k}: vint {vint:.6f} V, ring alone {hertz * 1e-9:.5f} GHz, "
+            f"vprop - vmid {vprop * 1e3:+.3f} mV")
         history.append((vint, hertz))
         if abs(hertz - TARGET_GHZ * 1e9) <= TRIM_TOLERANCE:
-            return vint, history, nodes
+            break
         vint = next_vint(history, ki)
     log(f"trim: vint {vint:.6f} V for {TARGET_GHZ} GHz")
-    return vint, history, trim_state(corner, TRIM_RUNS, band, vint, latched, guess)
+    return vint, history, trim_state(corner, TRIM_RUNS, band, vint, latched, guess, vprop)
 
 
 def own_nodes(nodes, latched):
     """Nodes of a trim state that its block deck solves for itself."""
     return {node: value for node, value in nodes.items()
-            if node not in latched["dividers"] and node not in latched["comparators"]
-            and node not in ("vint", "vprop")}
+            if node not in latched["detector"] and node not in latched["dividers"]
+            and node not in latched["comparators"] and node not in ("vint", "vprop")}
 
 
-def trim_state(corner, index, band, vint, latched, guess=None):
+def trim_state(corner, index, band, vint, latched, guess=None, vprop=0.0):
     # Every state after the first starts from the one before, because from
     # the bias block's state alone the operating point at tt stopped with
     # "trouble with node vprop" after a 1.3 mV trim step in vint.
     nodes = block_state(corner, f"state{index}", band, vint,
-                        latched["bias"] if guess is None else guess)
+                        latched["bias"] if guess is None else guess, vprop=vprop)
+    nodes.update(latched["detector"])
     nodes.update(latched["dividers"])
     nodes.update(latched["comparators"])
     return nodes
@@ -884,10 +926,11 @@ def lock_verdict(settled, transistor):
     return bool(settled["locked"] and transistor["count_ok"] and transistor["correction_ok"])
 
 
-def latched_states(corner, bias):
+def latched_states(corner, bias, detector):
     """Dividers and comparators, neither of which waits for the operating
-    point of the ring, with the bias block's state BIAS."""
-    return {"bias": bias, "dividers": divider_state(corner),
+    point of the ring, with the bias block's state BIAS and the detector's
+    DETECTOR."""
+    return {"bias": bias, "detector": detector, "dividers": divider_state(corner),
             "comparators": comparator_state(corner, 0.5 * corner.vdd)}
 
 
@@ -946,7 +989,7 @@ def transistor_run(corner, band, vint, ki, latched, start):
 def whole_run(corner, band, f_mid, ki):
     vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
     bias = bias_state(corner)
-    latched = latched_states(corner, bias)
+    latched = latched_states(corner, bias, detector_state(corner))
     start = block_state(corner, "state", band, vint, bias)
     _, _, nodes = trimmed_start(corner, band, vint, ki, latched, own_nodes(start, latched))
     state = node_lines(".ic", nodes, "xpll.")
@@ -989,14 +1032,15 @@ def main():
         # runs, then the settling run beside the transistor side.
         with ThreadPoolExecutor(max_workers=2) as pool:
             bias = bias_state(corner)
-            latched = pool.submit(latched_states, corner, bias)
+            detector = detector_state(corner)
+            latched = pool.submit(latched_states, corner, bias, detector)
             band, f_mid, kp, ki = operating_point(corner)
             vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
 
             # One state of the blocks with the ring serves both runs. At ff
             # the blocks without the ring found no operating point within
             # 5 mV of this vint, while the same blocks with the ring did.
-            start = block_state(corner, "state", band, vint, bias)
+            start = {**block_state(corner, "state", band, vint, bias), **detector}
             settling = pool.submit(settling_run, corner, f_mid, kp, ki, vint, start)
             transistor = pool.submit(transistor_run, corner, band, vint, ki, latched, start)
             settled, result = settling.result(), transistor.result()

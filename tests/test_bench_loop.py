@@ -382,7 +382,7 @@ def test_trim_nodes_keep_the_trim_deck_blocks():
              "vint": 0.36, "vprop": 0.35, "fb": 0.0, "xdiv2.a": 0.7, "above": 0.0,
              "xbias.bd": 0.2, "xpfd.q": 0.0, "xoutbuf.b1": 0.7, "xcounter.y": 0.7}
     assert set(loop.trim_nodes(nodes)) == {"xvco.ring1", "vmid", "fb", "xdiv2.a", "xbias.bd",
-                                           "xpfd.q", "xoutbuf.b1", "xcounter.y"}
+                                           "xpfd.q", "xoutbuf.b1", "xcounter.y", "vprop"}
 
 
 def test_node_lines():
@@ -461,3 +461,11 @@ def test_settling_run_raises_other_failures(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="no such node"):
         loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {"nbias": 0.3})
     assert len(calls) == 1
+
+
+def test_state_blocks_hold_the_detector_in_reset():
+    assert "Xpfd" not in loop.STATE_BLOCKS
+    levels = {line.split()[1]: float(line.split()[3])
+              for line in loop.detector_outputs(0.7).splitlines()}
+    assert levels == {"up": 0.0, "upb": 0.7, "dn": 0.0, "dnb": 0.7}
+    assert "Xpfd     vdd 0 fb fb" in loop.TRIM_BLOCKS

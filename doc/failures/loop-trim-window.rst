@@ -34,4 +34,15 @@ alone within 0.5 MHz of 5.0 GHz, and the drift at ff stayed +0.268 ps a
 cycle while at ss the second step took it from −0.084 to −0.395 ps a cycle.
 The ring alone and the ring in the loop therefore differ by up to 0.5 MHz,
 which a trim of the ring alone cannot take out, and the second run was
-dropped. The drift at ff stays above the 0.2 ps aimed at.
+dropped.
+
+The difference was then traced to vprop. The proportional pump's up and
+down currents differ by 2.9 µA at ff (65.5 and 68.4 µA at code 7), so the
+reset pulse of every locked cycle leaves a net charge on Cp, and vprop
+sits 0.1 to 0.3 mV below vmid in the loop, where the trim held it at
+vmid. The trim deck now has the detector, with both inputs on the divided
+clock, and the proportional pump with its filter, and vprop is left free. The
+whole run starts with vprop at its mean over the trim window (−0.205 mV at
+ff). The drift at ff before the advance fell from +0.224 to +0.166 ps a
+cycle (loop bench at ff with the detector started in reset, before and
+after this change).
