@@ -34,6 +34,7 @@ DRIFT_RATIOS = (8, 16)
 SAVES        = ("v(locked_a)", "v(band0)", "v(band1)", "v(band2)", "v(band3)")
 LOCKED       = "v(locked_a) > 0.5"
 UNLOCKED     = "v(locked_a) < 0.5"
+FAILED       = "v(failed_a) > 0.5"
 AFTER_LOCK   = 100e-9         # run on past the last lock, for the code to report it
 BAND_HELD    = 3e-9           # shortest stay that counts as a visit to a band
 
@@ -56,12 +57,14 @@ class Case:
     expect: dict = field(default_factory=dict)   # step: (result, reason or None)
     hold: float = HOLD
     until: tuple = ()             # lock flag changes after which the run may end
+    saves: tuple = ()             # ahead of SAVES, which end with the band bits
 
 
 def cases(model):
     """Cold starts at every ratio and the override, which need nothing
-    from another run. A cold start ends AFTER_LOCK past its last lock,
-    since nothing is expected of it after that."""
+    from another run. A cold start ends AFTER_LOCK past its last lock and
+    the override past its failed flag, since nothing is expected of either
+    after that."""
     found = [Case(f"lock_n{ratio:02d}", ratio, LOCK_RUN, expect={"lock": ("ok", None)},
                   until=(LOCKED,))
              for ratio in (8, 10, 12)]
@@ -69,7 +72,9 @@ def cases(model):
                       expect={"lock": ("ok", None), "ratio_change": ("ok", None)},
                       until=(LOCKED, UNLOCKED, LOCKED)))
     found.append(Case("bringup_override", 16, LOCK_RUN, args={"override": unreachable(model)},
-                      expect={"lock": ("failed", "search_failed")}))
+                      extra="Afailed    [failed] [failed_a] logic_out",
+                      expect={"lock": ("failed", "search_failed")}, until=(FAILED,),
+                      saves=("v(failed_a)",)))
     return found
 
 
@@ -128,7 +133,7 @@ def scenario(case, model):
                          temps=case.temps, maxstep=MAXSTEP, land=True, tedge=TEDGE, tfall=TFALL,
                          linear=True,
                          logic=logic.logic_block(build.LIBRARY, args), extra=case.extra,
-                         saves=SAVES, until=case.until, after=AFTER_LOCK)
+                         saves=case.saves + SAVES, until=case.until, after=AFTER_LOCK)
 
 
 def run_case(case, model, directory):

@@ -21,13 +21,12 @@ SLOPE_LEVELS   = (0.30, 0.50, 0.70)               # temperature runs
 SEARCH         = (0.42, 0.58)
 EXTREMES       = (-40.0, 125.0)
 GAIN_STEP      = 0.010          # V, either side of an operating point
+GAIN_SHARE     = 0.88           # slowest expected share of the target in a gain window
 CODES          = (0, 3, 4, 5, 7)  # measured; the others are interpolated
 USED_CODES     = tuple(sorted(set(deck.DEFAULT_CODES.values())))   # the logic's codes
 LOW_HERTZ      = 100e3          # filter resistance and Cint
 HIGH_HERTZ     = 30e6           # Cp, near the ripple pole
 VMID_SPREAD    = 0.02           # share of vdd that vmid may lie from vdd/2
-SLOW_GUESS     = 1.0            # of the band plan at the lowest level
-SLOW_RETRY     = 0.5
 CURVE_SPREAD   = 0.01           # worst cubic residual, share of the band's frequency
 START_BAND     = 8              # where every search begins
 FIRST_BANDS    = tuple(range(10))
@@ -346,36 +345,62 @@ def simulate(corner, runs):
 # ---------------------------------------------------------------------------
 # Ring: band curves, temperature slope, Kp and Ki
 # ---------------------------------------------------------------------------
-def curve_runs(corner, bands, fractions, temp=None, tag="curve", slow=None):
-    slow = SLOW_GUESS if slow is None else slow
-    runs = []
-    for band in bands:
-        name = f"{tag}_b{band:02d}" + ("" if temp is None else f"_t{int(temp)}")
-        levels = [f * corner.vdd for f in fractions]
-        runs.append((name, band, levels, [0.0] * len(levels),
-                     vco_range.planned_ghz(band, max(fractions)),
-                     slow * vco_range.planned_ghz(band, min(fractions)), temp))
-    return runs
-
-
-def simulate_runs(corner, make_runs):
-    """vco_range runs with windows sized from SLOW_GUESS. A run whose window
-    holds too few periods is run once more, alone, with longer windows."""
-    jobs = [ring_job(corner, run) for run in make_runs(SLOW_GUESS)]
-    spice.run_many([job for job, _ in jobs], vco_range.WORKERS)
-    found, short = {}, []
-    for (_, name, directory), spans in jobs:
-        try:
-            found[name] = vco_range.window_results(corner, directory, name, *spans)
-        except spice.SpiceError as problem:
-            if "period" not in str(problem) and "crossings" not in str(problem):
-                raise
-            log(f"{name}: windows too short ({problem}); again with {SLOW_RETRY} of the band plan")
-            short.append(name)
-    if short:
-        retry = [run for run in make_runs(SLOW_RETRY) if run[0] in short]
-        found.update(simulate(corner, retry))
+def seed(corner):
+    """The stored operating point as {node: volts}."""
+    found = {}
+    for line in nodeset(corner).read_text().splitlines():
+        match = re.match(r"\.nodeset\s+v\(([^)]*)\)\s*=\s*(\S+)", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
     return found
+
+
+def restarted(corner, groups):
+    """vco_range.run_groups from the stored operating point. GROUPS are
+    (name, band, temp, {key: (vint V, vprop offset V, step ps, stop ns,
+    periods)})."""
+    start = seed(corner)
+    return vco_range.run_groups(corner, groups, {group[2]: start for group in groups})
+
+
+def level_runs(corner, runs):
+    """Restarted runs (name, band, temp, fractions of vdd, slowest expected
+    GHz at each) and {name: [GHz, ...]}. The time step is the one a stepped
+    run over the same fractions takes, 50 a cycle of the band plan at the
+    highest."""
+    groups = []
+    for name, band, temp, fractions, rates in runs:
+        step = vco_range.step_ps_for(vco_range.planned_ghz(band, max(fractions)))
+        groups.append((name, band, temp, {
+            fraction: (fraction * corner.vdd, 0.0, step,
+                       vco_range.window_stop_ns(rate, vco_range.PERIODS), vco_range.PERIODS)
+            for fraction, rate in zip(fractions, rates)}))
+    found = restarted(corner, groups)
+    return {name: [found[name][fraction][0] for fraction in fractions]
+            for name, _, _, fractions, _ in runs}
+
+
+def slowest_rates(corner, curves, bands, fractions):
+    """Slowest expected rate in GHz of each band at each fraction: the band
+    plan scaled by the measured bands' own share of it at that fraction
+    (interpolated over the bands, the end bands' share beyond them), less
+    NEIGHBOUR_SHARE, or SLOW_SHARE of the plan when nothing is measured."""
+    vmid = 0.5 * corner.vdd
+    measured = sorted(curves)
+    rates = {}
+    for band in bands:
+        row = []
+        for fraction in fractions:
+            plan = vco_range.planned_ghz(band, fraction)
+            if not measured:
+                row.append(vco_range.SLOW_SHARE * plan)
+                continue
+            x = fraction * corner.vdd - vmid
+            shares = [np.polynomial.polynomial.polyval(x, curves[known]) * 1e-9
+                      / vco_range.planned_ghz(known, fraction) for known in measured]
+            row.append(vco_range.NEIGHBOUR_SHARE * plan * float(np.interp(band, measured, shares)))
+        rates[band] = row
+    return rates
 
 
 def fit_cubic(x, hertz):
@@ -395,18 +420,28 @@ def fit_cubic(x, hertz):
     return tuple(float(c) for c in coefficients)
 
 
-def band_curves(corner, bands=range(deck.BANDS)):
-    """Cubic in x = vint - vmid for each band at the corner's temperature."""
+def band_curves(corner, bands, known=None):
+    """Cubic in x = vint - vmid for each band at the corner's temperature.
+    Windows are sized from the KNOWN curves, or with none known from the
+    end bands, which run first with windows sized from the plan alone."""
     vmid = 0.5 * corner.vdd
-    sweep = simulate_runs(corner, lambda slow: curve_runs(corner, bands, LEVELS, slow=slow))
+    bands = sorted(bands)
     x = [f * corner.vdd - vmid for f in LEVELS]
-    curves = {}
-    for band in bands:
-        hertz = np.array([ghz for ghz, _ in sweep[f"curve_b{band:02d}"]]) * 1e9
-        curves[band] = fit_cubic(x, hertz)
-        log(f"band {band:2d}: " + " ".join(f"{h / 1e9:6.3f}" for h in hertz) + " GHz at "
-            + " ".join(f"{f:.2f}" for f in LEVELS) + " vdd")
-    return curves
+    curves = dict(known or {})
+    rounds = [bands] if curves else [sorted({bands[0], bands[-1]}), bands[1:-1]]
+    found = {}
+    for batch in rounds:
+        if not batch:
+            continue
+        rates = slowest_rates(corner, curves, batch, LEVELS)
+        sweep = level_runs(corner, [(f"curve_b{band:02d}", band, None, LEVELS, rates[band])
+                                   for band in batch])
+        for band in batch:
+            hertz = np.array(sweep[f"curve_b{band:02d}"]) * 1e9
+            found[band] = curves[band] = fit_cubic(x, hertz)
+            log(f"band {band:2d}: " + " ".join(f"{h / 1e9:6.3f}" for h in hertz) + " GHz at "
+                + " ".join(f"{f:.2f}" for f in LEVELS) + " vdd")
+    return found
 
 
 def holding_bands(curves, target, vmid, window):
@@ -453,7 +488,7 @@ def needed_curves(corner, window):
         missing = sorted(wanted - set(curves))
         if not missing:
             break
-        curves.update(band_curves(corner, missing))
+        curves.update(band_curves(corner, missing, curves))
         wanted = wanted_bands(curves, vmid, window)
     else:
         if wanted - set(curves):
@@ -475,21 +510,20 @@ def filled(curves):
 
 def slopes(corner, curves, bands):
     """Relative temperature slope, quadratic in x, of BANDS (one for N = 8,
-    one for N = 16), below and above the corner's temperature."""
+    one for N = 16), below and above the corner's temperature. Windows are
+    sized from the band's curve at the corner, less OTHER_SHARE."""
     vmid = 0.5 * corner.vdd
     x = np.array([f * corner.vdd - vmid for f in SLOPE_LEVELS])
     others = [t for t in EXTREMES if abs(t - corner.temp) > 0.5]
-    def runs(slow):
-        found = []
-        for temp in others:
-            found += curve_runs(corner, sorted(set(bands.values())), SLOPE_LEVELS, temp,
-                                "slope", slow)
-        return found
-    sweep = simulate_runs(corner, runs) if others else {}
+    runs = [(f"slope_b{band:02d}_t{int(temp)}", band, temp, SLOPE_LEVELS,
+             [vco_range.OTHER_SHARE * h * 1e-9
+              for h in np.polynomial.polynomial.polyval(x, curves[band])])
+            for temp in others for band in sorted(set(bands.values()))]
+    sweep = level_runs(corner, runs) if runs else {}
     result = {"cold": {}, "hot": {}}
     for ratio, band in bands.items():
         for temp in others:
-            hertz = np.array([ghz for ghz, _ in sweep[f"slope_b{band:02d}_t{int(temp)}"]]) * 1e9
+            hertz = np.array(sweep[f"slope_b{band:02d}_t{int(temp)}"]) * 1e9
             base = np.polynomial.polynomial.polyval(x, curves[band])
             alpha = (hertz / base - 1) / (temp - corner.temp)
             side = "cold" if temp < corner.temp else "hot"
@@ -543,6 +577,33 @@ def gains(corner, points):
     result = {}
     for key in points:
         (fi_up, _), (fi_down, _), (fp_up, _) = sweep[f"gain_{key}"]
+        ki = (fi_up - fi_down) / (2 * GAIN_STEP) * 1e9
+        kp = (fp_up - fi_down) / (2 * GAIN_STEP) * 1e9
+        if kp <= 0 or ki <= 0:
+            raise spice.SpiceError(f"ring gains of the wrong sign at {key}: Kp {kp:.3g}, "
+                                   f"Ki {ki:.3g} Hz/V")
+        result[key] = (0.5 * (fi_up + fi_down) * 1e9, kp, ki)
+    return result
+
+
+def restarted_gains(corner, points):
+    """Frequency, Kp and Ki as gains() gives them, from the same three
+    windows each restarted from the stored operating point, over
+    FINE_PERIODS periods at the gain runs' step."""
+    groups = []
+    for key, (band, vint, target) in points.items():
+        step = vco_range.step_ps_for(target * 1.15e-9)
+        stop = vco_range.window_stop_ns(GAIN_SHARE * target * 1e-9, vco_range.FINE_PERIODS)
+        groups.append((f"gain_{key}", band, None, {
+            window: (level, offset, step, stop, vco_range.FINE_PERIODS)
+            for window, level, offset in (("int_up", vint + GAIN_STEP, 0.0),
+                                          ("int_down", vint - GAIN_STEP, 0.0),
+                                          ("prop_up", vint - GAIN_STEP, 2 * GAIN_STEP))}))
+    found = restarted(corner, groups)
+    result = {}
+    for key in points:
+        windows = found[f"gain_{key}"]
+        fi_up, fi_down, fp_up = (windows[name][0] for name in ("int_up", "int_down", "prop_up"))
         ki = (fi_up - fi_down) / (2 * GAIN_STEP) * 1e9
         kp = (fp_up - fi_down) / (2 * GAIN_STEP) * 1e9
         if kp <= 0 or ki <= 0:
@@ -609,7 +670,7 @@ def fit(corner):
         band, vint = search_band(curves, target, vmid, blocks.search)
         points[ratio] = (band, vint, target)
         log(f"N = {ratio}: band {band}, vint {vint:.4f} V")
-    measured = gains(corner, points)
+    measured = restarted_gains(corner, points)
     took("gains")
     kp = {ratio: measured[ratio][1] for ratio in points}
     for ratio in points:

@@ -8,7 +8,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from benches import loopgain, pump
+from benches import loopgain, pump, vco_range
 from model import deck, fit
 from tarvik import spice
 from tarvik.spice import SpiceError
@@ -181,7 +181,7 @@ def test_wanted_bands_reach_down_past_a_low_target():
 
 def test_needed_curves_measure_in_rounds(monkeypatch):
     asked = []
-    def measured(corner, bands):
+    def measured(corner, bands, known=None):
         asked.append(list(bands))
         return {band: (0.6e9 + 0.35e9 * band, 7e9, 0.0, 0.0) for band in bands}
     monkeypatch.setattr(fit, "band_curves", measured)
@@ -195,7 +195,7 @@ def test_needed_curves_follow_a_target_held_at_the_edge(monkeypatch):
     # 5.0 GHz is held by bands 10 to 12 of a band plan 0.2 GHz apart, so each
     # band measured past band 9 still holds it until band 13
     asked = []
-    def measured(corner, bands):
+    def measured(corner, bands, known=None):
         asked.append(list(bands))
         return {band: (2.8e9 + 0.2e9 * band, 7e9, 0.0, 0.0) for band in bands}
     monkeypatch.setattr(fit, "band_curves", measured)
@@ -207,7 +207,7 @@ def test_needed_curves_follow_a_target_held_at_the_edge(monkeypatch):
 def test_needed_curves_give_up_after_their_rounds(monkeypatch):
     # a band plan that never holds 5 GHz keeps wanting more than it measures
     monkeypatch.setattr(fit, "band_curves",
-                        lambda corner, bands: {band: plan_curve(band) for band in bands})
+                        lambda corner, bands, known=None: {band: plan_curve(band) for band in bands})
     monkeypatch.setattr(fit, "wanted_bands", lambda curves, vmid, window:
                         set(range(min(len(curves) + 2, 16))) | {15})
     monkeypatch.setattr(fit, "BAND_ROUNDS", 2)
@@ -224,33 +224,79 @@ def test_unmeasured_bands_take_the_nearest_curve():
     assert every[4] == plan_curve(4)
 
 
-def test_only_short_runs_are_retried(monkeypatch):
-    runs_of = lambda slow: [(name, 0, [0.3], [0.0], 2.0, slow, None) for name in ("a", "b")]
-    monkeypatch.setattr(fit, "ring_job", lambda corner, run: ((None, run[0], run[0]),
-                                                             ([(0, 1)], [0.0])))
-    monkeypatch.setattr(fit.spice, "run_many", lambda jobs, workers: None)
-    def results(corner, directory, name, spans, settle):
-        if name == "b":
-            raise SpiceError("b: window at 0.25 ns holds no whole period")
-        return [(2.0, 100.0)]
-    monkeypatch.setattr(fit.vco_range, "window_results", results)
-    retried = []
-    monkeypatch.setattr(fit, "simulate",
-                        lambda corner, runs: retried.extend(runs) or {"b": [(1.5, 90.0)]})
-    found = fit.simulate_runs(None, runs_of)
-    assert [run[0] for run in retried] == ["b"] and retried[0][5] == fit.SLOW_RETRY
-    assert found == {"a": [(2.0, 100.0)], "b": [(1.5, 90.0)]}
+def test_first_round_measures_the_end_bands_first(monkeypatch):
+    corner = type("Corner", (), {"vdd": 0.7})()
+    asked = []
+    def runs(corner, found):
+        asked.append(found)
+        return {name: [1e-9 * h for h in np.polynomial.polynomial.polyval(
+                    [f * 0.7 - 0.35 for f in fractions], plan_curve(band))]
+                for name, band, _, fractions, _ in found}
+    monkeypatch.setattr(fit, "level_runs", runs)
+    curves = fit.band_curves(corner, [0, 1, 2, 3])
+    assert [[run[1] for run in batch] for batch in asked] == [[0, 3], [1, 2]]
+    # the ends from the plan alone, the inner bands from the measured ends
+    assert asked[0][0][4] == [vco_range.SLOW_SHARE * vco_range.planned_ghz(0, f)
+                              for f in fit.LEVELS]
+    x = 0.30 * 0.7 - 0.35
+    shares = [np.polynomial.polynomial.polyval(x, plan_curve(band)) * 1e-9
+              / vco_range.planned_ghz(band, 0.30) for band in (0, 3)]
+    assert asked[1][0][4][0] == pytest.approx(
+        vco_range.NEIGHBOUR_SHARE * vco_range.planned_ghz(1, 0.30) * np.interp(1, (0, 3), shares))
+    assert sorted(curves) == [0, 1, 2, 3]
+    assert curves[2] == pytest.approx(plan_curve(2), rel=1e-6, abs=1e-3)
+    asked.clear()
+    fit.band_curves(corner, [4, 5], curves)
+    assert [[run[1] for run in batch] for batch in asked] == [[4, 5]]
 
 
-def test_other_run_failures_are_not_retried(monkeypatch):
-    monkeypatch.setattr(fit, "ring_job", lambda corner, run: ((None, run[0], run[0]),
-                                                             ([(0, 1)], [0.0])))
-    monkeypatch.setattr(fit.spice, "run_many", lambda jobs, workers: None)
-    def results(corner, directory, name, spans, settle):
-        raise SpiceError(f"no waveform file {name}.dat")
-    monkeypatch.setattr(fit.vco_range, "window_results", results)
-    with pytest.raises(SpiceError, match="no waveform"):
-        fit.simulate_runs(None, lambda slow: [("a", 0, [0.3], [0.0], 2.0, slow, None)])
+def test_rates_beyond_the_measured_bands_keep_the_end_share():
+    corner = type("Corner", (), {"vdd": 0.7})()
+    curves = {band: plan_curve(band) for band in (3, 4)}
+    rates = fit.slowest_rates(corner, curves, [6], (0.5,))
+    share = plan_curve(4)[0] * 1e-9 / vco_range.planned_ghz(4, 0.5)
+    assert rates[6] == [pytest.approx(vco_range.NEIGHBOUR_SHARE * share
+                                      * vco_range.planned_ghz(6, 0.5))]
+
+
+def test_level_runs_keep_the_stepped_runs_step(monkeypatch):
+    corner = type("Corner", (), {"vdd": 0.7})()
+    seen = []
+    def groups(corner, found):
+        seen.extend(found)
+        return {name: {key: (2.0 + key, 0.0) for key in windows}
+                for name, _, _, windows in found}
+    monkeypatch.setattr(fit, "restarted", groups)
+    found = fit.level_runs(corner, [("a", 8, 125.0, (0.3, 0.7), [3.0, 4.0])])
+    assert found == {"a": [2.3, 2.7]}
+    (name, band, temp, windows), = seen
+    step = vco_range.step_ps_for(vco_range.planned_ghz(8, 0.7))
+    assert (band, temp) == (8, 125.0)
+    assert windows[0.3] == (0.3 * 0.7, 0.0, step, vco_range.window_stop_ns(3.0, 1), 1)
+
+
+def test_restarted_gains_from_three_windows(monkeypatch):
+    seen = []
+    def groups(corner, found):
+        seen.extend(found)
+        return {"gain_n08": {"int_up": (2.58, 0.0), "int_down": (2.42, 0.0),
+                             "prop_up": (2.44, 0.0)}}
+    monkeypatch.setattr(fit, "restarted", groups)
+    found = fit.restarted_gains(None, {"n08": (0, 0.36, 2.5e9)})
+    frequency, kp, ki = found["n08"]
+    assert frequency == pytest.approx(2.5e9)
+    assert ki == pytest.approx(8e9) and kp == pytest.approx(1e9)
+    windows = seen[0][3]
+    assert windows["int_up"][:2] == (0.37, 0.0)
+    assert windows["prop_up"][:2] == pytest.approx((0.35, 0.02))
+    assert {window[4] for window in windows.values()} == {vco_range.FINE_PERIODS}
+
+
+def test_restarted_gains_refuse_the_wrong_sign(monkeypatch):
+    monkeypatch.setattr(fit, "restarted", lambda corner, found: {
+        "gain_n08": {"int_up": (2.42, 0.0), "int_down": (2.58, 0.0), "prop_up": (2.6, 0.0)}})
+    with pytest.raises(SpiceError, match="wrong sign"):
+        fit.restarted_gains(None, {"n08": (0, 0.36, 2.5e9)})
 
 
 # ---------------------------------------------------------------------------
@@ -263,6 +309,13 @@ def test_nodeset_leaves_out_held_nodes():
     deck_text = "Vring vdd_vco 0 0.7\n.ic v(xvco.ring1)=0\n.control\n"
     assert fit.nodeset_lines(nodes, deck_text) == [".nodeset v(vdd_vco)=0.7",
                                                    ".nodeset v(xbias.bd)=0.0334451"]
+
+
+def test_seed_reads_the_stored_point(monkeypatch, tmp_path):
+    path = tmp_path / "ring.nodeset"
+    path.write_text(".nodeset v(vdd_vco)=0.7\n.nodeset v(xbias.bd)=0.0334451\n")
+    monkeypatch.setattr(fit, "nodeset", lambda corner: path)
+    assert fit.seed(None) == {"vdd_vco": 0.7, "xbias.bd": 0.0334451}
 
 
 def test_ring_job_starts_from_the_stored_point(monkeypatch, tmp_path):

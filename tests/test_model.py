@@ -301,7 +301,8 @@ def test_cold_starts_end_after_their_last_lock():
     found = {case.name: case for case in bench.cases(deck.nominal())}
     assert found["lock_n08"].until == (bench.LOCKED,)
     assert found["lock_n16_change"].until == (bench.LOCKED, bench.UNLOCKED, bench.LOCKED)
-    assert found["bringup_override"].until == ()
+    assert found["bringup_override"].until == (bench.FAILED,)
+    assert "[failed] [failed_a]" in found["bringup_override"].extra
     later = {case.name: case for case in bench.later_cases({8: 3e-6, 16: 1e-6, 12: 1.5e-6})}
     assert later["bringup_recover"].until == (bench.LOCKED, bench.UNLOCKED, bench.LOCKED)
     assert all(not case.until for name, case in later.items() if name.startswith("drift"))
