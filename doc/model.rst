@@ -139,12 +139,12 @@ following table gives each measurement.
        logic's), outputs held at vdd/2; code 6 interpolated
      - bias, cp_prop, cp_int
    * - Band curves
-     - vco_range windows at 0.30, 0.433, 0.567 and 0.70 vdd at the
-       corner's temperature, in the bands that the runs can meet (below)
+     - Restarted vco_range windows at 0.30, 0.433, 0.567 and 0.70 vdd at
+       the corner's temperature, in the bands that the runs can meet (below)
      - bias, vco
    * - Kp, Ki
-     - vco_range windows stepped by 10 mV at each ratio's operating point,
-       the band that the search would end in
+     - Restarted vco_range windows 10 mV either side of each ratio's
+       operating point, the band that the search would end in
      - bias, vco
    * - Temperature slope
      - The N = 8 and N = 16 bands at 0.30, 0.50 and 0.70 vdd at −40 and
@@ -162,8 +162,18 @@ bands 0 to 9 and adds bands in rounds until a band at the edge no longer
 holds a target. A band without a measurement takes the nearest measured
 band's curve, the override picks its band among the measured ones, and the
 model bench fails if the band bits of any run stay for 3 ns or longer in a
-band without a measurement. A band window that holds too few periods is run
-again alone with windows twice as long.
+band without a measurement.
+
+Every window of the fit starts the ring afresh from its own operating point
+at the stated vint and vprop, so no settling is needed after a step, and
+reads the first whole period after the ring's first rising edge (three
+periods for the gain windows), at the time step of the stepped vco_range
+run over the same levels. Windows are sized for the end bands of the first
+round from the band plan, for every other band from the measured bands'
+share of the plan, for the temperature runs from the band's own curve at
+the corner, and for the gain windows from the target. A window that ends
+too soon is run again 1.6 times longer. The loopgain bench keeps stepped
+gain windows.
 
 Every ring run of the fit, and of the loopgain bench, starts Newton at the
 operating point of a short run of band 0 at vdd/2 (``.nodeset``), which
@@ -231,7 +241,8 @@ before its ramp counts as a lost lock.
        hold, and as long again to recover, ended 100 ns after the recovery
      - lock, lost_lock, recover
    * - bringup_override
-     - N = 16 with the band overridden to one that cannot reach 5 GHz
+     - N = 16 with the band overridden to one that cannot reach 5 GHz,
+       5.5 µs, ended 100 ns after the failed flag rises
      - lock failed with search_failed
 
 drift_slips and drift_lol add up the slips and the lost locks after the
@@ -391,6 +402,56 @@ old rule and 3.3246 µs with the new, so the lock time is settled to about
 two polls by the step rule alone. Kp and Ki moved by less than 0.02 %, the
 drift runs' vint by less than 5 µV, and the slip, lost-lock and bring-up
 counts not at all. The loopgain figures moved by less than 0.05 %.
+
+The fit's ring windows were then restarted from the stored operating point
+(section 4) in place of stepped runs, which settled 0.25 ns plus 6 ns per
+volt after each step of vint and held about two periods at 0.8 of the band
+plan in each window. The override run now ends 100 ns after its failed
+flag. The following table gives the model bench's ngspice CPU before (the
+sign-off run on 71b90de) and after (the model bench at 03a7e01).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Model bench, before and after
+     - tt
+     - ss
+     - ff
+   * - CPU
+     - 346 s, 190 s
+     - 371 s, 232 s
+     - 329 s, 200 s
+   * - of which band curves
+     - 133 s, 48 s
+     - 175 s, 74 s
+     - 138 s, 51 s
+   * - of which gains and slopes
+     - 91 s, 42 s
+     - 74 s, 54 s
+     - 72 s, 35 s
+
+The slip, lost-lock, bring-up and band counts did not move, and the worst
+lock time moved from 2.9278 to 2.9150 µs at tt, not at all at ss and from
+2.5182 to 2.5118 µs at ff. The band frequencies at tt moved by 0.035 %
+(median) and 0.24 % at most, against up to 0.47 % between the two periods
+of one stepped window, and the temperature slopes by up to 8 ppm/°C. At ff
+they moved by 0.045 % (median) and 0.39 % at most. At ss the restarted
+windows read 0.18 % (median) and 0.43 % at most above the stepped ones,
+nearly all upward, because the stepped windows had not settled there after
+a step of vint, as the failure note on the oscillator range bench's CPU
+found for its own windows. The slopes at ss and ff moved by up to
+10 ppm/°C. Kp is
+the difference of two windows about 20 MHz apart, and the ring's own
+period moves by up to 0.1 % from period to period at this step, so the
+stepped gain runs moved Kp by up to 8 % and Ki by up to 2 % with the
+operating point shifted by 0.4 mV at tt. At ss the stepped window 10 mV
+below the operating point had not settled, since its periods still fell at
+its end, and Kp read 6 to 9 % below the last two periods of the same
+windows. The restarted Kp at ss (1.011, 1.059, 0.938 and 0.872 GHz/V at
+N = 8 to 16, against 0.978, 0.855, 0.849 and 0.759) lies within 7 % of the
+vco_range bench's own Kp at ss and 125 °C, where the stepped one lay up to
+14 % below it.
 
 8. Phase-step run
 =================
