@@ -14,9 +14,15 @@ from tarvik import spice
 # ---------------------------------------------------------------------------
 # Settings
 # ---------------------------------------------------------------------------
-PROBE_BANDS = (0, 5, 10, 15)       # locate the bands near each target
-PROBE_SHARES = (0.0, 0.5, 1.0)     # probe levels across the search window
-MARGIN      = 0.05e9               # Hz, around a predicted band edge
+PROBE_BANDS  = (0, 5, 10, 15)      # locate the bands near each target
+PROBE_SHARES = (0.0, 1.0)          # probe levels, the search window's taps
+PROBE_RATE   = 0.8                 # slowest expected share of the band plan
+PROBE_LEAD   = 0.6                 # periods from a start to the ring's first rise
+MARGIN       = 0.05e9              # Hz, around a predicted band edge
+GAIN_STEP    = fit.GAIN_STEP       # V, either side of an operating point
+GAIN_STEPS   = 115                 # time steps a cycle at the target
+GAIN_RATE    = 0.93                # slowest expected share of the target
+GAIN_PERIODS = 1                   # whole periods read in each gain window
 
 
 def log(text):
@@ -30,14 +36,25 @@ def log(text):
 # since the search stops only there. The probed bands' frequencies at both
 # taps are interpolated over the bands to find those bands and their vint,
 # and the gain runs then check each one at its own operating point.
-def probe(corner, window):
+#
+# Every probe and gain window starts the ring afresh from its own operating
+# point (vco_range.run_groups), so no window waits for the ring to settle
+# after a step of vint or vprop. A probe reads the period from the ring's
+# first rise, which runs fast by up to 0.3 %, well inside MARGIN.
+def probe(corner, window, seed):
     """Frequency in Hz of each probed band at PROBE_SHARES of the search window."""
     levels = [window[0] + share * (window[1] - window[0]) for share in PROBE_SHARES]
-    runs = [(f"probe_b{band:02d}", band, levels, [0.0] * len(levels),
-             vco_range.planned_ghz(band, 0.58), vco_range.planned_ghz(band, 0.42), None)
-            for band in PROBE_BANDS]
-    sweep = fit.simulate(corner, runs)
-    return {band: tuple(ghz * 1e9 for ghz, _ in sweep[f"probe_b{band:02d}"])
+    groups = []
+    for band in PROBE_BANDS:
+        step = vco_range.step_ps_for(vco_range.planned_ghz(band, vco_range.WINDOW_HIGH))
+        windows = {}
+        for k, level in enumerate(levels):
+            rate = PROBE_RATE * vco_range.planned_ghz(band, level / corner.vdd)
+            stop = vco_range.ENDING_SHARE * (PROBE_LEAD + 1) / rate
+            windows[k] = (level, 0.0, step, stop, 1)
+        groups.append((f"probe_b{band:02d}", band, None, windows))
+    found = vco_range.run_groups(corner, groups, seed, first_rise=True)
+    return {band: tuple(found[f"probe_b{band:02d}"][k][0] * 1e9 for k in range(len(levels)))
             for band in PROBE_BANDS}
 
 
@@ -68,10 +85,47 @@ def predicted(probed, target, window):
     return found
 
 
+# ---------------------------------------------------------------------------
+# Ring gains at an operating point
+# ---------------------------------------------------------------------------
+# At 115 steps a cycle a restarted ring holds its rate within about 0.01 %
+# from its first falling edge on, so one period is read. At 57 steps a cycle
+# the period moves by up to 0.15 % from cycle to cycle, 4 MHz against the
+# 23 MHz by which a Kp window differs from the one before it.
+def ring_gains(corner, points, seed):
+    """Frequency, Kp and Ki (Hz, Hz/V) at each (band, vint, target) of
+    POINTS, from three windows: vint at +-GAIN_STEP, then vprop at twice
+    that with vint at its low step."""
+    settings = ((GAIN_STEP, 0.0), (-GAIN_STEP, 0.0), (-GAIN_STEP, 2 * GAIN_STEP))
+    groups = []
+    for key, (band, vint, target) in points.items():
+        step = 1e3 / (GAIN_STEPS * target * 1e-9)
+        stop = vco_range.window_stop_ns(GAIN_RATE * target * 1e-9, GAIN_PERIODS)
+        groups.append((f"gain_{key}", band, None,
+                       {k: (vint + level, offset, step, stop, GAIN_PERIODS)
+                        for k, (level, offset) in enumerate(settings)}))
+    found = vco_range.run_groups(corner, groups, seed)
+    result = {}
+    for key in points:
+        windows = found[f"gain_{key}"]
+        fi_up, fi_down, fp_up = (windows[k][0] * 1e9 for k in range(len(settings)))
+        ki = (fi_up - fi_down) / (2 * GAIN_STEP)
+        kp = (fp_up - fi_down) / (2 * GAIN_STEP)
+        if kp <= 0 or ki <= 0:
+            raise spice.SpiceError(f"ring gains of the wrong sign at {key}: Kp {kp:.3g}, "
+                                   f"Ki {ki:.3g} Hz/V")
+        result[key] = (0.5 * (fi_up + fi_down), kp, ki)
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Operating points
+# ---------------------------------------------------------------------------
 def operating_points(corner, window):
     """{key: (band, vint, target)} and {key: (f, Kp, Ki)} for every band that
     holds a ratio's target inside the search window."""
-    probed = probe(corner, window)
+    seed = vco_range.seeds(corner, [None])
+    probed = probe(corner, window, seed)
     tried = {}
     for ratio, target in fit.targets().items():
         for band, vint in predicted(probed, target, window).items():
@@ -79,7 +133,7 @@ def operating_points(corner, window):
 
     points, gains = {}, {}
     for attempt in range(3):
-        measured = fit.gains(corner, tried)
+        measured = ring_gains(corner, tried, seed)
         log(f"gain runs, attempt {attempt + 1}: {len(tried)} points, "
             f"{fit.children_cpu():.0f} s of ngspice cpu so far")
         again = {}
@@ -88,7 +142,7 @@ def operating_points(corner, window):
             vint_target = vint + (target - frequency) / ki
             if not window[0] <= vint_target <= window[1]:
                 continue
-            if abs(vint_target - vint) > fit.GAIN_STEP:
+            if abs(vint_target - vint) > GAIN_STEP:
                 again[key] = (band, vint_target, target)
                 continue
             points[key] = (band, vint_target, target)
@@ -97,7 +151,7 @@ def operating_points(corner, window):
             break
         tried = again
     else:
-        raise spice.SpiceError(f"operating points not found within {fit.GAIN_STEP * 1e3:g} mV: "
+        raise spice.SpiceError(f"operating points not found within {GAIN_STEP * 1e3:g} mV: "
                                f"{sorted(again)}")
     for ratio in fit.targets():
         if not any(key.startswith(f"n{ratio:02d}_") for key in points):

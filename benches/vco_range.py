@@ -302,9 +302,9 @@ echo tarvik_run_complete
 """
 
 
-def restarted_reading(corner, path, periods):
+def restarted_reading(corner, path, periods, first_rise=False):
     """(GHz, uA) over PERIODS whole periods after the first rising edge of a
-    restarted window."""
+    restarted window, or from that edge on with FIRST_RISE."""
     name = path.stem
     time, (out, current) = spice.read_wrdata(path)
     try:
@@ -314,7 +314,10 @@ def restarted_reading(corner, path, periods):
         raise spice.SpiceError(f"{name}: {problem}") from None
     if rises.size == 0:
         raise spice.SpiceError(f"{name}: holds no whole period")
-    edges = [rises[rises > rises[0]], falls[falls > rises[0]]]
+    if first_rise:
+        edges = [rises]
+    else:
+        edges = [rises[rises > rises[0]], falls[falls > rises[0]]]
     edges = [found for found in edges if found.size > periods]
     if not edges:
         raise spice.SpiceError(f"{name}: holds no whole period")
@@ -324,10 +327,11 @@ def restarted_reading(corner, path, periods):
     return periods / (stop - start) * 1e-9, milliwatt / corner.vdd * 1e3
 
 
-def run_groups(corner, groups, seed):
+def run_groups(corner, groups, seed, first_rise=False):
     """Runs GROUPS, each (name, band, temp, {key: window}), and returns
-    {name: {key: (GHz, uA)}}. A window that ends before its periods is run
-    again with a longer window, RETRIES times at most."""
+    {name: {key: (GHz, uA)}}, read as restarted_reading with FIRST_RISE. A
+    window that ends before its periods is run again with a longer window,
+    RETRIES times at most."""
     found = {name: {} for name, _, _, _ in groups}
     pending = groups
     for attempt in range(RETRIES + 1):
@@ -346,7 +350,7 @@ def run_groups(corner, groups, seed):
                 periods = windows[key][4]
                 try:
                     found[name][key] = restarted_reading(
-                        corner, directory / f"{label}_{k}.dat", periods)
+                        corner, directory / f"{label}_{k}.dat", periods, first_rise)
                 except spice.SpiceError as problem:
                     if "whole period" not in str(problem) or attempt == RETRIES:
                         raise

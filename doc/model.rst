@@ -165,7 +165,7 @@ model bench fails if the band bits of any run stay for 3 ns or longer in a
 band without a measurement. A band window that holds too few periods is run
 again alone with windows twice as long.
 
-Every ring run of the fit, and of the loopgain bench, starts Newton at the
+Every ring run of the fit starts Newton at the
 operating point of a short run of band 0 at vdd/2 (``.nodeset``), which
 takes about 40 iterations instead of some 720 of gmin stepping. A point
 taken at band 8 does not serve band 0, because the nodes inside the band
@@ -192,11 +192,19 @@ crossover, taken between −360° and 0°.
 
 The loopgain bench evaluates L at every ratio and in every band whose search
 window holds the ratio's target, since the search can stop only there. It
-probes bands 0, 5, 10 and 15 at both taps and the middle of the search
-window, interpolates to find those bands, and measures Kp and Ki at each band's own operating
-point with Ip and Ii of the default codes (3, 4, 5 and 7). R, Cp and Cint
-come from the AC run of the circuit, so a capacitor typed in the wrong unit
-moves the phase margin.
+probes bands 0, 5, 10 and 15 at both taps of the search window,
+interpolates to find those bands, and measures Kp and Ki at each band's own
+operating point with Ip and Ii of the default codes (3, 4, 5 and 7). R, Cp
+and Cint come from the AC run of the circuit, so a capacitor typed in the
+wrong unit moves the phase margin.
+
+Every probe and gain window starts the ring from its own operating point,
+as the vco_range bench does, so no window waits for the ring to settle
+after a step of vint or vprop. A gain window is run at 115 steps a cycle of
+the target and reads one period from the ring's first falling edge, where
+the ring holds its rate within about 0.01 %. Kp is read from the windows at
+vint − 10 mV with vprop at 0 and 20 mV, and Ki from the windows at
+vint ± 10 mV.
 
 The model bench fits the model and runs it with the logic. The following
 table gives its runs, at a maximum step of 200 ps, with rising edges of

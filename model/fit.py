@@ -92,6 +92,7 @@ print lock_high lock_low
 alter Vwide 0
 """
     return f"""{pump.common(corner, "model blocks: taps, filters, pump currents")}
+{"" if idle else SWEPT_OPTIONS}
 {held_sources(vdd) if idle else switch_sources(vdd)}
 Vpre   preset 0  0
 Vholdp vprop  0  {vmid:.5f}
@@ -118,6 +119,10 @@ echo tarvik_run_complete
 # scratch takes some 700 Newton iterations of gmin stepping, and the second
 # point of a sweep starts from the first.
 SWEPT_STATES = ("up", "down")
+
+# Direct Newton fails at the first operating point and at the first point
+# of every sweep, so those go straight to gmin stepping.
+SWEPT_OPTIONS = ".options noopiter"
 
 
 def switch_sources(vdd):

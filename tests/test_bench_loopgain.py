@@ -117,6 +117,58 @@ def test_predicted_refuses_garbled_probes(probed):
         loopgain.predicted(probed, 2.5e9, (0.294, 0.406))
 
 
+def test_probe_reads_each_band_at_both_taps(monkeypatch):
+    asked = {}
+    def readings(corner, groups, seed, first_rise=False):
+        asked["first_rise"] = first_rise
+        asked["groups"] = groups
+        return {name: {key: (2.0 + 0.35 * band + 7.0 * (window[0] - 0.35), 40.0)
+                       for key, window in windows.items()}
+                for name, band, _, windows in groups}
+    monkeypatch.setattr(loopgain.vco_range, "run_groups", readings)
+    corner = type("Corner", (), {"vdd": 0.7})()
+    probed = loopgain.probe(corner, (0.294, 0.406), {None: {}})
+    assert asked["first_rise"]
+    assert [name for name, *_ in asked["groups"]] == [f"probe_b{band:02d}"
+                                                      for band in loopgain.PROBE_BANDS]
+    for name, band, temp, windows in asked["groups"]:
+        assert temp is None and [window[0] for window in windows.values()] == [0.294, 0.406]
+        assert all(window[1] == 0.0 and window[4] == 1 for window in windows.values())
+    assert probed[5] == pytest.approx(((2.0 + 1.75 - 0.392) * 1e9, (2.0 + 1.75 + 0.392) * 1e9))
+
+
+def test_ring_gains_from_three_restarted_windows(monkeypatch):
+    kp, ki = 1.1e9, 7.5e9
+    asked = []
+    def readings(corner, groups, seed, first_rise=False):
+        asked.extend(groups)
+        return {name: {key: ((5.0e9 + ki * (window[0] - 0.35) + kp * window[1]) * 1e-9, 60.0)
+                       for key, window in windows.items()}
+                for name, _, _, windows in groups}
+    monkeypatch.setattr(loopgain.vco_range, "run_groups", readings)
+    found = loopgain.ring_gains(None, {"n16_b08": (8, 0.35, 5e9)}, {None: {}})
+    assert found["n16_b08"] == pytest.approx((5.0e9, kp, ki), rel=1e-9)
+    (name, band, temp, windows), = asked
+    assert (name, band, temp) == ("gain_n16_b08", 8, None)
+    step = loopgain.GAIN_STEP
+    levels = [value for window in windows.values() for value in window[:2]]
+    assert levels == pytest.approx([0.35 + step, 0.0, 0.35 - step, 0.0, 0.35 - step, 2 * step])
+    # one whole period of the slowest window after the ring's first fall
+    assert all(window[2] == pytest.approx(1e3 / (loopgain.GAIN_STEPS * 5.0))
+               and window[3] > 2 / 5.0 and window[4] == loopgain.GAIN_PERIODS
+               for window in windows.values())
+
+
+def test_ring_gains_refuse_a_falling_gain(monkeypatch):
+    def readings(corner, groups, seed, first_rise=False):
+        return {name: {key: (5.0 - 7.5 * (window[0] - 0.35), 60.0)
+                       for key, window in windows.items()}
+                for name, _, _, windows in groups}
+    monkeypatch.setattr(loopgain.vco_range, "run_groups", readings)
+    with pytest.raises(SpiceError, match="wrong sign"):
+        loopgain.ring_gains(None, {"n16_b08": (8, 0.35, 5e9)}, {None: {}})
+
+
 def test_filter_parts():
     r, cp, cint = fit.filter_parts(1 / 12e3, 2 * np.pi * fit.HIGH_HERTZ * 0.37e-12,
                                    2 * np.pi * fit.LOW_HERTZ * 7.5e-12)
@@ -280,6 +332,7 @@ def test_blocks_deck_leaves_out_idle_and_lock_taps(tmp_path):
     text = fit.blocks_deck(corner, (3, 7), idle=False, lock=False)
     assert "vmid_idle" not in text and "lock_high" not in text
     assert text.count("\nop\n") == 1 and text.count("dc Vstate 1 2 1") == 2
+    assert fit.SWEPT_OPTIONS in text
     assert "let prop_up_c3 = i(Vholdp)[0]" in text and "let int_down_c7 = i(Vholdi)[1]" in text
     # state 1 drives up, state 2 down, as pump.STATES
     assert list(pump.STATES) == list(fit.SWEPT_STATES)

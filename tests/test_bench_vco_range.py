@@ -308,6 +308,14 @@ def test_restarted_reading_leaves_out_the_first_rise(tmp_path):
     assert microamps == pytest.approx(60.0, rel=1e-6)
 
 
+def test_restarted_reading_from_the_first_rise(tmp_path):
+    time, out, current = restarted_record(3.0, 60.0, first_ghz=3.3, stop_periods=1.6)
+    path = write_wrdata(tmp_path / "probe_0.dat", time, out, current)
+    ghz, _ = vco_range.restarted_reading(corner_at(tmp_path), path, 1, first_rise=True)
+    # from the rise at half a period at 3.3 GHz to the next at 1.5 periods at 3.0 GHz
+    assert ghz == pytest.approx(1 / (1.5 / 3.0 - 0.5 / 3.3), rel=1e-3)
+
+
 def test_restarted_reading_over_three_periods(tmp_path):
     time, out, current = restarted_record(2.5, 40.0, first_ghz=2.6, stop_periods=4.3)
     path = write_wrdata(tmp_path / "gain_0.dat", time, out, current)
