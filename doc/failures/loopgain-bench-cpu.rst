@@ -66,9 +66,10 @@ point, so it waits for no step to settle. A gain window runs at 115 steps a
 cycle of the target and reads one period from the ring's first falling
 edge, and the probes read both taps of the search window only, one period
 from the ring's first rise. The blocks run leaves out the direct Newton try.
-At tt the bench took 74.4 s against 151.0 s for the bench as it was, the
-two run back to back at a load average of 4, and at ss and ff 73.9 and
-89.6 s.
+Run back to back with the bench as it was, at a load average of 4 to 5,
+the bench took 74.4 s against 151.0 s at tt and 50.4 s against 108.9 s at
+ff. At ss it took 73.9 s. The same ff run took 89.6 s at a load average of
+5.6, so only runs of a pair compare.
 
 The figures moved beyond the bounds, as the following table gives (before
 from the sign-off run, after from the bench on the restarted windows).
