@@ -207,10 +207,12 @@ def waveform(path):
 # ---------------------------------------------------------------------------
 
 def segment_length(ratio, period):
-    """Time from a change to the third rising edge at fb, with margin. From
-    any state the counter reaches its terminal count and raises fb within
-    N + 4 input periods, and two whole periods follow."""
-    return (3 * ratio + 8) * period
+    """Time from a change to the third rising edge at fb, with margin. After
+    each change of this schedule the counter raises fb within 8 input
+    periods, and two whole periods follow. The length is a whole number of
+    divided periods, so the next change meets the counter in the state that
+    a segment one divided period longer would leave it in."""
+    return (2 * ratio + 8) * period
 
 
 def change_schedule(codes, phases, frequency):

@@ -16,9 +16,12 @@ FB_DELAY = 25 * PS
 HIGH_PERIODS = {8: 4, 10: 4, 12: 6, 16: 6}
 
 
-def divider_record(stop, ratio_at, first=4, high_at=None, extra=(), missing=0):
+def divider_record(stop, ratio_at, first=4, high_at=None, extra=(), missing=0, changes=()):
     """vco, q and fb of a divider with the ratio of each fb edge taken
-    from RATIO_AT(time). q follows every other vco rise, fb follows q."""
+    from RATIO_AT(time). q follows every other vco rise, fb follows q.
+    After each time in CHANGES the count starts afresh: fb falls on the
+    first q edge two input periods later, unless it is low by then, and
+    rises two input periods after its fall."""
     time = np.arange(0.0, stop, 10 * PS)
     vco, vco_rises = clock(time, T_IN, divider.CLOCK_START, edge=20 * PS)
     if missing:
@@ -33,6 +36,11 @@ def divider_record(stop, ratio_at, first=4, high_at=None, extra=(), missing=0):
         rises.append(rise)
         falls.append(rise + high * T_IN)
         rise += ratio * T_IN
+        passed = [change for change in changes if rises[-1] < change < rise]
+        if passed:
+            cut = q_rises[np.searchsorted(q_rises, passed[0] + 2 * T_IN)] + FB_DELAY
+            falls[-1] = min(falls[-1], cut)
+            rise = falls[-1] + 2 * T_IN
     edges = sorted(list(zip(rises, falls)) + list(extra))
     fb = pulses(time, [r for r, _ in edges], [f for _, f in edges], 20 * PS)
     return time, vco, q, fb, np.array(rises)
@@ -162,16 +170,17 @@ def write_change(directory, ratio_of=None, high_at=None, runt_in=None):
         return schedule[int(np.searchsorted(starts, time, side="right")) - 1][1]
 
     ratio_of = ratio_of or divider.RATIOS
-    _, _, _, _, rises = divider_record(stop, lambda t: ratio_of[code_at(t)])
+    changes = starts[1:]
+    _, _, _, _, rises = divider_record(stop, lambda t: ratio_of[code_at(t)], changes=changes)
     extra = []
     if runt_in is not None:
         # a 0.5-period pulse in the low time after the segment's third rise
         inside = rises[rises > starts[runt_in]]
         high = HIGH_PERIODS[divider.RATIOS[schedule[runt_in][1]]]
-        start = inside[2] + (high + 1) * T_IN
+        start = inside[2] + (high + 0.5) * T_IN
         extra = [(start, start + 0.5 * T_IN)]
     time, vco, q, fb, _ = divider_record(stop, lambda t: ratio_of[code_at(t)],
-                                         high_at=high_at, extra=extra)
+                                         high_at=high_at, extra=extra, changes=changes)
     segment = np.searchsorted(starts, time, side="right") - 1
     current = np.array([CHANGE_CURRENT[code] for _, code in schedule])[segment]
     write_wrdata(directory / "change" / "wave.txt", time, vco, q, fb, current)
