@@ -24,6 +24,7 @@ CHECK_GHZ    = 5.0
 SWEEP_GHZ    = (20.0, 18.0, 16.0, 14.0, 12.0, 10.0, 8.0, 6.0)
 STEPS        = 32                        # time steps per input period, at least
 MAX_STEPS    = (1.5e-12, 1e-12)          # tried in turn, see simulate
+CHANGE_STEPS = (1.75e-12, 1.5e-12, 1e-12)  # the change run's
 RAMP         = 100e-12                   # supply ramp
 CLOCK_START  = 200e-12
 EDGE         = 15e-12                    # source edges, clock and ratio pins
@@ -175,12 +176,12 @@ def outbuf_deck(corner, frequency, stop, load_path, max_step):
     ])
 
 
-def simulate(make_deck, name, directory, log):
-    """Runs the deck that MAKE_DECK builds for a maximum step, trying the
-    next smaller step when ngspice stops with a time step too small. With
-    BSIM-CMG, Newton can fail at every step size a few ps after a fast
-    edge, and where it does moves with the step."""
-    for max_step in MAX_STEPS:
+def simulate(make_deck, name, directory, log, steps=MAX_STEPS):
+    """Runs the deck that MAKE_DECK builds for a maximum step of STEPS,
+    trying the next smaller step when ngspice stops with a time step too
+    small. With BSIM-CMG, Newton can fail at every step size a few ps after
+    a fast edge, and where it does moves with the step."""
+    for max_step in steps:
         try:
             return run(make_deck(max_step), name, directory)
         except SpiceError as error:
@@ -290,7 +291,7 @@ def change_run(corner, log):
     simulate(lambda max_step: divider_deck(
                  corner, f"ratio changes at {CHECK_GHZ:g} GHz", frequency,
                  schedule, stop, max_step),
-             "change", corner.directory / "change", log)
+             "change", corner.directory / "change", log, CHANGE_STEPS)
     return schedule, stop
 
 
