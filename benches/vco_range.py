@@ -233,10 +233,21 @@ def simulate(corner, runs, make_job=None):
 # iterations to about 50. The band units are left out of the nodeset,
 # because their nodes move with the band and a nodeset that holds them fails
 # to converge. The windows keep the time step of the stepped runs above.
+#
+# A window is sized for the slowest rate it may see, so it mostly runs on
+# past its last read crossing. Each one therefore stops at the first falling
+# crossing of out after half a slowest period before its end, which at that
+# rate lies past the last rising edge that the reading needs.
 
 def window_stop_ns(rate_ghz, periods):
     """Length of a restarted window that measures PERIODS at RATE_GHZ."""
     return ENDING_SHARE * (START_PERIODS + periods) / rate_ghz
+
+
+def early_stop_ns(stop_ns, periods):
+    """Time after which a window of STOP_NS that reads PERIODS stops on
+    the next falling crossing."""
+    return stop_ns * (1.0 - 0.5 / (ENDING_SHARE * (START_PERIODS + periods)))
 
 
 def seed_deck(corner, name, temp):
@@ -286,14 +297,21 @@ def seeds(corner, temps):
 def group_deck(corner, name, band, windows, temp, nodeset):
     """WINDOWS are (vint V, vprop offset V, step ps, stop ns, periods)."""
     lines = []
-    for k, (level, offset, step_ps, stop_ns, _) in enumerate(windows):
+    for k, (level, offset, step_ps, stop_ns, periods) in enumerate(windows):
         lines += [f"alter vint dc = {level:.6f}",
                   f"alter vprop dc = {offset:.6f}",
+                  f"stop when v(elapsed) > {early_stop_ns(stop_ns, periods):.6f} "
+                  f"when v(out) < {0.5 * corner.vdd:.6f}",
                   f"tran {step_ps:.4f}p {stop_ns:.4f}n 0 {step_ps:.4f}p",
+                  "delete all",
                   f"wrdata {name}_{k}.dat v(out) i(Vring)"]
     control = "\n".join(lines)
     return f"""* vco_range {name}
 {circuit_text(corner, band, temp, f"{SEED_LEVEL * corner.vdd:.6f}", 0, nodeset)}
+* Elapsed time in ns for the early stop. A stop condition on time itself
+* places a breakpoint there and moves every later time point.
+Velapsed elapsed  0  pwl(0 0 1u 1000)
+
 .control
 {control}
 echo tarvik_run_complete

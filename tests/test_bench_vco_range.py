@@ -374,7 +374,16 @@ def test_group_deck_restarts_every_window(tmp_path):
     assert "wrdata gain_n08_1.dat v(out) i(Vring)" in deck
     assert ".nodeset v(nbias)=0.29 v(xvco.ring2)=0.7" in deck
     assert ".temp -40.0" in deck and ".ic v(xvco.ring1)=0" in deck
+    assert deck.count("stop when v(elapsed) > ") == 2 and deck.count("delete all") == 2
+    assert f"when v(out) < {0.5 * VDD:.6f}" in deck
     assert deck.rstrip().endswith(".end") and spice.DONE_MARK in deck
+
+
+@pytest.mark.parametrize("periods", [1, 3])
+def test_early_stop_follows_the_last_rise_at_the_slowest_rate(periods):
+    stop = vco_range.window_stop_ns(2.0, periods)
+    early = vco_range.early_stop_ns(stop, periods)
+    assert (periods + 0.5) / 2.0 < early < stop
 
 
 def test_run_groups_retries_a_short_window(tmp_path, monkeypatch):
