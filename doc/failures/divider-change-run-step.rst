@@ -55,10 +55,21 @@ between edges, because the counter's femtofarad nodes keep moving, and with
 a looser one the run aborts as div2 or the counter switches inside a long
 step.
 
+Trapezoidal integration at a fixed 2 ps step was later tried on the whole
+change run with its shorter segments, each deck run side by side with the
+same deck at 1.5 ps. It took 17,562 time points against 22,605, and 62 s
+against 81 s of CPU at tt, 77 s against 93 s at ss and 75 s against 93 s
+at ff. fb_delay_ps rose by 0.040 ps at tt (70.428 to 70.468), 0.014 ps at
+ss (96.788 to 96.802) and 0.074 ps at ff (52.245 to 52.320), the last
+past the 0.05 ps to which the 1.5 ps run places each edge. At 1.75 ps it
+rose by 0.021, 0.007 and 0.015 ps.
+
 Fix
 ---
-The change run keeps trapezoidal integration at a fixed 1.5 ps step. Its
-segments already end at the bound of N + 4 input periods to the first fb
-edge plus two whole periods and a margin, so the divider bench stays above
-100 s of CPU a corner. Gear at 2.5 ps would bring the change run near
-70 s, at the cost of fb delays about 0.3 ps late.
+The change run keeps trapezoidal integration at a fixed step of 1.75 ps,
+with 1.5 and 1 ps after a time step too small. Gear at 2.5 ps would bring
+the change run near 70 s, at the cost of fb delays about 0.3 ps late.
+Each segment now lasts 2 N + 8 input periods, one divided period less
+than the bound of N + 4 input periods to the first fb edge with two whole
+periods and a margin, so every change still meets the counter in the same
+state.
