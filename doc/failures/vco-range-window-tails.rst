@@ -32,14 +32,15 @@ and the crossings read from those points with it.
 
 Fix
 ---
-The same condition is taken on an elapsed-time source, 1 V a nanosecond
-and tied to nothing, which places no breakpoint. A window stops at the
-first falling crossing after half a slowest period before its end. On
-commit 65b6733 the six runs took 9 to 10 % fewer time points (20,736 to
-18,742 at tt and 125 C), and no window had to be run again. Every
-frequency reading moved by less than 1 ppm, from rounding in the larger
-matrix. The most was 5 kHz, band 15 at 125 C in the run at ss and -40 C,
-which took drift_ghz_b15 from -0.226186 to -0.226191 GHz. The bench still
-spends about nine tenths of its CPU on the ring's start and one whole
-period in each window at the step of its stepped run, so it stays far
-from a third below its earlier CPU.
+The same condition is taken on an elapsed-time source, 1 V a nanosecond and
+tied to nothing, which places no breakpoint. A window stops at the first
+falling crossing after half a slowest period before its end. On commit
+65b6733 the six runs took 9 to 10 % fewer time points (20,736 to 18,742 at
+tt and 125 C), and no window had to be run again. Each deck of the run at
+tt and 125 C, run side by side with the same deck before the change, took
+157.4 s of CPU in all against 172.3 s. Every frequency reading moved by
+less than 1 ppm, from rounding in the larger matrix. The most was 5 kHz,
+band 15 at 125 C in the run at ss and -40 C, which took drift_ghz_b15 from
+-0.226186 to -0.226191 GHz. The bench still spends about nine tenths of its
+CPU on the ring's start and one whole period in each window at the step of
+its stepped run, so it stays far from a third below its earlier CPU.
