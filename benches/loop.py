@@ -25,8 +25,9 @@ TARGET_GHZ      = 5.0
 STEP_FRACTION   = 0.1           # reference phase step of the settling run
 FIRST_REF_NS    = 1.0           # first reference edge of the settling run
 SETTLE_STOP_NS  = 560           # settling run, about 1.5 times the settling time
-SETTLE_STEPS    = ((1, 20, "1e-17"),    # settling run: first and longest step (ps) and
-                   (5, 5, None))         # charge tolerance, the second where the first fails
+SETTLE_STEPS    = ((1, 40, "1e-17"),    # settling run: first and longest step (ps) and
+                   (1, 20, "1e-17"),    # charge tolerance, each next where one fails
+                   (5, 5, None))
 WHOLE_STOP_NS   = 500           # whole transistor run
 WHOLE_WRITE_NS  = 25            # the whole run writes its data this often
 CYCLES          = 10            # transistor run, reference cycles
@@ -42,6 +43,7 @@ EDGE_PS         = 20            # reference edges
 RAMP_PS         = 100           # supply ramp of the dividers' own run
 SOURCE_OHM      = 200           # reference driver impedance
 GAIN_STEP       = 0.010         # V, for Kp and Ki at the operating point
+KI_PLAN         = 7.0           # GHz/V, places the operating point before Ki is known
 NEIGHBOUR_OFFSETS = (-0.002, 0.002, -0.005, 0.005)   # V, vint of a state run's fallbacks
 SETTLED_CYCLES  = 20
 TOLERANCE       = 2e-12
@@ -117,19 +119,25 @@ def operating_point(corner):
     band, _ = nearest_band(measured)
     log("bands at vmid: " + ", ".join(f"{b} {measured[b]:.4f} GHz" for b in sorted(measured)))
 
-    # vprop steps first, because the integral input settles in about 1 ns
+    # Kp and Ki are read where the loop settles, not at vmid, because Ki
+    # varies by up to 7 % over the lock window and a chord through vmid left
+    # the trim 0.34 MHz short at tt. The ring is the tangent there, referred
+    # to vmid. vprop steps first, because the integral input settles in
+    # about 1 ns.
+    centre = vmid + (TARGET_GHZ - measured[band]) / KI_PLAN
     detail = vco_range.simulate(corner, [(
         "op_detail", band,
-        [vmid, vmid, vmid, vmid + GAIN_STEP, vmid - GAIN_STEP],
+        [centre, centre, centre, centre + GAIN_STEP, centre - GAIN_STEP],
         [0.0, GAIN_STEP, -GAIN_STEP, 0.0, 0.0],
         TARGET_GHZ * 1.2, TARGET_GHZ * 0.8, None)])
-    (f_mid, _), (fp_up, _), (fp_down, _), (fi_up, _), (fi_down, _) = detail["op_detail"]
+    (f_centre, _), (fp_up, _), (fp_down, _), (fi_up, _), (fi_down, _) = detail["op_detail"]
     ki = (fi_up - fi_down) / (2 * GAIN_STEP)
     kp = (fp_up - fp_down) / (2 * GAIN_STEP)
     if ki <= 0 or kp <= 0:
         raise spice.SpiceError(f"ring gains of the wrong sign: Ki {ki:.3f}, Kp {kp:.3f} GHz/V")
-    log(f"operating point: band {band}, {f_mid:.4f} GHz at vmid, "
-        f"Ki {ki:.3f} GHz/V, Kp {kp:.3f} GHz/V")
+    f_mid = f_centre - ki * (centre - vmid)
+    log(f"operating point: band {band}, {f_centre:.4f} GHz at vint {centre:.4f} V, "
+        f"Ki {ki:.3f} GHz/V, Kp {kp:.3f} GHz/V there, {f_mid:.4f} GHz at vmid on the tangent")
     return band, f_mid, kp, ki
 
 

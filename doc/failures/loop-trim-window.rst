@@ -46,3 +46,15 @@ whole run starts with vprop at its mean over the trim window (−0.205 mV at
 ff). The drift at ff before the advance fell from +0.224 to +0.166 ps a
 cycle (loop bench at ff with the detector started in reset, before and
 after this change).
+
+With vprop from the trim, the drift at tt became −0.195 ps a cycle
+(−0.083 ps before) and at ss −0.052 ps. The trim's step along Ki took Ki
+as the chord through ±10 mV about vmid, while the loop settles 9 to 12 mV
+below vmid. Kp and Ki are now read about the vint that the band's
+frequency at vmid and the plan's 7.0 GHz/V predict, and the behavioural
+ring of the settling run and the model is the tangent there. Ki moved
+from 6.805 to 6.806 GHz/V at tt, 5.670 to 5.691 at ss and 7.336 to 7.583
+at ff, and the drift before the advance read −0.143, −0.169 and +0.008 ps
+a cycle at tt, ss and ff (loop bench at all three corners on this change,
+settling run at 20 ps).
+

@@ -92,3 +92,12 @@ through (531.4 s against 1016.9 s, static error −1.93 ps against −1.81 ps,
 settling time 433.0 ns against 439.4 ns). At ff it stopped at 0.20 ns with
 "timestep too small" on node ref, before the first reference edge, after
 3.9 s of CPU, so ff keeps the 5 ps run.
+
+With the detector started in reset (loop detector start note), the first
+try went through at every corner, so a 40 ps maximum step was tried on the
+settling deck of the loop bench at tt, unchanged otherwise. It took 34,223
+time points against 46,291 at 20 ps, and its per-cycle errors lay within
+0.054 ps of the 20 ps run over all 175 cycles (static error −0.340 against
+−0.338 ps, settling time 372.2 ns in both). The first try is now 40 ps,
+then 20 ps, then 5 ps at the default tolerance.
+
