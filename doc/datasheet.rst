@@ -109,7 +109,7 @@ measured curve. Every level of a sweep is a transient of its own, started
 from its own operating point, and its frequency is read over the first
 whole ring period after the first one, so no window waits for the control
 inputs to settle. The following table gives its figures (vco_range in the
-sign-off run on commit 881b786, schematic). Ki over its mid value is
+sign-off run on commit 47e8a3a, schematic). Ki over its mid value is
 measured at the other extreme of each run, over 0.30 to 0.70 vdd.
 
 .. list-table::
@@ -192,20 +192,28 @@ dividers need, so the 500 ns of the phase-step run take several hours
 corner.
 
 - The operating point is measured first: the band nearest 5.0 GHz from the
-  band that the plan predicts and its neighbours, and Kp and Ki there.
+  band that the plan predicts and its neighbours, and Kp and Ki about the
+  vint where the loop will settle (placed from the band's frequency at vmid
+  and the plan's 7.0 GHz/V). The behavioural ring is the tangent there.
 - The settling run closes the loop on the transistor bias, detector and
   pumps, with the behavioural ring and dividers of model/ring.va fitted to
   that operating point (divided clock only, with the counter's 87.5 % high
   time). It starts from the blocks' own operating point with a reference
-  phase step of 0.1 Tref and runs 560 ns at steps of up to 20 ps with a
-  charge tolerance of 1e-17 C. Where that run stops short (at ff, on node
-  ref), it runs again at 5 ps with the default tolerance. phase_error_ps,
+  phase step of 0.1 Tref and runs 560 ns at steps of up to 40 ps with a
+  charge tolerance of 1e-17 C. Where a run stops short, it runs again at
+  20 ps, then at 5 ps with the default tolerance. phase_error_ps,
   settling_ns and peak_error_ps come from it.
 - The transistor run is the whole loop on transistors (circuits/pll.sp,
-  every block). vint is first trimmed on the ring alone with its loop loads
-  (bias, ring, div2, counter, output buffer and the detector's input),
-  held against vmid as Cint and Cp hold it, over one divided period from
-  5 ns, once vmid has recovered from the ring's start. Two short probes of
+  every block). vint is first trimmed on the ring with its loop loads
+  (bias, ring, div2, counter, output buffer, and the detector with both
+  inputs on the divided clock driving the proportional pump and its
+  filter), with vint held against vmid as Cint holds it, over one divided
+  period from 5 ns, once vmid has recovered from the ring's start. Each
+  divided edge then gives the reset pulse of a locked loop, and the
+  proportional pump's up and down mismatch settles vprop a little below
+  vmid, so the whole run starts with vprop at its mean over that window.
+  The detector's state comes from a short clocked run of its own that ends
+  in reset, as the dividers' and comparators' do. Two short probes of
   the whole loop find its first two divided edges, and the first two
   reference edges are placed on them, because the counter leaves its held
   state with a delay of its own. The run thus starts in lock. It runs ten
@@ -232,7 +240,7 @@ against the transistor run, each record taken against its own trend through
 cycles 1 to 4, in per cent of the advance.
 
 The following table gives the loop bench's figures at each corner, from the
-sign-off run on a clean clone of commit 881b786 (schematic, wire_scale 2,
+sign-off run on a clean clone of commit 47e8a3a (schematic, wire_scale 2,
 settling run with the fitted ring).
 
 .. list-table::
@@ -244,61 +252,61 @@ settling run with the fitted ring).
      - ss
      - ff
    * - Band, Kp, Ki at 5.0 GHz (GHz/V)
-     - 8, 1.068, 6.806
-     - 10, 0.871, 5.670
-     - 6, 1.226, 7.336
+     - 8, 1.088, 6.806
+     - 10, 0.883, 5.691
+     - 6, 1.199, 7.583
    * - locked
      - 1
      - 1
      - 1
    * - Static phase error (ps, settling run)
-     - 0.34
-     - 1.93
-     - 1.06
+     - 0.38
+     - 1.97
+     - 0.40
    * - Settling to 2 ps after 0.1 Tref (ns, settling run)
-     - 372.2
-     - 433.0
-     - 289.0
+     - 375.4
+     - 429.8
+     - 266.6
    * - Overshoot after 0.1 Tref (ps, settling run)
-     - 37.47
-     - 31.92
-     - 43.30
+     - 36.42
+     - 31.32
+     - 46.27
    * - Settling run's maximum step
-     - 20 ps
-     - 20 ps
-     - 5 ps
+     - 40 ps
+     - 40 ps
+     - 40 ps
    * - Ring alone at the trim's first vint (GHz)
-     - 5.0079
-     - 5.0110
-     - 5.0104
+     - 5.0085
+     - 5.0080
+     - 5.0105
    * - First divided period (ps)
-     - 3200.02
-     - 3219.18
-     - 3200.61
+     - 3200.03
+     - 3207.55
+     - 3200.03
    * - Ring in the transistor run (GHz)
-     - 5.0001
-     - 5.0002
-     - 4.9996
+     - 5.0003
+     - 5.0003
+     - 5.0000
    * - Ring periods in each divided period
      - 16
      - 16
      - 16
    * - Error drift before the advance (ps a cycle)
-     - −0.083
-     - −0.084
-     - +0.268
+     - −0.143
+     - −0.169
+     - +0.008
    * - Error on its trend at the advance, and 5 cycles later (ps)
-     - 31.98, 16.38
-     - 31.91, 20.54
-     - 31.82, 11.31
+     - 31.95, 16.45
+     - 31.89, 20.57
+     - 31.99, 12.17
    * - vint above its trend 5 cycles after the advance (µV)
-     - 94.2
-     - 64.3
-     - 145.4
+     - 93.1
+     - 63.5
+     - 141.2
    * - Reference spur (dBc)
-     - −83.1
-     - −76.6
-     - −93.9
+     - −83.9
+     - −76.8
+     - −73.5
    * - Power (mW)
      - 0.970
      - 0.812
@@ -308,27 +316,27 @@ settling run with the fitted ring).
      - 48.8
      - 50.0
    * - Overshoot, model against settling run (%)
-     - 0.32
-     - 1.75
-     - 0.38
+     - 0.08
+     - 1.55
+     - 0.97
    * - Settling time, model against settling run (%)
-     - 0.86
-     - 0.74
-     - 7.78
+     - 0.85
+     - 0.00
+     - 3.61
    * - Cycles 5 to 10, model against transistor run (% of the advance)
-     - 0.46
-     - 6.90
-     - 0.46
+     - 1.39
+     - 2.86
+     - 0.90
 
-The transistor run starts in lock at tt and ss, where its error drifts by
-less than 0.1 ps a cycle before the advance. At ff it drifts +0.27 ps a
-cycle, above the 0.2 ps aimed at. The trim leaves the ring alone within
-0.5 MHz of 5.0 GHz, and the ring in the whole loop differs from the ring
-alone by about as much, which a further trim run of the ring alone did not
-take out (doc/failures). The check is taken against each run's own trend,
-so it holds at every corner. The model agrees with the settling run's
-overshoot within 1.8 % and with its settling time within 7.8 %, and with
-the transistor run's cycles after the advance within 6.9 % of the advance.
+The transistor run starts in lock at every corner: its error drifts by
+at most 0.17 ps a cycle before the advance, and the ring in the whole loop
+runs within 0.3 MHz of 5.0 GHz. The check is taken against each run's own
+trend. The model agrees with the settling run's overshoot within 1.6 % and
+with its settling time within 3.6 %, and with the transistor run's cycles
+after the advance within 2.9 % of the advance. The spur figure moves by
+several dB with its window (it reads −93.9 dBc at ff in the sign-off run on
+commit 881b786, where the run started with the detector half asserted), so
+it says little beyond meeting its row.
 
 4.2 Static phase error and spur
 -------------------------------
@@ -575,7 +583,7 @@ a comparator window on vint and tarvik_ctrl through d_cosim. The model and
 loopgain benches fit it at each corner from the blocks, through the corner's
 own netlist and models, in the same run. The following table gives the
 model's rows (model bench and loopgain bench, model fitted to the schematic,
-from the sign-off run on a clean clone of commit 881b786).
+from the sign-off run on a clean clone of commit 47e8a3a).
 
 .. list-table::
    :header-rows: 1
@@ -586,13 +594,13 @@ from the sign-off run on a clean clone of commit 881b786).
      - ss
      - ff
    * - Bandwidth, least to greatest (loopgain)
-     - 9.88 to 11.69 MHz
-     - 6.65 to 8.85 MHz
-     - 11.91 to 13.52 MHz
+     - 10.38 to 11.72 MHz
+     - 7.69 to 9.56 MHz
+     - 12.26 to 13.35 MHz
    * - Phase margin, least (loopgain)
      - 63.5°
-     - 62.8°
-     - 61.5°
+     - 63.3°
+     - 62.4°
    * - Slips over the drift ramps (model)
      - 0
      - 0
@@ -602,13 +610,13 @@ from the sign-off run on a clean clone of commit 881b786).
      - 0
      - 0
    * - Least margin of vint to the lock window in drift (model)
-     - 109.1 mV
-     - 80.3 mV
-     - 99.4 mV
+     - 108.8 mV
+     - 81.8 mV
+     - 99.1 mV
    * - Lock time from a cold start, worst ratio (model)
-     - 2.93 µs (N = 8)
+     - 2.92 µs (N = 8)
      - 3.32 µs (N = 8)
-     - 2.52 µs (N = 8)
+     - 2.51 µs (N = 8)
    * - Bring-up failures (model)
      - 0
      - 0
@@ -618,8 +626,14 @@ The drift runs ramp the temperature between −40 and 125 °C over 20 µs in
 both directions with the band frozen, at N = 8 and 16. The loopgain bench
 judges every ratio and every band whose search window holds the target.
 With the proportional filter capacitor typed as 370 pF, the planted fault
-prop_cap_units, the loopgain bench reads a phase margin of −1.8° and a least
-bandwidth of 4.68 MHz at tt.
+prop_cap_units, the loopgain bench reads a phase margin of −1.8°, −1.4° and
+−2.4° and a least bandwidth of 4.72, 3.52 and 6.33 MHz at tt, ss and ff.
+Each gain window of the loopgain bench starts the ring from its own
+operating point and reads one period at 115 steps a cycle, so no window
+waits for vint or vprop to settle after a step. The earlier stepped windows
+read Kp 5 % low at tt and up to 13 % low at ss, where the ring had not
+settled, and the least bandwidth was understated by as much
+(doc/failures).
 
 The model's ring takes a step that lands just past each divided edge, and
 the cold starts, the ratio change and the recovery end 100 ns after their
@@ -633,7 +647,7 @@ cycle, so the lock time moves in steps of 6.4 ns with the step rule.
 
 The following table gives each bench's wall time per run and its ngspice
 CPU time summed over its runs, from the sign-off run on a clean clone of
-commit 881b786 (``bash .ci/run``, 8 cores). signoff starts every run of
+commit 47e8a3a (``bash .ci/run``, 8 cores). signoff starts every run of
 every bench at once, so more ngspice processes than cores share the machine
 for most of the run, and every time below includes that load. Each ngspice
 run logs its own CPU time, read from the operating system when it ends.
@@ -648,69 +662,71 @@ run logs its own CPU time, read from the operating system when it ends.
      - ngspice CPU in all (s)
    * - vco_range
      - 6
-     - 179 to 213
-     - 1194
+     - 115 to 138
+     - 806
    * - bias
      - 6
-     - 8 to 11
-     - 28
+     - 5 to 10
+     - 25
    * - comparator
      - 3
-     - 31 to 47
-     - 120
+     - 21 to 29
+     - 78
    * - pump
      - 3
-     - 137 to 160
-     - 418
+     - 78 to 89
+     - 256
    * - divider
      - 3
-     - 235 to 246
-     - 697
+     - 81 to 104
+     - 296
    * - loopgain
      - 3
-     - 166 to 191
-     - 503
+     - 59 to 78
+     - 179
    * - model
      - 3
-     - 376 to 452
-     - 1069
+     - 153 to 187
+     - 453
    * - logic
      - 1
-     - 119
-     - 106
+     - 73
+     - 74
    * - loop
      - 3
-     - 1144 to 1261
-     - 4829
+     - 652 to 723
+     - 2590
    * - fault prop_cap_units (loopgain)
      - 3
-     - 91 to 99
-     - 472
+     - 31 to 34
+     - 165
    * - fault search_direction (logic)
      - 1
-     - 61
-     - 104
+     - 36
+     - 67
    * - all
-     -
-     -
-     - 9540
+     - 
+     - 
+     - 4988
 
-The sign-off took 1580 s (1477 s for the benches, 103 s for the faults),
-and the whole of ``bash .ci/run`` took 27 min 5 s, within its 30 minutes on
-8 cores. The ngspice CPU of the sign-off, fault reruns included, came to
-2.65 hours, above its budget of 2.0 hours, and this stays open. The
-sign-off run on commit 09bb030, whose decks differ only in the loop bench's
-failed operating points (about 450 s of CPU more), took 2.26 hours, and its
-vco_range runs took 970 s against 1194 s here for the same decks, so on
-this machine the CPU time of a deck moves by up to a quarter with the load.
-The loop bench takes about half of it: its transistor run needs a 2 ps step
-for the dividers, its settling run a step of at most 20 ps for the
-transistor detector (5 ps at ff, where the 20 ps run stops at its start),
-and both run at every corner. Run alone with its two ngspice processes,
-the loop bench took 1018 s of CPU at tt and 1054 s at ss in 11.5 minutes of
-wall time for both corners side by side (commit 09bb030). The attempts that
-failed to cut it further, and those on the range, divider, pump, model and
-loopgain benches, are in doc/failures.
+The sign-off took 918 s (860 s for the benches, 58 s for the faults), and
+the whole of ``bash .ci/run`` took 16 min 2 s, within its 30 minutes on 8
+cores. The ngspice CPU of the sign-off, fault reruns included, came to
+4988 s (1.39 hours), within its budget of 2.0 hours. The CPU time of a deck
+on this machine moves with the machine's state, not only with the decks:
+the pump, comparator, bias and logic benches, whose decks did not change,
+took 0.61 to 0.89 of the CPU time that they took in the sign-off run on
+commit 881b786 (500 s against 776 s together, 0.64). Under that run's
+conditions the decks of this run would therefore come to about 2.15
+hours, above the budget. The loop bench takes
+about half of it. Its transistor run needs a 2 ps step for the ring and
+dividers (doc/failures), and its settling run now goes through at a 40 ps
+step at every corner, because the detector starts in reset. The model and
+loopgain benches start every ring window from its own operating point, the
+divider's ratio-change run is one divided period shorter a segment and
+takes a 1.75 ps step, and the range sweep's windows stop on the crossing
+after their last read edge. The attempts that failed, on the loop, range,
+divider, pump, model and loopgain benches, are in doc/failures.
 
 9. Not built
 ============

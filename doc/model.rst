@@ -264,10 +264,10 @@ not end as expected.
 Every figure below is from the model, fitted to the schematic at the stated
 corner (wire_scale 2) by the bench that reports it, and run with
 ``signoff sim signoff/tarvik.toml BENCH --corner CORNER -j 1``. The band,
-Kp and Ki rows of the first table come from the sign-off run on a clean
-clone of commit 724d356, and its other rows from the same bench on the
-circuits before the present ring, whose pumps, filters and taps are the
-same. The following table gives the fitted blocks.
+Kp and Ki rows of the first table and every row of the second come from
+the sign-off run on a clean clone of commit 47e8a3a, and the other rows of
+the first from the same bench on the circuits before the present ring,
+whose pumps, filters and taps are the same. The following table gives the fitted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -298,13 +298,13 @@ same. The following table gives the fitted blocks.
      - 1, 3, 6, 10
      - 0, 1, 3, 6
    * - Kp at N = 8, 10, 12, 16 (GHz/V)
-     - 1.202, 1.091, 1.090, 1.020
-     - 0.978, 0.855, 0.849, 0.759
-     - 1.300, 1.224, 1.239, 1.210
+     - 1.145, 1.111, 1.096, 1.083
+     - 1.011, 1.059, 0.938, 0.872
+     - 1.301, 1.332, 1.337, 1.197
    * - Ki at N = 8, 10, 12, 16 (GHz/V)
-     - 7.78, 7.54, 7.40, 6.86
-     - 7.12, 6.84, 6.55, 5.85
-     - 8.16, 7.97, 7.79, 7.42
+     - 7.73, 7.58, 7.40, 6.90
+     - 7.25, 7.04, 6.65, 5.98
+     - 8.11, 8.02, 7.92, 7.46
    * - Counter high share, N = 8 to 16
      - 75.0 to 87.5 %
      - 75.0 to 87.5 %
@@ -321,13 +321,13 @@ The following table gives the rows.
      - ss
      - ff
    * - Bandwidth, least to greatest (loopgain)
-     - 9.88 to 11.69 MHz
-     - 6.65 to 8.85 MHz
-     - 11.91 to 13.52 MHz
+     - 10.38 to 11.72 MHz
+     - 7.69 to 9.56 MHz
+     - 12.26 to 13.35 MHz
    * - Phase margin, least (loopgain)
      - 63.5°
-     - 62.8°
-     - 61.5°
+     - 63.3°
+     - 62.4°
    * - Operating points judged (loopgain)
      - 10
      - 9
@@ -341,12 +341,12 @@ The following table gives the rows.
      - 0
      - 0
    * - Least margin of vint to the lock window in drift (model)
-     - 109.1 mV
-     - 80.3 mV
-     - 99.4 mV
+     - 108.8 mV
+     - 81.8 mV
+     - 99.1 mV
    * - Lock time, worst ratio (model)
      - 2.92 µs (N = 8)
-     - 3.34 µs (N = 8)
+     - 3.32 µs (N = 8)
      - 2.51 µs (N = 8)
    * - Bring-up failures (model)
      - 0
@@ -354,7 +354,7 @@ The following table gives the rows.
      - 0
 
 The least drift margin is at ss, in the N = 16 runs in band 10, whose vint
-rises to 0.385 V against the upper tap at 0.4655 V.
+rises to 0.384 V against the upper tap at 0.4655 V.
 
 The following table gives the run times, as ngspice CPU time and wall time
 on two workers of a loaded machine (load average 7 to 8 on 8 cores), for
@@ -461,6 +461,12 @@ N = 8 to 16, against 0.978, 0.855, 0.849 and 0.759) lies within 7 % of the
 vco_range bench's own Kp at ss and 125 °C, where the stepped one lay up to
 14 % below it.
 
+The loopgain bench's probe and gain windows were restarted in the same way
+(section 6). Its least bandwidth rose from 9.88 to 10.38 MHz at tt, 6.65 to
+7.69 MHz at ss and 11.91 to 12.26 MHz at ff (sign-off runs on 881b786 and
+47e8a3a), because the stepped windows had read Kp low, and the phase margin
+moved by less than 1° (doc/failures).
+
 8. Phase-step run
 =================
 
@@ -541,7 +547,7 @@ The model holds the bias block's vmid as measured at the corner with both
 pumps idle at code 7, and its step run starts from the settling run's own
 first vint and vprop − vmid, so both rings start equally far off 5.0 GHz.
 The following table gives the figures at tt from the sign-off run on a
-clean clone of commit 881b786 (model against schematic, wire_scale 2).
+clean clone of commit 47e8a3a (model against schematic, wire_scale 2).
 
 .. list-table::
    :header-rows: 1
@@ -552,17 +558,17 @@ clean clone of commit 881b786 (model against schematic, wire_scale 2).
      - Model
      - Difference
    * - Overshoot after the step
-     - 37.47 ps
-     - 37.35 ps
-     - 0.32 %
+     - 36.42 ps
+     - 36.39 ps
+     - 0.08 %
    * - Settling time to 2 ps, from the step
+     - 374.4 ns
      - 371.2 ns
-     - 368.0 ns
-     - 0.86 %
+     - 0.85 %
    * - Error 5 cycles after the advance, on its trend
-     - 16.38 ps
-     - 16.23 ps
-     - 0.46 % of the advance (worst cycle)
+     - 16.45 ps
+     - 16.00 ps
+     - 1.39 % of the advance (worst cycle)
 
 The whole loop on transistors at tt, after the same 0.1 Tref lead and
 started in lock, overshoots by 47.85 ps, where the model at the same
