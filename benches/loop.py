@@ -25,8 +25,9 @@ TARGET_GHZ      = 5.0
 STEP_FRACTION   = 0.1           # reference phase step of the settling run
 FIRST_REF_NS    = 1.0           # first reference edge of the settling run
 SETTLE_STOP_NS  = 560           # settling run, about 1.5 times the settling time
-SETTLE_STEPS    = ((1, 40, "1e-17"),    # settling run: first and longest step (ps) and
-                   (1, 20, "1e-17"),    # charge tolerance, each next where one fails
+SETTLE_STEPS    = ((1, 80, "1e-17"),    # settling run: first and longest step (ps) and
+                   (1, 40, "1e-17"),    # charge tolerance, each next where one fails
+                   (1, 20, "1e-17"),
                    (5, 5, None))
 WHOLE_STOP_NS   = 500           # whole transistor run
 WHOLE_WRITE_NS  = 25            # the whole run writes its data this often
@@ -960,7 +961,7 @@ def transistor_run(corner, band, vint, ki, latched, start):
     edges = reference_edges(second - TREF, CYCLES + 1, KICK_CYCLE)
     edges[0] = divided
     log(f"first divided period {(second - divided) * 1e12:.2f} ps")
-    stop_ns = (edges[-1] + 0.25 * TREF) * 1e9
+    stop_ns = (edges[-1] + 0.1 * TREF) * 1e9      # the last divided edge is within 40 ps
     name = "transistor"
     log_text = spice.run(transistor_deck(corner, name, band, state, edges, stop_ns), name,
                          corner.directory / name)

@@ -399,11 +399,12 @@ def settle_deck(tmp_path, steps):
 def test_settling_deck_takes_its_steps(tmp_path):
     fast = settle_deck(tmp_path, loop.SETTLE_STEPS[0])
     assert ".options method=trap chgtol=1e-17" in fast
-    assert f"tran 1p {loop.SETTLE_STOP_NS}n 0 40p" in fast
-    assert "maxstep=40p" in fast
-    middle = settle_deck(tmp_path, loop.SETTLE_STEPS[1])
-    assert ".options method=trap chgtol=1e-17" in middle
-    assert f"tran 1p {loop.SETTLE_STOP_NS}n 0 20p" in middle
+    assert f"tran 1p {loop.SETTLE_STOP_NS}n 0 80p" in fast
+    assert "maxstep=80p" in fast
+    for steps, longest in zip(loop.SETTLE_STEPS[1:-1], (40, 20)):
+        middle = settle_deck(tmp_path, steps)
+        assert ".options method=trap chgtol=1e-17" in middle
+        assert f"tran 1p {loop.SETTLE_STOP_NS}n 0 {longest}p" in middle
     fallback = settle_deck(tmp_path, loop.SETTLE_STEPS[-1])
     assert ".options method=trap\n" in fallback
     assert f"tran 5p {loop.SETTLE_STOP_NS}n 0 5p" in fallback
@@ -443,14 +444,14 @@ def test_settling_run_falls_back_after_a_short_step(tmp_path, monkeypatch):
     decks = settle_with(tmp_path, monkeypatch, [
         "settle: ngspice did not finish (exit 1)\ndoAnalyses: TRAN:  Timestep too small", None])
     assert len(decks) == 2
-    assert "0 40p" in decks[0] and "0 20p" in decks[1]
+    assert "0 80p" in decks[0] and "0 40p" in decks[1]
 
 
 def test_settling_run_ends_at_the_default_tolerance(tmp_path, monkeypatch):
     short = "settle: ngspice did not finish (exit 1)\ndoAnalyses: TRAN:  Timestep too small"
-    decks = settle_with(tmp_path, monkeypatch, [short, short, None])
-    assert len(decks) == 3
-    assert "chgtol=1e-17" in decks[1] and "chgtol" not in decks[2]
+    decks = settle_with(tmp_path, monkeypatch, [short, short, short, None])
+    assert len(decks) == 4
+    assert "chgtol=1e-17" in decks[2] and "chgtol" not in decks[3]
 
 
 def test_settling_run_takes_the_first_step_that_runs(tmp_path, monkeypatch):

@@ -98,6 +98,11 @@ try went through at every corner, so a 40 ps maximum step was tried on the
 settling deck of the loop bench at tt, unchanged otherwise. It took 34,223
 time points against 46,291 at 20 ps, and its per-cycle errors lay within
 0.054 ps of the 20 ps run over all 175 cycles (static error −0.340 against
-−0.338 ps, settling time 372.2 ns in both). The first try is now 40 ps,
-then 20 ps, then 5 ps at the default tolerance.
-
+−0.338 ps, settling time 372.2 ns in both). An 80 ps step was then tried
+on the settling decks of the sign-off run on commit 27db4d0 at tt and ff.
+It took 29,165 and 30,079 time points against 34,258 and 35,271 at 40 ps,
+its errors lay within 0.028 and 0.022 ps of the 40 ps run, and the static
+errors agreed within 0.003 ps. The settling time at tt moved by one cycle
+(372.2 against 375.4 ns), because the error crosses the 2 ps band there
+within that much. The first try is now 80 ps, then 40 ps, then 20 ps, then
+5 ps at the default tolerance.
