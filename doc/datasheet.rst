@@ -199,9 +199,9 @@ corner.
   pumps, with the behavioural ring and dividers of model/ring.va fitted to
   that operating point (divided clock only, with the counter's 87.5 % high
   time). It starts from the blocks' own operating point with a reference
-  phase step of 0.1 Tref and runs 560 ns at steps of up to 40 ps with a
+  phase step of 0.1 Tref and runs 560 ns at steps of up to 80 ps with a
   charge tolerance of 1e-17 C. Where a run stops short, it runs again at
-  20 ps, then at 5 ps with the default tolerance. phase_error_ps,
+  40 ps, then 20 ps, then at 5 ps with the default tolerance. phase_error_ps,
   settling_ns and peak_error_ps come from it.
 - The transistor run is the whole loop on transistors (circuits/pll.sp,
   every block). vint is first trimmed on the ring with its loop loads
@@ -720,7 +720,7 @@ commit 881b786 (500 s against 776 s together, 0.64). Under that run's
 conditions the decks of this run would therefore come to about 2.15
 hours, above the budget. The loop bench takes
 about half of it. Its transistor run needs a 2 ps step for the ring and
-dividers (doc/failures), and its settling run now goes through at a 40 ps
+dividers (doc/failures), and its settling run now goes through at an 80 ps
 step at every corner, because the detector starts in reset. The model and
 loopgain benches start every ring window from its own operating point, the
 divider's ratio-change run is one divided period shorter a segment and
