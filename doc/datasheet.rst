@@ -240,7 +240,7 @@ against the transistor run, each record taken against its own trend through
 cycles 1 to 4, in per cent of the advance.
 
 The following table gives the loop bench's figures at each corner, from the
-sign-off run on a clean clone of commit 47e8a3a (schematic, wire_scale 2,
+sign-off run on a clean clone of commit 9307356 (schematic, wire_scale 2,
 settling run with the fitted ring).
 
 .. list-table::
@@ -261,20 +261,20 @@ settling run with the fitted ring).
      - 1
    * - Static phase error (ps, settling run)
      - 0.38
-     - 1.97
+     - 1.96
      - 0.40
    * - Settling to 2 ps after 0.1 Tref (ns, settling run)
-     - 375.4
+     - 372.2
      - 429.8
      - 266.6
    * - Overshoot after 0.1 Tref (ps, settling run)
      - 36.42
-     - 31.32
-     - 46.27
+     - 31.28
+     - 46.28
    * - Settling run's maximum step
-     - 40 ps
-     - 40 ps
-     - 40 ps
+     - 80 ps
+     - 80 ps
+     - 80 ps
    * - Ring alone at the trim's first vint (GHz)
      - 5.0085
      - 5.0080
@@ -316,11 +316,11 @@ settling run with the fitted ring).
      - 48.8
      - 50.0
    * - Overshoot, model against settling run (%)
-     - 0.08
-     - 1.55
-     - 0.97
+     - 0.09
+     - 1.66
+     - 0.98
    * - Settling time, model against settling run (%)
-     - 0.85
+     - 0.00
      - 0.00
      - 3.61
    * - Cycles 5 to 10, model against transistor run (% of the advance)
@@ -331,7 +331,7 @@ settling run with the fitted ring).
 The transistor run starts in lock at every corner: its error drifts by
 at most 0.17 ps a cycle before the advance, and the ring in the whole loop
 runs within 0.3 MHz of 5.0 GHz. The check is taken against each run's own
-trend. The model agrees with the settling run's overshoot within 1.6 % and
+trend. The model agrees with the settling run's overshoot within 1.7 % and
 with its settling time within 3.6 %, and with the transistor run's cycles
 after the advance within 2.9 % of the advance. The spur figure moves by
 several dB with its window (it reads −93.9 dBc at ff in the sign-off run on
@@ -352,50 +352,79 @@ give no random jitter.
 wire_scale 2) from the loop bench's start: vint trimmed on the ring with its
 loop loads, the blocks' state, and the reference leading by 0.1 Tref from
 the first divided edge, the same step as the settling run's. It writes its
-record every 25 ns. One run was made outside CI on commit 770433a, whose
-circuits are those of the sign-off run but whose loop bench still took a
-1.5 ps step and one trim run read from 1 to 4 ns. It ran its 500 ns in
-10567 s of ngspice CPU and printed whole_locked = 1, the error within 2 ps
-of its mean over the last 20 reference cycles. The following table gives
-it beside the model at the same operating point (band 8, 5.0716 GHz at
-vmid, Kp 1.068 GHz/V, Ki 6.805 GHz/V, ``python3 -m benches.loop_agreement``
-on the whole run's record, and the loop bench's settling rule).
+record every 25 ns. Two runs were made outside CI. The first, on commit
+770433a, had the circuits of the present design but a loop bench that took
+a 1.5 ps step and read its trim from 1 to 4 ns. It ran its 500 ns in
+10567 s of ngspice CPU and printed whole_locked = 1. The second, on commit
+27db4d0, starts as the loop bench does now (detector in reset, vprop at its
+trimmed offset, Kp and Ki at the operating point). It was stopped at
+397 ns after about two hours of one core, so that the sign-off run had the
+machine, and printed nothing. The following table gives both beside the
+model at each run's operating point (``python3 -m benches.loop_agreement``
+on the run's record, with the loop bench's settling rule).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 36 16 16 16 16
 
    * - Figure
-     - Whole run
-     - Model
+     - Whole run, 770433a
+     - Model (Kp 1.068, Ki 6.805)
+     - Whole run, 27db4d0
+     - Model (Kp 1.088, Ki 6.806)
    * - Error at the first reference edge (ps)
+     - +319.1
+     - +318.6
      - +319.1
      - +318.6
    * - Zero crossing (ns)
      - 44.8
      - 48.0
+     - 44.8
+     - 44.8
    * - Overshoot (ps), and its time (ns)
      - −47.85 at 86.4
      - −41.68 at 86.4
+     - −46.10 at 86.4
+     - −40.64 at 86.4
+   * - Error at 396.8 ns (ps)
+     - not kept
+     - not kept
+     - −4.15
+     - −1.95
    * - Settled within 2 ps of its final value (ns)
      - 361.6
      - 364.8
+     - not within the record
+     - not within the record
    * - Final value, mean of the last 20 cycles (ps)
      - −3.26
      - −0.81
+     - 
+     - 
 
-The model overshoots 12.9 % less than the whole loop and settles 0.9 %
-later. Over the first nine cycles the two records agree within 2.3 ps, and
-the difference builds up once the error has fallen below about 70 ps. The
-ring's gains in the loop, fitted to the ring's frequency in every period
-against vprop − vmid and vint − vmid of the same period, are Kp 1.046 and
-Ki 6.892 GHz/V, within 2 % of the band sweep's, and with them the model
-overshoots by 43.35 ps, 9.4 % less. The rest of the difference, and the
-whole loop's static error of −3.26 ps against the settling run's −0.34 ps,
-have not been traced. The settling run overshoots 37.47 ps at tt, because
-it starts with its ring 1.5 MHz off 5.0 GHz against the bias block's vmid
-(doc/failures), and the model started from the same state agrees with it
-within 0.3 % (section 4.1).
+The model overshoots 12.9 % and 11.8 % less than the whole loop. In the
+first run the records agreed within 2.3 ps over the first nine cycles, and
+the difference built up once the error had fallen below about 70 ps, where
+the ring's gains set the response. The first run's record was not kept
+past its figures. The ring's frequency in every period of the second
+run's first 120 ns, fitted against vprop − vmid and vint − vmid of the same
+period, gives Kp 1.045 to 1.046 GHz/V, 4 % below the 1.088 GHz/V that the
+loop bench reads from stepped windows of the range deck, and Ki 7.0 to
+7.5 GHz/V depending on the delay assumed between vint and the ring (vint
+moves by only 1.5 mV in that time, so the fit holds Ki poorly). With Kp
+1.046 GHz/V the model overshoots 42.91 ps (6.9 % less), and with Kp 1.046
+and Ki 7.30 GHz/V 45.21 ps (1.9 % less). The overshoot therefore follows
+the ring's gains as the ring has them in the loop, about 1.4 % of overshoot
+for 1 % of Kp. Why the ring in the loop has a lower Kp than the range
+deck's stepped reading was not traced. The whole loop's tail lies about
+2 ps below the model's, and its final error below the settling run's
+−0.38 ps. The settling run's detector sees the behavioural ring's 20 ps
+divided edges, not the counter's, and the static phase error is not taken
+from the whole run. The settling run overshoots less than either whole run
+because it starts with its ring 1.5 MHz off 5.0 GHz against the bias
+block's vmid (doc/failures), and the model started from the same state
+agrees with it within 1.7 % (section 4.1).
 
 5. Control logic
 ================
@@ -647,7 +676,7 @@ cycle, so the lock time moves in steps of 6.4 ns with the step rule.
 
 The following table gives each bench's wall time per run and its ngspice
 CPU time summed over its runs, from the sign-off run on a clean clone of
-commit 47e8a3a (``bash .ci/run``, 8 cores). signoff starts every run of
+commit 9307356 (``bash .ci/run``, 8 cores, nothing else running). signoff starts every run of
 every bench at once, so more ngspice processes than cores share the machine
 for most of the run, and every time below includes that load. Each ngspice
 run logs its own CPU time, read from the operating system when it ends.
@@ -662,67 +691,70 @@ run logs its own CPU time, read from the operating system when it ends.
      - ngspice CPU in all (s)
    * - vco_range
      - 6
-     - 115 to 138
-     - 806
+     - 161 to 194
+     - 1121
    * - bias
      - 6
-     - 5 to 10
-     - 25
+     - 8 to 10
+     - 30
    * - comparator
      - 3
-     - 21 to 29
-     - 78
+     - 32 to 41
+     - 113
    * - pump
      - 3
-     - 78 to 89
-     - 256
+     - 118 to 146
+     - 403
    * - divider
      - 3
-     - 81 to 104
-     - 296
+     - 154 to 174
+     - 529
    * - loopgain
      - 3
-     - 59 to 78
-     - 179
+     - 85 to 117
+     - 266
    * - model
      - 3
-     - 153 to 187
-     - 453
+     - 233 to 278
+     - 666
    * - logic
      - 1
-     - 73
-     - 74
+     - 104
+     - 106
    * - loop
      - 3
-     - 652 to 723
-     - 2590
+     - 986 to 1076
+     - 3872
    * - fault prop_cap_units (loopgain)
      - 3
-     - 31 to 34
-     - 165
+     - 49 to 53
+     - 228
    * - fault search_direction (logic)
      - 1
-     - 36
-     - 67
+     - 49
+     - 87
    * - all
      - 
      - 
-     - 4988
+     - 7420
 
-The sign-off took 918 s (860 s for the benches, 58 s for the faults), and
-the whole of ``bash .ci/run`` took 16 min 2 s, within its 30 minutes on 8
-cores. The ngspice CPU of the sign-off, fault reruns included, came to
-4988 s (1.39 hours), within its budget of 2.0 hours. The CPU time of a deck
-on this machine moves with the machine's state, not only with the decks:
-the pump, comparator, bias and logic benches, whose decks did not change,
-took 0.61 to 0.89 of the CPU time that they took in the sign-off run on
-commit 881b786 (500 s against 776 s together, 0.64). Under that run's
-conditions the decks of this run would therefore come to about 2.15
-hours, above the budget. The loop bench takes
-about half of it. Its transistor run needs a 2 ps step for the ring and
-dividers (doc/failures), and its settling run now goes through at an 80 ps
-step at every corner, because the detector starts in reset. The model and
-loopgain benches start every ring window from its own operating point, the
+The sign-off took 1360 s (1271 s for the benches, 89 s for the faults),
+and the whole of ``bash .ci/run`` took 23 min 34 s, within its 30 minutes
+on 8 cores. The ngspice CPU of the sign-off, fault reruns included, came to
+7420 s (2.06 hours), 3 % above its budget of 2.0 hours, and this stays
+open. The CPU time of a deck on this machine moves with the machine's
+state, not only with the decks. The sign-off run on commit 47e8a3a, whose
+decks differ only in the settling run's step (40 ps against 80 ps) and the
+transistor run's last 0.15 Tref, came to 4988 s (1.39 hours) in 16 min 2 s,
+and in it the unchanged pump bench took 256 s against 403 s here. Against
+the sign-off run on commit 881b786 (2.65 hours, taken in the slower state)
+the loop bench fell from 4829 to 3872 s, the model bench from 1069 to
+666 s, the loopgain bench with its fault from 975 to 494 s and the divider
+from 697 to 529 s. The loop bench takes about half of the whole. Its
+transistor run needs a 2 ps step for the ring and dividers
+(doc/failures), and its settling run now goes through at an 80 ps step at
+every corner, because the detector starts in reset. The model and loopgain
+benches start every ring window from its own operating point, the
 divider's ratio-change run is one divided period shorter a segment and
 takes a 1.75 ps step, and the range sweep's windows stop on the crossing
 after their last read edge. The attempts that failed, on the loop, range,

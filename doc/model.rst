@@ -547,7 +547,7 @@ The model holds the bias block's vmid as measured at the corner with both
 pumps idle at code 7, and its step run starts from the settling run's own
 first vint and vprop − vmid, so both rings start equally far off 5.0 GHz.
 The following table gives the figures at tt from the sign-off run on a
-clean clone of commit 47e8a3a (model against schematic, wire_scale 2).
+clean clone of commit 9307356 (model against schematic, wire_scale 2).
 
 .. list-table::
    :header-rows: 1
@@ -560,20 +560,22 @@ clean clone of commit 47e8a3a (model against schematic, wire_scale 2).
    * - Overshoot after the step
      - 36.42 ps
      - 36.39 ps
-     - 0.08 %
+     - 0.09 %
    * - Settling time to 2 ps, from the step
-     - 374.4 ns
      - 371.2 ns
-     - 0.85 %
+     - 371.2 ns
+     - 0.00 %
    * - Error 5 cycles after the advance, on its trend
      - 16.45 ps
      - 16.00 ps
      - 1.39 % of the advance (worst cycle)
 
 The whole loop on transistors at tt, after the same 0.1 Tref lead and
-started in lock, overshoots by 47.85 ps, where the model at the same
-operating point overshoots by 41.68 ps, and both settle within 2 ps of
-their final values after 362 and 365 ns (datasheet, section 4.3).
+started in lock, overshoots by 47.85 ps (commit 770433a) and 46.10 ps
+(commit 27db4d0), where the model at each run's operating point overshoots
+by 41.68 and 40.64 ps. The ring's Kp inside the loop, fitted period by
+period, is 4 % below the loop bench's stepped reading, and with it the
+model comes within 7 % (datasheet, section 4.3).
 
 10. Build and run
 =================

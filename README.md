@@ -37,7 +37,7 @@ The analog core is the subcircuit `pll` in circuits/pll.sp. The following table 
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 47e8a3a (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
+The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 9307356 (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
 
 | Row | Limit | Result | Worst at | Bench, source |
 |---|---|---|---|---|
@@ -54,12 +54,12 @@ The figures below come from one `signoff run signoff/tarvik.toml` on a clean clo
 | bringup | 0 | 0 | every corner | model, model |
 | lock_typical | locked | locked | tt | loop, schematic |
 | lock_corners | locked | locked at tt, ss, ff | every corner | loop, schematic |
-| phase_error | ≤ 25 ps | 1.97 ps | ss | loop (settling run) |
+| phase_error | ≤ 25 ps | 1.96 ps | ss | loop (settling run) |
 | spur | ≤ −30 dBc | −73.5 dBc | ff | loop (transistor run) |
 | power | ≤ 20 mW | 0.970 mW | tt | loop (transistor run) |
 | power_stretch | ≤ 12 mW | 0.970 mW | tt | loop (transistor run) |
 | duty (stretch) | 45 to 55 % | 48.8 % | ss | loop (transistor run) |
-| agreement_peak | ≤ 20 % | 1.55 % | ss | loop, model against settling run |
+| agreement_peak | ≤ 20 % | 1.66 % | ss | loop, model against settling run |
 | agreement_settling | ≤ 20 % | 3.61 % | ff | loop, model against settling run |
 | agreement_cycles | ≤ 20 % | 2.86 % | ss | loop, model against transistor run |
 | logic_failures | 0 | 0 of 13 cases | no corner | logic, model with the logic |
@@ -81,20 +81,20 @@ The following table gives each bench's wall time per run and its ngspice CPU ove
 
 | Bench | Runs | Wall per run (s) | ngspice CPU in all (s) |
 |---|---|---|---|
-| vco_range | 6 | 115 to 138 | 806 |
-| bias | 6 | 5 to 10 | 25 |
-| comparator | 3 | 21 to 29 | 78 |
-| pump | 3 | 78 to 89 | 256 |
-| divider | 3 | 81 to 104 | 296 |
-| loopgain | 3 | 59 to 78 | 179 |
-| model | 3 | 153 to 187 | 453 |
-| logic | 1 | 73 | 74 |
-| loop | 3 | 652 to 723 | 2590 |
-| fault prop_cap_units (loopgain) | 3 | 31 to 34 | 165 |
-| fault search_direction (logic) | 1 | 36 | 67 |
-| all |  |  | 4988 |
+| vco_range | 6 | 161 to 194 | 1121 |
+| bias | 6 | 8 to 10 | 30 |
+| comparator | 3 | 32 to 41 | 113 |
+| pump | 3 | 118 to 146 | 403 |
+| divider | 3 | 154 to 174 | 529 |
+| loopgain | 3 | 85 to 117 | 266 |
+| model | 3 | 233 to 278 | 666 |
+| logic | 1 | 104 | 106 |
+| loop | 3 | 986 to 1076 | 3872 |
+| fault prop_cap_units (loopgain) | 3 | 49 to 53 | 228 |
+| fault search_direction (logic) | 1 | 49 | 87 |
+| all |  |  | 7420 |
 
-The sign-off took 918 s and the whole of `bash .ci/run` 16 min 2 s, within its 30 minutes. Its ngspice CPU came to 1.39 hours, fault reruns included, within the budget of 2.0 hours. The unchanged decks of the pump, comparator, bias and logic benches took 0.64 of their CPU time of the run on commit 881b786, so under that run's conditions the whole would be about 2.15 hours (datasheet, section 8).
+The sign-off took 1360 s and the whole of `bash .ci/run` 23 min 34 s, within its 30 minutes. Its ngspice CPU came to 2.06 hours, fault reruns included, 3 % above the budget of 2.0 hours, which stays open. The sign-off run on commit 47e8a3a, whose decks differ only in two loop-bench steps, came to 1.39 hours in 16 min 2 s, because the CPU time of the same deck on this machine moves with the machine's state (the unchanged pump bench took 256 s there and 403 s here; datasheet, section 8).
 
 The plots in doc/plots are generated and committed with their generators: tuning_curves.png by `make plots` (benches/plot_tuning.py, vco_range at tt), lock_transient.png by `make run` (benches/plot_lock.py, the loop bench at tt) and model_lock.png by `python3 -m model.plot_lock` after `make model-step`.
 
