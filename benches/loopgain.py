@@ -105,17 +105,9 @@ def ring_gains(corner, points, seed):
                        {k: (vint + level, offset, step, stop, GAIN_PERIODS)
                         for k, (level, offset) in enumerate(settings)}))
     found = vco_range.run_groups(corner, groups, seed)
-    result = {}
-    for key in points:
-        windows = found[f"gain_{key}"]
-        fi_up, fi_down, fp_up = (windows[k][0] * 1e9 for k in range(len(settings)))
-        ki = (fi_up - fi_down) / (2 * GAIN_STEP)
-        kp = (fp_up - fi_down) / (2 * GAIN_STEP)
-        if kp <= 0 or ki <= 0:
-            raise spice.SpiceError(f"ring gains of the wrong sign at {key}: Kp {kp:.3g}, "
-                                   f"Ki {ki:.3g} Hz/V")
-        result[key] = (0.5 * (fi_up + fi_down), kp, ki)
-    return result
+    return {key: fit.window_gains(key, *(found[f"gain_{key}"][k][0] * 1e9
+                                         for k in range(len(settings))))
+            for key in points}
 
 
 # ---------------------------------------------------------------------------

@@ -567,32 +567,21 @@ def vint_for(coefficients, target, low, high):
     return min(real, key=abs) if real else None
 
 
-def gains(corner, points):
-    """Frequency, Kp and Ki (Hz, Hz/V) at each (band, vint, target) of
-    POINTS, from three windows: vint stepped by +-GAIN_STEP, then vprop
-    stepped by twice that with vint at its low step. Kp is thereby read
-    GAIN_STEP away on both inputs, where it differs by well under 1 %."""
-    runs = []
-    for key, (band, vint, target) in points.items():
-        runs.append((f"gain_{key}", band,
-                     [vint + GAIN_STEP, vint - GAIN_STEP, vint - GAIN_STEP],
-                     [0.0, 0.0, 2 * GAIN_STEP],
-                     target * 1.15e-9, target * 0.85e-9, None))
-    sweep = simulate(corner, runs)
-    result = {}
-    for key in points:
-        (fi_up, _), (fi_down, _), (fp_up, _) = sweep[f"gain_{key}"]
-        ki = (fi_up - fi_down) / (2 * GAIN_STEP) * 1e9
-        kp = (fp_up - fi_down) / (2 * GAIN_STEP) * 1e9
-        if kp <= 0 or ki <= 0:
-            raise spice.SpiceError(f"ring gains of the wrong sign at {key}: Kp {kp:.3g}, "
-                                   f"Ki {ki:.3g} Hz/V")
-        result[key] = (0.5 * (fi_up + fi_down) * 1e9, kp, ki)
-    return result
+def window_gains(key, fi_up, fi_down, fp_up):
+    """Frequency, Kp and Ki (Hz, Hz/V) at operating point KEY from the
+    frequencies (Hz) of three windows: vint stepped by +-GAIN_STEP, then
+    vprop stepped by twice that with vint at its low step. Kp is thereby
+    read GAIN_STEP away on both inputs, where it differs by well under 1 %."""
+    ki = (fi_up - fi_down) / (2 * GAIN_STEP)
+    kp = (fp_up - fi_down) / (2 * GAIN_STEP)
+    if kp <= 0 or ki <= 0:
+        raise spice.SpiceError(f"ring gains of the wrong sign at {key}: Kp {kp:.3g}, "
+                               f"Ki {ki:.3g} Hz/V")
+    return 0.5 * (fi_up + fi_down), kp, ki
 
 
 def restarted_gains(corner, points):
-    """Frequency, Kp and Ki as gains() gives them, from the same three
+    """Frequency, Kp and Ki as window_gains() gives them, from its three
     windows each restarted from the stored operating point, over
     FINE_PERIODS periods at the gain runs' step."""
     groups = []
@@ -605,17 +594,9 @@ def restarted_gains(corner, points):
                                           ("int_down", vint - GAIN_STEP, 0.0),
                                           ("prop_up", vint - GAIN_STEP, 2 * GAIN_STEP))}))
     found = restarted(corner, groups)
-    result = {}
-    for key in points:
-        windows = found[f"gain_{key}"]
-        fi_up, fi_down, fp_up = (windows[name][0] for name in ("int_up", "int_down", "prop_up"))
-        ki = (fi_up - fi_down) / (2 * GAIN_STEP) * 1e9
-        kp = (fp_up - fi_down) / (2 * GAIN_STEP) * 1e9
-        if kp <= 0 or ki <= 0:
-            raise spice.SpiceError(f"ring gains of the wrong sign at {key}: Kp {kp:.3g}, "
-                                   f"Ki {ki:.3g} Hz/V")
-        result[key] = (0.5 * (fi_up + fi_down) * 1e9, kp, ki)
-    return result
+    return {key: window_gains(key, *(found[f"gain_{key}"][name][0] * 1e9
+                                     for name in ("int_up", "int_down", "prop_up")))
+            for key in points}
 
 
 # ---------------------------------------------------------------------------
