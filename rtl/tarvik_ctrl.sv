@@ -26,7 +26,7 @@ module tarvik_ctrl (
 );
 
   logic       enable, restart, auto_recover, ratio_write;
-  logic       override;
+  logic       override, band_write;
   logic [3:0] override_band;
   logic [7:0] hold;
   logic       fb_high;
@@ -56,6 +56,7 @@ module tarvik_ctrl (
     .ratio_o,
     .ratio_write_o       (ratio_write),
     .override_o          (override),
+    .band_write_o        (band_write),
     .override_band_o     (override_band),
     .pcode_o,
     .icode_o,
@@ -83,6 +84,7 @@ module tarvik_ctrl (
     .enable_i            (enable),
     .restart_i           (restart),
     .ratio_write_i       (ratio_write),
+    .band_write_i        (band_write),
     .auto_recover_i      (auto_recover),
     .override_i          (override),
     .override_band_i     (override_band),

@@ -27,6 +27,7 @@ module tarvik_ctrl_regs (
   output logic [1:0] ratio_o,
   output logic       ratio_write_o,
   output logic       override_o,
+  output logic       band_write_o,
   output logic [3:0] override_band_o,
   output logic [2:0] pcode_o,
   output logic [2:0] icode_o,
@@ -55,6 +56,7 @@ module tarvik_ctrl_regs (
   logic [1:0] ratio_d, ratio_q;
   logic       ratio_write_d, ratio_write_q;
   logic       override_d, override_q;
+  logic       band_write_d, band_write_q;
   logic [3:0] band_d, band_q;
   logic [2:0] prop_d, prop_q;
   logic [2:0] int_d, int_q;
@@ -78,6 +80,7 @@ module tarvik_ctrl_regs (
     ratio_d         = ratio_q;
     ratio_write_d   = 1'b0;
     override_d      = override_q;
+    band_write_d    = 1'b0;
     band_d          = band_q;
     prop_d          = prop_q;
     int_d           = int_q;
@@ -98,8 +101,9 @@ module tarvik_ctrl_regs (
           ratio_write_d = 1'b1;
         end
         AddrBand: begin
-          override_d = wdata_i[4];
-          band_d     = wdata_i[3:0];
+          override_d   = wdata_i[4];
+          band_write_d = wdata_i[4];
+          band_d       = wdata_i[3:0];
         end
         AddrPump: begin
           prop_d   = wdata_i[6:4];
@@ -166,6 +170,7 @@ module tarvik_ctrl_regs (
       ratio_q         <= RatioReset;
       ratio_write_q   <= 1'b0;
       override_q      <= 1'b0;
+      band_write_q    <= 1'b0;
       band_q          <= 4'd0;
       prop_q          <= PumpReset;
       int_q           <= PumpReset;
@@ -183,6 +188,7 @@ module tarvik_ctrl_regs (
       ratio_q         <= ratio_d;
       ratio_write_q   <= ratio_write_d;
       override_q      <= override_d;
+      band_write_q    <= band_write_d;
       band_q          <= band_d;
       prop_q          <= prop_d;
       int_q           <= int_d;
@@ -203,6 +209,7 @@ module tarvik_ctrl_regs (
   assign ratio_o         = ratio_q;
   assign ratio_write_o   = ratio_write_q;
   assign override_o      = override_q;
+  assign band_write_o    = band_write_q;
   assign override_band_o = band_q;
   assign hold_o          = hold_q;
   assign pcode_o         = pcode_q;

@@ -83,12 +83,53 @@ module ctrl_registers_tb;
     repeat (count) @(negedge clk);
   endtask
 
+  // Comparator pattern: HIGH cycles high then LOW cycles low, repeated, on
+  // comp_low when ON_BELOW is set, else on comp_high. The pattern stops at
+  // the first band change or after COUNT cycles, and TAKEN gives the cycles
+  // run.
+  task automatic drive(input bit on_below, input int high, input int low,
+                       input int count, output int taken);
+    logic [3:0] start;
+    start = band;
+    taken = count;
+    for (int cycle = 0; cycle < count; cycle++) begin
+      if (on_below) below = (cycle % (high + low)) < high;
+      else          above = (cycle % (high + low)) < high;
+      @(negedge clk);
+      if (band != start) begin
+        taken = cycle + 1;
+        break;
+      end
+    end
+    above = 1'b0;
+    below = 1'b0;
+  endtask
+
+  // Restart with auto_recover set, then wait out the preset
+  task automatic restart_search();
+    put(4'd0, 8'h07);
+    cycles(9);
+  endtask
+
+  // Rising edges of preset over COUNT cycles
+  task automatic count_presets(input int count, output int presets);
+    logic was_high;
+    presets = 0;
+    was_high  = preset;
+    repeat (count) begin
+      @(negedge clk);
+      if (preset && !was_high) presets++;
+      was_high = preset;
+    end
+  endtask
+
   // -------------------------------------------------------------------------
   // Sequence
   // -------------------------------------------------------------------------
 
   initial begin
     logic [7:0] data;
+    int         taken, presets;
     cycles(2);
     rst_n = 1'b1;
     cycles(2);
@@ -179,6 +220,76 @@ module ctrl_registers_tb;
     above = 1'b0;
     expect_read("failed under override", 4'd5, 8'h1f, 8'h13);
     expect_read("search_failed sticky", 4'd6, 8'h01, 8'h01);
+
+    // Hold counts fall by one on a low sample: comp_high 10 high, 1 low steps up
+    put(4'd2, 8'h00);
+    put(4'd6, 8'h03);
+    restart_search();
+    expect_true("search at band 8 after restart", band == 4'd8 && !preset);
+    drive(1'b0, 10, 1, 60, taken);
+    expect_true($sformatf("10 high, 1 low on comp_high steps to 9 (band %0d after %0d cycles)",
+                          band, taken), band == 4'd9 && taken <= 25);
+
+    // The same pattern on comp_low while locked raises lost_lock
+    cycles(80);
+    expect_read("locked in band 9", 4'd5, 8'h7f, {1'b1, 2'b00, 4'd9});
+    put(4'd0, 8'h04);
+    drive(1'b1, 15, 1, 40, taken);
+    expect_read("15 high, 1 low on comp_low while locked: lost_lock", 4'd6, 8'h03, 8'h02);
+    expect_read("waiting after loss of lock, auto_recover clear", 4'd5, 8'h70, 8'h00);
+    put(4'd6, 8'h03);
+
+    // Lock with comp_high high 1 cycle in 8 and every other cycle, a step at 7 in 8
+    restart_search();
+    drive(1'b0, 1, 7, 100, taken);
+    expect_read("1 high, 7 low on comp_high: locked in band 8", 4'd5, 8'h7f,
+                {1'b1, 2'b00, 4'd8});
+    restart_search();
+    drive(1'b0, 1, 1, 100, taken);
+    expect_read("comp_high toggling: locked in band 8", 4'd5, 8'h7f, {1'b1, 2'b00, 4'd8});
+    restart_search();
+    drive(1'b0, 7, 1, 100, taken);
+    expect_true($sformatf("7 high, 1 low on comp_high steps to 9 (band %0d)", band),
+                band == 4'd9);
+
+    // A band written under override while locked restarts the search there
+    restart_search();
+    cycles(80);
+    expect_read("locked in band 8 before the override", 4'd5, 8'h7f, {1'b1, 2'b00, 4'd8});
+    put(4'd2, 8'h15);
+    cycles(1);
+    expect_true("override while locked: preset at once in band 5", preset && !wide
+                && band == 4'd5);
+    expect_read("override while locked: searching, not locked", 4'd5, 8'h7f,
+                {1'b0, 2'b10, 4'd5});
+    cycles(80);
+    expect_read("locked again in the written band", 4'd5, 8'h7f, {1'b1, 2'b00, 4'd5});
+    put(4'd2, 8'h05);
+    cycles(4);
+    expect_read("override cleared: band held, still locked", 4'd5, 8'h7f,
+                {1'b1, 2'b00, 4'd5});
+
+    // An acquisition shorter than the dwell limit is not cut short
+    fb = 1'b0;
+    restart_search();
+    count_presets(900, presets);
+    fb = 1'b1;
+    cycles(80);
+    expect_read("locked after 900 cycles of search", 4'd5, 8'h7f, {1'b1, 2'b00, 4'd8});
+    expect_true($sformatf("no preset within 900 cycles of search (%0d)", presets),
+                presets == 0);
+
+    // A band that neither steps nor locks: a preset every dwell, then search_failed
+    fb = 1'b0;
+    restart_search();
+    count_presets(23 * 1032 + 100, presets);
+    expect_read("still searching before the 24th dwell", 4'd5, 8'h7f, {1'b0, 2'b10, 4'd8});
+    expect_true($sformatf("23 dwells preset band 8 again (%0d presets)", presets),
+                presets == 23);
+    cycles(1000);
+    expect_read("search_failed after the 24th dwell", 4'd5, 8'h7f, {1'b0, 2'b01, 4'd8});
+    expect_read("search_failed sticky after the dwells", 4'd6, 8'h03, 8'h01);
+    fb = 1'b1;
 
     $display("register_errors = %0d", errors);
     $finish;
