@@ -25,6 +25,7 @@ from tarvik.spice import SpiceError, emit, project_root, read_wrdata, run
 
 ROOT         = project_root()
 RESET_BENCH  = ROOT / "benches" / "logic_reset_tb.sv"
+LIBRARY_LINK = "tarvik_cosim.so"  # in each run folder, pointing at the built library
 WORKERS      = 2
 START_BAND   = 8
 LOCK_WITHIN  = 5e-6          # lock_time row
@@ -41,10 +42,14 @@ OFFSET_PS    = 100.0         # static phase error of the 60 % cases
 OFFSET_TOL   = 30.0
 DITHER_MV    = 30.0          # triangle on vint, peak to peak
 TOGGLES_MIN  = 10            # comparator rises in the lock count before lock
+PATTERN_MV   = 60.0          # vint step of the comparator patterns
+SHARE_TOL    = 0.1           # comparator high share against its pattern's
+LOCK_COUNT   = 64            # reference cycles
+STEP_WINDOW  = 16            # reference cycles before a step
 OUTPUTS      = ("d_band3 d_band2 d_band1 d_band0 d_ratio1 d_ratio0 d_pcode2 d_pcode1 "
                 "d_pcode0 d_icode2 d_icode1 d_icode0 d_preset d_wide d_settle locked "
                 "searching failed lost_lock search_failed")
-SAVES        = ("v(locked_a)", "v(above_a)", "v(below_a)")
+SAVES        = ("v(locked_a)", "v(above_a)", "v(below_a)", "v(preset)")
 
 REPORT_LINE  = re.compile(r"tarvik_bringup t_us=(\S+) step=(\w+) result=(\w+) band=(-?\d+)"
                           r"((?: \w+=\S+)*)\s*$")
@@ -158,6 +163,18 @@ def rises_between(time, signal, start, stop, level=0.5):
     return int(np.count_nonzero((edges > start) & (edges <= stop)))
 
 
+def high_share(time, signal, start, stop, level=0.5):
+    """Share of the time between START and STOP that SIGNAL spends above
+    LEVEL, from a piecewise-linear reading of its samples."""
+    if not stop > start:
+        raise ValueError("the interval is empty")
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.size < 2 or start < time[0] or stop > time[-1]:
+        raise ValueError(f"no samples over {start:.4g} to {stop:.4g} s")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.mean(np.interp(grid, time, signal) > level))
+
+
 def window_mean(time, values, start, stop):
     time, values = np.asarray(time, float), np.asarray(values, float)
     inside = (time >= start) & (time <= stop)
@@ -172,13 +189,36 @@ def wrapped(error):
     return np.mod(np.asarray(error, float) + 0.5, 1.0) - 0.5
 
 
-def phase_drift(time, error, window):
-    """Largest less smallest phase error (cycles) over the last WINDOW."""
+def phase_drift(time, error, window, period=None):
+    """Largest less smallest phase error (cycles) over the last WINDOW. With
+    PERIOD, the error is read once a PERIOD back from the end, so that a
+    modulation of that period drops out."""
     time, error = np.asarray(time, float), np.asarray(error, float)
     if time[-1] - time[0] < window:
         raise ValueError("the run is shorter than the drift window")
-    inside = time >= time[-1] - window
-    return float(np.max(error[inside]) - np.min(error[inside]))
+    if period is None:
+        inside = time >= time[-1] - window
+        return float(np.max(error[inside]) - np.min(error[inside]))
+    if not 0 < period <= window / 2:
+        raise ValueError(f"period {period:.4g} s does not fit twice in the drift window")
+    reads = np.interp(time[-1] - period * np.arange(int(window / period) + 1), time, error)
+    return float(np.max(reads) - np.min(reads))
+
+
+def decision(time, columns, level=0.35):
+    """First lock or step after the search starts: ("lock" or "step", time).
+    The search starts where preset first falls, and a step presets again."""
+    falls = measure.crossings(time, columns["v(preset)"], level, "fall")
+    if falls.size == 0:
+        raise ValueError("preset never falls")
+    rises = measure.crossings(time, columns["v(preset)"], level, "rise")
+    rises = rises[rises > falls[0]]
+    locks = measure.crossings(time, columns["v(locked_a)"], 0.5, "rise")
+    found = [("step", rises[0])] if rises.size else []
+    found += [("lock", locks[0])] if locks.size else []
+    if not found:
+        raise ValueError("the search neither locked nor stepped")
+    return min(found, key=lambda item: item[1])
 
 
 # ---------------------------------------------------------------------------
@@ -200,13 +240,15 @@ class Case:
     disturb: bool = False
     within: float = LOCK_WITHIN
     offset_ps: float = None
+    pattern: tuple = None             # comp_high (high cycles, period) on the upper tap
+    tap_offset: float = 0.0           # mean vint less the upper tap (V), tap plan
 
 
-def band_plan(model, plan, target):
+def band_plan(model, plan, target, offset=0.0):
     """Band curves of MODEL for a case: every band moved by one shift, or
     for the gap, bands 1 GHz apart with the target half way between 8 and 9.
-    The threshold plan puts the target on band 8's upper search tap, and the
-    beyond plan 3 mV past it."""
+    The threshold plan puts the target on band 8's upper search tap, the
+    beyond plan 3 mV past it and the tap plan OFFSET past it."""
     x_high = model.window.search[1] - 0.5 * model.vdd
     if plan == "nominal":
         return model.ring.curves
@@ -218,6 +260,8 @@ def band_plan(model, plan, target):
         shift = target - model.ring.frequency(START_BAND, x_high)
     elif plan == "beyond":
         shift = target - model.ring.frequency(START_BAND, x_high + 3e-3)
+    elif plan == "tap":
+        shift = target - model.ring.frequency(START_BAND, x_high + offset)
     elif plan == "gap":
         gain = model.ring.curves[START_BAND][1]
         return [(target + 1.0e9 * (band - START_BAND - 0.5), gain, 0.0, 0.0)
@@ -251,6 +295,12 @@ CASES = [
          leak=+1.0, offset_ps=+OFFSET_PS),
     Case("high60_lead", "fb high 60 %, fb leading by 100 ps", 3.0e-6, high=0.60,
          leak=-1.0, offset_ps=-OFFSET_PS),
+    Case("high_1in8", "comp_high high 1 cycle in 8 at band 8's upper tap", 2.5e-6,
+         curves="tap", pattern=(1, 8), tap_offset=-22.5e-3),
+    Case("high_1in2", "comp_high high every other cycle at band 8's upper tap", 2.5e-6,
+         curves="tap", pattern=(1, 2), tap_offset=-1e-3),
+    Case("high_7in8", "comp_high high 7 cycles in 8 at band 8's upper tap", 2.5e-6,
+         curves="tap", pattern=(7, 8), tap_offset=+22.5e-3),
 ]
 
 
@@ -258,8 +308,25 @@ CASES = [
 # Decks
 # ---------------------------------------------------------------------------
 
-def logic_block(library, args):
-    """d_cosim instance of the harness with its reset and status bridges."""
+def link_library(folder, library=None):
+    """Places LIBRARY_LINK in the run FOLDER, pointing at LIBRARY (the built
+    one by default). ngspice lowercases the deck, the d_cosim path with it,
+    so the deck names the library by this link and not by its own path."""
+    library = Path(build.LIBRARY if library is None else library).resolve()
+    if not library.is_file():
+        raise SpiceError(f"no co-simulation library at {library}; run make build")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / LIBRARY_LINK
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(library)
+    return link
+
+
+def logic_block(args):
+    """d_cosim instance of the harness with its reset and status bridges.
+    The run folder must hold LIBRARY_LINK (see link_library)."""
     sim_args = " ".join(f'"+{name}={value}"' for name, value in args.items())
     return "\n".join([
         "* logic through d_cosim, released from reset after 2 ns",
@@ -267,7 +334,7 @@ def logic_block(library, args):
         "Alogicrst  [logic_rsta] [logic_rst] logic_in",
         ".model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p "
         "fall_delay=1p)",
-        f'.model tarvik_ctrl d_cosim simulation="{library}" delay=100p',
+        f'.model tarvik_ctrl d_cosim simulation="./{LIBRARY_LINK}" delay=100p',
         f"+ sim_args=[{sim_args}]",
         "Alogic     [logic_rst ref_d fb_d above below]",
         f"+ [{OUTPUTS}] tarvik_ctrl",
@@ -284,7 +351,7 @@ def case_model(case):
     model = deck.nominal()
     ring = model.ring
     target = case.ratio * deck.FREF
-    ring = replace(ring, curves=band_plan(model, case.curves, target))
+    ring = replace(ring, curves=band_plan(model, case.curves, target, case.tap_offset))
     if case.high is not None:
         ring = replace(ring, high={**ring.high, case.ratio: case.high})
     if case.disturb:
@@ -309,10 +376,30 @@ def extra_text(case, model):
         lines += ["* triangle dither on vint",
                   f"Idither vmid vint PULSE({-current:.6e} {current:.6e} {start:.6e} 1p 1p "
                   f"{deck.TREF - 1e-12:.6e} {2 * deck.TREF:.6e})"]
+    if case.pattern:
+        lines += pattern_sources(case.pattern, model.pumps.cint)
     return "\n".join(lines)
 
 
-def case_scenario(case, model, library):
+def pattern_sources(pattern, cint):
+    """Two pulse trains of charge into Cint that lift vint by PATTERN_MV
+    for HIGH of every PERIOD reference cycles. Each step is placed half a
+    cycle from the rising edges, so the comparators read flat levels."""
+    high, period = pattern
+    if not 0 < high < period:
+        raise ValueError(f"pattern {pattern} is not some cycles high in a period")
+    width = deck.TREF / 4
+    current = PATTERN_MV * 1e-3 * cint / width
+    up = (deck.FIRST_EDGE + 0.5) * deck.TREF - width / 2
+    down = up + high * deck.TREF
+    return [f"* comp_high pattern, high {high} of every {period} cycles",
+            *(f"{name} {pins} PULSE(0 {current:.6e} {start:.6e} 1p 1p "
+              f"{width - 1e-12:.6e} {period * deck.TREF:.6e})"
+              for name, pins, start in (("Ipatternup", "vmid vint", up),
+                                        ("Ipatterndown", "vint vmid", down)))]
+
+
+def case_scenario(case, model):
     args = {"ratio": case.ratio, **case.args}
     temps = ()
     if case.disturb:
@@ -320,13 +407,13 @@ def case_scenario(case, model, library):
                  (DISTURB_AT + DISTURB_RAMP, DISTURB_HOT))
     return deck.Scenario(name=case.name, length=case.length, ratio=case.ratio,
                          temps=temps, maxstep=MAXSTEP, tedge=TEDGE,
-                         logic=logic_block(library, args), extra=extra_text(case, model),
+                         logic=logic_block(args), extra=extra_text(case, model),
                          saves=SAVES)
 
 
-def case_deck(case, library):
+def case_deck(case):
     model = case_model(case)
-    text = deck.deck(model, case_scenario(case, model, library))
+    text = deck.deck(model, case_scenario(case, model))
     # The harness prints its summary when the circuit is removed.
     if "remcirc" not in text:
         raise SpiceError("the model deck does not remove its circuit before the end mark")
@@ -425,7 +512,8 @@ def check_case(case, model, report, waves):
 
     # The loop must hold its phase at the end.
     error = deck.phase_error(columns["v(divphase)"])
-    drift = phase_drift(time, error, QUIET_WINDOW)
+    period = case.pattern[1] * deck.TREF if case.pattern else None
+    drift = phase_drift(time, error, QUIET_WINDOW, period)
     if drift > DRIFT_LIMIT:
         problems.append(f"phase moved {drift:.3f} cycles over the last "
                         f"{QUIET_WINDOW * 1e9:g} ns")
@@ -448,6 +536,9 @@ def check_case(case, model, report, waves):
                 problems.append(f"comparator rose {toggles} times in the lock count, "
                                 f"fewer than {TOGGLES_MIN}: the case did not toggle")
 
+    if case.pattern:
+        problems += check_pattern(case, time, columns)
+
     if case.offset_ps is not None:
         offset = window_mean(time, wrapped(error), time[-1] - QUIET_WINDOW,
                              time[-1]) * deck.TREF * 1e12
@@ -455,6 +546,47 @@ def check_case(case, model, report, waves):
             problems.append(f"static phase error {offset:.1f} ps, meant "
                             f"{case.offset_ps:+.0f} ps")
     return problems
+
+
+def pattern_share(case, time, columns):
+    """First decision of the search and comp_high's high share before it,
+    over the lock count for a lock and STEP_WINDOW cycles for a step."""
+    kind, moment = decision(time, columns)
+    cycles = LOCK_COUNT if kind == "lock" else STEP_WINDOW
+    share = high_share(time, columns["v(above_a)"], moment - cycles * deck.TREF, moment)
+    return kind, moment, share
+
+
+def check_pattern(case, time, columns):
+    """comp_high must have kept its pattern up to the search's first
+    decision, which is a step when it is high more often than not and a
+    lock otherwise."""
+    high, period = case.pattern
+    try:
+        kind, moment, share = pattern_share(case, time, columns)
+    except ValueError as problem:
+        return [f"comp_high pattern not read: {problem}"]
+    problems = []
+    wanted = "step" if 2 * high > period else "lock"
+    if kind != wanted:
+        problems.append(f"first decision a {kind} at {moment * 1e6:.3f} us, not a {wanted}")
+    if abs(share - high / period) > SHARE_TOL:
+        problems.append(f"comp_high high {share:.2f} of the time before the {kind}, "
+                        f"not {high}/{period}")
+    return problems
+
+
+def impossible_calibrations(cases, models, reports):
+    """Cases whose band plan leaves nothing to lock to and whose run ended
+    in search_failed."""
+    count = 0
+    for case, model, report in zip(cases, models, reports, strict=True):
+        outcome, _ = expected(case, model)
+        ends = [e for e in report.outcomes("lock") if e.result in ("ok", "failed")]
+        if (outcome != "lock" and ends and ends[-1].result == "failed"
+                and ends[-1].fields.get("reason") == "search_failed"):
+            count += 1
+    return count
 
 
 def observed(case, report, waves):
@@ -472,6 +604,13 @@ def observed(case, report, waves):
         count = rises_between(time, columns["v(above_a)"], locks[0].time - 64 * deck.TREF,
                               locks[0].time)
         words.append(f"comp_high rose {count} times in the lock count")
+    if case.pattern:
+        try:
+            kind, moment, share = pattern_share(case, time, columns)
+            words.append(f"first {kind} at {moment * 1e6:.3f} us with comp_high high "
+                         f"{share:.2f} of the time before it")
+        except ValueError as problem:
+            words.append(f"comp_high pattern not read ({problem})")
     if case.offset_ps is not None:
         error = wrapped(deck.phase_error(columns["v(divphase)"]))
         offset = window_mean(time, error, time[-1] - QUIET_WINDOW, time[-1])
@@ -509,8 +648,9 @@ def reset_test(directory, rtl=None):
     return int(counts[0])
 
 
-def run_case(case, library, directory):
-    model, text = case_deck(case, library)
+def run_case(case, directory):
+    model, text = case_deck(case)
+    link_library(directory / case.name)
     log = run(text, case.name, directory / case.name, extra_osdi=[deck.OSDI])
     if "mismatched" in log:
         raise SpiceError(f"{case.name}: d_cosim port counts do not match the harness")
@@ -541,7 +681,7 @@ def main(names=()):
 
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run_case, case, build.LIBRARY, directory) for case in cases]
+        futures = [pool.submit(run_case, case, directory) for case in cases]
         results = [future.result() for future in futures]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
 
@@ -555,6 +695,15 @@ def main(names=()):
               file=log)
         for problem in problems:
             print(f"    {problem}", file=log)
+
+    # Calibration that cannot succeed
+    models = [model for model, _, _ in results]
+    reports = [report for _, report, _ in results]
+    impossible = impossible_calibrations(cases, models, reports)
+    print(f"calibrations that cannot succeed, ended in search_failed: {impossible}", file=log)
+    if impossible == 0:
+        failures += 1
+        print("    no case ran a calibration that cannot succeed to search_failed", file=log)
     print(f"ngspice cpu time: {cpu:.1f} s, wall {time.time() - started:.1f} s", file=log)
 
     emit("failures", failures)

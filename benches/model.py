@@ -132,12 +132,13 @@ def scenario(case, model):
     return deck.Scenario(name=case.name, length=case.length, ratio=case.ratio,
                          temps=case.temps, maxstep=MAXSTEP, land=True, tedge=TEDGE, tfall=TFALL,
                          linear=True,
-                         logic=logic.logic_block(build.LIBRARY, args), extra=case.extra,
+                         logic=logic.logic_block(args), extra=case.extra,
                          saves=case.saves + SAVES, until=case.until, after=AFTER_LOCK)
 
 
 def run_case(case, model, directory):
     text = deck.deck(model, scenario(case, model))
+    logic.link_library(directory / case.name)
     output = spice.run(text, case.name, directory / case.name, extra_osdi=[deck.OSDI])
     try:
         report = logic.parse_report(output)

@@ -142,6 +142,40 @@ def test_band_plans_place_the_target():
         logic.band_plan(model, "nokit", 5.0e9)
 
 
+@pytest.mark.parametrize("offset", [-22.5e-3, +9e-3])
+def test_tap_plan_places_the_mean_off_the_tap(offset):
+    model = deck.nominal()
+    x_high = model.window.search[1] - 0.5 * model.vdd
+    curves = logic.band_plan(model, "tap", 5.0e9, offset)
+    assert curves[8][0] + curves[8][1] * (x_high + offset) == pytest.approx(5.0e9, abs=1e3)
+    assert curves[8][0] + curves[8][1] * x_high != pytest.approx(5.0e9, abs=1e6)
+
+
+def test_pattern_sources_charge_and_timing():
+    cint = 7.5e-12
+    lines = logic.pattern_sources((7, 8), cint)
+    sources = {}
+    for text in lines[1:]:
+        name, plus, minus, body = text.split(maxsplit=3)
+        values = [float(v.replace("p", "e-12")) for v in body[6:-1].split()]
+        sources[name] = (plus, minus, values)
+    up, down = sources["Ipatternup"], sources["Ipatterndown"]
+    assert up[:2] == ("vmid", "vint") and down[:2] == ("vint", "vmid")
+    current, start, rise, fall, width, period = up[2][1:]
+    assert current * (width + (rise + fall) / 2) == pytest.approx(60e-3 * cint, rel=1e-4)
+    assert period == pytest.approx(8 * deck.TREF)
+    assert down[2][2] - start == pytest.approx(7 * deck.TREF)
+    # steps half a cycle from the rising edges
+    middle = start + (rise + width + fall) / 2
+    assert (middle / deck.TREF - deck.FIRST_EDGE) % 1 == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("pattern", [(0, 8), (8, 8), (9, 8)])
+def test_pattern_sources_refuse_a_flat_pattern(pattern):
+    with pytest.raises(GARBLED):
+        logic.pattern_sources(pattern, 7.5e-12)
+
+
 def test_case_plans_give_their_outcomes():
     for case in logic.CASES:
         model = logic.case_model(case)
@@ -185,6 +219,30 @@ def test_phase_drift_known_answer_and_short_run():
         logic.phase_drift(time, error, 2 * US)
 
 
+def test_phase_drift_strobed_drops_the_pattern():
+    time = np.linspace(0.0, 1 * US, 200001)
+    period = 8 * deck.TREF
+    error = 0.1 + 0.05 * np.sin(2 * np.pi * time / period) + 2e4 * time
+    assert logic.phase_drift(time, error, 100 * NS) > 0.09
+    assert logic.phase_drift(time, error, 100 * NS, period) == pytest.approx(
+        2e4 * 3 * period, rel=0.01)
+    with pytest.raises(GARBLED):
+        logic.phase_drift(time, error, 100 * NS, 60 * NS)
+
+
+def test_high_share_known_answers():
+    time = np.arange(0.0, 200 * NS, 0.05 * NS)
+    seven = (np.mod(time, 8 * deck.TREF) < 7 * deck.TREF).astype(float)
+    one = (np.mod(time, 8 * deck.TREF) < 1 * deck.TREF).astype(float)
+    stop = 16 * deck.TREF
+    assert logic.high_share(time, seven, 0.0, stop) == pytest.approx(7 / 8, abs=0.01)
+    assert logic.high_share(time, one, 0.0, stop) == pytest.approx(1 / 8, abs=0.01)
+    with pytest.raises(GARBLED):
+        logic.high_share(time, seven, stop, 0.0)
+    with pytest.raises(GARBLED):
+        logic.high_share(time, seven, -1 * NS, stop)
+
+
 def test_window_mean_needs_samples():
     time = np.linspace(0.0, 1 * US, 11)
     assert logic.window_mean(time, time * 2, 0.5 * US, 1 * US) == pytest.approx(1.5 * US)
@@ -207,6 +265,86 @@ def waves(offset_cycles=0.0, drift=0.0, toggles_from=None, length=2.5 * US):
         above = square(time, 2 * deck.TREF, toggles_from) * (time > toggles_from)
     columns = {"v(divphase)": divphase, "v(above_a)": above}
     return time, columns
+
+
+def search_waves(step_at=None, lock_at=None, pattern=None, start=0.55 * US,
+                 length=1.5 * US):
+    """Preset, lock flag and comp_high of a search that starts at START,
+    steps at STEP_AT and locks at LOCK_AT, with comp_high high for
+    PATTERN = (high, period) cycles from the start."""
+    time = np.arange(0.0, length, 0.05 * NS)
+    preset = np.where(time < start, 0.7, 0.0)
+    if step_at is not None:
+        preset = np.where((time >= step_at) & (time < step_at + 8 * deck.TREF), 0.7, preset)
+    locked = np.zeros_like(time) if lock_at is None else (time >= lock_at).astype(float)
+    above = np.zeros_like(time)
+    if pattern is not None:
+        high, period = pattern
+        cycle = np.floor((time - start) / deck.TREF)
+        above = ((time >= start) & (np.mod(cycle, period) < high)).astype(float)
+    return time, {"v(preset)": preset, "v(locked_a)": locked, "v(above_a)": above}
+
+
+@pytest.mark.parametrize("step_at, lock_at, answer", [
+    (0.8 * US, 1.0 * US, "step"),
+    (1.0 * US, 0.8 * US, "lock"),
+    (None, 0.8 * US, "lock"),
+    (0.8 * US, None, "step"),
+])
+def test_decision_takes_the_first(step_at, lock_at, answer):
+    kind, moment = logic.decision(*search_waves(step_at, lock_at))
+    assert kind == answer
+    assert moment == pytest.approx(0.8 * US, abs=0.1 * NS)
+
+
+def test_decision_needs_a_search_and_an_end():
+    time, columns = search_waves()
+    with pytest.raises(GARBLED):
+        logic.decision(time, columns)
+    columns["v(preset)"] = np.full_like(time, 0.7)
+    columns["v(locked_a)"] = (time > 1 * US).astype(float)
+    with pytest.raises(GARBLED):
+        logic.decision(time, columns)
+
+
+@pytest.mark.parametrize("name, step_at, lock_at, pattern, passes", [
+    ("high_1in8", None, 0.9 * US, (1, 8), True),
+    ("high_1in8", None, 0.9 * US, (7, 8), False),
+    ("high_1in8", 0.9 * US, 1.2 * US, (1, 8), False),
+    ("high_1in2", None, 0.9 * US, (1, 2), True),
+    ("high_1in2", None, 0.9 * US, None, False),
+    ("high_7in8", 0.9 * US, 1.2 * US, (7, 8), True),
+    ("high_7in8", 0.9 * US, 1.2 * US, (1, 8), False),
+    ("high_7in8", 1.2 * US, 0.9 * US, (7, 8), False),
+])
+def test_pattern_check(name, step_at, lock_at, pattern, passes):
+    time, columns = search_waves(step_at, lock_at, pattern)
+    problems = logic.check_pattern(case(name), time, columns)
+    assert (problems == []) == passes, problems
+
+
+def test_pattern_check_unreadable_run_fails():
+    time, columns = search_waves(pattern=(1, 8))
+    problems = logic.check_pattern(case("high_1in8"), time, columns)
+    assert problems and "not read" in problems[0]
+
+
+def impossible(names, logs):
+    chosen = [case(name) for name in names]
+    return logic.impossible_calibrations(chosen, [logic.case_model(c) for c in chosen],
+                                         [logic.parse_report(log) for log in logs])
+
+
+def test_impossible_calibrations_count():
+    failed = failed_log([8, 9, 10, 11, 12, 13, 14, 15])
+    assert impossible(["off_top", "lock_n16"], [failed, lock_log()]) == 1
+    assert impossible(["lock_n16", "off_top", "gap"], [lock_log(), failed, failed]) == 2
+    assert impossible(["lock_n16"], [lock_log()]) == 0
+    assert impossible(["lock_n16"], [failed]) == 0
+    assert impossible(["off_top"], [lock_log(band=15)]) == 0
+    assert impossible(["off_top"], [failed_log([8, 9], reason="timeout")]) == 0
+    with pytest.raises(GARBLED):
+        impossible(["off_top", "gap"], [failed])
 
 
 def case(name):
@@ -314,7 +452,7 @@ def test_harness_widths_agree():
     out_bits = int(re.search(r"OutBits\s*=\s*(\d+)", shim).group(1))
     assert f"input  logic [{in_bits - 1}:0]  in_i" in harness
     assert f"output logic [{out_bits - 1}:0] out_o" in harness
-    block = logic.logic_block("/nowhere/tarvik_cosim.so", {"ratio": 16})
+    block = logic.logic_block({"ratio": 16})
     inputs = re.search(r"Alogic\s+\[([^\]]*)\]", block).group(1).split()
     outputs = re.search(r"\+ \[([^\]]*)\] tarvik_ctrl", block).group(1).split()
     assert len(inputs) == in_bits and len(outputs) == out_bits
@@ -323,8 +461,26 @@ def test_harness_widths_agree():
 
 
 def test_logic_block_arguments():
-    block = logic.logic_block("/lib.so", {"ratio": 8, "auto_recover": 0})
+    block = logic.logic_block({"ratio": 8, "auto_recover": 0})
     assert 'sim_args=["+ratio=8" "+auto_recover=0"]' in block
+
+
+def test_logic_block_names_the_library_by_a_lowercase_relative_path():
+    path = re.search(r'simulation="([^"]*)"', logic.logic_block({"ratio": 16})).group(1)
+    assert path == f"./{logic.LIBRARY_LINK}" and path == path.lower()
+
+
+def test_link_library_points_at_the_library(tmp_path):
+    library = tmp_path / "Built" / "Tarvik.so"
+    library.parent.mkdir()
+    library.write_bytes(b"one")
+    link = logic.link_library(tmp_path / "Run", library)
+    assert link.name == logic.LIBRARY_LINK and link.read_bytes() == b"one"
+    other = tmp_path / "Other.so"
+    other.write_bytes(b"two")
+    assert logic.link_library(tmp_path / "Run", other).read_bytes() == b"two"
+    with pytest.raises(GARBLED):
+        logic.link_library(tmp_path / "Run", tmp_path / "missing.so")
 
 
 # ---------------------------------------------------------------------------
@@ -348,10 +504,14 @@ def test_reset_test_counts_a_missing_reset(tmp_path):
 # Harness in ngspice
 # ---------------------------------------------------------------------------
 
-def harness_run(tmp_path, args='"+ratio=16"', reset_low=0.0):
+def harness_run(tmp_path, args='"+ratio=16"', reset_low=0.0, library=None, path=None):
+    """Log of the harness deck run in TMP_PATH, with LIBRARY (the built one
+    by default) linked into it, or named by PATH when given."""
     build.main()
+    logic.link_library(tmp_path, library)
+    path = f"./{logic.LIBRARY_LINK}" if path is None else str(path)
     deck_text = (ROOT / "tests" / "cases" / "cosim_harness.sp").read_text()
-    deck_text = deck_text.replace("LIBRARY", str(build.LIBRARY)).replace("ARGS", args)
+    deck_text = deck_text.replace("LIBRARY", path).replace("ARGS", args)
     deck_text = deck_text.replace(".param reset_low=0", f".param reset_low={reset_low}")
     return spice.run(deck_text, "harness", tmp_path)
 
@@ -383,3 +543,17 @@ def test_harness_catches_a_missing_reset(tmp_path):
 def test_harness_refuses_an_unknown_argument(tmp_path):
     with pytest.raises(GARBLED):
         harness_run(tmp_path, args='"+ratio=9"')
+
+
+@needs_ngspice
+def test_harness_loads_from_a_path_with_capitals(tmp_path):
+    build.main()
+    library = tmp_path / "Clone" / "Build" / "Tarvik_Cosim.so"
+    library.parent.mkdir(parents=True)
+    shutil.copy(build.LIBRARY, library)
+    report = logic.parse_report(harness_run(tmp_path / "Clone" / "Run", library=library))
+    assert [e.result for e in report.outcomes("lock")] == ["ok"]
+    # the library's own path does not survive the deck's lowercasing
+    with pytest.raises(GARBLED):
+        logic.parse_report(harness_run(tmp_path / "Clone" / "Own", library=library,
+                                       path=library))
