@@ -167,6 +167,8 @@ module tarvik_ctrl_seq #(
           end
         end else if (fb_high_i && !comparator_clear && lock_count_q + 1'b1 >= LockLimit
                      && comparators_quiet) begin
+          // A full count waits for both hold counts at zero, so that vint
+          // crossing a tap in the last cycles can still step the band.
           state_d      = StLocked;
           lock_count_d = '0;
         end else if (timer_q == DwellLast) begin
@@ -183,8 +185,6 @@ module tarvik_ctrl_seq #(
         end else if (!fb_high_i || comparator_clear) begin
           lock_count_d = '0;
         end else if (lock_count_q + 1'b1 < LockLimit) begin
-          // A full count waits for both hold counts at zero, so that vint
-          // crossing a tap in the last cycles can still step the band.
           lock_count_d = lock_count_q + 1'b1;
         end
       end
