@@ -548,7 +548,7 @@ def check_case(case, model, report, waves):
     return problems
 
 
-def pattern_share(case, time, columns):
+def pattern_share(time, columns):
     """First decision of the search and comp_high's high share before it,
     over the lock count for a lock and STEP_WINDOW cycles for a step."""
     kind, moment = decision(time, columns)
@@ -563,7 +563,7 @@ def check_pattern(case, time, columns):
     lock otherwise."""
     high, period = case.pattern
     try:
-        kind, moment, share = pattern_share(case, time, columns)
+        kind, moment, share = pattern_share(time, columns)
     except ValueError as problem:
         return [f"comp_high pattern not read: {problem}"]
     problems = []
@@ -606,7 +606,7 @@ def observed(case, report, waves):
         words.append(f"comp_high rose {count} times in the lock count")
     if case.pattern:
         try:
-            kind, moment, share = pattern_share(case, time, columns)
+            kind, moment, share = pattern_share(time, columns)
             words.append(f"first {kind} at {moment * 1e6:.3f} us with comp_high high "
                          f"{share:.2f} of the time before it")
         except ValueError as problem:
