@@ -37,6 +37,20 @@ def log(text):
     print(text, file=sys.stderr)
 
 
+def entries(values, name, least=None):
+    """VALUES as an array, refused when there are none or when one is
+    missing, not finite or below LEAST."""
+    values = list(values)
+    if not values or any(value is None for value in values):
+        raise spice.SpiceError(f"a {name} is missing")
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or not np.all(np.isfinite(array)):
+        raise spice.SpiceError(f"a {name} is not finite: {values}")
+    if least is not None and np.any(array < least):
+        raise spice.SpiceError(f"a {name} lies below {least}: {values}")
+    return array
+
+
 # ---------------------------------------------------------------------------
 # Deck parts
 # ---------------------------------------------------------------------------
@@ -182,7 +196,7 @@ def currents(corner, directory):
     resistance = RPROP * corner.res_scale
     result = {}
     for pump in ("prop", "int"):
-        worst = 0.0
+        mismatches = []
         for code in CODES:
             sweeps = {}
             for state in STATES:
@@ -192,10 +206,10 @@ def currents(corner, directory):
                     raise spice.SpiceError(f"{pump} {state} sweep has {voltage.size} points")
                 sweeps[state] = pump_current(voltage, current, vmid, state,
                                              resistance if pump == "prop" else None)
-            worst = max(worst, mismatch_pct(sweeps["up"], sweeps["down"]))
+            mismatches.append(mismatch_pct(sweeps["up"], sweeps["down"]))
             result[f"{pump}_c{code}"] = 0.5 * (at_level(voltage, sweeps["up"], vmid[0])
                                                + at_level(voltage, sweeps["down"], vmid[0]))
-        result[f"{pump}_mismatch"] = worst
+        result[f"{pump}_mismatch"] = float(entries(mismatches, f"{pump} mismatch").max())
     return result
 
 
@@ -388,6 +402,13 @@ def skew(time, true, complement, level, start, stop):
     return float(worst)
 
 
+def pair_skew(time, up, upb, down, downb, level, start, stop):
+    """Worse skew of the up and dn pairs, each against its complement."""
+    spreads = [skew(time, up, upb, level, start, stop),
+               skew(time, down, downb, level, start, stop)]
+    return float(entries(spreads, "skew", least=0.0).max())
+
+
 def static_result(corner, directory):
     time, (ref, fb, up, upb, down, downb, hold, vmid) = spice.read_wrdata(
         directory / "static.dat")
@@ -401,10 +422,39 @@ def static_result(corner, directory):
         charges.append(cycle_charge(time, hold, vmid, start, stop, capacitance))
         if offset == 0.0:
             width = overlap(time, up, down, level, start, stop)
-            spread = max(skew(time, up, upb, level, start, stop),
-                         skew(time, down, downb, level, start, stop))
+            spread = pair_skew(time, up, upb, down, downb, level, start, stop)
     offset = zero_offset(OFFSETS_PS, charges)
     return offset, width, spread, charges
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+def figures(pump, preset_time, offsets, widths, spreads, gains):
+    """Figures of the bench from the pump currents, the preset time in s
+    and, for every static run, its zero-charge offset in ps, reset width
+    in s, skew in s and charge gain."""
+    widths = entries(widths, "reset width", least=0.0)
+    spreads = entries(spreads, "skew", least=0.0)
+    gains = entries(gains, "charge gain")
+    offsets = entries(offsets, "static offset")
+    keys = ("prop_c3", "prop_c7", "int_c3", "int_c7", "prop_mismatch", "int_mismatch")
+    values = dict(zip(keys, entries([pump.get(key) for key in keys], "pump current")))
+    preset_time = entries([preset_time], "preset time", least=0.0)[0]
+    return {
+        "reset_ps":        widths.max() * 1e12,
+        "reset_min_ps":    widths.min() * 1e12,
+        "gain_pct_min":    gains.min() * 100,
+        "pfd_skew_ps":     spreads.max() * 1e12,
+        "ip_ua_c3":        values["prop_c3"] * 1e6,
+        "ip_ua_c7":        values["prop_c7"] * 1e6,
+        "ii_ua_c3":        values["int_c3"] * 1e6,
+        "ii_ua_c7":        values["int_c7"] * 1e6,
+        "ip_mismatch_pct": values["prop_mismatch"],
+        "ii_mismatch_pct": values["int_mismatch"],
+        "preset_ns":       preset_time * 1e9,
+        "static_error_ps": np.abs(offsets).max(),
+    }
 
 
 # ---------------------------------------------------------------------------
@@ -442,18 +492,8 @@ def main():
         spreads.append(spread)
         gains.append(gain)
 
-    spice.emit("reset_ps", max(widths) * 1e12)
-    spice.emit("reset_min_ps", min(widths) * 1e12)
-    spice.emit("gain_pct_min", min(gains) * 100)
-    spice.emit("pfd_skew_ps", max(spreads) * 1e12)
-    spice.emit("ip_ua_c3", pump["prop_c3"] * 1e6)
-    spice.emit("ip_ua_c7", pump["prop_c7"] * 1e6)
-    spice.emit("ii_ua_c3", pump["int_c3"] * 1e6)
-    spice.emit("ii_ua_c7", pump["int_c7"] * 1e6)
-    spice.emit("ip_mismatch_pct", pump["prop_mismatch"])
-    spice.emit("ii_mismatch_pct", pump["int_mismatch"])
-    spice.emit("preset_ns", preset_time * 1e9)
-    spice.emit("static_error_ps", max(abs(offset) for offset in offsets))
+    for name, value in figures(pump, preset_time, offsets, widths, spreads, gains).items():
+        spice.emit(name, value)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")

@@ -9,7 +9,7 @@ import pytest
 
 from benches import pump
 from tarvik import spice
-from synthetic import VDD, PS, NS, NAN, GARBLED, pulses
+from synthetic import VDD, PS, NS, NAN, GARBLED, pulses, corner_at, write_wrdata
 
 
 def test_pump_current_with_resistor_share():
@@ -290,3 +290,118 @@ def test_charge_gain_sign_follows_the_charge():
 def test_charge_gain_garbled_raises(offsets, charges, current):
     with pytest.raises(GARBLED):
         pump.charge_gain(offsets, charges, current)
+
+
+# ---------------------------------------------------------------------------
+# Worst cases and figures
+# ---------------------------------------------------------------------------
+def pair_record(up_skew, down_skew):
+    """up and dn pulses, each complement's opposite edges late by its skew in ps."""
+    time = np.arange(0.0, 1 * NS, 0.1 * PS)
+    up = pulses(time, [200 * PS], [250 * PS])
+    down = pulses(time, [210 * PS], [260 * PS])
+    upb = VDD - pulses(time, [(200 + up_skew) * PS], [(250 + up_skew) * PS])
+    downb = VDD - pulses(time, [(210 + down_skew) * PS], [(260 + down_skew) * PS])
+    return time, up, upb, down, downb
+
+
+@pytest.mark.parametrize("up_skew, down_skew", [(1.0, 2.5), (2.5, 1.0), (-2.5, 1.0)])
+def test_pair_skew_takes_the_worse_pair(up_skew, down_skew):
+    time, up, upb, down, downb = pair_record(up_skew, down_skew)
+    assert pump.pair_skew(time, up, upb, down, downb, VDD / 2, 0.0, 1 * NS) / PS == \
+        pytest.approx(2.5, abs=0.05)
+
+
+def test_pair_skew_without_a_pair_raises():
+    time, up, upb, down, downb = pair_record(1.0, 2.5)
+    with pytest.raises(spice.SpiceError):
+        pump.pair_skew(time, up, upb, np.zeros_like(down), downb, VDD / 2, 0.0, 1 * NS)
+
+
+def write_sweeps(directory, mismatched_code):
+    """Pump sweeps with up 25 uA against down 24 uA at MISMATCHED_CODE and
+    equal currents at the other code."""
+    voltage = np.linspace(0.21, 0.49, pump.SWEEP_POINTS)
+    vmid = np.full(voltage.size, 0.35)
+    for name in ("prop", "int"):
+        share = (voltage - vmid) / pump.RPROP if name == "prop" else 0.0
+        for code in pump.CODES:
+            down = 24e-6 if code == mismatched_code else 25e-6
+            sources = {"up": 25e-6 - share, "down": -down - share}
+            for state, source in sources.items():
+                write_wrdata(directory / f"{name}_{state}_c{code}.dat", voltage,
+                             np.full(voltage.size, 1.0) * source, vmid)
+
+
+@pytest.mark.parametrize("mismatched_code", pump.CODES)
+def test_currents_take_the_worst_code(tmp_path, mismatched_code):
+    write_sweeps(tmp_path, mismatched_code)
+    result = pump.currents(corner_at(tmp_path), tmp_path)
+    for name in ("prop", "int"):
+        assert result[f"{name}_mismatch"] == pytest.approx(1.0 / 24.5 * 100, abs=1e-6)
+    assert result["int_c3"] * 1e6 == pytest.approx(
+        24.5 if mismatched_code == 3 else 25.0, abs=1e-6)
+
+
+def test_currents_missing_sweep_raises(tmp_path):
+    write_sweeps(tmp_path, 3)
+    (tmp_path / "int_down_c7.dat").unlink()
+    with pytest.raises(spice.SpiceError):
+        pump.currents(corner_at(tmp_path), tmp_path)
+
+
+PUMP = {"prop_c3": 25e-6, "prop_c7": 50e-6, "int_c3": 3e-6, "int_c7": 6e-6,
+        "prop_mismatch": 1.5, "int_mismatch": 2.5}
+STATIC = {"offsets": [1.0, -3.0, 2.0], "widths": [30e-12, 46e-12, 41e-12],
+          "spreads": [1.2e-12, 0.8e-12, 1.85e-12], "gains": [1.07, 1.065, 1.10]}
+
+
+def static_figures(**changes):
+    measured = {key: list(value) for key, value in STATIC.items()}
+    measured.update(changes)
+    return pump.figures(PUMP, 11.1e-9, measured["offsets"], measured["widths"],
+                        measured["spreads"], measured["gains"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_take_the_worst_run_in_either_order(order):
+    found = static_figures(**{key: value[::order] for key, value in STATIC.items()})
+    assert found["reset_ps"] == pytest.approx(46.0, abs=1e-9)
+    assert found["reset_min_ps"] == pytest.approx(30.0, abs=1e-9)
+    assert found["pfd_skew_ps"] == pytest.approx(1.85, abs=1e-9)
+    assert found["gain_pct_min"] == pytest.approx(106.5, abs=1e-9)
+    assert found["static_error_ps"] == pytest.approx(3.0, abs=1e-12)
+    assert found["preset_ns"] == pytest.approx(11.1, abs=1e-9)
+    assert found["ii_ua_c7"] == pytest.approx(6.0, abs=1e-9)
+    assert found["ip_mismatch_pct"] == 1.5 and found["ii_mismatch_pct"] == 2.5
+
+
+def test_figures_keep_the_sign_of_a_reversed_gain():
+    found = static_figures(gains=[1.07, -0.4, 1.1])
+    assert found["gain_pct_min"] == pytest.approx(-40.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("changes", [
+    {"widths": [30e-12, None, 41e-12]}, {"widths": [30e-12, NAN, 41e-12]},
+    {"widths": []}, {"widths": [30e-12, -46e-12, 41e-12]},
+    {"spreads": [1.2e-12, None, 1.85e-12]}, {"spreads": [1.2e-12, -2e-12, 1.0e-12]},
+    {"spreads": [float("inf"), 1e-12, 1e-12]},
+    {"gains": [1.07, NAN, 1.1]}, {"gains": [None, 1.065, 1.1]},
+    {"offsets": [1.0, None, 2.0]}, {"offsets": [1.0, NAN, 2.0]}, {"offsets": []},
+])
+def test_figures_with_a_dead_run_raise(changes):
+    with pytest.raises(spice.SpiceError):
+        static_figures(**changes)
+
+
+@pytest.mark.parametrize("key", list(PUMP))
+def test_figures_without_a_pump_current_raise(key):
+    for broken in ({k: v for k, v in PUMP.items() if k != key}, {**PUMP, key: NAN}):
+        with pytest.raises(spice.SpiceError):
+            pump.figures(broken, 11.1e-9, *STATIC.values())
+
+
+@pytest.mark.parametrize("preset_time", [None, NAN, -1e-9])
+def test_figures_without_a_preset_time_raise(preset_time):
+    with pytest.raises(spice.SpiceError):
+        pump.figures(PUMP, preset_time, *STATIC.values())
