@@ -395,6 +395,67 @@ def outbuf_run(corner, log):
 
 
 # ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def entries(values, name, least=None, most=None):
+    """VALUES as an array, refused when there are none or when one is
+    missing, not finite or outside LEAST to MOST."""
+    values = list(values)
+    if not values or any(value is None for value in values):
+        raise SpiceError(f"a {name} is missing")
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or not np.all(np.isfinite(array)):
+        raise SpiceError(f"a {name} is not finite: {values}")
+    if least is not None and np.any(array < least):
+        raise SpiceError(f"a {name} lies below {least}: {values}")
+    if most is not None and np.any(array > most):
+        raise SpiceError(f"a {name} lies above {most}: {values}")
+    return array
+
+
+def per_ratio(found, name):
+    """FOUND, keyed by ratio code, in code order. Every code must be there."""
+    missing = sorted(RATIOS[code] for code in set(RATIOS) - set(found))
+    if missing:
+        raise SpiceError(f"no {name} at N = {missing}")
+    return [found[code] for code in sorted(RATIOS)]
+
+
+def speed_ghz(passed_ghz, counted):
+    """Highest swept clock at which every ratio counts, or CHECK_GHZ when
+    none does but the change run counts right at every ratio, else 0."""
+    if passed_ghz is not None:
+        return passed_ghz
+    return CHECK_GHZ if all(per_ratio(counted, "count")) else 0.0
+
+
+def figures(passed_ghz, counted, settled, high, delays, power, duty, buffer_delay,
+            buffer_power):
+    """Figures of the bench from the sweep's highest passing clock in GHz
+    (None when none passed), the change run's results keyed by ratio code,
+    its power readings in mW and the outbuf run's duty, delay in s and
+    power in mW."""
+    high = entries(per_ratio(high, "high time"), "high time", least=0.0, most=100.0)
+    means = entries([np.mean(entries(found, "fb delay"))
+                     for found in per_ratio(delays, "fb delay")], "fb delay")
+    delays = entries(np.concatenate(per_ratio(delays, "fb delay")), "fb delay")
+    power = entries(power, "divider power", least=0.0)
+    return {
+        "div_fmax_ghz":        speed_ghz(passed_ghz, counted),
+        "count_errors":        sum(not ok for ok in per_ratio(counted, "count")),
+        "high_pct_min":        high.min(),
+        "ratio_change_errors": sum(not ok for ok in per_ratio(settled, "ratio change")),
+        "duty_pct":            duty,
+        "outbuf_delay_ps":     buffer_delay * 1e12,
+        "fb_delay_ps":         delays.mean() * 1e12,
+        "fb_delay_spread_ps":  (means.max() - means.min()) * 1e12,
+        "div_power_uw":        power.mean() * 1e3,
+        "outbuf_power_uw":     buffer_power * 1e3,
+    }
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
@@ -406,34 +467,22 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         change = pool.submit(change_run, corner, log)
         duty, buffer_delay, buffer_power = pool.submit(outbuf_run, corner, log).result()
-        fmax = None
+        passed = None
         for ghz in SWEEP_GHZ:
             if counts_at(corner, ghz * 1e9, pool, log):
-                fmax = ghz
+                passed = ghz
                 break
         schedule, stop = change.result()
     counted, settled, high, delays, power = read_change(corner, schedule, stop)
-    if fmax is None:
-        fmax = CHECK_GHZ if all(counted.values()) else 0.0
 
     for code, ratio in RATIOS.items():
-        print(f"N = {ratio}: count {'right' if counted[code] else 'wrong'}, "
-              f"settles {'yes' if settled[code] else 'no'}, "
+        print(f"N = {ratio}: count {'right' if counted.get(code) else 'wrong'}, "
+              f"settles {'yes' if settled.get(code) else 'no'}, "
               f"high {high.get(code, float('nan')):.1f} %", file=log)
 
-    emit("div_fmax_ghz", fmax)
-    emit("count_errors", sum(not ok for ok in counted.values()))
-    emit("high_pct_min", min(high.values()) if len(high) == len(RATIOS) else 0.0)
-    emit("ratio_change_errors", sum(not ok for ok in settled.values()))
-    emit("duty_pct", duty)
-    emit("outbuf_delay_ps", buffer_delay * 1e12)
-    if delays:
-        means = [np.mean(d) for d in delays.values()]
-        emit("fb_delay_ps", float(np.mean(np.concatenate(list(delays.values())))) * 1e12)
-        emit("fb_delay_spread_ps", (max(means) - min(means)) * 1e12)
-    if power:
-        emit("div_power_uw", float(np.mean(power)) * 1e3)
-    emit("outbuf_power_uw", buffer_power * 1e3)
+    for name, value in figures(passed, counted, settled, high, delays, power, duty,
+                               buffer_delay, buffer_power).items():
+        emit(name, value)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)

@@ -265,3 +265,88 @@ def test_count_run(tmp_path, monkeypatch, code, case, expected):
 
     monkeypatch.setattr(divider, "simulate", fake_simulate)
     assert divider.count_run(corner_at(tmp_path), 1 / T_IN, code, None) is expected
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+CODES = sorted(divider.RATIOS)
+HIGH = [75.0, 80.0, 87.5, 74.95]
+DELAYS = [[50e-12, 54e-12], [55e-12], [58e-12, 60e-12], [53e-12]]
+
+
+def change_figures(high=HIGH, delays=DELAYS, counted=None, settled=None, power=(0.2, 0.22),
+                   passed=14.0, order=1):
+    codes = CODES[::order]
+    high = dict(zip(codes, high[::order]))
+    delays = dict(zip(codes, delays[::order]))
+    counted = dict.fromkeys(CODES, True) if counted is None else counted
+    settled = dict.fromkeys(CODES, True) if settled is None else settled
+    return divider.figures(passed, counted, settled, high, delays, list(power), 48.6,
+                           12e-12, 0.35)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_take_the_least_high_time_in_either_order(order):
+    found = change_figures(order=order)
+    assert found["high_pct_min"] == pytest.approx(74.95, abs=1e-12)
+    assert found["fb_delay_spread_ps"] == pytest.approx(59.0 - 52.0, abs=1e-9)
+    assert found["fb_delay_ps"] == pytest.approx(55.0, abs=1e-9)
+    assert found["div_power_uw"] == pytest.approx(210.0, abs=1e-9)
+    assert found["outbuf_delay_ps"] == pytest.approx(12.0, abs=1e-12)
+    assert found["count_errors"] == 0 and found["ratio_change_errors"] == 0
+    assert found["div_fmax_ghz"] == 14.0
+
+
+def test_figures_count_the_failing_ratios():
+    found = change_figures(counted={**dict.fromkeys(CODES, True), 0b01: False},
+                           settled={**dict.fromkeys(CODES, False), 0b00: True})
+    assert found["count_errors"] == 1 and found["ratio_change_errors"] == 3
+
+
+@pytest.mark.parametrize("case", [
+    "missing_high", "nan_high", "negative_high", "high_over_100", "missing_delays",
+    "empty_delays", "nan_delay", "no_power", "nan_power", "missing_count", "missing_change",
+])
+def test_figures_with_a_missing_ratio_raise(case):
+    high, delays, power = dict(zip(CODES, HIGH)), dict(zip(CODES, DELAYS)), [0.2]
+    counted, settled = dict.fromkeys(CODES, True), dict.fromkeys(CODES, True)
+    if case == "missing_high":
+        del high[0b10]
+    elif case == "nan_high":
+        high[0b10] = NAN
+    elif case == "negative_high":
+        high[0b10] = -75.0
+    elif case == "high_over_100":
+        high[0b10] = 125.0
+    elif case == "missing_delays":
+        del delays[0b11]
+    elif case == "empty_delays":
+        delays[0b11] = []
+    elif case == "nan_delay":
+        delays[0b11] = [53e-12, NAN]
+    elif case == "no_power":
+        power = []
+    elif case == "nan_power":
+        power = [0.2, NAN]
+    elif case == "missing_count":
+        del counted[0b01]
+    else:
+        del settled[0b01]
+    with pytest.raises(spice.SpiceError):
+        divider.figures(14.0, counted, settled, high, delays, power, 48.6, 12e-12, 0.35)
+
+
+@pytest.mark.parametrize("passed, counted, expected", [
+    (14.0, {code: True for code in CODES}, 14.0),
+    (None, {code: True for code in CODES}, divider.CHECK_GHZ),
+    (None, {**{code: True for code in CODES}, 0b11: False}, 0.0),
+])
+def test_speed_falls_back_to_the_change_run(passed, counted, expected):
+    assert divider.speed_ghz(passed, counted) == expected
+
+
+def test_speed_without_a_ratio_raises():
+    with pytest.raises(spice.SpiceError):
+        divider.speed_ghz(None, {code: True for code in CODES[1:]})
