@@ -225,21 +225,49 @@ def window(corner, wide, log):
     return measure(directory / f"{wide}.dat", corner.vdd)
 
 
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+
+def entries(values, name, least=None):
+    """VALUES as an array, refused when there are none or when one is
+    missing, not finite or below LEAST."""
+    values = list(values)
+    if not values or any(value is None for value in values):
+        raise spice.SpiceError(f"a {name} is missing")
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or not np.all(np.isfinite(array)):
+        raise spice.SpiceError(f"a {name} is not finite: {values}")
+    if least is not None and np.any(array < least):
+        raise spice.SpiceError(f"a {name} lies below {least}: {values}")
+    return array
+
+
+def figures(search, wide):
+    """Figures of the bench from the search and lock windows' runs, each
+    (high trip V, low trip V, decision s)."""
+    trips = entries([search[0], search[1], wide[0], wide[1]], "trip point")
+    delays = entries([search[2], wide[2]], "decision time", least=0.0)
+    return {
+        "trip_high_mv":      trips[0] * 1e3,
+        "trip_low_mv":       trips[1] * 1e3,
+        "trip_high_wide_mv": trips[2] * 1e3,
+        "trip_low_wide_mv":  trips[3] * 1e3,
+        "trip_error_mv":     np.abs(trips).max() * 1e3,
+        "decision_ns":       delays.max() * 1e9,
+    }
+
+
 def main():
     corner = spice.corner_from_env()
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = [pool.submit(window, corner, wide, sys.stderr) for wide in WINDOWS]
-        (search_high, search_low, search_delay), (wide_high, wide_low, wide_delay) = (
-            future.result() for future in futures)
+        search, wide = (future.result() for future in futures)
     print(f"comparator bench at {corner.name}, {corner.temp} C", file=sys.stderr)
 
-    trips = [search_high, search_low, wide_high, wide_low]
-    spice.emit("trip_high_mv", search_high * 1e3)
-    spice.emit("trip_low_mv", search_low * 1e3)
-    spice.emit("trip_high_wide_mv", wide_high * 1e3)
-    spice.emit("trip_low_wide_mv", wide_low * 1e3)
-    spice.emit("trip_error_mv", max(abs(value) for value in trips) * 1e3)
-    spice.emit("decision_ns", max(search_delay, wide_delay) * 1e9)
+    for name, value in figures(search, wide).items():
+        spice.emit(name, value)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)

@@ -137,3 +137,32 @@ def test_measure_reads_both_comparators(tmp_path, high_delay, low_delay):
 def test_measure_missing_file_raises(tmp_path):
     with pytest.raises(spice.SpiceError):
         comparator.measure(tmp_path / "search.dat", VDD)
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("search, wide, error_mv, decision_ns", [
+    ((0.5e-3, -1.48e-3, 62e-12), (1.0e-3, 0.2e-3, 94e-12), 1.48, 0.094),
+    ((1.0e-3, 0.2e-3, 94e-12), (0.5e-3, -1.48e-3, 62e-12), 1.48, 0.094),
+    ((1.48e-3, 0.2e-3, 71e-12), (-1.0e-3, 0.5e-3, 55e-12), 1.48, 0.071),
+    ((-0.3e-3, -0.2e-3, 55e-12), (-0.1e-3, -0.4e-3, 71e-12), 0.4, 0.071),
+])
+def test_figures_take_the_largest_trip_either_side(search, wide, error_mv, decision_ns):
+    found = comparator.figures(search, wide)
+    assert found["trip_error_mv"] == pytest.approx(error_mv, abs=1e-9)
+    assert found["decision_ns"] == pytest.approx(decision_ns, abs=1e-12)
+    assert found["trip_low_mv"] == pytest.approx(search[1] * 1e3, abs=1e-12)
+    assert found["trip_high_wide_mv"] == pytest.approx(wide[0] * 1e3, abs=1e-12)
+
+
+@pytest.mark.parametrize("search, wide", [
+    ((None, 0.2e-3, 62e-12), (1.0e-3, 0.2e-3, 94e-12)),
+    ((0.5e-3, NAN, 62e-12), (1.0e-3, 0.2e-3, 94e-12)),
+    ((0.5e-3, 0.2e-3, 62e-12), (1.0e-3, 0.2e-3, None)),
+    ((0.5e-3, 0.2e-3, 62e-12), (1.0e-3, 0.2e-3, float("inf"))),
+    ((0.5e-3, 0.2e-3, -62e-12), (1.0e-3, 0.2e-3, 40e-12)),
+])
+def test_figures_with_a_dead_window_raise(search, wide):
+    with pytest.raises(spice.SpiceError):
+        comparator.figures(search, wide)
