@@ -164,6 +164,52 @@ def window_mean(time_ns, signal, start_ns, stop_ns):
     return float(np.mean(signal[inside]))
 
 
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+
+def entries(values, name, least=None):
+    """VALUES as an array, refused when there are none or when one is
+    missing, not finite or below LEAST."""
+    values = list(values)
+    if not values or any(value is None for value in values):
+        raise spice.SpiceError(f"a {name} is missing")
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or not np.all(np.isfinite(array)):
+        raise spice.SpiceError(f"a {name} is not finite: {values}")
+    if least is not None and np.any(array < least):
+        raise spice.SpiceError(f"a {name} lies below {least}: {values}")
+    return array
+
+
+def figures(readings):
+    """Figures of the bench from its READINGS, a dict of times in ns,
+    currents in A and voltages in V. wide_settle_ns is the later of the
+    two taps' settling times (settle_high_ns, settle_low_ns)."""
+    keys = ("start_ns", "settle_high_ns", "settle_low_ns", "iunit", "vmid_rest",
+            "vmid_source", "vmid_sink", "search_high", "search_low", "lock_high",
+            "lock_low", "supply", "supply_lock", "vdd")
+    value = dict(zip(keys, entries([readings.get(key) for key in keys], "bias reading")))
+    times = entries([value["start_ns"], value["settle_high_ns"], value["settle_low_ns"]],
+                    "start or settling time", least=0.0)
+    return {
+        "start_ns":        times[0],
+        "iunit_ua":        value["iunit"] * 1e6,
+        "vmid_v":          value["vmid_rest"],
+        "vmid_source_mv":  (value["vmid_source"] - value["vmid_rest"]) * 1e3,
+        "vmid_sink_mv":    (value["vmid_sink"] - value["vmid_rest"]) * 1e3,
+        "vth_high_v":      value["search_high"],
+        "vth_low_v":       value["search_low"],
+        "vth_high_wide_v": value["lock_high"],
+        "vth_low_wide_v":  value["lock_low"],
+        "wide_settle_ns":  times[1:].max(),
+        "supply_ua":       value["supply"] * 1e6,
+        "supply_wide_ua":  value["supply_lock"] * 1e6,
+        "power_uw":        value["supply"] * value["vdd"] * 1e6,
+    }
+
+
 def main():
     corner = spice.corner_from_env()
     directory = corner.directory / "bias"
@@ -171,47 +217,38 @@ def main():
     time, (iunit, vmid, vth_high, vth_low, isupply, vdd) = spice.read_wrdata(
         directory / "bias.dat")
     time_ns = time * 1e9
+    readings = {}
 
     # reference start-up
     before_wide = (WIDE_NS - 100.0, WIDE_NS)
     final = window_mean(time_ns, iunit, *before_wide)
     span = time_ns < WIDE_NS
-    start = start_time(time_ns[span], iunit[span], RAMP_NS, final)
+    readings["iunit"] = final
+    readings["start_ns"] = start_time(time_ns[span], iunit[span], RAMP_NS, final)
 
     # search and lock window taps
-    search_high = window_mean(time_ns, vth_high, *before_wide)
-    search_low = window_mean(time_ns, vth_low, *before_wide)
     lock_span = (SOURCE_NS - 50.0, SOURCE_NS)
-    lock_high = window_mean(time_ns, vth_high, *lock_span)
-    lock_low = window_mean(time_ns, vth_low, *lock_span)
+    readings["search_high"] = window_mean(time_ns, vth_high, *before_wide)
+    readings["search_low"] = window_mean(time_ns, vth_low, *before_wide)
+    readings["lock_high"] = window_mean(time_ns, vth_high, *lock_span)
+    readings["lock_low"] = window_mean(time_ns, vth_low, *lock_span)
     before_load = time_ns < SOURCE_NS
-    settle = max(
-        settle_time(time_ns[before_load], vth_high[before_load], WIDE_NS, lock_high, 2e-3),
-        settle_time(time_ns[before_load], vth_low[before_load], WIDE_NS, lock_low, 2e-3))
+    for name, tap in (("high", vth_high), ("low", vth_low)):
+        readings[f"settle_{name}_ns"] = settle_time(
+            time_ns[before_load], tap[before_load], WIDE_NS, readings[f"lock_{name}"], 2e-3)
 
     # vmid at rest and under load
-    vmid_rest = window_mean(time_ns, vmid, *lock_span)
-    vmid_source = window_mean(time_ns, vmid, SINK_NS - 50.0, SINK_NS)
-    vmid_sink = window_mean(time_ns, vmid, STOP_NS - 50.0, STOP_NS)
+    readings["vmid_rest"] = window_mean(time_ns, vmid, *lock_span)
+    readings["vmid_source"] = window_mean(time_ns, vmid, SINK_NS - 50.0, SINK_NS)
+    readings["vmid_sink"] = window_mean(time_ns, vmid, STOP_NS - 50.0, STOP_NS)
 
-    supply = window_mean(time_ns, isupply, *before_wide)
-    supply_lock = window_mean(time_ns, isupply, *lock_span)
-    vdd_final = window_mean(time_ns, vdd, *before_wide)
+    readings["supply"] = window_mean(time_ns, isupply, *before_wide)
+    readings["supply_lock"] = window_mean(time_ns, isupply, *lock_span)
+    readings["vdd"] = window_mean(time_ns, vdd, *before_wide)
     print(f"bias bench at {corner.name}, {corner.temp} C", file=sys.stderr)
 
-    spice.emit("start_ns", start)
-    spice.emit("iunit_ua", final * 1e6)
-    spice.emit("vmid_v", vmid_rest)
-    spice.emit("vmid_source_mv", (vmid_source - vmid_rest) * 1e3)
-    spice.emit("vmid_sink_mv", (vmid_sink - vmid_rest) * 1e3)
-    spice.emit("vth_high_v", search_high)
-    spice.emit("vth_low_v", search_low)
-    spice.emit("vth_high_wide_v", lock_high)
-    spice.emit("vth_low_wide_v", lock_low)
-    spice.emit("wide_settle_ns", settle)
-    spice.emit("supply_ua", supply * 1e6)
-    spice.emit("supply_wide_ua", supply_lock * 1e6)
-    spice.emit("power_uw", supply * vdd_final * 1e6)
+    for name, value in figures(readings).items():
+        spice.emit(name, value)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)

@@ -150,3 +150,44 @@ def test_window_mean_garbled_raises(case):
         signal[150] = NAN
     with pytest.raises(GARBLED):
         bias.window_mean(time_ns, signal, *window)
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+READINGS = {"start_ns": 41.5, "settle_high_ns": 1.2, "settle_low_ns": 0.8,
+            "iunit": 9.75e-6, "vmid_rest": 0.35, "vmid_source": 0.346,
+            "vmid_sink": 0.3535, "search_high": 0.406, "search_low": 0.294,
+            "lock_high": 0.49, "lock_low": 0.21, "supply": 60e-6, "supply_lock": 64e-6,
+            "vdd": 0.7}
+
+
+@pytest.mark.parametrize("high_ns, low_ns", [(1.2, 0.8), (0.8, 1.2), (1.2, 0.0)])
+def test_figures_take_the_later_tap(high_ns, low_ns):
+    found = bias.figures({**READINGS, "settle_high_ns": high_ns, "settle_low_ns": low_ns})
+    assert found["wide_settle_ns"] == pytest.approx(1.2, abs=1e-12)
+    assert found["start_ns"] == pytest.approx(41.5, abs=1e-12)
+
+
+def test_figures_keep_the_sign_of_the_vmid_load_steps():
+    found = bias.figures(READINGS)
+    assert found["vmid_source_mv"] == pytest.approx(-4.0, abs=1e-9)
+    assert found["vmid_sink_mv"] == pytest.approx(3.5, abs=1e-9)
+    assert found["iunit_ua"] == pytest.approx(9.75, abs=1e-9)
+    assert found["power_uw"] == pytest.approx(42.0, abs=1e-9)
+    assert found["vth_low_wide_v"] == 0.21 and found["vth_high_v"] == 0.406
+
+
+@pytest.mark.parametrize("key, value", [
+    ("start_ns", None), ("start_ns", NAN), ("start_ns", -1.0),
+    ("settle_high_ns", None), ("settle_low_ns", NAN), ("settle_low_ns", -0.5),
+    ("vmid_source", NAN), ("supply", float("inf")), ("vdd", None),
+])
+def test_figures_with_a_dead_reading_raise(key, value):
+    with pytest.raises(spice.SpiceError):
+        bias.figures({**READINGS, key: value})
+
+
+def test_figures_without_a_reading_raise():
+    with pytest.raises(spice.SpiceError):
+        bias.figures({key: value for key, value in READINGS.items() if key != "settle_low_ns"})
