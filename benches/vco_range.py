@@ -496,7 +496,7 @@ def other_extreme(temp):
 
 
 # ---------------------------------------------------------------------------
-# Main
+# Sweeps
 # ---------------------------------------------------------------------------
 def search_sweep(corner, seed):
     """Each band's frequency at the search window's levels, [band, level] in GHz.
@@ -541,6 +541,102 @@ def expected_ghz(fraction, curve):
     return slope * fraction + offset
 
 
+def lock_groups(prefix, table, bands, temp, share, vdd):
+    """Restarted sweeps of the lock window for BANDS at TEMP, each window
+    sized for SHARE of the band's search-window line at this temperature."""
+    groups = []
+    for band in bands:
+        step = step_ps_for(planned_ghz(band, LOCK_HIGH))
+        windows = {}
+        for fraction in LOCK_LEVELS:
+            rate = share * expected_ghz(fraction, table[band])
+            windows[fraction] = (fraction * vdd, 0.0, step,
+                                 window_stop_ns(rate, PERIODS), PERIODS)
+        groups.append((f"{prefix}{band:02d}", band, temp, windows))
+    return groups
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+def entries(values, name, above=None):
+    """VALUES as an array, refused when there are none or when one is
+    missing, not finite or not above ABOVE."""
+    values = list(values)
+    if not values or any(value is None for value in values):
+        raise spice.SpiceError(f"a {name} is missing")
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or not np.all(np.isfinite(array)):
+        raise spice.SpiceError(f"a {name} is not finite: {values}")
+    if above is not None and np.any(array <= above):
+        raise spice.SpiceError(f"a {name} is not above {above}: {values}")
+    return array
+
+
+def band_range(lows, highs):
+    """Lowest frequency at the search window's low edge and highest at its
+    high edge, over the bands."""
+    lows = entries(lows, "low edge frequency", above=0.0)
+    highs = entries(highs, "high edge frequency", above=0.0)
+    return float(lows.min()), float(highs.max())
+
+
+def range_figures(lows, highs):
+    """Range and overlap of the bank from each band's frequency in GHz at
+    the search window's low and high edges, in band order."""
+    fmin, fmax = band_range(lows, highs)
+    return {
+        "fmin_ghz":    fmin,
+        "fmax_ghz":    fmax,
+        "overlap_pct": measure.overlap_pct(lows, highs),
+    }
+
+
+def drift_ghz(here, there, hotter):
+    """Frozen-band drift from -40 to 125 C, from the frequency at this
+    temperature and at the other extreme."""
+    here, there = entries([here, there], "vmid frequency", above=0.0)
+    return float(here - there if hotter else there - here)
+
+
+def lock_figures(ratios, margins):
+    """Worst Ki over its mid value over every swept curve, RATIOS being
+    one array per curve, and least drift margin in mV over MARGINS."""
+    if not ratios or any(found is None for found in ratios):
+        raise spice.SpiceError("a swept curve has no Ki ratios")
+    ratios = entries(np.concatenate([np.atleast_1d(found) for found in ratios]), "Ki ratio")
+    margins = entries(margins, "drift margin")
+    return {
+        "ki_ratio_min":    ratios.min(),
+        "ki_ratio_max":    ratios.max(),
+        "drift_margin_mv": margins.min(),
+    }
+
+
+def gain_figures(ratio, band, vint, ki, gain):
+    """Figures of the operating point of RATIO, from its band, vint, Ki in
+    GHz/V and GAIN, the (GHz, uA) readings keyed by vprop offset."""
+    if any(gain.get(offset) is None for offset in (0.0, GAIN_STEP, -GAIN_STEP)):
+        raise spice.SpiceError(f"N = {ratio}: a gain window is missing")
+    (f0, supply), (fp_up, _), (fp_down, _) = gain[0.0], gain[GAIN_STEP], gain[-GAIN_STEP]
+    return {
+        f"band_n{ratio:02d}":      band,
+        f"vint_v_n{ratio:02d}":    vint,
+        f"freq_ghz_n{ratio:02d}":  f0,
+        f"ki_ghz_v_n{ratio:02d}":  ki,
+        f"kp_ghz_v_n{ratio:02d}":  (fp_up - fp_down) / (2 * GAIN_STEP),
+        f"supply_ua_n{ratio:02d}": supply,
+    }
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+def emit_all(found):
+    for name, value in found.items():
+        spice.emit(name, value)
+
+
 def main():
     corner = spice.corner_from_env()
     vdd = corner.vdd
@@ -555,11 +651,7 @@ def main():
     np.savetxt(corner.directory / "tuning.csv",
                np.column_stack([np.arange(BANDS), table]), fmt="%.6g",
                header=f"band ghz_at_{WINDOW_LOW}vdd ghz_at_0.5vdd ghz_at_{WINDOW_HIGH}vdd")
-
-    emit = spice.emit
-    emit("fmin_ghz", lows[0])
-    emit("fmax_ghz", highs[-1])
-    emit("overlap_pct", measure.overlap_pct(lows, highs))
+    emit_all(range_figures(lows, highs))
 
     # operating point of each ratio
     points = {}
@@ -582,17 +674,9 @@ def main():
     if not held:
         raise spice.SpiceError("no band's search window holds a target frequency")
     log(f"bands holding a target at {corner.temp:g} C: {held}")
-    groups = []
+    groups = lock_groups("lock", table, held, other, OTHER_SHARE, vdd)
     for band in range(BANDS):
-        if band in held:
-            step = step_ps_for(planned_ghz(band, LOCK_HIGH))
-            windows = {}
-            for fraction in LOCK_LEVELS:
-                rate = OTHER_SHARE * expected_ghz(fraction, table[band])
-                windows[fraction] = (fraction * vdd, 0.0, step,
-                                     window_stop_ns(rate, PERIODS), PERIODS)
-            groups.append((f"lock{band:02d}", band, other, windows))
-        else:
+        if band not in held:
             rate = OTHER_SHARE * table[band, SEARCH_LEVELS.index(0.5)]
             groups.append((f"far{band:02d}", band, other,
                            {0.5: (0.5 * vdd, 0.0, step_ps_for(planned_ghz(band, 0.5)),
@@ -605,39 +689,31 @@ def main():
                        {offset: (vint, offset, step, stop, FINE_PERIODS)
                         for offset in (0.0, GAIN_STEP, -GAIN_STEP)}))
     detail = run_groups(corner, groups, seed)
+    there = {band: [detail[f"lock{band:02d}"][fraction][0] for fraction in LOCK_LEVELS]
+             for band in held}
 
     # frozen-band drift from -40 to 125 C at vmid
     hotter = corner.temp > other
     for band in range(BANDS):
-        here = table[band, SEARCH_LEVELS.index(0.5)]
-        there = (detail[f"lock{band:02d}"][0.5][0] if band in held
-                 else detail[f"far{band:02d}"][0.5][0])
-        emit(f"drift_ghz_b{band:02d}", here - there if hotter else there - here)
+        vmid_there = (there[band][LOCK_LEVELS.index(0.5)] if band in held
+                      else detail[f"far{band:02d}"][0.5][0])
+        spice.emit(f"drift_ghz_b{band:02d}",
+                   drift_ghz(table[band, SEARCH_LEVELS.index(0.5)], vmid_there, hotter))
 
     ratios, margins = [], []
     for band in held:
-        far = [detail[f"lock{band:02d}"][fraction][0] for fraction in LOCK_LEVELS]
-        band_ratios = ki_ratios(LOCK_LEVELS, far)
-        margin = drift_margin_mv(table[band], far, SEARCH_LEVELS, LOCK_LEVELS, vdd)
-        log(f"band {band:2d} at {other:g} C: " + "  ".join(f"{f:6.3f}" for f in far)
+        band_ratios = ki_ratios(LOCK_LEVELS, there[band])
+        margin = drift_margin_mv(table[band], there[band], SEARCH_LEVELS, LOCK_LEVELS, vdd)
+        log(f"band {band:2d} at {other:g} C: " + "  ".join(f"{f:6.3f}" for f in there[band])
             + " GHz, Ki over its mid value " + "  ".join(f"{r:5.2f}" for r in band_ratios)
             + f", drift margin {margin:.1f} mV")
         ratios.append(band_ratios)
         margins.append(margin)
-    ratios = np.concatenate(ratios)
-    emit("ki_ratio_min", ratios.min())
-    emit("ki_ratio_max", ratios.max())
-    emit("drift_margin_mv", min(margins))
+    emit_all(lock_figures(ratios, margins))
 
     for ratio, (band, vint) in points.items():
-        gain = detail[f"gain_n{ratio:02d}"]
-        (f0, supply), (fp_up, _), (fp_down, _) = gain[0.0], gain[GAIN_STEP], gain[-GAIN_STEP]
-        emit(f"band_n{ratio:02d}", band)
-        emit(f"vint_v_n{ratio:02d}", vint)
-        emit(f"freq_ghz_n{ratio:02d}", f0)
-        emit(f"ki_ghz_v_n{ratio:02d}", ki_at(vint, SEARCH_LEVELS, table[band], vdd))
-        emit(f"kp_ghz_v_n{ratio:02d}", (fp_up - fp_down) / (2 * GAIN_STEP))
-        emit(f"supply_ua_n{ratio:02d}", supply)
+        emit_all(gain_figures(ratio, band, vint, ki_at(vint, SEARCH_LEVELS, table[band], vdd),
+                              detail[f"gain_n{ratio:02d}"]))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")

@@ -421,3 +421,97 @@ def test_run_groups_retries_a_short_window(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="whole period"):
         vco_range.run_groups(corner, hopeless, {None: {}})
     assert len(runs) == vco_range.RETRIES + 1
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+def test_lock_groups_sweep_every_level_at_the_band_step():
+    table = np.array([[4.0 + 0.35 * band + 7.0 * VDD * (f - 0.5) for f in vco_range.SEARCH_LEVELS]
+                      for band in range(3)])
+    groups = vco_range.lock_groups("own", table, [0, 2], None, 0.93, VDD)
+    assert [(name, band, temp) for name, band, temp, _ in groups] == [
+        ("own00", 0, None), ("own02", 2, None)]
+    windows = groups[1][3]
+    assert list(windows) == list(vco_range.LOCK_LEVELS)
+    step = vco_range.step_ps_for(vco_range.planned_ghz(2, vco_range.LOCK_HIGH))
+    for fraction, (level, offset, window_step, stop, periods) in windows.items():
+        assert level == pytest.approx(fraction * VDD) and offset == 0.0
+        assert window_step == step and periods == vco_range.PERIODS
+        expected = 0.93 * vco_range.expected_ghz(fraction, table[2])
+        assert stop == pytest.approx(vco_range.window_stop_ns(expected, vco_range.PERIODS))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_range_takes_the_outer_bands_in_either_order(order):
+    lows, highs = [1.92, 2.29, 6.83], [2.81, 3.16, 7.51]
+    assert vco_range.band_range(lows[::order], highs[::order]) == (1.92, 7.51)
+
+
+@pytest.mark.parametrize("lows, highs", [
+    ([1.92, None, 6.83], [2.81, 3.16, 7.51]), ([1.92, 2.29, 6.83], [2.81, NAN, 7.51]),
+    ([-1.92, 2.29, 6.83], [2.81, 3.16, 7.51]), ([0.0, 2.29], [2.81, 3.16]), ([], []),
+])
+def test_band_range_of_a_dead_band_raises(lows, highs):
+    with pytest.raises(spice.SpiceError):
+        vco_range.band_range(lows, highs)
+
+
+def test_range_figures():
+    found = vco_range.range_figures([1.0, 1.5, 2.0], [2.0, 2.4, 3.0])
+    assert found == pytest.approx({"fmin_ghz": 1.0, "fmax_ghz": 3.0, "overlap_pct": 40.0})
+
+
+@pytest.mark.parametrize("here, there, hotter, expected", [
+    (4.70, 4.77, True, -0.07), (4.77, 4.70, False, -0.07),
+    (4.77, 4.70, True, 0.07), (4.70, 4.77, False, 0.07),
+])
+def test_drift_runs_from_cold_to_hot(here, there, hotter, expected):
+    assert vco_range.drift_ghz(here, there, hotter) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("here, there", [(None, 4.7), (4.7, NAN), (-4.7, 4.7)])
+def test_drift_of_a_dead_reading_raises(here, there):
+    with pytest.raises(spice.SpiceError):
+        vco_range.drift_ghz(here, there, True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_figures_take_the_worst_curve_in_either_order(order):
+    ratios = [np.array([1.02, 0.97, 1.01]), np.array([0.936, 1.0]), np.array([1.067, 0.99])]
+    margins = [76.3, 50.7, 81.0]
+    found = vco_range.lock_figures(ratios[::order], margins[::order])
+    assert found["ki_ratio_min"] == pytest.approx(0.936, abs=1e-12)
+    assert found["ki_ratio_max"] == pytest.approx(1.067, abs=1e-12)
+    assert found["drift_margin_mv"] == pytest.approx(50.7, abs=1e-12)
+
+
+def test_lock_figures_keep_a_reversed_slope_and_a_band_that_never_reaches():
+    found = vco_range.lock_figures([np.array([1.0, -0.3]), np.array([1.1])],
+                                   [76.3, vco_range.NOT_REACHED_MV])
+    assert found["ki_ratio_min"] == pytest.approx(-0.3, abs=1e-12)
+    assert found["ki_ratio_max"] == pytest.approx(1.1, abs=1e-12)
+    assert found["drift_margin_mv"] == vco_range.NOT_REACHED_MV
+
+
+@pytest.mark.parametrize("ratios, margins", [
+    ([], [50.0]), ([np.array([1.0, 0.98])], []), ([None], [50.0]),
+    ([np.array([1.0, NAN])], [50.0]), ([np.array([1.0])], [None]),
+    ([np.array([1.0])], [NAN]), ([np.array([])], [50.0]),
+])
+def test_lock_figures_with_a_dead_curve_raise(ratios, margins):
+    with pytest.raises(spice.SpiceError):
+        vco_range.lock_figures(ratios, margins)
+
+
+def test_gain_figures_take_kp_from_the_vprop_steps():
+    step = vco_range.GAIN_STEP
+    gain = {0.0: (5.0, 684.0), step: (5.022, 690.0), -step: (4.978, 679.0)}
+    found = vco_range.gain_figures(16, 8, 0.35, 7.2, gain)
+    assert found["kp_ghz_v_n16"] == pytest.approx(0.044 / (2 * step), abs=1e-9)
+    assert found["freq_ghz_n16"] == 5.0 and found["supply_ua_n16"] == 684.0
+    assert found["band_n16"] == 8 and found["ki_ghz_v_n16"] == 7.2
+    swapped = {0.0: gain[0.0], step: gain[-step], -step: gain[step]}
+    assert vco_range.gain_figures(16, 8, 0.35, 7.2, swapped)["kp_ghz_v_n16"] < 0
+    with pytest.raises(spice.SpiceError):
+        vco_range.gain_figures(16, 8, 0.35, 7.2, {0.0: gain[0.0], step: gain[step]})
