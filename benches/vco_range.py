@@ -23,6 +23,7 @@ EXTREMES       = (-40.0, 125.0)
 GAIN_STEP      = 0.020         # V, either side of the operating point
 TARGETS_GHZ    = {8: 2.5, 10: 3.125, 12: 3.75, 16: 5.0}
 NOT_REACHED_MV = -1000.0       # drift margin of a band that never reaches its frequency
+HELD_MARGIN    = 0.015         # share of a target, see own_sweep_bands
 WORKERS        = 2
 
 START_NS       = 0.25          # ring start-up before the first window
@@ -480,13 +481,30 @@ def drift_margin_mv(start, other, start_fractions, other_fractions, vdd):
     return min(margins)
 
 
-def drift_bands(lows, highs, targets):
-    """Bands whose search window holds one of TARGETS."""
+def drift_bands(lows, highs, targets, margin=0.0):
+    """Bands whose search window holds one of TARGETS, by MARGIN of that
+    target inside either edge."""
     lows, highs = np.asarray(lows, dtype=float), np.asarray(highs, dtype=float)
     if lows.shape != highs.shape or not np.all(np.isfinite(lows) & np.isfinite(highs)):
         raise spice.SpiceError("band edges are missing or not finite")
     return [band for band in range(lows.size)
-            if any(lows[band] <= target <= highs[band] for target in targets)]
+            if any(lows[band] + margin * target <= target <= highs[band] - margin * target
+                   for target in targets)]
+
+
+def own_sweep_bands(held, far_lows, far_highs, targets):
+    """Bands of HELD to sweep over the lock window at this temperature,
+    given their readings at the other extreme at the search window's edges.
+
+    The run at the other extreme sweeps this temperature's lock window over
+    the bands that hold a target there by its own search sweep, whose step
+    differs from that of the lock sweep. The two read one band at one level
+    up to 0.52 % apart, so a band is left to that run only when it holds a
+    target there by HELD_MARGIN of the target, and is swept here otherwise."""
+    if len(far_lows) != len(held) or len(far_highs) != len(held):
+        raise spice.SpiceError("readings at the other extreme do not match the held bands")
+    clear = drift_bands(far_lows, far_highs, targets, HELD_MARGIN)
+    return [band for k, band in enumerate(held) if k not in clear]
 
 
 def other_extreme(temp):
@@ -668,8 +686,6 @@ def main():
 
     # lock window at the other extreme for the bands that hold a target here,
     # vmid there for the others, and the gains here
-    # The run at that extreme sweeps its own held bands at this temperature,
-    # so the two runs of a corner give Ki over the lock window at both.
     held = drift_bands(lows, highs, TARGETS_GHZ.values())
     if not held:
         raise spice.SpiceError("no band's search window holds a target frequency")
@@ -692,6 +708,16 @@ def main():
     there = {band: [detail[f"lock{band:02d}"][fraction][0] for fraction in LOCK_LEVELS]
              for band in held}
 
+    # lock window here for the held bands that the run at the other extreme
+    # does not sweep
+    own = own_sweep_bands(held, [there[band][LOCK_LEVELS.index(WINDOW_LOW)] for band in held],
+                          [there[band][LOCK_LEVELS.index(WINDOW_HIGH)] for band in held],
+                          TARGETS_GHZ.values())
+    log(f"bands swept over the lock window at {corner.temp:g} C as well: {own}")
+    found = run_groups(corner, lock_groups("own", table, own, None, NEIGHBOUR_SHARE, vdd), seed)
+    here = {band: [found[f"own{band:02d}"][fraction][0] for fraction in LOCK_LEVELS]
+            for band in own}
+
     # frozen-band drift from -40 to 125 C at vmid
     hotter = corner.temp > other
     for band in range(BANDS):
@@ -709,6 +735,11 @@ def main():
             + f", drift margin {margin:.1f} mV")
         ratios.append(band_ratios)
         margins.append(margin)
+    for band in own:
+        band_ratios = ki_ratios(LOCK_LEVELS, here[band])
+        log(f"band {band:2d} at {corner.temp:g} C: " + "  ".join(f"{f:6.3f}" for f in here[band])
+            + " GHz, Ki over its mid value " + "  ".join(f"{r:5.2f}" for r in band_ratios))
+        ratios.append(band_ratios)
     emit_all(lock_figures(ratios, margins))
 
     for ratio, (band, vint) in points.items():

@@ -424,8 +424,48 @@ def test_run_groups_retries_a_short_window(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------------------
-# Figures
+# Bands swept at both extremes
 # ---------------------------------------------------------------------------
+TARGETS = tuple(vco_range.TARGETS_GHZ.values())
+
+
+def test_drift_bands_with_a_margin_leave_out_the_edges():
+    lows = [2.0, 2.47, 3.0, 4.3]
+    highs = [2.52, 3.2, 3.74, 5.06]
+    assert vco_range.drift_bands(lows, highs, TARGETS) == [0, 1, 2, 3]
+    assert vco_range.drift_bands(lows, highs, TARGETS, 0.01) == [1, 2, 3]
+    assert vco_range.drift_bands(lows, highs, TARGETS, 0.02) == [1, 2]
+
+
+def test_own_sweep_takes_the_bands_the_other_extreme_may_not_hold():
+    # bands 3, 4, 6 and 9 of the run, read at the other extreme: band 4 holds
+    # no target there, band 6 holds 5.0 GHz by less than HELD_MARGIN, band 9
+    # holds it by more
+    held = [3, 4, 6, 9]
+    lows = [2.98, 3.80, 4.96, 4.70]
+    highs = [3.79, 4.60, 5.60, 5.47]
+    assert vco_range.own_sweep_bands(held, lows, highs, TARGETS) == [4, 6]
+    assert vco_range.own_sweep_bands(held, lows[1:] + lows[:1], highs[1:] + highs[:1],
+                                     TARGETS) == [3, 4]
+    assert vco_range.own_sweep_bands(held, [4.0] * 4, [4.6] * 4, TARGETS) == held
+
+
+@pytest.mark.parametrize("inside, swept", [(0.9, [7]), (1.1, [])])
+def test_own_sweep_margin_is_a_share_of_the_target(inside, swept):
+    edge = 5.0 * (1 - inside * vco_range.HELD_MARGIN)
+    assert vco_range.own_sweep_bands([7], [edge], [5.6], TARGETS) == swept
+    assert vco_range.own_sweep_bands([7], [4.0], [10.0 - edge], TARGETS) == swept
+
+
+@pytest.mark.parametrize("lows, highs", [
+    ([2.98, 3.80, 4.96], [3.79, 4.60, 5.60, 5.47]),
+    ([2.98, 3.80, 4.96, NAN], [3.79, 4.60, 5.60, 5.47]),
+])
+def test_own_sweep_garbled_raises(lows, highs):
+    with pytest.raises(GARBLED):
+        vco_range.own_sweep_bands([3, 4, 6, 9], lows, highs, TARGETS)
+
+
 def test_lock_groups_sweep_every_level_at_the_band_step():
     table = np.array([[4.0 + 0.35 * band + 7.0 * VDD * (f - 0.5) for f in vco_range.SEARCH_LEVELS]
                       for band in range(3)])
@@ -442,6 +482,9 @@ def test_lock_groups_sweep_every_level_at_the_band_step():
         assert stop == pytest.approx(vco_range.window_stop_ns(expected, vco_range.PERIODS))
 
 
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
 @pytest.mark.parametrize("order", [1, -1])
 def test_band_range_takes_the_outer_bands_in_either_order(order):
     lows, highs = [1.92, 2.29, 6.83], [2.81, 3.16, 7.51]
