@@ -256,9 +256,12 @@ def power_mw(time, current, vdd, start, stop):
     """Mean power in mW drawn from a supply source over [START, STOP].
 
     CURRENT is the source's branch current as ngspice reports it, negative
-    while the source delivers power."""
+    while the source delivers power. A mean current into the source is a
+    reversed probe or supply, and raises."""
     time, current = _waveform(time, current)
     vdd = _number(vdd, "vdd")
+    if vdd <= 0:
+        raise ValueError(f"supply of {vdd:g} V is not positive")
     start, stop = _number(start, "start"), _number(stop, "stop")
     if start < time[0] or stop > time[-1] or start >= stop:
         raise ValueError(f"window {start:g} to {stop:g} s lies outside the data")
@@ -267,6 +270,9 @@ def power_mw(time, current, vdd, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(points, time, current)
     charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
+    if not charge < 0:
+        raise ValueError(f"the source takes {charge:g} C over the window instead of "
+                         f"delivering it: the current is reversed")
     return float(-vdd * charge / (stop - start) * 1e3)
 
 

@@ -315,7 +315,33 @@ def test_power_of_a_delivering_source_is_positive():
     time = uneven_grid(10e-9, 5 * PS)
     current = np.full(time.size, -2e-3)
     assert measure.power_mw(time, current, 0.7, 1e-9, 9e-9) == pytest.approx(1.4)
-    assert measure.power_mw(time, -current, 0.7, 1e-9, 9e-9) == pytest.approx(-1.4)
+
+
+def test_power_of_a_reversed_current_raises():
+    time = uneven_grid(10e-9, 5 * PS)
+    with pytest.raises(ValueError, match="reversed"):
+        measure.power_mw(time, np.full(time.size, 2e-3), 0.7, 1e-9, 9e-9)
+    with pytest.raises(ValueError, match="reversed"):
+        measure.power_mw(time, np.zeros(time.size), 0.7, 1e-9, 9e-9)
+
+
+def test_power_takes_the_mean_through_a_short_reversal():
+    """A switching load can push charge back into the supply for a moment;
+    only the window's net charge decides."""
+    time = np.linspace(0.0, 10e-9, 1001)
+    current = np.where((time > 4e-9) & (time < 5e-9), 1e-3, -2e-3)
+    assert np.count_nonzero(current > 0) > 50
+    assert measure.power_mw(time, current, 0.7, 0.0, 10e-9) == pytest.approx(
+        0.7 * (2e-3 * 0.9 - 1e-3 * 0.1) * 1e3, rel=1e-2)
+    assert measure.power_mw(time, current[::-1], 0.7, 0.0, 10e-9) == pytest.approx(
+        0.7 * (2e-3 * 0.9 - 1e-3 * 0.1) * 1e3, rel=1e-2)
+
+
+@pytest.mark.parametrize("vdd", [-0.7, 0.0, float("nan")])
+def test_power_of_a_supply_that_is_not_positive_raises(vdd):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        measure.power_mw(time, np.full(101, -1e-3), vdd, 1e-9, 9e-9)
 
 
 def test_power_integrates_a_ramp_over_the_window_only():
