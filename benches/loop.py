@@ -49,11 +49,18 @@ NEIGHBOUR_OFFSETS = (-0.002, 0.002, -0.005, 0.005)   # V, vint of a state run's 
 SETTLED_CYCLES  = 20
 TOLERANCE       = 2e-12
 ERROR_MARGIN    = 0.1           # share of the advance the error must win back on its trend
+STEP_LIMIT      = 0.2e-12       # s, largest change of the error a cycle before the advance
 VINT_MARGIN     = 20e-6         # V that vint must rise above its trend
-TRIM_RUNS       = 1             # ring-alone runs that trim vint, each with a step after it
 TRIM_START_NS   = 5.0           # vmid has recovered from the ring's start by then
-TRIM_WINDOW_NS  = 3.2           # one divided period
-TRIM_TOLERANCE  = 0.1e6         # Hz, 0.06 ps of drift a reference cycle
+TRIM_STEP_NS    = 6.45          # vint steps to its second level
+TRIM_SETTLE_NS  = 1.0           # the ring follows the step by then
+TRIM_STOP_NS    = 10.1
+TRIM_PERIODS    = (6, 12)       # ring periods read at each level
+TRIM_SHIFT      = 0.0017        # share of the target that the ring alone has run fast at the plan's vint
+PROP_FILTER_R   = 12e3          # cp_prop's Rf, ohm
+PROP_FILTER_C   = 0.37e-12      # cp_prop's Cf, F
+PULSE_LEAD      = 0.1e-9        # vprop read this far ahead of a pump pulse
+PULSE_TAIL      = 0.3e-9        # and this far after it
 BIAS_RAMP_NS    = 20
 BIAS_STOP_NS    = 400
 SEARCH_BANDS    = 3             # bands measured around the predicted one
@@ -508,14 +515,14 @@ def divided_edges(corner, name, band, nodes, edges, stop_ns, stop_on_fb=False):
     return measure.crossings(time, signals[1], 0.5 * corner.vdd, "rise")
 
 
-def first_divided_edge(corner, band, nodes):
+def first_divided_edge(corner, band, nodes, name="probe"):
     """Time of the first rising divided edge of the whole loop with the
     reference held low. It is found in the whole loop itself, because the
     ring's start from its held state can put that edge a whole ring period
     apart in another deck."""
     # stop once fb has risen, unless it starts high
     low = nodes["fb"] < 0.5 * corner.vdd
-    edges = divided_edges(corner, "probe", band, nodes, None, PROBE_NS, stop_on_fb=low)
+    edges = divided_edges(corner, name, band, nodes, None, PROBE_NS, stop_on_fb=low)
     if edges.size == 0:
         raise spice.SpiceError(f"no divided edge within {PROBE_NS} ns")
     return edges[0]
@@ -544,16 +551,21 @@ def second_divided_edge(corner, band, nodes, first):
 # starts and takes 5 ns to recover, and a vint held against ground would
 # read that recovery as a slow drift of the ring. Even held against vmid the
 # ring runs about 1 MHz slow while vmid is up, which the loop, where vmid
-# stays within 30 uV, does not see, so the window opens at 5 ns.
+# stays within 30 uV, does not see, so the first reading opens at 5 ns.
 #
-# Both detector inputs take the divided clock, so that every divided edge
-# gives the reset pulse of a locked loop. The proportional pump's up and
-# down currents differ by up to 4 % (ff), and over the pulse that puts a
-# net charge on Cp every cycle. vprop then sits 0.1 to 0.3 mV off vmid in
-# lock, a third of a picosecond of drift a cycle at ff, so vprop is left to
-# its filter here and the whole run starts from its mean over the window.
-# The integral pump would only drive the held vint, and it moved the ring
-# by under 1 kHz, so it is left out.
+# Both detector inputs take the divided clock, so that the proportional
+# pump sees reset pulses and vprop moves as it does in lock. vprop drifts by
+# about 0.1 mV over a reading, so each reading is referred to vprop = vmid
+# through Kp. The integral pump would only drive the held vint, and it moved
+# the ring by under 1 kHz, so it is left out.
+#
+# One run reads the ring at two levels of vint, and the vint for the target
+# lies on the line through both. A single step along the band sweep's Ki
+# missed by 0.3 MHz at ss, because the ring with its loads rises 5 % faster
+# with vint there. The second level is placed where the trim has landed at
+# every corner, so it sets the result and the first is read over six ring
+# periods only. The ring follows the step of vint within 1 ns. Referred to
+# vmid, twelve periods read within 10 kHz (one standard deviation at ss).
 TRIM_BLOCKS = """\
 Xbias    vdd 0 wide nbias pbias nref vmid vth_high vth_low                      bias
 Xpfd     vdd 0 fb fb up upb dn dnb                                              pfd
@@ -574,9 +586,16 @@ def trim_nodes(nodes):
             if node.startswith(instances) or node in TRIM_NETS}
 
 
-def trim_deck(corner, name, band, nodes, vint):
+def trim_levels(vint, ki):
+    """The plan's vint and the second level, TRIM_SHIFT of the target lower
+    along KI (GHz/V)."""
+    return vint, vint - TRIM_SHIFT * TARGET_GHZ / ki
+
+
+def trim_deck(corner, name, band, nodes, levels):
     vdd = corner.vdd
-    stop_ns = TRIM_START_NS + TRIM_WINDOW_NS + 0.05
+    first, second = (level - nodes["vmid"] for level in levels)
+    step = TRIM_STEP_NS
     return f"""* loop {name}
 {spice.preamble(corner)}
 .options method=trap
@@ -587,7 +606,7 @@ def trim_deck(corner, name, band, nodes, vint):
 Vdd      vdd      0  {vdd:.4f}
 Vdrv     vdd_drv  0  {vdd:.4f}
 Vref     ref      0  0
-Vint     vint     vmid  {vint - nodes["vmid"]:.6f}
+Vint     vint     vmid  PWL(0 {first:.6f} {step}n {first:.6f} {step + 0.02:.2f}n {second:.6f})
 {control_sources(vdd, band)}
 
 * ---------------------------------------------------------------------------
@@ -617,7 +636,7 @@ Cwthlo   vth_low  0  {{2f*wire_scale}}
 {node_lines(".ic", trim_nodes(nodes))}
 
 .control
-tran {LOOP_STEP_PS}p {stop_ns:.4f}n 0 {LOOP_STEP_PS}p
+tran {LOOP_STEP_PS}p {TRIM_STOP_NS:.4f}n 0 {LOOP_STEP_PS}p
 wrdata {name}.dat v(vco_out) v(vprop) v(vmid)
 echo tarvik_run_complete
 .endc
@@ -625,53 +644,115 @@ echo tarvik_run_complete
 """
 
 
-def trim_run(corner, name, band, nodes, vint):
-    """Ring frequency and mean vprop - vmid over the trim window."""
+def ring_reading(time, vco_out, offset, level, start, periods, end):
+    """Frequency over PERIODS ring periods from the first rising crossing
+    at or after START, and the mean of OFFSET (vprop - vmid) over them.
+    They must end by END."""
+    rises = measure.crossings(time, vco_out, level, "rise")
+    rises = rises[rises >= start]
+    if rises.size <= periods or rises[periods] > end:
+        raise spice.SpiceError(f"{periods} ring periods from {start * 1e9:.2f} ns do not end "
+                               f"by {end * 1e9:.2f} ns")
+    first, last = rises[0], rises[periods]
+    inside = (time > first) & (time < last)
+    points = np.concatenate(([first], time[inside], [last]))
+    values = np.interp(points, time, offset)
+    if not np.all(np.isfinite(values)):
+        raise spice.SpiceError("vprop - vmid holds a value that is not finite")
+    return periods / (last - first), float(np.trapezoid(values, points) / (last - first))
+
+
+def trim_run(corner, name, band, nodes, levels, kp):
+    """Ring readings at both LEVELS of vint, each with the frequency
+    referred to vprop = vmid through KP (GHz/V)."""
     directory = corner.directory / name
-    spice.run(trim_deck(corner, name, band, nodes, vint), name, directory)
+    spice.run(trim_deck(corner, name, band, nodes, levels), name, directory)
     time, (vco_out, vprop, vmid) = spice.read_wrdata(directory / f"{name}.dat")
-    level = 0.5 * corner.vdd
-    window = time <= (TRIM_START_NS + TRIM_WINDOW_NS) * 1e-9
-    hertz = measure.frequency(time[window], vco_out[window], level, TRIM_START_NS * 1e-9)
-    inside = window & (time >= TRIM_START_NS * 1e-9)
-    offset = np.trapezoid((vprop - vmid)[inside], time[inside]) / np.ptp(time[inside])
-    return hertz, float(offset)
+    windows = ((TRIM_START_NS, TRIM_STEP_NS), (TRIM_STEP_NS + TRIM_SETTLE_NS, TRIM_STOP_NS))
+    readings = []
+    for vint, (start, end), periods in zip(levels, windows, TRIM_PERIODS):
+        hertz, offset = ring_reading(time, vco_out, vprop - vmid, 0.5 * corner.vdd,
+                                     start * 1e-9, periods, end * 1e-9)
+        readings.append({"vint": vint, "hertz": hertz, "offset": offset,
+                         "referred": hertz - kp * 1e9 * offset})
+    return readings
 
 
-def next_vint(history, ki):
-    """Secant step towards TARGET_GHZ through the last two trim runs, or
-    along KI (GHz/V) after the first or when the secant slope is unusable."""
-    vint, hertz = history[-1]
-    slope = ki * 1e9
-    if len(history) >= 2:
-        (earlier_vint, earlier_hertz) = history[-2]
-        if abs(vint - earlier_vint) > 1e-6:
-            secant = (hertz - earlier_hertz) / (vint - earlier_vint)
-            if 0.5 * slope < secant < 2.0 * slope:
-                slope = secant
-    return vint + (TARGET_GHZ * 1e9 - hertz) / slope
+def trim_vint(readings, hertz, ki):
+    """vint at which the ring referred to vprop = vmid runs at HERTZ, on the
+    line through both READINGS. The line's slope must lie within a factor of
+    two of KI (GHz/V)."""
+    (first, second) = ((reading["vint"], reading["referred"]) for reading in readings)
+    if not np.all(np.isfinite(first + second)) or first[0] == second[0]:
+        raise spice.SpiceError(f"trim readings {first} and {second} give no slope")
+    slope = (second[1] - first[1]) / (second[0] - first[0])
+    if not 0.5 * ki * 1e9 < slope < 2.0 * ki * 1e9:
+        raise spice.SpiceError(f"the ring rises {slope * 1e-9:.3f} GHz/V with vint in the trim, "
+                               f"against Ki {ki:.3f} GHz/V")
+    return second[0] + (hertz - second[1]) / slope
 
 
-def trimmed_start(corner, band, vint, ki, latched, guess=None):
-    """vint at which the ring with its loop loads runs at TARGET_GHZ and the
-    whole loop's state there, with vprop at its mean in the last trim run.
-    LATCHED holds the states of the bias block, the detector, the dividers
-    and the comparators. Each trim run is followed by a step towards the
-    target, and the last step is not run again."""
-    history = []
-    vprop = 0.0
-    for k in range(TRIM_RUNS):
-        nodes = trim_state(corner, k, band, vint, latched, guess, vprop)
-        guess = own_nodes(nodes, latched)
-        hertz, vprop = trim_run(corner, f"trim{k}", band, nodes, vint)
-        log(f"trim {k}: vint {vint:.6f} V, ring alone {hertz * 1e-9:.5f} GHz, "
-            f"vprop - vmid {vprop * 1e3:+.3f} mV")
-        history.append((vint, hertz))
-        if abs(hertz - TARGET_GHZ * 1e9) <= TRIM_TOLERANCE:
-            break
-        vint = next_vint(history, ki)
-    log(f"trim: vint {vint:.6f} V for {TARGET_GHZ} GHz")
-    return vint, history, trim_state(corner, TRIM_RUNS, band, vint, latched, guess, vprop)
+def trimmed_start(corner, band, vint, kp, ki, latched, guess=None):
+    """Readings of the ring with its loop loads at two levels of vint, and
+    the whole loop's state at the vint for TARGET_GHZ with vprop held at its
+    mean in the second reading. LATCHED holds the states of the bias block,
+    the detector, the dividers and the comparators."""
+    levels = trim_levels(vint, ki)
+    nodes = trim_state(corner, 0, band, vint, latched, guess)
+    guess = own_nodes(nodes, latched)
+    readings = trim_run(corner, "trim0", band, nodes, levels, kp)
+    for reading in readings:
+        log(f"trim: vint {reading['vint']:.6f} V, ring alone {reading['hertz'] * 1e-9:.6f} GHz "
+            f"at vprop - vmid {reading['offset'] * 1e3:+.3f} mV, "
+            f"{reading['referred'] * 1e-9:.6f} GHz at vmid")
+    offset = readings[1]["offset"]
+    vint = trim_vint(readings, TARGET_GHZ * 1e9 - kp * 1e9 * offset, ki)
+    log(f"trim: vint {vint:.6f} V for {TARGET_GHZ} GHz at vprop - vmid {offset * 1e3:+.3f} mV")
+    return {"readings": readings, "vint": vint, "guess": guess,
+            "nodes": trim_state(corner, 1, band, vint, latched, guess, offset)}
+
+
+# ---------------------------------------------------------------------------
+# vprop in lock
+# ---------------------------------------------------------------------------
+# The detector in the loop does not see zero error where the trim's
+# detector, with both inputs on one net, does: the reference comes through
+# its driver's 200 ohm and the error is read at mid-swing. At ss the first
+# pulse of the whole loop at a measured error of -0.6 ps raised vprop by
+# 0.33 mV, and the trim's pulse lowered it by 0.13 mV. Started from the
+# trim's vprop, the loop's vprop climbed 0.2 mV over the cycles before the
+# advance and the error stepped faster every cycle. The pulse of the second
+# probe, which meets a reference edge on the first divided edge as the
+# transistor run does, therefore sets vprop: its charge, the pump's balance
+# at that error, gives the mean of vprop over a period in lock and its value
+# ahead of each pulse.
+def filter_tau(corner):
+    """Time constant of the proportional filter (cp_prop's Rf and Cf) at
+    CORNER."""
+    return PROP_FILTER_R * corner.res_scale * PROP_FILTER_C * corner.cap_scale
+
+
+def pulse_balance(time, offset, edge, tau):
+    """Mean of vprop - vmid over a reference period in lock, and its value
+    just ahead of each pulse, from OFFSET (vprop - vmid) across one pump
+    pulse at EDGE. Between pulses the filter decays to vmid with TAU."""
+    time = np.asarray(time, dtype=float)
+    offset = np.asarray(offset, dtype=float)
+    if not (np.isfinite(tau) and tau > 0):
+        raise spice.SpiceError(f"filter time constant {tau} is not positive")
+    before, after = edge - PULSE_LEAD, edge + PULSE_TAIL
+    if not (np.isfinite(edge) and before >= time[0] and after <= time[-1]):
+        raise spice.SpiceError(f"the record does not hold the pulse at {edge * 1e9:.3f} ns")
+    inside = (time > before) & (time < after)
+    points = np.concatenate(([before], time[inside], [after]))
+    values = np.interp(points, time, offset)
+    if not np.all(np.isfinite(values)):
+        raise spice.SpiceError("vprop - vmid holds a value that is not finite")
+
+    # the pulse's charge over the filter's capacitance, whatever its shape
+    jump = values[-1] - values[0] + np.trapezoid(values, points) / tau
+    ratio = TREF / tau
+    return float(jump / ratio), float(jump / np.expm1(ratio))
 
 
 def own_nodes(nodes, latched):
@@ -716,6 +797,10 @@ SETTLE_INSTANCES = ("xbias.", "xpfd.", "xcpprop.", "xcpint.")
 SETTLE_NETS      = set(BIAS_NETS) | {"up", "upb", "dn", "dnb"}
 
 
+def settling_edges():
+    return reference_edges(FIRST_REF_NS * 1e-9, int(SETTLE_STOP_NS * 1e-9 / TREF) + 1)
+
+
 def settling_deck(corner, name, f_mid, kp, ki, vint, state, steps):
     vdd = corner.vdd
     first_ps, step_ps, chgtol = steps
@@ -724,7 +809,7 @@ def settling_deck(corner, name, f_mid, kp, ki, vint, state, steps):
     fdnom = REF_HZ
     first_fb = FIRST_REF_NS * 1e-9 + STEP_FRACTION * TREF
     divphase = 1.0 - (first_fb * fdnom) % 1.0
-    edges = reference_edges(FIRST_REF_NS * 1e-9, int(SETTLE_STOP_NS * 1e-9 / TREF) + 1)
+    edges = settling_edges()
     return f"""* loop {name}
 {spice.preamble(corner)}
 .options {options}
@@ -812,32 +897,59 @@ def settling_run(corner, f_mid, kp, ki, vint, start):
             log(f"settling run at a {steps[1]} ps step stopped short, again at "
                 f"{SETTLE_STEPS[k + 1][1]} ps")
     time, waves = read_loop(corner, name)
+    result = settling_figures(corner, time, waves, settling_edges())
+    cycles = result["cycles"]
+    np.savetxt(corner.directory / "lock_transient.csv",
+               np.column_stack([cycles * 1e9, result["errors"] * 1e12,
+                                np.interp(cycles, time, waves["vint"]),
+                                np.interp(cycles, time, waves["vprop"] - waves["vmid"])]),
+               header="time_ns phase_error_ps vint_v vprop_minus_vmid_v",
+               fmt="%.6g", delimiter=" ")
+    log(f"settling run: locked {result['locked']}, static {result['static'] * 1e12:.2f} ps, "
+        f"settled at {result['settle_ns']:.1f} ns, vint {result['vint']:.4f} V, vprop - vmid "
+        f"{1e3 * result['vprop']:.2f} mV")
+    return result
+
+
+def settling_figures(corner, time, waves, driven):
+    """Lock, static error, settling time and peak error of a record driven
+    by the reference edges DRIVEN, with vint and vprop - vmid over its last
+    SETTLED_CYCLES."""
     _, _, cycles, errors = errors_of(corner, time, waves)
-    locked = measure.settled(errors, SETTLED_CYCLES, TOLERANCE)
-    static = measure.static_phase_error(errors, SETTLED_CYCLES)
+    require_cover(cycles, driven, time[-1])
     try:
         settle_ns = cycles[measure.settle_index(errors, SETTLED_CYCLES, TOLERANCE)] * 1e9
     except ValueError:
         settle_ns = float("nan")
     tail = time >= cycles[-SETTLED_CYCLES]
-    result = {
-        "locked": locked,
-        "static": static,
+    return {
+        "locked": measure.settled(errors, SETTLED_CYCLES, TOLERANCE),
+        "static": measure.static_phase_error(errors, SETTLED_CYCLES),
         "settle_ns": settle_ns,
-        "peak_ps": np.max(np.abs(errors)) * 1e12,
+        "peak_ps": float(np.max(np.abs(errors)) * 1e12),
         "vint": float(np.mean(waves["vint"][tail])),
         "vprop": float(np.mean(waves["vprop"][tail] - waves["vmid"][tail])),
+        "cycles": cycles,
+        "errors": errors,
     }
-    np.savetxt(corner.directory / "lock_transient.csv",
-               np.column_stack([cycles * 1e9, errors * 1e12,
-                                np.interp(cycles, time, waves["vint"]),
-                                np.interp(cycles, time, waves["vprop"] - waves["vmid"])]),
-               header="time_ns phase_error_ps vint_v vprop_minus_vmid_v",
-               fmt="%.6g", delimiter=" ")
-    log(f"settling run: locked {locked}, static {static * 1e12:.2f} ps, settled at "
-        f"{settle_ns:.1f} ns, vint {result['vint']:.4f} V, vprop - vmid "
-        f"{1e3 * result['vprop']:.2f} mV")
-    return result
+
+
+def require_cover(cycles, driven, end):
+    """Raises unless a paired cycle lies on every driven reference edge that
+    has half a period of the record after it."""
+    cycles = np.asarray(cycles, dtype=float)
+    driven = np.asarray(driven, dtype=float)
+    due = driven[driven + 0.5 * TREF <= end]
+    if due.size == 0:
+        raise spice.SpiceError(f"no driven reference edge lies within the record's {end:g} s")
+    if cycles.size == 0:
+        raise spice.SpiceError("no reference cycle was paired")
+    nearest = np.min(np.abs(cycles[:, None] - due[None, :]), axis=0)
+    missing = due[nearest > 0.25 * TREF]
+    if missing.size:
+        raise spice.SpiceError(f"{due.size - missing.size} of {due.size} driven reference edges "
+                               f"paired with a divided edge, the first one missed at "
+                               f"{missing[0] * 1e9:.1f} ns")
 
 
 # ---------------------------------------------------------------------------
@@ -869,11 +981,13 @@ def correction(corner, time, waves, edges):
     through its own cycles before the advance, the first left out.
 
     Errors are taken at every reference edge of EDGES, and vint half a
-    period after each one, once that edge's pump pulse has ended. The
-    advance puts the reference ahead by KICK_FRACTION of a period, so the
-    error jumps by as much above its trend. The loop must then win back at
-    least ERROR_MARGIN of the advance on the trend within the run, and vint
-    must stand VINT_MARGIN above its own trend at the end."""
+    period after each one, once that edge's pump pulse has ended. Before the
+    advance the loop must be in lock, every change of the error from one
+    cycle to the next under STEP_LIMIT. The advance puts the reference ahead
+    by KICK_FRACTION of a period, so the error jumps by as much above its
+    trend. The loop must then win back at least ERROR_MARGIN of the advance
+    on the trend within the run, and vint must stand VINT_MARGIN above its
+    own trend at the end."""
     edges = np.asarray(edges, dtype=float)
     _, _, cycles, errors = errors_of(corner, time, waves)
     if cycles.size != edges.size or np.any(np.abs(cycles - edges) > 0.25 * TREF):
@@ -885,12 +999,15 @@ def correction(corner, time, waves, edges):
         raise spice.SpiceError("the run ends before the last vint sample")
     vint = np.interp(middles, time, waves["vint"])
 
+    steps = np.diff(errors[TREND_START:KICK_CYCLE])
     error_trend, drift = trend(errors[TREND_START:KICK_CYCLE], errors.size - TREND_START)
     vint_trend, vint_drift = trend(vint[TREND_START:KICK_CYCLE], vint.size - TREND_START)
     errors, vint = errors[TREND_START:], vint[TREND_START:]
     deviation = errors - error_trend
     advance = KICK_FRACTION * TREF
     result = {
+        "steps": steps,
+        "step": largest_step(steps),
         "drift": drift,
         "vint_drift": vint_drift,
         "kick": deviation[KICK_CYCLE - TREND_START],
@@ -901,10 +1018,19 @@ def correction(corner, time, waves, edges):
         "vint": vint,
         "vint_trend": vint_trend,
     }
-    result["ok"] = bool(result["kick"] > 0.5 * advance
+    result["ok"] = bool(abs(result["step"]) < STEP_LIMIT
+                        and result["kick"] > 0.5 * advance
                         and result["last"] < result["kick"] - ERROR_MARGIN * advance
                         and result["vint_rise"] > VINT_MARGIN)
     return result
+
+
+def largest_step(steps):
+    """The step of the largest magnitude, with its sign."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.size == 0 or not np.all(np.isfinite(steps)):
+        raise spice.SpiceError(f"no finite steps of the error in {steps}")
+    return float(steps[np.argmax(np.abs(steps))])
 
 
 def steady_window(ref_edges):
@@ -935,6 +1061,45 @@ def lock_verdict(settled, transistor):
     return bool(settled["locked"] and transistor["count_ok"] and transistor["correction_ok"])
 
 
+def bench_figures(point, settled, result, agreed):
+    """Figures of the loop bench from the operating point POINT (band, Kp,
+    Ki), the settling run SETTLED, the transistor run RESULT and the
+    model's agreement AGREED."""
+    band, kp, ki = point
+    check = result["check"]
+    return {
+        "locked": 1 if lock_verdict(settled, result) else 0,
+        "phase_error_ps": abs(settled["static"]) * 1e12,
+        "spur_dbc": result["spur"],
+        "power_mw": result["power"],
+        "duty_pct": result["duty"],
+        "settle_locked": 1 if settled["locked"] else 0,
+        "settling_ns": (settled["settle_ns"] if np.isfinite(settled["settle_ns"])
+                        else SETTLE_STOP_NS),
+        "peak_error_ps": settled["peak_ps"],
+        "count_ok": 1 if result["count_ok"] else 0,
+        "correction_ok": 1 if result["correction_ok"] else 0,
+        "largest_step_ps": check["step"] * 1e12,
+        "drift_ps_per_cycle": check["drift"] * 1e12,
+        "vint_drift_uv_per_cycle": check["vint_drift"] * 1e6,
+        "kick_deviation_ps": check["kick"] * 1e12,
+        "last_deviation_ps": check["last"] * 1e12,
+        "vint_rise_uv": check["vint_rise"] * 1e6,
+        "ring_alone_vint_v": result["trim"][0]["vint"],
+        "ring_alone_ghz": result["trim"][0]["hertz"] * 1e-9,
+        "start_vint_v": result["start_vint"],
+        "balance_mv": result["balance"] * 1e3,
+        "start_vprop_mv": result["start_vprop"] * 1e3,
+        "vco_ghz": result["frequency"] * 1e-9,
+        "band": band,
+        "kp_ghz_v": kp,
+        "ki_ghz_v": ki,
+        "peak_error_diff_pct": agreed["peak_error_diff_pct"],
+        "settling_diff_pct": agreed["settling_diff_pct"],
+        "cycle_diff_pct": agreed["cycle_diff_pct"],
+    }
+
+
 def latched_states(corner, bias, detector):
     """Dividers and comparators, neither of which waits for the operating
     point of the ring, with the bias block's state BIAS and the detector's
@@ -943,24 +1108,40 @@ def latched_states(corner, bias, detector):
             "comparators": comparator_state(corner, 0.5 * corner.vdd)}
 
 
-def transistor_run(corner, band, vint, ki, latched, start):
+def transistor_run(corner, band, vint, kp, ki, latched, start):
     """Ten cycles of the whole loop on transistors, started in lock: vint is
-    trimmed on the ring with its loop loads, and the first two reference
-    edges meet the first two divided edges. It does not wait for the
-    settling run, so both run side by side. LATCHED is a future of
-    latched_states(), and START the blocks' state at VINT."""
+    trimmed on the ring with its loop loads, vprop starts from the pump's
+    balance, and the first two reference edges meet the first two divided
+    edges. It does not wait for the settling run, so both run side by side.
+    LATCHED is a future of latched_states(), and START the blocks' state at
+    VINT."""
     latched = latched.result()
-    vint, history, nodes = trimmed_start(corner, band, vint, ki, latched,
-                                         own_nodes(start, latched))
-    state = node_lines(".ic", nodes, "xpll.")
+    trim = trimmed_start(corner, band, vint, kp, ki, latched, own_nodes(start, latched))
+    nodes = trim["nodes"]
     divided = first_divided_edge(corner, band, nodes)
     if divided < 2 * EDGE_PS * 1e-12:
         raise spice.SpiceError(f"first divided edge at {divided * 1e9:.3f} ns is too early")
-    # the first reference period is the first divided period, the rest Tref
     second = second_divided_edge(corner, band, nodes, divided)
+
+    # vprop in lock from the probe's pulse, vint for the target there
+    time, waves = read_loop(corner, "probe2")
+    tau = filter_tau(corner)
+    balance, ahead = pulse_balance(time, waves["vprop"] - waves["vmid"], divided, tau)
+    vint = trim_vint(trim["readings"], TARGET_GHZ * 1e9 - kp * 1e9 * balance, ki)
+    vprop = ahead * np.exp(divided / tau)       # it decays until the first pulse
+    log(f"vprop - vmid in lock: {balance * 1e3:+.3f} mV over a period, "
+        f"{ahead * 1e3:+.3f} mV ahead of each pulse; start at vint {vint:.6f} V, "
+        f"vprop - vmid {vprop * 1e3:+.3f} mV")
+    nodes = trim_state(corner, 2, band, vint, latched, trim["guess"], vprop)
+    state = node_lines(".ic", nodes, "xpll.")
+
+    # the first reference period is the first divided period, the rest Tref
+    moved = first_divided_edge(corner, band, nodes, "probe3") - divided
+    divided, second = divided + moved, second + moved
     edges = reference_edges(second - TREF, CYCLES + 1, KICK_CYCLE)
     edges[0] = divided
-    log(f"first divided period {(second - divided) * 1e12:.2f} ps")
+    log(f"first divided edge {moved * 1e12:+.2f} ps from the probe's, first divided period "
+        f"{(second - divided) * 1e12:.2f} ps")
     stop_ns = (edges[-1] + 0.1 * TREF) * 1e9      # the last divided edge is within 40 ps
     name = "transistor"
     log_text = spice.run(transistor_deck(corner, name, band, state, edges, stop_ns), name,
@@ -971,10 +1152,8 @@ def transistor_run(corner, band, vint, ki, latched, start):
         raise spice.SpiceError(f"the transistor run holds {cells}, not every leaf cell")
 
     time, waves = read_loop(corner, name)
-    ref_edges, fb_edges, _, errors = errors_of(corner, time, waves)
-    counts = vco_counts(corner, time, waves, fb_edges)
-    check = correction(corner, time, waves, edges)
-    steady = steady_figures(corner, time, waves, ref_edges)
+    result = transistor_figures(corner, time, waves, edges)
+    check = result["check"]
     cycles = np.arange(TREND_START, CYCLES + 1)
     np.savetxt(corner.directory / "transistor_cycles.csv",
                np.column_stack([cycles, check["errors"] * 1e12, check["error_trend"] * 1e12,
@@ -982,25 +1161,38 @@ def transistor_run(corner, band, vint, ki, latched, start):
                                 np.append(check["vint_trend"], np.nan) * 1e6]),
                header="cycle error_ps error_trend_ps vint_half_cycle_later_uv vint_trend_uv",
                fmt="%.6g")
-    log(f"transistor run: counts {counts.tolist()}, errors "
-        f"{np.round(errors * 1e12, 2).tolist()} ps, {steady['frequency'] * 1e-9:.5f} GHz")
-    log(f"transistor run: drift {check['drift'] * 1e12:+.3f} ps and "
-        f"{check['vint_drift'] * 1e6:+.2f} uV a cycle before the advance; on the trend the "
-        f"error jumps {check['kick'] * 1e12:.2f} ps and ends at {check['last'] * 1e12:.2f} ps, "
-        f"vint ends {check['vint_rise'] * 1e6:+.2f} uV")
-    return {"count_ok": counts_right(counts), "correction_ok": check["ok"], **steady,
-            "check": check, "start_vint": vint, "trim": history[-1]}
+    log(f"transistor run: counts {result['counts'].tolist()}, errors "
+        f"{np.round(result['errors'] * 1e12, 2).tolist()} ps, "
+        f"{result['frequency'] * 1e-9:.5f} GHz")
+    log(f"transistor run: steps {np.round(check['steps'] * 1e12, 3).tolist()} ps, drift "
+        f"{check['drift'] * 1e12:+.3f} ps and {check['vint_drift'] * 1e6:+.2f} uV a cycle "
+        f"before the advance; on the trend the error jumps {check['kick'] * 1e12:.2f} ps and "
+        f"ends at {check['last'] * 1e12:.2f} ps, vint ends {check['vint_rise'] * 1e6:+.2f} uV")
+    return {**result, "start_vint": vint, "start_vprop": vprop, "balance": balance,
+            "trim": trim["readings"]}
+
+
+def transistor_figures(corner, time, waves, edges):
+    """Count, correction and steady figures of the ten-cycle run driven by
+    the reference edges EDGES."""
+    ref_edges, fb_edges, _, errors = errors_of(corner, time, waves)
+    counts = vco_counts(corner, time, waves, fb_edges)
+    check = correction(corner, time, waves, edges)
+    return {"counts": counts, "errors": errors, "count_ok": counts_right(counts),
+            "correction_ok": check["ok"], "check": check,
+            **steady_figures(corner, time, waves, ref_edges)}
 
 
 # ---------------------------------------------------------------------------
 # Whole transistor run from the phase step (a make target, not in CI)
 # ---------------------------------------------------------------------------
-def whole_run(corner, band, f_mid, ki):
+def whole_run(corner, band, f_mid, kp, ki):
     vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
     bias = bias_state(corner)
     latched = latched_states(corner, bias, detector_state(corner))
     start = block_state(corner, "state", band, vint, bias)
-    _, _, nodes = trimmed_start(corner, band, vint, ki, latched, own_nodes(start, latched))
+    nodes = trimmed_start(corner, band, vint, kp, ki, latched,
+                          own_nodes(start, latched))["nodes"]
     state = node_lines(".ic", nodes, "xpll.")
     divided = first_divided_edge(corner, band, nodes)
     first = divided - STEP_FRACTION * TREF
@@ -1011,13 +1203,25 @@ def whole_run(corner, band, f_mid, ki):
     spice.run(transistor_deck(corner, name, band, state, edges, WHOLE_STOP_NS,
                               checkpoint_ns=WHOLE_WRITE_NS), name, corner.directory / name)
     time, waves = read_loop(corner, name)
-    _, _, cycles, errors = errors_of(corner, time, waves)
-    locked = measure.settled(errors, SETTLED_CYCLES, TOLERANCE)
+    figures = whole_figures(corner, time, waves, edges)
     np.savetxt(corner.directory / "whole_transient.csv",
-               np.column_stack([cycles * 1e9, errors * 1e12]),
+               np.column_stack([figures.pop("cycles") * 1e9, figures.pop("errors") * 1e12]),
                header="time_ns phase_error_ps", fmt="%.6g")
-    spice.emit("whole_locked", 1 if locked else 0)
-    spice.emit("whole_phase_error_ps", abs(measure.static_phase_error(errors)) * 1e12)
+    for name, value in figures.items():
+        spice.emit(name, value)
+
+
+def whole_figures(corner, time, waves, driven):
+    """Lock and static error of the whole run driven by DRIVEN, with its
+    per-cycle record."""
+    _, _, cycles, errors = errors_of(corner, time, waves)
+    require_cover(cycles, driven, time[-1])
+    return {
+        "whole_locked": 1 if measure.settled(errors, SETTLED_CYCLES, TOLERANCE) else 0,
+        "whole_phase_error_ps": abs(measure.static_phase_error(errors)) * 1e12,
+        "cycles": cycles,
+        "errors": errors,
+    }
 
 
 # ---------------------------------------------------------------------------
@@ -1035,7 +1239,7 @@ def main():
 
     if arguments.whole:
         band, f_mid, kp, ki = operating_point(corner)
-        whole_run(corner, band, f_mid, ki)
+        whole_run(corner, band, f_mid, kp, ki)
     else:
         # Two ngspice runs at a time: the latched states beside the band
         # runs, then the settling run beside the transistor side.
@@ -1051,41 +1255,16 @@ def main():
             # 5 mV of this vint, while the same blocks with the ring did.
             start = {**block_state(corner, "state", band, vint, bias), **detector}
             settling = pool.submit(settling_run, corner, f_mid, kp, ki, vint, start)
-            transistor = pool.submit(transistor_run, corner, band, vint, ki, latched, start)
+            transistor = pool.submit(transistor_run, corner, band, vint, kp, ki, latched,
+                                     start)
             settled, result = settling.result(), transistor.result()
-        check = result["check"]
         time, waves = read_loop(corner, "transistor")
         _, _, transistor_edges, transistor_errors = errors_of(corner, time, waves)
         agreed = loop_agreement.figures(corner, f_mid * 1e9, kp * 1e9, ki * 1e9,
                                         transistor_edges, transistor_errors)
 
-        emit = spice.emit
-        emit("locked", 1 if lock_verdict(settled, result) else 0)
-        emit("phase_error_ps", abs(settled["static"]) * 1e12)
-        emit("spur_dbc", result["spur"])
-        emit("power_mw", result["power"])
-        emit("duty_pct", result["duty"])
-        emit("settle_locked", 1 if settled["locked"] else 0)
-        emit("settling_ns", settled["settle_ns"] if np.isfinite(settled["settle_ns"])
-             else SETTLE_STOP_NS)
-        emit("peak_error_ps", settled["peak_ps"])
-        emit("count_ok", 1 if result["count_ok"] else 0)
-        emit("correction_ok", 1 if result["correction_ok"] else 0)
-        emit("drift_ps_per_cycle", check["drift"] * 1e12)
-        emit("vint_drift_uv_per_cycle", check["vint_drift"] * 1e6)
-        emit("kick_deviation_ps", check["kick"] * 1e12)
-        emit("last_deviation_ps", check["last"] * 1e12)
-        emit("vint_rise_uv", check["vint_rise"] * 1e6)
-        emit("ring_alone_vint_v", result["trim"][0])
-        emit("ring_alone_ghz", result["trim"][1] * 1e-9)
-        emit("start_vint_v", result["start_vint"])
-        emit("vco_ghz", result["frequency"] * 1e-9)
-        emit("band", band)
-        emit("kp_ghz_v", kp)
-        emit("ki_ghz_v", ki)
-        emit("peak_error_diff_pct", agreed["peak_error_diff_pct"])
-        emit("settling_diff_pct", agreed["settling_diff_pct"])
-        emit("cycle_diff_pct", agreed["cycle_diff_pct"])
+        for name, value in bench_figures((band, kp, ki), settled, result, agreed).items():
+            spice.emit(name, value)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")

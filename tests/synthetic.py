@@ -49,7 +49,7 @@ def write_wrdata(path, time, *signals):
 
 
 def loop_record(edges, ratio=16, offset=0.0, proportional=0.1, integral=0.01,
-                integral_sign=1.0, vint_per_second=0.4e6, step=1 * PS):
+                integral_sign=1.0, vint_per_second=0.4e6, step=1 * PS, drift=0.0):
     """Waveforms of a discrete loop driven by the reference EDGES, with the
     first divided edge on the first reference edge.
 
@@ -57,7 +57,10 @@ def loop_record(edges, ratio=16, offset=0.0, proportional=0.1, integral=0.01,
     ring), by PROPORTIONAL of the last error and by INTEGRAL of the summed
     errors. vint follows the summed errors by VINT_PER_SECOND, and
     INTEGRAL_SIGN of -1 turns both round, as a reversed integral pump would.
-    Returns (time, waves, fb edges, vint after each edge's pulse)."""
+    DRIFT (one value, or one for each divided period) lengthens the periods
+    after the loop has answered, so the error steps by exactly as much more
+    each cycle. Returns (time, waves, fb edges, vint after each edge's
+    pulse)."""
     edges = np.asarray(edges, dtype=float)
     period = np.median(np.diff(edges))
     fb, summed, levels = [edges[0]], 0.0, []
@@ -68,6 +71,7 @@ def loop_record(edges, ratio=16, offset=0.0, proportional=0.1, integral=0.01,
         fb.append(fb[k] + period * (1 - offset) - proportional * error
                   - integral_sign * integral * summed)
     fb = np.array(fb)
+    fb[1:] += np.cumsum(np.broadcast_to(np.asarray(drift, dtype=float), edges.shape))
 
     time = np.arange(0.0, edges[-1] + 0.3 * period, step)
     vco_rises = np.concatenate([start + (stop - start) * np.arange(ratio) / ratio

@@ -271,6 +271,91 @@ def test_correction_garbled_raises(case):
         loop.correction(corner_at("."), time, waves, edges)
 
 
+@pytest.mark.parametrize("drift", [0.1 * PS, -0.1 * PS])
+def test_correction_passes_a_loop_drifting_under_the_step_limit(drift):
+    time, waves, _, _ = loop_record(kicked_edges(), drift=drift)
+    check = loop.correction(corner_at("."), time, waves, kicked_edges())
+    assert check["steps"] / PS == pytest.approx([drift / PS] * 3, abs=1e-3)
+    assert check["step"] / PS == pytest.approx(drift / PS, abs=1e-3)
+    assert check["drift"] / PS == pytest.approx(drift / PS, abs=1e-3)
+    assert check["ok"]
+
+
+def assert_corrects(check):
+    """The advance is answered, so only the steps before it can fail."""
+    assert check["kick"] > 0.5 * ADVANCE
+    assert check["last"] < check["kick"] - loop.ERROR_MARGIN * ADVANCE
+    assert check["vint_rise"] > loop.VINT_MARGIN
+
+
+@pytest.mark.parametrize("drift", [0.3 * PS, -0.3 * PS])
+def test_correction_fails_a_loop_drifting_over_the_step_limit(drift):
+    time, waves, _, _ = loop_record(kicked_edges(), drift=drift)
+    check = loop.correction(corner_at("."), time, waves, kicked_edges())
+    assert check["step"] / PS == pytest.approx(drift / PS, abs=1e-3)
+    assert_corrects(check)
+    assert not check["ok"]
+
+
+@pytest.mark.parametrize("steps, largest", [
+    ([0.05, 0.05, 0.25], 0.25),
+    ([0.25, 0.05, 0.05], 0.25),
+    ([0.05, -0.25, 0.05], -0.25),
+])
+def test_correction_fails_one_step_over_the_limit(steps, largest):
+    """Every pre-advance step counts, not the slope through them: these
+    records drift about 0.1 ps a cycle on their trend."""
+    drift = np.full(loop.CYCLES + 1, 0.1 * PS)
+    drift[loop.TREND_START:loop.KICK_CYCLE - 1] = np.array(steps) * PS
+    time, waves, _, _ = loop_record(kicked_edges(), drift=drift)
+    check = loop.correction(corner_at("."), time, waves, kicked_edges())
+    assert check["steps"] / PS == pytest.approx(steps, abs=1e-3)
+    assert check["step"] / PS == pytest.approx(largest, abs=1e-3)
+    assert abs(check["drift"]) < loop.STEP_LIMIT
+    assert_corrects(check)
+    assert not check["ok"]
+
+
+def test_correction_passes_steps_of_either_sign_under_the_limit():
+    drift = np.zeros(loop.CYCLES + 1)
+    drift[loop.TREND_START:loop.KICK_CYCLE - 1] = np.array([0.15, -0.15, 0.15]) * PS
+    time, waves, _, _ = loop_record(kicked_edges(), drift=drift)
+    check = loop.correction(corner_at("."), time, waves, kicked_edges())
+    assert check["step"] / PS == pytest.approx(0.15, abs=1e-3)
+    assert check["ok"]
+
+
+@pytest.mark.parametrize("steps, largest", [
+    ([0.1, -0.25, 0.05], -0.25),
+    ([0.05, -0.25, 0.1], -0.25),
+    ([0.3, -0.1], 0.3),
+    ([-0.1, 0.3], 0.3),
+])
+def test_largest_step_keeps_its_sign(steps, largest):
+    assert loop.largest_step(np.array(steps) * PS) / PS == pytest.approx(largest)
+
+
+@pytest.mark.parametrize("steps", [[], [0.1, NAN]])
+def test_largest_step_of_no_steps_raises(steps):
+    with pytest.raises(GARBLED):
+        loop.largest_step(steps)
+
+
+@pytest.mark.parametrize("share", [0.003, -0.01])
+def test_correction_needs_the_whole_advance(share):
+    """A reference that moves by a third of the advance, or the other way,
+    is not the advance, even where the loop answers what it saw."""
+    edges = loop.reference_edges(FIRST, loop.CYCLES + 1)
+    edges[loop.KICK_CYCLE:] -= share * loop.TREF
+    time, waves, _, _ = loop_record(edges, vint_per_second=1.2e6)
+    check = loop.correction(corner_at("."), time, waves, edges)
+    assert check["kick"] / PS == pytest.approx(share * loop.TREF / PS, abs=0.05)
+    if share > 0:
+        assert check["last"] < check["kick"] - loop.ERROR_MARGIN * ADVANCE
+        assert check["vint_rise"] > loop.VINT_MARGIN
+    assert not check["ok"]
+
+
 def test_trend_extends_a_straight_line():
     line, slope = loop.trend([1.0, 3.0, 5.0, 7.0], 6)
     assert slope == pytest.approx(2.0)
@@ -329,6 +414,14 @@ def test_steady_figures_stay_clear_of_the_advance():
     assert later > -50
 
 
+def test_steady_power_of_a_reversed_supply_current_raises():
+    edges = kicked_edges()
+    time, waves, _, _ = loop_record(edges)
+    waves["current"] = -waves["current"]
+    with pytest.raises(GARBLED):
+        loop.steady_figures(corner_at("."), time, waves, edges)
+
+
 @pytest.mark.parametrize("settled", [True, False])
 @pytest.mark.parametrize("count_ok", [True, False])
 @pytest.mark.parametrize("correction_ok", [True, False])
@@ -336,6 +429,175 @@ def test_lock_needs_both_runs(settled, count_ok, correction_ok):
     verdict = loop.lock_verdict({"locked": settled},
                                 {"count_ok": count_ok, "correction_ok": correction_ok})
     assert verdict is (settled and count_ok and correction_ok)
+
+
+# ---------------------------------------------------------------------------
+# Figures that the bench emits
+# ---------------------------------------------------------------------------
+
+def settled_result(locked=True, static=-1.96 * PS, settle_ns=429.8):
+    return {"locked": locked, "static": static, "settle_ns": settle_ns, "peak_ps": 319.6}
+
+
+def transistor_result(count_ok=True, correction_ok=True, step=0.033 * PS):
+    check = {"step": step, "drift": 0.032 * PS, "vint_drift": 3.2e-6, "kick": 31.98 * PS,
+             "last": 20.77 * PS, "vint_rise": 65.3e-6}
+    return {"count_ok": count_ok, "correction_ok": correction_ok, "check": check,
+            "spur": -75.7, "power": 0.812, "duty": 48.8, "frequency": 4.99998e9,
+            "trim": [{"vint": 0.341281, "hertz": 5.00808e9}, {"vint": 0.339787,
+                                                              "hertz": 4.99916e9}],
+            "start_vint": 0.3398, "start_vprop": 0.53e-3, "balance": 0.653e-3}
+
+
+AGREED = {"peak_error_diff_pct": 1.66, "settling_diff_pct": 0.0, "cycle_diff_pct": 1.57}
+
+
+@pytest.mark.parametrize("settled", [True, False])
+@pytest.mark.parametrize("count_ok", [True, False])
+@pytest.mark.parametrize("correction_ok", [True, False])
+def test_bench_locked_needs_both_runs(settled, count_ok, correction_ok):
+    figures = loop.bench_figures((10, 0.883, 5.691), settled_result(locked=settled),
+                                 transistor_result(count_ok, correction_ok), AGREED)
+    assert figures["locked"] == (1 if settled and count_ok and correction_ok else 0)
+    assert figures["settle_locked"] == (1 if settled else 0)
+    assert figures["count_ok"] == (1 if count_ok else 0)
+    assert figures["correction_ok"] == (1 if correction_ok else 0)
+
+
+@pytest.mark.parametrize("static, magnitude", [(-1.96 * PS, 1.96), (0.38 * PS, 0.38)])
+def test_bench_phase_error_is_a_magnitude(static, magnitude):
+    figures = loop.bench_figures((10, 0.883, 5.691), settled_result(static=static),
+                                 transistor_result(), AGREED)
+    assert figures["phase_error_ps"] == pytest.approx(magnitude)
+
+
+def test_bench_figures_carry_each_run_and_sign():
+    figures = loop.bench_figures((10, 0.883, 5.691), settled_result(settle_ns=NAN),
+                                 transistor_result(step=-0.25 * PS), AGREED)
+    assert figures["settling_ns"] == loop.SETTLE_STOP_NS
+    assert figures["largest_step_ps"] == pytest.approx(-0.25)
+    assert figures["ring_alone_vint_v"] == 0.341281
+    assert figures["ring_alone_ghz"] == pytest.approx(5.00808)
+    assert figures["balance_mv"] == pytest.approx(0.653)
+    assert figures["start_vprop_mv"] == pytest.approx(0.53)
+    assert figures["power_mw"] == 0.812
+    assert figures["spur_dbc"] == -75.7
+    assert figures["duty_pct"] == 48.8
+    assert (figures["band"], figures["kp_ghz_v"], figures["ki_ghz_v"]) == (10, 0.883, 5.691)
+    assert figures["cycle_diff_pct"] == 1.57
+    assert all(np.isfinite(value) for value in figures.values())
+
+
+def test_bench_figures_of_a_missing_run_raise():
+    result = transistor_result()
+    del result["check"]
+    with pytest.raises(GARBLED):
+        loop.bench_figures((10, 0.883, 5.691), settled_result(), result, AGREED)
+    with pytest.raises(GARBLED):
+        loop.bench_figures((10, 0.883, 5.691), settled_result(), transistor_result(), {})
+
+
+# ---------------------------------------------------------------------------
+# Paired cycles of the settling and whole runs
+# ---------------------------------------------------------------------------
+
+def step_waves(driven, errors, stop, fb_until=None, step=5 * PS):
+    """Reference on DRIVEN, divided edges ERRORS later, ending at FB_UNTIL."""
+    time = np.arange(0.0, stop, step)
+    fb = driven + errors
+    if fb_until is not None:
+        fb = fb[fb < fb_until]
+    waves = {"ref": pulses(time, driven, driven + loop.TREF / 2),
+             "fb": pulses(time, fb, fb + 0.875 * loop.TREF),
+             "vint": np.full(time.size, 0.3417), "vprop": np.full(time.size, 0.3322),
+             "vmid": np.full(time.size, 0.3328)}
+    return time, waves
+
+
+def settling_errors(driven, final=-1.96 * PS):
+    k = np.arange(driven.size)
+    return final + 320 * PS * np.exp(-k / 15) * np.cos(2 * np.pi * k / 40)
+
+
+@pytest.mark.parametrize("final", [-1.96 * PS, 0.38 * PS])
+def test_settling_figures_of_a_whole_record(final):
+    driven = loop.settling_edges()
+    time, waves = step_waves(driven, settling_errors(driven, final), loop.SETTLE_STOP_NS * NS)
+    figures = loop.settling_figures(corner_at("."), time, waves, driven)
+    assert figures["cycles"].size == driven.size - 1
+    assert figures["locked"]
+    assert figures["static"] / PS == pytest.approx(final / PS, abs=0.05)
+    assert figures["peak_ps"] == pytest.approx(320 + final / PS, abs=0.1)
+    assert figures["vprop"] == pytest.approx(0.3322 - 0.3328)
+
+
+def test_settling_peak_is_a_magnitude():
+    driven = loop.settling_edges()
+    errors = settling_errors(driven)
+    errors[30] = -400 * PS
+    time, waves = step_waves(driven, errors, loop.SETTLE_STOP_NS * NS)
+    assert loop.settling_figures(corner_at("."), time, waves, driven)["peak_ps"] == \
+        pytest.approx(400, abs=0.1)
+
+
+def test_settling_record_whose_divided_clock_dies_raises():
+    """A divided clock that stops at 300 ns of 560 left 94 of 176 edges
+    paired, which read as locked with 0.00 ps."""
+    driven = loop.settling_edges()
+    errors = np.zeros(driven.size)
+    time, waves = step_waves(driven, errors, loop.SETTLE_STOP_NS * NS, fb_until=300 * NS)
+    _, _, cycles, dead = loop.errors_of(corner_at("."), time, waves)
+    assert measure.settled(dead) and cycles.size == 94
+    with pytest.raises(GARBLED):
+        loop.settling_figures(corner_at("."), time, waves, driven)
+
+
+def test_settling_run_refuses_a_dead_divided_clock(tmp_path, monkeypatch):
+    driven = loop.settling_edges()
+    records = {
+        "whole": step_waves(driven, settling_errors(driven), loop.SETTLE_STOP_NS * NS),
+        "dead": step_waves(driven, settling_errors(driven), loop.SETTLE_STOP_NS * NS,
+                           fb_until=300 * NS)}
+    (tmp_path / "build" / "model").mkdir(parents=True)
+    (tmp_path / "build" / "model" / "ring.osdi").write_text("")
+    monkeypatch.setattr(loop.spice, "project_root", lambda: tmp_path)
+    monkeypatch.setattr(loop.spice, "run", lambda deck, name, directory, extra_osdi=(): "")
+    for label in records:
+        monkeypatch.setattr(loop, "read_loop", lambda corner, name: records[label])
+        if label == "dead":
+            with pytest.raises(GARBLED):
+                loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {})
+        else:
+            result = loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {})
+            assert result["locked"]
+            assert (tmp_path / "lock_transient.csv").exists()
+
+
+@pytest.mark.parametrize("until", [None, 300 * NS, 2 * NS])
+def test_whole_figures_need_every_driven_edge(until):
+    driven = loop.reference_edges(1.3 * NS - 0.1 * loop.TREF, 156)
+    errors = settling_errors(driven, final=-3.26 * PS)
+    time, waves = step_waves(driven, errors, loop.WHOLE_STOP_NS * NS, fb_until=until)
+    if until is not None:
+        with pytest.raises(GARBLED):
+            loop.whole_figures(corner_at("."), time, waves, driven)
+        return
+    figures = loop.whole_figures(corner_at("."), time, waves, driven)
+    assert figures["whole_locked"] == 1
+    assert figures["whole_phase_error_ps"] == pytest.approx(3.26, abs=0.05)
+
+
+def test_require_cover_checks_every_due_edge():
+    driven = loop.reference_edges(1 * NS, 10)
+    end = driven[-1] + 0.6 * loop.TREF
+    loop.require_cover(driven + 2 * PS, driven, end)
+    loop.require_cover((driven + 2 * PS)[:-1], driven, driven[-1] + 0.4 * loop.TREF)
+    for cycles in ((driven + 2 * PS)[1:], (driven + 2 * PS)[:-1],
+                   np.delete(driven, 4), driven + 0.3 * loop.TREF, np.array([])):
+        with pytest.raises(GARBLED):
+            loop.require_cover(cycles, driven, end)
+    with pytest.raises(GARBLED):
+        loop.require_cover(driven, driven, driven[0])
 
 
 # ---------------------------------------------------------------------------
@@ -365,16 +627,142 @@ def test_nearest_band_asks_for_both_neighbours(measured, band, missing):
     assert loop.nearest_band(measured) == (band, missing)
 
 
-def test_next_vint_steps_along_ki_then_by_secant():
-    ki = 7.0
-    first = loop.next_vint([(0.350, 5.0043e9)], ki)
-    assert (first - 0.350) / 1e-6 == pytest.approx(-614.3, abs=0.1)
-    secant = loop.next_vint([(0.350, 5.0043e9), (0.3494, 5.0006e9)], ki)
-    assert (secant - 0.3494) / 1e-6 == pytest.approx(-97.30, abs=0.05)
-    steep = loop.next_vint([(0.350, 5.0043e9), (0.34999, 4.9e9)], ki)
-    assert steep == pytest.approx(0.34999 + 0.1e9 / 7e9, abs=1e-9)
-    below = loop.next_vint([(0.350, 4.9957e9)], ki)
-    assert below > 0.350
+def test_trim_levels_place_the_second_below_the_plan():
+    first, second = loop.trim_levels(0.3413, 5.7)
+    assert first == 0.3413
+    assert (first - second) / 1e-3 == pytest.approx(loop.TRIM_SHIFT * 5.0 / 5.7 * 1e3)
+
+
+def reading(vint, referred):
+    return {"vint": vint, "hertz": referred, "offset": 0.0, "referred": referred}
+
+
+def test_trim_vint_lies_on_the_line_through_both_readings():
+    """Readings at 0.3413 and 0.3398 V, 5.98 GHz/V apart; the band sweep's
+    Ki of 5.69 GHz/V alone would miss by 5 %."""
+    readings = [reading(0.3413, 5.00821e9), reading(0.3398, 5.00821e9 - 5.98e9 * 1.5e-3)]
+    vint = loop.trim_vint(readings, 4.999425e9, 5.69)
+    assert (vint - 0.3398) / 1e-6 == pytest.approx((4.999425e9 - readings[1]["referred"])
+                                                   / 5.98e9 * 1e6, abs=1e-3)
+    assert loop.trim_vint(readings[::-1], 4.999425e9, 5.69) == pytest.approx(vint, abs=1e-12)
+    above = loop.trim_vint(readings, 5.01e9, 5.69)
+    assert above > readings[0]["vint"]
+
+
+@pytest.mark.parametrize("slope", [-5.98e9, 2.0e9, 12.0e9])
+def test_trim_vint_refuses_a_slope_far_from_ki(slope):
+    readings = [reading(0.3413, 5.008e9), reading(0.3398, 5.008e9 - slope * 1.5e-3)]
+    with pytest.raises(GARBLED):
+        loop.trim_vint(readings, 5.0e9, 5.69)
+
+
+@pytest.mark.parametrize("readings", [
+    [reading(0.3413, 5.008e9), reading(0.3413, 4.999e9)],
+    [reading(0.3413, 5.008e9), reading(0.3398, NAN)],
+])
+def test_trim_vint_of_garbled_readings_raises(readings):
+    with pytest.raises(GARBLED):
+        loop.trim_vint(readings, 5.0e9, 5.69)
+
+
+def ring_wave(hertz, offset_slope, stop=12 * NS):
+    period = 1 / hertz
+    time = np.arange(0.0, stop, 1 * PS)
+    vco, rises = clock(time, period, 0.05 * NS, edge=5 * PS)
+    return time, vco, offset_slope * time, rises
+
+
+def test_ring_reading_counts_whole_periods_from_the_start():
+    time, vco, offset, rises = ring_wave(5.0082e9, -0.03)
+    hertz, mean = loop.ring_reading(time, vco, offset, VDD / 2, 5 * NS, 8, 6.9 * NS)
+    first = rises[rises >= 5 * NS][0]
+    assert hertz / 1e9 == pytest.approx(5.0082, abs=2e-5)
+    assert mean == pytest.approx(-0.03 * (first + 4 / 5.0082e9), rel=1e-6)
+    _, later = loop.ring_reading(time, vco, offset, VDD / 2, 7.9 * NS, 16, 11.4 * NS)
+    assert later < mean
+
+
+def test_ring_reading_that_runs_past_its_end_raises():
+    time, vco, offset, _ = ring_wave(5.0e9, 0.0)
+    with pytest.raises(GARBLED):
+        loop.ring_reading(time, vco, offset, VDD / 2, 5 * NS, 16, 6.9 * NS)
+    time, vco, offset, _ = ring_wave(5.0e9, 0.0, stop=6 * NS)
+    with pytest.raises(GARBLED):
+        loop.ring_reading(time, vco, offset, VDD / 2, 5 * NS, 8, 6.9 * NS)
+    time, vco, offset, _ = ring_wave(5.0e9, 0.0)
+    offset[5500] = NAN
+    with pytest.raises(GARBLED):
+        loop.ring_reading(time, vco, offset, VDD / 2, 5 * NS, 8, 6.9 * NS)
+
+
+# ---------------------------------------------------------------------------
+# vprop in lock from one pump pulse
+# ---------------------------------------------------------------------------
+
+TAU = 6.4 * NS
+
+
+def filter_record(jump, edges, start=0.0, width=10 * PS, stop=None, step=1 * PS):
+    """vprop - vmid of the RC filter with a square pump pulse of WIDTH after
+    each of EDGES, each carrying JUMP volts of charge, from START at zero."""
+    stop = edges[-1] + 3.2 * NS if stop is None else stop
+    time = np.arange(0.0, stop, step)
+    drive = np.zeros(time.size)
+    samples = int(round(width / step))
+    for edge in edges:
+        first = int(round(edge / step))
+        drive[first:first + samples] = jump / (samples * step)
+    offset = np.empty(time.size)
+    offset[0] = start
+    decay = np.exp(-step / TAU)
+    for k in range(1, time.size):
+        offset[k] = offset[k - 1] * decay + drive[k - 1] * TAU * (1 - decay)
+    return time, offset
+
+
+@pytest.mark.parametrize("jump", [0.33e-3, -0.13e-3])
+def test_pulse_balance_of_one_pulse(jump):
+    edge = 0.32 * NS
+    time, offset = filter_record(jump, [edge], start=-0.18e-3)
+    balance, ahead = loop.pulse_balance(time, offset, edge, TAU)
+    assert balance == pytest.approx(jump * TAU / loop.TREF, rel=2e-3)
+    assert ahead == pytest.approx(jump / np.expm1(loop.TREF / TAU), rel=2e-3)
+
+
+@pytest.mark.parametrize("jump", [0.33e-3, -0.13e-3])
+def test_pulse_balance_is_the_lock_of_a_pulse_train(jump):
+    """Forty pulses a reference period apart settle the filter where one
+    pulse's balance puts it."""
+    edges = 0.32 * NS + loop.TREF * np.arange(40)
+    time, offset = filter_record(jump, edges)
+    last = (time >= edges[-2]) & (time < edges[-1])
+    balance, ahead = loop.pulse_balance(time, offset, edges[0], TAU)
+    assert np.mean(offset[last]) == pytest.approx(balance, rel=2e-3)
+    assert np.interp(edges[-1] - 1 * PS, time, offset) == pytest.approx(ahead, rel=2e-3)
+
+
+def test_pulse_balance_of_a_garbled_record_raises():
+    edge = 0.32 * NS
+    time, offset = filter_record(0.33e-3, [edge])
+    with pytest.raises(GARBLED):
+        loop.pulse_balance(time, offset, 0.05 * NS, TAU)
+    with pytest.raises(GARBLED):
+        loop.pulse_balance(time[time < edge + 0.2 * NS], offset[time < edge + 0.2 * NS],
+                           edge, TAU)
+    with pytest.raises(GARBLED):
+        loop.pulse_balance(time, offset, edge, 0.0)
+    with pytest.raises(GARBLED):
+        loop.pulse_balance(time, offset, NAN, TAU)
+    offset[400] = NAN
+    with pytest.raises(GARBLED):
+        loop.pulse_balance(time, offset, edge, TAU)
+
+
+def test_filter_tau_follows_the_corner():
+    corner = corner_at(".")
+    assert loop.filter_tau(corner) == pytest.approx(12e3 * 0.37e-12)
+    slow = spice.Corner(**{**corner.__dict__, "res_scale": 1.2, "cap_scale": 1.2})
+    assert loop.filter_tau(slow) == pytest.approx(1.44 * 12e3 * 0.37e-12)
 
 
 def test_trim_nodes_keep_the_trim_deck_blocks():
