@@ -51,15 +51,15 @@ TOLERANCE       = 2e-12
 ERROR_MARGIN    = 0.1           # share of the advance the error must win back on its trend
 STEP_LIMIT      = 0.2e-12       # s, largest change of the error a cycle before the advance
 VINT_MARGIN     = 20e-6         # V that vint must rise above its trend
-TRIM_START_NS   = 5.0           # vmid has recovered from the ring's start by then
-TRIM_STEP_NS    = 6.45          # vint steps to its second level
+TRIM_START_NS   = 2.0           # the ring has left its start by then
+TRIM_STEP_NS    = 3.45          # vint steps to its second level
 TRIM_SETTLE_NS  = 1.0           # the ring follows the step by then
-TRIM_STOP_NS    = 10.1
-TRIM_PERIODS    = (6, 12)       # ring periods read at each level
+TRIM_STOP_NS    = 7.9
+TRIM_PERIODS    = (6, 16)       # ring periods read at each level
 TRIM_SHIFT      = 0.0017        # share of the target that the ring alone has run fast at the plan's vint
 PROP_FILTER_R   = 12e3          # cp_prop's Rf, ohm
 PROP_FILTER_C   = 0.37e-12      # cp_prop's Cf, F
-PULSE_LEAD      = 0.1e-9        # vprop read this far ahead of a pump pulse
+PULSE_LEAD      = 0.05e-9       # vprop read this far ahead of a pump pulse
 PULSE_TAIL      = 0.3e-9        # and this far after it
 BIAS_RAMP_NS    = 20
 BIAS_STOP_NS    = 400
@@ -528,6 +528,16 @@ def first_divided_edge(corner, band, nodes, name="probe"):
     return edges[0]
 
 
+def pulse_probe(corner, band, nodes, first):
+    """Record of the whole loop from NODES with one reference edge on its
+    first divided edge FIRST, until that edge's pump pulse has ended."""
+    name = "pulse"
+    stop_ns = (first + PULSE_TAIL) * 1e9 + 0.05
+    spice.run(transistor_deck(corner, name, band, node_lines(".ic", nodes, "xpll."), [first],
+                              stop_ns), name, corner.directory / name)
+    return read_loop(corner, name)
+
+
 def second_divided_edge(corner, band, nodes, first):
     """Time of the second rising divided edge, with one reference edge on
     the FIRST. The counter leaves its held state with a delay of its own, so
@@ -547,25 +557,22 @@ def second_divided_edge(corner, band, nodes, first):
 # sweep predicts, because div2, the output buffer and the wires load it. That
 # is nearly 3 ps of drift a reference cycle, so vint is trimmed on the ring
 # with exactly the loop's loads before the whole run. vint is held against
-# vmid, as Cint holds it in the loop: vmid rises by nearly 1 mV as the ring
-# starts and takes 5 ns to recover, and a vint held against ground would
-# read that recovery as a slow drift of the ring. Even held against vmid the
-# ring runs about 1 MHz slow while vmid is up, which the loop, where vmid
-# stays within 30 uV, does not see, so the first reading opens at 5 ns.
+# vmid, as Cint holds it in the loop.
 #
 # Both detector inputs take the divided clock, so that the proportional
 # pump sees reset pulses and vprop moves as it does in lock. vprop drifts by
 # about 0.1 mV over a reading, so each reading is referred to vprop = vmid
-# through Kp. The integral pump would only drive the held vint, and it moved
-# the ring by under 1 kHz, so it is left out.
+# through Kp. Referred so, the ring read steady within 40 kHz from 1 ns on at
+# tt and ss, vmid within 30 uV. The integral pump would only drive the held
+# vint, and it moved the ring by under 1 kHz, so it is left out.
 #
 # One run reads the ring at two levels of vint, and the vint for the target
 # lies on the line through both. A single step along the band sweep's Ki
 # missed by 0.3 MHz at ss, because the ring with its loads rises 5 % faster
 # with vint there. The second level is placed where the trim has landed at
-# every corner, so it sets the result and the first is read over six ring
-# periods only. The ring follows the step of vint within 1 ns. Referred to
-# vmid, twelve periods read within 10 kHz (one standard deviation at ss).
+# every corner, so it sets the result, and it is read over one divided
+# period; the first is read over six ring periods only. The ring follows the
+# step of vint within 1 ns.
 TRIM_BLOCKS = """\
 Xbias    vdd 0 wide nbias pbias nref vmid vth_high vth_low                      bias
 Xpfd     vdd 0 fb fb up upb dn dnb                                              pfd
@@ -1117,18 +1124,14 @@ def transistor_run(corner, band, vint, kp, ki, latched, start):
     VINT."""
     latched = latched.result()
     trim = trimmed_start(corner, band, vint, kp, ki, latched, own_nodes(start, latched))
-    nodes = trim["nodes"]
-    divided = first_divided_edge(corner, band, nodes)
-    if divided < 2 * EDGE_PS * 1e-12:
-        raise spice.SpiceError(f"first divided edge at {divided * 1e9:.3f} ns is too early")
-    second = second_divided_edge(corner, band, nodes, divided)
 
-    # vprop in lock from the probe's pulse, vint for the target there
-    time, waves = read_loop(corner, "probe2")
+    # vprop in lock from one pulse, vint for the target there
     tau = filter_tau(corner)
-    balance, ahead = pulse_balance(time, waves["vprop"] - waves["vmid"], divided, tau)
+    early = first_divided_edge(corner, band, trim["nodes"], "probe0")
+    time, waves = pulse_probe(corner, band, trim["nodes"], early)
+    balance, ahead = pulse_balance(time, waves["vprop"] - waves["vmid"], early, tau)
     vint = trim_vint(trim["readings"], TARGET_GHZ * 1e9 - kp * 1e9 * balance, ki)
-    vprop = ahead * np.exp(divided / tau)       # it decays until the first pulse
+    vprop = ahead * np.exp(early / tau)         # it decays until the first pulse
     log(f"vprop - vmid in lock: {balance * 1e3:+.3f} mV over a period, "
         f"{ahead * 1e3:+.3f} mV ahead of each pulse; start at vint {vint:.6f} V, "
         f"vprop - vmid {vprop * 1e3:+.3f} mV")
@@ -1136,12 +1139,14 @@ def transistor_run(corner, band, vint, kp, ki, latched, start):
     state = node_lines(".ic", nodes, "xpll.")
 
     # the first reference period is the first divided period, the rest Tref
-    moved = first_divided_edge(corner, band, nodes, "probe3") - divided
-    divided, second = divided + moved, second + moved
+    divided = first_divided_edge(corner, band, nodes)
+    if divided < 2 * EDGE_PS * 1e-12:
+        raise spice.SpiceError(f"first divided edge at {divided * 1e9:.3f} ns is too early")
+    second = second_divided_edge(corner, band, nodes, divided)
     edges = reference_edges(second - TREF, CYCLES + 1, KICK_CYCLE)
     edges[0] = divided
-    log(f"first divided edge {moved * 1e12:+.2f} ps from the probe's, first divided period "
-        f"{(second - divided) * 1e12:.2f} ps")
+    log(f"first divided edge at {divided * 1e9:.4f} ns ({(divided - early) * 1e12:+.2f} ps "
+        f"from the pulse probe's), first divided period {(second - divided) * 1e12:.2f} ps")
     stop_ns = (edges[-1] + 0.1 * TREF) * 1e9      # the last divided edge is within 40 ps
     name = "transistor"
     log_text = spice.run(transistor_deck(corner, name, band, state, edges, stop_ns), name,

@@ -745,7 +745,7 @@ def test_pulse_balance_of_a_garbled_record_raises():
     edge = 0.32 * NS
     time, offset = filter_record(0.33e-3, [edge])
     with pytest.raises(GARBLED):
-        loop.pulse_balance(time, offset, 0.05 * NS, TAU)
+        loop.pulse_balance(time, offset, 0.02 * NS, TAU)
     with pytest.raises(GARBLED):
         loop.pulse_balance(time[time < edge + 0.2 * NS], offset[time < edge + 0.2 * NS],
                            edge, TAU)

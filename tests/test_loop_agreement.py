@@ -93,6 +93,22 @@ def test_cycle_difference_against_the_advance():
         pytest.approx(100.0)
 
 
+def test_cycle_difference_takes_the_largest_magnitude():
+    """A model below the transistor run counts as one above it, and the
+    largest difference wins wherever it lies."""
+    transistor = advance_record()
+    model = transistor.copy()
+    model[6] += 4e-12
+    model[9] -= 8e-12
+    assert loop_agreement.cycle_difference_pct(model, transistor, ADVANCE) == \
+        pytest.approx(25.0)
+    assert loop_agreement.cycle_difference_pct(transistor, model, ADVANCE) == \
+        pytest.approx(25.0)
+    model[6] += 8e-12
+    assert loop_agreement.cycle_difference_pct(model, transistor, ADVANCE) == \
+        pytest.approx(37.5)
+
+
 def test_cycle_difference_takes_each_record_against_its_own_trend():
     transistor = advance_record(drift=1.5e-12)
     model = advance_record(drift=-0.5e-12)
