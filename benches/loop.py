@@ -562,7 +562,7 @@ def second_divided_edge(corner, band, nodes, first):
 # Both detector inputs take the divided clock, so that the proportional
 # pump sees reset pulses and vprop moves as it does in lock. vprop drifts by
 # about 0.1 mV over a reading, so each reading is referred to vprop = vmid
-# through Kp. Referred so, the ring read steady within 40 kHz from 1 ns on at
+# through Kp. Referred so, the ring read steady within 80 kHz from 1 ns on at
 # tt and ss, vmid within 30 uV. The integral pump would only drive the held
 # vint, and it moved the ring by under 1 kHz, so it is left out.
 #
@@ -728,11 +728,15 @@ def trimmed_start(corner, band, vint, kp, ki, latched, guess=None):
 # pulse of the whole loop at a measured error of -0.6 ps raised vprop by
 # 0.33 mV, and the trim's pulse lowered it by 0.13 mV. Started from the
 # trim's vprop, the loop's vprop climbed 0.2 mV over the cycles before the
-# advance and the error stepped faster every cycle. The pulse of the second
-# probe, which meets a reference edge on the first divided edge as the
-# transistor run does, therefore sets vprop: its charge, the pump's balance
-# at that error, gives the mean of vprop over a period in lock and its value
-# ahead of each pulse.
+# advance and the error stepped faster every cycle. A short probe with one
+# reference edge on the first divided edge, as the transistor run starts,
+# therefore sets vprop: the charge of its pulse, the pump's balance at that
+# error, gives the mean of vprop over a period in lock and its value ahead
+# of each pulse.
+#
+# Both divided edges are then probed again on the state at the new vint and
+# vprop. At ff a change of 13 uV in vint moved the first divided edge by
+# 120 ps and the first divided period with it.
 def filter_tau(corner):
     """Time constant of the proportional filter (cp_prop's Rf and Cf) at
     CORNER."""
