@@ -169,20 +169,6 @@ def window_mean(time_ns, signal, start_ns, stop_ns):
 # ---------------------------------------------------------------------------
 
 
-def entries(values, name, least=None):
-    """VALUES as an array, refused when there are none or when one is
-    missing, not finite or below LEAST."""
-    values = list(values)
-    if not values or any(value is None for value in values):
-        raise spice.SpiceError(f"a {name} is missing")
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or not np.all(np.isfinite(array)):
-        raise spice.SpiceError(f"a {name} is not finite: {values}")
-    if least is not None and np.any(array < least):
-        raise spice.SpiceError(f"a {name} lies below {least}: {values}")
-    return array
-
-
 def figures(readings):
     """Figures of the bench from its READINGS, a dict of times in ns,
     currents in A and voltages in V. wide_settle_ns is the later of the
@@ -190,8 +176,8 @@ def figures(readings):
     keys = ("start_ns", "settle_high_ns", "settle_low_ns", "iunit", "vmid_rest",
             "vmid_source", "vmid_sink", "search_high", "search_low", "lock_high",
             "lock_low", "supply", "supply_lock", "vdd")
-    value = dict(zip(keys, entries([readings.get(key) for key in keys], "bias reading")))
-    times = entries([value["start_ns"], value["settle_high_ns"], value["settle_low_ns"]],
+    value = dict(zip(keys, spice.entries([readings.get(key) for key in keys], "bias reading")))
+    times = spice.entries([value["start_ns"], value["settle_high_ns"], value["settle_low_ns"]],
                     "start or settling time", least=0.0)
     return {
         "start_ns":        times[0],

@@ -230,25 +230,11 @@ def window(corner, wide, log):
 # ---------------------------------------------------------------------------
 
 
-def entries(values, name, least=None):
-    """VALUES as an array, refused when there are none or when one is
-    missing, not finite or below LEAST."""
-    values = list(values)
-    if not values or any(value is None for value in values):
-        raise spice.SpiceError(f"a {name} is missing")
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or not np.all(np.isfinite(array)):
-        raise spice.SpiceError(f"a {name} is not finite: {values}")
-    if least is not None and np.any(array < least):
-        raise spice.SpiceError(f"a {name} lies below {least}: {values}")
-    return array
-
-
 def figures(search, wide):
     """Figures of the bench from the search and lock windows' runs, each
     (high trip V, low trip V, decision s)."""
-    trips = entries([search[0], search[1], wide[0], wide[1]], "trip point")
-    delays = entries([search[2], wide[2]], "decision time", least=0.0)
+    trips = spice.entries([search[0], search[1], wide[0], wide[1]], "trip point")
+    delays = spice.entries([search[2], wide[2]], "decision time", least=0.0)
     return {
         "trip_high_mv":      trips[0] * 1e3,
         "trip_low_mv":       trips[1] * 1e3,

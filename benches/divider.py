@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from tarvik import measure
-from tarvik.spice import (SpiceError, corner_from_env, emit, preamble,
+from tarvik.spice import (SpiceError, corner_from_env, emit, entries, preamble,
                           read_wrdata, run)
 
 # ---------------------------------------------------------------------------
@@ -397,21 +397,6 @@ def outbuf_run(corner, log):
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-
-def entries(values, name, least=None, most=None):
-    """VALUES as an array, refused when there are none or when one is
-    missing, not finite or outside LEAST to MOST."""
-    values = list(values)
-    if not values or any(value is None for value in values):
-        raise SpiceError(f"a {name} is missing")
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or not np.all(np.isfinite(array)):
-        raise SpiceError(f"a {name} is not finite: {values}")
-    if least is not None and np.any(array < least):
-        raise SpiceError(f"a {name} lies below {least}: {values}")
-    if most is not None and np.any(array > most):
-        raise SpiceError(f"a {name} lies above {most}: {values}")
-    return array
 
 
 def per_ratio(found, name):

@@ -37,20 +37,6 @@ def log(text):
     print(text, file=sys.stderr)
 
 
-def entries(values, name, least=None):
-    """VALUES as an array, refused when there are none or when one is
-    missing, not finite or below LEAST."""
-    values = list(values)
-    if not values or any(value is None for value in values):
-        raise spice.SpiceError(f"a {name} is missing")
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or not np.all(np.isfinite(array)):
-        raise spice.SpiceError(f"a {name} is not finite: {values}")
-    if least is not None and np.any(array < least):
-        raise spice.SpiceError(f"a {name} lies below {least}: {values}")
-    return array
-
-
 # ---------------------------------------------------------------------------
 # Deck parts
 # ---------------------------------------------------------------------------
@@ -209,7 +195,7 @@ def currents(corner, directory):
             mismatches.append(mismatch_pct(sweeps["up"], sweeps["down"]))
             result[f"{pump}_c{code}"] = 0.5 * (at_level(voltage, sweeps["up"], vmid[0])
                                                + at_level(voltage, sweeps["down"], vmid[0]))
-        result[f"{pump}_mismatch"] = float(entries(mismatches, f"{pump} mismatch").max())
+        result[f"{pump}_mismatch"] = float(spice.entries(mismatches, f"{pump} mismatch").max())
     return result
 
 
@@ -406,7 +392,7 @@ def pair_skew(time, up, upb, down, downb, level, start, stop):
     """Worse skew of the up and dn pairs, each against its complement."""
     spreads = [skew(time, up, upb, level, start, stop),
                skew(time, down, downb, level, start, stop)]
-    return float(entries(spreads, "skew", least=0.0).max())
+    return float(spice.entries(spreads, "skew", least=0.0).max())
 
 
 def static_result(corner, directory):
@@ -434,13 +420,13 @@ def figures(pump, preset_time, offsets, widths, spreads, gains):
     """Figures of the bench from the pump currents, the preset time in s
     and, for every static run, its zero-charge offset in ps, reset width
     in s, skew in s and charge gain."""
-    widths = entries(widths, "reset width", least=0.0)
-    spreads = entries(spreads, "skew", least=0.0)
-    gains = entries(gains, "charge gain")
-    offsets = entries(offsets, "static offset")
+    widths = spice.entries(widths, "reset width", least=0.0)
+    spreads = spice.entries(spreads, "skew", least=0.0)
+    gains = spice.entries(gains, "charge gain")
+    offsets = spice.entries(offsets, "static offset")
     keys = ("prop_c3", "prop_c7", "int_c3", "int_c7", "prop_mismatch", "int_mismatch")
-    values = dict(zip(keys, entries([pump.get(key) for key in keys], "pump current")))
-    preset_time = entries([preset_time], "preset time", least=0.0)[0]
+    values = dict(zip(keys, spice.entries([pump.get(key) for key in keys], "pump current")))
+    preset_time = spice.entries([preset_time], "preset time", least=0.0)[0]
     return {
         "reset_ps":        widths.max() * 1e12,
         "reset_min_ps":    widths.min() * 1e12,

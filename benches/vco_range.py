@@ -577,25 +577,11 @@ def lock_groups(prefix, table, bands, temp, share, vdd):
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-def entries(values, name, above=None):
-    """VALUES as an array, refused when there are none or when one is
-    missing, not finite or not above ABOVE."""
-    values = list(values)
-    if not values or any(value is None for value in values):
-        raise spice.SpiceError(f"a {name} is missing")
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or not np.all(np.isfinite(array)):
-        raise spice.SpiceError(f"a {name} is not finite: {values}")
-    if above is not None and np.any(array <= above):
-        raise spice.SpiceError(f"a {name} is not above {above}: {values}")
-    return array
-
-
 def band_range(lows, highs):
     """Lowest frequency at the search window's low edge and highest at its
     high edge, over the bands."""
-    lows = entries(lows, "low edge frequency", above=0.0)
-    highs = entries(highs, "high edge frequency", above=0.0)
+    lows = spice.entries(lows, "low edge frequency", above=0.0)
+    highs = spice.entries(highs, "high edge frequency", above=0.0)
     return float(lows.min()), float(highs.max())
 
 
@@ -613,7 +599,7 @@ def range_figures(lows, highs):
 def drift_ghz(here, there, hotter):
     """Frozen-band drift from -40 to 125 C, from the frequency at this
     temperature and at the other extreme."""
-    here, there = entries([here, there], "vmid frequency", above=0.0)
+    here, there = spice.entries([here, there], "vmid frequency", above=0.0)
     return float(here - there if hotter else there - here)
 
 
@@ -622,8 +608,8 @@ def lock_figures(ratios, margins):
     one array per curve, and least drift margin in mV over MARGINS."""
     if not ratios or any(found is None for found in ratios):
         raise spice.SpiceError("a swept curve has no Ki ratios")
-    ratios = entries(np.concatenate([np.atleast_1d(found) for found in ratios]), "Ki ratio")
-    margins = entries(margins, "drift margin")
+    ratios = spice.entries(np.concatenate([np.atleast_1d(found) for found in ratios]), "Ki ratio")
+    margins = spice.entries(margins, "drift margin")
     return {
         "ki_ratio_min":    ratios.min(),
         "ki_ratio_max":    ratios.max(),

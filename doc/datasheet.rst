@@ -454,7 +454,8 @@ bit used. The following table gives the register map.
      - 3
    * - 2
      - band
-     - override (4), band (3:0)
+     - override (4), band (3:0); a write with override set restarts the
+       search in the written band
      - 0
    * - 3
      - pump
@@ -475,16 +476,24 @@ bit used. The following table gives the register map.
 
 With manual clear, both pump codes follow the ratio: 3, 4, 5 and 7 for
 N = 8, 10, 12 and 16. On enable, settle and preset are held for 160
-reference cycles. The search starts at band 8 with the search window,
-presets vint for 8 cycles at every band, and steps up when comp_high has held
-for the hold count or down when comp_low has, until lock. Lock is declared
-after 64 reference cycles with the divided clock sampled high on every
-falling reference edge, on a cycle with both comparators low. A low sample
-clears the count at once, and a comparator clears it only after holding for
-8 consecutive cycles. At lock the band freezes and the lock window is
-selected. search_failed is set in place of a step past band 0 or 15, in
-place of the 24th step, and under override when a comparator holds for the
-count before lock.
+reference cycles. The search starts at band 8 with the search window and
+presets vint for 8 cycles at every band. Each comparator's hold count rises
+on a high sample and falls by one on a low one, never below zero, and
+clears at every step and preset. The band steps up when comp_high's count
+reaches the hold count and down when comp_low's does. Lock is declared after
+64 reference cycles with the divided clock sampled high on every falling
+reference edge, on a cycle with both hold counts at zero. A low sample
+clears the lock count at once, and a comparator clears it only while its
+hold count is 8 or more, so a comparator high one cycle in eight, or
+toggling, still lets the loop lock. A band that neither steps nor locks
+within 1024 reference cycles (3.28 µs) is preset again, and that counts as
+a step. At lock the band freezes and the lock window is selected.
+search_failed is set in place of a step past band 0 or 15, in place of the
+24th step or dwell, and under override when a comparator reaches the hold
+count before lock. A search that ends on its dwell limit takes up to about
+79 µs, longer than the bring-up code's default time-out of 8 µs a step, so
+the code reports a time-out there unless it is given a longer one
+(timeout_us).
 
 The logic is clean under ``verilator --lint-only -Wall`` and reads in Yosys
 through read_slang (``make lint``). The Icarus reset test finds no output

@@ -147,6 +147,24 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def entries(values, name, least=None, most=None, above=None):
+    """VALUES as an array, refused when there are none or when one is
+    missing, not finite, below LEAST, above MOST or not above ABOVE."""
+    values = list(values)
+    if not values or any(value is None for value in values):
+        raise SpiceError(f"a {name} is missing")
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or not np.all(np.isfinite(array)):
+        raise SpiceError(f"a {name} is not finite: {values}")
+    if least is not None and np.any(array < least):
+        raise SpiceError(f"a {name} lies below {least}: {values}")
+    if most is not None and np.any(array > most):
+        raise SpiceError(f"a {name} lies above {most}: {values}")
+    if above is not None and np.any(array <= above):
+        raise SpiceError(f"a {name} is not above {above}: {values}")
+    return array
+
+
 def project_root():
     return Path(__file__).resolve().parents[1]
 

@@ -57,3 +57,15 @@ def test_a_missing_ngspice_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SpiceError):
         spice.run(DECK, "check", tmp_path / "run")
+
+
+def test_entries_refuse_a_dead_or_out_of_range_value():
+    assert spice.entries([2.0, -1.0], "value").tolist() == [2.0, -1.0]
+    for values, bounds in (([], {}), ([1.0, None], {}), ([1.0, float("nan")], {}),
+                           ([float("inf")], {}), ([0.5, -0.1], {"least": 0.0}),
+                           ([-0.1, 0.5], {"least": 0.0}), ([1.2, 0.9], {"most": 1.0}),
+                           ([0.9, 1.2], {"most": 1.0}), ([0.0, 3.0], {"above": 0.0}),
+                           ([3.0, 0.0], {"above": 0.0})):
+        with pytest.raises(spice.SpiceError):
+            spice.entries(values, "value", **bounds)
+    assert spice.entries([0.0, 1.0], "value", least=0.0, most=1.0).tolist() == [0.0, 1.0]
