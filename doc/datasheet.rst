@@ -72,7 +72,7 @@ measured figure.
        units, integral input through 4.6 kΩ between a rail-to-rail follower
        of vint and a node held at vmid, degenerated proportional input
        (77 kΩ), 1.5 MΩ and 1 pF bias filter bypassed by settle
-     - Ki within 0.94 to 1.07 of its mid value over 0.30 to 0.70 vdd
+     - Ki within 0.93 to 1.07 of its mid value over 0.30 to 0.70 vdd
        (vco_range, every corner at −40 and 125 °C)
    * - div2
      - 13
@@ -108,9 +108,15 @@ extreme, starting from either edge of the search window, taken on the
 measured curve. Every level of a sweep is a transient of its own, started
 from its own operating point, and its frequency is read over the first
 whole ring period after the first one, so no window waits for the control
-inputs to settle. The following table gives its figures (vco_range in the
-sign-off run on commit 47e8a3a, schematic). Ki over its mid value is
-measured at the other extreme of each run, over 0.30 to 0.70 vdd.
+inputs to settle. Each run measures Ki over 0.30 to 0.70 vdd at the other
+extreme for the bands that hold a target at its own, and at its own extreme
+for those of them that its sweep at the other extreme does not show holding
+a target there with 1.5 % of the target to spare. The two runs of a corner
+thus cover both extremes over every band held at either, and the project
+rows ki_ratio_min (at least 0.75) and ki_ratio_max (at most 1.25) judge each
+run's worst over both of its sweeps. The following table gives its figures
+(vco_range in the sign-off run on a clean clone of commit 11e9eef,
+schematic).
 
 .. list-table::
    :header-rows: 1
@@ -141,34 +147,35 @@ measured at the other extreme of each run, over 0.30 to 0.70 vdd.
      - 1.725
      - 6.658
      - 59.1
-     - 0.939 to 1.058
+     - 0.939 to 1.067
      - 50.7
      - 1, 3, 5, 10
    * - ss, 125 °C
      - 1.681
      - 6.405
      - 58.8
-     - 0.946 to 1.072
+     - 0.934 to 1.072
      - 56.2
      - 1, 3, 6, 10
    * - ff, −40 °C
      - 2.159
      - 8.400
      - 56.5
-     - 0.945 to 1.043
+     - 0.945 to 1.055
      - 76.0
      - 0, 1, 3, 6
    * - ff, 125 °C
      - 2.250
      - 8.324
      - 54.4
-     - 0.980 to 1.074
+     - 0.972 to 1.074
      - 86.6
      - 0, 1, 3, 6
 
 The specification's range (2.5 to 5.0 GHz) and overlap (at least 40 %) hold
 at every corner and both temperature extremes, and the project row
-drift_margin_mv (at least 15 mV) holds with 50.7 mV at ss, −40 °C. The
+drift_margin_mv (at least 15 mV) holds with 50.7 mV at ss, −40 °C. Ki stays
+within 0.934 (ss, 125 °C) and 1.074 (ff, 125 °C) of its mid value. The
 frozen-band drift from −40 to 125 °C at vmid is −0.009 to −0.137 GHz at tt,
 −0.068 (band 0) to −0.226 GHz (band 15) at ss, and +0.050 to −0.041 GHz at
 ff. Kp at the operating points is 0.88 to 1.15 GHz/V at 125 °C and 1.08 to
@@ -204,29 +211,36 @@ corner.
   40 ps, then 20 ps, then at 5 ps with the default tolerance. phase_error_ps,
   settling_ns and peak_error_ps come from it.
 - The transistor run is the whole loop on transistors (circuits/pll.sp,
-  every block). vint is first trimmed on the ring with its loop loads
-  (bias, ring, div2, counter, output buffer, and the detector with both
-  inputs on the divided clock driving the proportional pump and its
-  filter), with vint held against vmid as Cint holds it, over one divided
-  period from 5 ns, once vmid has recovered from the ring's start. Each
-  divided edge then gives the reset pulse of a locked loop, and the
-  proportional pump's up and down mismatch settles vprop a little below
-  vmid, so the whole run starts with vprop at its mean over that window.
-  The detector's state comes from a short clocked run of its own that ends
-  in reset, as the dividers' and comparators' do. Two short probes of
-  the whole loop find its first two divided edges, and the first two
-  reference edges are placed on them, because the counter leaves its held
-  state with a delay of its own. The run thus starts in lock. It runs ten
-  reference cycles at a 2 ps step, and from cycle 5 on the reference edges
-  are advanced by 0.01 Tref. spur_dbc, power_mw and duty_pct come from the steady cycles
-  ahead of the advance.
+  every block). Its start is trimmed beside the settling run, never from
+  its end, so that both run side by side. One trim run of 7.9 ns reads the
+  ring with its loop loads (bias, ring, div2, counter, output buffer, and
+  the detector with both inputs on the divided clock driving the
+  proportional pump and its filter), with vint held against vmid as Cint
+  holds it, at two levels of vint: the plan's over six ring periods from
+  2 ns, and one 0.17 % of the target lower along Ki over one divided period.
+  Each reading is referred to vprop at vmid through Kp, and vint comes from
+  the line through both. A short probe of the whole loop, with one reference
+  edge on its first divided edge, gives the charge of one proportional pump
+  pulse, and from it vprop's mean over a locked period (the charge times R
+  over Tref). vint is placed for 5.0 GHz at that mean, the blocks' state is
+  solved there, and two short probes of that final state find its first two
+  divided edges. The first two reference edges are placed on them, because
+  the counter leaves its held state with a delay of its own. The detector's
+  state comes from a short clocked run of its own that ends in reset, as
+  the dividers' and comparators' do. The run thus starts in lock. It runs
+  ten reference cycles at a 2 ps step, and from cycle 5 on the reference
+  edges are advanced by 0.01 Tref. spur_dbc, power_mw and duty_pct come
+  from the steady cycles ahead of the advance.
 
 The correction after the advance is judged against the straight line
-through cycles 1 to 4, since cycle 0 holds the ring's start-up. The error
-must win back at least 10 % of the advance on that trend, and vint must end
-at least 20 µV above its own trend. locked is 1 only when the settling run
-has stayed within 2 ps for 20 reference cycles, every divided period of the
-transistor run holds 16 ring periods and the correction holds. The
+through cycles 1 to 4, since cycle 0 holds the ring's start-up. Every change
+of the error from cycle 1 to 4 must stay under 0.2 ps, the error must win
+back at least 10 % of the advance on that trend, and vint must end at least
+20 µV above its own trend. locked is 1 only when the settling run has
+stayed within 2 ps for 20 reference cycles, every divided period of the
+transistor run holds 16 ring periods and the correction holds. Both the
+settling run and the whole run are refused unless a divided edge is paired
+with every reference edge driven before the record's last half period. The
 comparators are not in the settling run, since they do not act on the loop
 while the logic holds the band.
 
@@ -240,7 +254,7 @@ against the transistor run, each record taken against its own trend through
 cycles 1 to 4, in per cent of the advance.
 
 The following table gives the loop bench's figures at each corner, from the
-sign-off run on a clean clone of commit 9307356 (schematic, wire_scale 2,
+sign-off run on a clean clone of commit 11e9eef (schematic, wire_scale 2,
 settling run with the fitted ring).
 
 .. list-table::
@@ -264,49 +278,53 @@ settling run with the fitted ring).
      - 1.96
      - 0.40
    * - Settling to 2 ps after 0.1 Tref (ns, settling run)
-     - 372.2
+     - 375.4
      - 429.8
      - 266.6
    * - Overshoot after 0.1 Tref (ps, settling run)
-     - 36.42
+     - 36.39
      - 31.28
-     - 46.28
+     - 46.27
    * - Settling run's maximum step
      - 80 ps
      - 80 ps
      - 80 ps
    * - Ring alone at the trim's first vint (GHz)
-     - 5.0085
-     - 5.0080
-     - 5.0105
+     - 5.0087
+     - 5.0081
+     - 5.0107
+   * - vprop − vmid from one pulse's balance (mV)
+     - +0.172
+     - +0.652
+     - −0.260
    * - First divided period (ps)
-     - 3200.03
-     - 3207.55
-     - 3200.03
+     - 3200.06
+     - 3206.36
+     - 3200.13
    * - Ring in the transistor run (GHz)
-     - 5.0003
-     - 5.0003
-     - 5.0000
+     - 5.00006
+     - 5.00006
+     - 4.99991
    * - Ring periods in each divided period
      - 16
      - 16
      - 16
-   * - Error drift before the advance (ps a cycle)
-     - −0.143
-     - −0.169
-     - +0.008
+   * - Steps of the error from cycle 1 to 4 (ps)
+     - −0.012, −0.021, −0.029
+     - −0.009, −0.017, −0.027
+     - +0.086, +0.090, +0.052
    * - Error on its trend at the advance, and 5 cycles later (ps)
-     - 31.95, 16.45
-     - 31.89, 20.57
-     - 31.99, 12.17
+     - 31.98, 16.24
+     - 31.98, 20.86
+     - 31.90, 11.96
    * - vint above its trend 5 cycles after the advance (µV)
-     - 93.1
-     - 63.5
-     - 141.2
+     - 95.2
+     - 65.2
+     - 142.2
    * - Reference spur (dBc)
-     - −83.9
-     - −76.8
-     - −73.5
+     - −80.4
+     - −76.0
+     - −74.3
    * - Power (mW)
      - 0.970
      - 0.812
@@ -316,27 +334,30 @@ settling run with the fitted ring).
      - 48.8
      - 50.0
    * - Overshoot, model against settling run (%)
-     - 0.09
+     - 0.00
      - 1.66
      - 0.98
    * - Settling time, model against settling run (%)
-     - 0.00
+     - 0.85
      - 0.00
      - 3.61
    * - Cycles 5 to 10, model against transistor run (% of the advance)
-     - 1.39
-     - 2.86
-     - 0.90
+     - 0.68
+     - 1.66
+     - 0.42
 
-The transistor run starts in lock at every corner: its error drifts by
-at most 0.17 ps a cycle before the advance, and the ring in the whole loop
-runs within 0.3 MHz of 5.0 GHz. The check is taken against each run's own
-trend. The model agrees with the settling run's overshoot within 1.7 % and
-with its settling time within 3.6 %, and with the transistor run's cycles
-after the advance within 2.9 % of the advance. The spur figure moves by
-several dB with its window (it reads −93.9 dBc at ff in the sign-off run on
-commit 881b786, where the run started with the detector half asserted), so
-it says little beyond meeting its row.
+The transistor run starts in lock at every corner: no step of its error
+before the advance exceeds 0.09 ps, and the ring in the whole loop runs
+within 0.1 MHz of 5.0 GHz. At ff the whole loop's ring runs 100 to 170 kHz
+below the trim's line, for a reason not yet traced, so its steps there are
+larger than at tt and ss (doc/failures/loop-start-pump-balance.rst). The
+check is taken against each run's own trend. The model agrees with the
+settling run's overshoot within 1.7 % and with its settling time within
+3.6 %, and with the transistor run's cycles after the advance within 1.7 %
+of the advance. The spur figure moves by several dB with its window (it
+reads −93.9 dBc at ff in the sign-off run on commit 881b786, where the run
+started with the detector half asserted), so it says little beyond meeting
+its row.
 
 4.2 Static phase error and spur
 -------------------------------
@@ -552,8 +573,21 @@ its own outcome. The following table gives the cases and their results
    * - high60_lead
      - Divided clock high 60 %, fb leading
      - Lock in band 8, static error −97.2 ps
+   * - high_1in8
+     - Target on the upper tap, comp_high high 1 cycle in 8
+     - Lock at 0.797 µs in band 8, comp_high high 0.13 of the lock count
+   * - high_1in2
+     - Target on the upper tap, comp_high high every other cycle
+     - Lock at 0.835 µs in band 8, comp_high high 0.47 of the lock count
+   * - high_7in8
+     - Target past the upper tap, comp_high high 7 cycles in 8
+     - Step at 0.746 µs with comp_high high 0.87 of the time, lock at
+       0.982 µs in band 9
 
-Two margins are thin. In beyond_window vint crosses the tap 12 to 15 ns
+The bench also counts a failure unless one of its cases is a calibration
+that cannot succeed and ends in search_failed (four do). The outcomes are
+those of the sign-off run on a clean clone of commit 11e9eef. Two margins
+are thin. In beyond_window vint crosses the tap 12 to 15 ns
 before the lock count would complete, and in gap search_failed comes at
 5.75 µs, inside the 6 µs that the case allows.
 
@@ -685,89 +719,115 @@ cycle, so the lock time moves in steps of 6.4 ns with the step rule.
 
 The following table gives each bench's wall time per run and its ngspice
 CPU time summed over its runs, from the sign-off run on a clean clone of
-commit 9307356 (``bash .ci/run``, 8 cores, nothing else running). signoff starts every run of
-every bench at once, so more ngspice processes than cores share the machine
-for most of the run, and every time below includes that load. Each ngspice
-run logs its own CPU time, read from the operating system when it ends.
+commit 11e9eef (``bash .ci/run``, 8 cores, nothing else running), with the
+sign-off run on a clean clone of commit 53a9b0e beside it, run just before
+on the same machine in the same state. signoff starts every run of every
+bench at once, so more ngspice processes than cores share the machine for
+part of the run, and every time below includes that load. Each ngspice run
+logs its own CPU time, read from the operating system when it ends.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 22 22
+   :widths: 28 6 16 14 16 14
 
    * - Bench
      - Runs
-     - Wall per run (s)
-     - ngspice CPU in all (s)
+     - Wall per run (s), 11e9eef
+     - CPU (s), 11e9eef
+     - Wall per run (s), 53a9b0e
+     - CPU (s), 53a9b0e
    * - vco_range
      - 6
-     - 161 to 194
-     - 1121
+     - 49 to 62
+     - 336
+     - 45 to 55
+     - 316
    * - bias
      - 6
-     - 8 to 10
-     - 30
+     - 2 to 3
+     - 7
+     - 2 to 3
+     - 6
    * - comparator
      - 3
-     - 32 to 41
-     - 113
+     - 9 to 13
+     - 33
+     - 8 to 12
+     - 34
    * - pump
      - 3
-     - 118 to 146
-     - 403
+     - 35 to 41
+     - 114
+     - 37 to 40
+     - 117
    * - divider
      - 3
-     - 154 to 174
-     - 529
+     - 40 to 50
+     - 150
+     - 40 to 48
+     - 138
    * - loopgain
      - 3
-     - 85 to 117
-     - 266
+     - 27 to 35
+     - 76
+     - 27 to 32
+     - 76
    * - model
      - 3
-     - 233 to 278
-     - 666
+     - 62 to 72
+     - 182
+     - 64 to 82
+     - 191
    * - logic
      - 1
-     - 104
-     - 106
+     - 36
+     - 32
+     - 32
+     - 31
    * - loop
      - 3
-     - 986 to 1076
-     - 3872
+     - 338 to 381
+     - 1286
+     - 315 to 349
+     - 1216
    * - fault prop_cap_units (loopgain)
      - 3
-     - 49 to 53
-     - 228
+     - 13 to 15
+     - 67
+     - 13 to 15
+     - 67
    * - fault search_direction (logic)
      - 1
-     - 49
-     - 87
+     - 20
+     - 33
+     - 16
+     - 27
    * - all
-     - 
-     - 
-     - 7420
+     -
+     -
+     - 2316
+     -
+     - 2219
 
-The sign-off took 1360 s (1271 s for the benches, 89 s for the faults),
-and the whole of ``bash .ci/run`` took 23 min 34 s, within its 30 minutes
-on 8 cores. The ngspice CPU of the sign-off, fault reruns included, came to
-7420 s (2.06 hours), 3 % above its budget of 2.0 hours, and this stays
-open. The CPU time of a deck on this machine moves with the machine's
-state, not only with the decks. The sign-off run on commit 47e8a3a, whose
-decks differ only in the settling run's step (40 ps against 80 ps) and the
-transistor run's last 0.15 Tref, came to 4988 s (1.39 hours) in 16 min 2 s,
-and in it the unchanged pump bench took 256 s against 403 s here. Against
-the sign-off run on commit 881b786 (2.65 hours, taken in the slower state)
-the loop bench fell from 4829 to 3872 s, the model bench from 1069 to
-666 s, the loopgain bench with its fault from 975 to 494 s and the divider
-from 697 to 529 s. The loop bench takes about half of the whole. Its
-transistor run needs a 2 ps step for the ring and dividers
-(doc/failures), and its settling run now goes through at an 80 ps step at
-every corner, because the detector starts in reset. The model and loopgain
-benches start every ring window from its own operating point, the
-divider's ratio-change run is one divided period shorter a segment and
-takes a 1.75 ps step, and the range sweep's windows stop on the crossing
-after their last read edge. The attempts that failed, on the loop, range,
-divider, pump, model and loopgain benches, are in doc/failures.
+The sign-off took 473 s (443 s for the benches, 30 s for the faults), and
+the whole of ``bash .ci/run`` took 8 min 12 s, within its 30 minutes on 8
+cores. The ngspice CPU of the sign-off, fault reruns included, came to
+2316 s (0.64 hours), within its budget of 2.0 hours, and 97 s more than
+the run on commit 53a9b0e. The loop bench, with its two-level trim and
+pulse probe, rose by 70 s over the three corners, and vco_range, with its
+sweep at its own extreme, by 20 s. The CPU time of a deck on this machine moves with the
+machine's state, not only with the decks: the decks of commit 9307356 took
+7420 s (2.06 hours) in 23 min 34 s in an earlier state, and 4988 s of
+commit 47e8a3a, whose decks differed only in two loop-bench steps, in
+16 min 2 s. The loop bench takes about half of the whole. Its transistor
+run needs a 2 ps step for the ring and dividers (doc/failures), and its
+settling run goes through at an 80 ps step at every corner, because the
+detector starts in reset. The model and loopgain benches start every ring
+window from its own operating point, the divider's ratio-change run is one
+divided period shorter a segment and takes a 1.75 ps step, and the range
+sweep's windows stop on the crossing after their last read edge. The
+attempts that failed, on the loop, range, divider, pump, model and loopgain
+benches, are in doc/failures.
 
 9. Not built
 ============

@@ -37,7 +37,7 @@ The analog core is the subcircuit `pll` in circuits/pll.sp. The following table 
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 9307356 (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
+The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 11e9eef (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
 
 | Row | Limit | Result | Worst at | Bench, source |
 |---|---|---|---|---|
@@ -45,6 +45,8 @@ The figures below come from one `signoff run signoff/tarvik.toml` on a clean clo
 | range_high | ≥ 5.0 GHz | 6.405 GHz | ss, 125 °C | vco_range, schematic |
 | band_overlap | ≥ 40 % | 54.4 % | ff, 125 °C | vco_range, schematic |
 | drift_margin_mv | ≥ 15 mV | 50.7 mV | ss, −40 °C | vco_range, schematic |
+| ki_ratio_min | ≥ 0.75 | 0.934 | ss, 125 °C | vco_range, schematic |
+| ki_ratio_max | ≤ 1.25 | 1.074 | ff, 125 °C | vco_range, schematic |
 | bias_start | ≤ 200 ns | 41.5 ns | ss, 125 °C | bias, schematic |
 | bandwidth_low | ≥ 5 MHz | 7.69 MHz | ss | loopgain, model |
 | bandwidth_high | ≤ 16 MHz | 13.35 MHz | ff | loopgain, model |
@@ -55,15 +57,15 @@ The figures below come from one `signoff run signoff/tarvik.toml` on a clean clo
 | lock_typical | locked | locked | tt | loop, schematic |
 | lock_corners | locked | locked at tt, ss, ff | every corner | loop, schematic |
 | phase_error | ≤ 25 ps | 1.96 ps | ss | loop (settling run) |
-| spur | ≤ −30 dBc | −73.5 dBc | ff | loop (transistor run) |
-| power | ≤ 20 mW | 0.970 mW | tt | loop (transistor run) |
+| spur | ≤ −30 dBc | −76.0 dBc | ss (the row's one corner) | loop (transistor run) |
+| power | ≤ 20 mW | 0.970 mW | tt (the row's one corner) | loop (transistor run) |
 | power_stretch | ≤ 12 mW | 0.970 mW | tt | loop (transistor run) |
 | duty (stretch) | 45 to 55 % | 48.8 % | ss | loop (transistor run) |
 | agreement_peak | ≤ 20 % | 1.66 % | ss | loop, model against settling run |
 | agreement_settling | ≤ 20 % | 3.61 % | ff | loop, model against settling run |
-| agreement_cycles | ≤ 20 % | 2.86 % | ss | loop, model against transistor run |
-| logic_failures | 0 | 0 of 13 cases | no corner | logic, model with the logic |
-| logic_cases | ≥ 6 | 13 | no corner | logic |
+| agreement_cycles | ≤ 20 % | 1.66 % | ss | loop, model against transistor run |
+| logic_failures | 0 | 0 of 16 cases | no corner | logic, model with the logic |
+| logic_cases | ≥ 6 | 16 | no corner | logic |
 | logic_reset | 0 | 0 | no corner | logic (Icarus reset test) |
 | comparator_trip | ≤ 15 mV | 1.48 mV | ff | comparator, schematic |
 | comparator_decision | ≤ 0.5 ns | 94 ps | ss | comparator, schematic |
@@ -81,20 +83,20 @@ The following table gives each bench's wall time per run and its ngspice CPU ove
 
 | Bench | Runs | Wall per run (s) | ngspice CPU in all (s) |
 |---|---|---|---|
-| vco_range | 6 | 161 to 194 | 1121 |
-| bias | 6 | 8 to 10 | 30 |
-| comparator | 3 | 32 to 41 | 113 |
-| pump | 3 | 118 to 146 | 403 |
-| divider | 3 | 154 to 174 | 529 |
-| loopgain | 3 | 85 to 117 | 266 |
-| model | 3 | 233 to 278 | 666 |
-| logic | 1 | 104 | 106 |
-| loop | 3 | 986 to 1076 | 3872 |
-| fault prop_cap_units (loopgain) | 3 | 49 to 53 | 228 |
-| fault search_direction (logic) | 1 | 49 | 87 |
-| all |  |  | 7420 |
+| vco_range | 6 | 49 to 62 | 336 |
+| bias | 6 | 2 to 3 | 7 |
+| comparator | 3 | 9 to 13 | 33 |
+| pump | 3 | 35 to 41 | 114 |
+| divider | 3 | 40 to 50 | 150 |
+| loopgain | 3 | 27 to 35 | 76 |
+| model | 3 | 62 to 72 | 182 |
+| logic | 1 | 36 | 32 |
+| loop | 3 | 338 to 381 | 1286 |
+| fault prop_cap_units (loopgain) | 3 | 13 to 15 | 67 |
+| fault search_direction (logic) | 1 | 20 | 33 |
+| all |  |  | 2316 |
 
-The sign-off took 1360 s and the whole of `bash .ci/run` 23 min 34 s, within its 30 minutes. Its ngspice CPU came to 2.06 hours, fault reruns included, 3 % above the budget of 2.0 hours, which stays open. The sign-off run on commit 47e8a3a, whose decks differ only in two loop-bench steps, came to 1.39 hours in 16 min 2 s, because the CPU time of the same deck on this machine moves with the machine's state (the unchanged pump bench took 256 s there and 403 s here; datasheet, section 8).
+The sign-off took 473 s and the whole of `bash .ci/run` 8 min 12 s, within its 30 minutes. Its ngspice CPU came to 2316 s (0.64 hours), fault reruns included, within the budget of 2.0 hours. The CPU time of a deck on this machine moves with the machine's state: the decks of commit 9307356 took 2.06 hours in an earlier state, and the sign-off on commit 53a9b0e, run just before this one in the same state, took 2219 s in 7 min 26 s (datasheet, section 8).
 
 The plots in doc/plots are generated and committed with their generators: tuning_curves.png by `make plots` (benches/plot_tuning.py, vco_range at tt), lock_transient.png by `make run` (benches/plot_lock.py, the loop bench at tt) and model_lock.png by `python3 -m model.plot_lock` after `make model-step`.
 
@@ -104,7 +106,7 @@ Two commands do all the set-up on a fresh machine. The first installs the packag
 
 ```
 bash .ci/run            # tests: packages, then the test command, make test
-make run                # main job: transistor loop at tt, about 12 minutes
+make run                # main job: transistor loop at tt, 6 to 18 minutes
 ```
 
 The test command is `make test`, which builds the behavioural ring and the co-simulation library, runs pytest and runs `signoff run signoff/tarvik.toml` whole.
