@@ -1,6 +1,6 @@
-===============
+================
 Tarvik datasheet
-===============
+================
 
 1. Design
 =========
