@@ -233,8 +233,7 @@ def main():
     readings["vdd"] = window_mean(time_ns, vdd, *before_wide)
     print(f"bias bench at {corner.name}, {corner.temp} C", file=sys.stderr)
 
-    for name, value in figures(readings).items():
-        spice.emit(name, value)
+    spice.emit_all(figures(readings))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)

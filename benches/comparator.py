@@ -252,8 +252,7 @@ def main():
         search, wide = (future.result() for future in futures)
     print(f"comparator bench at {corner.name}, {corner.temp} C", file=sys.stderr)
 
-    for name, value in figures(search, wide).items():
-        spice.emit(name, value)
+    spice.emit_all(figures(search, wide))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from tarvik import measure
-from tarvik.spice import (SpiceError, corner_from_env, emit, entries, preamble,
+from tarvik.spice import (SpiceError, corner_from_env, emit_all, entries, preamble,
                           read_wrdata, run)
 
 # ---------------------------------------------------------------------------
@@ -422,9 +422,9 @@ def figures(passed_ghz, counted, settled, high, delays, power, duty, buffer_dela
     its power readings in mW and the outbuf run's duty, delay in s and
     power in mW."""
     high = entries(per_ratio(high, "high time"), "high time", least=0.0, most=100.0)
-    means = entries([np.mean(entries(found, "fb delay"))
-                     for found in per_ratio(delays, "fb delay")], "fb delay")
-    delays = entries(np.concatenate(per_ratio(delays, "fb delay")), "fb delay")
+    delays = per_ratio(delays, "fb delay")
+    means = entries([np.mean(entries(found, "fb delay")) for found in delays], "fb delay")
+    delays = entries(np.concatenate(delays), "fb delay")
     power = entries(power, "divider power", least=0.0)
     return {
         "div_fmax_ghz":        speed_ghz(passed_ghz, counted),
@@ -465,9 +465,8 @@ def main():
               f"settles {'yes' if settled.get(code) else 'no'}, "
               f"high {high.get(code, float('nan')):.1f} %", file=log)
 
-    for name, value in figures(passed, counted, settled, high, delays, power, duty,
-                               buffer_delay, buffer_power).items():
-        emit(name, value)
+    emit_all(figures(passed, counted, settled, high, delays, power, duty, buffer_delay,
+                     buffer_power))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)

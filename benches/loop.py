@@ -1216,8 +1216,7 @@ def whole_run(corner, band, f_mid, kp, ki):
     np.savetxt(corner.directory / "whole_transient.csv",
                np.column_stack([figures.pop("cycles") * 1e9, figures.pop("errors") * 1e12]),
                header="time_ns phase_error_ps", fmt="%.6g")
-    for name, value in figures.items():
-        spice.emit(name, value)
+    spice.emit_all(figures)
 
 
 def whole_figures(corner, time, waves, driven):
@@ -1272,8 +1271,7 @@ def main():
         agreed = loop_agreement.figures(corner, f_mid * 1e9, kp * 1e9, ki * 1e9,
                                         transistor_edges, transistor_errors)
 
-        for name, value in bench_figures((band, kp, ki), settled, result, agreed).items():
-            spice.emit(name, value)
+        spice.emit_all(bench_figures((band, kp, ki), settled, result, agreed))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")

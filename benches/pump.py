@@ -478,8 +478,7 @@ def main():
         spreads.append(spread)
         gains.append(gain)
 
-    for name, value in figures(pump, preset_time, offsets, widths, spreads, gains).items():
-        spice.emit(name, value)
+    spice.emit_all(figures(pump, preset_time, offsets, widths, spreads, gains))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")

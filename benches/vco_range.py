@@ -636,11 +636,6 @@ def gain_figures(ratio, band, vint, ki, gain):
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
-def emit_all(found):
-    for name, value in found.items():
-        spice.emit(name, value)
-
-
 def main():
     corner = spice.corner_from_env()
     vdd = corner.vdd
@@ -655,7 +650,7 @@ def main():
     np.savetxt(corner.directory / "tuning.csv",
                np.column_stack([np.arange(BANDS), table]), fmt="%.6g",
                header=f"band ghz_at_{WINDOW_LOW}vdd ghz_at_0.5vdd ghz_at_{WINDOW_HIGH}vdd")
-    emit_all(range_figures(lows, highs))
+    spice.emit_all(range_figures(lows, highs))
 
     # operating point of each ratio
     points = {}
@@ -726,11 +721,11 @@ def main():
         log(f"band {band:2d} at {corner.temp:g} C: " + "  ".join(f"{f:6.3f}" for f in here[band])
             + " GHz, Ki over its mid value " + "  ".join(f"{r:5.2f}" for r in band_ratios))
         ratios.append(band_ratios)
-    emit_all(lock_figures(ratios, margins))
+    spice.emit_all(lock_figures(ratios, margins))
 
     for ratio, (band, vint) in points.items():
-        emit_all(gain_figures(ratio, band, vint, ki_at(vint, SEARCH_LEVELS, table[band], vdd),
-                              detail[f"gain_n{ratio:02d}"]))
+        ki = ki_at(vint, SEARCH_LEVELS, table[band], vdd)
+        spice.emit_all(gain_figures(ratio, band, vint, ki, detail[f"gain_n{ratio:02d}"]))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")

@@ -147,6 +147,12 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def emit_all(figures):
+    """Prints every figure of the dict FIGURES for signoff."""
+    for name, value in figures.items():
+        emit(name, value)
+
+
 def entries(values, name, least=None, most=None, above=None):
     """VALUES as an array, refused when there are none or when one is
     missing, not finite, below LEAST, above MOST or not above ABOVE."""
