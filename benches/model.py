@@ -6,7 +6,7 @@ import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -30,7 +30,7 @@ TAIL         = 0.5e-6         # drift runs: at the end temperature
 BEFORE_RAMP  = 100e-9         # locked phase, averaged before the ramp
 KICK_AMPS    = 30e-6
 KICK_LENGTH  = 100e-9
-DRIFT_RATIOS = (8, 16)
+DRIFT_RATIOS = fit.DRIFT_RATIOS
 SAVES        = ("v(locked_a)", "v(band0)", "v(band1)", "v(band2)", "v(band3)")
 LOCKED       = "v(locked_a) > 0.5"
 UNLOCKED     = "v(locked_a) < 0.5"
@@ -58,6 +58,8 @@ class Case:
     hold: float = HOLD
     until: tuple = ()             # lock flag changes after which the run may end
     saves: tuple = ()             # ahead of SAVES, which end with the band bits
+    band: int = None              # drift runs: the band fitted for the start
+    model: object = None          # drift runs: the model with that band's slopes
 
 
 def cases(model):
@@ -88,19 +90,21 @@ def held_for(lock_time):
     return min(HOLD, lock_time + HOLD_MARGIN)
 
 
-def later_cases(lock_times):
+def later_cases(lock_times, drifts=None):
     """Drift ramps and loss of lock, each held at its start for as long as
     its ratio's cold start took to lock (LOCK_TIMES, s or None by ratio).
-    The recovery after the kick, which searches again from the start band,
-    is given as long again."""
+    DRIFTS gives each drift run's fitted band and model by (ratio, start
+    temperature), as drift_models() makes them. The recovery after the
+    kick, which searches again from the start band, is given as long again."""
     found = []
     for ratio in DRIFT_RATIOS:
         hold = held_for(lock_times.get(ratio))
         for start, end in ((-40.0, 125.0), (125.0, -40.0)):
             temps = ((0.0, start), (hold, start), (hold + RAMP, end))
+            band, model = (drifts or {}).get((ratio, start), (None, None))
             found.append(Case(f"drift_n{ratio:02d}_{'up' if start < end else 'down'}", ratio,
                               hold + RAMP + TAIL, temps=temps,
-                              expect={"lock": ("ok", None)}, hold=hold))
+                              expect={"lock": ("ok", None)}, hold=hold, band=band, model=model))
     kick_at = held_for(lock_times.get(12))
     kick = (f"* loss of lock: {KICK_AMPS * 1e6:g} uA into vint for "
             f"{KICK_LENGTH * 1e9:g} ns\n"
@@ -111,6 +115,13 @@ def later_cases(lock_times):
                               "recover": ("ok", None)}, hold=kick_at,
                       until=(LOCKED, UNLOCKED, LOCKED)))
     return found
+
+
+def drift_models(model, drifts):
+    """{(ratio, start temperature): (band, model)} from the fit's DRIFTS,
+    each model moving every band by the slopes of its own fitted band."""
+    return {start: (band, replace(model, ring=model.ring.with_slope(*slope)))
+            for start, (band, slope) in drifts.items()}
 
 
 def unreachable(model):
@@ -137,6 +148,7 @@ def scenario(case, model):
 
 
 def run_case(case, model, directory):
+    model = model if case.model is None else case.model
     text = deck.deck(model, scenario(case, model))
     logic.link_library(directory / case.name)
     output = spice.run(text, case.name, directory / case.name, extra_osdi=[deck.OSDI])
@@ -239,6 +251,53 @@ def visited_bands(time_points, bits, vdd, held=BAND_HELD):
             if time_points[stop] - time_points[start] >= held}
 
 
+def locked_bands(time_points, bits, vdd, locked_at):
+    """Bands that the band bits hold after LOCKED_AT, the run's first lock,
+    and none when it never locked."""
+    if locked_at is None:
+        return set()
+    after = np.asarray(time_points, dtype=float) >= locked_at
+    return visited_bands(np.asarray(time_points)[after], [np.asarray(bit)[after] for bit in bits],
+                         vdd)
+
+
+def band_misses(fitted, locked):
+    """Drift runs whose bands after lock (LOCKED, {name: set}) are not
+    exactly the band fitted for them (FITTED, {name: band or None})."""
+    misses = []
+    for name in sorted(fitted):
+        bands = locked.get(name)
+        if fitted[name] is None:
+            misses.append(f"{name}: no band was fitted")
+        elif not bands:
+            misses.append(f"{name}: never locked, fitted band {fitted[name]}")
+        elif bands != {fitted[name]}:
+            misses.append(f"{name}: locked in band {', '.join(map(str, sorted(bands)))}, "
+                          f"fitted band {fitted[name]}")
+    return misses
+
+
+def check_drift_bands(chosen, outcomes, vdd):
+    """Fitted band and band after lock of every drift run, each printed,
+    and a failure when a run locked elsewhere than in its fitted band."""
+    runs = [case for case in chosen if case.name.startswith("drift")]
+    if not runs:
+        raise spice.SpiceError("no drift run to check the bands of")
+    fitted = {case.name: case.band for case in runs}
+    locked = {}
+    for case in runs:
+        report, time_points, signals = outcomes[case.name]
+        locked[case.name] = locked_bands(time_points, signals[-4:], vdd, first_lock(report))
+        log(f"{case.name}: fitted band {case.band}, locked in {sorted(locked[case.name])}")
+        if case.band is not None:
+            spice.emit(f"band_fitted_{case.name}", case.band)
+        if len(locked[case.name]) == 1:
+            spice.emit(f"band_locked_{case.name}", min(locked[case.name]))
+    misses = band_misses(fitted, locked)
+    if misses:
+        raise spice.SpiceError("drift runs not locked in their fitted band: " + "; ".join(misses))
+
+
 def unmeasured_visits(results, measured):
     """Names and bands of the runs that entered a band without a measured curve."""
     return {name: sorted(bands - set(measured)) for name, bands in results.items()
@@ -269,7 +328,7 @@ def main():
     corner = spice.corner_from_env()
     if not deck.OSDI.exists() or not build.LIBRARY.exists():
         raise spice.SpiceError("the model ring or the logic library is not built; run make build")
-    model, points, measured = fit.fit(corner)
+    model, points, measured, drifts = fit.fit(corner)
     fitted = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"fit: {fitted.ru_utime + fitted.ru_stime:.0f} s of ngspice cpu, "
         f"{time.time() - started:.0f} s wall")
@@ -281,7 +340,7 @@ def main():
         outcomes = {name: future.result() for name, future in futures.items()}
         lock_times = {case.ratio: first_lock(outcomes[case.name][0])
                       for case in first if case.name.startswith("lock")}
-        later = later_cases(lock_times)
+        later = later_cases(lock_times, drift_models(model, drifts))
         futures = {case.name: pool.submit(run_case, case, model, directory) for case in later}
         outcomes.update({name: future.result() for name, future in futures.items()})
     chosen = first + later
@@ -299,6 +358,7 @@ def main():
         extra = results[case.name]
         log(f"{case.name}: lock at {extra['lock_time']}, lost {extra['lost']}, slips "
             f"{extra['slips']}, vint {extra.get('vint', '')}, missed {extra['missed'] or 'none'}")
+    check_drift_bands(chosen, outcomes, model.vdd)
 
     drift = [results[case.name] for case in chosen if case.name.startswith("drift")]
     bringup = [results[case.name] for case in chosen if not case.name.startswith("drift")]

@@ -2,7 +2,7 @@
 # deck.py  Behavioural loop deck for a corner and a scenario
 # ---------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +52,12 @@ class Ring:
         alpha = ((1 - share) * np.polyval(slopes[8][::-1], x)
                  + share * np.polyval(slopes[16][::-1], x))
         return fband * (1 + alpha * (temp - self.tfit))
+
+    def with_slope(self, cold, hot):
+        """The ring with one band's slopes below and above tfit at both
+        ratio points, so that every band moves with that band's slopes."""
+        return replace(self, cold={8: tuple(cold), 16: tuple(cold)},
+                       hot={8: tuple(hot), 16: tuple(hot)})
 
     def ki(self, band, x):
         _, a1, a2, a3 = self.curves[band]

@@ -5,7 +5,7 @@
 import re
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -31,6 +31,8 @@ CURVE_SPREAD   = 0.01           # worst cubic residual, share of the band's freq
 START_BAND     = 8              # where every search begins
 FIRST_BANDS    = tuple(range(10))
 BAND_ROUNDS    = 6
+SLOPE_ROUNDS   = 4
+DRIFT_RATIOS   = (8, 16)         # ratios of the drift runs
 RATIO_CODE     = {8: 0b00, 10: 0b01, 12: 0b10, 16: 0b11}
 COUNT_LEAD     = 5              # input periods ahead of the counter's first edge
 
@@ -513,47 +515,110 @@ def filled(curves):
             for band in range(deck.BANDS)]
 
 
-def slopes(corner, curves, bands):
-    """Relative temperature slope, quadratic in x, of BANDS (one for N = 8,
-    one for N = 16), below and above the corner's temperature. Windows are
-    sized from the band's curve at the corner, less OTHER_SHARE."""
+def band_slopes(corner, curves, bands):
+    """Relative temperature slope, quadratic in x, of each of BANDS below
+    and above the corner's temperature, as {band: (cold, hot)}. Windows are
+    sized from the band's curve at the corner, less OTHER_SHARE. A side
+    with no extreme beyond the corner's temperature takes the other side's
+    slope, which no run uses."""
     vmid = 0.5 * corner.vdd
     x = np.array([f * corner.vdd - vmid for f in SLOPE_LEVELS])
     others = [t for t in EXTREMES if abs(t - corner.temp) > 0.5]
+    if not others:
+        raise spice.SpiceError(f"no temperature extreme lies beyond {corner.temp:g} C")
     runs = [(f"slope_b{band:02d}_t{int(temp)}", band, temp, SLOPE_LEVELS,
              [vco_range.OTHER_SHARE * h * 1e-9
               for h in np.polynomial.polynomial.polyval(x, curves[band])])
-            for temp in others for band in sorted(set(bands.values()))]
-    sweep = level_runs(corner, runs) if runs else {}
-    result = {"cold": {}, "hot": {}}
-    for ratio, band in bands.items():
+            for temp in others for band in sorted(set(bands))]
+    sweep = level_runs(corner, runs)
+    found = {}
+    for band in sorted(set(bands)):
+        sides = {}
         for temp in others:
             hertz = np.array(sweep[f"slope_b{band:02d}_t{int(temp)}"]) * 1e9
             base = np.polynomial.polynomial.polyval(x, curves[band])
             alpha = (hertz / base - 1) / (temp - corner.temp)
-            side = "cold" if temp < corner.temp else "hot"
-            result[side][ratio] = tuple(float(c) for c in np.polyfit(x, alpha, 2)[::-1])
+            sides["cold" if temp < corner.temp else "hot"] = tuple(
+                float(c) for c in np.polyfit(x, alpha, 2)[::-1])
             log(f"band {band:2d} at {temp:g} C: " + " ".join(f"{h / 1e9:6.3f}" for h in hertz)
                 + f" GHz, slope {1e6 * np.mean(alpha):.0f} ppm/C")
-    for ratio in bands:
-        for side, other in (("cold", "hot"), ("hot", "cold")):
-            if ratio not in result[side]:
-                result[side][ratio] = result[other].get(ratio, (0.0, 0.0, 0.0))
-    return result["cold"], result["hot"]
+        found[band] = (sides.get("cold", sides.get("hot")), sides.get("hot", sides.get("cold")))
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Band search of the logic
+# ---------------------------------------------------------------------------
+def search_end(frequency, known, target, low, high, start=START_BAND):
+    """Band in which the logic's search for TARGET (Hz) ends. From START
+    the band steps up while its frequency at the upper tap (x = HIGH) lies
+    below the target and down while its frequency at the lower tap (x =
+    LOW) lies above it, and the search ends in the first band whose window
+    holds the target. FREQUENCY(band, x) is in Hz and KNOWN holds the bands
+    that it has curves for."""
+    band, step = start, 0
+    for _ in range(deck.BANDS):
+        if band not in known:
+            raise spice.SpiceError(f"the search for {target / 1e9:.3f} GHz reaches band "
+                                   f"{band}, which has no measured curve")
+        bottom, top = frequency(band, low), frequency(band, high)
+        if bottom <= target <= top:
+            return band
+        turn = 1 if target > top else -1
+        if step and turn != step:
+            raise spice.SpiceError(f"no band holds {target / 1e9:.3f} GHz in the search "
+                                   f"window: it lies between bands {band - step} and {band}")
+        if not 0 <= band + turn < deck.BANDS:
+            raise spice.SpiceError(f"the search for {target / 1e9:.3f} GHz steps past band "
+                                   f"{band}, the last")
+        band, step = band + turn, turn
+    raise spice.SpiceError(f"the search for {target / 1e9:.3f} GHz takes more than "
+                           f"{deck.BANDS} bands")
 
 
 def search_band(curves, target, vmid, window):
-    """Band whose search window holds TARGET with vint nearest vmid, as the
-    search would end, and its vint."""
-    found = []
-    for band, coefficients in curves.items():
-        x = vint_for(coefficients, target, window[0] - vmid, window[1] - vmid)
-        if x is not None:
-            found.append((abs(x), band, vmid + x))
-    if not found:
-        raise spice.SpiceError(f"no band reaches {target / 1e9:.3f} GHz inside the search window")
-    _, band, vint = min(found)
-    return band, vint
+    """Band where the search for TARGET ends at the curves' temperature,
+    and the vint that holds TARGET there."""
+    low, high = window[0] - vmid, window[1] - vmid
+    band = search_end(lambda known, x: np.polynomial.polynomial.polyval(x, curves[known]),
+                      curves, target, low, high)
+    x = vint_for(curves[band], target, low, high)
+    if x is None:
+        raise spice.SpiceError(f"band {band} has no vint for {target / 1e9:.3f} GHz")
+    return band, vmid + x
+
+
+def drift_bands(ring, known, starts, window, measure, rounds=SLOPE_ROUNDS):
+    """Band where the search ends at each start of a drift run, with the
+    curves of RING moved to the start temperature by that band's own slope.
+    STARTS maps (ratio, temperature C) to a target (Hz), WINDOW gives the
+    search taps in x and MEASURE(bands) returns {band: (cold, hot)}. The
+    first guess of each start is its band at the curves' temperature. Each
+    round measures the slopes of the guessed bands and moves the guesses to
+    the bands reached, until none moves. Returns the bands by start and
+    every slope measured."""
+    low, high = window
+
+    def reached(start, ring, temp):
+        return search_end(lambda band, x: ring.frequency(band, x, temp), known,
+                          starts[start], low, high)
+
+    bands = {start: reached(start, ring, ring.tfit) for start in starts}
+    slopes = {}
+    for _ in range(rounds):
+        missing = sorted(set(bands.values()) - set(slopes))
+        if missing:
+            slopes.update(measure(missing))
+        moved = {start: reached(start, ring.with_slope(*slopes[band]), start[1])
+                 for start, band in bands.items()}
+        for (ratio, temp), band in sorted(moved.items()):
+            log(f"N = {ratio} at {temp:g} C: band {band} with the slope of band "
+                f"{bands[(ratio, temp)]}")
+        if moved == bands:
+            return bands, slopes
+        bands = moved
+    raise spice.SpiceError(f"the bands reached at the start temperatures still move after "
+                           f"{rounds} rounds: {bands}")
 
 
 def vint_for(coefficients, target, low, high):
@@ -640,7 +705,9 @@ def counter_high(corner):
 # Whole fit
 # ---------------------------------------------------------------------------
 def fit(corner):
-    """Model of CORNER from its own block runs, and the operating points."""
+    """Model of CORNER from its own block runs, the operating points, their
+    gains, and {(ratio, start temperature): (band, (cold, hot))}, the band
+    where each drift run's search ends and that band's slopes."""
     vmid = 0.5 * corner.vdd
     spent = children_cpu()
     def took(stage):
@@ -663,19 +730,28 @@ def fit(corner):
         f0, kp_r, ki_r = measured[ratio]
         log(f"N = {ratio}: {f0 / 1e9:.4f} GHz, Kp {kp_r / 1e9:.3f} GHz/V, "
             f"Ki {ki_r / 1e9:.3f} GHz/V")
-    cold, hot = slopes(corner, curves, {8: points[8][0], 16: points[16][0]})
-    took("temperature slopes")
     high = counter_high(corner)
     took("counter")
-    ring = deck.Ring(curves=filled(curves), kp=kp,
-                     tfit=corner.temp, cold=cold, hot=hot, high=high)
+
+    # slopes of the bands the drift runs start in
+    flat = (0.0, 0.0, 0.0)
+    ring = deck.Ring(curves=filled(curves), kp=kp, tfit=corner.temp,
+                     cold={8: flat, 16: flat}, hot={8: flat, 16: flat}, high=high)
+    starts = {(ratio, temp): targets()[ratio] for ratio in DRIFT_RATIOS for temp in EXTREMES}
+    bands, found = drift_bands(ring, set(curves), starts,
+                               (blocks.search[0] - vmid, blocks.search[1] - vmid),
+                               lambda missing: band_slopes(corner, curves, missing))
+    took("temperature slopes")
+    ring = replace(ring, cold={ratio: found[points[ratio][0]][0] for ratio in (8, 16)},
+                   hot={ratio: found[points[ratio][0]][1] for ratio in (8, 16)})
+    drifts = {start: (band, found[band]) for start, band in bands.items()}
     pumps = deck.Pumps(prop_up=blocks.prop_up, prop_down=blocks.prop_down,
                        int_up=blocks.int_up, int_down=blocks.int_down, r=blocks.r,
                        cp=blocks.cp, cint=blocks.cint)
     model = deck.Model(name=corner.name, vdd=corner.vdd, temp=corner.temp, ring=ring,
                        pumps=pumps, window=deck.Window(search=blocks.search, lock=blocks.lock),
                        measured_bands=tuple(sorted(curves)))
-    return model, points, measured
+    return model, points, measured, drifts
 
 
 def loop_at(model, ratio, kp, ki, codes=None, delay=0.5):
