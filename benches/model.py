@@ -13,7 +13,7 @@ import numpy as np
 from benches import logic
 from model import deck, fit
 from model.cosim import build
-from tarvik import spice
+from tarvik import measure, spice
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -37,6 +37,10 @@ UNLOCKED     = "v(locked_a) < 0.5"
 FAILED       = "v(failed_a) > 0.5"
 AFTER_LOCK   = 100e-9         # run on past the last lock, for the code to report it
 BAND_HELD    = 3e-9           # shortest stay that counts as a visit to a band
+SETTLE_LIMIT = 25e-12         # lock time: per-cycle phase error inside this from then on
+SETTLE_CYCLES = 100           # cycles inside the limit that a record must end with
+MONITOR      = (20e-12, 128)  # the deck's own count, which ends a cold start
+SETTLED      = "v(settled_a) > 0.5"
 
 
 def log(text):
@@ -58,16 +62,18 @@ class Case:
     hold: float = HOLD
     until: tuple = ()             # lock flag changes after which the run may end
     saves: tuple = ()             # ahead of SAVES, which end with the band bits
+    timed: bool = False           # its time to settle counts in lock_time
 
 
 def cases(model):
-    """Cold starts at every ratio and the override, which need nothing
-    from another run. A cold start ends AFTER_LOCK past its last lock and
-    the override past its failed flag, since nothing is expected of either
-    after that."""
+    """Cold starts at every ratio, the ratio change and the override, which
+    need nothing from another run. A cold start ends once the lock flag has
+    risen and the deck's monitor has counted MONITOR's cycles of settled
+    error, the ratio change after its second lock and the override past its
+    failed flag."""
     found = [Case(f"lock_n{ratio:02d}", ratio, LOCK_RUN, expect={"lock": ("ok", None)},
-                  until=(LOCKED,))
-             for ratio in (8, 10, 12)]
+                  until=(LOCKED, SETTLED), saves=("v(settled_a)",), timed=True)
+             for ratio in deck.RATIOS]
     found.append(Case("lock_n16_change", 16, 2 * LOCK_RUN, args={"change": 8},
                       expect={"lock": ("ok", None), "ratio_change": ("ok", None)},
                       until=(LOCKED, UNLOCKED, LOCKED)))
@@ -100,7 +106,7 @@ def later_cases(lock_times):
             temps = ((0.0, start), (hold, start), (hold + RAMP, end))
             found.append(Case(f"drift_n{ratio:02d}_{'up' if start < end else 'down'}", ratio,
                               hold + RAMP + TAIL, temps=temps,
-                              expect={"lock": ("ok", None)}, hold=hold))
+                              expect={"lock": ("ok", None)}, hold=hold, timed=True))
     kick_at = held_for(lock_times.get(12))
     kick = (f"* loss of lock: {KICK_AMPS * 1e6:g} uA into vint for "
             f"{KICK_LENGTH * 1e9:g} ns\n"
@@ -133,7 +139,8 @@ def scenario(case, model):
                          temps=case.temps, maxstep=MAXSTEP, land=True, tedge=TEDGE, tfall=TFALL,
                          linear=True,
                          logic=logic.logic_block(args), extra=case.extra,
-                         saves=case.saves + SAVES, until=case.until, after=AFTER_LOCK)
+                         saves=case.saves + SAVES, until=case.until, after=AFTER_LOCK,
+                         settle=MONITOR if SETTLED in case.until else ())
 
 
 def run_case(case, model, directory):
@@ -202,12 +209,95 @@ def locked_phase(time_points, error, start, stop):
     return float(np.mean(error[inside]))
 
 
+def edge_array(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise spice.SpiceError(f"no {name} edges")
+    if not np.all(np.isfinite(edges)):
+        raise spice.SpiceError(f"a {name} edge is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise spice.SpiceError(f"the {name} edges are not in rising order")
+    return edges
+
+
+def cycle_errors(ref_edges, fb_edges, period=deck.TREF):
+    """Per-cycle phase error (s): at each reference edge the nearest divided
+    edge less the reference edge, modulo PERIOD within +-PERIOD/2, since the
+    search can slip whole cycles. A reference edge with no divided edge
+    within half a period reads NaN, which never counts as settled."""
+    ref_edges = edge_array(ref_edges, "reference")
+    fb_edges = edge_array(fb_edges, "divided")
+    after = np.clip(np.searchsorted(fb_edges, ref_edges), 0, fb_edges.size - 1)
+    before = np.clip(after - 1, 0, fb_edges.size - 1)
+    nearest = np.where(np.abs(fb_edges[before] - ref_edges) < np.abs(fb_edges[after] - ref_edges),
+                       fb_edges[before], fb_edges[after])
+    offset = nearest - ref_edges
+    errors = offset - period * np.floor(offset / period + 0.5)
+    return np.where(np.abs(offset) <= 0.5 * period, errors, np.nan)
+
+
+def settle_time(ref_edges, errors, limit=SETTLE_LIMIT, cycles=SETTLE_CYCLES):
+    """First reference edge from which the per-cycle error stays inside
+    LIMIT to the end of the record, or None unless the record ends with
+    at least CYCLES such cycles."""
+    ref_edges = edge_array(ref_edges, "reference")
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != ref_edges.shape:
+        raise spice.SpiceError(f"{ref_edges.size} reference edges but {errors.size} errors")
+    inside = np.abs(np.nan_to_num(errors, nan=np.inf)) < limit
+    if inside.size < cycles or not inside[-cycles:].all():
+        return None
+    strayed = np.flatnonzero(~inside)
+    return float(ref_edges[strayed[-1] + 1 if strayed.size else 0])
+
+
+def flag_errors(time_points, flag, ref_edges, errors):
+    """Per-cycle error (s) of the cycle in which each rise of the lock flag
+    (0 to 1 V) falls, as (time, error) pairs. The flag follows its
+    reference edge by the logic's delay, far under the half period that
+    separates it from the next edge's cycle."""
+    rises = measure.crossings(np.asarray(time_points, dtype=float),
+                              np.asarray(flag, dtype=float), 0.5, "rise")
+    ref_edges = edge_array(ref_edges, "reference")
+    found = []
+    for rise in rises:
+        index = int(np.argmin(np.abs(ref_edges - rise)))
+        if abs(ref_edges[index] - rise) > 0.5 * deck.TREF:
+            raise spice.SpiceError(f"the lock flag rose at {rise * 1e6:.4f} us, past the "
+                                   "reference edges read")
+        if not np.isfinite(errors[index]):
+            raise spice.SpiceError(f"the lock flag rose at {rise * 1e6:.4f} us in a cycle "
+                                   "without a divided edge")
+        found.append((float(rise), float(errors[index])))
+    return found
+
+
+def phase_record(case, time_points, divphase, end):
+    """Reference edges up to END, less half a period so that a lagging
+    divided edge still lies in the record, and their per-cycle errors."""
+    ref_edges = deck.reference_edges(deck.Scenario(name=case.name, length=case.length),
+                                     end - 0.5 * deck.TREF)
+    return ref_edges, cycle_errors(ref_edges, deck.fb_edges(time_points, divphase))
+
+
 def judge(case, report, time_points, signals):
-    """Failures of the case's expected steps, lost locks, slips and lock time."""
+    """Failures of the case's expected steps, lost locks, slips, the time
+    from which the phase error stays settled (the case's whole length when
+    it never does) and the error at each rise of the lock flag."""
     error = deck.phase_error(signals[0])
     missed = step_failures(report, case.expect)
     locked_at = first_lock(report)
-    result = {"missed": missed, "lock_time": locked_at, "lost": 0, "slips": 0}
+    flag = signals[4 + len(case.saves)]
+    ref_edges, errors = phase_record(case, time_points, signals[0], time_points[-1])
+    result = {"missed": missed, "flag": locked_at, "lost": 0, "slips": 0,
+              "flags": flag_errors(time_points, flag, ref_edges, errors)}
+    settled = None
+    if case.timed:
+        end = case.hold if case.name.startswith("drift") else time_points[-1]
+        before = ref_edges <= end - 0.5 * deck.TREF
+        settled = settle_time(ref_edges[before], errors[before])
+        result["settled"] = settled
+        result["lock_time"] = case.length if settled is None else settled
     if case.name.startswith("drift"):
         hold = case.hold
         if locked_at is None or locked_at > hold - BEFORE_RAMP:
@@ -252,13 +342,25 @@ def window_margin(spans, window):
 
 
 def worst_lock(chosen, results):
-    """Longest cold-start lock over the lock cases. A case that never locked
-    counts as its whole run, which is longer than the lock-time limit."""
-    times = [results[case.name]["lock_time"] or case.length
-             for case in chosen if case.name.startswith("lock")]
+    """Longest time to settle over the timed runs, with its run. A run that
+    never settled counts as its whole length, which is longer than the
+    lock-time limit."""
+    times = [(results[case.name].get("lock_time") or case.length, case.name)
+             for case in chosen if case.timed]
     if not times:
         raise spice.SpiceError("no lock-time case ran")
     return max(times)
+
+
+def worst_flag(results):
+    """Largest error magnitude (s) at a rise of the lock flag over all runs,
+    with its sign and run."""
+    found = [(abs(error), error, name) for name, result in results.items()
+             for _, error in result["flags"]]
+    if not found:
+        raise spice.SpiceError("the lock flag rose in no run")
+    _, error, name = max(found)
+    return error, name
 
 
 # ---------------------------------------------------------------------------
@@ -276,11 +378,13 @@ def main():
 
     directory = corner.directory / "runs"
     first = cases(model)
+    results = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {case.name: pool.submit(run_case, case, model, directory) for case in first}
         outcomes = {name: future.result() for name, future in futures.items()}
-        lock_times = {case.ratio: first_lock(outcomes[case.name][0])
-                      for case in first if case.name.startswith("lock")}
+        for case in first:
+            results[case.name] = judge(case, *outcomes[case.name])
+        lock_times = {case.ratio: results[case.name]["settled"] for case in first if case.timed}
         later = later_cases(lock_times)
         futures = {case.name: pool.submit(run_case, case, model, directory) for case in later}
         outcomes.update({name: future.result() for name, future in futures.items()})
@@ -292,13 +396,17 @@ def main():
     if strays:
         raise spice.SpiceError(f"runs entered bands whose curves were not measured: {strays}")
 
-    results = {}
     for case in chosen:
-        report, time_points, signals = outcomes[case.name]
-        results[case.name] = judge(case, report, time_points, signals)
+        if case.name not in results:
+            results[case.name] = judge(case, *outcomes[case.name])
         extra = results[case.name]
-        log(f"{case.name}: lock at {extra['lock_time']}, lost {extra['lost']}, slips "
-            f"{extra['slips']}, vint {extra.get('vint', '')}, missed {extra['missed'] or 'none'}")
+        flags = ", ".join(f"{rise * 1e6:.4f} us with {error * 1e12:+.1f} ps"
+                          for rise, error in extra["flags"]) or "none"
+        settled = (f", settled {extra['settled'] * 1e6:.4f} us" if extra.get("settled")
+                   else ", never settled" if case.timed else "")
+        log(f"{case.name}: lock reported at {extra['flag']}{settled}, flag rose {flags}, "
+            f"lost {extra['lost']}, slips {extra['slips']}, vint {extra.get('vint', '')}, "
+            f"missed {extra['missed'] or 'none'}")
 
     drift = [results[case.name] for case in chosen if case.name.startswith("drift")]
     bringup = [results[case.name] for case in chosen if not case.name.startswith("drift")]
@@ -306,7 +414,12 @@ def main():
     emit = spice.emit
     emit("drift_slips", sum(item["slips"] for item in drift))
     emit("drift_lol", sum(item["lost"] for item in drift))
-    emit("lock_time_us", worst_lock(chosen, results) * 1e6)
+    lock_time, slowest = worst_lock(chosen, results)
+    flag_error, flagged = worst_flag(results)
+    log(f"lock time {lock_time * 1e6:.4f} us ({slowest}); the lock flag rose with up to "
+        f"{flag_error * 1e12:+.1f} ps of phase error ({flagged})")
+    emit("lock_time_us", lock_time * 1e6)
+    emit("lock_flag_error_ps", abs(flag_error) * 1e12)
     emit("bringup_failures", sum(len(item["missed"]) for item in bringup))
     for ratio, (band, vint, _) in points.items():
         emit(f"band_n{ratio:02d}", band)

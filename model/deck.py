@@ -2,6 +2,7 @@
 # deck.py  Behavioural loop deck for a corner and a scenario
 # ---------------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +19,9 @@ TREF = 1.0 / FREF
 RATIOS = (8, 10, 12, 16)
 RATIO_CODES = {8: 0, 10: 1, 12: 2, 16: 3}
 DEFAULT_CODES = {8: 3, 10: 4, 12: 5, 16: 7}
+RESET_RATIO = 16                 # the logic's ratio and codes out of reset
+RESET_PATH = 3e-12               # the clear gate and flops' own delays in the reset pulse
+LATCH_PATH = 2e-12               # the clock bridge and latch output in the comparators' delay
 BANDS = 16
 FIRST_EDGE = 0.95
 CONTROLS = ("band0", "band1", "band2", "band3", "ratio0", "ratio1", "pcode0", "pcode1",
@@ -78,8 +82,9 @@ class Ring:
 
 @dataclass
 class Pumps:
-    """Up and down currents of both pumps by code (A), filter parts, and the
-    detector's reset delay."""
+    """Up and down currents of both pumps by code (A, None for a code that
+    was not measured), filter parts, the detector's reset delay and the
+    preset switch's resistance."""
 
     prop_up: list
     prop_down: list
@@ -90,20 +95,35 @@ class Pumps:
     cint: float
     reset: float = 40e-12
     preset_ohm: float = 500.0
+    preset_note: str = "typed in"
+
+    def measured_codes(self):
+        return tuple(code for code in range(8)
+                     if all(code < len(table) and table[code] is not None
+                            for table in (self.prop_up, self.prop_down, self.int_up,
+                                          self.int_down)))
+
+    def _current(self, up, down, code):
+        if code not in self.measured_codes():
+            raise SpiceError(f"pump code {code} was not measured "
+                             f"(measured: {list(self.measured_codes())})")
+        return 0.5 * (up[code] + down[code])
 
     def prop(self, code):
-        return 0.5 * (self.prop_up[code] + self.prop_down[code])
+        return self._current(self.prop_up, self.prop_down, code)
 
     def integral(self, code):
-        return 0.5 * (self.int_up[code] + self.int_down[code])
+        return self._current(self.int_up, self.int_down, code)
 
 
 @dataclass
 class Window:
-    """Comparator taps (V) of the search and lock windows."""
+    """Comparator taps (V) of the search and lock windows, and the
+    comparators' delay from the reference edge to their outputs."""
 
     search: tuple
     lock: tuple
+    delay: float = 70e-12
 
 
 @dataclass
@@ -169,6 +189,7 @@ class Scenario:
     ref_edges: tuple = ()        # rising reference edges (s); a PULSE train when empty
     until: tuple = ()            # stop conditions met in turn, then the run ends after
     after: float = 0.0           # AFTER more, or at LENGTH when one is never met
+    settle: tuple = ()           # (limit s, cycles): v(settled_a) rises once the error holds
 
 
 def _si(value):
@@ -228,6 +249,7 @@ Apumps  [up dn] [up_a dn_a] pumpdrive
 .model tielow    d_pulldown
 .model flop      d_dff (clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p
 +                       fall_delay=1p ic=0)
+* The reset delay is the pump bench's reset pulse less RESET_PATH.
 .model resetgate d_and (rise_delay={reset_delay} fall_delay=1p)
 .model cleargate d_or (rise_delay=1p fall_delay=1p)
 .model pumpdrive dac_bridge (out_low=0 out_high=1 t_rise=5p t_fall=5p)
@@ -248,6 +270,7 @@ Bint    0 vint   I = V(up_a) * pwl(V(icode), {int_up}) - V(dn_a) * pwl(V(icode),
 Rprop   vprop   vmid  {r}
 Cprop   vprop   vmid  {cp}
 Cint    vint    vmid  {cint}
+* Preset switch, vint to vmid with preset asserted: {preset_note}
 Gpreset vint    vmid  cur = V(preset) / {vdd:.4f} * V(vint, vmid) / {preset_ohm}
 
 * ---------------------------------------------------------------------------
@@ -260,9 +283,11 @@ Asense  [over under] [over_d under_d] sense
 Aabove  over_d  ref_d  low_d low_d above  aboveb  latch
 Abelow  under_d ref_d  low_d low_d below  belowb  latch
 .model sense adc_bridge (in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
-.model latch d_dff (clk_delay=70p set_delay=1p reset_delay=1p rise_delay=1p
+* The clock delay is the comparator bench's clock-to-output delay less
+* LATCH_PATH.
+.model latch d_dff (clk_delay={latch_delay} set_delay=1p reset_delay=1p rise_delay=1p
 +                   fall_delay=1p ic=0)
-
+{monitor}
 {extra}
 
 * ---------------------------------------------------------------------------
@@ -285,6 +310,62 @@ echo tarvik_run_complete
 
 .end
 """
+
+
+MONITOR = """
+* ---------------------------------------------------------------------------
+* Settling monitor: {cycles} reference edges with the error inside {limit_ps:g} ps
+* ---------------------------------------------------------------------------
+
+Bstray  stray   0  V = abs({lead:.6f} - V(divphase) - floor({lead:.6f} - V(divphase) + 0.5))
++                     - {limit:.6e}
+Astray  [stray] [stray_d] sense
+{counter}
+Asettled high_d {last} low_d stray_d settled settledb flop
+Asettleda [settled] [settled_a] pumpdrive
+.model toggle d_tff (clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+"""
+
+
+def monitor(scenario):
+    """Counter of reference edges with the phase error inside the limit,
+    cleared whenever it strays, and v(settled_a) high once it reaches the
+    count. The error is read from the divided phase against the PULSE
+    reference, so a run with its own reference edges has no monitor."""
+    if not scenario.settle:
+        return ""
+    limit, cycles = scenario.settle
+    stages = int(round(np.log2(cycles))) if cycles >= 2 else 0
+    if cycles < 2 or 2 ** stages != cycles or not 0 < limit < 0.5 * TREF:
+        raise SpiceError(f"settling monitor of {cycles} cycles within {limit} s: the count "
+                         "must be a power of two and the limit under half a period")
+    if scenario.ref_edges:
+        raise SpiceError("the settling monitor needs the PULSE reference")
+    lines, clock = [], "ref_d"
+    for stage in range(stages):
+        lines.append(f"Acount{stage} high_d {clock} low_d stray_d count{stage} count{stage}b toggle")
+        clock = f"count{stage}b"
+    # a d_dff clocked by the last stage's complement rises at the count and
+    # holds until the error strays
+    return MONITOR.format(cycles=cycles, limit_ps=limit * 1e12, limit=limit * FREF,
+                          lead=scenario.step + 1 - FIRST_EDGE, counter="\n".join(lines),
+                          last=clock)
+
+
+def selected_codes(scenario):
+    """Pump codes that the run can select: the held ones, or with the logic
+    its codes out of reset and the default codes of the ratio and of every
+    ratio written later."""
+    if scenario.logic is None:
+        prop = DEFAULT_CODES[scenario.ratio] if scenario.prop_code is None else scenario.prop_code
+        integral = (DEFAULT_CODES[scenario.ratio] if scenario.int_code is None
+                    else scenario.int_code)
+        return {prop, integral}
+    ratios = {RESET_RATIO, scenario.ratio}
+    ratios |= {int(found) for found in re.findall(r"\+change=(\d+)", scenario.logic)}
+    if not ratios <= set(RATIOS):
+        raise SpiceError(f"the logic writes ratio {sorted(ratios - set(RATIOS))}")
+    return {DEFAULT_CODES[ratio] for ratio in ratios}
 
 
 def phase_error(divphase, step=0.0):
@@ -341,8 +422,23 @@ def run_text(scenario):
     return "\n".join(lines)
 
 
+def reference_edges(scenario, end):
+    """Rising reference edges (s, mid-swing) up to END."""
+    if scenario.ref_edges:
+        edges = np.asarray(scenario.ref_edges, dtype=float)
+        return edges[edges <= end]
+    first = (FIRST_EDGE - scenario.step) * TREF
+    return first + TREF * np.arange(max(int(np.floor((end - first) / TREF)) + 1, 0))
+
+
 def _table(currents):
-    return ", ".join(f"{code}, {value:.6e}" for code, value in enumerate(currents))
+    """pwl points of the measured codes. A single code is held flat
+    around its own value."""
+    points = [(code, value) for code, value in enumerate(currents) if value is not None]
+    if len(points) == 1:
+        code, value = points[0]
+        points = [(code - 0.5, value), (code + 0.5, value)]
+    return ", ".join(f"{code:g}, {value:.6e}" for code, value in points)
 
 
 def controls(scenario, vdd):
@@ -389,6 +485,10 @@ def deck(model, scenario):
         temp_source = f"PWL({points})"
     else:
         temp_source = f"{model.temp:.3f}"
+    unmeasured = selected_codes(scenario) - set(model.pumps.measured_codes())
+    if unmeasured:
+        raise SpiceError(f"{scenario.name} can select pump codes {sorted(unmeasured)}, which "
+                         f"were not measured (measured: {list(model.pumps.measured_codes())})")
     logic = scenario.logic if scenario.logic is not None else controls(scenario, vdd)
     saves = ("v(divphase)", "v(vint)", "v(vprop)", "v(temp)") + tuple(scenario.saves)
     search, lock = model.window.search, model.window.lock
@@ -400,7 +500,9 @@ def deck(model, scenario):
         analog_controls=" ".join(CONTROLS), fref=_si(FREF), maxstep=_si(scenario.maxstep),
         land=int(scenario.land), tref0=-1 if scenario.ref_edges else _si(ref_delay),
         ring_parameters="\n".join("+ " + line for line in model.ring.parameters()),
-        reset_delay=_si(model.pumps.reset), prop_up=_table(model.pumps.prop_up),
+        reset_delay=_si(model.pumps.reset), latch_delay=_si(model.window.delay),
+        preset_note=model.pumps.preset_note,
+        monitor=monitor(scenario), prop_up=_table(model.pumps.prop_up),
         prop_down=_table(model.pumps.prop_down), int_up=_table(model.pumps.int_up),
         int_down=_table(model.pumps.int_down), r=_si(model.pumps.r), cp=_si(model.pumps.cp),
         cint=_si(model.pumps.cint), preset_ohm=f"{model.pumps.preset_ohm:g}",

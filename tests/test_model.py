@@ -152,15 +152,6 @@ def test_pending_step_fails():
     assert len(bench.step_failures(pending, expect)) == 1
 
 
-def test_worst_lock_in_either_order():
-    cases = [bench.Case("lock_n08", 8, 6e-6), bench.Case("lock_n16", 16, 6e-6)]
-    results = {"lock_n08": {"lock_time": 3e-6}, "lock_n16": {"lock_time": 1e-6}}
-    assert bench.worst_lock(cases, results) == 3e-6
-    assert bench.worst_lock(cases[::-1], results) == 3e-6
-    results["lock_n16"]["lock_time"] = None
-    assert bench.worst_lock(cases, results) == 6e-6
-
-
 def test_unreachable_band_misses_the_target():
     model = deck.nominal()
     band = bench.unreachable(model)
@@ -299,7 +290,10 @@ def test_ring_knows_the_reference_rise():
 
 def test_cold_starts_end_after_their_last_lock():
     found = {case.name: case for case in bench.cases(deck.nominal())}
-    assert found["lock_n08"].until == (bench.LOCKED,)
+    assert found["lock_n08"].until == (bench.LOCKED, bench.SETTLED)
+    assert found["lock_n16"].timed and not found["lock_n16_change"].timed
+    assert bench.scenario(found["lock_n12"], deck.nominal()).settle == bench.MONITOR
+    assert not bench.scenario(found["lock_n16_change"], deck.nominal()).settle
     assert found["lock_n16_change"].until == (bench.LOCKED, bench.UNLOCKED, bench.LOCKED)
     assert found["bringup_override"].until == (bench.FAILED,)
     assert "[failed] [failed_a]" in found["bringup_override"].extra
