@@ -363,6 +363,60 @@ def worst_flag(results):
     return error, name
 
 
+def parameter_rows(model, points, directory):
+    """Every parameter of the fitted model as (parameter, value, run folder)
+    rows. A folder that is not in DIRECTORY fails the table."""
+    pumps, window, ring = model.pumps, model.window, model.ring
+    rows = [("vdd", f"{model.vdd:.4f} V", "corner"),
+            ("vmid", "vdd/2" if model.vmid is None else f"{model.vmid:.6f} V", "corner"),
+            ("search taps", f"{window.search[0]:.4f}, {window.search[1]:.4f} V", "blocks"),
+            ("lock taps", f"{window.lock[0]:.4f}, {window.lock[1]:.4f} V", "blocks"),
+            ("R, Cp, Cint", f"{pumps.r / 1e3:.3f} kohm, {pumps.cp * 1e15:.1f} fF, "
+                            f"{pumps.cint * 1e12:.3f} pF", "filters")]
+    for code in pumps.measured_codes():
+        rows.append((f"Ip, Ii up/down code {code}",
+                     f"{pumps.prop_up[code] * 1e6:.2f}/{pumps.prop_down[code] * 1e6:.2f}, "
+                     f"{pumps.int_up[code] * 1e6:.3f}/{pumps.int_down[code] * 1e6:.3f} uA",
+                     "blocks"))
+    reset_run = f"static_c{fit.RESET_RUN[0]}_v{int(round(fit.RESET_RUN[1] * 100))}"
+    rows += [("reset gate delay", f"{pumps.reset * 1e12:.1f} ps (pulse "
+                                  f"{(pumps.reset + deck.RESET_PATH) * 1e12:.1f} ps)", reset_run),
+             ("comparator clock delay", f"{window.delay * 1e12:.1f} ps (output "
+                                        f"{(window.delay + deck.LATCH_PATH) * 1e12:.1f} ps)",
+              " ".join(fit.COMPARATOR_RUNS)),
+             ("preset switch", f"{pumps.preset_ohm:.1f} ohm", "blocks")]
+    for band in model.measured_bands:
+        a0, a1, _, _ = ring.curves[band]
+        rows.append((f"band {band} curve", f"{a0 / 1e9:.4f} GHz at vmid, {a1 / 1e9:.3f} GHz/V",
+                     f"curve_b{band:02d}"))
+    for ratio in deck.RATIOS:
+        rows.append((f"Kp at N = {ratio}", f"{ring.kp[ratio] / 1e9:.3f} GHz/V", f"gain_{ratio}"))
+    others = [temp for temp in fit.EXTREMES if abs(temp - ring.tfit) > 0.5]
+    for side, slopes in (("cold", ring.cold), ("hot", ring.hot)):
+        # at a corner on a temperature extreme both sides take the other extreme's run
+        temps = [temp for temp in others if (temp < ring.tfit) == (side == "cold")] or others
+        for ratio in (8, 16):
+            folder = " ".join(f"slope_b{points[ratio][0]:02d}_t{int(temp)}" for temp in temps)
+            rows.append((f"{side} slope at N = {ratio}",
+                         f"{slopes[ratio][0] * 1e6:.0f} ppm/C at vmid", folder))
+    rows += [("fit temperature", f"{ring.tfit:g} C", "corner"),
+             ("counter high share", ", ".join(f"{ring.high[ratio] * 100:.1f}"
+                                             for ratio in deck.RATIOS) + " %", "count_5ghz_n8")]
+    for _, _, folders in rows:
+        for folder in folders.split():
+            if folder != "corner" and not (directory / folder).is_dir():
+                raise spice.SpiceError(f"no run folder {folder} for the parameter table")
+    return rows
+
+
+def parameter_table(rows):
+    width = max(len(name) for name, _, _ in rows)
+    value_width = max(len(value) for _, value, _ in rows)
+    lines = [f"{'parameter':<{width}}  {'value':<{value_width}}  run folder"]
+    lines += [f"{name:<{width}}  {value:<{value_width}}  {folder}" for name, value, folder in rows]
+    return "\n".join(lines)
+
+
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
@@ -375,6 +429,7 @@ def main():
     fitted = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"fit: {fitted.ru_utime + fitted.ru_stime:.0f} s of ngspice cpu, "
         f"{time.time() - started:.0f} s wall")
+    log(parameter_table(parameter_rows(model, points, corner.directory)))
 
     directory = corner.directory / "runs"
     first = cases(model)

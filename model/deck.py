@@ -249,7 +249,7 @@ Apumps  [up dn] [up_a dn_a] pumpdrive
 .model tielow    d_pulldown
 .model flop      d_dff (clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p
 +                       fall_delay=1p ic=0)
-* The reset delay is the pump bench's reset pulse less RESET_PATH.
+* The reset pulse is the gate's delay and 3 ps of the clear gate and flops.
 .model resetgate d_and (rise_delay={reset_delay} fall_delay=1p)
 .model cleargate d_or (rise_delay=1p fall_delay=1p)
 .model pumpdrive dac_bridge (out_low=0 out_high=1 t_rise=5p t_fall=5p)
@@ -283,8 +283,7 @@ Asense  [over under] [over_d under_d] sense
 Aabove  over_d  ref_d  low_d low_d above  aboveb  latch
 Abelow  under_d ref_d  low_d low_d below  belowb  latch
 .model sense adc_bridge (in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
-* The clock delay is the comparator bench's clock-to-output delay less
-* LATCH_PATH.
+* The comparators' delay is the clock delay and 2 ps of the bridge and latch.
 .model latch d_dff (clk_delay={latch_delay} set_delay=1p reset_delay=1p rise_delay=1p
 +                   fall_delay=1p ic=0)
 {monitor}

@@ -5,11 +5,12 @@
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
-from benches import divider, pump, vco_range
+from benches import comparator, divider, pump, vco_range
 from model import deck, loop
 from tarvik import measure, spice
 
@@ -22,7 +23,7 @@ SEARCH         = (0.42, 0.58)
 EXTREMES       = (-40.0, 125.0)
 GAIN_STEP      = 0.010          # V, either side of an operating point
 GAIN_SHARE     = 0.88           # slowest expected share of the target in a gain window
-CODES          = (0, 3, 4, 5, 7)  # measured; the others are interpolated
+CODES          = (0, 3, 4, 5, 7)  # measured; the model holds no other code
 USED_CODES     = tuple(sorted(set(deck.DEFAULT_CODES.values())))   # the logic's codes
 LOW_HERTZ      = 100e3          # filter resistance and Cint
 HIGH_HERTZ     = 30e6           # Cp, near the ripple pole
@@ -33,6 +34,9 @@ FIRST_BANDS    = tuple(range(10))
 BAND_ROUNDS    = 6
 RATIO_CODE     = {8: 0b00, 10: 0b01, 12: 0b10, 16: 0b11}
 COUNT_LEAD     = 5              # input periods ahead of the counter's first edge
+PRESET_LEVELS  = SEARCH         # vint held at the search taps, share of vdd
+RESET_RUN      = (7, 0.50)      # pump bench static run: code, vint share of vdd
+COMPARATOR_RUNS = ("search", "wide")
 
 
 def log(text):
@@ -51,10 +55,12 @@ def targets():
 # ---------------------------------------------------------------------------
 # Bias taps, filters and pump currents: one run of bias, cp_prop and cp_int
 # ---------------------------------------------------------------------------
-def blocks_deck(corner, codes, idle=True, lock=True):
+def blocks_deck(corner, codes, idle=True, lock=True, preset=False):
     """Window taps, and pump currents by code. IDLE adds vmid with both
-    pumps idle at each code, and LOCK the lock window's taps. The operating
-    point after the first is written to nodes.txt for the filters run."""
+    pumps idle at each code, LOCK the lock window's taps and PRESET the
+    current through the preset switch with vint held at PRESET_LEVELS. The
+    operating point after the first is written to nodes.txt for the
+    filters run."""
     vdd = corner.vdd
     vmid = 0.5 * vdd
     points = []
@@ -105,6 +111,7 @@ let search_low = v(vth_low)
 print search_high search_low
 wrnodev nodes.txt
 {lock_taps if lock else ""}
+{preset_sweeps(vdd) if preset else ""}
 * pump currents by code, outputs held at 0.5 vdd
 {body}
 echo tarvik_run_complete
@@ -122,6 +129,42 @@ SWEPT_STATES = ("up", "down")
 # Direct Newton fails at the first operating point and at the first point
 # of every sweep, so those go straight to gmin stepping.
 SWEPT_OPTIONS = ".options noopiter"
+
+
+def preset_sweeps(vdd):
+    """Current of the held vint at PRESET_LEVELS with preset off and on, and
+    vmid with it on, each pair as one DC sweep."""
+    low, high = (level * vdd for level in PRESET_LEVELS)
+    lines = ["* preset switch, vint held at the search taps"]
+    for state, level in (("off", 0), ("on", vdd)):
+        lines += [f"alter Vpre {level:.4f}", f"dc Vholdi {low:.5f} {high:.5f} {high - low:.5f}"]
+        for index in range(2):
+            lines += [f"let preset_{state}_i{index} = i(Vholdi)[{index}]",
+                      f"let preset_{state}_vmid{index} = v(vmid)[{index}]",
+                      f"print preset_{state}_i{index} preset_{state}_vmid{index}"]
+    lines.append("alter Vpre 0")
+    return "\n".join(lines)
+
+
+def preset_resistance(levels, vmid, on, off):
+    """Chord resistance (ohm) of the preset switch from vint at each of
+    LEVELS (V) to VMID (V, preset on). ON and OFF are the branch currents of
+    the source holding vint with preset asserted and not, which flow from
+    vint into the source, so the switch takes OFF - ON from vint."""
+    arrays = [np.asarray(values, dtype=float) for values in (levels, vmid, on, off)]
+    if len({array.size for array in arrays}) != 1 or arrays[0].size == 0:
+        raise spice.SpiceError(f"preset readings of unequal length: {[a.size for a in arrays]}")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise spice.SpiceError("a preset reading is not finite")
+    levels, vmid, on, off = arrays
+    across = levels - vmid
+    through = off - on
+    if np.any(np.abs(across) < 1e-3):
+        raise spice.SpiceError(f"vint lies within 1 mV of vmid at {levels} V")
+    if np.any(np.sign(across) != np.sign(through)):
+        raise spice.SpiceError(f"preset switch current of the wrong sign: {across} V, "
+                               f"{through} A")
+    return across / through
 
 
 def switch_sources(vdd):
@@ -202,6 +245,7 @@ class Blocks:
     int_up: list
     int_down: list
     vmid: list = None             # idle, by code
+    preset_ohm: tuple = None      # chord resistance from each of PRESET_LEVELS
 
 
 def filter_parts(low_re, high_im, int_low_im):
@@ -231,12 +275,13 @@ def idle_vmid(levels, codes, vdd):
     return [float(np.interp(code, codes, levels)) for code in range(8)]
 
 
-def measure_blocks(corner, codes=CODES, idle=True, lock=True):
-    """Window taps, filter parts, pump currents and idle vmid of CODES (the
-    others interpolated) at CORNER. Without IDLE the idle vmid is left out,
-    and without LOCK the lock window's taps."""
+def measure_blocks(corner, codes=CODES, idle=True, lock=True, preset=False):
+    """Window taps, filter parts, pump currents of CODES (None for every
+    other code) and idle vmid at CORNER. Without IDLE the idle vmid is left
+    out, without LOCK the lock window's taps, and with PRESET the preset
+    switch's resistance is added."""
     directory = corner.directory / "blocks"
-    text = spice.run(blocks_deck(corner, codes, idle, lock), "blocks", directory)
+    text = spice.run(blocks_deck(corner, codes, idle, lock, preset), "blocks", directory)
     nodeset = directory / "blocks.nodeset"
     nodeset.write_text("\n".join(nodeset_lines((directory / "nodes.txt").read_text(), "")) + "\n")
     text += spice.run(filters_deck(corner, nodeset), "filters", corner.directory / "filters")
@@ -246,6 +291,8 @@ def measure_blocks(corner, codes=CODES, idle=True, lock=True):
     needed += [f"vmid_idle_c{code}" for code in codes] if idle else []
     needed += [f"{kind}_{state}_c{code}" for kind in ("prop", "int", "vmid")
                for state in pump.STATES for code in codes]
+    needed += [f"preset_{state}_{kind}{index}" for state in ("on", "off")
+               for kind in ("i", "vmid") for index in range(2)] if preset else []
     missing = [name for name in needed if name not in found]
     if missing:
         raise spice.SpiceError(f"blocks run printed no {missing}")
@@ -265,27 +312,84 @@ def measure_blocks(corner, codes=CODES, idle=True, lock=True):
             if np.any(np.array(row) <= 0) or np.any(np.diff(row) <= 0):
                 raise spice.SpiceError(f"{kind} {state} current does not rise with the code: "
                                        f"{np.round(np.array(row) * 1e6, 2)} uA")
-            currents[(kind, state)] = [float(np.interp(code, codes, row)) for code in range(8)]
+            measured = dict(zip(codes, row))
+            currents[(kind, state)] = [measured.get(code) for code in range(8)]
     vmid = None
     if idle:
         vmid = idle_vmid([found[f"vmid_idle_c{code}"] for code in codes], codes, corner.vdd)
+    ohms = None
+    if preset:
+        ohms = tuple(float(value) for value in preset_resistance(
+            [level * corner.vdd for level in PRESET_LEVELS],
+            *([found[f"preset_{state}_{kind}{index}"] for index in range(2)]
+              for state, kind in (("on", "vmid"), ("on", "i"), ("off", "i")))))
     blocks = Blocks(search=(found["search_low"], found["search_high"]),
                     lock=(found["lock_low"], found["lock_high"]) if lock else None,
                     r=r, cp=cp, cint=cint,
                     prop_up=currents[("prop", "up")], prop_down=currents[("prop", "down")],
                     int_up=currents[("int", "up")], int_down=currents[("int", "down")],
-                    vmid=vmid)
+                    vmid=vmid, preset_ohm=ohms)
     log(f"blocks: search window {blocks.search[0]:.4f} to {blocks.search[1]:.4f} V"
         + (f", lock window {blocks.lock[0]:.4f} to {blocks.lock[1]:.4f} V" if lock else "")
         + f", R {r / 1e3:.3f} kohm, Cp {cp * 1e15:.1f} fF, Cint {cint * 1e12:.3f} pF")
-    for code in range(8):
-        if not min(codes) <= code <= max(codes):
-            continue
-        log(f"  code {code}{'' if code in codes else ' (interpolated)'}: prop up "
+    if preset:
+        log("  preset switch " + ", ".join(f"{ohm:.1f} ohm from {level:.2f} vdd"
+                                          for ohm, level in zip(ohms, PRESET_LEVELS)))
+    for code in sorted(codes):
+        log(f"  code {code}: prop up "
             f"{blocks.prop_up[code] * 1e6:6.2f} down {blocks.prop_down[code] * 1e6:6.2f} uA, "
             f"int up {blocks.int_up[code] * 1e6:5.3f} down {blocks.int_down[code] * 1e6:5.3f} uA"
             + (f", vmid {blocks.vmid[code]:.6f} V" if idle else ""))
     return blocks
+
+
+# ---------------------------------------------------------------------------
+# Detector reset and comparator delay: the pump and comparator benches' runs
+# ---------------------------------------------------------------------------
+@dataclass
+class Timing:
+    reset: float                  # model's reset gate delay, s
+    delay: float                  # model's comparator clock delay, s
+    pulse: float                  # measured reset pulse, s
+    decision: float               # measured clock-to-output delay, s
+    folders: dict                 # parameter: run folder
+
+
+def model_delays(pulse, decisions):
+    """Reset gate and latch clock delays (s) of the model from the measured
+    reset pulse and the comparators' clock-to-output delays (the latest
+    counts), less the model's own delays in the same paths."""
+    decisions = np.asarray(decisions, dtype=float)
+    if decisions.size == 0 or not np.all(np.isfinite(decisions)) or not np.isfinite(pulse):
+        raise spice.SpiceError(f"reset pulse {pulse} s, comparator delays {decisions} s")
+    reset = pulse - deck.RESET_PATH
+    delay = float(decisions.max()) - deck.LATCH_PATH
+    if reset <= 0 or delay <= 0 or decisions.min() <= 0:
+        raise spice.SpiceError(f"reset pulse {pulse * 1e12:.1f} ps or comparator delays "
+                               f"{np.round(decisions * 1e12, 1)} ps are too short for the "
+                               "model's own gates")
+    return reset, delay
+
+
+def measure_timing(corner):
+    """Reset pulse from the pump bench's static run at RESET_RUN and the
+    comparator bench's clock-to-output delay in COMPARATOR_RUNS, each from
+    its bench's own deck and reader."""
+    code, level = RESET_RUN
+    name = f"static_c{code}_v{int(round(level * 100))}"
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        static = pool.submit(spice.run, pump.static_deck(corner, code, level), name,
+                             corner.directory / name)
+        windows = [pool.submit(comparator.window, corner, wide, sys.stderr)
+                   for wide in COMPARATOR_RUNS]
+        static.result()
+        decisions = [future.result()[2] for future in windows]
+    _, pulse, _, _ = pump.static_result(corner, corner.directory / name)
+    reset, delay = model_delays(pulse, decisions)
+    log(f"reset pulse {pulse * 1e12:.1f} ps ({name}), comparator delay "
+        + ", ".join(f"{d * 1e12:.1f} ps ({wide})" for d, wide in zip(decisions, COMPARATOR_RUNS)))
+    return Timing(reset=reset, delay=delay, pulse=pulse, decision=max(decisions),
+                  folders={"reset": name, "delay": " ".join(COMPARATOR_RUNS)})
 
 
 # ---------------------------------------------------------------------------
@@ -647,8 +751,9 @@ def fit(corner):
         nonlocal spent
         log(f"fit {stage}: {children_cpu() - spent:.0f} s of ngspice cpu")
         spent = children_cpu()
-    blocks = measure_blocks(corner, USED_CODES, idle=False)
-    took("blocks")
+    blocks = measure_blocks(corner, USED_CODES, idle=False, preset=True)
+    timing = measure_timing(corner)
+    took("blocks, detector and comparators")
     curves = needed_curves(corner, blocks.search)
     took("band curves")
     points = {}
@@ -671,11 +776,19 @@ def fit(corner):
                      tfit=corner.temp, cold=cold, hot=hot, high=high)
     pumps = deck.Pumps(prop_up=blocks.prop_up, prop_down=blocks.prop_down,
                        int_up=blocks.int_up, int_down=blocks.int_down, r=blocks.r,
-                       cp=blocks.cp, cint=blocks.cint)
+                       cp=blocks.cp, cint=blocks.cint, reset=timing.reset,
+                       preset_ohm=float(np.mean(blocks.preset_ohm)),
+                       preset_note=preset_note(blocks.preset_ohm, corner))
+    window = deck.Window(search=blocks.search, lock=blocks.lock, delay=timing.delay)
     model = deck.Model(name=corner.name, vdd=corner.vdd, temp=corner.temp, ring=ring,
-                       pumps=pumps, window=deck.Window(search=blocks.search, lock=blocks.lock),
-                       measured_bands=tuple(sorted(curves)))
+                       pumps=pumps, window=window, measured_bands=tuple(sorted(curves)))
     return model, points, measured
+
+
+def preset_note(ohms, corner):
+    return (f"mean of {' and '.join(f'{ohm:.1f}' for ohm in ohms)} ohm, the chord from vint "
+            f"held at {' and '.join(f'{level:g}' for level in PRESET_LEVELS)} vdd to the bias "
+            f"block's vmid with both pumps idle (blocks run at {corner.name})")
 
 
 def loop_at(model, ratio, kp, ki, codes=None, delay=0.5):
