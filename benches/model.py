@@ -2,11 +2,13 @@
 # model.py  Drift, lock time and bring-up of the fitted model with its logic
 # ---------------------------------------------------------------------------
 
+import pickle
 import resource
 import sys
 import time
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -41,6 +43,11 @@ SETTLE_LIMIT = 25e-12         # lock time: per-cycle phase error inside this fro
 SETTLE_CYCLES = 100           # cycles inside the limit that a record must end with
 MONITOR      = (20e-12, 128)  # the deck's own count, which ends a cold start
 SETTLED      = "v(settled_a) > 0.5"
+CHECK_RUN    = "drift_n16_up"  # step check: run, length, fine step and record, limit
+CHECK_LENGTH = 1e-6
+CHECK_STEP   = 20e-12
+CHECK_SAMPLE = 0.1e-9
+CHECK_LIMIT  = 2e-12
 
 
 def log(text):
@@ -418,6 +425,67 @@ def parameter_table(rows):
 
 
 # ---------------------------------------------------------------------------
+# Step check
+# ---------------------------------------------------------------------------
+def step_difference(coarse, fine, start=None):
+    """Largest difference (s) of the per-cycle errors of two records over
+    the reference edges that both read, wrapped within half a period, and
+    the count of edges that only one of them reads. Each record is
+    (reference edges, errors). START keeps the edges from then on."""
+    (edges, first), (other, second) = coarse, fine
+    count = min(len(edges), len(other))
+    if count == 0 or not np.allclose(edges[:count], other[:count], rtol=0, atol=1e-15):
+        raise spice.SpiceError("the two records do not share their reference edges")
+    first, second = np.asarray(first[:count]), np.asarray(second[:count])
+    both = np.isfinite(first) & np.isfinite(second)
+    if start is not None:
+        both &= np.asarray(edges[:count]) >= start
+    if not both.any():
+        raise spice.SpiceError("no cycle that both records read")
+    difference = second[both] - first[both]
+    difference -= deck.TREF * np.floor(difference / deck.TREF + 0.5)
+    unmatched = np.count_nonzero(np.isfinite(first) != np.isfinite(second))
+    return float(np.max(np.abs(difference))), int(unmatched)
+
+
+def step_check(directory, name=CHECK_RUN):
+    """Runs NAME of the model bench run stored in DIRECTORY (its
+    model.pickle) over its first CHECK_LENGTH at MAXSTEP with a 1 ns record
+    and at CHECK_STEP with a CHECK_SAMPLE record, and compares the per-cycle
+    phase errors."""
+    stored = pickle.loads((directory / "model.pickle").read_bytes())
+    model, case = stored["model"], stored["cases"].get(name)
+    if case is None:
+        raise spice.SpiceError(f"no run {name} in {directory}; runs: {sorted(stored['cases'])}")
+    case = Case(**case)
+    records, flags = {}, {}
+    for label, maxstep, sample in (("coarse", MAXSTEP, 1e-9), ("fine", CHECK_STEP, CHECK_SAMPLE)):
+        folder = directory / "step_check" / f"{name}_{label}"
+        text = deck.deck(model, replace(scenario(case, model), name=f"{name}_{label}",
+                                        length=CHECK_LENGTH, maxstep=maxstep, sample=sample,
+                                        until=()))
+        logic.link_library(folder)
+        spice.run(text, f"{name}_{label}", folder, extra_osdi=[deck.OSDI])
+        time_points, signals = spice.read_wrdata(folder / f"{name}_{label}.dat")
+        records[label] = phase_record(case, time_points, signals[0], CHECK_LENGTH)
+        flags[label] = measure.crossings(time_points, signals[4 + len(case.saves)], 0.5, "rise")
+    largest, unmatched = step_difference(records["coarse"], records["fine"])
+    flag = flags["fine"][0] if flags["fine"].size else None
+    near = step_difference(records["coarse"], records["fine"], flag)[0] if flag else None
+    log(f"step check of {name} at {model.name}, first {CHECK_LENGTH * 1e6:g} us: per-cycle "
+        f"error at {MAXSTEP * 1e12:g} ps steps and a 1 ns record against {CHECK_STEP * 1e12:g} "
+        f"ps and {CHECK_SAMPLE * 1e9:g} ns differs by up to {largest * 1e12:.3f} ps over "
+        f"{len(records['coarse'][0])} cycles, {unmatched} cycles read by one record only; "
+        + (f"{near * 1e12:.3f} ps from the lock flag's rise at {flag * 1e6:.4f} us" if flag
+           else "the lock flag did not rise"))
+    if near is not None:
+        print(f"step_check_diff_locked_ps = {near * 1e12:.6g}")
+    print(f"step_check_diff_ps = {largest * 1e12:.6g}")
+    print(f"step_check_unmatched = {unmatched}")
+    return largest <= CHECK_LIMIT and unmatched == 0
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 def main():
@@ -441,6 +509,8 @@ def main():
             results[case.name] = judge(case, *outcomes[case.name])
         lock_times = {case.ratio: results[case.name]["settled"] for case in first if case.timed}
         later = later_cases(lock_times)
+        (corner.directory / "model.pickle").write_bytes(pickle.dumps(
+            {"model": model, "cases": {case.name: vars(case) for case in first + later}}))
         futures = {case.name: pool.submit(run_case, case, model, directory) for case in later}
         outcomes.update({name: future.result() for name, future in futures.items()})
     chosen = first + later
@@ -497,4 +567,8 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--step-check"] and len(sys.argv) in (3, 4):
+        sys.exit(0 if step_check(Path(sys.argv[2]), *sys.argv[3:]) else 1)
+    if len(sys.argv) > 1:
+        sys.exit("usage: python3 -m benches.model [--step-check CORNER_FOLDER [RUN]]")
     main()

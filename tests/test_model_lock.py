@@ -212,3 +212,26 @@ def test_monitor_rises_after_the_count_of_settled_cycles():
     time, error, stepped = monitor_rise(0.1)
     last_out = time[np.flatnonzero(np.abs(error) * T > 20e-12)[-1]]
     assert stepped - last_out == pytest.approx(32 * T, abs=2 * T)
+
+
+# ---------------------------------------------------------------------------
+# Step check
+# ---------------------------------------------------------------------------
+
+def test_step_difference_wraps_and_starts_where_asked():
+    ref = edges(6)
+    coarse = np.array([0.49, 0.1, 0.0, 3e-3, 0.0, 0.0]) * T
+    fine = np.array([-0.49, 0.1, 0.0, 0.0, 1e-3, 0.0]) * T
+    largest, unmatched = bench.step_difference((ref, coarse), (ref, fine))
+    assert largest == pytest.approx(0.02 * T) and unmatched == 0
+    assert bench.step_difference((ref, fine), (ref, coarse))[0] == pytest.approx(0.02 * T)
+    assert bench.step_difference((ref, coarse), (ref, fine), ref[2])[0] == pytest.approx(3e-3 * T)
+    fine[5] = np.nan
+    assert bench.step_difference((ref, coarse), (ref, fine))[1] == 1
+
+
+def test_step_difference_refuses_records_that_do_not_pair():
+    with pytest.raises(spice.SpiceError):
+        bench.step_difference((edges(4), np.zeros(4)), (edges(4) + 1e-12, np.zeros(4)))
+    with pytest.raises(spice.SpiceError):
+        bench.step_difference((edges(4), np.full(4, np.nan)), (edges(4), np.zeros(4)))
