@@ -12,7 +12,7 @@ import numpy as np
 
 from benches import comparator, divider, pump, vco_range
 from model import deck, loop
-from tarvik import measure, spice
+from tarvik import measure, spice, start
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -36,7 +36,9 @@ RATIO_CODE     = {8: 0b00, 10: 0b01, 12: 0b10, 16: 0b11}
 COUNT_LEAD     = 5              # input periods ahead of the counter's first edge
 PRESET_LEVELS  = SEARCH         # vint held at the search taps, share of vdd
 RESET_RUN      = (7, 0.50)      # pump bench static run: code, vint share of vdd
-COMPARATOR_RUNS = ("search", "wide")
+# The lock window's run read within 0.5 ps of the search window's at tt, ss
+# and ff, so only the search window is run.
+COMPARATOR_RUNS = ("search",)
 
 
 def log(text):
@@ -346,15 +348,6 @@ def measure_blocks(corner, codes=CODES, idle=True, lock=True, preset=False):
 # ---------------------------------------------------------------------------
 # Detector reset and comparator delay: the pump and comparator benches' runs
 # ---------------------------------------------------------------------------
-@dataclass
-class Timing:
-    reset: float                  # model's reset gate delay, s
-    delay: float                  # model's comparator clock delay, s
-    pulse: float                  # measured reset pulse, s
-    decision: float               # measured clock-to-output delay, s
-    folders: dict                 # parameter: run folder
-
-
 def model_delays(pulse, decisions):
     """Reset gate and latch clock delays (s) of the model from the measured
     reset pulse and the comparators' clock-to-output delays (the latest
@@ -374,12 +367,12 @@ def model_delays(pulse, decisions):
 def measure_timing(corner):
     """Reset pulse from the pump bench's static run at RESET_RUN and the
     comparator bench's clock-to-output delay in COMPARATOR_RUNS, each from
-    its bench's own deck and reader."""
+    its bench's own deck, start from a supply ramp and reader."""
     code, level = RESET_RUN
     name = f"static_c{code}_v{int(round(level * 100))}"
     with ThreadPoolExecutor(max_workers=2) as pool:
-        static = pool.submit(spice.run, pump.static_deck(corner, code, level), name,
-                             corner.directory / name)
+        static = pool.submit(start.run, pump.static_deck(corner, code, level), name,
+                             corner.directory / name, sys.stderr)
         windows = [pool.submit(comparator.window, corner, wide, sys.stderr)
                    for wide in COMPARATOR_RUNS]
         static.result()
@@ -388,8 +381,7 @@ def measure_timing(corner):
     reset, delay = model_delays(pulse, decisions)
     log(f"reset pulse {pulse * 1e12:.1f} ps ({name}), comparator delay "
         + ", ".join(f"{d * 1e12:.1f} ps ({wide})" for d, wide in zip(decisions, COMPARATOR_RUNS)))
-    return Timing(reset=reset, delay=delay, pulse=pulse, decision=max(decisions),
-                  folders={"reset": name, "delay": " ".join(COMPARATOR_RUNS)})
+    return reset, delay
 
 
 # ---------------------------------------------------------------------------
@@ -752,7 +744,7 @@ def fit(corner):
         log(f"fit {stage}: {children_cpu() - spent:.0f} s of ngspice cpu")
         spent = children_cpu()
     blocks = measure_blocks(corner, USED_CODES, idle=False, preset=True)
-    timing = measure_timing(corner)
+    reset, delay = measure_timing(corner)
     took("blocks, detector and comparators")
     curves = needed_curves(corner, blocks.search)
     took("band curves")
@@ -776,10 +768,10 @@ def fit(corner):
                      tfit=corner.temp, cold=cold, hot=hot, high=high)
     pumps = deck.Pumps(prop_up=blocks.prop_up, prop_down=blocks.prop_down,
                        int_up=blocks.int_up, int_down=blocks.int_down, r=blocks.r,
-                       cp=blocks.cp, cint=blocks.cint, reset=timing.reset,
+                       cp=blocks.cp, cint=blocks.cint, reset=reset,
                        preset_ohm=float(np.mean(blocks.preset_ohm)),
                        preset_note=preset_note(blocks.preset_ohm, corner))
-    window = deck.Window(search=blocks.search, lock=blocks.lock, delay=timing.delay)
+    window = deck.Window(search=blocks.search, lock=blocks.lock, delay=delay)
     model = deck.Model(name=corner.name, vdd=corner.vdd, temp=corner.temp, ring=ring,
                        pumps=pumps, window=window, measured_bands=tuple(sorted(curves)))
     return model, points, measured

@@ -236,7 +236,7 @@ def test_parameter_table_names_each_run_folder(tmp_path):
     found = rows(model, points, tmp_path)
     named = {name: folder for name, _, folder in found}
     assert named["reset gate delay"] == "static_c7_v50"
-    assert named["comparator clock delay"] == "search wide"
+    assert named["comparator clock delay"] == " ".join(fit.COMPARATOR_RUNS)
     assert named["preset switch"] == "blocks" and named["band 8 curve"] == "curve_b08"
     assert "band 3 curve" not in named
     table = bench.parameter_table(found)
