@@ -89,17 +89,25 @@ Both clocks pass an ``adc_bridge`` at vdd/2 into two ``d_dff`` flip-flops
 with their data tied high, and a ``d_and`` resets both after the reset delay.
 The flip-flops are held in reset for the first 20 ps, because an input that
 starts high would count as an edge. Every other digital delay is 1 ps,
-because XSPICE gates and bridges default to 1 ns. A ``dac_bridge`` with 5 ps
-edges drives up and dn as 0 to 1 V into two B sources, whose currents are
-tables of the measured up and down currents by pump code. The codes come
-from the logic, so a ratio change changes both pump currents.
+because XSPICE gates and bridges default to 1 ns. The clear gate and the
+flip-flops add 3 ps to the reset pulse, so the gate's delay is the pump
+bench's measured pulse less 3 ps. A ``dac_bridge`` with 5 ps edges drives up
+and dn as 0 to 1 V into two B sources, whose currents are tables of the
+measured up and down currents by pump code. The model holds a current only
+for a code that was measured, and a deck whose held controls, whose logic's
+codes out of reset (N = 16, code 7), or whose ratio or later ratio change
+can select another code is refused. The codes come from the logic, so a
+ratio change changes both pump currents.
 
-The comparators are ``d_dff`` flip-flops clocked by the reference with a
-70 ps delay. comp_high samples whether vint is above the window's upper tap
-and comp_low whether it is below the lower tap, and wide switches both taps
-from the search window to the lock window. The taps are the bias block's own
-at the corner. preset pulls vint to vmid through 500 Ω. settle has no effect,
-since the ring's bias filter is not modelled.
+The comparators are ``d_dff`` flip-flops clocked by the reference.
+comp_high samples whether vint is above the window's upper tap and comp_low
+whether it is below the lower tap, and wide switches both taps from the
+search window to the lock window. The taps are the bias block's own at the
+corner. Their clock delay is the comparator bench's clock-to-output delay
+less the 2 ps of the clock bridge and the latch output. preset pulls vint
+to vmid through the preset switch's resistance, measured at the corner
+(section 4). settle has no effect, since the ring's bias filter is not
+modelled.
 
 3. Readings
 ===========
@@ -112,6 +120,29 @@ is read from the phase state, never from sampled edges, and
 the error straying by a whole ring period, 1/N of a reference cycle, from
 its locked value. Lock, lost_lock and search_failed are the logic's own, as
 its bring-up code reports them.
+
+The per-cycle phase error is, at each rising reference edge, the nearest
+divided edge less the reference edge, taken modulo one reference period
+within ±Tref/2, because the search can slip whole cycles. A reference edge
+with no divided edge within half a period counts as outside any limit. The
+lock time of a run is the reference edge from which the magnitude of the
+per-cycle error stays under 25 ps to the end of the record. The record must
+end with at least 100 cycles (320 ns) inside, and a record that does not
+settle so counts as its whole length. A drift run's record ends for this
+purpose at the start of its ramp.
+
+A cold start ends 100 ns after the deck's settling monitor rises, which
+needs the lock flag raised first. The monitor is a counter of reference
+edges, cleared whenever the phase error read from v(divphase) against the
+reference lies 20 ps or more from zero, and it rises at 128 edges. The
+tighter limit and the longer count leave the 100 cycles at 25 ps inside
+the record. A cold start that never settles runs its full 5.5 µs.
+
+The lock flag samples the divided clock on the falling reference edge,
+through the synchroniser, and counts 64 cycles with it high. It therefore
+accepts any error from −(0.5 − 2/N) Tref to +0.5 Tref (section 7), and
+rises well before the error settles. The error of the cycle in which the
+flag rose is logged for every rise in every run.
 
 4. Fit
 ======
@@ -136,8 +167,20 @@ following table gives each measurement.
      - bias, cp_prop, cp_int
    * - Pump currents
      - Operating points with up or down on, at codes 3, 4, 5 and 7 (the
-       logic's), outputs held at vdd/2; code 6 interpolated
+       logic's), outputs held at vdd/2; no other code
      - bias, cp_prop, cp_int
+   * - Preset switch
+     - Current of the held vint at 0.42 and 0.58 vdd with preset asserted
+       and not, both pumps idle; mean of the two chord resistances to vmid
+     - bias, cp_int
+   * - Reset delay
+     - The pump bench's static run at code 7 and vint 0.5 vdd
+       (static_c7_v50), from its supply ramp, reset pulse at the zero offset
+     - bias, pfd, cp_prop, cp_int
+   * - Comparator delay
+     - The comparator bench's search-window run, from its supply ramp, later
+       of the two clock-to-output delays
+     - bias, comp_high, comp_low
    * - Band curves
      - Restarted vco_range windows at 0.30, 0.433, 0.567 and 0.70 vdd at
        the corner's temperature, in the bands that the runs can meet (below)
@@ -162,7 +205,8 @@ bands 0 to 9 and adds bands in rounds until a band at the edge no longer
 holds a target. A band without a measurement takes the nearest measured
 band's curve, the override picks its band among the measured ones, and the
 model bench fails if the band bits of any run stay for 3 ns or longer in a
-band without a measurement.
+band without a measurement. The model bench's log lists every parameter of
+the fitted model with the run folder it came from.
 
 Every window of the fit starts the ring afresh from its own operating point
 at the stated vint and vprop, so no settling is needed after a step, and
@@ -221,7 +265,8 @@ table gives its runs, at a maximum step of 200 ps, with rising edges of
 1 ps and falling edges of 50 ps, and records written on a 1 ns grid. The
 cold starts and the override run first, and each drift run and the
 recovery then waits at its start for the cold start's own lock time at its
-ratio and 1 µs more (at most 6 µs). A drift run that has not locked 100 ns
+ratio and 1 µs more (at most 6 µs, and 6 µs when the cold start never
+settled). A drift run that has not locked 100 ns
 before its ramp counts as a lost lock.
 
 .. list-table::
@@ -231,9 +276,9 @@ before its ramp counts as a lost lock.
    * - Run
      - Scenario
      - Expected
-   * - lock_n08, lock_n10, lock_n12
-     - Cold start with the search at N = 8, 10, 12, 5.5 µs, ended 100 ns
-       after the lock flag rises
+   * - lock_n08, lock_n10, lock_n12, lock_n16
+     - Cold start with the search at N = 8, 10, 12, 16, 5.5 µs, ended
+       100 ns after the settling monitor rises (section 3)
      - lock
    * - lock_n16_change
      - Cold start at N = 16, then N written to 8, 11 µs, ended 100 ns after
@@ -254,9 +299,13 @@ before its ramp counts as a lost lock.
      - lock failed with search_failed
 
 drift_slips and drift_lol add up the slips and the lost locks after the
-first lock of the four drift runs, lock_time_us is the latest first lock of
-the four cold starts, and bringup_failures counts the expected steps that did
-not end as expected.
+first lock of the four drift runs, and bringup_failures counts the expected
+steps that did not end as expected. lock_time_us is the longest lock time
+(section 3) over the four cold starts and the four drift runs before their
+ramps, which start at −40 and 125 °C. lock_flag_error_ps is the largest
+magnitude of the per-cycle error at a rise of the lock flag over every run.
+The drift runs and the recovery hold their start for the cold start's lock
+time at the same ratio and 1 µs more.
 
 7. Results
 ==========
@@ -467,6 +516,153 @@ The loopgain bench's probe and gain windows were restarted in the same way
 47e8a3a), because the stepped windows had read Kp low, and the phase margin
 moved by less than 1° (doc/failures).
 
+Lock time from the phase error
+------------------------------
+
+The figures of this subsection are from the model, fitted to the schematic
+at each corner, from ``signoff sim signoff/tarvik.toml model --corner
+CORNER`` on commit 1d651c9 (before: the same bench on b8b2f59, whose lock
+time was the rise of the lock flag). The following table gives the lock
+time of each run and the phase error of the cycle in which the lock flag
+rose.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run (model bench)
+     - tt
+     - ss
+     - ff
+   * - lock_n08
+     - 3.014 µs, −75.8 ps
+     - 3.577 µs, −161.8 ps
+     - 2.521 µs, −25.1 ps
+   * - lock_n10
+     - 2.265 µs, −85.6 ps
+     - 2.601 µs, −217.0 ps
+     - 1.997 µs, −32.7 ps
+   * - lock_n12
+     - 1.686 µs, −100.3 ps
+     - 1.721 µs, −251.0 ps
+     - 1.577 µs, −37.0 ps
+   * - lock_n16
+     - 0.857 µs, −50.8 ps
+     - 1.357 µs, +325.4 ps
+     - 0.976 µs, −49.8 ps
+   * - drift_n08_up, before the ramp
+     - 3.001 µs, −66.5 ps
+     - 3.533 µs, −128.3 ps
+     - 2.521 µs, −25.1 ps
+   * - drift_n08_down, before the ramp
+     - 3.097 µs, −106.2 ps
+     - 3.577 µs, −161.8 ps
+     - 2.541 µs, −41.7 ps
+   * - drift_n16_up, before the ramp
+     - 0.880 µs, −64.7 ps
+     - 1.315 µs, +247.9 ps
+     - 0.976 µs, −49.8 ps
+   * - drift_n16_down, before the ramp
+     - 0.749 µs, −16.3 ps
+     - 1.357 µs, +325.4 ps
+     - 1.017 µs, −85.6 ps
+   * - lock_time_us
+     - 3.097 (drift_n08_down)
+     - 3.577 (lock_n08)
+     - 2.541 (drift_n08_down)
+   * - lock_flag_error_ps
+     - 106.2 (drift_n08_down)
+     - 325.4 (lock_n16)
+     - 85.6 (drift_n16_down)
+
+At tt the row moved from 2.915 µs, the flag's rise at N = 8, to 3.097 µs.
+The lock-time row of the earlier table is the flag's rise, as the bench
+read it then. The flag rose up to 307 ns (ss, lock_n10) before the error
+settled under 25 ps, in one run (drift_n16_down at tt) 42 ns after it, and
+at ss with the divided edge 325 ps late. The drift runs
+start at −40 °C (up) and 125 °C (down), and ss sits at 125 °C and ff at
+−40 °C, so at those corners one drift run repeats its ratio's cold start.
+
+The following table gives the detector, comparator and preset parameters
+that the fit now takes from the same corner's runs (section 4), in place
+of the typed-in 40 ps reset delay, 70 ps comparator delay and 500 Ω.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 20 20
+
+   * - Quantity (model bench, schematic runs)
+     - tt
+     - ss
+     - ff
+   * - Reset pulse, static_c7_v50
+     - 34.0 ps
+     - 45.8 ps
+     - 26.0 ps
+   * - Comparator clock-to-output delay, search window
+     - 70.9 ps
+     - 94.0 ps
+     - 54.8 ps
+   * - Preset switch from 0.42 and 0.58 vdd to vmid
+     - 240.7, 266.9 Ω
+     - 339.9, 382.7 Ω
+     - 166.0, 177.6 Ω
+   * - Pump codes held
+     - 3, 4, 5, 7
+     - 3, 4, 5, 7
+     - 3, 4, 5, 7
+
+The lock window's comparator run gave 70.3, 93.6 and 54.4 ps at tt, ss and
+ff (commit a3a999a), within 0.5 ps of the search window's, so the fit runs
+the search window alone. With these parameters the lock time at tt moved
+from 3.075 µs (typed-in parameters, commit 355e3c7) to 3.097 µs.
+
+The following table gives the model bench's ngspice CPU and wall time on
+two workers, one bench at a time on a machine shared with other work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Model bench
+     - tt, before
+     - tt
+     - ss, ff
+   * - CPU
+     - 52 s
+     - 69 s
+     - 73 s, 65 s
+   * - of which blocks, detector and comparators
+     - 2 s
+     - 13 s
+     - 11 s, 14 s
+   * - of which the runs
+     - 21 s over 107.6 µs
+     - 25 s over 111.0 µs
+     - 27 s, 24 s
+   * - Wall
+     - 31 s
+     - 40 s
+     - 44 s, 39 s
+
+The runs take a maximum step of 200 ps and a 1 ns record. ``python3 -m
+benches.model --step-check CORNER_FOLDER [RUN]`` runs one run of the
+model bench (drift_n16_up unless named) over its first microsecond at that
+step and at 20 ps with a 0.1 ns record, from the model and cases that the
+bench stored in its corner folder, and compares the per-cycle errors. It
+must follow the model bench at the same corner, because signoff keeps only
+the last corner's folder, and it exits with 1 when any cycle differs by
+more than 2 ps. At tt, drift_n16_up differed by up to 10.27 ps over its
+first microsecond, all of it in the settle time before the search (0 to
+0.5 µs), where the error runs to ±440 ps. From the lock flag's rise at
+0.790 µs it differed by at most 0.60 ps. At ff the same run differed by
+7.96 ps and from the flag by 0.61 ps, and drift_n16_down by 10.27 and
+0.61 ps. The same run at 200 ps with a 0.1 ns record differed from the
+20 ps run by 8.92 ps, so the step and not the record sets the difference,
+and a 10 ps step differed from the 20 ps one by 0.87 ps. The check at
+2 ps over the whole first microsecond therefore fails, while over the
+cycles that set the lock time it holds with a margin of 1.4 ps.
+
 8. Phase-step run
 =================
 
@@ -588,3 +784,4 @@ logic's library. The benches run with
    signoff sim signoff/tarvik.toml loopgain --corner tt
    signoff sim signoff/tarvik.toml model --corner tt
    make model-step         # phase-step run and closed form, then python3 -m model.plot_lock
+   python3 -m benches.model --step-check build/signoff/tarvik.sim.model/spec/model/tt
