@@ -342,7 +342,8 @@ def monitor(scenario):
         raise SpiceError("the settling monitor needs the PULSE reference")
     lines, clock = [], "ref_d"
     for stage in range(stages):
-        lines.append(f"Acount{stage} high_d {clock} low_d stray_d count{stage} count{stage}b toggle")
+        lines.append(f"Acount{stage} high_d {clock} low_d stray_d count{stage} "
+                     f"count{stage}b toggle")
         clock = f"count{stage}b"
     # a d_dff clocked by the last stage's complement rises at the count and
     # holds until the error strays
