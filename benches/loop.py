@@ -43,7 +43,6 @@ LOOP_STEP_PS    = 2.0           # trim, probe and transistor runs
 EDGE_PS         = 20            # reference edges
 RAMP_PS         = 100           # supply ramp of the dividers' own run
 SOURCE_OHM      = 200           # reference driver impedance
-GAIN_STEP       = 0.010         # V, for Kp and Ki at the operating point
 KI_PLAN         = 7.0           # GHz/V, places the operating point before Ki is known
 NEIGHBOUR_OFFSETS = (-0.002, 0.002, -0.005, 0.005)   # V, vint of a state run's fallbacks
 SETTLED_CYCLES  = 20
@@ -76,17 +75,20 @@ def log(text):
 # ---------------------------------------------------------------------------
 # Operating point of the ring
 # ---------------------------------------------------------------------------
-def band_runs(corner, bands):
-    """Frequency at vmid of each of BANDS, one run at a time, because the
-    latched blocks' state runs go on beside them."""
+def band_runs(corner, bands, seed):
+    """Frequency at vmid of each of BANDS, restarted from SEED in one deck,
+    because the latched blocks' state runs go on beside it."""
     vmid = 0.5 * corner.vdd
-    measured = {}
+    windows = {}
     for band in bands:
         planned = vco_range.planned_ghz(band, 0.5)
-        sweep = vco_range.simulate(corner, [(f"op_band{band:02d}", band, [vmid], [0.0],
-                                             planned, planned, None)])
-        measured[band] = sweep[f"op_band{band:02d}"][0][0]
-    return measured
+        windows[band] = (vmid, 0.0, vco_range.step_ps_for(planned),
+                         vco_range.window_stop_ns(vco_range.SLOW_SHARE * planned,
+                                                  vco_range.PERIODS),
+                         vco_range.PERIODS, band)
+    found = vco_range.run_groups(corner, [(f"op_band{bands[0]:02d}", bands[0], None, windows)],
+                                 seed)
+    return {band: reading[0] for band, reading in found[f"op_band{bands[0]:02d}"].items()}
 
 
 def nearest_band(measured, bands=vco_range.BANDS):
@@ -112,15 +114,16 @@ def operating_point(corner):
     One band of the plan predicts the band nearest the target at this
     corner, and only it and its neighbours are measured, not all 16."""
     vmid = 0.5 * corner.vdd
+    seed = vco_range.seeds(corner, [None])
     start = predicted_band(1.0)
-    measured = band_runs(corner, [start])
+    measured = band_runs(corner, [start], seed)
     guess = predicted_band(measured[start] / vco_range.planned_ghz(start, 0.5))
     wanted = [b for b in range(guess - SEARCH_BANDS // 2, guess + SEARCH_BANDS // 2 + 1)
               if 0 <= b < vco_range.BANDS and b not in measured]
     for _ in range(vco_range.BANDS):
         if not wanted:
             break
-        measured.update(band_runs(corner, wanted))
+        measured.update(band_runs(corner, wanted, seed))
         band, wanted = nearest_band(measured)
     else:
         raise spice.SpiceError("the band search did not end")
@@ -130,19 +133,17 @@ def operating_point(corner):
     # Kp and Ki are read where the loop settles, not at vmid, because Ki
     # varies by up to 7 % over the lock window and a chord through vmid left
     # the trim 0.34 MHz short at tt. The ring is the tangent there, referred
-    # to vmid. vprop steps first, because the integral input settles in
-    # about 1 ns.
+    # to vmid.
     centre = vmid + (TARGET_GHZ - measured[band]) / KI_PLAN
-    detail = vco_range.simulate(corner, [(
-        "op_detail", band,
-        [centre, centre, centre, centre + GAIN_STEP, centre - GAIN_STEP],
-        [0.0, GAIN_STEP, -GAIN_STEP, 0.0, 0.0],
-        TARGET_GHZ * 1.2, TARGET_GHZ * 0.8, None)])
-    (f_centre, _), (fp_up, _), (fp_down, _), (fi_up, _), (fi_down, _) = detail["op_detail"]
-    ki = (fi_up - fi_down) / (2 * GAIN_STEP)
-    kp = (fp_up - fp_down) / (2 * GAIN_STEP)
-    if ki <= 0 or kp <= 0:
-        raise spice.SpiceError(f"ring gains of the wrong sign: Ki {ki:.3f}, Kp {kp:.3f} GHz/V")
+    gains = vco_range.ring_gains(corner, {"op": (band, centre, TARGET_GHZ * 1e9)}, seed,
+                                 prefix="op_gain")["op"]
+    return point_on_tangent(band, centre, vmid, gains)
+
+
+def point_on_tangent(band, centre, vmid, gains):
+    """Band, frequency at vmid on the tangent and Kp and Ki in GHz and GHz/V,
+    from GAINS read at vint CENTRE."""
+    f_centre, kp, ki = gains.hertz * 1e-9, gains.kp * 1e-9, gains.ki * 1e-9
     f_mid = f_centre - ki * (centre - vmid)
     log(f"operating point: band {band}, {f_centre:.4f} GHz at vint {centre:.4f} V, "
         f"Ki {ki:.3f} GHz/V, Kp {kp:.3f} GHz/V there, {f_mid:.4f} GHz at vmid on the tangent")

@@ -19,10 +19,7 @@ PROBE_SHARES = (0.0, 1.0)          # probe levels, the search window's taps
 PROBE_RATE   = 0.8                 # slowest expected share of the band plan
 PROBE_LEAD   = 0.6                 # periods from a start to the ring's first rise
 MARGIN       = 0.05e9              # Hz, around a predicted band edge
-GAIN_STEP    = fit.GAIN_STEP       # V, either side of an operating point
-GAIN_STEPS   = 115                 # time steps a cycle at the target
-GAIN_RATE    = 0.93                # slowest expected share of the target
-GAIN_PERIODS = 1                   # whole periods read in each gain window
+RETRY_STEP   = 0.010               # V, vint move past which a point is read again
 
 
 def log(text):
@@ -37,10 +34,11 @@ def log(text):
 # taps are interpolated over the bands to find those bands and their vint,
 # and the gain runs then check each one at its own operating point.
 #
-# Every probe and gain window starts the ring afresh from its own operating
-# point (vco_range.run_groups), so no window waits for the ring to settle
-# after a step of vint or vprop. A probe reads the period from the ring's
-# first rise, which runs fast by up to 0.3 %, well inside MARGIN.
+# Every probe window starts the ring afresh from its own operating point
+# (vco_range.run_groups), so no window waits for the ring to settle after a
+# step of vint. A probe reads the period from the ring's first rise, which
+# runs fast by up to 0.3 %, well inside MARGIN. The gains at each point come
+# from vco_range.ring_gains, as in every other bench.
 def probe(corner, window, seed):
     """Frequency in Hz of each probed band at PROBE_SHARES of the search window."""
     levels = [window[0] + share * (window[1] - window[0]) for share in PROBE_SHARES]
@@ -86,36 +84,11 @@ def predicted(probed, target, window):
 
 
 # ---------------------------------------------------------------------------
-# Ring gains at an operating point
-# ---------------------------------------------------------------------------
-# At 115 steps a cycle a restarted ring holds its rate within about 0.01 %
-# from its first falling edge on, so one period is read. At 57 steps a cycle
-# the period moves by up to 0.15 % from cycle to cycle, 4 MHz against the
-# 23 MHz by which a Kp window differs from the one before it.
-def ring_gains(corner, points, seed):
-    """Frequency, Kp and Ki (Hz, Hz/V) at each (band, vint, target) of
-    POINTS, from three windows: vint at +-GAIN_STEP, then vprop at twice
-    that with vint at its low step."""
-    settings = ((GAIN_STEP, 0.0), (-GAIN_STEP, 0.0), (-GAIN_STEP, 2 * GAIN_STEP))
-    groups = []
-    for key, (band, vint, target) in points.items():
-        step = 1e3 / (GAIN_STEPS * target * 1e-9)
-        stop = vco_range.window_stop_ns(GAIN_RATE * target * 1e-9, GAIN_PERIODS)
-        groups.append((f"gain_{key}", band, None,
-                       {k: (vint + level, offset, step, stop, GAIN_PERIODS)
-                        for k, (level, offset) in enumerate(settings)}))
-    found = vco_range.run_groups(corner, groups, seed)
-    return {key: fit.window_gains(key, *(found[f"gain_{key}"][k][0] * 1e9
-                                         for k in range(len(settings))))
-            for key in points}
-
-
-# ---------------------------------------------------------------------------
 # Operating points
 # ---------------------------------------------------------------------------
 def operating_points(corner, window):
-    """{key: (band, vint, target)} and {key: (f, Kp, Ki)} for every band that
-    holds a ratio's target inside the search window."""
+    """{key: (band, vint, target)} and {key: vco_range.Gains} for every band
+    that holds a ratio's target inside the search window."""
     seed = vco_range.seeds(corner, [None])
     probed = probe(corner, window, seed)
     tried = {}
@@ -125,16 +98,15 @@ def operating_points(corner, window):
 
     points, gains = {}, {}
     for attempt in range(3):
-        measured = ring_gains(corner, tried, seed)
+        measured = vco_range.ring_gains(corner, tried, seed)
         log(f"gain runs, attempt {attempt + 1}: {len(tried)} points, "
             f"{fit.children_cpu():.0f} s of ngspice cpu so far")
         again = {}
         for key, (band, vint, target) in tried.items():
-            frequency, kp, ki = measured[key]
-            vint_target = vint + (target - frequency) / ki
+            vint_target = vint + (target - measured[key].hertz) / measured[key].ki
             if not window[0] <= vint_target <= window[1]:
                 continue
-            if abs(vint_target - vint) > GAIN_STEP:
+            if abs(vint_target - vint) > RETRY_STEP:
                 again[key] = (band, vint_target, target)
                 continue
             points[key] = (band, vint_target, target)
@@ -143,7 +115,7 @@ def operating_points(corner, window):
             break
         tried = again
     else:
-        raise spice.SpiceError(f"operating points not found within {GAIN_STEP * 1e3:g} mV: "
+        raise spice.SpiceError(f"operating points not found within {RETRY_STEP * 1e3:g} mV: "
                                f"{sorted(again)}")
     for ratio in fit.targets():
         if not any(key.startswith(f"n{ratio:02d}_") for key in points):
@@ -160,7 +132,7 @@ def figures(model, points, gains, delay=0.5):
     rows = []
     for key, (band, vint, target) in points.items():
         ratio = int(key[1:3])
-        _, kp, ki = gains[key]
+        kp, ki = gains[key].kp, gains[key].ki
         p = fit.loop_at(model, ratio, kp, ki, delay=delay)
         gain = loop.open_loop(p)
         margin = loop.phase_margin(gain)

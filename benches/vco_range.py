@@ -4,6 +4,7 @@
 
 import resource
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -20,7 +21,15 @@ LOCK_HIGH      = 0.70
 SEARCH_LEVELS  = (WINDOW_LOW, 0.5, WINDOW_HIGH)
 LOCK_LEVELS    = (LOCK_LOW, 0.36, WINDOW_LOW, 0.5, WINDOW_HIGH, 0.64, LOCK_HIGH)
 EXTREMES       = (-40.0, 125.0)
-GAIN_STEP      = 0.020         # V, either side of the operating point
+GAIN_RADIUS    = 0.020         # V, from an operating point to each gain window
+GAIN_WINDOWS   = {                                  # (vint, vprop) on the circle, in radii
+    "int_high":  (1.0, 0.0),
+    "prop_high": (-0.5, 0.75 ** 0.5),
+    "prop_low":  (-0.5, -(0.75 ** 0.5)),
+}
+GAIN_STEPS     = 130           # time steps a cycle at the target
+GAIN_RATE      = 0.93          # slowest expected share of the target
+GAIN_PERIODS   = 1             # whole periods read in each gain window
 TARGETS_GHZ    = {8: 2.5, 10: 3.125, 12: 3.75, 16: 5.0}
 NOT_REACHED_MV = -1000.0       # drift margin of a band that never reaches its frequency
 HELD_MARGIN    = 0.015         # share of a target, see own_sweep_bands
@@ -56,8 +65,9 @@ def log(text):
 # ---------------------------------------------------------------------------
 # Stepped runs
 # ---------------------------------------------------------------------------
-# One ring run steps vint and vprop through its windows. The loop, loopgain
-# and model benches use these runs; this bench restarts every window below.
+# One ring run steps vint and vprop through its windows. The model's stored
+# operating point comes from such a run. Every window of this bench and
+# every gain window is restarted instead (below).
 
 def planned_ghz(band, fraction):
     """Band plan at the typical corner, used only to size windows and steps."""
@@ -296,9 +306,13 @@ def seeds(corner, temps):
 
 
 def group_deck(corner, name, band, windows, temp, nodeset):
-    """WINDOWS are (vint V, vprop offset V, step ps, stop ns, periods)."""
+    """WINDOWS are (vint V, vprop offset V, step ps, stop ns, periods), each
+    with its own band as a sixth entry or in BAND otherwise."""
     lines = []
-    for k, (level, offset, step_ps, stop_ns, periods) in enumerate(windows):
+    for k, (level, offset, step_ps, stop_ns, periods, *own) in enumerate(windows):
+        if own:
+            lines += [f"alter vband{bit} dc = {((own[0] >> bit) & 1) * corner.vdd:.4f}"
+                      for bit in range(4)]
         lines += [f"alter vint dc = {level:.6f}",
                   f"alter vprop dc = {offset:.6f}",
                   f"stop when v(elapsed) > {early_stop_ns(stop_ns, periods):.6f} "
@@ -321,14 +335,40 @@ echo tarvik_run_complete
 """
 
 
-def restarted_reading(corner, path, periods, first_rise=False):
+def cubic_crossings(time, signal, level, edge):
+    """Crossings of LEVEL on EDGE, each refined from the linear one by the
+    cubic through the four samples nearest to it."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    linear = measure.crossings(time, signal, level, edge)
+    if time.size < 4:
+        raise ValueError(f"{time.size} samples, at least 4 are needed")
+    found = []
+    for estimate in linear:
+        after = int(np.searchsorted(time, estimate, side="right"))
+        first = min(max(after - 2, 0), time.size - 4)
+        span = time[first:first + 4] - estimate
+        coefficients = np.polyfit(span, signal[first:first + 4] - level, 3)
+        roots = np.roots(coefficients)
+        low, high = time[max(after - 1, 0)] - estimate, time[min(after, time.size - 1)] - estimate
+        inside = [root.real for root in roots
+                  if abs(root.imag) <= 1e-6 * (high - low) and low <= root.real <= high]
+        if not inside:
+            raise ValueError(f"no cubic crossing near {estimate:.6e} s")
+        found.append(estimate + min(inside, key=abs))
+    return np.array(found)
+
+
+def restarted_reading(corner, path, periods, first_rise=False, cubic=False):
     """(GHz, uA) over PERIODS whole periods after the first rising edge of a
-    restarted window, or from that edge on with FIRST_RISE."""
+    restarted window, or from that edge on with FIRST_RISE. CUBIC refines
+    every crossing by cubic_crossings()."""
     name = path.stem
     time, (out, current) = spice.read_wrdata(path)
+    edges_of = cubic_crossings if cubic else measure.crossings
     try:
-        rises = measure.crossings(time, out, 0.5 * corner.vdd, "rise")
-        falls = measure.crossings(time, out, 0.5 * corner.vdd, "fall")
+        rises = edges_of(time, out, 0.5 * corner.vdd, "rise")
+        falls = edges_of(time, out, 0.5 * corner.vdd, "fall")
     except ValueError as problem:
         raise spice.SpiceError(f"{name}: {problem}") from None
     if rises.size == 0:
@@ -346,11 +386,11 @@ def restarted_reading(corner, path, periods, first_rise=False):
     return periods / (stop - start) * 1e-9, milliwatt / corner.vdd * 1e3
 
 
-def run_groups(corner, groups, seed, first_rise=False):
+def run_groups(corner, groups, seed, first_rise=False, cubic=False):
     """Runs GROUPS, each (name, band, temp, {key: window}), and returns
-    {name: {key: (GHz, uA)}}, read as restarted_reading with FIRST_RISE. A
-    window that ends before its periods is run again with a longer window,
-    RETRIES times at most."""
+    {name: {key: (GHz, uA)}}, read as restarted_reading with FIRST_RISE and
+    CUBIC. A window that ends before its periods is run again with a longer
+    window, RETRIES times at most."""
     found = {name: {} for name, _, _, _ in groups}
     pending = groups
     for attempt in range(RETRIES + 1):
@@ -369,19 +409,88 @@ def run_groups(corner, groups, seed, first_rise=False):
                 periods = windows[key][4]
                 try:
                     found[name][key] = restarted_reading(
-                        corner, directory / f"{label}_{k}.dat", periods, first_rise)
+                        corner, directory / f"{label}_{k}.dat", periods, first_rise, cubic)
                 except spice.SpiceError as problem:
                     if "whole period" not in str(problem) or attempt == RETRIES:
                         raise
                     log(f"{problem}; again with a longer window")
-                    level, offset, step_ps, stop_ns, _ = windows[key]
-                    again[key] = (level, offset, step_ps, RETRY_STRETCH * stop_ns, periods)
+                    window = windows[key]
+                    again[key] = window[:3] + (RETRY_STRETCH * window[3],) + window[4:]
             if again:
                 short.append((name, band, temp, again))
         if not short:
             break
         pending = short
     return found
+
+
+# ---------------------------------------------------------------------------
+# Ring gains at an operating point
+# ---------------------------------------------------------------------------
+# Every bench reads Kp and Ki here. Three restarted windows lie 120 degrees
+# apart on a circle of GAIN_RADIUS about the operating point in the plane of
+# vint and vprop, and the plane through their frequencies gives both gains
+# and the frequency at the point. Each window reads one period from the
+# first falling edge after the first rise. Every crossing is refined by a
+# cubic through the four nearest samples, because linear interpolation
+# alone moves single periods from one to the next by up to 0.27 MHz at 115
+# steps a cycle, 2 % of what 10 mV of vprop moves the ring at ff
+# (doc/failures). The points share WORKERS decks, each window with its own
+# band.
+
+class Gains(NamedTuple):
+    hertz: float
+    kp: float                  # Hz/V
+    ki: float                  # Hz/V
+    supply_ua: float
+
+
+def gain_windows(band, vint, target_hertz):
+    """{window: (vint V, vprop offset V, step ps, stop ns, periods, band)}
+    about VINT for a ring near TARGET_HERTZ."""
+    ghz = target_hertz * 1e-9
+    step = 1e3 / (GAIN_STEPS * ghz)
+    stop = window_stop_ns(GAIN_RATE * ghz, GAIN_PERIODS)
+    return {name: (vint + GAIN_RADIUS * level, GAIN_RADIUS * offset, step, stop,
+                   GAIN_PERIODS, band)
+            for name, (level, offset) in GAIN_WINDOWS.items()}
+
+
+def gain_reading(key, readings):
+    """Gains at operating point KEY from READINGS, {window: (GHz, uA)} of
+    the GAIN_WINDOWS."""
+    missing = [name for name in GAIN_WINDOWS if readings.get(name) is None]
+    if missing:
+        raise spice.SpiceError(f"{key}: gain windows {missing} are missing")
+    ghz = spice.entries([readings[name][0] for name in GAIN_WINDOWS],
+                        f"gain window frequency at {key}", above=0.0)
+    microamps = spice.entries([readings[name][1] for name in GAIN_WINDOWS],
+                              f"gain window supply current at {key}", above=0.0)
+    design = np.array([[1.0, GAIN_RADIUS * level, GAIN_RADIUS * offset]
+                       for level, offset in GAIN_WINDOWS.values()])
+    centre, ki, kp = np.linalg.lstsq(design, ghz * 1e9, rcond=None)[0]
+    # a gain that moves the frequency by under a millionth across a window is dead
+    if min(kp, ki) * GAIN_RADIUS <= 1e-6 * centre:
+        raise spice.SpiceError(f"ring gains of the wrong sign or dead at {key}: "
+                               f"Kp {kp:.4g}, Ki {ki:.4g} Hz/V")
+    return Gains(hertz=float(centre), kp=float(kp), ki=float(ki),
+                 supply_ua=float(np.mean(microamps)))
+
+
+def ring_gains(corner, points, seed, temp=None, prefix="gain"):
+    """{key: Gains} at each (band, vint, target Hz) of POINTS at TEMP, every
+    window restarted from SEED ({temp: nodeset})."""
+    keys = list(points)
+    groups = []
+    for deck in range(min(WORKERS, len(keys))):
+        windows = {(key, name): window for key in keys[deck::WORKERS]
+                   for name, window in gain_windows(*points[key]).items()}
+        groups.append((f"{prefix}{deck}", points[keys[deck]][0], temp, windows))
+    found = {}
+    for name, readings in run_groups(corner, groups, seed, cubic=True).items():
+        for (key, window), reading in readings.items():
+            found.setdefault(key, {})[window] = reading
+    return {key: gain_reading(key, found.get(key, {})) for key in keys}
 
 
 # ---------------------------------------------------------------------------
@@ -406,15 +515,6 @@ def vint_for(target_ghz, fractions, frequencies, vdd):
         k = int(np.searchsorted(ghz, target_ghz)) - 1
     slope = (ghz[k + 1] - ghz[k]) / (volts[k + 1] - volts[k])
     return volts[k] + (target_ghz - ghz[k]) / slope
-
-
-def ki_at(vint, fractions, frequencies, vdd):
-    """Slope in GHz/V of the segment of a band's curve that holds VINT, the
-    end segment beyond either end."""
-    levels, ghz = _curve(fractions, frequencies)
-    volts = levels * vdd
-    k = int(np.clip(np.searchsorted(volts, vint) - 1, 0, volts.size - 2))
-    return float((ghz[k + 1] - ghz[k]) / (volts[k + 1] - volts[k]))
 
 
 # ---------------------------------------------------------------------------
@@ -617,19 +717,18 @@ def lock_figures(ratios, margins):
     }
 
 
-def gain_figures(ratio, band, vint, ki, gain):
-    """Figures of the operating point of RATIO, from its band, vint, Ki in
-    GHz/V and GAIN, the (GHz, uA) readings keyed by vprop offset."""
-    if any(gain.get(offset) is None for offset in (0.0, GAIN_STEP, -GAIN_STEP)):
-        raise spice.SpiceError(f"N = {ratio}: a gain window is missing")
-    (f0, supply), (fp_up, _), (fp_down, _) = gain[0.0], gain[GAIN_STEP], gain[-GAIN_STEP]
+def gain_figures(ratio, band, vint, gains):
+    """Figures of the operating point of RATIO, from its band, vint and
+    GAINS as ring_gains() reads them there."""
+    if gains is None:
+        raise spice.SpiceError(f"N = {ratio}: no ring gains")
     return {
         f"band_n{ratio:02d}":      band,
         f"vint_v_n{ratio:02d}":    vint,
-        f"freq_ghz_n{ratio:02d}":  f0,
-        f"ki_ghz_v_n{ratio:02d}":  ki,
-        f"kp_ghz_v_n{ratio:02d}":  (fp_up - fp_down) / (2 * GAIN_STEP),
-        f"supply_ua_n{ratio:02d}": supply,
+        f"freq_ghz_n{ratio:02d}":  gains.hertz * 1e-9,
+        f"ki_ghz_v_n{ratio:02d}":  gains.ki * 1e-9,
+        f"kp_ghz_v_n{ratio:02d}":  gains.kp * 1e-9,
+        f"supply_ua_n{ratio:02d}": gains.supply_ua,
     }
 
 
@@ -666,7 +765,7 @@ def main():
         points[ratio] = (band, level)
 
     # lock window at the other extreme for the bands that hold a target here,
-    # vmid there for the others, and the gains here
+    # vmid there for the others, then the gains here
     held = drift_bands(lows, highs, TARGETS_GHZ.values())
     if not held:
         raise spice.SpiceError("no band's search window holds a target frequency")
@@ -678,14 +777,9 @@ def main():
             groups.append((f"far{band:02d}", band, other,
                            {0.5: (0.5 * vdd, 0.0, step_ps_for(planned_ghz(band, 0.5)),
                                   window_stop_ns(rate, FINE_PERIODS), FINE_PERIODS)}))
-    for ratio, (band, vint) in points.items():
-        target = TARGETS_GHZ[ratio]
-        step = step_ps_for(1.2 * target)
-        stop = window_stop_ns(NEIGHBOUR_SHARE * target, FINE_PERIODS)
-        groups.append((f"gain_n{ratio:02d}", band, None,
-                       {offset: (vint, offset, step, stop, FINE_PERIODS)
-                        for offset in (0.0, GAIN_STEP, -GAIN_STEP)}))
     detail = run_groups(corner, groups, seed)
+    gains = ring_gains(corner, {ratio: (band, vint, TARGETS_GHZ[ratio] * 1e9)
+                                for ratio, (band, vint) in points.items()}, seed)
     there = {band: [detail[f"lock{band:02d}"][fraction][0] for fraction in LOCK_LEVELS]
              for band in held}
 
@@ -724,8 +818,7 @@ def main():
     spice.emit_all(lock_figures(ratios, margins))
 
     for ratio, (band, vint) in points.items():
-        ki = ki_at(vint, SEARCH_LEVELS, table[band], vdd)
-        spice.emit_all(gain_figures(ratio, band, vint, ki, detail[f"gain_n{ratio:02d}"]))
+        spice.emit_all(gain_figures(ratio, band, vint, gains.get(ratio)))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")

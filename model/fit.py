@@ -20,8 +20,6 @@ LEVELS         = (0.30, 0.4333, 0.5667, 0.70)     # band curves, share of vdd
 SLOPE_LEVELS   = (0.30, 0.50, 0.70)               # temperature runs
 SEARCH         = (0.42, 0.58)
 EXTREMES       = (-40.0, 125.0)
-GAIN_STEP      = 0.010          # V, either side of an operating point
-GAIN_SHARE     = 0.88           # slowest expected share of the target in a gain window
 CODES          = (0, 3, 4, 5, 7)  # measured; the others are interpolated
 USED_CODES     = tuple(sorted(set(deck.DEFAULT_CODES.values())))   # the logic's codes
 LOW_HERTZ      = 100e3          # filter resistance and Cint
@@ -567,36 +565,10 @@ def vint_for(coefficients, target, low, high):
     return min(real, key=abs) if real else None
 
 
-def window_gains(key, fi_up, fi_down, fp_up):
-    """Frequency, Kp and Ki (Hz, Hz/V) at operating point KEY from the
-    frequencies (Hz) of three windows: vint stepped by +-GAIN_STEP, then
-    vprop stepped by twice that with vint at its low step. Kp is thereby
-    read GAIN_STEP away on both inputs, where it differs by well under 1 %."""
-    ki = (fi_up - fi_down) / (2 * GAIN_STEP)
-    kp = (fp_up - fi_down) / (2 * GAIN_STEP)
-    if kp <= 0 or ki <= 0:
-        raise spice.SpiceError(f"ring gains of the wrong sign at {key}: Kp {kp:.3g}, "
-                               f"Ki {ki:.3g} Hz/V")
-    return 0.5 * (fi_up + fi_down), kp, ki
-
-
 def restarted_gains(corner, points):
-    """Frequency, Kp and Ki as window_gains() gives them, from its three
-    windows each restarted from the stored operating point, over
-    FINE_PERIODS periods at the gain runs' step."""
-    groups = []
-    for key, (band, vint, target) in points.items():
-        step = vco_range.step_ps_for(target * 1.15e-9)
-        stop = vco_range.window_stop_ns(GAIN_SHARE * target * 1e-9, vco_range.FINE_PERIODS)
-        groups.append((f"gain_{key}", band, None, {
-            window: (level, offset, step, stop, vco_range.FINE_PERIODS)
-            for window, level, offset in (("int_up", vint + GAIN_STEP, 0.0),
-                                          ("int_down", vint - GAIN_STEP, 0.0),
-                                          ("prop_up", vint - GAIN_STEP, 2 * GAIN_STEP))}))
-    found = restarted(corner, groups)
-    return {key: window_gains(key, *(found[f"gain_{key}"][name][0] * 1e9
-                                     for name in ("int_up", "int_down", "prop_up")))
-            for key in points}
+    """vco_range.ring_gains at each (band, vint, target) of POINTS, every
+    window restarted from the stored operating point."""
+    return vco_range.ring_gains(corner, points, {None: seed(corner)})
 
 
 # ---------------------------------------------------------------------------
@@ -658,11 +630,11 @@ def fit(corner):
         log(f"N = {ratio}: band {band}, vint {vint:.4f} V")
     measured = restarted_gains(corner, points)
     took("gains")
-    kp = {ratio: measured[ratio][1] for ratio in points}
+    kp = {ratio: measured[ratio].kp for ratio in points}
     for ratio in points:
-        f0, kp_r, ki_r = measured[ratio]
-        log(f"N = {ratio}: {f0 / 1e9:.4f} GHz, Kp {kp_r / 1e9:.3f} GHz/V, "
-            f"Ki {ki_r / 1e9:.3f} GHz/V")
+        gains = measured[ratio]
+        log(f"N = {ratio}: {gains.hertz / 1e9:.4f} GHz, Kp {gains.kp / 1e9:.3f} GHz/V, "
+            f"Ki {gains.ki / 1e9:.3f} GHz/V")
     cold, hot = slopes(corner, curves, {8: points[8][0], 16: points[16][0]})
     took("temperature slopes")
     high = counter_high(corner)

@@ -34,7 +34,7 @@ def second_order_bandwidth(kp, ki, n=16):
 
 def rows_for(model, kp, ki, delay=0.0):
     points = {"n16_b08": (8, 0.35, 5e9)}
-    gains = {"n16_b08": (5e9, kp, ki)}
+    gains = {"n16_b08": vco_range.Gains(hertz=5e9, kp=kp, ki=ki, supply_ua=600.0)}
     return loopgain.figures(model, points, gains, delay=delay)
 
 
@@ -137,36 +137,27 @@ def test_probe_reads_each_band_at_both_taps(monkeypatch):
     assert probed[5] == pytest.approx(((2.0 + 1.75 - 0.392) * 1e9, (2.0 + 1.75 + 0.392) * 1e9))
 
 
-def test_ring_gains_from_three_restarted_windows(monkeypatch):
-    kp, ki = 1.1e9, 7.5e9
+def test_operating_points_read_a_point_again_once_it_moves(monkeypatch):
+    """A linear ring of 8 GHz/V in every band, 5.0 GHz at 0.35 V in band 8."""
+    monkeypatch.setattr(loopgain.vco_range, "seeds", lambda corner, temps: {None: {}})
+    monkeypatch.setattr(loopgain, "probe", lambda corner, window, seed: {})
+    guesses = {8: 0.06, 10: 0.14, 12: 0.19, 16: 0.345}
+    monkeypatch.setattr(loopgain, "predicted", lambda probed, target, window: {
+        8: guesses[round(target / deck.FREF)]})
     asked = []
-    def readings(corner, groups, seed, first_rise=False):
-        asked.extend(groups)
-        return {name: {key: ((5.0e9 + ki * (window[0] - 0.35) + kp * window[1]) * 1e-9, 60.0)
-                       for key, window in windows.items()}
-                for name, _, _, windows in groups}
-    monkeypatch.setattr(loopgain.vco_range, "run_groups", readings)
-    found = loopgain.ring_gains(None, {"n16_b08": (8, 0.35, 5e9)}, {None: {}})
-    assert found["n16_b08"] == pytest.approx((5.0e9, kp, ki), rel=1e-9)
-    (name, band, temp, windows), = asked
-    assert (name, band, temp) == ("gain_n16_b08", 8, None)
-    step = loopgain.GAIN_STEP
-    levels = [value for window in windows.values() for value in window[:2]]
-    assert levels == pytest.approx([0.35 + step, 0.0, 0.35 - step, 0.0, 0.35 - step, 2 * step])
-    # one whole period of the slowest window after the ring's first fall
-    assert all(window[2] == pytest.approx(1e3 / (loopgain.GAIN_STEPS * 5.0))
-               and window[3] > 2 / 5.0 and window[4] == loopgain.GAIN_PERIODS
-               for window in windows.values())
-
-
-def test_ring_gains_refuse_a_falling_gain(monkeypatch):
-    def readings(corner, groups, seed, first_rise=False):
-        return {name: {key: (5.0 - 7.5 * (window[0] - 0.35), 60.0)
-                       for key, window in windows.items()}
-                for name, _, _, windows in groups}
-    monkeypatch.setattr(loopgain.vco_range, "run_groups", readings)
-    with pytest.raises(SpiceError, match="wrong sign"):
-        loopgain.ring_gains(None, {"n16_b08": (8, 0.35, 5e9)}, {None: {}})
+    def ring_gains(corner, points, seed):
+        asked.append(dict(points))
+        return {key: vco_range.Gains(hertz=5.0e9 + 8e9 * (vint - 0.35), kp=1.1e9, ki=8e9,
+                                     supply_ua=600.0)
+                for key, (band, vint, target) in points.items()}
+    monkeypatch.setattr(loopgain.vco_range, "ring_gains", ring_gains)
+    points, gains = loopgain.operating_points(None, (0.0, 0.7))
+    assert len(asked) == 2 and set(asked[1]) == {"n08_b08", "n10_b08"}
+    assert set(points) == {"n08_b08", "n10_b08", "n12_b08", "n16_b08"}
+    assert all(gains[key].kp == 1.1e9 for key in points)
+    for key, target in (("n08_b08", 2.5e9), ("n10_b08", 3.125e9), ("n12_b08", 3.75e9),
+                        ("n16_b08", 5.0e9)):
+        assert points[key][1] == pytest.approx(0.35 + (target - 5.0e9) / 8e9)
 
 
 def test_filter_parts():
@@ -325,30 +316,6 @@ def test_level_runs_keep_the_stepped_runs_step(monkeypatch):
     step = vco_range.step_ps_for(vco_range.planned_ghz(8, 0.7))
     assert (band, temp) == (8, 125.0)
     assert windows[0.3] == (0.3 * 0.7, 0.0, step, vco_range.window_stop_ns(3.0, 1), 1)
-
-
-def test_restarted_gains_from_three_windows(monkeypatch):
-    seen = []
-    def groups(corner, found):
-        seen.extend(found)
-        return {"gain_n08": {"int_up": (2.58, 0.0), "int_down": (2.42, 0.0),
-                             "prop_up": (2.44, 0.0)}}
-    monkeypatch.setattr(fit, "restarted", groups)
-    found = fit.restarted_gains(None, {"n08": (0, 0.36, 2.5e9)})
-    frequency, kp, ki = found["n08"]
-    assert frequency == pytest.approx(2.5e9)
-    assert ki == pytest.approx(8e9) and kp == pytest.approx(1e9)
-    windows = seen[0][3]
-    assert windows["int_up"][:2] == (0.37, 0.0)
-    assert windows["prop_up"][:2] == pytest.approx((0.35, 0.02))
-    assert {window[4] for window in windows.values()} == {vco_range.FINE_PERIODS}
-
-
-def test_restarted_gains_refuse_the_wrong_sign(monkeypatch):
-    monkeypatch.setattr(fit, "restarted", lambda corner, found: {
-        "gain_n08": {"int_up": (2.42, 0.0), "int_down": (2.58, 0.0), "prop_up": (2.6, 0.0)}})
-    with pytest.raises(SpiceError, match="wrong sign"):
-        fit.restarted_gains(None, {"n08": (0, 0.36, 2.5e9)})
 
 
 # ---------------------------------------------------------------------------

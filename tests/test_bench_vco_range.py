@@ -245,7 +245,7 @@ def test_small_steps_measure_more_periods():
     assert vco_range.periods_for([0.35], [0.0]) == fine
     assert vco_range.periods_for([0.35, 0.36, 0.32], [0.0, 0.0, 0.0]) == fine
     assert vco_range.periods_for([0.35, 0.35], [0.0, 0.06]) == coarse
-    assert vco_range.periods_for([0.35, 0.35 + 2 * vco_range.GAIN_STEP], [0.0, 0.0]) == fine
+    assert vco_range.periods_for([0.35, 0.37], [0.0, 0.0]) == fine
     assert vco_range.periods_for([0.42 * 0.665, 0.5 * 0.665], [0.0, 0.0]) == coarse
     assert vco_range.periods_for([0.294, 0.35], [0.0, 0.0]) == coarse
 
@@ -264,16 +264,6 @@ def test_schedule_takes_a_settle_per_window():
     periods = (vco_range.PERIODS + 1) / (vco_range.SLOW_SHARE * 2.0)
     assert [end - start for start, end in spans] == pytest.approx(
         [0.5 + periods, 1.5 + periods], abs=1e-12)
-
-
-@pytest.mark.parametrize("target_v, slope", [(0.30, 7.0), (0.35, 7.0), (0.38, 3.5),
-                                             (0.45, 3.5), (0.2, 7.0)])
-def test_ki_at_takes_the_segment_holding_vint(target_v, slope):
-    fractions = vco_range.SEARCH_LEVELS
-    curve = [4.0, 4.0 + 7.0 * 0.08 * VDD, 4.0 + 7.0 * 0.08 * VDD + 3.5 * 0.08 * VDD]
-    assert vco_range.ki_at(target_v, fractions, curve, VDD) == pytest.approx(slope, abs=1e-9)
-    with pytest.raises(GARBLED):
-        vco_range.ki_at(target_v, fractions, list(reversed(curve)), VDD)
 
 
 # ---------------------------------------------------------------------------
@@ -547,14 +537,11 @@ def test_lock_figures_with_a_dead_curve_raise(ratios, margins):
         vco_range.lock_figures(ratios, margins)
 
 
-def test_gain_figures_take_kp_from_the_vprop_steps():
-    step = vco_range.GAIN_STEP
-    gain = {0.0: (5.0, 684.0), step: (5.022, 690.0), -step: (4.978, 679.0)}
-    found = vco_range.gain_figures(16, 8, 0.35, 7.2, gain)
-    assert found["kp_ghz_v_n16"] == pytest.approx(0.044 / (2 * step), abs=1e-9)
-    assert found["freq_ghz_n16"] == 5.0 and found["supply_ua_n16"] == 684.0
-    assert found["band_n16"] == 8 and found["ki_ghz_v_n16"] == 7.2
-    swapped = {0.0: gain[0.0], step: gain[-step], -step: gain[step]}
-    assert vco_range.gain_figures(16, 8, 0.35, 7.2, swapped)["kp_ghz_v_n16"] < 0
+def test_gain_figures_carry_the_ring_gains():
+    gains = vco_range.Gains(hertz=5.0e9, kp=1.1e9, ki=7.2e9, supply_ua=684.0)
+    found = vco_range.gain_figures(16, 8, 0.35, gains)
+    assert found["kp_ghz_v_n16"] == pytest.approx(1.1) and found["ki_ghz_v_n16"] == pytest.approx(7.2)
+    assert found["freq_ghz_n16"] == pytest.approx(5.0) and found["supply_ua_n16"] == 684.0
+    assert found["band_n16"] == 8 and found["vint_v_n16"] == 0.35
     with pytest.raises(spice.SpiceError):
-        vco_range.gain_figures(16, 8, 0.35, 7.2, {0.0: gain[0.0], step: gain[step]})
+        vco_range.gain_figures(16, 8, 0.35, None)
