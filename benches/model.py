@@ -609,8 +609,8 @@ def main():
     emit("bringup_failures", sum(len(item["missed"]) for item in bringup))
     for ratio, (band, vint, _) in points.items():
         emit(f"band_n{ratio:02d}", band)
-        emit(f"kp_ghz_v_n{ratio:02d}", measured[ratio][1] / 1e9)
-        emit(f"ki_ghz_v_n{ratio:02d}", measured[ratio][2] / 1e9)
+        emit(f"kp_ghz_v_n{ratio:02d}", measured[ratio].kp / 1e9)
+        emit(f"ki_ghz_v_n{ratio:02d}", measured[ratio].ki / 1e9)
     spans = [item["vint"] for item in drift if "vint" in item]
     if spans:
         emit("drift_window_margin_mv", window_margin(spans, model.window.lock) * 1e3)
