@@ -12,7 +12,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from benches import logic
+from benches import logic, vco_range
 from model import deck, fit
 from model.cosim import build
 from tarvik import measure, spice
@@ -456,8 +456,10 @@ def parameter_rows(model, points, directory):
         a0, a1, _, _ = ring.curves[band]
         rows.append((f"band {band} curve", f"{a0 / 1e9:.4f} GHz at vmid, {a1 / 1e9:.3f} GHz/V",
                      f"curve_b{band:02d}"))
-    for ratio in deck.RATIOS:
-        rows.append((f"Kp at N = {ratio}", f"{ring.kp[ratio] / 1e9:.3f} GHz/V", f"gain_{ratio}"))
+    # vco_range.ring_gains deals the points between its worker decks in turn
+    for index, ratio in enumerate(points):
+        rows.append((f"Kp at N = {ratio}", f"{ring.kp[ratio] / 1e9:.3f} GHz/V",
+                     f"gain{index % vco_range.WORKERS}"))
     others = [temp for temp in fit.EXTREMES if abs(temp - ring.tfit) > 0.5]
     for side, slopes in (("cold", ring.cold), ("hot", ring.hot)):
         # at a corner on a temperature extreme both sides take the other extreme's run

@@ -226,10 +226,11 @@ def test_model_comparator_output_is_the_clock_delay_and_its_path():
 
 def test_parameter_table_names_each_run_folder(tmp_path):
     model = replace(deck.nominal(), measured_bands=(0, 8))
-    points = {8: (0, 0.37, 2.5e9), 16: (8, 0.34, 5e9)}
+    points = {8: (0, 0.37, 2.5e9), 10: (2, 0.36, 3.125e9), 12: (4, 0.35, 3.75e9),
+              16: (8, 0.34, 5e9)}
     rows = bench.parameter_rows
     folders = {"blocks", "filters", "static_c7_v50", "search", "wide", "curve_b00", "curve_b08",
-               "gain_8", "gain_10", "gain_12", "gain_16", "slope_b00_t-40", "slope_b08_t-40",
+               "gain0", "gain1", "slope_b00_t-40", "slope_b08_t-40",
                "slope_b00_t125", "slope_b08_t125", "count_5ghz_n8"}
     for folder in folders:
         (tmp_path / folder).mkdir()
@@ -241,6 +242,8 @@ def test_parameter_table_names_each_run_folder(tmp_path):
     assert "band 3 curve" not in named
     table = bench.parameter_table(found)
     assert table.splitlines()[0].split() == ["parameter", "value", "run", "folder"]
-    (tmp_path / "gain_12").rmdir()
-    with pytest.raises(spice.SpiceError, match="gain_12"):
+    assert named["Kp at N = 8"] == named["Kp at N = 12"] == "gain0"
+    assert named["Kp at N = 10"] == named["Kp at N = 16"] == "gain1"
+    (tmp_path / "gain1").rmdir()
+    with pytest.raises(spice.SpiceError, match="gain1"):
         rows(model, points, tmp_path)
