@@ -7,6 +7,8 @@ import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
@@ -31,6 +33,8 @@ SETTLE_STEPS    = ((1, 80, "1e-17"),    # settling run: first and longest step (
                    (5, 5, None))
 WHOLE_STOP_NS   = 500           # whole transistor run
 WHOLE_WRITE_NS  = 25            # the whole run writes its data this often
+POINT_FILE      = "operating_point.txt"     # written by the whole run
+WHOLE_FIGURES   = "whole_figures.txt"
 CYCLES          = 10            # transistor run, reference cycles
 KICK_CYCLE      = 5             # its reference edge that is advanced
 KICK_FRACTION   = 0.01          # by this share of Tref
@@ -1072,6 +1076,11 @@ def lock_verdict(settled, transistor):
     return bool(settled["locked"] and transistor["count_ok"] and transistor["correction_ok"])
 
 
+AGREEMENT_FIGURES = ("peak_error_diff_pct", "settling_diff_pct", "cycle_diff_pct",
+                     "settle_run_peak_diff_pct", "settle_run_settling_diff_pct",
+                     "fit_kp_ghz_v", "fit_ki_ghz_v", "fit_residual_ps", "fit_ki_change_ps")
+
+
 def bench_figures(point, settled, result, agreed):
     """Figures of the loop bench from the operating point POINT (band, Kp,
     Ki), the settling run SETTLED, the transistor run RESULT and the
@@ -1105,9 +1114,7 @@ def bench_figures(point, settled, result, agreed):
         "band": band,
         "kp_ghz_v": kp,
         "ki_ghz_v": ki,
-        "peak_error_diff_pct": agreed["peak_error_diff_pct"],
-        "settling_diff_pct": agreed["settling_diff_pct"],
-        "cycle_diff_pct": agreed["cycle_diff_pct"],
+        **{name: agreed[name] for name in AGREEMENT_FIGURES},
     }
 
 
@@ -1196,6 +1203,7 @@ def transistor_figures(corner, time, waves, edges):
 # Whole transistor run from the phase step (a make target, not in CI)
 # ---------------------------------------------------------------------------
 def whole_run(corner, band, f_mid, kp, ki):
+    write_point(corner.directory / POINT_FILE, band, f_mid, kp, ki)
     vint = 0.5 * corner.vdd + (TARGET_GHZ - f_mid) / ki
     bias = bias_state(corner)
     latched = latched_states(corner, bias, detector_state(corner))
@@ -1211,24 +1219,99 @@ def whole_run(corner, band, f_mid, kp, ki):
     name = "whole"
     spice.run(transistor_deck(corner, name, band, state, edges, WHOLE_STOP_NS,
                               checkpoint_ns=WHOLE_WRITE_NS), name, corner.directory / name)
-    time, waves = read_loop(corner, name)
-    figures = whole_figures(corner, time, waves, edges)
-    np.savetxt(corner.directory / "whole_transient.csv",
-               np.column_stack([figures.pop("cycles") * 1e9, figures.pop("errors") * 1e12]),
+    whole_report(corner, corner.directory, (f_mid, kp, ki))
+
+
+def write_point(path, band, f_mid, kp, ki):
+    path.write_text(f"band = {band}\nf_mid_ghz = {f_mid:.9g}\nkp_ghz_v = {kp:.9g}\n"
+                    f"ki_ghz_v = {ki:.9g}\n")
+
+
+def read_point(path):
+    """f at vmid (GHz), Kp and Ki (GHz/V) that a whole run wrote."""
+    values = read_figures(path)
+    try:
+        return tuple(values[key] for key in ("f_mid_ghz", "kp_ghz_v", "ki_ghz_v"))
+    except KeyError as missing:
+        raise spice.SpiceError(f"{path} gives no {missing}")
+
+
+def read_figures(path):
+    """`name = value` lines of a text file."""
+    if not path.exists():
+        raise spice.SpiceError(f"no {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise spice.SpiceError(f"{path}: cannot read the line {line!r}")
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise spice.SpiceError(f"{path}: {match.group(2)!r} is not a number")
+    return values
+
+
+def driven_edges(deck_path):
+    """Rising reference edges (mid-swing) of a transistor deck's PWL source."""
+    if not deck_path.exists():
+        raise spice.SpiceError(f"no deck {deck_path}")
+    match = re.search(r"^Vrefsrc\s+refsrc\s+0\s+PWL\(([^)]*)\)", deck_path.read_text(),
+                      re.MULTILINE)
+    if not match:
+        raise spice.SpiceError(f"{deck_path} drives no reference edges")
+    try:
+        points = np.array(match.group(1).split(), dtype=float).reshape(-1, 2)
+    except ValueError:
+        raise spice.SpiceError(f"{deck_path}: the reference source's points are garbled")
+    # (0, 0), then four points a period: both ends of the rise and of the fall
+    if (points.shape[0] - 1) % 4 or points.shape[0] < 5:
+        raise spice.SpiceError(f"{deck_path}: {points.shape[0]} reference points")
+    pulses = points[1:].reshape(-1, 4, 2)
+    return 0.5 * (pulses[:, 0, 0] + pulses[:, 1, 0])
+
+
+def whole_report(corner, directory, point, ten_cycle=None):
+    """Figures of the whole run in DIRECTORY (its whole/ folder) against the
+    model at the run's operating POINT (GHz, GHz/V), written to
+    WHOLE_FIGURES there and printed. TEN_CYCLE is a loop bench run folder
+    whose ten-cycle run gives fitted gains for the closed form."""
+    recorded = replace(corner, directory=directory)
+    time, waves = read_loop(recorded, "whole")
+    driven = driven_edges(directory / "whole" / "whole.sp")
+    found = whole_figures(corner, time, waves, driven)
+    cycles, errors, start = found.pop("cycles"), found.pop("errors"), found.pop("start")
+    np.savetxt(directory / "whole_transient.csv",
+               np.column_stack([cycles * 1e9, errors * 1e12]),
                header="time_ns phase_error_ps", fmt="%.6g")
-    spice.emit_all(figures)
+    fit_from = None
+    if ten_cycle is not None:
+        ten_cycle = replace(corner, directory=ten_cycle)
+        fit_from = errors_of(ten_cycle, *read_loop(ten_cycle, "transistor"))[3]
+    f_mid, kp, ki = point
+    found.update(loop_agreement.whole_comparison(
+        corner, (f_mid * 1e9, kp * 1e9, ki * 1e9), cycles, errors, start, fit_from))
+    (directory / WHOLE_FIGURES).write_text(
+        "".join(f"{name} = {value:.6g}\n" for name, value in found.items()))
+    spice.emit_all(found)
+    return found
 
 
 def whole_figures(corner, time, waves, driven):
     """Lock and static error of the whole run driven by DRIVEN, with its
-    per-cycle record."""
+    per-cycle record and vint and vprop - vmid at its first reference edge."""
     _, _, cycles, errors = errors_of(corner, time, waves)
     require_cover(cycles, driven, time[-1])
+    start = (float(np.interp(cycles[0], time, waves["vint"])),
+             float(np.interp(cycles[0], time, waves["vprop"] - waves["vmid"])))
+    if not np.all(np.isfinite(start)):
+        raise spice.SpiceError("vint or vprop is not finite at the first reference edge")
     return {
         "whole_locked": 1 if measure.settled(errors, SETTLED_CYCLES, TOLERANCE) else 0,
         "whole_phase_error_ps": abs(measure.static_phase_error(errors)) * 1e12,
         "cycles": cycles,
         "errors": errors,
+        "start": start,
     }
 
 
@@ -1239,13 +1322,36 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--whole", metavar="CORNER",
                         help="run the whole loop on transistors from the phase step")
+    parser.add_argument("--read", metavar="DIR", type=Path,
+                        help="with --whole, figures of the finished whole run in DIR")
+    parser.add_argument("--ten-cycle", metavar="DIR", type=Path,
+                        help="with --read, a loop bench run folder whose ten-cycle run "
+                             "gives the fitted gains")
+    parser.add_argument("--point", metavar="GHZ,KP,KI",
+                        help=f"with --read, f at vmid (GHz), Kp and Ki (GHz/V) where DIR "
+                             f"holds no {POINT_FILE}")
     arguments = parser.parse_args()
+    if (arguments.read or arguments.ten_cycle or arguments.point) and not arguments.whole:
+        parser.error("--read, --ten-cycle and --point go with --whole")
+    if (arguments.ten_cycle or arguments.point) and not arguments.read:
+        parser.error("--ten-cycle and --point go with --read")
     if arguments.whole:
         corner = spice.standalone_corner(arguments.whole, "build/loop_whole")
     else:
         corner = spice.corner_from_env()
 
-    if arguments.whole:
+    if arguments.read:
+        if arguments.point:
+            try:
+                point = tuple(float(value) for value in arguments.point.split(","))
+            except ValueError:
+                parser.error(f"--point {arguments.point} is not three numbers")
+            if len(point) != 3:
+                parser.error(f"--point {arguments.point} is not three numbers")
+        else:
+            point = read_point(arguments.read / POINT_FILE)
+        whole_report(corner, arguments.read.resolve(), point, arguments.ten_cycle)
+    elif arguments.whole:
         band, f_mid, kp, ki = operating_point(corner)
         whole_run(corner, band, f_mid, kp, ki)
     else:

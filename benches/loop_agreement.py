@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import agreement, deck
+from model import agreement, deck, loop
 from tarvik import measure, spice
 
 TREF            = 1.0 / deck.FREF
@@ -21,6 +21,7 @@ TREND_START     = 1             # first cycle of the pre-advance trend
 SETTLED_CYCLES  = 20
 TOLERANCE       = 2e-12
 STEP_LENGTH     = 560e-9
+CLOSED_LENGTH   = 2e-6          # closed-form step response, s
 
 
 def log(text):
@@ -127,13 +128,86 @@ def model_advance(model, ref_edges, directory):
 
 
 # ---------------------------------------------------------------------------
+# Ring gains fitted to the ten-cycle run
+# ---------------------------------------------------------------------------
+def loop_parameters(pumps, kp, ki, sign=0):
+    """Closed-form loop at code 7 with PUMPS' filter parts and the gains KP
+    and KI (Hz/V). The currents are those of a pulse of SIGN, or the mean of
+    up and down for 0."""
+    if sign > 0:
+        ip, ii = pumps.prop_up[agreement.CODE], pumps.int_up[agreement.CODE]
+    elif sign < 0:
+        ip, ii = pumps.prop_down[agreement.CODE], pumps.int_down[agreement.CODE]
+    else:
+        ip = 0.5 * (pumps.prop_up[agreement.CODE] + pumps.prop_down[agreement.CODE])
+        ii = 0.5 * (pumps.int_up[agreement.CODE] + pumps.int_down[agreement.CODE])
+    try:
+        return loop.LoopParameters(ip=ip, ii=ii, r=pumps.r, cp=pumps.cp, cint=pumps.cint,
+                                   kp=kp, ki=ki, n=agreement.RATIO, fref=deck.FREF)
+    except ValueError as error:
+        raise spice.SpiceError(f"no loop of these parts: {error}")
+
+
+def fitted_gains(pumps, kp, ki, transistor_errors):
+    """Kp and Ki (Hz/V) of the per-cycle loop fitted to the ten-cycle run's
+    errors after the advance, each against the run's own trend before it,
+    started from KP and KI. The pumps' currents are those of the advance's
+    sign, as every pulse after it has."""
+    deviations = after_advance(transistor_errors)
+    p = loop_parameters(pumps, kp, ki, np.sign(deviations[0]))
+    try:
+        return loop.fit_gains(p, deviations, KICK_FRACTION * TREF)
+    except ValueError as error:
+        raise spice.SpiceError(f"no fit of the ring's gains to the ten-cycle run: {error}")
+
+
+def closed_step(p):
+    """Overshoot (s) and settling (s) of the closed form after a
+    STEP_FRACTION reference lead."""
+    try:
+        found = loop.step_figures(p, STEP_FRACTION * TREF * 1e12, TOLERANCE * 1e12,
+                                  CLOSED_LENGTH)
+    except ValueError as error:
+        raise spice.SpiceError(f"the closed-form step does not settle: {error}")
+    return {"overshoot": found["peak_error_ps"] * 1e-12, "settling": found["settling_ns"] * 1e-9}
+
+
+def closed_comparison(pumps, kp, ki, fitted):
+    """The closed form's step at the gains KP and KI against the same loop
+    at the FITTED gains, and the differences in per cent of the fitted."""
+    base = loop_parameters(pumps, kp, ki)
+    model = closed_step(base)
+    reference = closed_step(replace(base, kp=fitted["kp"], ki=fitted["ki"]))
+    return model, reference, {
+        key: agreement.difference_pct(model[key], reference[key])
+        for key in ("overshoot", "settling")}
+
+
+def log_fit(kp, ki, fitted, deviations):
+    advance = KICK_FRACTION * TREF
+    log(f"agreement, ring fitted to the ten-cycle run: Kp {fitted['kp'] * 1e-9:.3f} GHz/V "
+        f"(bench {kp * 1e-9:.3f}, {100 * (fitted['kp'] / kp - 1):+.1f} %), Ki "
+        f"{fitted['ki'] * 1e-9:.3f} GHz/V (bench {ki * 1e-9:.3f}, "
+        f"{100 * (fitted['ki'] / ki - 1):+.1f} %), rms residual "
+        f"{fitted['residual'] * 1e12:.3f} ps over {np.size(deviations) - 1} cycles, "
+        f"{100 * fitted['residual'] / advance:.2f} % of the advance")
+    log(f"agreement, Ki's sensitivity: {100 * loop.KI_PROBE:.0f} % more Ki moves the record "
+        f"{fitted['ki_held'] * 1e12:.3f} ps rms with Kp held and "
+        f"{fitted['ki_refitted'] * 1e12:.3f} ps with Kp fitted again "
+        f"({fitted['kp_refitted'] * 1e-9:.3f} GHz/V); one sigma of Ki from the residual "
+        f"{100 * fitted['ki_spread']:.1f} %")
+
+
+# ---------------------------------------------------------------------------
 # Figures of the loop bench
 # ---------------------------------------------------------------------------
 def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors, model=None):
-    """The three agreement figures at CORNER: the model at the loop's own
-    operating point (F_MID in Hz, KP and KI in Hz/V, measured in this run)
-    with pumps, filters and taps measured now unless MODEL is given, against
-    the settling run's record and the ten-cycle run's edges and errors."""
+    """The agreement figures at CORNER: the model at the loop's own operating
+    point (F_MID in Hz, KP and KI in Hz/V, measured in this run) with pumps,
+    filters and taps measured now unless MODEL is given. The closed form at
+    KP and KI is set against the closed form at the gains fitted to the
+    ten-cycle run, the model's run driven by that run's edges against its
+    record, and the model's step against the settling run's record."""
     if model is None:
         model = agreement.point_model(corner, f_mid, kp, ki)
     pumps = model.pumps
@@ -143,6 +217,16 @@ def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors, mode
         f"{pumps.prop_up[7] * 1e6:.2f}/{pumps.prop_down[7] * 1e6:.2f} uA, int "
         f"{pumps.int_up[7] * 1e6:.2f}/{pumps.int_down[7] * 1e6:.2f} uA, R {pumps.r:.0f} ohm, "
         f"Cp {pumps.cp * 1e15:.1f} fF, Cint {pumps.cint * 1e12:.3f} pF")
+
+    # closed form at the bench's gains and at the fitted ones
+    fitted = fitted_gains(pumps, kp, ki, transistor_errors)
+    log_fit(kp, ki, fitted, after_advance(transistor_errors))
+    closed, reference, closed_pct = closed_comparison(pumps, kp, ki, fitted)
+    log(f"agreement, closed form after a {STEP_FRACTION} Tref step: overshoot "
+        f"{closed['overshoot'] * 1e12:.2f} ps at the bench's gains, "
+        f"{reference['overshoot'] * 1e12:.2f} ps at the fitted ({closed_pct['overshoot']:.1f} %), "
+        f"settled {closed['settling'] * 1e9:.1f} ns and {reference['settling'] * 1e9:.1f} ns "
+        f"({closed_pct['settling']:.1f} %)")
 
     # The settling run sets vint and vprop from vdd/2, while its ring reads
     # them against the bias block's vmid, so it starts off the target
@@ -173,42 +257,91 @@ def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors, mode
         f"{np.round(after_advance(transistor_errors) * 1e12, 2).tolist()} ps, model "
         f"{np.round(after_advance(model_errors) * 1e12, 2).tolist()} ps, worst "
         f"{cycles_pct:.1f} % of the advance")
-    return {"peak_error_diff_pct": peak, "settling_diff_pct": settling,
-            "cycle_diff_pct": cycles_pct}
+    return {"peak_error_diff_pct": closed_pct["overshoot"],
+            "settling_diff_pct": closed_pct["settling"],
+            "cycle_diff_pct": cycles_pct,
+            "settle_run_peak_diff_pct": peak,
+            "settle_run_settling_diff_pct": settling,
+            "fit_kp_ghz_v": fitted["kp"] * 1e-9,
+            "fit_ki_ghz_v": fitted["ki"] * 1e-9,
+            "fit_residual_ps": fitted["residual"] * 1e12,
+            "fit_ki_change_ps": fitted["ki_refitted"] * 1e12}
 
 
 # ---------------------------------------------------------------------------
 # Whole transistor run, recorded outside CI
 # ---------------------------------------------------------------------------
-def whole(corner, f_mid, kp, ki, record, step, length):
-    """The model at a given operating point against a whole-run record,
-    times counted from each run's first reference edge."""
+def step_about_final(cycles, errors):
+    """Final value, the mean of the last SETTLED_CYCLES errors; the largest
+    excursion past it after the error first crosses it, on the side
+    opposite the start; and the settling time from the first reference edge
+    to the first cycle from which every error lies within TOLERANCE of it."""
+    cycles = np.asarray(cycles, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if cycles.shape != errors.shape or cycles.size < 2 or not np.all(np.isfinite(errors)):
+        raise spice.SpiceError("a step record needs matching finite cycles and errors")
+    try:
+        index = measure.settle_index(errors, SETTLED_CYCLES, TOLERANCE)
+        final = measure.static_phase_error(errors, SETTLED_CYCLES)
+    except ValueError as error:
+        raise spice.SpiceError(f"the record does not settle: {error}")
+    return {"final": final, "overshoot": agreement.overshoot(cycles, errors - final),
+            "settling": float(cycles[index] - cycles[0])}
+
+
+def whole_comparison(corner, point, cycles, errors, start, ten_cycle_errors=None):
+    """Overshoot and settling of a whole transistor run from a STEP_FRACTION
+    step (CYCLES and ERRORS, s) against the model at its operating point
+    POINT (f at vmid, Kp, Ki in Hz and Hz/V): the behavioural step run from
+    the record's START (vint, vprop - vmid), the closed form at POINT's
+    gains, and the closed form at the gains fitted to TEN_CYCLE_ERRORS when
+    given. Differences are in per cent of the transistor's figure."""
+    f_mid, kp, ki = point
+    cycles = np.asarray(cycles, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    transistor = step_about_final(cycles, errors)
     model = agreement.point_model(corner, f_mid, kp, ki)
-    cycles, errors = read_settling(record)
-    model_cycles, model_errors = model_step(model, step, length, corner.directory / "whole")
+
+    # the model meets the same step, whichever way the run's reference moved
+    step = float(np.sign(errors[0])) * STEP_FRACTION
+    if step == 0:
+        raise spice.SpiceError("the whole run starts with no error")
+    length = (deck.FIRST_EDGE - step + cycles.size - 0.5) * TREF
+    model_cycles, model_errors = model_step(model, step, length,
+                                            corner.directory / "whole_model", start,
+                                            name="whole_model")
+    if model_errors.size < cycles.size - 1 or np.sign(model_errors[0]) != np.sign(errors[0]):
+        raise spice.SpiceError(f"the model's step run holds {model_errors.size} cycles "
+                               f"from {model_errors[0] * 1e12:+.1f} ps, the transistor's "
+                               f"{errors.size} from {errors[0] * 1e12:+.1f} ps")
+    rows = {"model": step_about_final(model_cycles, model_errors),
+            "closed": closed_step(loop_parameters(model.pumps, kp, ki))}
     found = {}
-    for label, times, values in (("transistor", cycles, errors),
-                                 ("model", model_cycles, model_errors)):
-        times = times - times[0]
-        crossed = np.flatnonzero(np.sign(values) != np.sign(values[0]))[0]
-        outside = np.flatnonzero(np.abs(values) > TOLERANCE)
-        peak = crossed + int(np.argmax(-np.sign(values[0]) * values[crossed:]))
-        found[label] = (abs(values[peak]), times[outside[-1]])
-        print(f"{label}: start {values[0] * 1e12:.1f} ps, crossing {times[crossed] * 1e9:.1f} ns, "
-              f"overshoot {values[peak] * 1e12:+.2f} ps at {times[peak] * 1e9:.1f} ns, last "
-              f"outside 2 ps at {times[outside[-1]] * 1e9:.1f} ns, end "
-              f"{values[-1] * 1e12:+.2f} ps at {times[-1] * 1e9:.1f} ns")
-    print(f"overshoot differs by "
-          f"{agreement.difference_pct(found['model'][0], found['transistor'][0]):.1f} %, "
-          f"last time outside 2 ps by "
-          f"{agreement.difference_pct(found['model'][1], found['transistor'][1]):.1f} %")
+    if ten_cycle_errors is not None:
+        fitted = fitted_gains(model.pumps, kp, ki, ten_cycle_errors)
+        log_fit(kp, ki, fitted, after_advance(ten_cycle_errors))
+        rows["fit"] = closed_step(loop_parameters(model.pumps, fitted["kp"], fitted["ki"]))
+        found = {"whole_fit_kp_ghz_v": fitted["kp"] * 1e-9,
+                 "whole_fit_ki_ghz_v": fitted["ki"] * 1e-9}
+
+    figures = {"whole_final_ps": transistor["final"] * 1e12,
+               "whole_overshoot_ps": transistor["overshoot"] * 1e12,
+               "whole_settling_ns": transistor["settling"] * 1e9}
+    for label, row in rows.items():
+        figures[f"whole_{label}_overshoot_ps"] = row["overshoot"] * 1e12
+        figures[f"whole_{label}_settling_ns"] = row["settling"] * 1e9
+        figures[f"whole_{label}_overshoot_diff_pct"] = agreement.difference_pct(
+            row["overshoot"], transistor["overshoot"])
+        figures[f"whole_{label}_settling_diff_pct"] = agreement.difference_pct(
+            row["settling"], transistor["settling"])
+    return {**figures, **found}
 
 
 # ---------------------------------------------------------------------------
 # Figures again from a finished loop bench run
 # ---------------------------------------------------------------------------
 def rerun(corner, f_mid, kp, ki, run, charges=0):
-    """The loop bench's three agreement figures from its run folder RUN:
+    """The loop bench's agreement figures from its run folder RUN:
     the settling record and the ten-cycle transistor run are read, and the
     model's side is run again here. With CHARGES, the first CHARGES cycles
     of both step runs are printed side by side."""
@@ -269,26 +402,18 @@ def print_charges(corner, model, settling, count):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", nargs="?", help="whole-run record: time_ns phase_error_ps")
-    parser.add_argument("--loop-run", metavar="DIR",
+    parser.add_argument("--loop-run", metavar="DIR", required=True,
                         help="loop bench run folder whose agreement figures are made again")
     parser.add_argument("--charges", type=int, default=0, metavar="CYCLES",
-                        help="with --loop-run, print each pump's charge of the first CYCLES")
+                        help="print each pump's charge of the first CYCLES")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--f-mid", type=float, required=True, help="GHz at vmid")
     parser.add_argument("--kp", type=float, required=True, help="GHz/V")
     parser.add_argument("--ki", type=float, required=True, help="GHz/V")
-    parser.add_argument("--step", type=float, default=-STEP_FRACTION)
-    parser.add_argument("--length", type=float, default=300e-9)
     arguments = parser.parse_args()
-    if (arguments.record is None) == (arguments.loop_run is None):
-        parser.error("give either a whole-run record or --loop-run")
     corner = spice.standalone_corner(arguments.corner, "build/loop_agreement")
     gains = (arguments.f_mid * 1e9, arguments.kp * 1e9, arguments.ki * 1e9)
-    if arguments.loop_run:
-        rerun(corner, *gains, arguments.loop_run, arguments.charges)
-    else:
-        whole(corner, *gains, arguments.record, arguments.step, arguments.length)
+    rerun(corner, *gains, arguments.loop_run, arguments.charges)
 
 
 if __name__ == "__main__":

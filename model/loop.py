@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import optimize, signal
@@ -178,6 +178,140 @@ def step_error(p, times, step):
 
 
 # ---------------------------------------------------------------------------
+# Per-cycle loop
+# ---------------------------------------------------------------------------
+# The detector's pulse lasts as long as the error at its reference edge, and
+# it is short beside Tref, so each pump's charge is taken as landing at that
+# edge. vint then holds its step over the next period, while vprop decays
+# with R·Cp (4.4 ns at tt, longer than Tref), so the proportional charge
+# carries over into later cycles.
+
+def cycle_errors(p, lead):
+    """Error (s, divided edge less reference edge) at each reference edge of
+    a loop that starts in lock, when the reference leads by LEAD[k] (s) at
+    edge k."""
+    lead = np.asarray(lead, dtype=float)
+    if lead.ndim != 1 or lead.size < 1 or not np.all(np.isfinite(lead)):
+        raise ValueError("the reference lead needs one finite value for each edge")
+    tau = p.r * p.cp
+    decay = math.exp(-p.tref / tau)
+    share = tau * (1 - decay)
+    scale = p.tref / p.n
+    errors = np.empty(lead.size)
+    error, vint, vprop = lead[0], 0.0, 0.0
+    errors[0] = error
+    for k in range(1, lead.size):
+        vint += p.ii * error / p.cint
+        vprop += p.ip * error / p.cp
+        error += lead[k] - lead[k - 1] - scale * (p.ki * vint * p.tref + p.kp * vprop * share)
+        vprop *= decay
+        errors[k] = error
+    return errors
+
+
+def advance_errors(p, advance, count):
+    """COUNT errors from the edge that the reference first leads by ADVANCE."""
+    return cycle_errors(p, np.full(count, advance))
+
+
+# ---------------------------------------------------------------------------
+# Ring gains from the cycles after an advance
+# ---------------------------------------------------------------------------
+FIT_RANGE       = 10.0      # either gain may move this far from its start
+FIT_KICK_SHARE  = 0.5       # of the advance, that the advanced edge must show
+FIT_RECOVERY    = 0.1       # of the advance, that the record must win back
+KI_PROBE        = 0.1       # relative step of Ki for its sensitivity
+
+
+def _checked_record(deviations, advance):
+    deviations = np.asarray(deviations, dtype=float)
+    if not (math.isfinite(advance) and advance != 0):
+        raise ValueError(f"advance {advance} is not a nonzero number")
+    if deviations.ndim != 1 or deviations.size < 4 or not np.all(np.isfinite(deviations)):
+        raise ValueError("a fit needs four or more finite cycles from the advance on")
+    kick = deviations[0] / advance
+    recovered = (deviations[0] - deviations[-1]) / advance
+    if kick < FIT_KICK_SHARE:
+        raise ValueError(f"the record moves {kick:.3f} of the advance at the advanced edge")
+    if recovered < FIT_RECOVERY:
+        raise ValueError(f"the record wins back {recovered:.3f} of the advance")
+    return deviations
+
+
+def _fit(p, deviations, advance, hold_ki=None):
+    """Least-squares gains on the cycles after the advanced one. With
+    HOLD_KI, Ki stays there and only Kp moves."""
+    def gains(x):
+        kp = p.kp * math.exp(x[0])
+        ki = hold_ki if hold_ki is not None else p.ki * math.exp(x[1])
+        return kp, ki
+
+    def residual(x):
+        kp, ki = gains(x)
+        model = advance_errors(replace(p, kp=kp, ki=ki), deviations[0], deviations.size)
+        return (model[1:] - deviations[1:]) / advance
+
+    limit = math.log(FIT_RANGE)
+    start = np.zeros(1 if hold_ki is not None else 2)
+    found = optimize.least_squares(residual, start, bounds=(-limit, limit), xtol=1e-12,
+                                   ftol=1e-12, gtol=1e-12)
+    if not found.success or np.any(np.abs(found.x) > 0.99 * limit):
+        raise ValueError("the gains found no fit within a factor of "
+                         f"{FIT_RANGE:g} of their start")
+    kp, ki = gains(found.x)
+    return kp, ki, found
+
+
+def fit_gains(p, deviations, advance):
+    """Kp and Ki (Hz/V) that make the per-cycle loop P follow DEVIATIONS, the
+    errors (s) from the edge advanced by ADVANCE on, each against the
+    record's own trend before it. The loop starts from the record's own
+    error at that edge, and P's gains are the start of the fit. Returns the
+    gains, the rms residual (s) over the later cycles and Ki's sensitivity:
+    the rms change of the fitted record when Ki moves by KI_PROBE, with Kp
+    held and with Kp fitted again, and the one-sigma spread of ln Ki that
+    the residual allows."""
+    deviations = _checked_record(deviations, advance)
+    kp, ki, found = _fit(p, deviations, advance)
+    fitted = replace(p, kp=kp, ki=ki)
+    kick, count = deviations[0], deviations.size
+    best = advance_errors(fitted, kick, count)
+    residual = float(np.sqrt(np.mean((best[1:] - deviations[1:]) ** 2)))
+
+    moved = advance_errors(replace(fitted, ki=ki * (1 + KI_PROBE)), kick, count)
+    held = float(np.sqrt(np.mean((moved[1:] - best[1:]) ** 2)))
+    refit_kp, _, _ = _fit(fitted, deviations, advance, hold_ki=ki * (1 + KI_PROBE))
+    moved = advance_errors(replace(fitted, kp=refit_kp, ki=ki * (1 + KI_PROBE)), kick, count)
+    refitted = float(np.sqrt(np.mean((moved[1:] - best[1:]) ** 2)))
+
+    # one sigma of ln Ki from the Jacobian, with the residual as the noise
+    jacobian = found.jac * advance
+    freedom = max(deviations.size - 1 - 2, 1)
+    variance = np.sum((best[1:] - deviations[1:]) ** 2) / freedom
+    try:
+        covariance = variance * np.linalg.inv(jacobian.T @ jacobian)
+        spread = float(math.sqrt(max(covariance[1, 1], 0.0)))
+    except np.linalg.LinAlgError:
+        spread = math.inf
+    return {"kp": kp, "ki": ki, "residual": residual, "ki_held": held,
+            "ki_refitted": refitted, "ki_spread": spread, "kp_refitted": refit_kp}
+
+
+# ---------------------------------------------------------------------------
+# Sampling delay of the closed form
+# ---------------------------------------------------------------------------
+def delay_misfit(p, step, count, delays):
+    """Rms difference (s) between the per-cycle loop's errors after a
+    reference lead of STEP (s) and the closed form's at the same reference
+    edges, for each sampling delay of DELAYS (reference periods)."""
+    times = p.tref * np.arange(count)
+    sampled = cycle_errors(p, np.full(count, step))
+    return {delay: float(np.sqrt(np.mean((step_error(replace(p, delay=delay), times, step)
+                                          - sampled) ** 2)))
+            for delay in delays}
+
+
+# ---------------------------------------------------------------------------
 # Trace measures
 # ---------------------------------------------------------------------------
 
@@ -251,12 +385,30 @@ def figures(p):
     }
 
 
+DELAYS = (0.0, 0.25, 0.5, 0.75, 1.0)
+
+
 def main():
     p = nominal()
     results = figures(p)
     results.update(step_figures(p, 0.1 * p.tref * 1e12, 2.0, 2e-6))
     for name, value in results.items():
         print(f"{name:<18} = {value:.4g}")
+
+    # closed form against the per-cycle loop, by sampling delay
+    step, count = 0.1 * p.tref, 300
+    edges = p.tref * np.arange(count)
+    sampled = cycle_errors(p, np.full(count, step))
+    misfit = delay_misfit(p, step, count, DELAYS)
+    print(f"per-cycle loop: overshoot {overshoot(edges, sampled, 0.0) * 1e12:.2f} ps, "
+          f"settled to 2 ps at {settling_time(edges, sampled, 2e-12, 0.0) * 1e9:.1f} ns")
+    for delay in DELAYS:
+        q = replace(p, delay=delay)
+        closed = step_error(q, edges, step)
+        print(f"delay {delay:4.2f} Tref: rms {misfit[delay] * 1e12:5.2f} ps from the per-cycle "
+              f"loop, overshoot {overshoot(edges, closed, 0.0) * 1e12:.2f} ps, settled "
+              f"{settling_time(edges, closed, 2e-12, 0.0) * 1e9:.1f} ns, phase margin "
+              f"{phase_margin(open_loop(q)):.1f} deg")
 
 
 if __name__ == "__main__":

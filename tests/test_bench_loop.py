@@ -2,6 +2,8 @@
 # test_bench_loop.py  Reference, raw file and count readings of the loop bench
 # ---------------------------------------------------------------------------
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -449,7 +451,10 @@ def transistor_result(count_ok=True, correction_ok=True, step=0.033 * PS):
             "start_vint": 0.3398, "start_vprop": 0.53e-3, "balance": 0.653e-3}
 
 
-AGREED = {"peak_error_diff_pct": 1.66, "settling_diff_pct": 0.0, "cycle_diff_pct": 1.57}
+AGREED = {"peak_error_diff_pct": 1.66, "settling_diff_pct": 0.0, "cycle_diff_pct": 1.57,
+          "settle_run_peak_diff_pct": 0.21, "settle_run_settling_diff_pct": 0.85,
+          "fit_kp_ghz_v": 1.012, "fit_ki_ghz_v": 11.19, "fit_residual_ps": 0.019,
+          "fit_ki_change_ps": 0.021}
 
 
 @pytest.mark.parametrize("settled", [True, False])
@@ -485,6 +490,10 @@ def test_bench_figures_carry_each_run_and_sign():
     assert figures["duty_pct"] == 48.8
     assert (figures["band"], figures["kp_ghz_v"], figures["ki_ghz_v"]) == (10, 0.883, 5.691)
     assert figures["cycle_diff_pct"] == 1.57
+    assert (figures["peak_error_diff_pct"], figures["settle_run_peak_diff_pct"]) == (1.66, 0.21)
+    assert (figures["settling_diff_pct"], figures["settle_run_settling_diff_pct"]) == (0.0, 0.85)
+    assert (figures["fit_kp_ghz_v"], figures["fit_ki_ghz_v"]) == (1.012, 11.19)
+    assert (figures["fit_residual_ps"], figures["fit_ki_change_ps"]) == (0.019, 0.021)
     assert all(np.isfinite(value) for value in figures.values())
 
 
@@ -495,6 +504,10 @@ def test_bench_figures_of_a_missing_run_raise():
         loop.bench_figures((10, 0.883, 5.691), settled_result(), result, AGREED)
     with pytest.raises(GARBLED):
         loop.bench_figures((10, 0.883, 5.691), settled_result(), transistor_result(), {})
+    for name in AGREED:
+        short = {key: value for key, value in AGREED.items() if key != name}
+        with pytest.raises(GARBLED):
+            loop.bench_figures((10, 0.883, 5.691), settled_result(), transistor_result(), short)
 
 
 # ---------------------------------------------------------------------------
@@ -585,6 +598,115 @@ def test_whole_figures_need_every_driven_edge(until):
     figures = loop.whole_figures(corner_at("."), time, waves, driven)
     assert figures["whole_locked"] == 1
     assert figures["whole_phase_error_ps"] == pytest.approx(3.26, abs=0.05)
+
+
+def test_whole_figures_give_the_start_at_the_first_edge():
+    driven = loop.reference_edges(1.3 * NS - 0.1 * loop.TREF, 156)
+    time, waves = step_waves(driven, settling_errors(driven), loop.WHOLE_STOP_NS * NS)
+    waves["vint"] = np.linspace(0.3400, 0.3420, time.size)
+    figures = loop.whole_figures(corner_at("."), time, waves, driven)
+    cycles = figures["cycles"]
+    assert figures["start"][0] == pytest.approx(np.interp(cycles[0], time, waves["vint"]))
+    assert figures["start"][1] == pytest.approx(0.3322 - 0.3328)
+    waves["vprop"][:] = np.nan
+    with pytest.raises(GARBLED):
+        loop.whole_figures(corner_at("."), time, waves, driven)
+
+
+# ---------------------------------------------------------------------------
+# Whole run read again from its folder
+# ---------------------------------------------------------------------------
+
+def whole_folder(directory, driven, errors, stop):
+    """A whole run's deck and data as the run leaves them."""
+    time, waves = step_waves(driven, errors, stop)
+    waves.update(clkout=waves["fb"], vco_out=waves["fb"], current=np.full(time.size, -1e-3))
+    keys = ("ref", "fb", "vint", "vprop", "vmid", "clkout", "vco_out", "current")
+    write_wrdata(directory / "whole" / "whole.dat", time, *[waves[key] for key in keys])
+    (directory / "whole" / "whole.sp").write_text(
+        f"* loop whole\n{loop.reference_source(VDD, driven)}\nRref refsrc ref 200\n")
+    return time, waves
+
+
+def test_driven_edges_read_the_deck_source(tmp_path):
+    driven = loop.reference_edges(1.3 * NS, 12)
+    whole_folder(tmp_path, driven, np.zeros(driven.size), 40 * NS)
+    assert loop.driven_edges(tmp_path / "whole" / "whole.sp") == pytest.approx(driven,
+                                                                             abs=1e-15)
+
+
+@pytest.mark.parametrize("text", ["* no source\n", "Vrefsrc  refsrc   0  0\n",
+                                  "Vrefsrc  refsrc   0  PWL(0 0 1e-9 0 1e-9)\n",
+                                  "Vrefsrc  refsrc   0  PWL(0 0 1e-9 0 1e-9 oops 2e-9 0.7 3e-9 0)\n"])
+def test_driven_edges_of_a_garbled_deck_raise(tmp_path, text):
+    deck = tmp_path / "whole.sp"
+    deck.write_text(text)
+    with pytest.raises(GARBLED):
+        loop.driven_edges(deck)
+    with pytest.raises(GARBLED):
+        loop.driven_edges(tmp_path / "absent.sp")
+
+
+def test_operating_point_file_round_trip(tmp_path):
+    path = tmp_path / loop.POINT_FILE
+    loop.write_point(path, 8, 5.0708123, 1.08814, 6.80609)
+    assert loop.read_point(path) == pytest.approx((5.0708123, 1.08814, 6.80609))
+    assert loop.read_figures(path)["band"] == 8
+
+
+@pytest.mark.parametrize("text", ["f_mid_ghz = 5.07\nkp_ghz_v = 1.08\n",
+                                  "f_mid_ghz = 5.07\nkp_ghz_v = 1.08\nki_ghz_v = oops\n",
+                                  "f_mid_ghz = 5.07\nkp 1.08\nki_ghz_v = 6.8\n"])
+def test_garbled_operating_point_file_raises(tmp_path, text):
+    path = tmp_path / loop.POINT_FILE
+    path.write_text(text)
+    with pytest.raises(GARBLED):
+        loop.read_point(path)
+    with pytest.raises(GARBLED):
+        loop.read_point(tmp_path / "absent.txt")
+
+
+def test_whole_report_reads_a_finished_run(tmp_path, monkeypatch):
+    """Figures of a synthetic whole run settling on -3.26 ps, against a model
+    whose step run is the same record; nothing is simulated."""
+    from benches import loop_agreement
+    from model import agreement
+    driven = loop.reference_edges(1.3 * NS - 0.1 * loop.TREF, 156)
+    errors = settling_errors(driven, final=-3.26 * PS)
+    whole_folder(tmp_path, driven, errors, loop.WHOLE_STOP_NS * NS)
+    pumps = SimpleNamespace(prop_up=[50e-6] * 8, prop_down=[50e-6] * 8, int_up=[6e-6] * 8,
+                            int_down=[6e-6] * 8, r=12e3, cp=0.37e-12, cint=7.5e-12)
+    calls = {}
+
+    def model_step(model, step, length, directory, start, name):
+        calls.update(step=step, start=start)
+        return driven[:-1] - driven[0], errors[:-1] + 3.26 * PS
+
+    monkeypatch.setattr(agreement, "point_model",
+                        lambda *a: SimpleNamespace(pumps=pumps, vmid=0.35, vdd=VDD))
+    monkeypatch.setattr(loop_agreement, "model_step", model_step)
+    found = loop.whole_report(corner_at(tmp_path), tmp_path, (5.07, 1.0, 7.0))
+    written = loop.read_figures(tmp_path / loop.WHOLE_FIGURES)
+    assert written == pytest.approx(found, rel=1e-5)
+    assert found["whole_locked"] == 1
+    assert found["whole_final_ps"] == pytest.approx(-3.26, abs=0.05)
+    assert found["whole_phase_error_ps"] == pytest.approx(3.26, abs=0.05)
+    trough = -np.min(settling_errors(driven, final=0.0)[10:40]) / PS
+    assert found["whole_overshoot_ps"] == pytest.approx(trough, abs=0.1)
+    assert found["whole_model_overshoot_diff_pct"] == pytest.approx(0.0, abs=0.5)
+    assert found["whole_model_settling_diff_pct"] == pytest.approx(0.0, abs=2.5)
+    assert calls["step"] == 0.1
+    assert calls["start"] == pytest.approx((0.3417, 0.3322 - 0.3328))
+    assert (tmp_path / "whole_transient.csv").exists()
+
+
+def test_whole_report_of_a_run_that_does_not_settle_fails(tmp_path):
+    driven = loop.reference_edges(1.3 * NS - 0.1 * loop.TREF, 156)
+    errors = settling_errors(driven) + 5 * PS * np.cos(np.arange(driven.size))
+    whole_folder(tmp_path, driven, errors, loop.WHOLE_STOP_NS * NS)
+    with pytest.raises(GARBLED):
+        loop.whole_report(corner_at(tmp_path), tmp_path, (5.07, 1.0, 7.0))
+    assert not (tmp_path / loop.WHOLE_FIGURES).exists()
 
 
 def test_require_cover_checks_every_due_edge():

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -140,3 +141,124 @@ def test_final_error_takes_the_tail():
 def test_garbled_trace_raises(error):
     with pytest.raises(ValueError):
         loop.overshoot(np.array([0.0, 1.0, 2.0]), error, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Per-cycle loop
+# ---------------------------------------------------------------------------
+
+TT = loop.LoopParameters(ip=49.47e-6, ii=6.14e-6, r=12e3, cp=372.7e-15, cint=7.503e-12,
+                         kp=1.088e9, ki=6.806e9, n=16, fref=312.5e6)
+ADVANCE = 0.01 * TT.tref
+
+
+def test_cycle_errors_take_the_first_correction_from_both_paths():
+    errors = loop.cycle_errors(TT, np.full(3, ADVANCE))
+    tau = TT.r * TT.cp
+    proportional = TT.kp * TT.ip * TT.r * (1 - math.exp(-TT.tref / tau))
+    integral = TT.ki * TT.ii * TT.tref / TT.cint
+    assert errors[0] == ADVANCE
+    assert errors[1] == pytest.approx(ADVANCE * (1 - TT.tref / TT.n * (proportional + integral)),
+                                      rel=1e-12)
+
+
+def test_cycle_errors_carry_the_proportional_charge_over():
+    """With the integral path gone, the second correction still holds the
+    first pulse's charge, decayed over one period."""
+    p = loop.LoopParameters(ip=TT.ip, ii=1e-20, r=TT.r, cp=TT.cp, cint=1.0, kp=TT.kp,
+                            ki=1e-20, n=16, fref=TT.fref)
+    errors = loop.cycle_errors(p, np.full(3, ADVANCE))
+    tau = p.r * p.cp
+    share = p.kp * p.ip * p.r * (1 - math.exp(-p.tref / tau)) * p.tref / p.n
+    assert errors[2] == pytest.approx(errors[1] * (1 - share) - errors[0] * share
+                                      * math.exp(-p.tref / tau), rel=1e-9)
+
+
+def test_cycle_errors_follow_the_sign_of_the_lead():
+    up = loop.cycle_errors(TT, np.full(20, ADVANCE))
+    down = loop.cycle_errors(TT, np.full(20, -ADVANCE))
+    assert np.all(np.diff(up[:6]) < 0)
+    assert down == pytest.approx(-up, rel=1e-12)
+    assert np.all(loop.cycle_errors(TT, np.zeros(8)) == 0)
+
+
+def test_cycle_errors_settle_to_zero_after_a_step():
+    errors = loop.cycle_errors(TT, np.full(400, 0.1 * TT.tref))
+    assert abs(errors[-1]) < 1e-15
+    assert np.min(errors) < -30e-12
+
+
+@pytest.mark.parametrize("lead", [np.array([]), np.array([1e-12, np.nan]),
+                                  np.zeros((2, 2))])
+def test_cycle_errors_of_a_garbled_lead_raise(lead):
+    with pytest.raises(ValueError):
+        loop.cycle_errors(TT, lead)
+
+
+# ---------------------------------------------------------------------------
+# Ring gains fitted to the cycles after an advance
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kp, ki", [(1.088e9, 6.806e9), (0.82e9, 5.1e9), (1.36e9, 8.5e9)])
+def test_fit_recovers_the_gains_of_a_synthetic_record(kp, ki):
+    truth = replace(TT, kp=kp, ki=ki)
+    record = loop.advance_errors(truth, ADVANCE, 6)
+    found = loop.fit_gains(TT, record, ADVANCE)
+    assert found["kp"] == pytest.approx(kp, rel=1e-6)
+    assert found["ki"] == pytest.approx(ki, rel=1e-5)
+    assert found["residual"] < 1e-20
+
+
+def test_fit_of_a_mirrored_record_finds_the_same_gains():
+    truth = replace(TT, kp=0.9e9, ki=6.0e9)
+    record = loop.advance_errors(truth, -ADVANCE, 6)
+    found = loop.fit_gains(TT, record, -ADVANCE)
+    assert (found["kp"], found["ki"]) == (pytest.approx(0.9e9, rel=1e-6),
+                                         pytest.approx(6.0e9, rel=1e-5))
+
+
+def test_fit_reports_ki_sensitivity_with_kp_held_above_kp_refitted():
+    record = loop.advance_errors(TT, ADVANCE, 6)
+    found = loop.fit_gains(replace(TT, kp=1.2e9), record, ADVANCE)
+    assert found["ki_held"] > 3 * found["ki_refitted"] > 0
+    assert found["kp_refitted"] < found["kp"]
+
+
+def test_fit_residual_of_a_disturbed_record():
+    record = loop.advance_errors(TT, ADVANCE, 6)
+    record[3] += 0.5e-12
+    found = loop.fit_gains(TT, record, ADVANCE)
+    assert 0.05e-12 < found["residual"] < 0.5e-12
+
+
+@pytest.mark.parametrize("case", ["dead", "flat", "rising", "opposite", "short", "nan",
+                                  "no advance"])
+def test_fit_refuses_a_record_that_does_not_move(case):
+    record = loop.advance_errors(TT, ADVANCE, 6)
+    advance = ADVANCE
+    if case == "dead":
+        record = np.zeros(6)
+    elif case == "flat":
+        record = np.full(6, ADVANCE)
+    elif case == "rising":
+        record = ADVANCE * (1 + 0.05 * np.arange(6))
+    elif case == "opposite":
+        record = -record
+    elif case == "short":
+        record = record[:3]
+    elif case == "nan":
+        record[4] = np.nan
+    else:
+        advance = 0.0
+    with pytest.raises(ValueError):
+        loop.fit_gains(TT, record, advance)
+
+
+# ---------------------------------------------------------------------------
+# Sampling delay of the closed form
+# ---------------------------------------------------------------------------
+
+def test_closed_form_without_delay_follows_the_per_cycle_loop_best():
+    misfit = loop.delay_misfit(loop.nominal(), 0.1 * TT.tref, 300, (0.0, 0.5, 1.0))
+    assert misfit[0.0] < misfit[0.5] < misfit[1.0]
+    assert misfit[0.0] < 3e-12

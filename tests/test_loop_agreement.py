@@ -2,11 +2,14 @@
 # test_loop_agreement.py  Agreement figures of the loop bench
 # ---------------------------------------------------------------------------
 
+from dataclasses import replace
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from benches import loop_agreement
-from model import agreement
+from model import agreement, deck, loop
 from tarvik.spice import SpiceError
 
 TREF    = 3.2e-9
@@ -181,3 +184,230 @@ def test_settling_start_missing_or_garbled_fails(tmp_path):
     unfinished.write_text("1.0 318.2 nan 0.0\n4.2 286.7 0.34 0.01\n")
     with pytest.raises(SpiceError):
         loop_agreement.read_settling_start(unfinished)
+
+
+# ---------------------------------------------------------------------------
+# Ring gains fitted to the ten-cycle run
+# ---------------------------------------------------------------------------
+# The architecture's values at tt, with up and down currents equal.
+KP, KI = 1.0e9, 7.0e9
+PUMPS = deck.Pumps(prop_up=[6.25e-6 * (k + 1) for k in range(8)],
+                   prop_down=[6.25e-6 * (k + 1) for k in range(8)],
+                   int_up=[0.75e-6 * (k + 1) for k in range(8)],
+                   int_down=[0.75e-6 * (k + 1) for k in range(8)],
+                   r=12e3, cp=0.37e-12, cint=7.5e-12)
+
+
+def transistor_record(kp=KP, ki=KI, pumps=PUMPS, static=-0.63e-12, drift=-0.02e-12):
+    """Eleven cycles of a loop in lock with a steady drift, the reference
+    advanced by 0.01 Tref at cycle 5, the loop being the per-cycle one at
+    KP and KI."""
+    k = np.arange(11)
+    p = loop_agreement.loop_parameters(pumps, kp, ki, 1)
+    response = np.zeros(11)
+    response[5:] = loop.advance_errors(p, ADVANCE, 6)
+    return static + drift * k + response
+
+
+def test_fit_recovers_the_gains_of_a_synthetic_transistor_record():
+    record = transistor_record(kp=0.93e9, ki=7.6e9)
+    found = loop_agreement.fitted_gains(PUMPS, KP, KI, record)
+    assert found["kp"] == pytest.approx(0.93e9, rel=1e-5)
+    assert found["ki"] == pytest.approx(7.6e9, rel=1e-4)
+    assert found["residual"] < 1e-18
+
+
+def test_fit_takes_the_pump_current_of_the_advance_sign():
+    """Pulses after an advance are all up pulses, so a down pump 10 % weaker
+    leaves the fitted gains where they were."""
+    weak_down = replace(PUMPS, prop_down=[0.9 * i for i in PUMPS.prop_down],
+                        int_down=[0.9 * i for i in PUMPS.int_down])
+    found = loop_agreement.fitted_gains(weak_down, KP, KI, transistor_record(pumps=weak_down))
+    assert (found["kp"], found["ki"]) == (pytest.approx(KP, rel=1e-5),
+                                         pytest.approx(KI, rel=1e-4))
+
+
+@pytest.mark.parametrize("case", ["dead", "flat", "reversed"])
+def test_fit_refuses_a_record_that_does_not_move(case):
+    record = transistor_record()
+    if case == "dead":
+        record = np.full(11, -0.63e-12)
+    elif case == "flat":
+        record[5:] = record[5] - 0.02e-12 * np.arange(6)
+    else:
+        record[5:] = record[5] + 0.5e-12 * np.arange(6)
+    with pytest.raises(SpiceError):
+        loop_agreement.fitted_gains(PUMPS, KP, KI, record)
+
+
+@pytest.mark.parametrize("scale, fails", [(0.75, True), (1.25, True), (0.9, False),
+                                          (1.1, False), (1.0, False)])
+def test_closed_form_peak_sees_a_wrong_kp(scale, fails):
+    """The bench's Kp SCALE times the ring's own. At tt the closed form's
+    overshoot moves by +41 % and -25 % for Kp 0.75 and 1.25, and by +14 %
+    and -11 % for 0.9 and 1.1."""
+    record = transistor_record()
+    fitted = loop_agreement.fitted_gains(PUMPS, KP * scale, KI, record)
+    assert fitted["kp"] == pytest.approx(KP, rel=1e-5)
+    _, _, differences = loop_agreement.closed_comparison(PUMPS, KP * scale, KI, fitted)
+    assert (differences["overshoot"] > 20) == fails
+    assert differences["settling"] < 30
+
+
+def test_closed_comparison_is_taken_against_the_fitted_loop():
+    fitted = {"kp": KP, "ki": KI}
+    model, reference, low = loop_agreement.closed_comparison(PUMPS, 0.75 * KP, KI, fitted)
+    assert model["overshoot"] > reference["overshoot"] > 40e-12
+    assert low["overshoot"] == pytest.approx(
+        100 * (model["overshoot"] / reference["overshoot"] - 1))
+    _, _, high = loop_agreement.closed_comparison(PUMPS, KP, KI,
+                                                  {"kp": 0.75 * KP, "ki": KI})
+    assert high["overshoot"] == pytest.approx(
+        100 * (1 - reference["overshoot"] / model["overshoot"]))
+    assert low["overshoot"] > 40 > 30 > high["overshoot"] > 25
+
+
+def test_closed_form_of_a_loop_without_parts_fails():
+    with pytest.raises(SpiceError):
+        loop_agreement.loop_parameters(replace(PUMPS, cp=0.0), KP, KI)
+
+
+# ---------------------------------------------------------------------------
+# Agreement figures of the bench
+# ---------------------------------------------------------------------------
+def bench_model(pumps=PUMPS):
+    return SimpleNamespace(pumps=pumps, vmid=0.35, vdd=0.7)
+
+
+def write_settling(directory, cycles, errors):
+    np.savetxt(directory / "lock_transient.csv",
+               np.column_stack([cycles * 1e9, errors * 1e12, np.full(cycles.size, 0.34),
+                                np.zeros(cycles.size)]), fmt="%.9g")
+
+
+def test_agreement_rows_take_the_closed_form(tmp_path, monkeypatch):
+    """The settling run and the model's edge run agree exactly, so only the
+    closed form at the fitted gains can fail the rows for a Kp 25 % low."""
+    cycles, errors = step_record()
+    write_settling(tmp_path, cycles, errors)
+    record = transistor_record()
+    monkeypatch.setattr(loop_agreement, "model_step", lambda *a, **k: (cycles, errors.copy()))
+    monkeypatch.setattr(loop_agreement, "model_advance", lambda *a: record.copy())
+    corner = SimpleNamespace(directory=tmp_path)
+    found = loop_agreement.figures(corner, 5.07e9, 0.75 * KP, KI, None, record, bench_model())
+    assert found["settle_run_peak_diff_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["settle_run_settling_diff_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["cycle_diff_pct"] == 0
+    assert found["peak_error_diff_pct"] > 35
+    assert found["fit_kp_ghz_v"] == pytest.approx(1.0, rel=1e-5)
+    assert found["fit_ki_ghz_v"] == pytest.approx(7.0, rel=1e-4)
+    assert found["fit_residual_ps"] < 1e-6
+    assert found["fit_ki_change_ps"] > 0
+    right = loop_agreement.figures(corner, 5.07e9, KP, KI, None, record, bench_model())
+    assert right["peak_error_diff_pct"] < 1e-3
+    assert right["settling_diff_pct"] < 1e-3
+
+
+def test_agreement_rows_of_a_dead_ten_cycle_run_fail(tmp_path, monkeypatch):
+    cycles, errors = step_record()
+    write_settling(tmp_path, cycles, errors)
+    dead = np.full(11, -0.63e-12)
+    monkeypatch.setattr(loop_agreement, "model_step", lambda *a, **k: (cycles, errors.copy()))
+    monkeypatch.setattr(loop_agreement, "model_advance", lambda *a: dead.copy())
+    with pytest.raises(SpiceError):
+        loop_agreement.figures(SimpleNamespace(directory=tmp_path), 5.07e9, KP, KI, None,
+                               dead, bench_model())
+
+
+# ---------------------------------------------------------------------------
+# Whole run against the model
+# ---------------------------------------------------------------------------
+def offset_record(final, count=200, start=320e-12, first=1.3e-9):
+    k = np.arange(count)
+    return first + TREF * k, final + (start - final) * np.exp(-k / 15) * np.cos(
+        2 * np.pi * k / 40)
+
+
+@pytest.mark.parametrize("final", [-3.26e-12, 2.1e-12])
+def test_step_about_final_takes_the_final_value(final):
+    cycles, errors = offset_record(final)
+    found = loop_agreement.step_about_final(cycles, errors)
+    deviation = errors - final
+    crossing = np.flatnonzero(deviation < 0)[0]
+    assert found["final"] == pytest.approx(final, abs=1e-15)
+    assert found["overshoot"] == pytest.approx(-np.min(deviation[crossing:]))
+    outside = np.flatnonzero(np.abs(errors - found["final"]) > 2e-12)
+    assert found["settling"] == pytest.approx(cycles[outside[-1] + 1] - cycles[0])
+
+
+def test_step_about_final_differs_from_about_zero():
+    """A static error of -3.26 ps on a trough of about 47 ps: about zero the
+    overshoot reads 3.26 ps more."""
+    cycles, errors = offset_record(-3.26e-12)
+    about_final = loop_agreement.step_about_final(cycles, errors)
+    about_zero = agreement.overshoot(cycles, errors)
+    assert about_zero - about_final["overshoot"] == pytest.approx(3.26e-12, rel=0.05)
+
+
+def test_step_about_final_of_bad_records_fails():
+    cycles, errors = offset_record(0.0, count=40)
+    with pytest.raises(SpiceError):
+        loop_agreement.step_about_final(cycles, errors)
+    cycles, errors = offset_record(0.0)
+    with pytest.raises(SpiceError):
+        loop_agreement.step_about_final(cycles, np.zeros(cycles.size))
+    with pytest.raises(SpiceError):
+        loop_agreement.step_about_final(cycles[:-1], errors)
+    errors[50] = np.nan
+    with pytest.raises(SpiceError):
+        loop_agreement.step_about_final(cycles, errors)
+
+
+def whole_setup(monkeypatch, model_scale=1.0, model_sign=1.0):
+    """A transistor record, and a model whose step run is the same record with
+    its loop's excursion scaled by MODEL_SCALE."""
+    cycles, errors = offset_record(-3.26e-12)
+    model_cycles, model_errors = offset_record(-0.5e-12, start=322.76e-12, first=0.95 * TREF)
+    model_errors = model_sign * (-0.5e-12 + model_scale * (model_errors + 0.5e-12))
+    calls = {}
+
+    def model_step(model, step, length, directory, start, name):
+        calls.update(step=step, length=length, start=start)
+        return model_cycles, model_errors
+
+    monkeypatch.setattr(agreement, "point_model", lambda *a: bench_model())
+    monkeypatch.setattr(loop_agreement, "model_step", model_step)
+    return cycles, errors, calls
+
+
+def test_whole_comparison_against_the_model(tmp_path, monkeypatch):
+    cycles, errors, calls = whole_setup(monkeypatch, model_scale=0.8)
+    corner = SimpleNamespace(directory=tmp_path)
+    found = loop_agreement.whole_comparison(corner, (5.07e9, KP, KI), cycles, errors,
+                                            (0.34, 1e-4))
+    transistor = loop_agreement.step_about_final(cycles, errors)
+    assert found["whole_overshoot_ps"] == pytest.approx(transistor["overshoot"] * 1e12)
+    assert found["whole_final_ps"] == pytest.approx(-3.26, abs=1e-3)
+    assert found["whole_model_overshoot_diff_pct"] == pytest.approx(20.0, rel=1e-6)
+    assert found["whole_closed_overshoot_diff_pct"] > 0
+    assert "whole_fit_overshoot_ps" not in found
+    assert calls["step"] == 0.1 and calls["start"] == (0.34, 1e-4)
+    assert calls["length"] > 199 * TREF
+
+
+def test_whole_comparison_with_a_ten_cycle_fit(tmp_path, monkeypatch):
+    cycles, errors, _ = whole_setup(monkeypatch)
+    found = loop_agreement.whole_comparison(SimpleNamespace(directory=tmp_path),
+                                            (5.07e9, 0.75 * KP, KI), cycles, errors,
+                                            (0.34, 0.0), transistor_record())
+    assert found["whole_fit_kp_ghz_v"] == pytest.approx(1.0, rel=1e-5)
+    closed = loop_agreement.closed_step(loop_agreement.loop_parameters(PUMPS, KP, KI))
+    assert found["whole_fit_overshoot_ps"] == pytest.approx(closed["overshoot"] * 1e12)
+    assert found["whole_closed_overshoot_ps"] > 1.35 * found["whole_fit_overshoot_ps"]
+
+
+def test_whole_comparison_refuses_a_model_stepped_the_other_way(tmp_path, monkeypatch):
+    cycles, errors, _ = whole_setup(monkeypatch, model_sign=-1.0)
+    with pytest.raises(SpiceError):
+        loop_agreement.whole_comparison(SimpleNamespace(directory=tmp_path),
+                                        (5.07e9, KP, KI), cycles, errors, (0.34, 0.0))
