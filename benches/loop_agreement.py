@@ -195,7 +195,9 @@ def log_fit(kp, ki, fitted, deviations):
         f"{fitted['ki_held'] * 1e12:.3f} ps rms with Kp held and "
         f"{fitted['ki_refitted'] * 1e12:.3f} ps with Kp fitted again "
         f"({fitted['kp_refitted'] * 1e-9:.3f} GHz/V); one sigma of Ki from the residual "
-        f"{100 * fitted['ki_spread']:.1f} %")
+        f"{100 * fitted['ki_spread']:.1f} %; Kp alone at the bench's Ki "
+        f"{fitted['kp_alone'] * 1e-9:.3f} GHz/V, rms residual "
+        f"{fitted['kp_alone_residual'] * 1e12:.3f} ps")
 
 
 # ---------------------------------------------------------------------------

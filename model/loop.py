@@ -270,7 +270,8 @@ def fit_gains(p, deviations, advance):
     gains, the rms residual (s) over the later cycles and Ki's sensitivity:
     the rms change of the fitted record when Ki moves by KI_PROBE, with Kp
     held and with Kp fitted again, and the one-sigma spread of ln Ki that
-    the residual allows."""
+    the residual allows; and Kp fitted alone with P's Ki, with its
+    residual."""
     deviations = _checked_record(deviations, advance)
     kp, ki, found = _fit(p, deviations, advance)
     fitted = replace(p, kp=kp, ki=ki)
@@ -284,6 +285,11 @@ def fit_gains(p, deviations, advance):
     moved = advance_errors(replace(fitted, kp=refit_kp, ki=ki * (1 + KI_PROBE)), kick, count)
     refitted = float(np.sqrt(np.mean((moved[1:] - best[1:]) ** 2)))
 
+    # Kp alone, with Ki where the fit started
+    start_kp, _, _ = _fit(p, deviations, advance, hold_ki=p.ki)
+    moved = advance_errors(replace(p, kp=start_kp), kick, count)
+    start_residual = float(np.sqrt(np.mean((moved[1:] - deviations[1:]) ** 2)))
+
     # one sigma of ln Ki from the Jacobian, with the residual as the noise
     jacobian = found.jac * advance
     freedom = max(deviations.size - 1 - 2, 1)
@@ -294,7 +300,8 @@ def fit_gains(p, deviations, advance):
     except np.linalg.LinAlgError:
         spread = math.inf
     return {"kp": kp, "ki": ki, "residual": residual, "ki_held": held,
-            "ki_refitted": refitted, "ki_spread": spread, "kp_refitted": refit_kp}
+            "ki_refitted": refitted, "ki_spread": spread, "kp_refitted": refit_kp,
+            "kp_alone": start_kp, "kp_alone_residual": start_residual}
 
 
 # ---------------------------------------------------------------------------

@@ -262,3 +262,14 @@ def test_closed_form_without_delay_follows_the_per_cycle_loop_best():
     misfit = loop.delay_misfit(loop.nominal(), 0.1 * TT.tref, 300, (0.0, 0.5, 1.0))
     assert misfit[0.0] < misfit[0.5] < misfit[1.0]
     assert misfit[0.0] < 3e-12
+
+
+def test_fit_of_kp_alone_keeps_the_starting_ki():
+    truth = replace(TT, kp=0.9e9)
+    record = loop.advance_errors(truth, ADVANCE, 6)
+    found = loop.fit_gains(replace(TT, ki=8.0e9), record, ADVANCE)
+    assert found["ki"] == pytest.approx(TT.ki, rel=1e-5)
+    exact = loop.fit_gains(TT, record, ADVANCE)
+    assert exact["kp_alone"] == pytest.approx(0.9e9, rel=1e-6)
+    assert exact["kp_alone_residual"] < 1e-20
+    assert found["kp_alone_residual"] > 1e-14
