@@ -1289,8 +1289,10 @@ def whole_report(corner, directory, point, ten_cycle=None):
         ten_cycle = replace(corner, directory=ten_cycle)
         fit_from = errors_of(ten_cycle, *read_loop(ten_cycle, "transistor"))[3]
     f_mid, kp, ki = point
+    log(f"whole run: vint {start[0]:.6f} V, vprop - vmid {start[1] * 1e3:+.3f} mV at the first "
+        f"reference edge")
     found.update(loop_agreement.whole_comparison(
-        corner, (f_mid * 1e9, kp * 1e9, ki * 1e9), cycles, errors, start, fit_from))
+        corner, (f_mid * 1e9, kp * 1e9, ki * 1e9), cycles, errors, start[1], fit_from))
     (directory / WHOLE_FIGURES).write_text(
         "".join(f"{name} = {value:.6g}\n" for name, value in found.items()))
     spice.emit_all(found)

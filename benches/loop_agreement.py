@@ -291,18 +291,27 @@ def step_about_final(cycles, errors):
             "settling": float(cycles[index] - cycles[0])}
 
 
-def whole_comparison(corner, point, cycles, errors, start, ten_cycle_errors=None):
+def whole_comparison(corner, point, cycles, errors, offset, ten_cycle_errors=None):
     """Overshoot and settling of a whole transistor run from a STEP_FRACTION
     step (CYCLES and ERRORS, s) against the model at its operating point
     POINT (f at vmid, Kp, Ki in Hz and Hz/V): the behavioural step run from
-    the record's START (vint, vprop - vmid), the closed form at POINT's
-    gains, and the closed form at the gains fitted to TEN_CYCLE_ERRORS when
-    given. Differences are in per cent of the transistor's figure."""
+    the record's vprop - vmid at its first edge (OFFSET, V), the closed form
+    at POINT's gains, and the closed form at the gains fitted to
+    TEN_CYCLE_ERRORS when given. Differences are in per cent of the
+    transistor's figure."""
     f_mid, kp, ki = point
     cycles = np.asarray(cycles, dtype=float)
     errors = np.asarray(errors, dtype=float)
     transistor = step_about_final(cycles, errors)
     model = agreement.point_model(corner, f_mid, kp, ki)
+
+    # The whole run's vint is trimmed on the ring with its loop loads, which
+    # runs about 0.2 % off the tangent at the same vint. The model therefore
+    # starts at the trim's frequency, not at the run's vint: from that vint
+    # its ring ran 10 MHz low at tt and overshot 13.5 ps against 40.1 ps.
+    if not np.isfinite(offset):
+        raise spice.SpiceError(f"vprop - vmid {offset} at the first edge is not finite")
+    vint = agreement.vint_for(model, agreement.RATIO * deck.FREF - kp * offset)
 
     # the model meets the same step, whichever way the run's reference moved
     step = float(np.sign(errors[0])) * STEP_FRACTION
@@ -310,7 +319,7 @@ def whole_comparison(corner, point, cycles, errors, start, ten_cycle_errors=None
         raise spice.SpiceError("the whole run starts with no error")
     length = (deck.FIRST_EDGE - step + cycles.size - 0.5) * TREF
     model_cycles, model_errors = model_step(model, step, length,
-                                            corner.directory / "whole_model", start,
+                                            corner.directory / "whole_model", (vint, offset),
                                             name="whole_model")
     if model_errors.size < cycles.size - 1 or np.sign(model_errors[0]) != np.sign(errors[0]):
         raise spice.SpiceError(f"the model's step run holds {model_errors.size} cycles "

@@ -683,7 +683,9 @@ def test_whole_report_reads_a_finished_run(tmp_path, monkeypatch):
         return driven[:-1] - driven[0], errors[:-1] + 3.26 * PS
 
     monkeypatch.setattr(agreement, "point_model",
-                        lambda *a: SimpleNamespace(pumps=pumps, vmid=0.35, vdd=VDD))
+                        lambda *a: SimpleNamespace(pumps=pumps, vmid=0.35, vdd=VDD,
+                                                   ring=SimpleNamespace(
+                                                       curves=[(5.07e9, 7e9, 0.0, 0.0)])))
     monkeypatch.setattr(loop_agreement, "model_step", model_step)
     found = loop.whole_report(corner_at(tmp_path), tmp_path, (5.07, 1.0, 7.0))
     written = loop.read_figures(tmp_path / loop.WHOLE_FIGURES)
@@ -696,7 +698,8 @@ def test_whole_report_reads_a_finished_run(tmp_path, monkeypatch):
     assert found["whole_model_overshoot_diff_pct"] == pytest.approx(0.0, abs=0.5)
     assert found["whole_model_settling_diff_pct"] == pytest.approx(0.0, abs=2.5)
     assert calls["step"] == 0.1
-    assert calls["start"] == pytest.approx((0.3417, 0.3322 - 0.3328))
+    offset = 0.3322 - 0.3328
+    assert calls["start"] == pytest.approx((0.35 + (5e9 - 1e9 * offset - 5.07e9) / 7e9, offset))
     assert (tmp_path / "whole_transient.csv").exists()
 
 

@@ -276,7 +276,8 @@ def test_closed_form_of_a_loop_without_parts_fails():
 # Agreement figures of the bench
 # ---------------------------------------------------------------------------
 def bench_model(pumps=PUMPS):
-    return SimpleNamespace(pumps=pumps, vmid=0.35, vdd=0.7)
+    return SimpleNamespace(pumps=pumps, vmid=0.35, vdd=0.7,
+                           ring=SimpleNamespace(curves=[(5.07e9, KI, 0.0, 0.0)]))
 
 
 def write_settling(directory, cycles, errors):
@@ -383,15 +384,15 @@ def whole_setup(monkeypatch, model_scale=1.0, model_sign=1.0):
 def test_whole_comparison_against_the_model(tmp_path, monkeypatch):
     cycles, errors, calls = whole_setup(monkeypatch, model_scale=0.8)
     corner = SimpleNamespace(directory=tmp_path)
-    found = loop_agreement.whole_comparison(corner, (5.07e9, KP, KI), cycles, errors,
-                                            (0.34, 1e-4))
+    found = loop_agreement.whole_comparison(corner, (5.07e9, KP, KI), cycles, errors, 1e-4)
     transistor = loop_agreement.step_about_final(cycles, errors)
     assert found["whole_overshoot_ps"] == pytest.approx(transistor["overshoot"] * 1e12)
     assert found["whole_final_ps"] == pytest.approx(-3.26, abs=1e-3)
     assert found["whole_model_overshoot_diff_pct"] == pytest.approx(20.0, rel=1e-6)
     assert found["whole_closed_overshoot_diff_pct"] > 0
     assert "whole_fit_overshoot_ps" not in found
-    assert calls["step"] == 0.1 and calls["start"] == (0.34, 1e-4)
+    assert calls["step"] == 0.1
+    assert calls["start"] == (pytest.approx(0.35 + (5e9 - KP * 1e-4 - 5.07e9) / KI), 1e-4)
     assert calls["length"] > 199 * TREF
 
 
@@ -399,7 +400,7 @@ def test_whole_comparison_with_a_ten_cycle_fit(tmp_path, monkeypatch):
     cycles, errors, _ = whole_setup(monkeypatch)
     found = loop_agreement.whole_comparison(SimpleNamespace(directory=tmp_path),
                                             (5.07e9, 0.75 * KP, KI), cycles, errors,
-                                            (0.34, 0.0), transistor_record())
+                                            0.0, transistor_record())
     assert found["whole_fit_kp_ghz_v"] == pytest.approx(1.0, rel=1e-5)
     closed = loop_agreement.closed_step(loop_agreement.loop_parameters(PUMPS, KP, KI))
     assert found["whole_fit_overshoot_ps"] == pytest.approx(closed["overshoot"] * 1e12)
@@ -410,4 +411,7 @@ def test_whole_comparison_refuses_a_model_stepped_the_other_way(tmp_path, monkey
     cycles, errors, _ = whole_setup(monkeypatch, model_sign=-1.0)
     with pytest.raises(SpiceError):
         loop_agreement.whole_comparison(SimpleNamespace(directory=tmp_path),
-                                        (5.07e9, KP, KI), cycles, errors, (0.34, 0.0))
+                                        (5.07e9, KP, KI), cycles, errors, 0.0)
+    with pytest.raises(SpiceError):
+        loop_agreement.whole_comparison(SimpleNamespace(directory=tmp_path),
+                                        (5.07e9, KP, KI), cycles, errors, np.nan)
