@@ -31,7 +31,7 @@ SETTLE_STEPS    = ((1, 80, "1e-17"),    # settling run: first and longest step (
                    (1, 40, "1e-17"),    # charge tolerance, each next where one fails
                    (1, 20, "1e-17"),
                    (5, 5, None))
-WHOLE_STOP_NS   = 500           # whole transistor run
+WHOLE_STOP_NS   = 640           # whole transistor run: settled by about 390 ns, 20 cycles more and spare
 WHOLE_WRITE_NS  = 25            # the whole run writes its data this often
 POINT_FILE      = "operating_point.txt"     # written by the whole run
 WHOLE_FIGURES   = "whole_figures.txt"
