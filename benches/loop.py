@@ -11,6 +11,7 @@ from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from benches import loop_agreement, vco_range
 from tarvik import measure, spice
@@ -1079,7 +1080,11 @@ def lock_verdict(settled, transistor):
 
 AGREEMENT_FIGURES = ("peak_error_diff_pct", "settling_diff_pct", "cycle_diff_pct",
                      "settle_run_peak_diff_pct", "settle_run_settling_diff_pct",
-                     "fit_kp_ghz_v", "fit_ki_ghz_v", "fit_residual_ps", "fit_ki_change_ps")
+                     "ring_lag_ps", "ring_kp_ghz_v", "ring_ki_ghz_v", "ring_ki_sigma_pct",
+                     "ring_residual_khz", "ring_cycle_residual_ps",
+                     "fit_kp_ghz_v", "fit_ki_ghz_v", "fit_residual_ps", "fit_ki_change_ps",
+                     "fit_peak_diff_pct", "fit_settling_diff_pct", "kp_alone_ghz_v",
+                     "kp_alone_peak_diff_pct", "kp_alone_settling_diff_pct")
 
 
 def bench_figures(point, settled, result, agreed):
@@ -1201,6 +1206,140 @@ def transistor_figures(corner, time, waves, edges):
 
 
 # ---------------------------------------------------------------------------
+# Ring lag on vprop
+# ---------------------------------------------------------------------------
+# The ring and its bias block alone, restarted as the gain windows are, at
+# the loop's vint. vprop steps up by LAG_STEP and back, as a pump pulse moves
+# it, and the ring's phase is read at every rising edge of out. The phase of
+# a ring whose frequency follows vprop through a first-order lag is linear in
+# the free run's frequency and phase and in the step's frequency, so only the
+# time constant (and the delay) is searched.
+LAG_STEP        = 0.010         # V of vprop
+LAG_EDGES_NS    = (1.5, 4.0)    # step up, then back down
+LAG_STOP_NS     = 6.5
+LAG_SKIP_NS     = 0.5           # the ring's start-up, not read
+LAG_STEPS       = 130           # time steps a cycle at the target
+LAG_BEFORE      = 4             # least periods read before the first step
+LAG_AFTER       = 6             # least periods read after each step
+LAG_LONGEST     = 2e-9          # s, longest time constant or delay searched
+LAG_SIGNIFICANCE = 10.0         # least step frequency over its own sigma
+
+
+def lag_source(edges_ns=LAG_EDGES_NS, step=LAG_STEP):
+    """vprop - vmid as a PWL text: 0, STEP from the first edge, 0 from the second."""
+    up, down = edges_ns
+    ramp = vco_range.EDGE_PS * 1e-3
+    points = [(0.0, 0.0), (up, 0.0), (up + ramp, step), (down, step), (down + ramp, 0.0)]
+    return "PWL(" + " ".join(f"{t * 1e-9:.6e} {v:.6f}" for t, v in points) + ")"
+
+
+def lag_deck(corner, band, vint, nodeset):
+    step_ps = 1e3 / (LAG_STEPS * TARGET_GHZ)
+    return f"""* loop ring_lag
+{vco_range.circuit_text(corner, band, None, f"{vint:.6f}", lag_source(), nodeset)}
+.control
+tran {step_ps:.4f}p {LAG_STOP_NS:.4f}n 0 {step_ps:.4f}p
+wrdata ring_lag.dat v(out)
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+
+def lag_phase(times, steps, tau, delay):
+    """Phase (cycles) that a unit frequency step through the lag adds by
+    each of TIMES, summed over STEPS, (time, sign) pairs."""
+    times = np.asarray(times, dtype=float)
+    total = np.zeros_like(times)
+    for edge, sign in steps:
+        x = np.maximum(times - edge - delay, 0.0)
+        if tau > 0:
+            total += sign * (x - tau * -np.expm1(-x / tau))
+        else:
+            total += sign * x
+    return total
+
+
+def lag_fit(rises, steps, delay=False):
+    """First-order lag of the ring's frequency after the vprop STEPS ((time,
+    sign) pairs, s) from its rising edges RISES (s): time constant, delay
+    (zero unless DELAY), free-run and step frequency (Hz), rms residual of
+    the edges (s) and the periods read before and after each step."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise spice.SpiceError("the ring's edges are not finite and rising")
+    edges = [edge for edge, _ in steps]
+    bounds = [rises[0]] + edges + [rises[-1]]
+    counted = [int(np.count_nonzero((rises > low) & (rises < high))) - 1
+               for low, high in zip(bounds, bounds[1:])]
+    least = [LAG_BEFORE] + [LAG_AFTER] * len(edges)
+    if any(count < need for count, need in zip(counted, least)):
+        raise spice.SpiceError(f"the ring gives {counted} periods around its vprop steps, "
+                               f"{least} are needed")
+    cycles = np.arange(rises.size, dtype=float)
+
+    # time constant and delay searched in ps
+    def solve(x):
+        tau, lag = 1e-12 * x[0], (1e-12 * x[1] if delay else 0.0)
+        design = np.column_stack([np.ones_like(rises), rises - rises[0],
+                                  lag_phase(rises, steps, tau, lag)])
+        found, *_ = np.linalg.lstsq(design, cycles, rcond=None)
+        return design, found, (design @ found - cycles) / found[1]
+
+    longest = LAG_LONGEST * 1e12
+    starts = [[tau, lag] if delay else [tau] for tau in (20.0, 100.0, 400.0)
+              for lag in (0.0, 50.0)]
+    results = [optimize.least_squares(lambda x: 1e12 * solve(x)[2], start,
+                                      bounds=(0.0, longest), xtol=1e-10, ftol=1e-12)
+               for start in starts]
+    result = min(results, key=lambda found: found.cost)
+    if not result.success:
+        raise spice.SpiceError(f"no lag fits the ring's edges: {result.message}")
+    design, found, residual = solve(result.x)
+    sigma = np.sqrt(np.sum(residual ** 2) / max(rises.size - design.shape[1] - result.x.size, 1))
+    spread = sigma * found[1] * np.sqrt(np.linalg.inv(design.T @ design)[2, 2])
+    if found[2] <= 0:
+        raise spice.SpiceError(f"the ring moves {found[2] * 1e-6:+.3f} MHz against its "
+                               "vprop step")
+    if found[2] < LAG_SIGNIFICANCE * spread:
+        raise spice.SpiceError(f"the vprop step moves the ring by {found[2] * 1e-6:.4f} MHz, "
+                               f"within {LAG_SIGNIFICANCE:g} sigma of nothing")
+    tau, lag = 1e-12 * result.x[0], (1e-12 * result.x[1] if delay else 0.0)
+    if max(tau, lag) > 0.99 * LAG_LONGEST:
+        raise spice.SpiceError(f"the ring's lag runs to the search's end ({tau * 1e9:.3f} ns)")
+    return {"tau": float(tau), "delay": float(lag), "hertz": float(found[1]),
+            "step_hertz": float(found[2]), "residual": float(np.sqrt(np.mean(residual ** 2))),
+            "periods": counted}
+
+
+def ring_lag(corner, band, vint, seed=None):
+    """Lag of the ring's frequency on vprop at BAND and VINT, fitted without
+    and with a delay."""
+    if seed is None:
+        seed = vco_range.seeds(corner, [None])
+    name = "ring_lag"
+    directory = corner.directory / name
+    spice.run(lag_deck(corner, band, vint, seed[None]), name, directory)
+    time, (out,) = spice.read_wrdata(directory / f"{name}.dat")
+    read = time >= LAG_SKIP_NS * 1e-9
+    try:
+        rises = vco_range.cubic_crossings(time[read], out[read], 0.5 * corner.vdd, "rise")
+    except ValueError as problem:
+        raise spice.SpiceError(f"{name}: {problem}") from None
+    up, down = LAG_EDGES_NS
+    ramp = 0.5 * vco_range.EDGE_PS * 1e-12
+    steps = [(up * 1e-9 + ramp, 1.0), (down * 1e-9 + ramp, -1.0)]
+    plain, delayed = lag_fit(rises, steps), lag_fit(rises, steps, delay=True)
+    for label, found in (("lag alone", plain), ("lag and delay", delayed)):
+        log(f"ring lag on a {LAG_STEP * 1e3:.0f} mV vprop step, {label}: tau "
+            f"{found['tau'] * 1e12:.1f} ps, delay {found['delay'] * 1e12:.1f} ps, ring "
+            f"{found['hertz'] * 1e-9:.4f} GHz, step {found['step_hertz'] * 1e-6:.3f} MHz "
+            f"(Kp {found['step_hertz'] / LAG_STEP * 1e-9:.3f} GHz/V), rms "
+            f"{found['residual'] * 1e15:.1f} fs over {rises.size} edges")
+    return plain, delayed
+
+
+# ---------------------------------------------------------------------------
 # Whole transistor run from the phase step (a make target, not in CI)
 # ---------------------------------------------------------------------------
 def whole_run(corner, band, f_mid, kp, ki):
@@ -1272,11 +1411,12 @@ def driven_edges(deck_path):
     return 0.5 * (pulses[:, 0, 0] + pulses[:, 1, 0])
 
 
-def whole_report(corner, directory, point, ten_cycle=None):
+def whole_report(corner, directory, point, ten_cycle=None, lag=0.0):
     """Figures of the whole run in DIRECTORY (its whole/ folder) against the
     model at the run's operating POINT (GHz, GHz/V), written to
     WHOLE_FIGURES there and printed. TEN_CYCLE is a loop bench run folder
-    whose ten-cycle run gives fitted gains for the closed form."""
+    whose ten-cycle run gives fitted and read gains for the closed form, and
+    LAG (s) the ring's lag on vprop in every closed form."""
     recorded = replace(corner, directory=directory)
     time, waves = read_loop(recorded, "whole")
     driven = driven_edges(directory / "whole" / "whole.sp")
@@ -1285,15 +1425,20 @@ def whole_report(corner, directory, point, ten_cycle=None):
     np.savetxt(directory / "whole_transient.csv",
                np.column_stack([cycles * 1e9, errors * 1e12]),
                header="time_ns phase_error_ps", fmt="%.6g")
-    fit_from = None
+    fit_from, ring_gains = None, None
     if ten_cycle is not None:
         ten_cycle = replace(corner, directory=ten_cycle)
-        fit_from = errors_of(ten_cycle, *read_loop(ten_cycle, "transistor"))[3]
+        ten_time, ten_waves = read_loop(ten_cycle, "transistor")
+        _, ten_fb, _, fit_from = errors_of(ten_cycle, ten_time, ten_waves)
+        read = loop_agreement.ring_read(ten_time, ten_waves, 0.5 * corner.vdd, lag, ten_fb)
+        loop_agreement.log_ring(point[1] * 1e9, point[2] * 1e9, read, lag)
+        ring_gains = (read["kp"], read["ki"])
     f_mid, kp, ki = point
     log(f"whole run: vint {start[0]:.6f} V, vprop - vmid {start[1] * 1e3:+.3f} mV at the first "
         f"reference edge")
     found.update(loop_agreement.whole_comparison(
-        corner, (f_mid * 1e9, kp * 1e9, ki * 1e9), cycles, errors, start[1], fit_from))
+        corner, (f_mid * 1e9, kp * 1e9, ki * 1e9), cycles, errors, start[1], fit_from, lag,
+        ring_gains))
     (directory / WHOLE_FIGURES).write_text(
         "".join(f"{name} = {value:.6g}\n" for name, value in found.items()))
     spice.emit_all(found)
@@ -1333,11 +1478,14 @@ def main():
     parser.add_argument("--point", metavar="GHZ,KP,KI",
                         help=f"with --read, f at vmid (GHz), Kp and Ki (GHz/V) where DIR "
                              f"holds no {POINT_FILE}")
+    parser.add_argument("--lag", type=float, default=0.0, metavar="PS",
+                        help="with --read, the ring's lag on vprop in the closed forms")
     arguments = parser.parse_args()
-    if (arguments.read or arguments.ten_cycle or arguments.point) and not arguments.whole:
+    if (arguments.read or arguments.ten_cycle or arguments.point or arguments.lag) \
+            and not arguments.whole:
         parser.error("--read, --ten-cycle and --point go with --whole")
-    if (arguments.ten_cycle or arguments.point) and not arguments.read:
-        parser.error("--ten-cycle and --point go with --read")
+    if (arguments.ten_cycle or arguments.point or arguments.lag) and not arguments.read:
+        parser.error("--ten-cycle, --point and --lag go with --read")
     if arguments.whole:
         corner = spice.standalone_corner(arguments.whole, "build/loop_whole")
     else:
@@ -1353,7 +1501,8 @@ def main():
                 parser.error(f"--point {arguments.point} is not three numbers")
         else:
             point = read_point(arguments.read / POINT_FILE)
-        whole_report(corner, arguments.read.resolve(), point, arguments.ten_cycle)
+        whole_report(corner, arguments.read.resolve(), point, arguments.ten_cycle,
+                     arguments.lag * 1e-12)
     elif arguments.whole:
         band, f_mid, kp, ki = operating_point(corner)
         whole_run(corner, band, f_mid, kp, ki)
@@ -1374,13 +1523,23 @@ def main():
             settling = pool.submit(settling_run, corner, f_mid, kp, ki, vint, start)
             transistor = pool.submit(transistor_run, corner, band, vint, kp, ki, latched,
                                      start)
+
+            # the lag run takes the settling run's place when it ends
+            lagging = pool.submit(ring_lag, corner, band, vint)
             settled, result = settling.result(), transistor.result()
+            lag, delayed = lagging.result()
         time, waves = read_loop(corner, "transistor")
-        _, _, transistor_edges, transistor_errors = errors_of(corner, time, waves)
+        _, fb_edges, transistor_edges, transistor_errors = errors_of(corner, time, waves)
         agreed = loop_agreement.figures(corner, f_mid * 1e9, kp * 1e9, ki * 1e9,
-                                        transistor_edges, transistor_errors)
+                                        transistor_edges, transistor_errors, lag=lag["tau"],
+                                        ring=(time, waves, fb_edges))
 
         spice.emit_all(bench_figures((band, kp, ki), settled, result, agreed))
+        spice.emit_all({"lag_kp_ghz_v": lag["step_hertz"] / LAG_STEP * 1e-9,
+                        "lag_residual_fs": lag["residual"] * 1e15,
+                        "lag_with_delay_tau_ps": delayed["tau"] * 1e12,
+                        "lag_with_delay_delay_ps": delayed["delay"] * 1e12,
+                        "lag_with_delay_residual_fs": delayed["residual"] * 1e15})
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s")

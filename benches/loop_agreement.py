@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import vco_range
 from model import agreement, deck, loop
 from tarvik import measure, spice
 
@@ -22,6 +23,7 @@ SETTLED_CYCLES  = 20
 TOLERANCE       = 2e-12
 STEP_LENGTH     = 560e-9
 CLOSED_LENGTH   = 2e-6          # closed-form step response, s
+RING_LEAST      = 4             # divided periods that the ring read needs
 
 
 def log(text):
@@ -130,10 +132,10 @@ def model_advance(model, ref_edges, directory):
 # ---------------------------------------------------------------------------
 # Ring gains fitted to the ten-cycle run
 # ---------------------------------------------------------------------------
-def loop_parameters(pumps, kp, ki, sign=0):
-    """Closed-form loop at code 7 with PUMPS' filter parts and the gains KP
-    and KI (Hz/V). The currents are those of a pulse of SIGN, or the mean of
-    up and down for 0."""
+def loop_parameters(pumps, kp, ki, sign=0, lag=0.0):
+    """Closed-form loop at code 7 with PUMPS' filter parts, the gains KP and
+    KI (Hz/V) and the ring's LAG on vprop (s). The currents are those of a
+    pulse of SIGN, or the mean of up and down for 0."""
     if sign > 0:
         ip, ii = pumps.prop_up[agreement.CODE], pumps.int_up[agreement.CODE]
     elif sign < 0:
@@ -143,22 +145,105 @@ def loop_parameters(pumps, kp, ki, sign=0):
         ii = 0.5 * (pumps.int_up[agreement.CODE] + pumps.int_down[agreement.CODE])
     try:
         return loop.LoopParameters(ip=ip, ii=ii, r=pumps.r, cp=pumps.cp, cint=pumps.cint,
-                                   kp=kp, ki=ki, n=agreement.RATIO, fref=deck.FREF)
+                                   kp=kp, ki=ki, n=agreement.RATIO, fref=deck.FREF,
+                                   lag=lag)
     except ValueError as error:
         raise spice.SpiceError(f"no loop of these parts: {error}")
 
 
-def fitted_gains(pumps, kp, ki, transistor_errors):
+def fitted_gains(pumps, kp, ki, transistor_errors, lag=0.0):
     """Kp and Ki (Hz/V) of the per-cycle loop fitted to the ten-cycle run's
     errors after the advance, each against the run's own trend before it,
-    started from KP and KI. The pumps' currents are those of the advance's
-    sign, as every pulse after it has."""
+    started from KP and KI, with the ring's LAG (s) held. The pumps'
+    currents are those of the advance's sign, as every pulse after it has."""
     deviations = after_advance(transistor_errors)
-    p = loop_parameters(pumps, kp, ki, np.sign(deviations[0]))
+    p = loop_parameters(pumps, kp, ki, np.sign(deviations[0]), lag)
     try:
         return loop.fit_gains(p, deviations, KICK_FRACTION * TREF)
     except ValueError as error:
         raise spice.SpiceError(f"no fit of the ring's gains to the ten-cycle run: {error}")
+
+
+# ---------------------------------------------------------------------------
+# Ring gains read from the ring's own periods in the ten-cycle run
+# ---------------------------------------------------------------------------
+# The frequency of every ring period after the second divided edge is set
+# against the mean over that period of vprop - vmid, seen through the
+# ring's lag, and of vint - vmid. The divider loads the ring differently at
+# each of its RATIO states, which moves single periods by about 100 kHz, so
+# each state gets its own offset in place of one free-run frequency.
+
+def lagged(time, values, lag):
+    """VALUES through a first-order LAG (s), exact for straight lines between
+    samples, from rest at the first sample's value."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if lag == 0:
+        return values.copy()
+    out = np.empty_like(values)
+    out[0] = values[0]
+    steps = np.diff(time) / lag
+    decay = np.exp(-steps)
+    ramp = -np.expm1(-steps) / steps
+    for k in range(1, values.size):
+        out[k] = (out[k - 1] * decay[k - 1] + values[k] * (1 - ramp[k - 1])
+                  + values[k - 1] * (ramp[k - 1] - decay[k - 1]))
+    return out
+
+
+def period_means(time, values, starts, stops):
+    """Mean of VALUES over each span from STARTS to STOPS (trapezoids)."""
+    area = np.concatenate([[0.0], np.cumsum(0.5 * np.diff(time) * (values[1:] + values[:-1]))])
+    return (np.interp(stops, time, area) - np.interp(starts, time, area)) / (stops - starts)
+
+
+def ring_read(time, waves, level, lag, fb_edges):
+    """Kp and Ki (Hz/V) of the ring from its rising edges on WAVES["vco_out"]
+    (crossing LEVEL) against vprop - vmid through LAG (s) and vint - vmid,
+    each state of the divider with its own offset from FB_EDGES on. Returns
+    the gains, their one-sigma spread (share of each), the rms frequency
+    residual (Hz) and the periods read."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 4 or not np.all(np.diff(time) > 0):
+        raise spice.SpiceError("the ring read needs rising sample times")
+    for name in ("vco_out", "vprop", "vint", "vmid"):
+        if np.shape(waves.get(name)) != time.shape or not np.all(np.isfinite(waves[name])):
+            raise spice.SpiceError(f"the ring read has no finite {name} over the run")
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.size < RING_LEAST + 2:
+        raise spice.SpiceError(f"the ring read needs {RING_LEAST + 1} divided edges, the run "
+                               f"has {fb_edges.size}")
+    try:
+        rises = vco_range.cubic_crossings(time, waves["vco_out"], level, "rise")
+    except ValueError as problem:
+        raise spice.SpiceError(f"the ring read finds no ring edges: {problem}") from None
+    # the divided edge trails its ring edge, so a ring edge is counted with
+    # the divided edge up to half a ring period after it
+    half = 0.5 * np.median(np.diff(rises)) if rises.size > 1 else 0.0
+    counts = [np.count_nonzero((rises >= a - half) & (rises < b - half))
+              for a, b in zip(fb_edges[1:-1], fb_edges[2:])]
+    if any(count != agreement.RATIO for count in counts):
+        raise spice.SpiceError(f"the ring read counts {counts} ring edges a divided period")
+    rises = rises[(rises >= fb_edges[1] - half) & (rises < fb_edges[-1] - half)]
+    starts, stops = rises[:-1], rises[1:]
+    states = np.arange(starts.size) % agreement.RATIO
+    proportional = period_means(time, lagged(time, waves["vprop"] - waves["vmid"], lag),
+                                starts, stops)
+    integral = period_means(time, waves["vint"] - waves["vmid"], starts, stops)
+    design = np.column_stack([np.eye(agreement.RATIO)[states], proportional, integral])
+    frequency = 1.0 / (stops - starts)
+    found, _, rank, _ = np.linalg.lstsq(design, frequency, rcond=None)
+    if rank < design.shape[1]:
+        raise spice.SpiceError("vprop and vint do not move apart over the ring read")
+    residual = frequency - design @ found
+    variance = np.sum(residual ** 2) / (frequency.size - design.shape[1])
+    spread = np.sqrt(np.diag(variance * np.linalg.inv(design.T @ design)))[-2:]
+    kp, ki = found[-2:]
+    if kp <= 0 or ki <= 0:
+        raise spice.SpiceError(f"the ring read gives Kp {kp:.4g} and Ki {ki:.4g} Hz/V")
+    return {"kp": float(kp), "ki": float(ki), "kp_spread": float(spread[0] / kp),
+            "ki_spread": float(spread[1] / ki),
+            "residual": float(np.sqrt(np.mean(residual ** 2))), "periods": int(starts.size)}
 
 
 def closed_step(p):
@@ -172,10 +257,11 @@ def closed_step(p):
     return {"overshoot": found["peak_error_ps"] * 1e-12, "settling": found["settling_ns"] * 1e-9}
 
 
-def closed_comparison(pumps, kp, ki, fitted):
+def closed_comparison(pumps, kp, ki, fitted, lag=0.0):
     """The closed form's step at the gains KP and KI against the same loop
-    at the FITTED gains, and the differences in per cent of the fitted."""
-    base = loop_parameters(pumps, kp, ki)
+    at the FITTED gains, both with the ring's LAG (s), and the differences
+    in per cent of the fitted."""
+    base = loop_parameters(pumps, kp, ki, lag=lag)
     model = closed_step(base)
     reference = closed_step(replace(base, kp=fitted["kp"], ki=fitted["ki"]))
     return model, reference, {
@@ -185,7 +271,8 @@ def closed_comparison(pumps, kp, ki, fitted):
 
 def log_fit(kp, ki, fitted, deviations):
     advance = KICK_FRACTION * TREF
-    log(f"agreement, ring fitted to the ten-cycle run: Kp {fitted['kp'] * 1e-9:.3f} GHz/V "
+    log(f"agreement, ring fitted to the ten-cycle run with its lag held at "
+        f"{fitted['lag'] * 1e12:.1f} ps: Kp {fitted['kp'] * 1e-9:.3f} GHz/V "
         f"(bench {kp * 1e-9:.3f}, {100 * (fitted['kp'] / kp - 1):+.1f} %), Ki "
         f"{fitted['ki'] * 1e-9:.3f} GHz/V (bench {ki * 1e-9:.3f}, "
         f"{100 * (fitted['ki'] / ki - 1):+.1f} %), rms residual "
@@ -203,13 +290,28 @@ def log_fit(kp, ki, fitted, deviations):
 # ---------------------------------------------------------------------------
 # Figures of the loop bench
 # ---------------------------------------------------------------------------
-def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors, model=None):
+def log_ring(kp, ki, read, lag):
+    log(f"agreement, ring read from its own periods in the ten-cycle run with a lag of "
+        f"{lag * 1e12:.1f} ps: Kp {read['kp'] * 1e-9:.3f} GHz/V "
+        f"({100 * (read['kp'] / kp - 1):+.1f} %, one sigma {100 * read['kp_spread']:.1f} %), "
+        f"Ki {read['ki'] * 1e-9:.3f} GHz/V ({100 * (read['ki'] / ki - 1):+.1f} %, one sigma "
+        f"{100 * read['ki_spread']:.1f} %), rms residual {read['residual'] * 1e-3:.0f} kHz "
+        f"over {read['periods']} periods")
+
+
+def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors, model=None,
+            lag=0.0, ring=None):
     """The agreement figures at CORNER: the model at the loop's own operating
     point (F_MID in Hz, KP and KI in Hz/V, measured in this run) with pumps,
     filters and taps measured now unless MODEL is given. The closed form at
-    KP and KI is set against the closed form at the gains fitted to the
-    ten-cycle run, the model's run driven by that run's edges against its
-    record, and the model's step against the settling run's record."""
+    KP and KI is set against the closed form at the gains that the ring
+    shows in the ten-cycle run, both with the ring's LAG (s) on vprop: the
+    rows take the gains read from the ring's periods in RING (time, waves,
+    divided edges), and the gains fitted to the run's cycles are given
+    beside them. The model's run driven by that run's edges is set against
+    its record, and the model's step against the settling run's record."""
+    if ring is None:
+        raise spice.SpiceError("the agreement rows need the ten-cycle run's waves")
     if model is None:
         model = agreement.point_model(corner, f_mid, kp, ki)
     pumps = model.pumps
@@ -220,15 +322,30 @@ def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors, mode
         f"{pumps.int_up[7] * 1e6:.2f}/{pumps.int_down[7] * 1e6:.2f} uA, R {pumps.r:.0f} ohm, "
         f"Cp {pumps.cp * 1e15:.1f} fF, Cint {pumps.cint * 1e12:.3f} pF")
 
-    # closed form at the bench's gains and at the fitted ones
-    fitted = fitted_gains(pumps, kp, ki, transistor_errors)
-    log_fit(kp, ki, fitted, after_advance(transistor_errors))
-    closed, reference, closed_pct = closed_comparison(pumps, kp, ki, fitted)
-    log(f"agreement, closed form after a {STEP_FRACTION} Tref step: overshoot "
-        f"{closed['overshoot'] * 1e12:.2f} ps at the bench's gains, "
-        f"{reference['overshoot'] * 1e12:.2f} ps at the fitted ({closed_pct['overshoot']:.1f} %), "
-        f"settled {closed['settling'] * 1e9:.1f} ns and {reference['settling'] * 1e9:.1f} ns "
-        f"({closed_pct['settling']:.1f} %)")
+    # closed form at the bench's gains and at the ring's own
+    time, waves, fb_edges = ring
+    read = ring_read(time, waves, 0.5 * corner.vdd, lag, fb_edges)
+    log_ring(kp, ki, read, lag)
+    deviations = after_advance(transistor_errors)
+    sign = np.sign(deviations[0])
+    replayed = loop.advance_errors(loop_parameters(pumps, read["kp"], read["ki"], sign, lag),
+                                   deviations[0], deviations.size)
+    read["cycle_residual"] = float(np.sqrt(np.mean((replayed[1:] - deviations[1:]) ** 2)))
+    fitted = fitted_gains(pumps, kp, ki, transistor_errors, lag)
+    log_fit(kp, ki, fitted, deviations)
+    alone = {"kp": fitted["kp_alone"], "ki": ki}
+    compared = {}
+    for label, gains in (("ring read", read), ("cycle fit", fitted),
+                         ("Kp alone at the bench's Ki", alone)):
+        closed, reference, closed_pct = closed_comparison(pumps, kp, ki, gains, lag)
+        compared[label] = closed_pct
+        log(f"agreement, closed form after a {STEP_FRACTION} Tref step, {label}: overshoot "
+            f"{closed['overshoot'] * 1e12:.2f} ps at the bench's gains, "
+            f"{reference['overshoot'] * 1e12:.2f} ps at these "
+            f"({closed_pct['overshoot']:.1f} %), settled {closed['settling'] * 1e9:.1f} ns "
+            f"and {reference['settling'] * 1e9:.1f} ns ({closed_pct['settling']:.1f} %)")
+    log(f"agreement, the ring read's gains replayed on the ten cycles: rms "
+        f"{read['cycle_residual'] * 1e12:.3f} ps from the record")
 
     # The settling run sets vint and vprop from vdd/2, while its ring reads
     # them against the bias block's vmid, so it starts off the target
@@ -259,15 +376,26 @@ def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors, mode
         f"{np.round(after_advance(transistor_errors) * 1e12, 2).tolist()} ps, model "
         f"{np.round(after_advance(model_errors) * 1e12, 2).tolist()} ps, worst "
         f"{cycles_pct:.1f} % of the advance")
-    return {"peak_error_diff_pct": closed_pct["overshoot"],
-            "settling_diff_pct": closed_pct["settling"],
+    return {"peak_error_diff_pct": compared["ring read"]["overshoot"],
+            "settling_diff_pct": compared["ring read"]["settling"],
             "cycle_diff_pct": cycles_pct,
             "settle_run_peak_diff_pct": peak,
             "settle_run_settling_diff_pct": settling,
+            "ring_lag_ps": lag * 1e12,
+            "ring_kp_ghz_v": read["kp"] * 1e-9,
+            "ring_ki_ghz_v": read["ki"] * 1e-9,
+            "ring_ki_sigma_pct": 100 * read["ki_spread"],
+            "ring_residual_khz": read["residual"] * 1e-3,
+            "ring_cycle_residual_ps": read["cycle_residual"] * 1e12,
             "fit_kp_ghz_v": fitted["kp"] * 1e-9,
             "fit_ki_ghz_v": fitted["ki"] * 1e-9,
             "fit_residual_ps": fitted["residual"] * 1e12,
-            "fit_ki_change_ps": fitted["ki_refitted"] * 1e12}
+            "fit_ki_change_ps": fitted["ki_refitted"] * 1e12,
+            "fit_peak_diff_pct": compared["cycle fit"]["overshoot"],
+            "fit_settling_diff_pct": compared["cycle fit"]["settling"],
+            "kp_alone_ghz_v": fitted["kp_alone"] * 1e-9,
+            "kp_alone_peak_diff_pct": compared["Kp alone at the bench's Ki"]["overshoot"],
+            "kp_alone_settling_diff_pct": compared["Kp alone at the bench's Ki"]["settling"]}
 
 
 # ---------------------------------------------------------------------------
@@ -291,13 +419,15 @@ def step_about_final(cycles, errors):
             "settling": float(cycles[index] - cycles[0])}
 
 
-def whole_comparison(corner, point, cycles, errors, offset, ten_cycle_errors=None):
+def whole_comparison(corner, point, cycles, errors, offset, ten_cycle_errors=None, lag=0.0,
+                     ring_gains=None):
     """Overshoot and settling of a whole transistor run from a STEP_FRACTION
     step (CYCLES and ERRORS, s) against the model at its operating point
     POINT (f at vmid, Kp, Ki in Hz and Hz/V): the behavioural step run from
     the record's vprop - vmid at its first edge (OFFSET, V), the closed form
     at POINT's gains, and the closed form at the gains fitted to
-    TEN_CYCLE_ERRORS when given. Differences are in per cent of the
+    TEN_CYCLE_ERRORS and at RING_GAINS (Kp, Ki) when given, every closed
+    form with the ring's LAG (s). Differences are in per cent of the
     transistor's figure."""
     f_mid, kp, ki = point
     cycles = np.asarray(cycles, dtype=float)
@@ -326,14 +456,19 @@ def whole_comparison(corner, point, cycles, errors, offset, ten_cycle_errors=Non
                                f"from {model_errors[0] * 1e12:+.1f} ps, the transistor's "
                                f"{errors.size} from {errors[0] * 1e12:+.1f} ps")
     rows = {"model": step_about_final(model_cycles, model_errors),
-            "closed": closed_step(loop_parameters(model.pumps, kp, ki))}
-    found = {}
+            "closed": closed_step(loop_parameters(model.pumps, kp, ki, lag=lag))}
+    found = {"whole_lag_ps": lag * 1e12}
     if ten_cycle_errors is not None:
-        fitted = fitted_gains(model.pumps, kp, ki, ten_cycle_errors)
+        fitted = fitted_gains(model.pumps, kp, ki, ten_cycle_errors, lag)
         log_fit(kp, ki, fitted, after_advance(ten_cycle_errors))
-        rows["fit"] = closed_step(loop_parameters(model.pumps, fitted["kp"], fitted["ki"]))
-        found = {"whole_fit_kp_ghz_v": fitted["kp"] * 1e-9,
-                 "whole_fit_ki_ghz_v": fitted["ki"] * 1e-9}
+        rows["fit"] = closed_step(loop_parameters(model.pumps, fitted["kp"], fitted["ki"],
+                                                  lag=lag))
+        found.update({"whole_fit_kp_ghz_v": fitted["kp"] * 1e-9,
+                      "whole_fit_ki_ghz_v": fitted["ki"] * 1e-9})
+    if ring_gains is not None:
+        rows["ring"] = closed_step(loop_parameters(model.pumps, *ring_gains, lag=lag))
+        found.update({"whole_ring_kp_ghz_v": ring_gains[0] * 1e-9,
+                      "whole_ring_ki_ghz_v": ring_gains[1] * 1e-9})
 
     figures = {"whole_final_ps": transistor["final"] * 1e12,
                "whole_overshoot_ps": transistor["overshoot"] * 1e12,
@@ -351,19 +486,26 @@ def whole_comparison(corner, point, cycles, errors, offset, ten_cycle_errors=Non
 # ---------------------------------------------------------------------------
 # Figures again from a finished loop bench run
 # ---------------------------------------------------------------------------
-def rerun(corner, f_mid, kp, ki, run, charges=0):
+def rerun(corner, f_mid, kp, ki, run, charges=0, lag=None, band=None):
     """The loop bench's agreement figures from its run folder RUN:
     the settling record and the ten-cycle transistor run are read, and the
-    model's side is run again here. With CHARGES, the first CHARGES cycles
-    of both step runs are printed side by side."""
+    model's side is run again here. The ring's LAG (s) is measured again at
+    BAND when not given. With CHARGES, the first CHARGES cycles of both step
+    runs are printed side by side."""
     from benches import loop
     run = Path(run)
     shutil.copy(run / "lock_transient.csv", corner.directory / "lock_transient.csv")
     recorded = replace(corner, directory=run)
     time, waves = loop.read_loop(recorded, "transistor")
-    _, _, edges, errors = loop.errors_of(recorded, time, waves)
+    _, fb_edges, edges, errors = loop.errors_of(recorded, time, waves)
+    if lag is None:
+        if band is None:
+            raise spice.SpiceError("the ring's lag needs its band, or the lag itself")
+        vint = 0.5 * corner.vdd + (loop.TARGET_GHZ * 1e9 - f_mid) / ki
+        lag = loop.ring_lag(corner, band, vint)[0]["tau"]
     model = agreement.point_model(corner, f_mid, kp, ki)
-    for name, value in figures(corner, f_mid, kp, ki, edges, errors, model).items():
+    found = figures(corner, f_mid, kp, ki, edges, errors, model, lag, (time, waves, fb_edges))
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
     if charges:
         settling = loop.read_loop(recorded, "settle")
@@ -421,10 +563,16 @@ def main():
     parser.add_argument("--f-mid", type=float, required=True, help="GHz at vmid")
     parser.add_argument("--kp", type=float, required=True, help="GHz/V")
     parser.add_argument("--ki", type=float, required=True, help="GHz/V")
+    parser.add_argument("--lag", type=float, metavar="PS",
+                        help="the ring's lag on vprop, measured again when not given")
+    parser.add_argument("--band", type=int, help="the run's band, for the lag run")
     arguments = parser.parse_args()
+    if arguments.lag is None and arguments.band is None:
+        parser.error("give --band for the lag run, or --lag")
     corner = spice.standalone_corner(arguments.corner, "build/loop_agreement")
     gains = (arguments.f_mid * 1e9, arguments.kp * 1e9, arguments.ki * 1e9)
-    rerun(corner, *gains, arguments.loop_run, arguments.charges)
+    lag = None if arguments.lag is None else arguments.lag * 1e-12
+    rerun(corner, *gains, arguments.loop_run, arguments.charges, lag, arguments.band)
 
 
 if __name__ == "__main__":

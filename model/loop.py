@@ -33,6 +33,7 @@ class LoopParameters:
     n: float             # divide ratio
     fref: float          # reference frequency
     delay: float = 0.5   # sampling delay in reference periods
+    lag: float = 0.0     # ring's time constant on vprop, s
 
     def __post_init__(self):
         for name in ("ip", "ii", "r", "cp", "cint", "kp", "ki", "n", "fref"):
@@ -41,6 +42,8 @@ class LoopParameters:
                 raise ValueError(f"loop parameter {name} must be positive, got {value}")
         if not (math.isfinite(self.delay) and self.delay >= 0):
             raise ValueError(f"sampling delay must be zero or positive, got {self.delay}")
+        if not (math.isfinite(self.lag) and self.lag >= 0):
+            raise ValueError(f"ring lag must be zero or positive, got {self.lag}")
 
     @property
     def tref(self):
@@ -74,7 +77,7 @@ def open_loop(p):
     2π·K/s of phase, so the 2π factors cancel and K stays in Hz/V."""
     def gain(f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        prop = p.ip * p.kp * p.r / (1 + s * p.r * p.cp)
+        prop = p.ip * p.kp * p.r / ((1 + s * p.r * p.cp) * (1 + s * p.lag))
         integral = p.ii * p.ki / (s * p.cint)
         return (prop + integral) / (s * p.n) * np.exp(-s * p.delay * p.tref)
     return gain
@@ -167,8 +170,9 @@ def step_error(p, times, step):
     a = p.ip * p.kp * p.r * p.tref / p.n
     b = p.ii * p.ki * p.tref ** 2 / (p.cint * p.n)
     c = p.r * p.cp / p.tref
-    loop_numerator = np.array([a + b * c, b])
-    loop_denominator = np.array([c, 1.0, 0.0, 0.0])
+    lag = p.lag / p.tref
+    loop_numerator = np.polyadd(b * np.polymul([c, 1.0], [lag, 1.0]), [a, 0.0])
+    loop_denominator = np.polymul([c, 1.0, 0.0, 0.0], [lag, 1.0])
     delay_numerator, delay_denominator = _pade(p.delay, PADE_ORDER)
     forward = np.polymul(loop_numerator, delay_numerator)
     backward = np.polymul(loop_denominator, delay_denominator)
@@ -184,7 +188,28 @@ def step_error(p, times, step):
 # it is short beside Tref, so each pump's charge is taken as landing at that
 # edge. vint then holds its step over the next period, while vprop decays
 # with R·Cp (4.4 ns at tt, longer than Tref), so the proportional charge
-# carries over into later cycles.
+# carries over into later cycles. The ring follows vprop through its own
+# lag, so a charge's share of each later period is the integral of the
+# lagged decay over that period.
+
+def _lagged_area(t, decay, lag):
+    """Integral from 0 to T of the ring's response to a unit vprop step at 0
+    that decays with DECAY, seen through a first-order LAG."""
+    t = np.maximum(np.asarray(t, dtype=float), 0.0)
+    if lag == 0:
+        return decay * -np.expm1(-t / decay)
+    if math.isclose(lag, decay, rel_tol=1e-9):
+        return decay * -np.expm1(-t / decay) - t * np.exp(-t / decay)
+    return (decay * decay * -np.expm1(-t / decay)
+            - decay * lag * -np.expm1(-t / lag)) / (decay - lag)
+
+
+def proportional_shares(p, count):
+    """Volt-seconds that the ring sees over each of COUNT periods after a
+    unit vprop charge at a reference edge."""
+    bounds = p.tref * np.arange(count + 1)
+    return np.diff(_lagged_area(bounds, p.r * p.cp, p.lag))
+
 
 def cycle_errors(p, lead):
     """Error (s, divided edge less reference edge) at each reference edge of
@@ -193,18 +218,17 @@ def cycle_errors(p, lead):
     lead = np.asarray(lead, dtype=float)
     if lead.ndim != 1 or lead.size < 1 or not np.all(np.isfinite(lead)):
         raise ValueError("the reference lead needs one finite value for each edge")
-    tau = p.r * p.cp
-    decay = math.exp(-p.tref / tau)
-    share = tau * (1 - decay)
+    shares = proportional_shares(p, lead.size)
     scale = p.tref / p.n
     errors = np.empty(lead.size)
-    error, vint, vprop = lead[0], 0.0, 0.0
+    kicks = np.empty(lead.size)
+    error, vint = lead[0], 0.0
     errors[0] = error
     for k in range(1, lead.size):
         vint += p.ii * error / p.cint
-        vprop += p.ip * error / p.cp
-        error += lead[k] - lead[k - 1] - scale * (p.ki * vint * p.tref + p.kp * vprop * share)
-        vprop *= decay
+        kicks[k - 1] = p.ip * error / p.cp
+        proportional = np.dot(kicks[:k], shares[k - 1::-1])
+        error += lead[k] - lead[k - 1] - scale * (p.ki * vint * p.tref + p.kp * proportional)
         errors[k] = error
     return errors
 
@@ -238,31 +262,43 @@ def _checked_record(deviations, advance):
     return deviations
 
 
-def _fit(p, deviations, advance, hold_ki=None):
+def _fit(p, deviations, advance, hold_ki=None, lag_range=None):
     """Least-squares gains on the cycles after the advanced one. With
-    HOLD_KI, Ki stays there and only Kp moves."""
-    def gains(x):
+    HOLD_KI, Ki stays there and only Kp moves. With LAG_RANGE (s, low and
+    high), the ring's lag is fitted inside it as well, in ps."""
+    free = 1 if hold_ki is not None else 2
+
+    def loop_of(x):
         kp = p.kp * math.exp(x[0])
         ki = hold_ki if hold_ki is not None else p.ki * math.exp(x[1])
-        return kp, ki
+        lag = 1e-12 * x[free] if lag_range is not None else p.lag
+        return replace(p, kp=kp, ki=ki, lag=lag)
 
     def residual(x):
-        kp, ki = gains(x)
-        model = advance_errors(replace(p, kp=kp, ki=ki), deviations[0], deviations.size)
+        model = advance_errors(loop_of(x), deviations[0], deviations.size)
         return (model[1:] - deviations[1:]) / advance
 
     limit = math.log(FIT_RANGE)
-    start = np.zeros(1 if hold_ki is not None else 2)
-    found = optimize.least_squares(residual, start, bounds=(-limit, limit), xtol=1e-12,
+    low, high = np.full(free, -limit), np.full(free, limit)
+    start = np.zeros(free)
+    if lag_range is not None:
+        least, most = 1e12 * np.asarray(lag_range, dtype=float)
+        if not (0 <= least < most and math.isfinite(most)):
+            raise ValueError(f"lag range {lag_range} is not a rising pair from zero up")
+        low, high = np.append(low, least), np.append(high, most)
+        # a start on a bound stalls the search there
+        start = np.append(start, 1e12 * p.lag if least < 1e12 * p.lag < most
+                          else 0.5 * (least + most))
+    found = optimize.least_squares(residual, start, bounds=(low, high), xtol=1e-12,
                                    ftol=1e-12, gtol=1e-12)
-    if not found.success or np.any(np.abs(found.x) > 0.99 * limit):
+    if not found.success or np.any(np.abs(found.x[:free]) > 0.99 * limit):
         raise ValueError("the gains found no fit within a factor of "
                          f"{FIT_RANGE:g} of their start")
-    kp, ki = gains(found.x)
-    return kp, ki, found
+    fitted = loop_of(found.x)
+    return fitted.kp, fitted.ki, found, fitted.lag
 
 
-def fit_gains(p, deviations, advance):
+def fit_gains(p, deviations, advance, lag_range=None):
     """Kp and Ki (Hz/V) that make the per-cycle loop P follow DEVIATIONS, the
     errors (s) from the edge advanced by ADVANCE on, each against the
     record's own trend before it. The loop starts from the record's own
@@ -271,9 +307,11 @@ def fit_gains(p, deviations, advance):
     the rms change of the fitted record when Ki moves by KI_PROBE, with Kp
     held and with Kp fitted again, and the one-sigma spread of ln Ki that
     the residual allows; and Kp fitted alone with P's Ki, with its
-    residual."""
+    residual. P's lag is held, or fitted with the gains inside LAG_RANGE
+    (s, low and high) and then held for the rest."""
     deviations = _checked_record(deviations, advance)
-    kp, ki, found = _fit(p, deviations, advance)
+    kp, ki, found, lag = _fit(p, deviations, advance, lag_range=lag_range)
+    p = replace(p, lag=lag)
     fitted = replace(p, kp=kp, ki=ki)
     kick, count = deviations[0], deviations.size
     best = advance_errors(fitted, kick, count)
@@ -281,17 +319,17 @@ def fit_gains(p, deviations, advance):
 
     moved = advance_errors(replace(fitted, ki=ki * (1 + KI_PROBE)), kick, count)
     held = float(np.sqrt(np.mean((moved[1:] - best[1:]) ** 2)))
-    refit_kp, _, _ = _fit(fitted, deviations, advance, hold_ki=ki * (1 + KI_PROBE))
+    refit_kp, _, _, _ = _fit(fitted, deviations, advance, hold_ki=ki * (1 + KI_PROBE))
     moved = advance_errors(replace(fitted, kp=refit_kp, ki=ki * (1 + KI_PROBE)), kick, count)
     refitted = float(np.sqrt(np.mean((moved[1:] - best[1:]) ** 2)))
 
     # Kp alone, with Ki where the fit started
-    start_kp, _, _ = _fit(p, deviations, advance, hold_ki=p.ki)
+    start_kp, _, _, _ = _fit(p, deviations, advance, hold_ki=p.ki)
     moved = advance_errors(replace(p, kp=start_kp), kick, count)
     start_residual = float(np.sqrt(np.mean((moved[1:] - deviations[1:]) ** 2)))
 
     # one sigma of ln Ki from the Jacobian, with the residual as the noise
-    jacobian = found.jac * advance
+    jacobian = found.jac[:, :2] * advance
     freedom = max(deviations.size - 1 - 2, 1)
     variance = np.sum((best[1:] - deviations[1:]) ** 2) / freedom
     try:
@@ -299,7 +337,7 @@ def fit_gains(p, deviations, advance):
         spread = float(math.sqrt(max(covariance[1, 1], 0.0)))
     except np.linalg.LinAlgError:
         spread = math.inf
-    return {"kp": kp, "ki": ki, "residual": residual, "ki_held": held,
+    return {"kp": kp, "ki": ki, "lag": lag, "residual": residual, "ki_held": held,
             "ki_refitted": refitted, "ki_spread": spread, "kp_refitted": refit_kp,
             "kp_alone": start_kp, "kp_alone_residual": start_residual}
 

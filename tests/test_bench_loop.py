@@ -453,8 +453,12 @@ def transistor_result(count_ok=True, correction_ok=True, step=0.033 * PS):
 
 AGREED = {"peak_error_diff_pct": 1.66, "settling_diff_pct": 0.0, "cycle_diff_pct": 1.57,
           "settle_run_peak_diff_pct": 0.21, "settle_run_settling_diff_pct": 0.85,
+          "ring_lag_ps": 68.6, "ring_kp_ghz_v": 1.054, "ring_ki_ghz_v": 8.04,
+          "ring_ki_sigma_pct": 6.7, "ring_residual_khz": 126, "ring_cycle_residual_ps": 0.095,
           "fit_kp_ghz_v": 1.012, "fit_ki_ghz_v": 11.19, "fit_residual_ps": 0.019,
-          "fit_ki_change_ps": 0.021}
+          "fit_ki_change_ps": 0.021, "fit_peak_diff_pct": 31.4, "fit_settling_diff_pct": 54.6,
+          "kp_alone_ghz_v": 1.083, "kp_alone_peak_diff_pct": 2.9,
+          "kp_alone_settling_diff_pct": 1.6}
 
 
 @pytest.mark.parametrize("settled", [True, False])

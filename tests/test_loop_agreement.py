@@ -10,6 +10,7 @@ import pytest
 
 from benches import loop_agreement
 from model import agreement, deck, loop
+from synthetic_ring import ring_waves
 from tarvik.spice import SpiceError
 
 TREF    = 3.2e-9
@@ -198,12 +199,15 @@ PUMPS = deck.Pumps(prop_up=[6.25e-6 * (k + 1) for k in range(8)],
                    r=12e3, cp=0.37e-12, cint=7.5e-12)
 
 
-def transistor_record(kp=KP, ki=KI, pumps=PUMPS, static=-0.63e-12, drift=-0.02e-12):
+LAG = 70e-12
+
+
+def transistor_record(kp=KP, ki=KI, pumps=PUMPS, static=-0.63e-12, drift=-0.02e-12, lag=0.0):
     """Eleven cycles of a loop in lock with a steady drift, the reference
     advanced by 0.01 Tref at cycle 5, the loop being the per-cycle one at
-    KP and KI."""
+    KP and KI with the ring's LAG."""
     k = np.arange(11)
-    p = loop_agreement.loop_parameters(pumps, kp, ki, 1)
+    p = loop_agreement.loop_parameters(pumps, kp, ki, 1, lag)
     response = np.zeros(11)
     response[5:] = loop.advance_errors(p, ADVANCE, 6)
     return static + drift * k + response
@@ -240,16 +244,18 @@ def test_fit_refuses_a_record_that_does_not_move(case):
         loop_agreement.fitted_gains(PUMPS, KP, KI, record)
 
 
+@pytest.mark.parametrize("lag", [0.0, LAG])
 @pytest.mark.parametrize("scale, fails", [(0.75, True), (1.25, True), (0.9, False),
                                           (1.1, False), (1.0, False)])
-def test_closed_form_peak_sees_a_wrong_kp(scale, fails):
+def test_closed_form_peak_sees_a_wrong_kp(scale, fails, lag):
     """The bench's Kp SCALE times the ring's own. At tt the closed form's
     overshoot moves by +41 % and -25 % for Kp 0.75 and 1.25, and by +14 %
-    and -11 % for 0.9 and 1.1."""
-    record = transistor_record()
-    fitted = loop_agreement.fitted_gains(PUMPS, KP * scale, KI, record)
+    and -11 % for 0.9 and 1.1, with the ring's lag in the loop or not."""
+    record = transistor_record(lag=lag)
+    fitted = loop_agreement.fitted_gains(PUMPS, KP * scale, KI, record, lag)
     assert fitted["kp"] == pytest.approx(KP, rel=1e-5)
-    _, _, differences = loop_agreement.closed_comparison(PUMPS, KP * scale, KI, fitted)
+    assert fitted["lag"] == lag
+    _, _, differences = loop_agreement.closed_comparison(PUMPS, KP * scale, KI, fitted, lag)
     assert (differences["overshoot"] > 20) == fails
     assert differences["settling"] < 30
 
@@ -286,27 +292,47 @@ def write_settling(directory, cycles, errors):
                                 np.zeros(cycles.size)]), fmt="%.9g")
 
 
-def test_agreement_rows_take_the_closed_form(tmp_path, monkeypatch):
+RING = ring_waves(KP, KI, LAG)
+
+
+@pytest.mark.parametrize("scale, fails", [(0.75, True), (0.9, False)])
+def test_agreement_rows_take_the_closed_form(tmp_path, monkeypatch, scale, fails):
     """The settling run and the model's edge run agree exactly, so only the
-    closed form at the fitted gains can fail the rows for a Kp 25 % low."""
+    closed form at the ring's gains can fail the rows: for a Kp 25 % low,
+    not for one 10 % low, with the ring's lag in the loop."""
     cycles, errors = step_record()
     write_settling(tmp_path, cycles, errors)
-    record = transistor_record()
+    record = transistor_record(lag=LAG)
     monkeypatch.setattr(loop_agreement, "model_step", lambda *a, **k: (cycles, errors.copy()))
     monkeypatch.setattr(loop_agreement, "model_advance", lambda *a: record.copy())
-    corner = SimpleNamespace(directory=tmp_path)
-    found = loop_agreement.figures(corner, 5.07e9, 0.75 * KP, KI, None, record, bench_model())
+    corner = SimpleNamespace(directory=tmp_path, vdd=0.7)
+    found = loop_agreement.figures(corner, 5.07e9, scale * KP, KI, None, record, bench_model(),
+                                   LAG, RING)
     assert found["settle_run_peak_diff_pct"] == pytest.approx(0, abs=1e-6)
     assert found["settle_run_settling_diff_pct"] == pytest.approx(0, abs=1e-6)
     assert found["cycle_diff_pct"] == 0
-    assert found["peak_error_diff_pct"] > 35
+    assert (found["peak_error_diff_pct"] > 20) == fails
+    assert found["ring_lag_ps"] == pytest.approx(70)
+    assert found["ring_kp_ghz_v"] == pytest.approx(1.0, rel=1e-3)
+    assert found["ring_ki_ghz_v"] == pytest.approx(7.0, rel=3e-3)
+    assert found["ring_cycle_residual_ps"] < 0.01
     assert found["fit_kp_ghz_v"] == pytest.approx(1.0, rel=1e-5)
     assert found["fit_ki_ghz_v"] == pytest.approx(7.0, rel=1e-4)
     assert found["fit_residual_ps"] < 1e-6
     assert found["fit_ki_change_ps"] > 0
-    right = loop_agreement.figures(corner, 5.07e9, KP, KI, None, record, bench_model())
-    assert right["peak_error_diff_pct"] < 1e-3
-    assert right["settling_diff_pct"] < 1e-3
+    assert found["fit_peak_diff_pct"] == pytest.approx(found["peak_error_diff_pct"], rel=0.02)
+    assert found["kp_alone_ghz_v"] == pytest.approx(1.0, rel=1e-5)
+    right = loop_agreement.figures(corner, 5.07e9, KP, KI, None, record, bench_model(), LAG,
+                                   RING)
+    assert right["peak_error_diff_pct"] < 0.5
+    assert right["settling_diff_pct"] < 1
+
+
+def test_agreement_rows_need_the_ring_waves(tmp_path):
+    record = transistor_record(lag=LAG)
+    with pytest.raises(SpiceError, match="waves"):
+        loop_agreement.figures(SimpleNamespace(directory=tmp_path, vdd=0.7), 5.07e9, KP, KI,
+                               None, record, bench_model(), LAG)
 
 
 def test_agreement_rows_of_a_dead_ten_cycle_run_fail(tmp_path, monkeypatch):
@@ -316,8 +342,8 @@ def test_agreement_rows_of_a_dead_ten_cycle_run_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(loop_agreement, "model_step", lambda *a, **k: (cycles, errors.copy()))
     monkeypatch.setattr(loop_agreement, "model_advance", lambda *a: dead.copy())
     with pytest.raises(SpiceError):
-        loop_agreement.figures(SimpleNamespace(directory=tmp_path), 5.07e9, KP, KI, None,
-                               dead, bench_model())
+        loop_agreement.figures(SimpleNamespace(directory=tmp_path, vdd=0.7), 5.07e9, KP, KI,
+                               None, dead, bench_model(), LAG, RING)
 
 
 # ---------------------------------------------------------------------------
@@ -415,3 +441,18 @@ def test_whole_comparison_refuses_a_model_stepped_the_other_way(tmp_path, monkey
     with pytest.raises(SpiceError):
         loop_agreement.whole_comparison(SimpleNamespace(directory=tmp_path),
                                         (5.07e9, KP, KI), cycles, errors, np.nan)
+
+
+def test_whole_comparison_carries_the_lag_and_the_ring_gains(tmp_path, monkeypatch):
+    cycles, errors, _ = whole_setup(monkeypatch)
+    plain = loop_agreement.whole_comparison(SimpleNamespace(directory=tmp_path),
+                                            (5.07e9, KP, KI), cycles, errors, 0.0)
+    found = loop_agreement.whole_comparison(SimpleNamespace(directory=tmp_path),
+                                            (5.07e9, KP, KI), cycles, errors, 0.0,
+                                            lag=300e-12, ring_gains=(0.75 * KP, KI))
+    assert found["whole_lag_ps"] == pytest.approx(300)
+    assert found["whole_closed_overshoot_ps"] > plain["whole_closed_overshoot_ps"]
+    lagged = loop_agreement.closed_step(loop_agreement.loop_parameters(PUMPS, 0.75 * KP, KI,
+                                                                       lag=300e-12))
+    assert found["whole_ring_overshoot_ps"] == pytest.approx(lagged["overshoot"] * 1e12)
+    assert found["whole_ring_kp_ghz_v"] == pytest.approx(0.75)
