@@ -170,8 +170,9 @@ def fitted_gains(pumps, kp, ki, transistor_errors, lag=0.0):
 # The frequency of every ring period after the second divided edge is set
 # against the mean over that period of vprop - vmid, seen through the
 # ring's lag, and of vint - vmid. The divider loads the ring differently at
-# each of its RATIO states, which moves single periods by about 100 kHz, so
-# each state gets its own offset in place of one free-run frequency.
+# each of its RATIO states, which moves alternate periods by about +-1.3 MHz
+# at tt, more than vint moves it over the whole run, so each state gets its
+# own offset in place of one free-run frequency.
 
 def lagged(time, values, lag):
     """VALUES through a first-order LAG (s), exact for straight lines between

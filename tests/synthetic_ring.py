@@ -32,7 +32,7 @@ def stepped_edges(tau, hertz=5.01e9, step_hertz=10.7e6, steps=((1.51 * NS, 1), (
 # ---------------------------------------------------------------------------
 # Ten-cycle run of the loop, seen from the ring
 # ---------------------------------------------------------------------------
-def ring_waves(kp, ki, lag, ratio=16, periods=176, hertz=5.0e9, pattern_hertz=100e3,
+def ring_waves(kp, ki, lag, ratio=16, periods=176, hertz=5.0e9, pattern_hertz=1.3e6,
                step=2 * PS, vmid=0.35):
     """Time, waves and divided edges of a ring under pump pulses: vprop - vmid
     jumps at every 16th ring edge and decays with 4.4 ns, vint - vmid steps
