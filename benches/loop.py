@@ -1215,8 +1215,8 @@ def transistor_figures(corner, time, waves, edges):
 # the free run's frequency and phase and in the step's frequency, so only the
 # time constant (and the delay) is searched.
 LAG_STEP        = 0.010         # V of vprop
-LAG_EDGES_NS    = (1.5, 4.0)    # step up, then back down
-LAG_STOP_NS     = 6.5
+LAG_EDGES_NS    = (2.0, 4.5)    # step up, then back down; at ss an edge fell on 1.5 ns
+LAG_STOP_NS     = 7.0
 LAG_SKIP_NS     = 0.5           # the ring's start-up, not read
 LAG_STEPS       = 130           # time steps a cycle at the target
 LAG_BEFORE      = 4             # least periods read before the first step
