@@ -193,15 +193,16 @@ on, the ring runs at 17.5 GHz (−40 °C) and 14.8 GHz (125 °C) at ss, so
 --------------
 
 The whole loop on transistors does not fit the time of a sign-off run. At tt
-it simulates at 11 to 20 s of CPU per nanosecond at the 2 ps step that the
-dividers need, so the 500 ns of the phase-step run take several hours
-(section 4.3). The loop bench therefore takes the two-run form at every
+it simulates at about 6 s of CPU per nanosecond at the 2 ps step that the
+dividers need, so the 640 ns of the phase-step run take about an hour of
+one core (section 4.3). The loop bench therefore takes the two-run form at every
 corner.
 
 - The operating point is measured first: the band nearest 5.0 GHz from the
   band that the plan predicts and its neighbours, and Kp and Ki about the
   vint where the loop will settle (placed from the band's frequency at vmid
-  and the plan's 7.0 GHz/V). The behavioural ring is the tangent there.
+  and the plan's 7.0 GHz/V), read with the gain routine that every bench
+  shares (section 7). The behavioural ring is the tangent there.
 - The settling run closes the loop on the transistor bias, detector and
   pumps, with the behavioural ring and dividers of model/ring.va fitted to
   that operating point (divided clock only, with the counter's 87.5 % high
@@ -244,17 +245,21 @@ with every reference edge driven before the record's last half period. The
 comparators are not in the settling run, since they do not act on the loop
 while the logic holds the band.
 
-The same bench then runs the model at the operating point it measured, with
-the pumps, filters and window taps measured at that corner, once after the
-same 0.1 Tref step and once driven by the transistor run's own reference
-edges. peak_error_diff_pct compares the overshoot after the first zero
-crossing, settling_diff_pct the settling time to 2 ps, both against the
-settling run, and cycle_diff_pct the largest difference over cycles 5 to 10
-against the transistor run, each record taken against its own trend through
-cycles 1 to 4, in per cent of the advance.
+The same bench then measures the ring's lag on vprop in a block run of the
+ring and its bias block (a 10 mV step of vprop with vint held), and reads
+the ring's Kp and Ki from its own periods in the ten-cycle run, against
+vprop through that lag and vint. peak_error_diff_pct and settling_diff_pct
+compare the closed form after a 0.1 Tref step at the bench's gains with the
+same loop at the gains read from the ring, both with the pumps and filter
+of the corner's blocks run and the lag. cycle_diff_pct is the largest
+difference over cycles 5 to 10 between the model's run, driven by the
+transistor run's own reference edges, and the transistor record, each
+taken against its own trend through cycles 1 to 4, in per cent of the
+advance. The model's step against the settling run, which shares the
+model's ring, is printed beside them (doc/model.rst, section 9).
 
 The following table gives the loop bench's figures at each corner, from the
-sign-off run on a clean clone of commit 11e9eef (schematic, wire_scale 2,
+sign-off run on a clean clone of commit 361a7d1 (schematic, wire_scale 2,
 settling run with the fitted ring).
 
 .. list-table::
@@ -266,65 +271,49 @@ settling run with the fitted ring).
      - ss
      - ff
    * - Band, Kp, Ki at 5.0 GHz (GHz/V)
-     - 8, 1.088, 6.806
-     - 10, 0.883, 5.691
-     - 6, 1.199, 7.583
+     - 8, 1.081, 6.945
+     - 10, 0.877, 5.979
+     - 6, 1.229, 7.546
    * - locked
      - 1
      - 1
      - 1
    * - Static phase error (ps, settling run)
+     - 0.32
+     - 1.70
      - 0.38
-     - 1.96
-     - 0.40
    * - Settling to 2 ps after 0.1 Tref (ns, settling run)
-     - 375.4
-     - 429.8
-     - 266.6
-   * - Overshoot after 0.1 Tref (ps, settling run)
-     - 36.39
-     - 31.28
-     - 46.27
-   * - Settling run's maximum step
-     - 80 ps
-     - 80 ps
-     - 80 ps
+     - 369.0
+     - 426.6
+     - 273.0
    * - Ring alone at the trim's first vint (GHz)
-     - 5.0087
-     - 5.0081
-     - 5.0107
+     - 4.9992
+     - 4.9992
+     - 4.9990
    * - vprop − vmid from one pulse's balance (mV)
-     - +0.172
+     - +0.173
      - +0.652
-     - −0.260
-   * - First divided period (ps)
-     - 3200.06
-     - 3206.36
-     - 3200.13
+     - −0.261
    * - Ring in the transistor run (GHz)
-     - 5.00006
-     - 5.00006
-     - 4.99991
-   * - Ring periods in each divided period
-     - 16
-     - 16
-     - 16
-   * - Steps of the error from cycle 1 to 4 (ps)
-     - −0.012, −0.021, −0.029
-     - −0.009, −0.017, −0.027
-     - +0.086, +0.090, +0.052
+     - 5.00010
+     - 5.00007
+     - 4.99992
+   * - Largest step of the error from cycle 1 to 4 (ps)
+     - −0.056
+     - −0.026
+     - +0.076
    * - Error on its trend at the advance, and 5 cycles later (ps)
-     - 31.98, 16.24
-     - 31.98, 20.86
-     - 31.90, 11.96
+     - 31.99, 16.35
+     - 31.98, 20.85
+     - 31.93, 11.92
    * - vint above its trend 5 cycles after the advance (µV)
-     - 95.2
-     - 65.2
-     - 142.2
+     - 94.7
+     - 65.1
+     - 142.3
    * - Reference spur (dBc)
-     - −80.4
-     - −76.0
-     - −74.3
+     - −82.0
+     - −76.1
+     - −75.0
    * - Power (mW)
      - 0.970
      - 0.812
@@ -333,31 +322,42 @@ settling run with the fitted ring).
      - 49.6
      - 48.8
      - 50.0
-   * - Overshoot, model against settling run (%)
-     - 0.00
-     - 1.66
-     - 0.98
-   * - Settling time, model against settling run (%)
-     - 0.85
-     - 0.00
-     - 3.61
+   * - Ring's lag on vprop (ps)
+     - 67.5
+     - 95.6
+     - 52.0
+   * - Ring read from the ten cycles: Kp, Ki (GHz/V)
+     - 1.054, 7.945
+     - 0.860, 6.242
+     - 1.196, 8.459
+   * - Overshoot, closed form at the bench's gains against the ring read (%)
+     - 12.4
+     - 5.6
+     - 10.9
+   * - Settling time, the same comparison (%)
+     - 14.3
+     - 5.0
+     - 14.4
    * - Cycles 5 to 10, model against transistor run (% of the advance)
-     - 0.68
-     - 1.66
-     - 0.42
+     - 0.94
+     - 1.83
+     - 1.57
+   * - Overshoot and settling, model against settling run (%)
+     - 0.27, 0.00
+     - 1.51, 0.75
+     - 1.07, 3.53
 
 The transistor run starts in lock at every corner: no step of its error
-before the advance exceeds 0.09 ps, and the ring in the whole loop runs
-within 0.1 MHz of 5.0 GHz. At ff the whole loop's ring runs 100 to 170 kHz
-below the trim's line, for a reason not yet traced, so its steps there are
-larger than at tt and ss (doc/failures/loop-start-pump-balance.rst). The
-check is taken against each run's own trend. The model agrees with the
-settling run's overshoot within 1.7 % and with its settling time within
-3.6 %, and with the transistor run's cycles after the advance within 1.7 %
-of the advance. The spur figure moves by several dB with its window (it
-reads −93.9 dBc at ff in the sign-off run on commit 881b786, where the run
-started with the detector half asserted), so it says little beyond meeting
-its row.
+before the advance exceeds 0.08 ps, and the ring in the whole loop runs
+within 0.1 MHz of 5.0 GHz. The check is taken against each run's own
+trend. The ring read puts Ki 4 to 14 % above the bench's routine, with a
+one-sigma spread of 5 to 7 %, because vint moves by less than 0.15 mV in
+ten cycles. The closed form at the bench's own gains follows the whole
+transistor run at tt within 1.7 % (section 4.3). A per-cycle loop fitted
+to the five cycles after the advance reads the ring's lag as Ki (37 to
+44 % high) and would miss both rows, so it is printed beside them without
+gating (doc/failures/agreement-ki-ten-cycles.rst). The spur figure moves by
+several dB with its window, so it says little beyond meeting its row.
 
 4.2 Static phase error and spur
 -------------------------------
@@ -373,79 +373,64 @@ give no random jitter.
 wire_scale 2) from the loop bench's start: vint trimmed on the ring with its
 loop loads, the blocks' state, and the reference leading by 0.1 Tref from
 the first divided edge, the same step as the settling run's. It writes its
-record every 25 ns. Two runs were made outside CI. The first, on commit
-770433a, had the circuits of the present design but a loop bench that took
-a 1.5 ps step and read its trim from 1 to 4 ns. It ran its 500 ns in
-10567 s of ngspice CPU and printed whole_locked = 1. The second, on commit
-27db4d0, starts as the loop bench does now (detector in reset, vprop at its
-trimmed offset, Kp and Ki at the operating point). It was stopped at
-397 ns after about two hours of one core, so that the sign-off run had the
-machine, and printed nothing. The following table gives both beside the
-model at each run's operating point (``python3 -m benches.loop_agreement``
-on the run's record, with the loop bench's settling rule).
+record every 25 ns, runs 640 ns, and then reads its own record
+(``python3 -m benches.loop --whole tt --read DIR`` reads a finished run
+again). The final value is the mean error over the last 20 cycles, and
+overshoot and settling to 2 ps are taken about it. The behavioural model
+is run from the whole run's frequency and vprop − vmid at the first
+reference edge, and the closed form (doc/model.rst, section 5) is evaluated
+at the loop bench's gains and at the gains that the ring shows in the
+ten-cycle run of the same operating point, both with the ring's measured
+lag on vprop.
+
+The run was made outside CI on commit b8b2f59 (operating point band 8,
+5.0708 GHz at vmid, Kp 1.088 and Ki 6.806 GHz/V from that commit's loop
+bench) and took 3850 s of ngspice CPU on one core. Its record was read on
+commit 361a7d1 with a lag of 68.58 ps and the ten-cycle run of the loop
+bench at tt on commit 6815b70, which has the same operating point. The
+following table gives the figures (schematic for the transistor run, model
+for the rest).
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 16 16 16
+   :widths: 40 18 18 24
 
-   * - Figure
-     - Whole run, 770433a
-     - Model (Kp 1.068, Ki 6.805)
-     - Whole run, 27db4d0
-     - Model (Kp 1.088, Ki 6.806)
-   * - Error at the first reference edge (ps)
-     - +319.1
-     - +318.6
-     - +319.1
-     - +318.6
-   * - Zero crossing (ns)
-     - 44.8
-     - 48.0
-     - 44.8
-     - 44.8
-   * - Overshoot (ps), and its time (ns)
-     - −47.85 at 86.4
-     - −41.68 at 86.4
-     - −46.10 at 86.4
-     - −40.64 at 86.4
-   * - Error at 396.8 ns (ps)
-     - not kept
-     - not kept
-     - −4.15
-     - −1.95
-   * - Settled within 2 ps of its final value (ns)
-     - 361.6
-     - 364.8
-     - not within the record
-     - not within the record
-   * - Final value, mean of the last 20 cycles (ps)
-     - −3.26
-     - −0.81
-     - 
-     - 
+   * - Source
+     - Overshoot past the final value (ps)
+     - Settling to 2 ps (ns)
+     - Difference from the transistor run (overshoot, settling)
+   * - Whole transistor run
+     - 44.07
+     - 390.4
+     -
+   * - Behavioural model, same frequency and vprop
+     - 40.82
+     - 387.2
+     - 7.4 %, 0.8 %
+   * - Closed form at the loop bench's gains
+     - 44.52
+     - 397.0
+     - 1.0 %, 1.7 %
+   * - Closed form at the ring read from the ten cycles (Kp 1.054, Ki 7.969)
+     - 52.19
+     - 339.0
+     - 18.4 %, 13.2 %
+   * - Closed form at the cycle fit (Kp 1.028, Ki 10.351)
+     - 64.94
+     - 256.6
+     - 47.4 %, 34.3 %
 
-The model overshoots 12.9 % and 11.8 % less than the whole loop. In the
-first run the records agreed within 2.3 ps over the first nine cycles, and
-the difference built up once the error had fallen below about 70 ps, where
-the ring's gains set the response. The first run's record was not kept
-past its figures. The ring's frequency in every period of the second
-run's first 120 ns, fitted against vprop − vmid and vint − vmid of the same
-period, gives Kp 1.045 to 1.046 GHz/V, 4 % below the 1.088 GHz/V that the
-loop bench reads from stepped windows of the range deck, and Ki 7.0 to
-7.5 GHz/V depending on the delay assumed between vint and the ring (vint
-moves by only 1.5 mV in that time, so the fit holds Ki poorly). With Kp
-1.046 GHz/V the model overshoots 42.91 ps (6.9 % less), and with Kp 1.046
-and Ki 7.30 GHz/V 45.21 ps (1.9 % less). The overshoot therefore follows
-the ring's gains as the ring has them in the loop, about 1.4 % of overshoot
-for 1 % of Kp. Why the ring in the loop has a lower Kp than the range
-deck's stepped reading was not traced. The whole loop's tail lies about
-2 ps below the model's, and its final error below the settling run's
-−0.38 ps. The settling run's detector sees the behavioural ring's 20 ps
-divided edges, not the counter's, and the static phase error is not taken
-from the whole run. The settling run overshoots less than either whole run
-because it starts with its ring 1.5 MHz off 5.0 GHz against the bias
-block's vmid (doc/failures), and the model started from the same state
-agrees with it within 1.7 % (section 4.1).
+The whole run locks and settles on −2.36 ps, with vint at 0.338367 V and
+vprop − vmid at −0.144 mV at its first reference edge. The closed form at
+the loop bench's gains follows it within 1.7 %, so the bench's gain routine
+reads the ring as the loop has it. The gains that the ring shows in the ten
+cycles (the agreement rows, section 4.1) put Ki 17 % higher, 2.4 times the
+read's one-sigma spread of 7 %, because vint moves little in ten cycles. The
+fit to the five cycles after the advance reads the ring's lag as Ki and
+misses by far (doc/failures/agreement-ki-ten-cycles.rst). The behavioural
+model overshoots 7.4 % less than the whole loop, since its ring follows
+vprop without the lag. Two earlier whole runs, on commits 770433a and
+27db4d0, overshot 47.85 and 46.10 ps about zero.
 
 5. Control logic
 ================
@@ -655,7 +640,7 @@ a comparator window on vint and tarvik_ctrl through d_cosim. The model and
 loopgain benches fit it at each corner from the blocks, through the corner's
 own netlist and models, in the same run. The following table gives the
 model's rows (model bench and loopgain bench, model fitted to the schematic,
-from the sign-off run on a clean clone of commit 47e8a3a).
+from the sign-off run on a clean clone of commit 361a7d1).
 
 .. list-table::
    :header-rows: 1
@@ -666,13 +651,13 @@ from the sign-off run on a clean clone of commit 47e8a3a).
      - ss
      - ff
    * - Bandwidth, least to greatest (loopgain)
-     - 10.38 to 11.72 MHz
-     - 7.69 to 9.56 MHz
-     - 12.26 to 13.35 MHz
+     - 10.51 to 11.94 MHz
+     - 7.91 to 9.71 MHz
+     - 12.82 to 13.76 MHz
    * - Phase margin, least (loopgain)
-     - 63.5°
-     - 63.3°
-     - 62.4°
+     - 63.6°
+     - 63.4°
+     - 62.9°
    * - Slips over the drift ramps (model)
      - 0
      - 0
@@ -682,46 +667,211 @@ from the sign-off run on a clean clone of commit 47e8a3a).
      - 0
      - 0
    * - Least margin of vint to the lock window in drift (model)
-     - 108.8 mV
+     - 110.8 mV
      - 81.8 mV
-     - 99.1 mV
-   * - Lock time from a cold start, worst ratio (model)
-     - 2.92 µs (N = 8)
-     - 3.32 µs (N = 8)
-     - 2.51 µs (N = 8)
+     - 100.5 mV
+   * - Lock time, worst cold start (model)
+     - 3.08 µs (N = 8, 125 °C)
+     - 3.58 µs (N = 8)
+     - 2.54 µs (N = 8, 125 °C)
+   * - Largest phase error at a rise of the lock flag (model)
+     - 118.8 ps
+     - 331.7 ps
+     - 79.4 ps
    * - Bring-up failures (model)
      - 0
      - 0
      - 0
+
+Lock time is the time from enable after which the per-cycle phase error
+(divided edge less reference edge at each reference edge, taken modulo one
+period) stays under 25 ps, worst over the cold starts at N = 8, 10, 12 and
+16 at the corner's temperature and the drift runs' cold starts at −40 and
+125 °C, before their ramps. The lock flag does not show this. It samples
+the divided clock on the falling reference edge and counts 64 cycles with
+it high, so it accepts any error e (divided edge less reference edge) with
+−(0.5 − 2/N)·Tref < e < +0.5·Tref, as the following table gives by ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 32 32
+
+   * - N
+     - Divided clock high
+     - Window of the lock flag (Tref)
+     - Window of the lock flag (ps)
+   * - 8
+     - 75.0 %
+     - −0.250 to +0.500
+     - −800 to +1600
+   * - 10
+     - 80.0 %
+     - −0.300 to +0.500
+     - −960 to +1600
+   * - 12
+     - 83.3 %
+     - −0.333 to +0.500
+     - −1067 to +1600
+   * - 16
+     - 87.5 %
+     - −0.375 to +0.500
+     - −1200 to +1600
+
+In the model the flag rose up to 314 ns before the error settled (ss,
+N = 16), so a system must wait for the lock time above, not for the flag,
+before it uses the clock's phase.
+
+The model's parameters come from the corner's own block runs in the same
+bench, and its log lists each with its run folder. The following table
+gives the detector, comparator and preset parameters (model bench in the
+same sign-off run, schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter (run)
+     - tt
+     - ss
+     - ff
+   * - Reset pulse of the detector (pump bench's static run, code 7)
+     - 34.0 ps
+     - 45.8 ps
+     - 26.0 ps
+   * - Comparator clock to output (comparator bench's search window)
+     - 70.9 ps
+     - 94.0 ps
+     - 54.8 ps
+   * - Preset switch, vint to vmid (held vint at 0.42 and 0.58 vdd)
+     - 254 Ω
+     - 361 Ω
+     - 172 Ω
+   * - Pump codes held (blocks run)
+     - 3, 4, 5, 7
+     - 3, 4, 5, 7
+     - 3, 4, 5, 7
+
+The model holds pump currents only for the codes it measured, and a deck
+that could select another code is refused. The fit takes each ratio's band
+by the logic's own search rule, from band 8 towards the target to the first
+band whose search window holds it, and at each drift start temperature it
+measures the slope of the band that the rule reaches there. The drift runs
+locked in their fitted bands at every corner: bands 1 and 8 at tt, 2 and 9
+at ss, 0 and 7 at ff for N = 8 and 16, at both start temperatures.
+
+Every bench reads the ring's Kp and Ki with one routine
+(vco_range.ring_gains): three windows 120° apart on a 20 mV circle in vint
+and vprop, each restarted from its own operating point, read at 130 steps
+a cycle with cubic crossings, and the plane through the three frequencies.
+The following table gives the three benches' readings side by side at the
+corner's temperature, in GHz/V, from the same sign-off run. The loop bench
+reads N = 16 alone, in the band nearest 5.0 GHz at vmid, and loopgain reads
+every band whose search window holds a target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 24 24 22
+
+   * - Corner, N
+     - Band
+     - Model: Kp, Ki
+     - loopgain: Kp, Ki
+     - loop: Kp, Ki
+   * - tt, 8
+     - 1
+     - 1.201, 7.791
+     - 1.201, 7.787
+     -
+   * - tt, 10
+     - 3
+     - 1.172, 7.624
+     - 1.173, 7.635
+     -
+   * - tt, 12
+     - 5
+     - 1.148, 7.425
+     - 1.151, 7.422
+     -
+   * - tt, 16
+     - 8
+     - 1.080, 6.945
+     - 1.080, 6.945
+     - 1.081, 6.945
+   * - ss, 8
+     - 2
+     - 1.042, 7.222
+     - 1.042, 7.223
+     -
+   * - ss, 10
+     - 4
+     - 1.016, 6.996
+     - 1.015, 6.996
+     -
+   * - ss, 12
+     - 6
+     - 0.978, 6.703
+     - 0.978, 6.702
+     -
+   * - ss, 16
+     - 9
+     - 0.877, 6.003
+     - 0.877, 6.006
+     -
+   * - ss, 16
+     - 10
+     -
+     - 0.877, 5.978
+     - 0.877, 5.979
+   * - ff, 8
+     - 0
+     - 1.298, 8.168
+     - 1.294, 8.154
+     -
+   * - ff, 10
+     - 2
+     - 1.290, 8.019
+     - 1.301, 8.011
+     -
+   * - ff, 12
+     - 4
+     - 1.268, 7.878
+     - 1.266, 7.875
+     -
+   * - ff, 16
+     - 6
+     -
+     - 1.225, 7.534
+     - 1.229, 7.546
+   * - ff, 16
+     - 7
+     - 1.222, 7.533
+     - 1.225, 7.516
+     -
+
+Where two benches read the same band they agree within 0.9 % in Kp and
+0.3 % in Ki. The model and loopgain place their points on different vint
+(the model from its band curves, loopgain from its probes), which accounts
+for the larger differences at ff. The vco_range bench reads the same
+routine at −40 and 125 °C (0.876 and 5.975 GHz/V at ss, N = 16, band 10).
 
 The drift runs ramp the temperature between −40 and 125 °C over 20 µs in
 both directions with the band frozen, at N = 8 and 16. The loopgain bench
 judges every ratio and every band whose search window holds the target.
 With the proportional filter capacitor typed as 370 pF, the planted fault
 prop_cap_units, the loopgain bench reads a phase margin of −1.8°, −1.4° and
-−2.4° and a least bandwidth of 4.72, 3.52 and 6.33 MHz at tt, ss and ff.
-Each gain window of the loopgain bench starts the ring from its own
-operating point and reads one period at 115 steps a cycle, so no window
-waits for vint or vprop to settle after a step. The earlier stepped windows
-read Kp 5 % low at tt and up to 13 % low at ss, where the ring had not
-settled, and the least bandwidth was understated by as much
-(doc/failures).
-
-The model's ring takes a step that lands just past each divided edge, and
-the cold starts, the ratio change and the recovery end 100 ns after their
-last lock, so the model bench's runs take 96 to 101 s of CPU for 112 to
-115 µs of simulated time (model bench at tt and ss, run apart from the
-sign-off). The bring-up code reads the status every second reference
-cycle, so the lock time moves in steps of 6.4 ns with the step rule.
+−2.4° and a least bandwidth of 4.72, 3.53 and 6.33 MHz at tt, ss and ff. The model's ring takes a step that lands just past each divided
+edge, and the runs take a 200 ps step. Over the first microsecond a run at
+that step differs from one at 20 ps by up to 10.3 ps before the search, and
+by at most 0.8 ps from the lock flag's rise on (doc/model.rst, section 7).
 
 8. Run times
 ============
 
 The following table gives each bench's wall time per run and its ngspice
 CPU time summed over its runs, from the sign-off run on a clean clone of
-commit 11e9eef (``bash .ci/run``, 8 cores, nothing else running), with the
-sign-off run on a clean clone of commit 53a9b0e beside it, run just before
-on the same machine in the same state. signoff starts every run of every
+commit 361a7d1 (``bash .ci/run``, 8 cores, nothing else running), with the
+sign-off run on a clean clone of commit 11e9eef beside it, made in an
+earlier session on the same machine. signoff starts every run of every
 bench at once, so more ngspice processes than cores share the machine for
 part of the run, and every time below includes that load. Each ngspice run
 logs its own CPU time, read from the operating system when it ends.
@@ -732,102 +882,100 @@ logs its own CPU time, read from the operating system when it ends.
 
    * - Bench
      - Runs
+     - Wall per run (s), 361a7d1
+     - CPU (s), 361a7d1
      - Wall per run (s), 11e9eef
      - CPU (s), 11e9eef
-     - Wall per run (s), 53a9b0e
-     - CPU (s), 53a9b0e
    * - vco_range
      - 6
+     - 39 to 52
+     - 292
      - 49 to 62
      - 336
-     - 45 to 55
-     - 316
    * - bias
+     - 6
+     - 1 to 3
      - 6
      - 2 to 3
      - 7
-     - 2 to 3
-     - 6
    * - comparator
      - 3
+     - 8 to 12
+     - 31
      - 9 to 13
      - 33
-     - 8 to 12
-     - 34
    * - pump
      - 3
+     - 35 to 40
+     - 116
      - 35 to 41
      - 114
-     - 37 to 40
-     - 117
    * - divider
      - 3
+     - 41 to 45
+     - 141
      - 40 to 50
      - 150
-     - 40 to 48
-     - 138
    * - loopgain
      - 3
+     - 24 to 31
+     - 70
      - 27 to 35
-     - 76
-     - 27 to 32
      - 76
    * - model
      - 3
+     - 66 to 83
+     - 208
      - 62 to 72
      - 182
-     - 64 to 82
-     - 191
    * - logic
      - 1
+     - 33
+     - 30
      - 36
      - 32
-     - 32
-     - 31
    * - loop
      - 3
+     - 332 to 370
+     - 1283
      - 338 to 381
      - 1286
-     - 315 to 349
-     - 1216
    * - fault prop_cap_units (loopgain)
      - 3
-     - 13 to 15
-     - 67
+     - 14 to 16
+     - 71
      - 13 to 15
      - 67
    * - fault search_direction (logic)
      - 1
+     - 18
+     - 31
      - 20
      - 33
-     - 16
-     - 27
    * - all
      -
      -
-     - 2316
+     - 2279
      -
-     - 2219
+     - 2316
 
-The sign-off took 473 s (443 s for the benches, 30 s for the faults), and
-the whole of ``bash .ci/run`` took 8 min 12 s, within its 30 minutes on 8
+The sign-off took 449 s (421 s for the benches, 28 s for the faults), and
+the whole of ``bash .ci/run`` took 7 min 57 s, within its 30 minutes on 8
 cores. The ngspice CPU of the sign-off, fault reruns included, came to
-2316 s (0.64 hours), within its budget of 2.0 hours, and 97 s more than
-the run on commit 53a9b0e. The loop bench, with its two-level trim and
-pulse probe, rose by 70 s over the three corners, and vco_range, with its
-sweep at its own extreme, by 20 s. The CPU time of a deck on this machine moves with the
-machine's state, not only with the decks: the decks of commit 9307356 took
-7420 s (2.06 hours) in 23 min 34 s in an earlier state, and 4988 s of
-commit 47e8a3a, whose decks differed only in two loop-bench steps, in
-16 min 2 s. The loop bench takes about half of the whole. Its transistor
-run needs a 2 ps step for the ring and dividers (doc/failures), and its
-settling run goes through at an 80 ps step at every corner, because the
-detector starts in reset. The model and loopgain benches start every ring
-window from its own operating point, the divider's ratio-change run is one
-divided period shorter a segment and takes a 1.75 ps step, and the range
-sweep's windows stop on the crossing after their last read edge. The
-attempts that failed, on the loop, range, divider, pump, model and loopgain
-benches, are in doc/failures.
+2279 s (0.63 hours), within its budget of 2.0 hours. The model bench rose
+by 26 s over the three corners, for its detector, comparator and preset
+runs (11 to 12 s a corner), and vco_range fell by 44 s with the shared gain
+routine, whose loop-bench use also replaced the band runs and the stepped
+gain run. The loop bench's lag run adds about 8 s a corner. The CPU time of
+a deck on this machine moves with the machine's state by about 30 %: the
+decks of commit 9307356 took 7420 s (2.06 hours) in 23 min 34 s in an
+earlier state. The loop bench takes about half of the whole. Its
+transistor run needs a 2 ps step for the ring and dividers (doc/failures),
+and its settling run goes through at an 80 ps step at every corner,
+because the detector starts in reset. The attempts that failed, on the
+loop, range, divider, pump, model and loopgain benches, are in
+doc/failures. The whole transistor run at tt (section 4.3), outside CI,
+took 3850 s of ngspice CPU on one core.
 
 9. Not built
 ============

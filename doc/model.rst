@@ -49,9 +49,10 @@ The ring's frequency is
 
 with one cubic for each band over the whole lock window. Kp is
 linear in the band's frequency between its values at 8, 10, 12 and 16
-fref. The relative temperature slope α is quadratic in x, fitted at the N = 8
-and N = 16 operating points below and above the fitting temperature, and
-linear in frequency between them. The temperature is read from a node, so a
+fref. The relative temperature slope α is quadratic in x, fitted per band
+below and above the fitting temperature. The cold starts use the slopes of
+the N = 8 and N = 16 bands, linear in frequency between them, and each
+drift run uses the slopes of its own band at every frequency. The temperature is read from a node, so a
 run can ramp it.
 
 The following table gives the pins of ``tarvik_ring`` in order.
@@ -186,12 +187,16 @@ following table gives each measurement.
        the corner's temperature, in the bands that the runs can meet (below)
      - bias, vco
    * - Kp, Ki
-     - Restarted vco_range windows 10 mV either side of each ratio's
-       operating point, the band that the search would end in
+     - vco_range.ring_gains, the gain routine that every bench shares
+       (three restarted windows on a 20 mV circle in vint and vprop), at
+       each ratio's operating point in the band that the search ends in,
+       from band 8
      - bias, vco
    * - Temperature slope
-     - The N = 8 and N = 16 bands at 0.30, 0.50 and 0.70 vdd at −40 and
-       125 °C, whichever differ from the corner
+     - The band that the search ends in at each drift start temperature,
+       with the corner's curves moved by that band's slope, until the band
+       no longer moves (at most four rounds), at 0.30, 0.50 and 0.70 vdd at
+       −40 and 125 °C, whichever differ from the corner
      - bias, vco
    * - High share
      - Low time of the counter's output at N = 8 and 5 GHz, one period of
@@ -210,14 +215,13 @@ the fitted model with the run folder it came from.
 
 Every window of the fit starts the ring afresh from its own operating point
 at the stated vint and vprop, so no settling is needed after a step, and
-reads the first whole period after the ring's first rising edge (three
-periods for the gain windows), at the time step of the stepped vco_range
-run over the same levels. Windows are sized for the end bands of the first
+reads the first whole period after the ring's first rising edge, at the
+time step of the stepped vco_range run over the same levels (the gain
+windows at 130 steps a cycle of the target). Windows are sized for the end bands of the first
 round from the band plan, for every other band from the measured bands'
 share of the plan, for the temperature runs from the band's own curve at
 the corner, and for the gain windows from the target. A window that ends
-too soon is run again 1.6 times longer. The loopgain bench keeps stepped
-gain windows.
+too soon is run again 1.6 times longer.
 
 Every ring run of the fit starts Newton at the
 operating point of a short run of band 0 at vdd/2 (``.nodeset``), which
@@ -240,6 +244,21 @@ with the gains in Hz/V. The last factor is the sampling delay of half a
 reference period. Bandwidth is the closed-loop −3 dB frequency of the phase
 transfer L/(1 + L), and phase margin is 180° plus the phase of L at
 crossover, taken between −360° and 0°.
+
+The delay is not a block's, so it is not fitted. A per-cycle loop whose pump
+charge lands at each reference edge (model/loop.py, ``python3 -m
+model.loop``, the architecture's tt values at N = 16) is followed best by the
+closed form with no delay: over 300 cycles after a 0.1 Tref step the rms
+difference is 2.59, 3.22, 4.10, 5.13 and 6.27 ps for delays of 0, 0.25,
+0.5, 0.75 and 1.0 Tref. The whole transistor loop at tt, however,
+overshoots its final value by 44.07 ps, where the closed form at the loop
+bench's gains gives 44.42 ps at 0.5 Tref and 41.60 ps with no delay, and
+44.52 ps at 0.5 Tref with the ring's measured 68.6 ps lag on vprop
+(section 9, datasheet section 4.3). Half a period is therefore kept. It
+gives 64.5° of phase margin at tt and N = 16 with the measured pumps,
+against 68.4° with no delay and 60.6° at one period. The loopgain bench's
+closed form leaves the ring's lag out, since 68 ps costs about 0.3° at a
+12 MHz crossover.
 
 6. Benches
 ==========
@@ -314,7 +333,7 @@ Every figure below is from the model, fitted to the schematic at the stated
 corner (wire_scale 2) by the bench that reports it, and run with
 ``signoff sim signoff/tarvik.toml BENCH --corner CORNER -j 1``. The band,
 Kp and Ki rows of the first table and every row of the second come from
-the sign-off run on a clean clone of commit 47e8a3a, and the other rows of
+the sign-off run on a clean clone of commit 361a7d1, and the other rows of
 the first from the same bench on the circuits before the present ring,
 whose pumps, filters and taps are the same. The following table gives the fitted blocks.
 
@@ -342,18 +361,18 @@ whose pumps, filters and taps are the same. The following table gives the fitted
      - 49.5, 51.3; 6.14, 6.13
      - 38.6, 40.0; 4.81, 4.79
      - 65.5, 68.4; 8.16, 8.16
-   * - Band at N = 8, 10, 12, 16
-     - 0, 2, 4, 8
-     - 1, 3, 6, 10
-     - 0, 1, 3, 6
+   * - Band at N = 8, 10, 12, 16, by the search rule
+     - 1, 3, 5, 8
+     - 2, 4, 6, 9
+     - 0, 2, 4, 7
    * - Kp at N = 8, 10, 12, 16 (GHz/V)
-     - 1.145, 1.111, 1.096, 1.083
-     - 1.011, 1.059, 0.938, 0.872
-     - 1.301, 1.332, 1.337, 1.197
+     - 1.201, 1.172, 1.148, 1.080
+     - 1.042, 1.016, 0.978, 0.877
+     - 1.298, 1.290, 1.268, 1.222
    * - Ki at N = 8, 10, 12, 16 (GHz/V)
-     - 7.73, 7.58, 7.40, 6.90
-     - 7.25, 7.04, 6.65, 5.98
-     - 8.11, 8.02, 7.92, 7.46
+     - 7.79, 7.62, 7.43, 6.95
+     - 7.22, 7.00, 6.70, 6.00
+     - 8.17, 8.02, 7.88, 7.53
    * - Counter high share, N = 8 to 16
      - 75.0 to 87.5 %
      - 75.0 to 87.5 %
@@ -370,13 +389,13 @@ The following table gives the rows.
      - ss
      - ff
    * - Bandwidth, least to greatest (loopgain)
-     - 10.38 to 11.72 MHz
-     - 7.69 to 9.56 MHz
-     - 12.26 to 13.35 MHz
+     - 10.51 to 11.94 MHz
+     - 7.91 to 9.71 MHz
+     - 12.82 to 13.76 MHz
    * - Phase margin, least (loopgain)
-     - 63.5°
-     - 63.3°
-     - 62.4°
+     - 63.6°
+     - 63.4°
+     - 62.9°
    * - Operating points judged (loopgain)
      - 10
      - 9
@@ -390,20 +409,26 @@ The following table gives the rows.
      - 0
      - 0
    * - Least margin of vint to the lock window in drift (model)
-     - 108.8 mV
+     - 110.8 mV
      - 81.8 mV
-     - 99.1 mV
-   * - Lock time, worst ratio (model)
-     - 2.92 µs (N = 8)
-     - 3.32 µs (N = 8)
-     - 2.51 µs (N = 8)
+     - 100.5 mV
+   * - Lock time, worst cold start (model, section 3)
+     - 3.08 µs (N = 8, 125 °C)
+     - 3.58 µs (N = 8)
+     - 2.54 µs (N = 8, 125 °C)
+   * - Largest error at a rise of the lock flag (model)
+     - 118.8 ps
+     - 331.7 ps
+     - 79.4 ps
    * - Bring-up failures (model)
      - 0
      - 0
      - 0
 
-The least drift margin is at ss, in the N = 16 runs in band 10, whose vint
-rises to 0.384 V against the upper tap at 0.4655 V.
+The least drift margin is at ss, in the N = 16 runs in band 9, whose vint
+rises to 0.384 V against the upper tap at 0.4655 V. At 125 °C that band
+holds 5.0 GHz 2.0 mV below the search window's upper tap (0.3857 V), so a
+ring a little slower would end the search in band 10.
 
 The following table gives the run times, as ngspice CPU time and wall time
 on two workers of a loaded machine (load average 7 to 8 on 8 cores), for
@@ -659,9 +684,24 @@ first microsecond, all of it in the settle time before the search (0 to
 7.96 ps and from the flag by 0.61 ps, and drift_n16_down by 10.27 and
 0.61 ps. The same run at 200 ps with a 0.1 ns record differed from the
 20 ps run by 8.92 ps, so the step and not the record sets the difference,
-and a 10 ps step differed from the 20 ps one by 0.87 ps. The check at
-2 ps over the whole first microsecond therefore fails, while over the
-cycles that set the lock time it holds with a margin of 1.4 ps.
+and a 10 ps step differed from the 20 ps one by 0.87 ps. Three more steps
+were tried on drift_n16_up at tt after the bands followed the search rule
+(the check with its bench step changed by hand, model stored by the model
+bench on the merge of the model branches): 100 ps differed by 5.04 ps and
+50 ps by 3.03 ps from the 20 ps run, and 20 ps by 2.64 ps from a 5 ps run,
+and from the flag's rise by 0.50, 0.37 and 0.79 ps. The difference sits
+where the error stands at −438 ps before the search, with the pump firing
+a 438 ps pulse every cycle, and shrinks slowly with the step. A 20 ps step
+took the bench's runs from 25 s to 77 s of CPU at tt and still missed, so
+the bench keeps 200 ps. The check at 2 ps over the whole first microsecond
+therefore stays unmet (best 2.64 ps), while over the cycles that set the
+lock time it holds within 0.8 ps at every step tried.
+
+In the sign-off run on a clean clone of commit 361a7d1, with the bands of
+the search rule and the measured detector, comparator and preset
+parameters, lock_time_us reads 3.085 µs at tt (drift_n08_down), 3.577 µs at
+ss (lock_n08) and 2.544 µs at ff (drift_n08_down), and lock_flag_error_ps
+118.8, 331.7 and 79.4 ps.
 
 8. Phase-step run
 =================
@@ -705,15 +745,27 @@ Both columns are model figures. The run takes 1.8 s of ngspice CPU for
 9. Agreement with the transistor loop
 =====================================
 
-The loop bench compares the model with its own two transistor runs at each
+The loop bench compares the model with its own transistor runs at each
 corner (benches/loop_agreement.py). The model takes the operating point that
-the bench measures in the same run (band, f at vmid, Kp and Ki) as band 0 at
-N = 16, and the pump currents at codes 0 and 7, R, Cp, Cint and the window
-taps from the blocks run of model/fit.py at that corner. The model's runs
-and the blocks run take about 16 s of CPU.
+the bench measures in the same run (band, f at vmid, Kp and Ki from the
+shared gain routine) as band 0 at N = 16, and the pump currents at codes 0
+and 7, R, Cp, Cint and the window taps from the blocks run of model/fit.py
+at that corner.
 
-The following table defines the three figures. Each difference is the
-magnitude of (model - transistor)/transistor, except the cycle figure.
+The ring follows vprop through its control node pctl, a stacked diode that
+sums every control current and drives the gates of every stage. The bench
+measures that lag in a block run of the ring and its bias block at the
+loop's band and vint: vprop steps by 10 mV and back with vint held, and a
+first-order lag is fitted to the ring's phase. The per-cycle loop of
+model/loop.py and both closed forms below carry it (the proportional path
+times 1/(1 + sτ)). The behavioural ring does not.
+
+The ring's gains in the loop are read from the ten-cycle transistor run
+itself. The frequency of each ring period after the second divided edge is
+fitted against the mean over the period of vprop − vmid, through the
+measured lag, and of vint − vmid, with one offset for each of the divider's
+16 states, whose load moves alternate periods. The following table defines
+the figures.
 
 .. list-table::
    :header-rows: 1
@@ -723,55 +775,89 @@ magnitude of (model - transistor)/transistor, except the cycle figure.
      - Transistor record
      - Definition
    * - peak_error_diff_pct
-     - settling run, 0.1 Tref reference lead
-     - largest error past zero after the first zero crossing, per cycle
+     - ten-cycle run, read as above
+     - closed-form overshoot after a 0.1 Tref step at the bench's Kp and
+       Ki against the same loop at the gains read from the ring, in per
+       cent of the latter
    * - settling_diff_pct
-     - settling run, 0.1 Tref reference lead
-     - time from the first reference edge to the first cycle after which
-       every error stays within 2 ps of the final value
+     - ten-cycle run, read as above
+     - closed-form settling to 2 ps, the same comparison
    * - cycle_diff_pct
      - ten-cycle run, 0.01 Tref advance of edge 5
-     - largest difference over cycles 5 to 10, each error taken against
-       the straight line through its own cycles 1 to 4, in per cent of the
-       advance
+     - largest difference over cycles 5 to 10 between the model's run,
+       driven by the transistor run's reference edges, and the record,
+       each error taken against the straight line through its own cycles 1
+       to 4, in per cent of the advance
+   * - settle_run_peak_diff_pct, settle_run_settling_diff_pct
+     - settling run, 0.1 Tref reference lead
+     - overshoot past zero and settling to 2 ps of the model's step against
+       the settling run, which shares the model's ring
 
-The settling run shares the model's fitted ring, so only the ten-cycle run
-can see a wrong ring fit. The model is driven there by the transistor run's
-own reference edges, moved to its first divided edge, and starts in lock.
+Both closed forms use the mean of the up and down currents at code 7. Beside
+the rows the bench prints, without gating, the per-cycle loop fitted to the
+five cycles after the advance with the lag held (fit_*), and Kp fitted alone
+at the bench's Ki (kp_alone_*). The five cycles do not hold Ki: with Kp
+fitted again, 10 % more Ki moves the fitted record by about 0.02 ps rms,
+about the fit's own residual, and the fit reads the ring's lag as a larger
+Ki (doc/failures/agreement-ki-ten-cycles.rst). The ring read holds Ki to
+about 7 % (one sigma) at tt, because vint moves little in ten cycles.
 
-The model holds the bias block's vmid as measured at the corner with both
-pumps idle at code 7, and its step run starts from the settling run's own
-first vint and vprop − vmid, so both rings start equally far off 5.0 GHz.
-The following table gives the figures at tt from the sign-off run on a
-clean clone of commit 9307356 (model against schematic, wire_scale 2).
+The following table gives the figures at each corner from the sign-off run
+on a clean clone of commit 361a7d1 (model against schematic, wire_scale 2).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure at tt
-     - Transistor
-     - Model
-     - Difference
-   * - Overshoot after the step
-     - 36.42 ps
-     - 36.39 ps
-     - 0.09 %
-   * - Settling time to 2 ps, from the step
-     - 371.2 ns
-     - 371.2 ns
-     - 0.00 %
-   * - Error 5 cycles after the advance, on its trend
-     - 16.45 ps
-     - 16.00 ps
-     - 1.39 % of the advance (worst cycle)
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Ring's lag on vprop (ps)
+     - 67.5
+     - 95.6
+     - 52.0
+   * - Bench's Kp, Ki (GHz/V)
+     - 1.081, 6.945
+     - 0.877, 5.979
+     - 1.229, 7.546
+   * - Ring read from the ten cycles: Kp, Ki (GHz/V), Ki's one sigma
+     - 1.054, 7.945, 7.0 %
+     - 0.860, 6.242, 5.9 %
+     - 1.196, 8.459, 5.1 %
+   * - Closed-form overshoot after 0.1 Tref, bench's gains and ring read (ps)
+     - 45.61, 52.09
+     - 44.72, 47.35
+     - 52.09, 58.48
+   * - Closed-form settling to 2 ps, bench's gains and ring read (ns)
+     - 388.6, 339.9
+     - 524.4, 499.4
+     - 265.9, 232.4
+   * - peak_error_diff_pct, settling_diff_pct
+     - 12.4 %, 14.3 %
+     - 5.6 %, 5.0 %
+     - 10.9 %, 14.4 %
+   * - Cycle fit with the lag held: Kp, Ki (GHz/V), rows (not gating)
+     - 1.026, 9.989, 28.1 %, 46.3 %
+     - 0.857, 8.603, 25.9 %, 41.0 %
+     - 1.175, 10.332, 24.2 %, 43.5 %
+   * - Kp alone at the bench's Ki (GHz/V), rows (not gating)
+     - 1.073, 0.9 %, 0.4 %
+     - 0.889, 1.7 %, 0.8 %
+     - 1.236, 0.8 %, 0.5 %
+   * - cycle_diff_pct (% of the advance)
+     - 0.94
+     - 1.83
+     - 1.57
+   * - settle_run_peak_diff_pct, settle_run_settling_diff_pct
+     - 0.27 %, 0.00 %
+     - 1.51 %, 0.75 %
+     - 1.07 %, 3.53 %
 
-The whole loop on transistors at tt, after the same 0.1 Tref lead and
-started in lock, overshoots by 47.85 ps (commit 770433a) and 46.10 ps
-(commit 27db4d0), where the model at each run's operating point overshoots
-by 41.68 and 40.64 ps. The ring's Kp inside the loop, fitted period by
-period, is 4 % below the loop bench's stepped reading, and with it the
-model comes within 7 % (datasheet, section 4.3).
+The ring read puts Ki 4 to 14 % above the bench's, and the rows come
+closest to their 20 % in settling at tt and ff (14.3 and 14.4 %). The whole transistor run at tt
+follows the closed form at the bench's gains within 1.7 % (datasheet,
+section 4.3), so the bench's gain routine is the better reading of Ki.
 
 10. Build and run
 =================

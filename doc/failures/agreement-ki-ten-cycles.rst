@@ -1,6 +1,6 @@
-===========================================
+============================================
 Ring gains fitted to the ten-cycle run at tt
-===========================================
+============================================
 
 Cause
 =====

@@ -1,6 +1,6 @@
-==============================================
+===============================================
 Band written under override moves a locked ring
-==============================================
+===============================================
 
 Cause
 =====

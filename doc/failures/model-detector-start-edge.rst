@@ -1,6 +1,6 @@
-=========================================
+==========================================
 Model detector counts the first time point
-=========================================
+==========================================
 
 Cause
 =====

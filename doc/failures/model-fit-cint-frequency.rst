@@ -1,6 +1,6 @@
-==========================================
+===============================================
 Integral capacitor read through the vmid buffer
-==========================================
+===============================================
 
 Cause
 =====

@@ -37,7 +37,7 @@ The analog core is the subcircuit `pll` in circuits/pll.sp. The following table 
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 11e9eef (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
+The figures below come from one `signoff run signoff/tarvik.toml` on a clean clone of commit 361a7d1 (`bash .ci/run`, schematic netlists, ngspice 45, the kit's BSIM-CMG models, wire_scale 2.0 at every corner). Each gives the worst value over the corners that the row names, and says whether it comes from the schematic or from the model fitted to the schematic. The corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). The transistor loop figures come from the loop bench in its two-run form (doc/datasheet.rst, section 4). The following table gives the results.
 
 | Row | Limit | Result | Worst at | Bench, source |
 |---|---|---|---|---|
@@ -48,22 +48,22 @@ The figures below come from one `signoff run signoff/tarvik.toml` on a clean clo
 | ki_ratio_min | ≥ 0.75 | 0.934 | ss, 125 °C | vco_range, schematic |
 | ki_ratio_max | ≤ 1.25 | 1.074 | ff, 125 °C | vco_range, schematic |
 | bias_start | ≤ 200 ns | 41.5 ns | ss, 125 °C | bias, schematic |
-| bandwidth_low | ≥ 5 MHz | 7.69 MHz | ss | loopgain, model |
-| bandwidth_high | ≤ 16 MHz | 13.35 MHz | ff | loopgain, model |
-| phase_margin | ≥ 50° | 62.4° | ff | loopgain, model |
+| bandwidth_low | ≥ 5 MHz | 7.91 MHz | ss | loopgain, model |
+| bandwidth_high | ≤ 16 MHz | 13.76 MHz | ff | loopgain, model |
+| phase_margin | ≥ 50° | 62.9° | ff | loopgain, model |
 | drift_slips, drift_lol | 0 | 0 | every corner | model, model |
-| lock_time | ≤ 5 µs | 3.32 µs | ss, N = 8 | model, model |
+| lock_time | ≤ 5 µs | 3.58 µs | ss, N = 8 | model, phase error within 25 ps |
 | bringup | 0 | 0 | every corner | model, model |
 | lock_typical | locked | locked | tt | loop, schematic |
 | lock_corners | locked | locked at tt, ss, ff | every corner | loop, schematic |
-| phase_error | ≤ 25 ps | 1.96 ps | ss | loop (settling run) |
-| spur | ≤ −30 dBc | −76.0 dBc | ss (the row's one corner) | loop (transistor run) |
+| phase_error | ≤ 25 ps | 1.70 ps | ss | loop (settling run) |
+| spur | ≤ −30 dBc | −76.1 dBc | ss (the row's one corner) | loop (transistor run) |
 | power | ≤ 20 mW | 0.970 mW | tt (the row's one corner) | loop (transistor run) |
 | power_stretch | ≤ 12 mW | 0.970 mW | tt | loop (transistor run) |
 | duty (stretch) | 45 to 55 % | 48.8 % | ss | loop (transistor run) |
-| agreement_peak | ≤ 20 % | 1.66 % | ss | loop, model against settling run |
-| agreement_settling | ≤ 20 % | 3.61 % | ff | loop, model against settling run |
-| agreement_cycles | ≤ 20 % | 1.66 % | ss | loop, model against transistor run |
+| agreement_peak | ≤ 20 % | 12.4 % | tt | loop, closed form at the bench's gains against the ring read from the ten-cycle transistor run |
+| agreement_settling | ≤ 20 % | 14.4 % | ff | loop, the same comparison |
+| agreement_cycles | ≤ 20 % | 1.83 % | ss | loop, model against transistor run |
 | logic_failures | 0 | 0 of 16 cases | no corner | logic, model with the logic |
 | logic_cases | ≥ 6 | 16 | no corner | logic |
 | logic_reset | 0 | 0 | no corner | logic (Icarus reset test) |
@@ -83,20 +83,20 @@ The following table gives each bench's wall time per run and its ngspice CPU ove
 
 | Bench | Runs | Wall per run (s) | ngspice CPU in all (s) |
 |---|---|---|---|
-| vco_range | 6 | 49 to 62 | 336 |
-| bias | 6 | 2 to 3 | 7 |
-| comparator | 3 | 9 to 13 | 33 |
-| pump | 3 | 35 to 41 | 114 |
-| divider | 3 | 40 to 50 | 150 |
-| loopgain | 3 | 27 to 35 | 76 |
-| model | 3 | 62 to 72 | 182 |
-| logic | 1 | 36 | 32 |
-| loop | 3 | 338 to 381 | 1286 |
-| fault prop_cap_units (loopgain) | 3 | 13 to 15 | 67 |
-| fault search_direction (logic) | 1 | 20 | 33 |
-| all |  |  | 2316 |
+| vco_range | 6 | 39 to 52 | 292 |
+| bias | 6 | 1 to 3 | 6 |
+| comparator | 3 | 8 to 12 | 31 |
+| pump | 3 | 35 to 40 | 116 |
+| divider | 3 | 41 to 45 | 141 |
+| loopgain | 3 | 24 to 31 | 70 |
+| model | 3 | 66 to 83 | 208 |
+| logic | 1 | 33 | 30 |
+| loop | 3 | 332 to 370 | 1283 |
+| fault prop_cap_units (loopgain) | 3 | 14 to 16 | 71 |
+| fault search_direction (logic) | 1 | 18 | 31 |
+| all |  |  | 2279 |
 
-The sign-off took 473 s and the whole of `bash .ci/run` 8 min 12 s, within its 30 minutes. Its ngspice CPU came to 2316 s (0.64 hours), fault reruns included, within the budget of 2.0 hours. The CPU time of a deck on this machine moves with the machine's state: the decks of commit 9307356 took 2.06 hours in an earlier state, and the sign-off on commit 53a9b0e, run just before this one in the same state, took 2219 s in 7 min 26 s (datasheet, section 8).
+The sign-off took 449 s and the whole of `bash .ci/run` 7 min 57 s, within its 30 minutes. Its ngspice CPU came to 2279 s (0.63 hours), fault reruns included, within the budget of 2.0 hours. The CPU time of a deck on this machine moves with the machine's state by about 30 % (datasheet, section 8).
 
 The plots in doc/plots are generated and committed with their generators: tuning_curves.png by `make plots` (benches/plot_tuning.py, vco_range at tt), lock_transient.png by `make run` (benches/plot_lock.py, the loop bench at tt) and model_lock.png by `python3 -m model.plot_lock` after `make model-step`.
 
@@ -111,7 +111,7 @@ make run                # main job: transistor loop at tt, 6 to 18 minutes
 
 The test command is `make test`, which builds the behavioural ring and the co-simulation library, runs pytest and runs `signoff run signoff/tarvik.toml` whole.
 
-`make BENCH CORNER=ss` runs one bench at one corner (vco_range, bias, comparator, pump, divider, loop, loopgain, model, logic), `make lint` runs the Verilator lint and the Yosys read of the logic, `make model-step` runs the behavioural loop after a phase step against the loop equations, and `make loop-whole` runs the whole loop on transistors from the phase step at tt, which takes about three hours of one core (datasheet, section 4.3).
+`make BENCH CORNER=ss` runs one bench at one corner (vco_range, bias, comparator, pump, divider, loop, loopgain, model, logic), `make lint` runs the Verilator lint and the Yosys read of the logic, `make model-step` runs the behavioural loop after a phase step against the loop equations, and `make loop-whole` runs the whole loop on transistors from the phase step at tt and compares the model with it, which takes about an hour of one core (datasheet, section 4.3).
 
 The project needs ngspice 45 with OSDI and XSPICE, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, g++, the ASAP7 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off tool. `signoff run signoff/tarvik.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met yet, which CI prints.
 
