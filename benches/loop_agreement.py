@@ -114,9 +114,8 @@ def model_step(model, step, length, directory, start=None, name="model_step"):
                              maxstep=agreement.MAXSTEP, sample=agreement.SAMPLE)
     spice.run(deck.deck(model, scenario), name, directory, extra_osdi=[deck.OSDI])
     time, (divphase, _, _, _) = spice.read_wrdata(f"{directory}/{name}.dat")
-    first = (deck.FIRST_EDGE - step) * TREF
-    ref_edges = first + TREF * np.arange(int((time[-1] - first) / TREF) + 1)
-    return measure.phase_error(ref_edges, deck.fb_edges(time, divphase))
+    return measure.phase_error(deck.reference_edges(scenario, time[-1]),
+                               deck.fb_edges(time, divphase))
 
 
 def model_advance(model, ref_edges, directory):
@@ -331,7 +330,7 @@ def figures(corner, f_mid, kp, ki, transistor_ref_edges, transistor_errors, mode
     sign = np.sign(deviations[0])
     replayed = loop.advance_errors(loop_parameters(pumps, read["kp"], read["ki"], sign, lag),
                                    deviations[0], deviations.size)
-    read["cycle_residual"] = float(np.sqrt(np.mean((replayed[1:] - deviations[1:]) ** 2)))
+    read["cycle_residual"] = loop.later_rms(replayed, deviations)
     fitted = fitted_gains(pumps, kp, ki, transistor_errors, lag)
     log_fit(kp, ki, fitted, deviations)
     alone = {"kp": fitted["kp_alone"], "ki": ki}
@@ -524,8 +523,9 @@ def print_charges(corner, model, settling, count):
     _, _, cycles, errors = loop.errors_of(corner, time, waves)
     model_time, (divphase, model_vint, model_vprop, _) = spice.read_wrdata(
         corner.directory / "model_step" / "model_step.dat")
-    first = (deck.FIRST_EDGE - STEP_FRACTION) * TREF
-    model_refs = first + TREF * np.arange(int((model_time[-1] - first) / TREF) + 1)
+    model_refs = deck.reference_edges(
+        deck.Scenario(name="model_step", length=model_time[-1], step=STEP_FRACTION),
+        model_time[-1])
     model_cycles, model_errors = measure.phase_error(model_refs,
                                                      deck.fb_edges(model_time, divphase))
     vmid = np.full_like(model_time, agreement.vmid_of(model))

@@ -242,9 +242,10 @@ def edge_array(edges, name):
 
 def cycle_errors(ref_edges, fb_edges, period=deck.TREF):
     """Per-cycle phase error (s): at each reference edge the nearest divided
-    edge less the reference edge, modulo PERIOD within +-PERIOD/2, since the
-    search can slip whole cycles. A reference edge with no divided edge
-    within half a period reads NaN, which never counts as settled."""
+    edge less the reference edge, so whole cycles that the search slipped
+    drop out and the error lies within +-PERIOD/2. A reference edge with no
+    divided edge within half a period reads NaN, which never counts as
+    settled."""
     ref_edges = edge_array(ref_edges, "reference")
     fb_edges = edge_array(fb_edges, "divided")
     after = np.clip(np.searchsorted(fb_edges, ref_edges), 0, fb_edges.size - 1)
@@ -252,8 +253,7 @@ def cycle_errors(ref_edges, fb_edges, period=deck.TREF):
     nearest = np.where(np.abs(fb_edges[before] - ref_edges) < np.abs(fb_edges[after] - ref_edges),
                        fb_edges[before], fb_edges[after])
     offset = nearest - ref_edges
-    errors = offset - period * np.floor(offset / period + 0.5)
-    return np.where(np.abs(offset) <= 0.5 * period, errors, np.nan)
+    return np.where(np.abs(offset) <= 0.5 * period, offset, np.nan)
 
 
 def settle_time(ref_edges, errors, limit=SETTLE_LIMIT, cycles=SETTLE_CYCLES):
@@ -591,7 +591,8 @@ def main():
                           for rise, error in extra["flags"]) or "none"
         settled = (f", settled {extra['settled'] * 1e6:.4f} us" if extra.get("settled")
                    else ", never settled" if case.timed else "")
-        log(f"{case.name}: lock reported at {extra['flag']}{settled}, flag rose {flags}, "
+        reported = "never" if extra["flag"] is None else f"at {extra['flag'] * 1e6:.4f} us"
+        log(f"{case.name}: lock reported {reported}{settled}, flag rose {flags}, "
             f"lost {extra['lost']}, slips {extra['slips']}, vint {extra.get('vint', '')}, "
             f"missed {extra['missed'] or 'none'}")
     check_drift_bands(chosen, outcomes, model.vdd)

@@ -298,6 +298,12 @@ def _fit(p, deviations, advance, hold_ki=None, lag_range=None):
     return fitted.kp, fitted.ki, found, fitted.lag
 
 
+def later_rms(first, second):
+    """Rms difference (s) of two error records over the cycles after the
+    advanced one, which both start from the same error."""
+    return float(np.sqrt(np.mean((np.asarray(first)[1:] - np.asarray(second)[1:]) ** 2)))
+
+
 def fit_gains(p, deviations, advance, lag_range=None):
     """Kp and Ki (Hz/V) that make the per-cycle loop P follow DEVIATIONS, the
     errors (s) from the edge advanced by ADVANCE on, each against the
@@ -315,18 +321,18 @@ def fit_gains(p, deviations, advance, lag_range=None):
     fitted = replace(p, kp=kp, ki=ki)
     kick, count = deviations[0], deviations.size
     best = advance_errors(fitted, kick, count)
-    residual = float(np.sqrt(np.mean((best[1:] - deviations[1:]) ** 2)))
+    residual = later_rms(best, deviations)
 
     moved = advance_errors(replace(fitted, ki=ki * (1 + KI_PROBE)), kick, count)
-    held = float(np.sqrt(np.mean((moved[1:] - best[1:]) ** 2)))
+    held = later_rms(moved, best)
     refit_kp, _, _, _ = _fit(fitted, deviations, advance, hold_ki=ki * (1 + KI_PROBE))
     moved = advance_errors(replace(fitted, kp=refit_kp, ki=ki * (1 + KI_PROBE)), kick, count)
-    refitted = float(np.sqrt(np.mean((moved[1:] - best[1:]) ** 2)))
+    refitted = later_rms(moved, best)
 
     # Kp alone, with Ki where the fit started
     start_kp, _, _, _ = _fit(p, deviations, advance, hold_ki=p.ki)
     moved = advance_errors(replace(p, kp=start_kp), kick, count)
-    start_residual = float(np.sqrt(np.mean((moved[1:] - deviations[1:]) ** 2)))
+    start_residual = later_rms(moved, deviations)
 
     # one sigma of ln Ki from the Jacobian, with the residual as the noise
     jacobian = found.jac[:, :2] * advance
