@@ -56,6 +56,7 @@ OTHER_SHARE    = 0.9           # slowest share of a rate from the other temperat
 ENDING_SHARE   = 1.03          # window length over the expected last crossing
 RETRIES        = 2             # longer runs of a window that ends too soon
 RETRY_STRETCH  = 1.6           # length of each over the last
+STOP_GUARD_PS  = 0.1           # end of a window where its early stop is held off
 
 
 def log(text):
@@ -249,6 +250,12 @@ def simulate(corner, runs, make_job=None):
 # past its last read crossing. Each one therefore stops at the first falling
 # crossing of out after half a slowest period before its end, which at that
 # rate lies past the last rising edge that the reading needs.
+#
+# The stop is held off over the last STOP_GUARD_PS of a window. A stop that
+# falls due on a transient's final point ends that transient normally but
+# stays pending in ngspice, and ends the next window's transient at its
+# first point. A ring slower than its window was sized for can put its
+# falling crossing there (doc/failures).
 
 def window_stop_ns(rate_ghz, periods):
     """Length of a restarted window that measures PERIODS at RATE_GHZ."""
@@ -316,6 +323,7 @@ def group_deck(corner, name, band, windows, temp, nodeset):
         lines += [f"alter vint dc = {level:.6f}",
                   f"alter vprop dc = {offset:.6f}",
                   f"stop when v(elapsed) > {early_stop_ns(stop_ns, periods):.6f} "
+                  f"when v(elapsed) < {stop_ns - STOP_GUARD_PS * 1e-3:.6f} "
                   f"when v(out) < {0.5 * corner.vdd:.6f}",
                   f"tran {step_ps:.4f}p {stop_ns:.4f}n 0 {step_ps:.4f}p",
                   "delete all",
