@@ -56,6 +56,7 @@ FIGURES = (
 CPU_LINE = re.compile(r"^ngspice cpu time (\d+(?:\.\d*)?) s")
 DECK_CPU = re.compile(r"^ngspice \S+: (\d+(?:\.\d*)?) s cpu")
 ERROR    = re.compile(r"\b\w*(?:Error|Exception)\b|\bTraceback\b|\berror\b")
+RAISED   = re.compile(r"^[A-Za-z_][\w.]*(?:Error|Exception): ")
 
 
 class Limit(NamedTuple):
@@ -136,8 +137,17 @@ def read_log(text):
     if closing:
         return figures, float(closing.group(1)), True, ""
     decks = sum(float(match.group(1)) for match in map(DECK_CPU.match, lines) if match)
-    errors = [line.strip() for line in lines if ERROR.search(line)]
-    error = errors[-1] if errors else f"ended on: {lines[-1].strip()}"
+    raised = [k for k, line in enumerate(lines) if RAISED.match(line)]
+    if raised:
+        # ngspice's own reason follows the exception in its log tail
+        error = lines[raised[-1]].strip()
+        reason = [line.strip() for line in lines[raised[-1] + 1:]
+                  if line.strip().startswith("Error:")]
+        if reason:
+            error += f" ({reason[0]})"
+    else:
+        errors = [line.strip() for line in lines if ERROR.search(line)]
+        error = errors[-1] if errors else f"ended on: {lines[-1].strip()}"
     return figures, decks, False, error
 
 
@@ -289,17 +299,34 @@ def run_crossing(name, corner, settings):
     line = command(name, corner, settings)
     print(" ".join(line), flush=True)
     OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / f"{name}.commit").write_text(head_commit() + "\n")
     with open(OUT / f"{name}.out", "w") as out:
         status = subprocess.run(line, stdout=out, stderr=subprocess.STDOUT).returncode
     print(f"{name}: signoff exited with {status}", flush=True)
 
 
 def head_commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True)
-    if result.returncode != 0:
+    """Short hash of HEAD, marked where the tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True)
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True)
+    if head.returncode != 0 or changes.returncode != 0:
         raise spice.SpiceError("git gave no commit")
-    return result.stdout.strip()
+    return head.stdout.strip() + (" with changes" if changes.stdout.strip() else "")
+
+
+def run_commits(names):
+    """The commits the crossings NAMES were run on, as one text."""
+    found = []
+    for name in names:
+        path = OUT / f"{name}.commit"
+        if not path.exists():
+            raise spice.SpiceError(f"no {path}")
+        found.append(path.read_text().strip())
+    if not all(found):
+        raise spice.SpiceError("a crossing's commit is empty")
+    return " and ".join(sorted(set(found)))
 
 
 def main(argv=None):
@@ -320,7 +347,7 @@ def main(argv=None):
     if args.step in ("table", "all"):
         results = {name: crossing_runs(OUT / name) for name in names}
         TABLE.parent.mkdir(parents=True, exist_ok=True)
-        TABLE.write_text(document(results, limits(), head_commit()))
+        TABLE.write_text(document(results, limits(), run_commits(names)))
         print(f"wrote {TABLE}")
 
 

@@ -2,6 +2,8 @@
 # test_bench_vco_range.py  Operating point and window readings of the ring bench
 # ---------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
@@ -545,3 +547,112 @@ def test_gain_figures_carry_the_ring_gains():
     assert found["band_n16"] == 8 and found["vint_v_n16"] == 0.35
     with pytest.raises(spice.SpiceError):
         vco_range.gain_figures(16, 8, 0.35, None)
+
+# ---------------------------------------------------------------------------
+# Early stop on a window's final point
+# ---------------------------------------------------------------------------
+def early_stop_conditions(line):
+    return [(node, sign, float(value)) for node, sign, value in
+            re.findall(r"when (v\(\w+\)) ([<>]) (\S+)", line)]
+
+
+def stop_met(conditions, waves, index):
+    return all(waves[node][index] > value if sign == ">" else waves[node][index] < value
+               for node, sign, value in conditions)
+
+
+def ngspice_windows(deck, name, directory, ring_ghz, microamps=50.0):
+    """Writes the windows of a group deck as ngspice runs them on rings at
+    RING_GHZ, one for each window (0 for a dead ring). A stop met on a
+    transient's final point ends it normally but stays pending, and the next
+    transient stops at its first point, as ngspice 45 was seen to do."""
+    conditions, pending, kept, window = [], False, None, 0
+    for line in deck.splitlines():
+        if line.startswith("stop when"):
+            conditions = early_stop_conditions(line)
+        elif line.startswith("tran "):
+            step_ps, stop_ns = (float(word[:-1]) for word in line.split()[1:3])
+            time = np.append(np.arange(0.0, stop_ns * NS - 0.5 * step_ps * PS, step_ps * PS),
+                             stop_ns * NS)
+            ghz = ring_ghz[window]
+            out = (0.5 * VDD * (1 - np.cos(2 * np.pi * ghz * 1e9 * time)) if ghz
+                   else np.zeros(time.size))
+            waves = {"v(elapsed)": time * 1e9, "v(out)": out}
+            met = [k for k in range(time.size) if conditions and stop_met(conditions, waves, k)]
+            if pending:
+                size, pending = 1, False
+            elif met and met[0] == time.size - 1:
+                size, pending = time.size, True
+            else:
+                size = met[0] + 1 if met else time.size
+            kept = (time[:size], out[:size])
+        elif line.startswith("delete all"):
+            conditions = []
+        elif line.startswith("wrdata"):
+            time, out = kept
+            write_wrdata(directory / f"{name}_{window}.dat", time, out,
+                         np.full(time.size, -microamps * 1e-6))
+            window += 1
+
+
+def slow_window_case():
+    """A window sized for 3.25 GHz on a ring whose second falling crossing
+    lands between the transient's last two points, as at ss with passives
+    0.8 at -40 C (band 4 at 0.36 vdd swept at 125 C), then a window on a
+    ring at its own rate."""
+    step_ps, rate = 4.4723, 3.25
+    stop = float(f"{vco_range.window_stop_ns(rate, 1):.4f}")
+    grid = np.arange(0.0, stop - 0.5 * step_ps * 1e-3, step_ps * 1e-3)
+    slow_ghz = 1.75 / (0.5 * (grid[-1] + stop))
+    windows = {0.36: (0.2394, 0.0, step_ps, stop, 1),
+               0.42: (0.2793, 0.0, step_ps, vco_range.window_stop_ns(3.6, 1), 1)}
+    return [("lock04", 4, 125.0, windows)], [slow_ghz, 3.6]
+
+
+def fake_ngspice(monkeypatch, rings, runs, plant=None):
+    def run_many(jobs, workers):
+        for deck, name, directory in jobs:
+            runs.append(name)
+            ngspice_windows(plant(deck) if plant else deck, name, directory, rings)
+        return ["" for _ in jobs]
+    monkeypatch.setattr(vco_range.spice, "run_many", run_many)
+
+
+def test_early_stop_is_held_off_on_the_final_point(tmp_path):
+    windows = [(0.2394, 0.0, 4.4723, 0.6338, 1)]
+    deck = vco_range.group_deck(corner_at(tmp_path), "lock04", 4, windows, 125.0, {})
+    line = next(line for line in deck.splitlines() if line.startswith("stop when"))
+    conditions = early_stop_conditions(line)
+    low = {"v(out)": [0.0]}
+    assert not stop_met(conditions, {**low, "v(elapsed)": [0.6338]}, 0)
+    assert stop_met(conditions, {**low, "v(elapsed)": [0.6338 - 2e-4]}, 0)
+    assert not stop_met(conditions, {**low, "v(elapsed)": [0.3]}, 0)
+    assert not stop_met(conditions, {"v(out)": [VDD], "v(elapsed)": [0.6]}, 0)
+
+
+def test_a_slow_window_leaves_the_next_window_whole(tmp_path, monkeypatch):
+    groups, rings = slow_window_case()
+    runs = []
+    fake_ngspice(monkeypatch, rings, runs)
+    found = vco_range.run_groups(corner_at(tmp_path), groups, {125.0: {}})
+    assert runs == ["lock04"]
+    assert found["lock04"][0.36][0] == pytest.approx(rings[0], rel=2e-3)
+    assert found["lock04"][0.42][0] == pytest.approx(rings[1], rel=2e-3)
+
+
+def test_a_stop_on_the_final_point_empties_the_next_window(tmp_path, monkeypatch):
+    groups, rings = slow_window_case()
+    # the deck as it was, its stop free on the final point
+    plant = lambda deck: re.sub(r" when v\(elapsed\) < \S+", "", deck)
+    fake_ngspice(monkeypatch, rings, [], plant)
+    with pytest.raises(spice.SpiceError, match="fewer than two points"):
+        vco_range.run_groups(corner_at(tmp_path), groups, {125.0: {}})
+
+
+def test_a_dead_ring_still_fails_after_its_retries(tmp_path, monkeypatch):
+    groups, rings = slow_window_case()
+    runs = []
+    fake_ngspice(monkeypatch, [0.0, rings[1]], runs)
+    with pytest.raises(spice.SpiceError, match="whole period"):
+        vco_range.run_groups(corner_at(tmp_path), groups, {125.0: {}})
+    assert len(runs) == vco_range.RETRIES + 1
