@@ -276,7 +276,7 @@ def document(results, rows_by_figure, commit):
                  list_table(["Bench", "Run", "Wall (s)", "CPU (s)", "Status"],
                             time_rows(runs), [12, 30, 10, 12, 36])]
         missed = misses(runs, rows_by_figure)
-        text += (["Every run completed and met every row.", ""] if not missed else
+        text += (["Every run completed, and every figure above meets its limits.", ""] if not missed else
                  ["The following runs stopped or missed a row:", ""]
                  + [f"- {line}" for line in missed] + [""])
     return "\n".join(text)
