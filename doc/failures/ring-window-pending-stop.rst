@@ -9,8 +9,9 @@ holds fewer than two points" and "lock01_2.dat holds fewer than two points",
 run with ``signoff sim signoff/tarvik.toml vco_range --corner C --at
 res_scale=S --at cap_scale=S`` on commit c13549b. In both, the band is swept
 over the lock window at the other temperature extreme, and the window at
-0.42 vdd holds one point. The model bench reaches the same windows through
-its restarted runs.
+0.42 vdd holds one point. The model bench reaches the same deck through its
+restarted runs, but on commit c13549b it ran through at both crossings, with
+the figures that it gives after the fix.
 
 Each restarted window stops at the first falling crossing of out after half
 a slowest period before its end (``stop when`` on an elapsed-time source and
@@ -37,4 +38,9 @@ its retries. The lock04 deck, edited in this way and run by hand, wrote
 runs the windows through a stand-in for ngspice that keeps a stop met on
 a final point pending, on a synthetic ring whose falling crossing lies
 between the last two points. The deck passes, the deck without the third
-condition stops with "fewer than two points", and a dead ring fails.
+condition stops with "fewer than two points", and a dead ring fails. With
+the fix (``make crossings`` on commit c1109ad), vco_range completes at both
+crossings. At ss with passives 0.8 it gives a drift margin of 25.7 mV at
+−40 °C and 29.2 mV at 125 °C and Ki ratios of 0.890 to 1.089. At ff with
+passives 1.2 it gives 25.1 mV at 125 °C and 9.6 mV at −40 °C, which misses
+its 15 mV row (band 12, which drifts by 0.356 GHz from −40 to 125 °C).
