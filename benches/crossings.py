@@ -180,13 +180,6 @@ def crossing_runs(folder):
     return found
 
 
-def settings_of(label, corner):
-    """The settings part of a run's folder name, such as temp -40."""
-    words = label[len(corner):].strip("_")
-    words = re.sub(r"_(-?\d+(?:\.\d+)?)", r" \1,", words).rstrip(",")
-    return words.replace("_", " ") or corner
-
-
 # ---------------------------------------------------------------------------
 # Table
 # ---------------------------------------------------------------------------
