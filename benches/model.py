@@ -71,6 +71,7 @@ class Case:
     saves: tuple = ()             # ahead of SAVES, which end with the band bits
     band: int = None              # drift runs: the band fitted for the start
     model: object = None          # drift runs: the model with that band's slopes
+    others: dict = field(default_factory=dict)   # drift runs: {band: model} near a tap
     timed: bool = False           # its time to settle counts in lock_time
 
 
@@ -114,11 +115,11 @@ def later_cases(lock_times, drifts=None):
         hold = held_for(lock_times.get(ratio))
         for start, end in ((-40.0, 125.0), (125.0, -40.0)):
             temps = ((0.0, start), (hold, start), (hold + RAMP, end))
-            band, model = (drifts or {}).get((ratio, start), (None, None))
+            band, model, others = (drifts or {}).get((ratio, start), (None, None, {}))
             found.append(Case(f"drift_n{ratio:02d}_{'up' if start < end else 'down'}", ratio,
                               hold + RAMP + TAIL, temps=temps,
                               expect={"lock": ("ok", None)}, hold=hold, band=band, model=model,
-                              timed=True))
+                              others=others, timed=True))
     kick_at = held_for(lock_times.get(12))
     kick = (f"* loss of lock: {KICK_AMPS * 1e6:g} uA into vint for "
             f"{KICK_LENGTH * 1e9:g} ns\n"
@@ -132,10 +133,48 @@ def later_cases(lock_times, drifts=None):
 
 
 def drift_models(model, drifts):
-    """{(ratio, start temperature): (band, model)} from the fit's DRIFTS,
-    each model moving every band by the slopes of its own fitted band."""
-    return {start: (band, replace(model, ring=model.ring.with_slope(*slope)))
-            for start, (band, slope) in drifts.items()}
+    """{(ratio, start temperature): (band, model, {band: model})} from the
+    fit's DRIFTS, each model moving every band by the slopes of one band:
+    the fitted band's, and those of the other bands that the search can
+    end in when the start lies near a tap."""
+    def moved(slopes):
+        return replace(model, ring=model.ring.with_slope(*slopes))
+    return {start: (band, moved(slope), {other: moved(more) for other, more in others.items()})
+            for start, (band, slope, others) in drifts.items()}
+
+
+def near_tap_reruns(chosen, outcomes, vdd):
+    """Drift runs to run again from the same start: each run that locked in
+    exactly one band, other than its fitted band but one of the others that
+    its search can end in near a tap, as a case on that band's model with
+    no others left. Any other mismatch is left to check_drift_bands."""
+    found = []
+    for case in chosen:
+        if not case.name.startswith("drift") or not case.others:
+            continue
+        report, time_points, signals = outcomes[case.name]
+        locked = locked_bands(time_points, signals[-4:], vdd, first_lock(report))
+        if len(locked) != 1 or locked == {case.band}:
+            continue
+        band = min(locked)
+        if band in case.others:
+            log(f"{case.name}: locked in band {band} near a tap, run again on the slopes of "
+                f"band {band} in place of band {case.band}'s")
+            found.append(replace(case, band=band, model=case.others[band], others={}))
+    return found
+
+
+def rerun_near_taps(later, outcomes, vdd, submit):
+    """The runs of near_tap_reruns, each given to SUBMIT (case to a future
+    of run_case's outcome). OUTCOMES takes the new outcomes in place of the
+    first runs'. Returns LATER with each case run again in place of its
+    first run, and the simulated time (s) of the first runs replaced."""
+    reruns = near_tap_reruns(later, outcomes, vdd)
+    futures = {case.name: submit(case) for case in reruns}
+    replaced = sum(float(outcomes[case.name][1][-1]) for case in reruns)
+    outcomes.update({name: future.result() for name, future in futures.items()})
+    again = {case.name: case for case in reruns}
+    return [again.get(case.name, case) for case in later], replaced
 
 
 def unreachable(model):
@@ -575,7 +614,15 @@ def main():
             {"model": model, "cases": {case.name: vars(case) for case in first + later}}))
         futures = {case.name: pool.submit(run_case, case, model, directory) for case in later}
         outcomes.update({name: future.result() for name, future in futures.items()})
+
+        # near a tap the run itself decides the band, and counts on that band's slopes
+        later, simulated = rerun_near_taps(
+            later, outcomes, model.vdd,
+            lambda case: pool.submit(run_case, case, model, directory / "rerun"))
     chosen = first + later
+    if simulated:
+        (corner.directory / "model.pickle").write_bytes(pickle.dumps(
+            {"model": model, "cases": {case.name: vars(case) for case in chosen}}))
 
     visits = {name: visited_bands(time_points, signals[-4:], model.vdd)
               for name, (_, time_points, signals) in outcomes.items()}
@@ -626,7 +673,8 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu time {usage.ru_utime + usage.ru_stime:.0f} s, of which runs "
         f"{usage.ru_utime + usage.ru_stime - fitted.ru_utime - fitted.ru_stime:.0f} s "
-        f"over {sum(outcomes[case.name][1][-1] for case in chosen) * 1e6:.1f} us simulated, "
+        f"over {(simulated + sum(outcomes[case.name][1][-1] for case in chosen)) * 1e6:.1f} us "
+        f"simulated, "
         f"{time.time() - started:.0f} s wall")
 
 

@@ -364,10 +364,26 @@ def model_delays(pulse, decisions):
     return reset, delay
 
 
+def tap_resolution(trips, spacing=comparator.RESOLUTION_MV * 1e-3):
+    """Distance (V) from a search tap within which the comparators cannot
+    be said to decide either way: the largest measured trip point against
+    its tap (TRIPS, V), and half of SPACING, the widest spacing of the
+    comparator bench's samples between which a trip is placed at their
+    midpoint."""
+    trips = np.asarray(trips, dtype=float)
+    if trips.size == 0 or not np.all(np.isfinite(trips)):
+        raise spice.SpiceError(f"comparator trip points {trips} V")
+    if not (np.isfinite(spacing) and spacing > 0):
+        raise spice.SpiceError(f"comparator sample spacing {spacing} V is not positive")
+    return float(np.max(np.abs(trips)) + 0.5 * spacing)
+
+
 def measure_timing(corner):
-    """Reset pulse from the pump bench's static run at RESET_RUN and the
-    comparator bench's clock-to-output delay in COMPARATOR_RUNS, each from
-    its bench's own deck, start from a supply ramp and reader."""
+    """Reset pulse from the pump bench's static run at RESET_RUN, and the
+    comparator bench's clock-to-output delay and trip points in
+    COMPARATOR_RUNS, each from its bench's own deck, start from a supply
+    ramp and reader. Returns the reset and latch delays and the trip
+    points (V from the taps)."""
     code, level = RESET_RUN
     name = f"static_c{code}_v{int(round(level * 100))}"
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -376,12 +392,16 @@ def measure_timing(corner):
         windows = [pool.submit(comparator.window, corner, wide, sys.stderr)
                    for wide in COMPARATOR_RUNS]
         static.result()
-        decisions = [future.result()[2] for future in windows]
+        readings = [future.result() for future in windows]
+    decisions = [decision for _, _, decision in readings]
+    trips = [trip for high, low, _ in readings for trip in (high, low)]
     _, pulse, _, _ = pump.static_result(corner, corner.directory / name)
     reset, delay = model_delays(pulse, decisions)
     log(f"reset pulse {pulse * 1e12:.1f} ps ({name}), comparator delay "
-        + ", ".join(f"{d * 1e12:.1f} ps ({wide})" for d, wide in zip(decisions, COMPARATOR_RUNS)))
-    return reset, delay
+        + ", ".join(f"{d * 1e12:.1f} ps ({wide})" for d, wide in zip(decisions, COMPARATOR_RUNS))
+        + ", trips " + ", ".join(f"{high * 1e3:+.3f} and {low * 1e3:+.3f} mV ({wide})"
+                                 for (high, low, _), wide in zip(readings, COMPARATOR_RUNS)))
+    return reset, delay, trips
 
 
 # ---------------------------------------------------------------------------
@@ -715,6 +735,66 @@ def drift_bands(ring, known, starts, window, measure, rounds=SLOPE_ROUNDS):
                            f"{rounds} rounds: {bands}")
 
 
+def search_ends(frequency, known, target, low, high, margin, start=START_BAND):
+    """Bands in which the search for TARGET can end when each comparator
+    trips anywhere within MARGIN (V) of its tap, in rising order: every band
+    from the one reached with the window widened by MARGIN to the one
+    reached with it narrowed by MARGIN. A single band unless the target's
+    vint lies within MARGIN of a tap in a band that the search decides on.
+    Arguments as for search_end."""
+    if not 0 <= margin < 0.5 * (high - low):
+        raise spice.SpiceError(f"tap margin {margin * 1e3:.3f} mV for a window of "
+                               f"{(high - low) * 1e3:.1f} mV")
+    try:
+        early = search_end(frequency, known, target, low - margin, high + margin, start)
+        late = search_end(frequency, known, target, low + margin, high - margin, start)
+    except spice.SpiceError as problem:
+        raise spice.SpiceError(f"with the taps {margin * 1e3:.2f} mV to either side, "
+                               f"{problem}") from None
+    return tuple(range(min(early, late), max(early, late) + 1))
+
+
+def near_tap_bands(ring, known, starts, window, bands, slopes, margin):
+    """Other bands in which the search at each start of a drift run can end,
+    {start: (band, ...)}, with RING's curves moved by the slopes of the
+    start's band (BANDS, from drift_bands, and SLOPES). A start whose
+    target lies farther than MARGIN from every tap that its search decides
+    on has none."""
+    low, high = window
+    found = {}
+    for start, band in sorted(bands.items()):
+        moved = ring.with_slope(*slopes[band])
+        ends = search_ends(lambda other, x: moved.frequency(other, x, start[1]), known,
+                           starts[start], low, high, margin)
+        if band not in ends:
+            raise spice.SpiceError(f"band {band} of N = {start[0]} at {start[1]:g} C lies "
+                                   f"outside the bands {list(ends)} that the search can end in")
+        others = tuple(other for other in ends if other != band)
+        if others:
+            log(f"N = {start[0]} at {start[1]:g} C: the target lies within "
+                f"{margin * 1e3:.2f} mV of a search tap, so the search can end in band "
+                + " or ".join(map(str, ends)))
+        found[start] = others
+    return found
+
+
+def drift_fits(ring, known, starts, window, measure, margin):
+    """{start: (band, (cold, hot), {other: (cold, hot)})} of the drift runs,
+    with the band of drift_bands, its slopes and those of the other bands
+    that near_tap_bands finds within MARGIN of a tap, and every slope
+    measured. The other bands' slopes are measured only for a start near
+    a tap, since the model bench runs on them only when the run locks
+    there."""
+    bands, found = drift_bands(ring, known, starts, window, measure)
+    others = near_tap_bands(ring, known, starts, window, bands, found, margin)
+    missing = sorted({band for more in others.values() for band in more} - set(found))
+    if missing:
+        found.update(measure(missing))
+    drifts = {start: (band, found[band], {other: found[other] for other in others[start]})
+              for start, band in bands.items()}
+    return drifts, found
+
+
 def vint_for(coefficients, target, low, high):
     """x in LOW..HIGH where the cubic reaches TARGET, or None."""
     values = np.polynomial.polynomial.polyval([low, high], coefficients)
@@ -774,8 +854,9 @@ def counter_high(corner):
 # ---------------------------------------------------------------------------
 def fit(corner):
     """Model of CORNER from its own block runs, the operating points, their
-    gains, and {(ratio, start temperature): (band, (cold, hot))}, the band
-    where each drift run's search ends and that band's slopes."""
+    gains, and {(ratio, start temperature): (band, (cold, hot), others)},
+    the band where each drift run's search ends, that band's slopes and
+    {band: (cold, hot)} of the other bands it can end in near a tap."""
     vmid = 0.5 * corner.vdd
     spent = children_cpu()
     def took(stage):
@@ -783,7 +864,13 @@ def fit(corner):
         log(f"fit {stage}: {children_cpu() - spent:.0f} s of ngspice cpu")
         spent = children_cpu()
     blocks = measure_blocks(corner, USED_CODES, idle=False, preset=True)
-    reset, delay = measure_timing(corner)
+    reset, delay, trips = measure_timing(corner)
+
+    # The circuit's comparators trip this far from the taps that the model
+    # holds, so within it the search rule cannot name a drift start's band
+    # and the model bench's own run decides between the bands it can reach.
+    resolution = tap_resolution(trips)
+    log(f"search tap resolution {resolution * 1e3:.2f} mV")
     took("blocks, detector and comparators")
     curves = needed_curves(corner, blocks.search)
     took("band curves")
@@ -807,13 +894,12 @@ def fit(corner):
     ring = deck.Ring(curves=filled(curves), kp=kp, tfit=corner.temp,
                      cold={8: flat, 16: flat}, hot={8: flat, 16: flat}, high=high)
     starts = {(ratio, temp): targets()[ratio] for ratio in DRIFT_RATIOS for temp in EXTREMES}
-    bands, found = drift_bands(ring, set(curves), starts,
+    drifts, found = drift_fits(ring, set(curves), starts,
                                (blocks.search[0] - vmid, blocks.search[1] - vmid),
-                               lambda missing: band_slopes(corner, curves, missing))
+                               lambda missing: band_slopes(corner, curves, missing), resolution)
     took("temperature slopes")
     ring = replace(ring, cold={ratio: found[points[ratio][0]][0] for ratio in (8, 16)},
                    hot={ratio: found[points[ratio][0]][1] for ratio in (8, 16)})
-    drifts = {start: (band, found[band]) for start, band in bands.items()}
     pumps = deck.Pumps(prop_up=blocks.prop_up, prop_down=blocks.prop_down,
                        int_up=blocks.int_up, int_down=blocks.int_down, r=blocks.r,
                        cp=blocks.cp, cint=blocks.cint, reset=reset,

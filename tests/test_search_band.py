@@ -300,12 +300,17 @@ def test_check_drift_bands_needs_a_drift_run():
 def test_drift_runs_carry_their_band_and_slopes():
     model = replace(deck.nominal(), ring=ring())
     steep, mild = ((-1e-3, 0.0, 0.0), (-1e-3, 0.0, 0.0)), ((-1e-4, 0.0, 0.0), (2e-4, 0.0, 0.0))
-    drifts = bench.drift_models(model, {(8, -40.0): (2, steep), (8, 125.0): (3, steep),
-                                        (16, -40.0): (8, mild), (16, 125.0): (8, mild)})
+    drifts = bench.drift_models(model, {(8, -40.0): (2, steep, {}), (8, 125.0): (3, steep, {}),
+                                        (16, -40.0): (8, mild, {}),
+                                        (16, 125.0): (8, mild, {7: steep})})
     found = {case.name: case for case in bench.later_cases({8: 3e-6, 16: 1e-6}, drifts)}
     assert found["drift_n08_up"].band == 2 and found["drift_n08_down"].band == 3
     assert found["drift_n16_up"].band == 8
     assert found["bringup_recover"].model is None
+    assert found["drift_n16_up"].others == {}
+    assert list(found["drift_n16_down"].others) == [7]
+    other = found["drift_n16_down"].others[7].ring
+    assert other.frequency(4, 0.0, 125.0) == pytest.approx(other.frequency(4, 0.0) * 0.9)
     hot = found["drift_n16_down"].model.ring
     assert hot.frequency(4, 0.0, 125.0) == pytest.approx(hot.frequency(4, 0.0) * 1.02)
     assert hot.frequency(12, 0.0, -40.0) == pytest.approx(hot.frequency(12, 0.0) * 1.0065)
@@ -326,3 +331,199 @@ def test_run_case_takes_the_drift_model(monkeypatch, tmp_path):
         with pytest.raises(SpiceError):
             bench.run_case(case, deck.nominal(), tmp_path)
         assert used[-1] is expected or (expected is None and used[-1].name == "nominal")
+
+
+# ---------------------------------------------------------------------------
+# Targets near a search tap
+# ---------------------------------------------------------------------------
+
+MARGIN = 2.25e-3                  # a 1.5 mV trip and half of a 1.5 mV sample spacing
+
+
+def bottom(band, curves=None):
+    """Frequency of BAND at the lower search tap, on plan() by default."""
+    return np.polynomial.polynomial.polyval(TAPS[0], (curves or plan())[band])
+
+
+def ends(curves, target, margin=MARGIN, start=fit.START_BAND):
+    return fit.search_ends(lambda band, x: np.polynomial.polynomial.polyval(x, curves[band]),
+                           curves, target, *TAPS, margin, start=start)
+
+
+@pytest.mark.parametrize("trips, spacing, resolution", [
+    ([-1.5e-3, 1.293e-3], 1.5e-3, 2.25e-3), ([1.293e-3, -1.5e-3], 1.5e-3, 2.25e-3),
+    ([1.5e-3, -1.293e-3], 1.5e-3, 2.25e-3), ([0.2e-3, 0.1e-3], 1.0e-3, 0.7e-3)])
+def test_tap_resolution_takes_the_largest_trip_and_half_a_sample(trips, spacing, resolution):
+    assert fit.tap_resolution(trips, spacing) == pytest.approx(resolution)
+
+
+@pytest.mark.parametrize("trips, spacing", [([], 1.5e-3), ([np.nan, 1e-3], 1.5e-3),
+                                            ([1e-3], 0.0), ([1e-3], np.nan)])
+def test_tap_resolution_refuses_dead_readings(trips, spacing):
+    with pytest.raises(SpiceError):
+        fit.tap_resolution(trips, spacing)
+
+
+def test_target_just_below_a_tap_can_end_in_either_band():
+    # 0.32 mV under band 7's lower tap: the rule steps on to band 6, while a
+    # lock count that completes before vint reaches the tap keeps band 7
+    curves = plan()
+    target = bottom(7) - 7e9 * 0.32e-3
+    assert search(curves, target) == 6
+    assert ends(curves, target) == (6, 7)
+    assert ends(curves, target, margin=0.0) == (6,)
+
+
+def test_target_just_inside_a_tap_can_end_in_either_band():
+    # the other order: the rule keeps band 7, and a comparator tripping
+    # early steps on to band 6
+    curves = plan()
+    target = bottom(7) + 7e9 * 0.32e-3
+    assert search(curves, target) == 7
+    assert ends(curves, target) == (6, 7)
+
+
+def test_target_near_an_upper_tap_while_stepping_up():
+    # a slow ring: the search steps up from band 8, and 0.5 mV over band 12's
+    # upper tap the rule steps on to band 13
+    curves = plan(offset=0.6e9)
+    target = np.polynomial.polynomial.polyval(TAPS[1], curves[12]) + 7e9 * 0.5e-3
+    assert search(curves, target) == 13
+    assert ends(curves, target) == (12, 13)
+
+
+def test_target_far_from_every_tap_has_one_band():
+    # 2.5 GHz lies 27.4 mV inside band 2's lower tap and 22.6 mV under band
+    # 3's, the bands that the search from band 8 decides on last
+    curves = plan()
+    assert ends(curves, 2.5e9) == (2,)
+    assert ends(curves, 2.5e9, margin=22.5e-3) == (2,)
+    assert ends(curves, 2.5e9, margin=22.7e-3) == (2, 3)
+
+
+@pytest.mark.parametrize("margin", [-1e-4, 0.06, 0.1])
+def test_search_ends_refuse_a_margin_outside_the_window(margin):
+    with pytest.raises(SpiceError, match="tap margin"):
+        ends(plan(), 2.5e9, margin=margin)
+
+
+def test_drift_fits_measure_the_other_band_only_near_a_tap():
+    # at 125 C every band runs 10 % slow, so the start at 125 C lies 0.32 mV
+    # under band 7's lower tap, while at -40 C (6.5 % fast) 2.5 GHz ends in
+    # band 2, 5.6 mV inside its lower tap
+    steep = ((-1e-3, 0.0, 0.0), (-1e-3, 0.0, 0.0))
+    measure = Slopes({band: steep for band in range(16)})
+    hot = (bottom(7) - 7e9 * 0.32e-3) * 0.9
+    starts = {(16, 125.0): hot, (8, -40.0): 2.5e9}
+    drifts, slopes = fit.drift_fits(ring(), set(range(16)), starts, TAPS, measure, MARGIN)
+    assert drifts[(16, 125.0)] == (6, steep, {7: steep})
+    assert drifts[(8, -40.0)] == (2, steep, {})
+    assert measure.asked == [[2, 5], [6], [7]]
+    assert sorted(slopes) == [2, 5, 6, 7]
+
+
+def test_drift_fits_far_from_a_tap_measure_nothing_more():
+    measure = Slopes({band: ((-1e-4, 0.0, 0.0), (-1e-4, 0.0, 0.0)) for band in range(16)})
+    starts = {(8, -40.0): 2.5e9, (8, 125.0): 2.5e9, (16, -40.0): 5.0e9, (16, 125.0): 5.0e9}
+    drifts, _ = fit.drift_fits(ring(), set(range(16)), starts, TAPS, measure, MARGIN)
+    assert measure.asked == [[2, 8]]
+    assert all(others == {} for _, _, others in drifts.values())
+
+
+def test_near_tap_bands_refuse_a_band_outside_the_ends():
+    # band 3 is not where the search for 2.5 GHz can end
+    steep = ((-1e-4, 0.0, 0.0), (-1e-4, 0.0, 0.0))
+    with pytest.raises(SpiceError, match="outside the bands"):
+        fit.near_tap_bands(ring(), set(range(16)), {(8, -40.0): 2.5e9}, TAPS,
+                           {(8, -40.0): 3}, {3: steep}, MARGIN)
+
+
+# ---------------------------------------------------------------------------
+# Model bench: drift runs locked in the other band near a tap
+# ---------------------------------------------------------------------------
+
+def near_case(band, others):
+    models = {other: replace(deck.nominal(), name=f"band{other}") for other in others}
+    return bench.Case("drift_n16_down", 16, 1e-6, band=band, model=deck.nominal(), others=models)
+
+
+@pytest.mark.parametrize("fitted, locked", [(6, 7), (7, 6)])
+def test_run_locked_in_the_other_band_runs_again_on_its_slopes(fitted, locked):
+    case = near_case(fitted, [locked])
+    outcomes = {case.name: drift_outcome([8, locked, locked, locked], 1e-6)}
+    reruns = bench.near_tap_reruns([case, bench.Case("lock_n16", 16, 1e-6)], outcomes, 0.7)
+    assert len(reruns) == 1
+    again = reruns[0]
+    assert (again.name, again.band, again.model.name, again.others) == (
+        case.name, locked, f"band{locked}", {})
+    assert again.temps == case.temps and again.hold == case.hold
+
+    # the first run fails the check, the run again passes it and fails on a flip back
+    with pytest.raises(SpiceError, match=f"locked in band {locked}, fitted band {fitted}"):
+        bench.check_drift_bands([case], outcomes, 0.7)
+    bench.check_drift_bands([again], outcomes, 0.7)
+    flipped = {case.name: drift_outcome([8, fitted, fitted, fitted], 1e-6)}
+    assert bench.near_tap_reruns([again], flipped, 0.7) == []
+    with pytest.raises(SpiceError, match=f"locked in band {fitted}, fitted band {locked}"):
+        bench.check_drift_bands([again], flipped, 0.7)
+
+
+def test_run_locked_in_its_fitted_band_is_not_run_again():
+    case = near_case(6, [7])
+    outcomes = {case.name: drift_outcome([8, 7, 6, 6], 1.5e-6)}
+    assert bench.near_tap_reruns([case], outcomes, 0.7) == []
+    bench.check_drift_bands([case], outcomes, 0.7)
+
+
+def test_run_far_from_a_tap_locked_elsewhere_still_fails():
+    case = near_case(6, [])
+    outcomes = {case.name: drift_outcome([8, 7, 7, 7], 1e-6)}
+    assert bench.near_tap_reruns([case], outcomes, 0.7) == []
+    with pytest.raises(SpiceError, match="locked in band 7, fitted band 6"):
+        bench.check_drift_bands([case], outcomes, 0.7)
+
+
+@pytest.mark.parametrize("codes, lock_at, message", [
+    ([8, 5, 5, 5], 1e-6, "locked in band 5, fitted band 6"),
+    ([8, 7, 7, 7], None, "never locked"),
+    ([8, 7, 7, 6, 6, 6, 7, 7, 7], 1e-6, "locked in band 6, 7")])
+def test_run_locked_in_neither_candidate_fails(codes, lock_at, message):
+    case = near_case(6, [7])
+    outcomes = {case.name: drift_outcome(codes, lock_at)}
+    assert bench.near_tap_reruns([case], outcomes, 0.7) == []
+    with pytest.raises(SpiceError, match=message):
+        bench.check_drift_bands([case], outcomes, 0.7)
+
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def test_rerun_near_taps_puts_the_new_run_in_place():
+    near, far = near_case(6, [7]), replace(near_case(2, []), name="drift_n08_down")
+    first = {near.name: drift_outcome([8, 7, 7, 7], 1e-6), far.name: drift_outcome([8, 2, 2], 1e-6)}
+    second = drift_outcome([8, 7, 7, 7, 7], 1e-6)
+    outcomes = dict(first)
+    submitted = []
+    later, replaced = bench.rerun_near_taps(
+        [far, near], outcomes, 0.7, lambda case: submitted.append(case) or Done(second))
+    assert [case.name for case in submitted] == [near.name]
+    assert [case.band for case in later] == [2, 7]
+    assert later[0] is far and later[1].model.name == "band7"
+    assert outcomes[near.name] is second and outcomes[far.name] is first[far.name]
+    assert replaced == pytest.approx(4e-6)
+    bench.check_drift_bands(later, outcomes, 0.7)
+
+
+def test_rerun_near_taps_runs_nothing_far_from_a_tap():
+    cases = [near_case(6, []), replace(near_case(6, [7]), name="drift_n16_up")]
+    outcomes = {cases[0].name: drift_outcome([8, 6, 6], 1e-6),
+                cases[1].name: drift_outcome([8, 7, 6, 6], 1.5e-6)}
+    def refuse(case):
+        raise AssertionError(f"{case.name} run again")
+    later, replaced = bench.rerun_near_taps(cases, outcomes, 0.7, refuse)
+    assert later == cases and replaced == 0
