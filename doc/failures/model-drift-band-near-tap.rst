@@ -38,8 +38,12 @@ in every figure. The band check is unchanged. It still fails a run locked
 in a band that is neither candidate, a rerun that locks elsewhere than the
 band it was run again on, and any mismatch of a start far from a tap.
 
-On the fixed code, the failing case fitted bands 6 and 7 for drift_n16_down
-and ran it again on band 7's slopes, and it locked in band 7 with vint
-settling at 0.29426 V. drift_slips and drift_lol were 0, and lock_time_us
-was 2.582. At tt, ss and ff no start lay within the resolution of a tap, so
-no slope run or drift run was added.
+In the model bench on 282f449 the failing case fitted bands 6 and 7 for
+drift_n16_down and ran it again on band 7's slopes. It locked in band 7,
+its flag rose at 0.976 µs with vint at 0.29493 V, and vint settled at
+0.29426 V. drift_slips and drift_lol were 0 and lock_time_us was 2.582. At
+tt, ss and ff no start lay within the resolution of a tap, so no slope run
+or drift run was added. At ss at −40 °C, tt with the passives at 1.2 and ss
+with the passives at 0.8, one N = 16 start lay within the resolution of a
+tap and the other band's slopes were measured, but the run locked in its
+fitted band and was not run again.
