@@ -64,33 +64,208 @@ Nu2    um       nref   vss      vss  nmos_lvt l=20n nfin=2   $ the 10 uA unit
 * ---------------------------------------------------------------------------
 * vmid buffer
 * ---------------------------------------------------------------------------
-* Two first stages drive the output pair. Each output device copies its own
-* stage's load, so the quiescent current is set by mirror ratios.
-Nvt1   vnt      nbias  vnm      vss  nmos_lvt l=20n nfin=2   $ tail, one unit
-Nvt2   vnm      nbias  vss      vss  nmos_lvt l=20n nfin=2   $ tail, one unit
-Nva    vnd      vmid   vnt      vss  nmos_lvt l=20n nfin=8   $ input, low Vgs at 0.5 vdd
-Nvb    gp       half   vnt      vss  nmos_lvt l=20n nfin=8   $ input, low Vgs at 0.5 vdd
-Npvd1  vnd      vnd    vpdm     vdd  pmos_lvt l=20n nfin=2   $ load diode
-Npvd2  vpdm     vnd    vdd      vdd  pmos_lvt l=20n nfin=2   $ load diode
-Npvg1  gp       vnd    vpgm     vdd  pmos_lvt l=20n nfin=2   $ load mirror
-Npvg2  vpgm     vnd    vdd      vdd  pmos_lvt l=20n nfin=2   $ load mirror
+* One error amplifier drives gp. The floating pair Nfn and Npf passes 1 uA
+* from gp to gn, with its gates on diode stacks that copy it and a third of
+* each output device, so each side closes a translinear loop and fin ratios
+* set the output pair's current whatever the amplifier's offset. The input
+* pair, the mirror load and every device of the loops are drawn as unit
+* instances, so that each unit draws its own threshold in the mismatch run,
+* as the fins of one wide device average theirs.
 
-Npvt1  vpt      pbias  vptm     vdd  pmos_lvt l=20n nfin=4   $ tail, one unit
-Npvt2  vptm     pbias  vdd      vdd  pmos_lvt l=20n nfin=4   $ tail, one unit
-Npva   vpd      vmid   vpt      vdd  pmos_lvt l=20n nfin=8   $ input, low Vsg at 0.5 vdd
-Npvb   gn       half   vpt      vdd  pmos_lvt l=20n nfin=8   $ input, low Vsg at 0.5 vdd
-Nvd1   vpd      vpd    vndm     vss  nmos_lvt l=20n nfin=2   $ load diode
-Nvd2   vndm     vpd    vss      vss  nmos_lvt l=20n nfin=2   $ load diode
-Nvg1   gn       vpd    vngm     vss  nmos_lvt l=20n nfin=2   $ load mirror
-Nvg2   vngm     vpd    vss      vss  nmos_lvt l=20n nfin=2   $ load mirror
+* error amplifier
+Nvt1   vnt      nbias  vnm      vss  nmos_lvt l=20n nfin=8   $ tail, 8 uA, slews the output gates
+Nvt2   vnm      nbias  vss      vss  nmos_lvt l=20n nfin=8   $ tail, 8 uA, slews the output gates
+Nva1    vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva2    vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva3    vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva4    vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva5    vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva6    vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva7    vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva8    vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva9    vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva10   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva11   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva12   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva13   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva14   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva15   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva16   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva17   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva18   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva19   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva20   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva21   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva22   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva23   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva24   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva25   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva26   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva27   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva28   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva29   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva30   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva31   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nva32   vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb1    gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb2    gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb3    gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb4    gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb5    gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb6    gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb7    gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb8    gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb9    gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb10   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb11   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb12   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb13   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb14   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb15   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb16   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb17   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb18   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb19   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb20   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb21   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb22   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb23   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb24   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb25   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb26   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb27   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb28   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb29   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb30   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb31   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Nvb32   gp      half   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
+Npva1a  vad     vad    vpa1     vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva1b  vpa1    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva2a  vad     vad    vpa2     vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva2b  vpa2    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva3a  vad     vad    vpa3     vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva3b  vpa3    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva4a  vad     vad    vpa4     vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva4b  vpa4    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva5a  vad     vad    vpa5     vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva5b  vpa5    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva6a  vad     vad    vpa6     vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva6b  vpa6    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva7a  vad     vad    vpa7     vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva7b  vpa7    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva8a  vad     vad    vpa8     vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva8b  vpa8    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva9a  vad     vad    vpa9     vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva9b  vpa9    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva10a vad     vad    vpa10    vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva10b vpa10   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva11a vad     vad    vpa11    vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva11b vpa11   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva12a vad     vad    vpa12    vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva12b vpa12   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva13a vad     vad    vpa13    vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva13b vpa13   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva14a vad     vad    vpa14    vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva14b vpa14   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva15a vad     vad    vpa15    vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva15b vpa15   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva16a vad     vad    vpa16    vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npva16b vpa16   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ load diode unit, output pair's density
+Npvb1a  gp      vad    vpb1     vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb1b  vpb1    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb2a  gp      vad    vpb2     vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb2b  vpb2    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb3a  gp      vad    vpb3     vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb3b  vpb3    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb4a  gp      vad    vpb4     vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb4b  vpb4    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb5a  gp      vad    vpb5     vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb5b  vpb5    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb6a  gp      vad    vpb6     vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb6b  vpb6    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb7a  gp      vad    vpb7     vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb7b  vpb7    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb8a  gp      vad    vpb8     vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb8b  vpb8    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb9a  gp      vad    vpb9     vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb9b  vpb9    vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb10a gp      vad    vpb10    vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb10b vpb10   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb11a gp      vad    vpb11    vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb11b vpb11   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb12a gp      vad    vpb12    vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb12b vpb12   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb13a gp      vad    vpb13    vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb13b vpb13   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb14a gp      vad    vpb14    vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb14b vpb14   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb15a gp      vad    vpb15    vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb15b vpb15   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb16a gp      vad    vpb16    vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
+Npvb16b vpb16   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
 
-Npvo1  vmid     gp     vpom     vdd  pmos_lvt l=20n nfin=64  $ 32x load, sources 150 uA
-Npvo2  vpom     gp     vdd      vdd  pmos_lvt l=20n nfin=64  $ 32x load, sources 150 uA
-Nvo1   vmid     gn     vnom     vss  nmos_lvt l=20n nfin=48  $ 24x load, sinks 150 uA
-Nvo2   vnom     gn     vss      vss  nmos_lvt l=20n nfin=48  $ 24x load, sinks 150 uA
-Ccp    vmid   gp     {60f*cap_scale}
-Ccn    vmid   gn     {60f*cap_scale}
-Cmid   vmid   vss    {1p*cap_scale}
+* floating class-AB control
+* Every current of the control is a copy of nbias through the vir diode, so
+* the beta multiplier's pbias drops out of the quiescent current.
+Nir1   vir      nbias  virm     vss  nmos_lvt l=20n nfin=1   $ half unit, 1 uA into vir
+Nir2   virm     nbias  vss      vss  nmos_lvt l=20n nfin=1   $ half unit, 1 uA into vir
+Npir1a vir      vir    vpi1     vdd  pmos_lvt l=20n nfin=1   $ vir diode unit, 0.5 uA
+Npir1b vpi1     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ vir diode unit, 0.5 uA
+Npir2a vir      vir    vpi2     vdd  pmos_lvt l=20n nfin=1   $ vir diode unit, 0.5 uA
+Npir2b vpi2     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ vir diode unit, 0.5 uA
+Npib1a gp       vir    vpc1     vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 1 uA into gp
+Npib1b vpc1     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 1 uA into gp
+Npib2a gp       vir    vpc2     vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 1 uA into gp
+Npib2b vpc2     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 1 uA into gp
+Nfn1   gp       bn     gn       vss  nmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
+Nfn2   gp       bn     gn       vss  nmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
+Nfn3   gp       bn     gn       vss  nmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
+Nfn4   gp       bn     gn       vss  nmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
+Npf1   gn       bp     gp       vdd  pmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
+Npf2   gn       bp     gp       vdd  pmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
+Npf3   gn       bp     gp       vdd  pmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
+Npf4   gn       bp     gp       vdd  pmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
+Nib1   gn       nbias  vibm     vss  nmos_lvt l=20n nfin=1   $ half unit, 1 uA out of gn like Npib
+Nib2   vibm     nbias  vss      vss  nmos_lvt l=20n nfin=1   $ half unit, 1 uA out of gn like Npib
+
+* translinear references
+Npbn1a bn       vir    vbn1     vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 2 uA into the nmos stack
+Npbn1b vbn1     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 2 uA into the nmos stack
+Npbn2a bn       vir    vbn2     vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 2 uA into the nmos stack
+Npbn2b vbn2     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 2 uA into the nmos stack
+Npbn3a bn       vir    vbn3     vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 2 uA into the nmos stack
+Npbn3b vbn3     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 2 uA into the nmos stack
+Npbn4a bn       vir    vbn4     vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 2 uA into the nmos stack
+Npbn4b vbn4     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 2 uA into the nmos stack
+Ndn11  bn       bn     dn       vss  nmos_lvt l=20n nfin=4   $ Nfn's density, 0.125 uA per fin
+Ndn12  bn       bn     dn       vss  nmos_lvt l=20n nfin=4   $ Nfn's density, 0.125 uA per fin
+Ndn13  bn       bn     dn       vss  nmos_lvt l=20n nfin=4   $ Nfn's density, 0.125 uA per fin
+Ndn14  bn       bn     dn       vss  nmos_lvt l=20n nfin=4   $ Nfn's density, 0.125 uA per fin
+Ndn2   dn       dn     dnm      vss  nmos_lvt l=20n nfin=16  $ Nvo over three, so Nvo carries 3 x 2 uA
+Ndn3   dnm      dn     vss      vss  nmos_lvt l=20n nfin=16  $ Nvo over three, so Nvo carries 3 x 2 uA
+Nbp1   bp       nbias  vbpm     vss  nmos_lvt l=20n nfin=2   $ one unit, 2 uA out of the pmos stack
+Nbp2   vbpm     nbias  vss      vss  nmos_lvt l=20n nfin=2   $ one unit, 2 uA out of the pmos stack
+Npdp11 bp       bp     dp       vdd  pmos_lvt l=20n nfin=4   $ Npf's density, 0.125 uA per fin
+Npdp12 bp       bp     dp       vdd  pmos_lvt l=20n nfin=4   $ Npf's density, 0.125 uA per fin
+Npdp13 bp       bp     dp       vdd  pmos_lvt l=20n nfin=4   $ Npf's density, 0.125 uA per fin
+Npdp14 bp       bp     dp       vdd  pmos_lvt l=20n nfin=4   $ Npf's density, 0.125 uA per fin
+Npdp2  dp       dp     dpm      vdd  pmos_lvt l=20n nfin=21  $ Npvo over three, so Npvo carries 3 x 2 uA
+Npdp3  dpm      dp     vdd      vdd  pmos_lvt l=20n nfin=21  $ Npvo over three, so Npvo carries 3 x 2 uA
+
+* output pair
+Npvo1  vmid     gp     vpom     vdd  pmos_lvt l=20n nfin=64  $ sources 150 uA at ss, 125 C
+Npvo2  vpom     gp     vdd      vdd  pmos_lvt l=20n nfin=64  $ sources 150 uA at ss, 125 C
+Nvo1   vmid     gn     vnom     vss  nmos_lvt l=20n nfin=48  $ sinks 150 uA at ss, 125 C
+Nvo2   vnom     gn     vss      vss  nmos_lvt l=20n nfin=48  $ sinks 150 uA at ss, 125 C
+
+* compensation and decoupling
+* The 40 kohm zeros keep the ring after a kick at a Q near 1, and Cmid with
+* what pll.sp hangs on vmid holds a 20 uA step to under 10 mV.
+Ccp    vmid   cpz    {20f*cap_scale}
+Rcp    cpz    gp     {40k*res_scale}
+Ccn    vmid   cnz    {20f*cap_scale}
+Rcn    cnz    gn     {40k*res_scale}
+Cmid   vmid   vss    {2p*cap_scale}
 
 * ---------------------------------------------------------------------------
 * Window ladder
@@ -120,52 +295,97 @@ Cthl   vth_low  vss  {200f*cap_scale}
 * ---------------------------------------------------------------------------
 * Wire loads
 * ---------------------------------------------------------------------------
-Cw1    wide   vss  {0.15f*wire_scale}
-Cw2    nbias  vss  {0.15f*wire_scale}
-Cw3    pbias  vss  {0.15f*wire_scale}
-Cw4    nref   vss  {0.15f*wire_scale}
-Cw5    vmid   vss  {0.15f*wire_scale}
-Cw6    vth_high vss {0.15f*wire_scale}
-Cw7    vth_low vss  {0.15f*wire_scale}
-Cw8    bd     vss  {0.15f*wire_scale}
-Cw9    bk     vss  {0.15f*wire_scale}
-Cw10   bs     vss  {0.15f*wire_scale}
-Cw11   pd     vss  {0.15f*wire_scale}
-Cw12   pm     vss  {0.15f*wire_scale}
-Cw13   su     vss  {0.15f*wire_scale}
-Cw14   half   vss  {0.15f*wire_scale}
-Cw15   quart  vss  {0.15f*wire_scale}
-Cw16   ot     vss  {0.15f*wire_scale}
-Cw17   os     vss  {0.15f*wire_scale}
-Cw18   od     vss  {0.15f*wire_scale}
-Cw19   og     vss  {0.15f*wire_scale}
-Cw20   odm    vss  {0.15f*wire_scale}
-Cw21   ogm    vss  {0.15f*wire_scale}
-Cw46   oa     vss  {0.15f*wire_scale}
-Cw47   ob     vss  {0.15f*wire_scale}
-Cw22   rd     vss  {0.15f*wire_scale}
-Cw23   rm1    vss  {0.15f*wire_scale}
-Cw24   force  vss  {0.15f*wire_scale}
-Cw25   rm2    vss  {0.15f*wire_scale}
-Cw26   um     vss  {0.15f*wire_scale}
-Cw27   vnt    vss  {0.15f*wire_scale}
-Cw28   vnm    vss  {0.15f*wire_scale}
-Cw29   vnd    vss  {0.15f*wire_scale}
-Cw30   gp     vss  {0.15f*wire_scale}
-Cw31   vpdm   vss  {0.15f*wire_scale}
-Cw32   vpgm   vss  {0.15f*wire_scale}
-Cw33   vpt    vss  {0.15f*wire_scale}
-Cw34   vptm   vss  {0.15f*wire_scale}
-Cw35   vpd    vss  {0.15f*wire_scale}
-Cw36   gn     vss  {0.15f*wire_scale}
-Cw37   vndm   vss  {0.15f*wire_scale}
-Cw38   vngm   vss  {0.15f*wire_scale}
-Cw39   vpom   vss  {0.15f*wire_scale}
-Cw40   vnom   vss  {0.15f*wire_scale}
-Cw41   t70    vss  {0.15f*wire_scale}
-Cw42   t58    vss  {0.15f*wire_scale}
-Cw43   t42    vss  {0.15f*wire_scale}
-Cw44   t30    vss  {0.15f*wire_scale}
-Cw45   wideb  vss  {0.15f*wire_scale}
+Cw1   wide     vss  {0.15f*wire_scale}
+Cw2   nbias    vss  {0.15f*wire_scale}
+Cw3   pbias    vss  {0.15f*wire_scale}
+Cw4   nref     vss  {0.15f*wire_scale}
+Cw5   vmid     vss  {0.15f*wire_scale}
+Cw6   vth_high vss  {0.15f*wire_scale}
+Cw7   vth_low  vss  {0.15f*wire_scale}
+Cw8   bd       vss  {0.15f*wire_scale}
+Cw9   bk       vss  {0.15f*wire_scale}
+Cw10  bs       vss  {0.15f*wire_scale}
+Cw11  pd       vss  {0.15f*wire_scale}
+Cw12  pm       vss  {0.15f*wire_scale}
+Cw13  su       vss  {0.15f*wire_scale}
+Cw14  half     vss  {0.15f*wire_scale}
+Cw15  quart    vss  {0.15f*wire_scale}
+Cw16  ot       vss  {0.15f*wire_scale}
+Cw17  os       vss  {0.15f*wire_scale}
+Cw18  od       vss  {0.15f*wire_scale}
+Cw19  og       vss  {0.15f*wire_scale}
+Cw20  odm      vss  {0.15f*wire_scale}
+Cw21  ogm      vss  {0.15f*wire_scale}
+Cw22  oa       vss  {0.15f*wire_scale}
+Cw23  ob       vss  {0.15f*wire_scale}
+Cw24  rd       vss  {0.15f*wire_scale}
+Cw25  rm1      vss  {0.15f*wire_scale}
+Cw26  force    vss  {0.15f*wire_scale}
+Cw27  rm2      vss  {0.15f*wire_scale}
+Cw28  um       vss  {0.15f*wire_scale}
+Cw29  vnt      vss  {0.15f*wire_scale}
+Cw30  vnm      vss  {0.15f*wire_scale}
+Cw31  vad      vss  {0.15f*wire_scale}
+Cw32  gp       vss  {0.15f*wire_scale}
+Cw33  gn       vss  {0.15f*wire_scale}
+Cw34  cpz      vss  {0.15f*wire_scale}
+Cw35  cnz      vss  {0.15f*wire_scale}
+Cw36  vpa1     vss  {0.15f*wire_scale}
+Cw37  vpa2     vss  {0.15f*wire_scale}
+Cw38  vpa3     vss  {0.15f*wire_scale}
+Cw39  vpa4     vss  {0.15f*wire_scale}
+Cw40  vpa5     vss  {0.15f*wire_scale}
+Cw41  vpa6     vss  {0.15f*wire_scale}
+Cw42  vpa7     vss  {0.15f*wire_scale}
+Cw43  vpa8     vss  {0.15f*wire_scale}
+Cw44  vpb1     vss  {0.15f*wire_scale}
+Cw45  vpb2     vss  {0.15f*wire_scale}
+Cw46  vpb3     vss  {0.15f*wire_scale}
+Cw47  vpb4     vss  {0.15f*wire_scale}
+Cw48  vpb5     vss  {0.15f*wire_scale}
+Cw49  vpb6     vss  {0.15f*wire_scale}
+Cw50  vpb7     vss  {0.15f*wire_scale}
+Cw51  vpb8     vss  {0.15f*wire_scale}
+Cw52  vpa9     vss  {0.15f*wire_scale}
+Cw53  vpa10    vss  {0.15f*wire_scale}
+Cw54  vpa11    vss  {0.15f*wire_scale}
+Cw55  vpa12    vss  {0.15f*wire_scale}
+Cw56  vpa13    vss  {0.15f*wire_scale}
+Cw57  vpa14    vss  {0.15f*wire_scale}
+Cw58  vpa15    vss  {0.15f*wire_scale}
+Cw59  vpa16    vss  {0.15f*wire_scale}
+Cw60  vpb9     vss  {0.15f*wire_scale}
+Cw61  vpb10    vss  {0.15f*wire_scale}
+Cw62  vpb11    vss  {0.15f*wire_scale}
+Cw63  vpb12    vss  {0.15f*wire_scale}
+Cw64  vpb13    vss  {0.15f*wire_scale}
+Cw65  vpb14    vss  {0.15f*wire_scale}
+Cw66  vpb15    vss  {0.15f*wire_scale}
+Cw67  vpb16    vss  {0.15f*wire_scale}
+Cw68  vir      vss  {0.15f*wire_scale}
+Cw69  virm     vss  {0.15f*wire_scale}
+Cw70  vpi1     vss  {0.15f*wire_scale}
+Cw71  vpi2     vss  {0.15f*wire_scale}
+Cw72  vpc1     vss  {0.15f*wire_scale}
+Cw73  vpc2     vss  {0.15f*wire_scale}
+Cw74  vibm     vss  {0.15f*wire_scale}
+Cw75  bn       vss  {0.15f*wire_scale}
+Cw76  vbn1     vss  {0.15f*wire_scale}
+Cw77  vbn2     vss  {0.15f*wire_scale}
+Cw78  vbn3     vss  {0.15f*wire_scale}
+Cw79  vbn4     vss  {0.15f*wire_scale}
+Cw80  dn       vss  {0.15f*wire_scale}
+Cw81  dnm      vss  {0.15f*wire_scale}
+Cw82  bp       vss  {0.15f*wire_scale}
+Cw83  vbpm     vss  {0.15f*wire_scale}
+Cw84  dp       vss  {0.15f*wire_scale}
+Cw85  dpm      vss  {0.15f*wire_scale}
+Cw86  vpom     vss  {0.15f*wire_scale}
+Cw87  vnom     vss  {0.15f*wire_scale}
+Cw88  t70      vss  {0.15f*wire_scale}
+Cw89  t58      vss  {0.15f*wire_scale}
+Cw90  t42      vss  {0.15f*wire_scale}
+Cw91  t30      vss  {0.15f*wire_scale}
+Cw92  wideb    vss  {0.15f*wire_scale}
 
 .ends bias
