@@ -65,16 +65,18 @@ Nu2    um       nref   vss      vss  nmos_lvt l=20n nfin=2   $ the 10 uA unit
 * vmid buffer
 * ---------------------------------------------------------------------------
 * One error amplifier drives gp. The floating pair Nfn and Npf passes 1 uA
-* from gp to gn, with its gates on diode stacks that copy it and a third of
-* each output device, so each side closes a translinear loop and fin ratios
-* set the output pair's current whatever the amplifier's offset. The input
-* pair, the mirror load and every device of the loops are drawn as unit
-* instances, so that each unit draws its own threshold in the mismatch run,
-* as the fins of one wide device average theirs.
+* from gp to gn, with its gates on diode stacks that copy it and a quarter
+* of each output device, so each side closes a translinear loop and fin ratios
+* set the output pair's current whatever the amplifier's offset. The tail
+* and every current of the loops are copies of the nref unit, so the beta
+* multiplier's spread moves neither the output pair's current nor the
+* amplifier's slew. The input pair, the mirror load and the loops' devices
+* are drawn as unit instances, so that each unit draws its own threshold in
+* the mismatch run, as the fins of one wide device average theirs.
 
 * error amplifier
-Nvt1   vnt      nbias  vnm      vss  nmos_lvt l=20n nfin=8   $ tail, 8 uA, slews the output gates
-Nvt2   vnm      nbias  vss      vss  nmos_lvt l=20n nfin=8   $ tail, 8 uA, slews the output gates
+Nvt1   vnt      nref   vnm      vss  nmos_lvt l=20n nfin=3   $ tail, 15 uA, slews the output gates at ss
+Nvt2   vnm      nref   vss      vss  nmos_lvt l=20n nfin=3   $ tail, 15 uA, slews the output gates at ss
 Nva1    vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
 Nva2    vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
 Nva3    vad     vmid   vnt      vss  nmos_lvt l=20n nfin=1   $ input unit, 32 a side for offset
@@ -205,18 +207,22 @@ Npvb16a gp      vad    vpb16    vdd  pmos_lvt l=20n nfin=1   $ mirror unit, hold
 Npvb16b vpb16   vad    vdd      vdd  pmos_lvt l=20n nfin=1   $ mirror unit, holds gp near vad
 
 * floating class-AB control
-* Every current of the control is a copy of nbias through the vir diode, so
-* the beta multiplier's pbias drops out of the quiescent current.
-Nir1   vir      nbias  virm     vss  nmos_lvt l=20n nfin=1   $ half unit, 1 uA into vir
-Nir2   virm     nbias  vss      vss  nmos_lvt l=20n nfin=1   $ half unit, 1 uA into vir
-Npir1a vir      vir    vpi1     vdd  pmos_lvt l=20n nfin=1   $ vir diode unit, 0.5 uA
-Npir1b vpi1     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ vir diode unit, 0.5 uA
-Npir2a vir      vir    vpi2     vdd  pmos_lvt l=20n nfin=1   $ vir diode unit, 0.5 uA
-Npir2b vpi2     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ vir diode unit, 0.5 uA
+Nir1   vir      nref   vir1     vss  nmos_lvt l=20n nfin=1   $ four-high stack, a quarter of the unit
+Nir2   vir1     nref   vir2     vss  nmos_lvt l=20n nfin=1   $ four-high stack, a quarter of the unit
+Nir3   vir2     nref   vir3     vss  nmos_lvt l=20n nfin=1   $ four-high stack, a quarter of the unit
+Nir4   vir3     nref   vss      vss  nmos_lvt l=20n nfin=1   $ four-high stack, a quarter of the unit
+Npir1  vir      vir    vpim     vdd  pmos_lvt l=20n nfin=5   $ vir diode, 0.5 uA per fin
+Npir2  vpim     vir    vdd      vdd  pmos_lvt l=20n nfin=5   $ vir diode, 0.5 uA per fin
 Npib1a gp       vir    vpc1     vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 1 uA into gp
 Npib1b vpc1     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 1 uA into gp
 Npib2a gp       vir    vpc2     vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 1 uA into gp
 Npib2b vpc2     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 1 uA into gp
+Npnr1a vnr      vir    vpn1     vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 1 uA into vnr
+Npnr1b vpn1     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 1 uA into vnr
+Npnr2a vnr      vir    vpn2     vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 1 uA into vnr
+Npnr2b vpn2     vir    vdd      vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 1 uA into vnr
+Nnr1   vnr      vnr    vnrm     vss  nmos_lvt l=20n nfin=2   $ vnr diode, 0.5 uA per fin
+Nnr2   vnrm     vnr    vss      vss  nmos_lvt l=20n nfin=2   $ vnr diode, 0.5 uA per fin
 Nfn1   gp       bn     gn       vss  nmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
 Nfn2   gp       bn     gn       vss  nmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
 Nfn3   gp       bn     gn       vss  nmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
@@ -225,8 +231,10 @@ Npf1   gn       bp     gp       vdd  pmos_lvt l=20n nfin=1   $ floating unit, 0.
 Npf2   gn       bp     gp       vdd  pmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
 Npf3   gn       bp     gp       vdd  pmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
 Npf4   gn       bp     gp       vdd  pmos_lvt l=20n nfin=1   $ floating unit, 0.125 uA per fin
-Nib1   gn       nbias  vibm     vss  nmos_lvt l=20n nfin=1   $ half unit, 1 uA out of gn like Npib
-Nib2   vibm     nbias  vss      vss  nmos_lvt l=20n nfin=1   $ half unit, 1 uA out of gn like Npib
+Nib1a  gn       vnr    vib1     vss  nmos_lvt l=20n nfin=1   $ copy of vnr, 1 uA out of gn like Npib
+Nib1b  vib1     vnr    vss      vss  nmos_lvt l=20n nfin=1   $ copy of vnr, 1 uA out of gn like Npib
+Nib2a  gn       vnr    vib2     vss  nmos_lvt l=20n nfin=1   $ copy of vnr, 1 uA out of gn like Npib
+Nib2b  vib2     vnr    vss      vss  nmos_lvt l=20n nfin=1   $ copy of vnr, 1 uA out of gn like Npib
 
 * translinear references
 Npbn1a bn       vir    vbn1     vdd  pmos_lvt l=20n nfin=1   $ copy of vir, 2 uA into the nmos stack
@@ -241,16 +249,22 @@ Ndn11  bn       bn     dn       vss  nmos_lvt l=20n nfin=4   $ Nfn's density, 0.
 Ndn12  bn       bn     dn       vss  nmos_lvt l=20n nfin=4   $ Nfn's density, 0.125 uA per fin
 Ndn13  bn       bn     dn       vss  nmos_lvt l=20n nfin=4   $ Nfn's density, 0.125 uA per fin
 Ndn14  bn       bn     dn       vss  nmos_lvt l=20n nfin=4   $ Nfn's density, 0.125 uA per fin
-Ndn2   dn       dn     dnm      vss  nmos_lvt l=20n nfin=16  $ Nvo over three, so Nvo carries 3 x 2 uA
-Ndn3   dnm      dn     vss      vss  nmos_lvt l=20n nfin=16  $ Nvo over three, so Nvo carries 3 x 2 uA
-Nbp1   bp       nbias  vbpm     vss  nmos_lvt l=20n nfin=2   $ one unit, 2 uA out of the pmos stack
-Nbp2   vbpm     nbias  vss      vss  nmos_lvt l=20n nfin=2   $ one unit, 2 uA out of the pmos stack
+Ndn2   dn       dn     dnm      vss  nmos_lvt l=20n nfin=12  $ Nvo over four, so Nvo carries 4 x 2 uA
+Ndn3   dnm      dn     vss      vss  nmos_lvt l=20n nfin=12  $ Nvo over four, so Nvo carries 4 x 2 uA
+Nbp1a  bp       vnr    vbp1     vss  nmos_lvt l=20n nfin=1   $ copy of vnr, 2 uA out of the pmos stack
+Nbp1b  vbp1     vnr    vss      vss  nmos_lvt l=20n nfin=1   $ copy of vnr, 2 uA out of the pmos stack
+Nbp2a  bp       vnr    vbp2     vss  nmos_lvt l=20n nfin=1   $ copy of vnr, 2 uA out of the pmos stack
+Nbp2b  vbp2     vnr    vss      vss  nmos_lvt l=20n nfin=1   $ copy of vnr, 2 uA out of the pmos stack
+Nbp3a  bp       vnr    vbp3     vss  nmos_lvt l=20n nfin=1   $ copy of vnr, 2 uA out of the pmos stack
+Nbp3b  vbp3     vnr    vss      vss  nmos_lvt l=20n nfin=1   $ copy of vnr, 2 uA out of the pmos stack
+Nbp4a  bp       vnr    vbp4     vss  nmos_lvt l=20n nfin=1   $ copy of vnr, 2 uA out of the pmos stack
+Nbp4b  vbp4     vnr    vss      vss  nmos_lvt l=20n nfin=1   $ copy of vnr, 2 uA out of the pmos stack
 Npdp11 bp       bp     dp       vdd  pmos_lvt l=20n nfin=4   $ Npf's density, 0.125 uA per fin
 Npdp12 bp       bp     dp       vdd  pmos_lvt l=20n nfin=4   $ Npf's density, 0.125 uA per fin
 Npdp13 bp       bp     dp       vdd  pmos_lvt l=20n nfin=4   $ Npf's density, 0.125 uA per fin
 Npdp14 bp       bp     dp       vdd  pmos_lvt l=20n nfin=4   $ Npf's density, 0.125 uA per fin
-Npdp2  dp       dp     dpm      vdd  pmos_lvt l=20n nfin=21  $ Npvo over three, so Npvo carries 3 x 2 uA
-Npdp3  dpm      dp     vdd      vdd  pmos_lvt l=20n nfin=21  $ Npvo over three, so Npvo carries 3 x 2 uA
+Npdp2  dp       dp     dpm      vdd  pmos_lvt l=20n nfin=16  $ Npvo over four, so Npvo carries 4 x 2 uA
+Npdp3  dpm      dp     vdd      vdd  pmos_lvt l=20n nfin=16  $ Npvo over four, so Npvo carries 4 x 2 uA
 
 * output pair
 Npvo1  vmid     gp     vpom     vdd  pmos_lvt l=20n nfin=64  $ sources 150 uA at ss, 125 C
@@ -259,13 +273,13 @@ Nvo1   vmid     gn     vnom     vss  nmos_lvt l=20n nfin=48  $ sinks 150 uA at s
 Nvo2   vnom     gn     vss      vss  nmos_lvt l=20n nfin=48  $ sinks 150 uA at ss, 125 C
 
 * compensation and decoupling
-* The 40 kohm zeros keep the ring after a kick at a Q near 1, and Cmid with
-* what pll.sp hangs on vmid holds a 20 uA step to under 10 mV.
+* The 40 kohm zeros hold the ring after a kick to a Q under 1.5, and Cmid
+* with what pll.sp hangs on vmid holds a 20 uA step to under 10 mV.
 Ccp    vmid   cpz    {20f*cap_scale}
 Rcp    cpz    gp     {40k*res_scale}
 Ccn    vmid   cnz    {20f*cap_scale}
 Rcn    cnz    gn     {40k*res_scale}
-Cmid   vmid   vss    {2p*cap_scale}
+Cmid   vmid   vss    {3p*cap_scale}
 
 * ---------------------------------------------------------------------------
 * Window ladder
@@ -363,29 +377,38 @@ Cw65  vpb14    vss  {0.15f*wire_scale}
 Cw66  vpb15    vss  {0.15f*wire_scale}
 Cw67  vpb16    vss  {0.15f*wire_scale}
 Cw68  vir      vss  {0.15f*wire_scale}
-Cw69  virm     vss  {0.15f*wire_scale}
-Cw70  vpi1     vss  {0.15f*wire_scale}
-Cw71  vpi2     vss  {0.15f*wire_scale}
-Cw72  vpc1     vss  {0.15f*wire_scale}
-Cw73  vpc2     vss  {0.15f*wire_scale}
-Cw74  vibm     vss  {0.15f*wire_scale}
-Cw75  bn       vss  {0.15f*wire_scale}
-Cw76  vbn1     vss  {0.15f*wire_scale}
-Cw77  vbn2     vss  {0.15f*wire_scale}
-Cw78  vbn3     vss  {0.15f*wire_scale}
-Cw79  vbn4     vss  {0.15f*wire_scale}
-Cw80  dn       vss  {0.15f*wire_scale}
-Cw81  dnm      vss  {0.15f*wire_scale}
-Cw82  bp       vss  {0.15f*wire_scale}
-Cw83  vbpm     vss  {0.15f*wire_scale}
-Cw84  dp       vss  {0.15f*wire_scale}
-Cw85  dpm      vss  {0.15f*wire_scale}
-Cw86  vpom     vss  {0.15f*wire_scale}
-Cw87  vnom     vss  {0.15f*wire_scale}
-Cw88  t70      vss  {0.15f*wire_scale}
-Cw89  t58      vss  {0.15f*wire_scale}
-Cw90  t42      vss  {0.15f*wire_scale}
-Cw91  t30      vss  {0.15f*wire_scale}
-Cw92  wideb    vss  {0.15f*wire_scale}
+Cw69  vpc1     vss  {0.15f*wire_scale}
+Cw70  vpc2     vss  {0.15f*wire_scale}
+Cw71  vir1     vss  {0.15f*wire_scale}
+Cw72  vir2     vss  {0.15f*wire_scale}
+Cw73  vir3     vss  {0.15f*wire_scale}
+Cw74  vpim     vss  {0.15f*wire_scale}
+Cw75  vpn1     vss  {0.15f*wire_scale}
+Cw76  vpn2     vss  {0.15f*wire_scale}
+Cw77  vnr      vss  {0.15f*wire_scale}
+Cw78  vnrm     vss  {0.15f*wire_scale}
+Cw79  vib1     vss  {0.15f*wire_scale}
+Cw80  vib2     vss  {0.15f*wire_scale}
+Cw81  vbp1     vss  {0.15f*wire_scale}
+Cw82  vbp2     vss  {0.15f*wire_scale}
+Cw83  vbp3     vss  {0.15f*wire_scale}
+Cw84  vbp4     vss  {0.15f*wire_scale}
+Cw85  bn       vss  {0.15f*wire_scale}
+Cw86  vbn1     vss  {0.15f*wire_scale}
+Cw87  vbn2     vss  {0.15f*wire_scale}
+Cw88  vbn3     vss  {0.15f*wire_scale}
+Cw89  vbn4     vss  {0.15f*wire_scale}
+Cw90  dn       vss  {0.15f*wire_scale}
+Cw91  dnm      vss  {0.15f*wire_scale}
+Cw92  bp       vss  {0.15f*wire_scale}
+Cw93  dp       vss  {0.15f*wire_scale}
+Cw94  dpm      vss  {0.15f*wire_scale}
+Cw95  vpom     vss  {0.15f*wire_scale}
+Cw96  vnom     vss  {0.15f*wire_scale}
+Cw97  t70      vss  {0.15f*wire_scale}
+Cw98  t58      vss  {0.15f*wire_scale}
+Cw99  t42      vss  {0.15f*wire_scale}
+Cw100 t30      vss  {0.15f*wire_scale}
+Cw101 wideb    vss  {0.15f*wire_scale}
 
 .ends bias

@@ -26,20 +26,32 @@ Fix
 ---
 One error amplifier now drives the PMOS output gate. A floating pair
 passes 1 µA from that gate to the NMOS gate, and its gates sit on diode
-stacks that copy it and a third of each output device, so each side closes
-a translinear loop and fin ratios set the output pair's current. The input
-pair, the mirror load and the devices of the loops are drawn as unit
-instances. Every current of the loops is a copy of nbias, which takes the
-beta multiplier's pbias out of the quiescent current. 20 fF with 40 kΩ from
-vmid to each output gate and 2 pF on vmid damp the ring to a Q near 1.
+stacks that copy it and a quarter of each output device, so each side
+closes a translinear loop and fin ratios set the output pair's current. The
+input pair, the mirror load and the devices of the loops are drawn as unit
+instances. 20 fF with 40 kΩ from vmid to each output gate and 3 pF on vmid
+damp the ring after a kick to a Q under 1.5.
 
 The bias bench now loads vmid with the proportional and integral pumps at
 code 7, the ring's and the comparators' input devices and the top-level
 wires, and its mismatch mode runs the same loads with cp_int cut down to
-Cint and its preset switch. The following table gives the mismatch run of
-the new buffer at each corner (three sigma over the 40 seeds, the nominal
-die in parentheses; the current at the corner's own temperature, offset and
-dip the worse of that temperature and −40 °C).
+Cint and its preset switch.
+
+The first version of the new buffer took its tail, its floating current and
+its stack currents from nbias. Its mismatch run at tt gave 22.3 µA of output
+pair current and 13.5 mV of offset at three sigma, but 46.7 mV of step dip
+(59.8 mV at ss, 32.4 mV at ff). The dies with the deepest dips were those
+whose beta multiplier came out low, which left both the output pair's
+current (down to 0.03 µA) and the amplifier's tail short. At tt, −40 °C, a
+10 mV offset on the unit diode Nbd1 alone lowered the nominal die's output
+pair current from 5.4 to 4.1 µA. The tail (15 µA) and every current of the
+loops are now copies of the resistor-defined nref unit, and the stacks copy
+a quarter of the output devices in place of a third.
+
+The following table gives the mismatch run of the final buffer at each
+corner (three sigma over the 40 seeds, the nominal die in parentheses). The
+current is taken at the corner's own temperature, and the offset and the dip
+are the worse of that temperature and −40 °C.
 
 .. list-table::
    :header-rows: 1
@@ -49,25 +61,14 @@ dip the worse of that temperature and −40 °C).
      - vmid offset (mV)
      - Step dip (mV)
    * - tt
-     - 22.3 (8.0)
-     - 13.5 (0.6)
-     - 46.7 (6.9)
+     - 17.2 (8.1)
+     - 11.9 (1.4)
+     - 7.7 (4.9)
    * - ss
-     - 22.3 (10.0)
-     - 14.0 (0.7)
-     - 59.8 (8.7)
+     - 14.3 (7.4)
+     - 13.2 (1.8)
+     - 13.4 (8.9)
    * - ff
-     - 26.0 (7.5)
-     - 13.3 (0.4)
-     - 32.4 (5.3)
-
-The step dip at three sigma is not within its 15 mV row at any corner. It
-comes from dies whose translinear loops leave the output pair below 1 µA at
-−40 °C (the least of the 40 dies carried 0.03 µA at tt and 0.04 µA at ss and
-ff). The output pair's current follows the threshold offsets around each
-loop exponentially in weak inversion, and the beta multiplier's own spread
-moves every nbias copy with it: at tt, −40 °C, a 10 mV offset on the unit
-diode Nbd1 or on Npbd1 alone lowered the nominal die's output pair current
-from 5.4 to 4.1 µA (a run of the mismatch deck with that one offset). Taking the control currents
-from the resistor-defined nref unit and drawing the loops' devices as more
-units are the next steps.
+     - 22.9 (9.4)
+     - 11.5 (1.3)
+     - 5.3 (3.2)
