@@ -8,7 +8,7 @@ PYTHON  ?= python3
 BENCHES := vco_range bias comparator pump divider loop logic loopgain model
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: run test build pytest signoff model-step plots loop-whole lint $(BENCHES)
+.PHONY: run test build pytest signoff model-step plots loop-whole lint wire-sweep $(BENCHES)
 
 # Main job: transistor loop at tt, lock-transient plot
 run: build
@@ -35,6 +35,10 @@ $(BENCHES): build
 # Whole loop on transistors from the phase step at tt, over two hours
 loop-whole: build
 	$(PYTHON) -m benches.loop --whole tt
+
+# Every corner bench at wire_scale 1 and 2, about an hour on two cores
+wire-sweep: build
+	$(PYTHON) -m benches.wire_sweep
 
 # Logic: Verilator lint and a Yosys read through slang
 lint:
