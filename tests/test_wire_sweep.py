@@ -177,14 +177,13 @@ def test_lines_give_change_and_margins_at_both_scales():
     assert (line["low"], line["high"]) == ("16", "12")
     assert (line["margin_low"], line["margin_high"]) == ("6", "2")
     assert line["change"].startswith("-4")
-    assert line["lost"]
 
 
 def test_margin_gained_is_not_lost():
     rows = [Row("pfd_reset", "pump.reset_ps", least=None, most=60)]
     lines, _ = wire_sweep.figure_lines("pump", runs_of({"reset_ps": 50.0}, {"reset_ps": 40.0}),
                                        rows)
-    assert lines[0]["margin_high"] == "20" and not lines[0]["lost"]
+    assert lines[0]["margin_low"] == "10" and lines[0]["margin_high"] == "20"
 
 
 def test_figure_without_row_has_no_margin():
@@ -309,3 +308,33 @@ def test_run_starts_at_its_log_birth_where_the_file_system_keeps_one(tmp_path):
     os.utime(folder / "command.log.cmd", (1000, 1000))
     start = wire_sweep.started(folder)
     assert start == pytest.approx(1000) or start > 1e9
+
+
+def test_summary_takes_the_least_margin_at_each_scale_in_either_order():
+    rows = [Row("divider_speed", "divider.div_fmax_ghz", least=10, most=None, unit="GHz")]
+    runs = (runs_of({"div_fmax_ghz": 20.0}, {"div_fmax_ghz": 14.0}, "ss")
+            + runs_of({"div_fmax_ghz": 16.0}, {"div_fmax_ghz": 18.0}, "tt"))
+    for ordered in (runs, runs[::-1]):
+        line, = wire_sweep.summary_lines(["divider"], {"divider": ordered}, rows)
+        assert line[2] == "6 (tt)" and line[3] == "4 (ss)"
+        assert line[4].startswith("-2")
+
+
+def test_summary_counts_stopped_runs_and_names_benches_not_swept():
+    rows = [Row("divider_speed", "divider.div_fmax_ghz", least=10, most=None),
+            Row("logic_failures", "logic.failures", least=None, most=0)]
+    runs = [Run("tt", {}, 1.0, {"div_fmax_ghz": 16.0}),
+            Run("tt", {}, 2.0, {}, stopped="SpiceError: x")]
+    rows.append(Row("jitter", "noise.jitter_ps", least=None, most=4))
+    speed, logic, noise = wire_sweep.summary_lines(["divider"], {"divider": runs}, rows,
+                                                   [("logic", "no corner")])
+    assert speed[3] == "none" and speed[5] == "1 run stopped or missing"
+    assert logic[5] == "logic has no corners" and noise[5] == "no noise bench"
+
+
+def test_table_columns_line_up_under_their_rules():
+    lines = wire_sweep.simple_table(["Figure", "State"], [["a_long_name", "x"],
+                                                        ["b", "a long last cell"]])
+    rule = lines[0].split("  ")
+    assert [len(part) for part in rule] == [len("a_long_name"), len("State")]
+    assert lines[3].startswith("a_long_name  x") and lines[4].startswith("b            a long")
