@@ -27,7 +27,7 @@ JOBS     = 1
 
 CPU_LINE   = re.compile(r"^ngspice cpu time:?\s+(" + NUMBER + r")\s*s\b")
 ERROR_LINE = re.compile(r"^(?:[A-Za-z_][\w.]*\.)?[A-Za-z_]\w*(?:Error|Exception):\s")
-ABORT_LINE = re.compile(r"^doAnalyses:|timestep too small", re.IGNORECASE)
+ABORT_LINES = (re.compile(r"timestep too small", re.IGNORECASE), re.compile(r"^doAnalyses:"))
 LOOSE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 FOLDER     = re.compile(r"^(?P<corner>[a-z]+)(?P<at>(_[a-z_]+_[^_]+)*?)"
                         r"_wire_scale_(?P<scale>" + NUMBER + r")$")
@@ -168,14 +168,18 @@ def parse_log(text, source="log"):
 
 
 def error_line(lines):
-    """The first exception line of a stopped run, with ngspice's abort
-    line where there is one, else its last line. The exception's message
+    """The first exception line of a stopped run, with ngspice's time step
+    abort or else its first analysis line where there is one, else the
+    log's last line. The exception's message
     carries the tail of the ngspice log, so its own error lines follow it."""
     errors = [line.strip() for line in lines if ERROR_LINE.match(line.strip())]
     if not errors:
         return f"log ends: {lines[-1].strip()}"
-    aborts = [line.strip() for line in lines if ABORT_LINE.search(line)]
-    return errors[0] + (f" ({aborts[0]})" if aborts else "")
+    for pattern in ABORT_LINES:
+        aborts = [line.strip() for line in lines if pattern.search(line)]
+        if aborts:
+            return f"{errors[0]} ({aborts[0]})"
+    return errors[0]
 
 
 def signoff_stops(text, bench):

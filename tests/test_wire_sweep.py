@@ -72,6 +72,7 @@ def test_traceback_after_the_cpu_line_is_still_a_stop():
 def test_stop_names_the_exception_and_the_ngspice_abort_not_the_tail_error():
     text = ("Traceback (most recent call last):\n"
             "tarvik.spice.SpiceError: mid00: ngspice did not finish (exit 1)\n"
+            "doAnalyses: pause requested\n"
             "doAnalyses: TRAN:  Timestep too small; trouble with node \"nbias\"\n"
             "Error: incomplete or empty netlist\n"
             "no simulations run!\n")
