@@ -8,7 +8,7 @@ PYTHON  ?= python3
 BENCHES := vco_range bias comparator pump divider loop logic loopgain model
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: run test build pytest signoff model-step plots loop-whole lint crossings $(BENCHES)
+.PHONY: run test build pytest signoff model-step plots loop-whole lint crossings wire-sweep $(BENCHES)
 
 # Main job: transistor loop at tt, lock-transient plot
 run: build
@@ -39,6 +39,10 @@ loop-whole: build
 # Oscillator, loop and model benches at the six crossings, outside CI
 crossings: build
 	$(PYTHON) -m benches.crossings all
+
+# Every corner bench at wire_scale 1 and 2, about an hour on two cores
+wire-sweep: build
+	$(PYTHON) -m benches.wire_sweep
 
 # Logic: Verilator lint and a Yosys read through slang
 lint:
