@@ -32,6 +32,8 @@ PERIOD_TOL   = 0.25                      # of an input period
 OUTBUF_START = 4                         # input periods before the outbuf window
 OUTBUF_SPAN  = 10                        # even, div2 loads alternate cycles unequally
 SHORTEST     = 1.5                       # least pulse at fb, in input periods
+START_EDGE   = 1                         # input rise that first raises fb, see change_schedule
+START_SPAN   = 4                         # input periods past N in the start run
 LOAD_CELL    = "INVx8_ASAP7_75t_L"
 LOAD_COUNT   = 4
 LOAD_WIRE    = 4e-15
@@ -216,12 +218,17 @@ def segment_length(ratio, period):
     return (2 * ratio + 8) * period
 
 
-def change_schedule(codes, phases, frequency):
+def change_schedule(codes, phases, frequency, first_edge=START_EDGE):
+    """Changes laid out from the input rise FIRST_EDGE (counted from 0 after
+    the clock starts) that first raises fb. The segment lengths hold only
+    for changes placed so against the counter's count, and div2 powers up
+    in either state, which moves that rise by one input period."""
     period = 1.0 / frequency
+    origin = CLOCK_START + (first_edge - START_EDGE) * period
     schedule = [(0.0, codes[0])]
-    time = CLOCK_START + segment_length(RATIOS[codes[0]], period)
+    time = origin + segment_length(RATIOS[codes[0]], period)
     for code, phase in zip(codes[1:], phases):
-        time = CLOCK_START + (np.ceil((time - CLOCK_START) / period) + phase) * period
+        time = origin + (np.ceil((time - origin) / period) + phase) * period
         schedule.append((time, code))
         time += segment_length(RATIOS[code], period)
     return schedule, time
@@ -240,6 +247,22 @@ def clock_edges(time, signal, level, frequency, start, stop):
         raise SpiceError(f"input clock made {len(inside)} edges where "
                          f"{expected:.0f} were due")
     return edges
+
+
+def first_edge(time, vco, fb, level):
+    """Index of the input rise, counted from 0 after the clock starts, that
+    the first fb rise after the clock start follows. Edges of the supply
+    ramp are left out."""
+    vco_rises = measure.crossings(time, vco, level, "rise")
+    vco_rises = vco_rises[vco_rises > CLOCK_START - EDGE]
+    fb_rises = measure.crossings(time, fb, level, "rise")
+    fb_rises = fb_rises[fb_rises > CLOCK_START]
+    if fb_rises.size == 0:
+        raise SpiceError("fb never rises after the clock starts")
+    index = int(np.searchsorted(vco_rises, fb_rises[0])) - 1
+    if index < 0:
+        raise SpiceError("fb rises before the first input edge")
+    return index
 
 
 def segment_result(time, fb, level, ratio, period, start, stop):
@@ -285,21 +308,53 @@ def fb_delay(time, vco, q, level, edges):
 # Runs
 # ---------------------------------------------------------------------------
 
-def change_run(corner, log):
+def start_run(corner, code, log):
+    """First input rise that raises fb from power-up at CODE and CHECK_GHZ,
+    as first_edge() counts it."""
     frequency = CHECK_GHZ * 1e9
-    schedule, stop = change_schedule(CHANGE_CODES, CHANGE_PHASES, frequency)
+    period = 1.0 / frequency
+    stop = CLOCK_START + (RATIOS[code] + START_SPAN) * period
     simulate(lambda max_step: divider_deck(
-                 corner, f"ratio changes at {CHECK_GHZ:g} GHz", frequency,
-                 schedule, stop, max_step),
-             "change", corner.directory / "change", log, CHANGE_STEPS)
-    return schedule, stop
+                 corner, f"start at {CHECK_GHZ:g} GHz", frequency,
+                 [(0.0, code)], stop, max_step),
+             "start", corner.directory / "start", log, CHANGE_STEPS)
+    time, (vco, _, fb, _) = waveform(corner.directory / "start" / "wave.txt")
+    return first_edge(time, vco, fb, corner.vdd / 2)
 
 
-def read_change(corner, schedule, stop):
+def change_run(corner, log):
+    """(schedule, stop, edge) of the change run, its changes laid out from
+    the input rise that first raises fb in a short run from power-up. The
+    two runs match up to the first change, but a change run whose div2
+    starts in the other state runs again on its own start."""
+    frequency = CHECK_GHZ * 1e9
+    edge = start_run(corner, CHANGE_CODES[0], log)
+    for _ in range(2):
+        schedule, stop = change_schedule(CHANGE_CODES, CHANGE_PHASES, frequency, edge)
+        simulate(lambda max_step: divider_deck(
+                     corner, f"ratio changes at {CHECK_GHZ:g} GHz", frequency,
+                     schedule, stop, max_step),
+                 "change", corner.directory / "change", log, CHANGE_STEPS)
+        time, (vco, _, fb, _) = waveform(corner.directory / "change" / "wave.txt")
+        found = first_edge(time, vco, fb, corner.vdd / 2)
+        print(f"change run: fb first follows input rise {found}, "
+              f"schedule laid out from rise {edge}", file=log)
+        if found == edge:
+            return schedule, stop, edge
+        edge = found
+    raise SpiceError("the change run's div2 starts in another state on every run")
+
+
+def read_change(corner, schedule, stop, edge):
+    """Results of the change run laid out from input rise EDGE."""
     period = 1.0 / (CHECK_GHZ * 1e9)
     level = corner.vdd / 2
     time, (vco, q, fb, current) = waveform(corner.directory / "change" / "wave.txt")
     clock_edges(time, vco, level, 1.0 / period, CLOCK_START + period, stop)
+    found = first_edge(time, vco, fb, level)
+    if found != edge:
+        raise SpiceError(f"fb first follows input rise {found} in the change run, "
+                         f"but its schedule is laid out from rise {edge}")
     counted, settled, high, delays, power = {}, {}, {}, {}, []
     bounds = [t for t, _ in schedule[1:]] + [stop]
     for k, ((start, code), end) in enumerate(zip(schedule, bounds)):
@@ -457,8 +512,8 @@ def main():
             if counts_at(corner, ghz * 1e9, pool, log):
                 passed = ghz
                 break
-        schedule, stop = change.result()
-    counted, settled, high, delays, power = read_change(corner, schedule, stop)
+        schedule, stop, edge = change.result()
+    counted, settled, high, delays, power = read_change(corner, schedule, stop, edge)
 
     for code, ratio in RATIOS.items():
         print(f"N = {ratio}: count {'right' if counted.get(code) else 'wrong'}, "

@@ -4,6 +4,7 @@
 
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
 
 import numpy as np
@@ -57,6 +58,7 @@ ENDING_SHARE   = 1.03          # window length over the expected last crossing
 RETRIES        = 2             # longer runs of a window that ends too soon
 RETRY_STRETCH  = 1.6           # length of each over the last
 STOP_GUARD_PS  = 0.1           # end of a window where its early stop is held off
+SHORT_STEPS_PS = (6.0, 4.0)    # longest steps of a group deck run again, see run_group
 
 
 def log(text):
@@ -312,11 +314,14 @@ def seeds(corner, temps):
     return {temp: seed_solution(log) for temp, log in zip(temps, logs)}
 
 
-def group_deck(corner, name, band, windows, temp, nodeset):
+def group_deck(corner, name, band, windows, temp, nodeset, longest_ps=None):
     """WINDOWS are (vint V, vprop offset V, step ps, stop ns, periods), each
-    with its own band as a sixth entry or in BAND otherwise."""
+    with its own band as a sixth entry or in BAND otherwise. No window steps
+    longer than LONGEST_PS when it is given."""
     lines = []
     for k, (level, offset, step_ps, stop_ns, periods, *own) in enumerate(windows):
+        if longest_ps is not None:
+            step_ps = min(step_ps, longest_ps)
         if own:
             lines += [f"alter vband{bit} dc = {((own[0] >> bit) & 1) * corner.vdd:.4f}"
                       for bit in range(4)]
@@ -394,6 +399,30 @@ def restarted_reading(corner, path, periods, first_rise=False, cubic=False):
     return periods / (stop - start) * 1e-9, milliwatt / corner.vdd * 1e3
 
 
+def run_group(make_deck, name, directory):
+    """Runs the deck MAKE_DECK(longest step in ps) builds, None keeping each
+    window's own step. From its nodeset at ff, -40 C and wire_scale 1,
+    Newton failed a few hundred ps into a band 0 window at 8 ps (time step
+    too small at nbias) and finished at 6 and at 4 ps, so that failure alone
+    runs the deck again at each of SHORT_STEPS_PS in turn. A step that
+    shortens no window is skipped."""
+    tried = []
+    for longest in (None,) + SHORT_STEPS_PS:
+        deck = make_deck(longest)
+        if deck in tried:
+            continue
+        if tried:
+            log(f"{name}: time step too small, again with steps of {longest:g} ps at most")
+        tried.append(deck)
+        try:
+            return spice.run(deck, name, directory)
+        except spice.SpiceError as problem:
+            if "timestep too small" not in str(problem).lower():
+                raise
+    raise spice.SpiceError(f"{name}: time step too small with steps of "
+                           f"{SHORT_STEPS_PS[-1]:g} ps at most")
+
+
 def run_groups(corner, groups, seed, first_rise=False, cubic=False):
     """Runs GROUPS, each (name, band, temp, {key: window}), and returns
     {name: {key: (GHz, uA)}}, read as restarted_reading with FIRST_RISE and
@@ -406,10 +435,18 @@ def run_groups(corner, groups, seed, first_rise=False, cubic=False):
         for name, band, temp, windows in pending:
             label = name if attempt == 0 else f"{name}_retry{attempt}"
             keys = list(windows)
-            deck = group_deck(corner, label, band, [windows[key] for key in keys],
-                              temp, seed[temp])
-            jobs.append(((deck, label, corner.directory / label), (name, band, temp, windows, keys)))
-        spice.run_many([job for job, _ in jobs], WORKERS)
+
+            def make_deck(longest, label=label, band=band, temp=temp, windows=windows,
+                          keys=keys):
+                return group_deck(corner, label, band, [windows[key] for key in keys],
+                                  temp, seed[temp], longest)
+
+            jobs.append(((make_deck, label, corner.directory / label),
+                         (name, band, temp, windows, keys)))
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            futures = [pool.submit(run_group, *job) for job, _ in jobs]
+            for future in futures:
+                future.result()
         short = []
         for (_, label, directory), (name, band, temp, windows, keys) in jobs:
             again = {}

@@ -16,9 +16,11 @@ FB_DELAY = 25 * PS
 HIGH_PERIODS = {8: 4, 10: 4, 12: 6, 16: 6}
 
 
-def divider_record(stop, ratio_at, first=4, high_at=None, extra=(), missing=0, changes=()):
+def divider_record(stop, ratio_at, first=4, high_at=None, extra=(), missing=0, changes=(),
+                   q_phase=0):
     """vco, q and fb of a divider with the ratio of each fb edge taken
-    from RATIO_AT(time). q follows every other vco rise, fb follows q.
+    from RATIO_AT(time). q follows every other vco rise from rise Q_PHASE,
+    fb follows q from vco rise FIRST (rounded up to a q rise).
     After each time in CHANGES the count starts afresh: fb falls on the
     first q edge two input periods later, unless it is low by then, and
     rises two input periods after its fall."""
@@ -26,10 +28,10 @@ def divider_record(stop, ratio_at, first=4, high_at=None, extra=(), missing=0, c
     vco, vco_rises = clock(time, T_IN, divider.CLOCK_START, edge=20 * PS)
     if missing:
         vco = pulses(time, vco_rises[::2], vco_rises[::2] + T_IN / 2, 20 * PS)
-    q_rises = vco_rises[::2] + Q_DELAY
+    q_rises = vco_rises[q_phase::2] + Q_DELAY
     q = pulses(time, q_rises, q_rises + T_IN, 20 * PS)
     rises, falls = [], []
-    rise = q_rises[first // 2] + FB_DELAY
+    rise = q_rises[(first - q_phase + 1) // 2] + FB_DELAY
     while rise < stop - T_IN:
         ratio = ratio_at(rise)
         high = HIGH_PERIODS.get(ratio, 4) if high_at is None else high_at(rise, ratio)
@@ -161,17 +163,25 @@ def test_waveform_garbled_raises(tmp_path, time):
 CHANGE_CURRENT = {0b00: -50e-6, 0b11: -20e-6, 0b01: -50e-6, 0b10: -50e-6}
 
 
-def write_change(directory, ratio_of=None, high_at=None, runt_in=None):
+def write_change(directory, ratio_of=None, high_at=None, runt_in=None, q_phase=0,
+                 counter=None, edge=None):
+    """A change run laid out from the record's own first fb rise, or from
+    EDGE when given. COUNTER(code_at) gives the ratio of the count that
+    starts at each fb rise, a fresh count at every change when not given."""
+    first = 4 + q_phase
+    edge = first if edge is None else edge
     schedule, stop = divider.change_schedule(divider.CHANGE_CODES, divider.CHANGE_PHASES,
-                                             1 / T_IN)
+                                             1 / T_IN, edge)
     starts = np.array([time for time, _ in schedule])
 
     def code_at(time):
         return schedule[int(np.searchsorted(starts, time, side="right")) - 1][1]
 
     ratio_of = ratio_of or divider.RATIOS
-    changes = starts[1:]
-    _, _, _, _, rises = divider_record(stop, lambda t: ratio_of[code_at(t)], changes=changes)
+    changes = starts[1:] if counter is None else ()
+    ratio_at = counter(code_at) if counter else lambda t: ratio_of[code_at(t)]
+    record = dict(first=first, changes=changes, q_phase=q_phase)
+    _, _, _, _, rises = divider_record(stop, ratio_at, **record)
     extra = []
     if runt_in is not None:
         # a 0.5-period pulse in the low time after the segment's third rise
@@ -179,18 +189,18 @@ def write_change(directory, ratio_of=None, high_at=None, runt_in=None):
         high = HIGH_PERIODS[divider.RATIOS[schedule[runt_in][1]]]
         start = inside[2] + (high + 0.5) * T_IN
         extra = [(start, start + 0.5 * T_IN)]
-    time, vco, q, fb, _ = divider_record(stop, lambda t: ratio_of[code_at(t)],
-                                         high_at=high_at, extra=extra, changes=changes)
+    time, vco, q, fb, _ = divider_record(stop, ratio_at, high_at=high_at, extra=extra,
+                                         **record)
     segment = np.searchsorted(starts, time, side="right") - 1
     current = np.array([CHANGE_CURRENT[code] for _, code in schedule])[segment]
     write_wrdata(directory / "change" / "wave.txt", time, vco, q, fb, current)
-    return schedule, stop
+    return schedule, stop, edge
 
 
 def test_change_run_all_right(tmp_path):
     corner = corner_at(tmp_path)
-    schedule, stop = write_change(tmp_path)
-    counted, settled, high, delays, power = divider.read_change(corner, schedule, stop)
+    schedule, stop, edge = write_change(tmp_path)
+    counted, settled, high, delays, power = divider.read_change(corner, schedule, stop, edge)
     assert all(counted.values()) and set(counted) == set(divider.RATIOS)
     assert all(settled.values()) and set(settled) == set(divider.RATIOS)
     for code, ratio in divider.RATIOS.items():
@@ -210,23 +220,23 @@ def test_change_run_takes_least_high_time(tmp_path, first, last):
             return HIGH_PERIODS[ratio]
         return first if time < change else last
 
-    schedule, stop = write_change(tmp_path, high_at=high_at)
-    _, _, high, _, _ = divider.read_change(corner, schedule, stop)
+    schedule, stop, edge = write_change(tmp_path, high_at=high_at)
+    _, _, high, _, _ = divider.read_change(corner, schedule, stop, edge)
     assert high[0b00] == pytest.approx(37.5, abs=0.01)
 
 
 def test_change_run_wrong_ratio(tmp_path):
     corner = corner_at(tmp_path)
-    schedule, stop = write_change(tmp_path, ratio_of={**divider.RATIOS, 0b01: 12})
-    counted, settled, _, _, _ = divider.read_change(corner, schedule, stop)
+    schedule, stop, edge = write_change(tmp_path, ratio_of={**divider.RATIOS, 0b01: 12})
+    counted, settled, _, _, _ = divider.read_change(corner, schedule, stop, edge)
     assert not counted[0b01] and not settled[0b01]
     assert all(counted[code] and settled[code] for code in (0b00, 0b10, 0b11))
 
 
 def test_change_run_runt(tmp_path):
     corner = corner_at(tmp_path)
-    schedule, stop = write_change(tmp_path, runt_in=3)
-    counted, settled, _, _, _ = divider.read_change(corner, schedule, stop)
+    schedule, stop, edge = write_change(tmp_path, runt_in=3)
+    counted, settled, _, _, _ = divider.read_change(corner, schedule, stop, edge)
     code = schedule[3][1]
     assert counted[code] and not settled[code]
     assert all(settled[other] for other in divider.RATIOS if other != code)
@@ -236,7 +246,117 @@ def test_change_run_missing_record_raises(tmp_path):
     schedule, stop = divider.change_schedule(divider.CHANGE_CODES, divider.CHANGE_PHASES,
                                              1 / T_IN)
     with pytest.raises(spice.SpiceError):
-        divider.read_change(corner_at(tmp_path), schedule, stop)
+        divider.read_change(corner_at(tmp_path), schedule, stop, divider.START_EDGE)
+
+
+def late_load(code_at, read=2):
+    """A counter that reads the ratio READ input periods before the end of
+    each count, so that a change ahead of that point stretches the count
+    under way to the new ratio, as the counter does."""
+    def ratio_at(rise):
+        due = divider.RATIOS[code_at(rise)]
+        return divider.RATIOS[code_at(rise + (due - read) * T_IN)]
+    return ratio_at
+
+
+def slow_recovery(code_at):
+    """A counter that keeps the old ratio for two counts after a change."""
+    def ratio_at(rise):
+        return divider.RATIOS[code_at(rise - 2 * 16 * T_IN)]
+    return ratio_at
+
+
+@pytest.mark.parametrize("q_phase", [0, 1])
+def test_change_run_holds_for_either_start_state(tmp_path, q_phase):
+    corner = corner_at(tmp_path)
+    schedule, stop, edge = write_change(tmp_path, q_phase=q_phase, counter=late_load)
+    assert edge == 4 + q_phase
+    counted, settled, _, _, _ = divider.read_change(corner, schedule, stop, edge)
+    assert all(counted.values()) and set(counted) == set(divider.RATIOS)
+    assert all(settled.values()) and set(settled) == set(divider.RATIOS)
+
+
+def test_change_run_laid_out_for_the_other_start_state_misses_a_rise(tmp_path, monkeypatch):
+    # the schedule of one start state on a div2 that started in the other
+    corner = corner_at(tmp_path)
+    schedule, stop, edge = write_change(tmp_path, q_phase=1, counter=late_load, edge=4)
+    with pytest.raises(spice.SpiceError, match="laid out from rise 4"):
+        divider.read_change(corner, schedule, stop, edge)
+    monkeypatch.setattr(divider, "first_edge", lambda time, vco, fb, level: edge)
+    counted, settled, _, _, _ = divider.read_change(corner, schedule, stop, edge)
+    assert not all(settled.values())
+
+
+@pytest.mark.parametrize("q_phase", [0, 1])
+def test_change_run_fails_a_counter_that_does_not_recover(tmp_path, q_phase):
+    corner = corner_at(tmp_path)
+    schedule, stop, edge = write_change(tmp_path, q_phase=q_phase, counter=slow_recovery)
+    counted, settled, high, delays, _ = divider.read_change(corner, schedule, stop, edge)
+    assert not all(settled.values())
+    found = divider.figures(14.0, {code: True for code in divider.RATIOS}, settled,
+                           {code: 50.0 for code in divider.RATIOS},
+                           {code: [50e-12] for code in divider.RATIOS}, [0.2], 50.0,
+                           20e-12, 0.1)
+    assert found["ratio_change_errors"] >= 1
+
+
+def test_change_schedule_moves_with_the_first_edge():
+    base, base_stop = divider.change_schedule(divider.CHANGE_CODES, divider.CHANGE_PHASES,
+                                              1 / T_IN)
+    later, later_stop = divider.change_schedule(divider.CHANGE_CODES, divider.CHANGE_PHASES,
+                                                1 / T_IN, divider.START_EDGE + 1)
+    assert [t for t, _ in later[1:]] == pytest.approx([t + T_IN for t, _ in base[1:]],
+                                                      abs=1e-15)
+    assert later_stop == pytest.approx(base_stop + T_IN, abs=1e-15)
+    assert later[0] == base[0]
+
+
+@pytest.mark.parametrize("q_phase", [0, 1])
+def test_first_edge_counts_input_rises_from_the_clock_start(q_phase):
+    time, vco, _, fb, rises = divider_record(6 * NS, lambda t: 8, first=2 + q_phase,
+                                             q_phase=q_phase)
+    # a glitch on both during the supply ramp is left out
+    ramp = (time > 40 * PS) & (time < 80 * PS)
+    vco, fb = np.where(ramp, VDD, vco), np.where(ramp, VDD, fb)
+    assert divider.first_edge(time, vco, fb, VDD / 2) == 2 + q_phase
+
+
+def test_first_edge_without_an_fb_rise_raises():
+    time, vco, _, fb, _ = divider_record(6 * NS, lambda t: 8)
+    with pytest.raises(spice.SpiceError, match="never rises"):
+        divider.first_edge(time, vco, np.zeros_like(fb), VDD / 2)
+
+
+@pytest.mark.parametrize("states, runs, raises", [
+    ((1, 1), ["start", "change"], False),
+    ((0, 1, 1), ["start", "change", "change"], False),
+    ((0, 1, 0), ["start", "change", "change"], True),
+])
+def test_change_run_follows_the_start_state(tmp_path, monkeypatch, states, runs, raises):
+    """STATES: div2's start (q_phase) in the start run, then in each change run."""
+    corner = corner_at(tmp_path)
+    made = []
+
+    def fake_simulate(make_deck, name, directory, log, steps=divider.MAX_STEPS):
+        q_phase = states[len(made)]
+        made.append(name)
+        stop = divider.CLOCK_START + 200 * T_IN
+        time, vco, q, fb, _ = divider_record(stop, lambda t: 8, first=4 + q_phase,
+                                             q_phase=q_phase)
+        write_wrdata(directory / "wave.txt", time, vco, q, fb, np.full_like(time, -5e-5))
+
+    monkeypatch.setattr(divider, "simulate", fake_simulate)
+    monkeypatch.setattr(divider, "CHECK_GHZ", 1e-9 / T_IN)
+    if raises:
+        with pytest.raises(spice.SpiceError, match="another state"):
+            divider.change_run(corner, None)
+    else:
+        schedule, _, edge = divider.change_run(corner, open("/dev/null", "w"))
+        assert edge == 4 + states[-1]
+        expected, _ = divider.change_schedule(divider.CHANGE_CODES, divider.CHANGE_PHASES,
+                                              1 / T_IN, edge)
+        assert schedule == expected
+    assert made == runs
 
 
 # ---------------------------------------------------------------------------

@@ -390,17 +390,16 @@ def test_run_groups_retries_a_short_window(tmp_path, monkeypatch):
     corner = corner_at(tmp_path)
     runs = []
 
-    def fake_run_many(jobs, workers):
-        for deck, name, directory in jobs:
-            runs.append(name)
-            stops = [float(line.split()[2][:-1]) for line in deck.splitlines()
-                     if line.startswith("tran ")]
-            for k, stop in enumerate(stops):
-                time, out, current = restarted_record(3.0, 50.0, stop_periods=stop * 3.0)
-                write_wrdata(directory / f"{name}_{k}.dat", time, out, current)
-        return ["" for _ in jobs]
+    def fake_run(deck, name, directory, extra_osdi=()):
+        runs.append(name)
+        stops = [float(line.split()[2][:-1]) for line in deck.splitlines()
+                 if line.startswith("tran ")]
+        for k, stop in enumerate(stops):
+            time, out, current = restarted_record(3.0, 50.0, stop_periods=stop * 3.0)
+            write_wrdata(directory / f"{name}_{k}.dat", time, out, current)
+        return ""
 
-    monkeypatch.setattr(vco_range.spice, "run_many", fake_run_many)
+    monkeypatch.setattr(vco_range.spice, "run", fake_run)
     groups = [("mid00", 0, None, {0.5: (0.35, 0.0, 2.0, 0.5, 1),
                                   0.42: (0.294, 0.0, 2.0, 0.8, 1)})]
     found = vco_range.run_groups(corner, groups, {None: {}})
@@ -609,13 +608,22 @@ def slow_window_case():
     return [("lock04", 4, 125.0, windows)], [slow_ghz, 3.6]
 
 
-def fake_ngspice(monkeypatch, rings, runs, plant=None):
-    def run_many(jobs, workers):
-        for deck, name, directory in jobs:
-            runs.append(name)
-            ngspice_windows(plant(deck) if plant else deck, name, directory, rings)
-        return ["" for _ in jobs]
-    monkeypatch.setattr(vco_range.spice, "run_many", run_many)
+def fake_ngspice(monkeypatch, rings, runs, plant=None, fails_above_ps=None, failure=None):
+    """ngspice on RINGS. A deck with a step longer than FAILS_ABOVE_PS stops
+    with FAILURE, a time step too small unless given."""
+    def run(deck, name, directory, extra_osdi=()):
+        steps = [float(line.split()[1][:-1]) for line in deck.splitlines()
+                 if line.startswith("tran ")]
+        runs.append((name, max(steps)))
+        if fails_above_ps is not None and max(steps) > fails_above_ps:
+            raise spice.SpiceError(failure or
+                                   f"{name}: ngspice did not finish (exit 1)\n"
+                                   "doAnalyses: TRAN:  Timestep too small; time = 3.7824e-10, "
+                                   'timestep = 1e-23: trouble with node "nbias"')
+        directory.mkdir(parents=True, exist_ok=True)
+        ngspice_windows(plant(deck) if plant else deck, name, directory, rings)
+        return ""
+    monkeypatch.setattr(vco_range.spice, "run", run)
 
 
 def test_early_stop_is_held_off_on_the_final_point(tmp_path):
@@ -635,7 +643,7 @@ def test_a_slow_window_leaves_the_next_window_whole(tmp_path, monkeypatch):
     runs = []
     fake_ngspice(monkeypatch, rings, runs)
     found = vco_range.run_groups(corner_at(tmp_path), groups, {125.0: {}})
-    assert runs == ["lock04"]
+    assert runs == [("lock04", 4.4723)]
     assert found["lock04"][0.36][0] == pytest.approx(rings[0], rel=2e-3)
     assert found["lock04"][0.42][0] == pytest.approx(rings[1], rel=2e-3)
 
@@ -656,3 +664,66 @@ def test_a_dead_ring_still_fails_after_its_retries(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="whole period"):
         vco_range.run_groups(corner_at(tmp_path), groups, {125.0: {}})
     assert len(runs) == vco_range.RETRIES + 1
+
+
+# ---------------------------------------------------------------------------
+# Time step too small
+# ---------------------------------------------------------------------------
+def vmid_case(step_ps=8.0):
+    """Band 0 at vmid on its longest step, as the search sweep runs it."""
+    stop = vco_range.window_stop_ns(2.0, 1)
+    return [("mid00", 0, None, {0.5: (0.35, 0.0, step_ps, stop, 1)})], [2.2]
+
+
+@pytest.mark.parametrize("fails_above, steps", [
+    (None, [8.0]), (7.0, [8.0, 6.0]), (5.0, [8.0, 6.0, 4.0]),
+])
+def test_time_step_too_small_runs_the_deck_again_at_shorter_steps(
+        tmp_path, monkeypatch, capsys, fails_above, steps):
+    groups, rings = vmid_case()
+    runs = []
+    fake_ngspice(monkeypatch, rings, runs, fails_above_ps=fails_above)
+    found = vco_range.run_groups(corner_at(tmp_path), groups, {None: {}})
+    assert runs == [("mid00", step) for step in steps]
+    assert found["mid00"][0.5][0] == pytest.approx(rings[0], rel=2e-3)
+    retries = [line for line in capsys.readouterr().err.splitlines() if "again with" in line]
+    assert len(retries) == len(steps) - 1
+
+
+def test_time_step_too_small_at_the_shortest_step_raises(tmp_path, monkeypatch):
+    groups, rings = vmid_case()
+    runs = []
+    fake_ngspice(monkeypatch, rings, runs, fails_above_ps=1.0)
+    with pytest.raises(spice.SpiceError, match="time step too small with steps of 4 ps"):
+        vco_range.run_groups(corner_at(tmp_path), groups, {None: {}})
+    assert [step for _, step in runs] == [8.0, 6.0, 4.0]
+
+
+def test_a_deck_already_below_the_short_steps_is_not_run_again(tmp_path, monkeypatch):
+    groups, rings = vmid_case(step_ps=2.5)
+    runs = []
+    fake_ngspice(monkeypatch, rings, runs, fails_above_ps=1.0)
+    with pytest.raises(spice.SpiceError, match="time step too small"):
+        vco_range.run_groups(corner_at(tmp_path), groups, {None: {}})
+    assert runs == [("mid00", 2.5)]
+
+
+def test_another_failure_is_not_run_again(tmp_path, monkeypatch):
+    groups, rings = vmid_case()
+    runs = []
+    fake_ngspice(monkeypatch, rings, runs, fails_above_ps=1.0,
+                 failure="mid00: ngspice did not finish (exit 1)\nsingular matrix")
+    with pytest.raises(spice.SpiceError, match="singular matrix"):
+        vco_range.run_groups(corner_at(tmp_path), groups, {None: {}})
+    assert runs == [("mid00", 8.0)]
+
+
+def test_short_steps_cap_every_window_and_keep_the_shorter_ones(tmp_path):
+    windows = [(0.35, 0.0, 8.0, 1.0, 1), (0.40, 0.0, 3.0, 1.0, 1, 5)]
+    corner = corner_at(tmp_path)
+    own = vco_range.group_deck(corner, "mid00", 0, windows, None, {})
+    assert own == vco_range.group_deck(corner, "mid00", 0, windows, None, {}, None)
+    capped = vco_range.group_deck(corner, "mid00", 0, windows, None, {}, 6.0)
+    steps = [float(line.split()[1][:-1]) for line in capped.splitlines()
+             if line.startswith("tran ")]
+    assert steps == [6.0, 3.0]
