@@ -19,7 +19,10 @@ EDGES        = (vco_range.WINDOW_LOW, vco_range.WINDOW_HIGH)
 # The dies run at the hot extreme alone. These windows without mismatch give
 # a least overlap over the three transitions of 56.7 % at 125 C against
 # 58.2 % at -40 C at tt, 59.0 against 59.5 % at ss and 54.7 against 56.7 %
-# at ff, and both extremes would take twice the CPU.
+# at ff. Note that seeds 101 to 108 at tt spread the overlap 11 to 19 % more
+# at -40 C, which put its mean less three sigma over those seeds 1.7 to 3.8
+# points below that at 125 C. About half the dies need gmin stepping at
+# -40 C, so a run there takes about 1.6 times the CPU of one at 125 C.
 TEMP         = 125.0
 DIE_SHARE    = 0.7         # slowest expected share of the nominal reading on a die
 WORKERS      = 2
