@@ -16,15 +16,16 @@ from tarvik import measure, mismatch, spice
 TRANSITIONS  = ((3, 4), (7, 8), (11, 12))   # codes that swap the most units
 EDGES        = (vco_range.WINDOW_LOW, vco_range.WINDOW_HIGH)
 
-# The dies run at the hot extreme alone. These windows without mismatch give
-# a least overlap over the three transitions of 56.7 % at 125 C against
-# 58.2 % at -40 C at tt, 59.0 against 59.5 % at ss and 54.7 against 56.7 %
-# at ff. Note that seeds 101 to 108 at tt spread the overlap 11 to 19 % more
-# at -40 C, which put its mean less three sigma over those seeds 1.7 to 3.8
-# points below that at 125 C. About half the dies need gmin stepping at
-# -40 C, so a run there takes about 1.6 times the CPU of one at 125 C.
-TEMP         = 125.0
+# The dies run at the cold extreme. These windows without mismatch give a
+# least overlap over the three transitions of 56.7 % at 125 C against 58.2 %
+# at -40 C at tt, 59.0 against 59.5 % at ss and 54.7 against 56.7 % at ff,
+# but over the 40 seeds at tt the overlap's sigma is 19 to 31 % larger at
+# -40 C (13.9 against 11.7 points at 7 to 8), which leaves its mean less
+# three sigma at 18.1 % against 23.1 % at 125 C. About half the dies need
+# gmin stepping at -40 C, so a run there takes about 1.6 times the CPU.
+TEMP         = -40.0
 DIE_SHARE    = 0.7         # slowest expected share of the nominal reading on a die
+GRID_STEPS   = 100         # least window length in steps, see below
 WORKERS      = 2
 
 
@@ -37,9 +38,14 @@ def log(text):
 # ---------------------------------------------------------------------------
 # Each point is one of vco_range's restarted search windows: the band's
 # step, vprop at vmid, one whole period read after the first rise. Only the
-# window's length differs. At 125 C the nominal windows gave vco_range's
-# overlaps at these transitions to 0.001 points at tt and ss and within
-# 0.03 points at ff, where single readings moved by up to 0.01 %.
+# window's length differs. ngspice starts a transient at a tenth of the
+# shorter of its step and a hundredth of its length, so a window shorter
+# than 100 steps reads on a time grid of its own. Every window here is
+# held to 100 steps or more, and the readings of bands 3 and 4 at ff, -40 C
+# did not move between windows sized for 0.8 and 0.6 of the ring's rate. vco_range's edge
+# windows at ff are shorter than that and read up to 0.19 % apart, so its
+# overlaps at these transitions differ from the nominal ones here by up to
+# 0.18 points at ff, against 0.001 points at tt and ss.
 
 def points():
     """(band, edge) of every window, in transition order."""
@@ -51,7 +57,8 @@ def windows(corner, rates):
     found = {}
     for band, edge in points():
         step = vco_range.step_ps_for(vco_range.planned_ghz(band, vco_range.WINDOW_HIGH))
-        stop = vco_range.window_stop_ns(rates[(band, edge)], vco_range.PERIODS)
+        stop = max(vco_range.window_stop_ns(rates[(band, edge)], vco_range.PERIODS),
+                   GRID_STEPS * step * 1e-3)
         found[(band, edge)] = (edge * corner.vdd, 0.0, step, stop, vco_range.PERIODS, band)
     return found
 

@@ -33,14 +33,27 @@ def test_points_hold_both_bands_of_every_transition_at_both_edges():
 
 def test_windows_are_vco_range_search_windows(tmp_path):
     corner = corner_at(tmp_path)
-    rates = {point: 3.0 + k for k, point in enumerate(bands.points())}
+    rates = {point: 1.0 + 0.5 * k for k, point in enumerate(bands.points())}
     found = bands.windows(corner, rates)
     for k, ((band, edge), window) in enumerate(found.items()):
         level, offset, step, stop, periods, own = window
         assert level == pytest.approx(edge * 0.7, abs=1e-12) and offset == 0.0
         assert step == vco_range.step_ps_for(vco_range.planned_ghz(band, vco_range.WINDOW_HIGH))
-        assert stop == pytest.approx(vco_range.window_stop_ns(3.0 + k, vco_range.PERIODS))
+        assert stop == pytest.approx(max(vco_range.window_stop_ns(1.0 + 0.5 * k,
+                                                                  vco_range.PERIODS),
+                                         0.1 * step))
         assert periods == vco_range.PERIODS and own == band
+
+
+def test_windows_hold_at_least_the_grid_steps(tmp_path):
+    corner = corner_at(tmp_path)
+    slow = bands.windows(corner, {point: 1.0 for point in bands.points()})
+    fast = bands.windows(corner, {point: 50.0 for point in bands.points()})
+    for point in bands.points():
+        step = slow[point][2]
+        assert slow[point][3] == pytest.approx(vco_range.window_stop_ns(1.0, 1))
+        assert slow[point][3] > bands.GRID_STEPS * step * 1e-3
+        assert fast[point][3] == pytest.approx(bands.GRID_STEPS * step * 1e-3)
 
 
 def test_die_deck_draws_its_seed_ahead_of_the_corner(tmp_path):
