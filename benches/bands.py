@@ -40,12 +40,12 @@ def log(text):
 # step, vprop at vmid, one whole period read after the first rise. Only the
 # window's length differs. ngspice starts a transient at a tenth of the
 # shorter of its step and a hundredth of its length, so a window shorter
-# than 100 steps reads on a time grid of its own. Every window here is
-# held to 100 steps or more, and the readings of bands 3 and 4 at ff, -40 C
-# did not move between windows sized for 0.8 and 0.6 of the ring's rate. vco_range's edge
-# windows at ff are shorter than that and read up to 0.19 % apart, so its
-# overlaps at these transitions differ from the nominal ones here by up to
-# 0.18 points at ff, against 0.001 points at tt and ss.
+# than 100 steps reads on a time grid of its own. Every window here holds
+# 100 steps or more, and the readings of bands 3 and 4 at ff, -40 C did not
+# move between windows sized for 0.8 and 0.6 of the ring's rate. The edge
+# windows of vco_range at ff are shorter and read up to 0.19 % apart, so
+# its overlaps at these transitions differ from the nominal ones here by
+# up to 0.18 points at ff, against 0.001 points at tt and ss.
 
 def points():
     """(band, edge) of every window, in transition order."""
