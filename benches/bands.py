@@ -26,6 +26,8 @@ EDGES        = (vco_range.WINDOW_LOW, vco_range.WINDOW_HIGH)
 TEMP         = -40.0
 DIE_SHARE    = 0.7         # slowest expected share of the nominal reading on a die
 GRID_STEPS   = 100         # least window length in steps, see below
+RERUNS       = 3           # longer runs of a die's windows that end too soon
+RERUN_STRETCH = 2.5        # length of each over the last
 WORKERS      = 2
 
 
@@ -86,18 +88,19 @@ def die_deck(corner, cells, seed, name, planned, nodeset):
 def dies(corner, nominal_ghz, nodeset):
     """{seed: {point: GHz}} over mismatch.SEEDS, one ngspice run a seed.
 
-    A die's bias moves every band together, down to half the nominal
-    frequency (seed 107 at tt), so a window that ends before its period is
-    run again longer, as run_groups does. A window that follows another one
-    in a die's deck was also seen to stop on its first time point (seed 101
-    at -40 C, band 3 at the high edge) while the same window alone runs, so
-    it goes to the rerun as well."""
+    A die's bias moves every band together, to a third of the nominal
+    frequency (seed 107 at tt, -40 C) and to about a fifth under the fault
+    band_weight (seed 140), so a window that ends before its period is run
+    again longer, as run_groups does but over a wider span. A window that
+    follows another one in a die's deck was also seen to stop on its first
+    time point (seed 117 at ss, 125 C, band 3 at the high edge) while the
+    same window alone runs, so it goes to the rerun as well."""
     cells, count = mismatch.netlist(corner, corner.directory)
     log(f"{count} devices varied by {mismatch.SIGMA_V * 1e3:g} mV sigma")
     planned = windows(corner, {point: DIE_SHARE * ghz for point, ghz in nominal_ghz.items()})
     found = {seed: {} for seed in mismatch.SEEDS}
     pending = {seed: planned for seed in mismatch.SEEDS}
-    for attempt in range(vco_range.RETRIES + 1):
+    for attempt in range(RERUNS + 1):
         jobs = []
         for seed, left in pending.items():
             name = f"die{seed}" if attempt == 0 else f"die{seed}_retry{attempt}"
@@ -112,10 +115,10 @@ def dies(corner, nominal_ghz, nodeset):
                     found[seed][point] = vco_range.restarted_reading(
                         corner, directory / f"{name}_{k}.dat", vco_range.PERIODS)[0]
                 except spice.SpiceError as problem:
-                    if attempt == vco_range.RETRIES:
+                    if attempt == RERUNS:
                         raise
                     log(f"{problem}; again with a longer window")
-                    longer = window[:3] + (vco_range.RETRY_STRETCH * window[3],) + window[4:]
+                    longer = window[:3] + (RERUN_STRETCH * window[3],) + window[4:]
                     again.setdefault(seed, {})[point] = longer
         if not again:
             break

@@ -137,18 +137,21 @@ def test_dies_run_once_a_seed_over_every_point(tmp_path, monkeypatch):
                                         rel=1e-2)
 
 
-def test_dies_rerun_a_slow_die_and_a_window_stopped_at_its_start(tmp_path, monkeypatch):
+def test_dies_rerun_slow_dies_and_a_window_stopped_at_its_start(tmp_path, monkeypatch):
     corner = corner_at(tmp_path)
-    slow = mismatch.SEEDS[5]
+    slow, slower = mismatch.SEEDS[5], mismatch.SEEDS[30]
+    shares = {slow: 0.5, slower: 0.15}
     stopped = (7, HIGH)
     found, runs = fake_dies(
         corner, monkeypatch,
-        lambda seed, point: readings()[point] * (0.5 if seed == slow else 1.0),
+        lambda seed, point: readings()[point] * shares.get(seed, 1.0),
         first_point=stopped)
     retried = sorted(name for name in runs if "retry" in name)
     assert len(runs) == len(mismatch.SEEDS) + len(retried)
     assert f"die{slow}_retry1" in retried and f"die{mismatch.SEEDS[0]}_retry1" in retried
-    assert found[slow][(3, LOW)] == pytest.approx(0.5 * readings()[(3, LOW)], rel=1e-2)
+    assert f"die{slower}_retry2" in retried
+    for seed, share in shares.items():
+        assert found[seed][(3, LOW)] == pytest.approx(share * readings()[(3, LOW)], rel=1e-2)
     assert found[mismatch.SEEDS[0]][stopped] == pytest.approx(readings()[stopped], rel=1e-2)
 
 
