@@ -13,8 +13,8 @@ from tarvik import measure, mismatch, spice
 # ---------------------------------------------------------------------------
 # Settings
 # ---------------------------------------------------------------------------
-TRANSITIONS  = ((3, 4), (7, 8), (11, 12))   # codes that swap the most units
-EDGES        = (vco_range.WINDOW_LOW, vco_range.WINDOW_HIGH)
+TRANSITIONS   = ((3, 4), (7, 8), (11, 12))  # codes that swap the most units
+EDGES         = (vco_range.WINDOW_LOW, vco_range.WINDOW_HIGH)
 
 # The dies run at the cold extreme. These windows without mismatch give a
 # least overlap over the three transitions of 56.7 % at 125 C against 58.2 %
@@ -23,12 +23,12 @@ EDGES        = (vco_range.WINDOW_LOW, vco_range.WINDOW_HIGH)
 # -40 C (13.9 against 11.7 points at 7 to 8), which leaves its mean less
 # three sigma at 18.1 % against 23.1 % at 125 C. About half the dies need
 # gmin stepping at -40 C, so a run there takes about 1.6 times the CPU.
-TEMP         = -40.0
-DIE_SHARE    = 0.7         # slowest expected share of the nominal reading on a die
-GRID_STEPS   = 100         # least window length in steps, see below
-RERUNS       = 3           # longer runs of a die's windows that end too soon
-RERUN_STRETCH = 2.5        # length of each over the last
-WORKERS      = 2
+TEMP          = -40.0
+DIE_SHARE     = 0.7           # slowest expected share of the nominal reading on a die
+GRID_STEPS    = 100           # least window length in steps, see below
+RERUNS        = 3             # longer runs of a die's windows that end too soon
+RERUN_STRETCH = 2.5           # length of each over the last
+WORKERS       = 2
 
 
 def log(text):
