@@ -4,6 +4,7 @@
 
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -28,6 +29,7 @@ DIE_SHARE     = 0.7           # slowest expected share of the nominal reading on
 GRID_STEPS    = 100           # least window length in steps, see below
 RERUNS        = 3             # longer runs of a die's windows that end too soon
 RERUN_STRETCH = 2.5           # length of each over the last
+OP_FAILURE    = "transient op failed"
 WORKERS       = 2
 
 
@@ -85,6 +87,27 @@ def die_deck(corner, cells, seed, name, planned, nodeset):
     return deck.replace(head, mismatch.preamble(corner, cells, seed, TEMP))
 
 
+def run_dies(jobs):
+    """Runs (deck, name, directory) jobs as spice.run_many does, except that
+    a deck that ends with failed operating points and no other error counts
+    as run. Its failed windows write no waveform, so they go to the rerun."""
+    def one(job):
+        deck, name, directory = job
+        try:
+            spice.run(deck, name, directory)
+        except spice.SpiceError as problem:
+            if "did not finish" in str(problem) or OP_FAILURE not in str(problem).lower():
+                raise
+            log(str(problem))
+            for line in (directory / f"{name}.log").read_text().splitlines():
+                if "error" in line.lower() and OP_FAILURE not in line.lower():
+                    raise spice.SpiceError(f"{name}: {line.strip()}") from None
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for future in [pool.submit(one, job) for job in jobs]:
+            future.result()
+
+
 def dies(corner, nominal_ghz, nodeset):
     """{seed: {point: GHz}} over mismatch.SEEDS, one ngspice run a seed.
 
@@ -94,7 +117,9 @@ def dies(corner, nominal_ghz, nodeset):
     again longer, as run_groups does but over a wider span. A window that
     follows another one in a die's deck was also seen to stop on its first
     time point (seed 117 at ss, 125 C, band 3 at the high edge) while the
-    same window alone runs, so it goes to the rerun as well."""
+    same window alone runs, so it goes to the rerun as well, and so does a
+    window whose operating point fails from the nominal nodeset (seed 102
+    at ss, -40 C, band 7 at the low edge). The reruns start without it."""
     cells, count = mismatch.netlist(corner, corner.directory)
     log(f"{count} devices varied by {mismatch.SIGMA_V * 1e3:g} mV sigma")
     planned = windows(corner, {point: DIE_SHARE * ghz for point, ghz in nominal_ghz.items()})
@@ -104,9 +129,10 @@ def dies(corner, nominal_ghz, nodeset):
         jobs = []
         for seed, left in pending.items():
             name = f"die{seed}" if attempt == 0 else f"die{seed}_retry{attempt}"
-            deck = die_deck(corner, cells, seed, name, left, nodeset)
+            start = nodeset if attempt == 0 else {}
+            deck = die_deck(corner, cells, seed, name, left, start)
             jobs.append(((deck, name, corner.directory / name), (seed, left)))
-        spice.run_many([job for job, _ in jobs], WORKERS)
+        run_dies([job for job, _ in jobs])
 
         again = {}
         for (_, name, directory), (seed, left) in jobs:

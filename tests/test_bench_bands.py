@@ -87,41 +87,44 @@ def ring_wave(ghz, stop_ns, vdd=0.7, step_ps=2.0):
     return time, out, np.full(time.size, -1e-4)
 
 
-def fake_dies(corner, monkeypatch, ghz_of, first_point=None):
+def fake_dies(corner, monkeypatch, ghz_of, first_point=None, failed=None, error=None):
     """Runs dies() on decks whose windows ring at GHZ_OF(seed, point) over
     their own stop time. FIRST_POINT, when given, is written with one row
-    whenever it is not the first window of its deck."""
+    whenever it is not the first window of its deck. FAILED (seed, point)
+    writes no waveform in a deck that starts from a nodeset, and its deck
+    ends with ERROR."""
     runs = []
-    planned_order = list(bands.points())
 
-    def fake_run_many(jobs, workers):
-        assert workers <= 2
-        for deck, name, directory in jobs:
-            seed = int(name[3:].split("_")[0])
-            runs.append(name)
-            stops = [float(line.split()[2][:-1]) for line in deck.splitlines()
-                     if line.startswith("tran ")]
-            bands_altered = [int(round(sum(float(line.split()[-1]) / 0.7 * 2 ** bit
-                                           for bit, line in enumerate(block))))
-                             for block in zip(*[[line for line in deck.splitlines()
-                                                 if line.startswith(f"alter vband{bit} ")]
-                                                for bit in range(4)])]
-            levels = [float(line.split()[-1]) / 0.7 for line in deck.splitlines()
-                      if line.startswith("alter vint ")]
-            for k, (stop, band, level) in enumerate(zip(stops, bands_altered, levels)):
-                point = next(p for p in planned_order
-                             if p[0] == band and abs(p[1] - level) < 1e-6)
-                time, out, current = ring_wave(ghz_of(seed, point), stop)
-                if point == first_point and k > 0:
-                    time, out, current = time[:1], out[:1], current[:1]
-                write_wrdata(directory / f"{name}_{k}.dat", time, out, current)
-        return ["" for _ in jobs]
+    def fake_run(deck, name, directory):
+        seed = int(name[3:].split("_")[0])
+        runs.append(name)
+        lines = deck.splitlines()
+        stops = [float(line.split()[2][:-1]) for line in lines if line.startswith("tran ")]
+        codes = zip(*[[float(line.split()[-1]) / 0.7 for line in lines
+                       if line.startswith(f"alter vband{bit} ")] for bit in range(4)])
+        codes = [int(round(sum(bit * 2 ** k for k, bit in enumerate(code)))) for code in codes]
+        levels = [float(line.split()[-1]) / 0.7 for line in lines
+                  if line.startswith("alter vint ")]
+        directory.mkdir(parents=True, exist_ok=True)
+        failing = False
+        for k, (stop, band, level) in enumerate(zip(stops, codes, levels)):
+            point = next(p for p in bands.points() if p[0] == band and abs(p[1] - level) < 1e-6)
+            if (seed, point) == failed and ".nodeset" in deck:
+                failing = True
+                continue
+            time, out, current = ring_wave(ghz_of(seed, point), stop)
+            if point == first_point and k > 0:
+                time, out, current = time[:1], out[:1], current[:1]
+            write_wrdata(directory / f"{name}_{k}.dat", time, out, current)
+        (directory / f"{name}.log").write_text(f"{error}\n" if failing else "")
+        if failing:
+            raise spice.SpiceError(f"{name}: {error}")
+        return ""
 
-    monkeypatch.setattr(bands.spice, "run_many", fake_run_many)
+    monkeypatch.setattr(bands.spice, "run", fake_run)
     monkeypatch.setattr(bands.mismatch, "netlist",
                         lambda corner, directory: (directory / "varied.spice", 124))
-    nominal = readings()
-    return bands.dies(corner, nominal, {}), runs
+    return bands.dies(corner, readings(), {"nbias": 0.3}), runs
 
 
 def test_dies_run_once_a_seed_over_every_point(tmp_path, monkeypatch):
@@ -193,6 +196,32 @@ def test_transition_overlap_of_bands_out_of_order_raises():
                         (4, LOW): readings()[(3, LOW)], (4, HIGH): readings()[(3, HIGH)]})
     with pytest.raises(spice.SpiceError, match="bands 3 to 4"):
         bands.transition_overlaps(swapped)
+
+
+def test_dies_rerun_a_window_whose_operating_point_failed(tmp_path, monkeypatch):
+    corner = corner_at(tmp_path)
+    seed = mismatch.SEEDS[1]
+    found, runs = fake_dies(corner, monkeypatch, lambda seed, point: readings()[point],
+                            failed=(seed, (7, LOW)),
+                            error="Error: Transient op failed, timestep too small")
+    assert [name for name in runs if "retry" in name] == [f"die{seed}_retry1"]
+    assert found[seed][(7, LOW)] == pytest.approx(readings()[(7, LOW)], rel=1e-2)
+
+
+@pytest.mark.parametrize("error", ["Error: singular matrix", "ngspice did not finish (exit 1)"])
+def test_dies_with_another_error_raise(tmp_path, monkeypatch, error):
+    corner = corner_at(tmp_path)
+    with pytest.raises(spice.SpiceError, match=error.split()[1]):
+        fake_dies(corner, monkeypatch, lambda seed, point: readings()[point],
+                  failed=(mismatch.SEEDS[2], (8, HIGH)), error=error)
+
+
+def test_dies_with_an_op_failure_and_another_error_raise(tmp_path, monkeypatch):
+    corner = corner_at(tmp_path)
+    with pytest.raises(spice.SpiceError, match="singular"):
+        fake_dies(corner, monkeypatch, lambda seed, point: readings()[point],
+                  failed=(mismatch.SEEDS[2], (8, HIGH)),
+                  error="Error: Transient op failed\nError: singular matrix")
 
 
 @pytest.mark.parametrize("point, value", [
