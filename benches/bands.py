@@ -29,7 +29,9 @@ DIE_SHARE     = 0.7           # slowest expected share of the nominal reading on
 GRID_STEPS    = 100           # least window length in steps, see below
 RERUNS        = 3             # longer runs of a die's windows that end too soon
 RERUN_STRETCH = 2.5           # length of each over the last
-OP_FAILURE    = "transient op failed"
+OP_FAILURE    = ("transient op failed",            # a failed window's messages
+                 "operating point could not be simulated",
+                 "no such vector v(out)")
 WORKERS       = 2
 
 
@@ -87,6 +89,10 @@ def die_deck(corner, cells, seed, name, planned, nodeset):
     return deck.replace(head, mismatch.preamble(corner, cells, seed, TEMP))
 
 
+def failed_op(text):
+    return any(part in text.lower() for part in OP_FAILURE)
+
+
 def run_dies(jobs):
     """Runs (deck, name, directory) jobs as spice.run_many does, except that
     a deck that ends with failed operating points and no other error counts
@@ -96,11 +102,11 @@ def run_dies(jobs):
         try:
             spice.run(deck, name, directory)
         except spice.SpiceError as problem:
-            if "did not finish" in str(problem) or OP_FAILURE not in str(problem).lower():
+            if "did not finish" in str(problem) or not failed_op(str(problem)):
                 raise
             log(str(problem))
             for line in (directory / f"{name}.log").read_text().splitlines():
-                if "error" in line.lower() and OP_FAILURE not in line.lower():
+                if "error" in line.lower() and not failed_op(line):
                     raise spice.SpiceError(f"{name}: {line.strip()}") from None
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -203,7 +203,9 @@ def test_dies_rerun_a_window_whose_operating_point_failed(tmp_path, monkeypatch)
     seed = mismatch.SEEDS[1]
     found, runs = fake_dies(corner, monkeypatch, lambda seed, point: readings()[point],
                             failed=(seed, (7, LOW)),
-                            error="Error: Transient op failed, timestep too small")
+                            error="Error: Transient op failed, timestep too small\n"
+                                  "Error: The operating point could not be simulated "
+                                  "successfully.\nError: no such vector v(out)")
     assert [name for name in runs if "retry" in name] == [f"die{seed}_retry1"]
     assert found[seed][(7, LOW)] == pytest.approx(readings()[(7, LOW)], rel=1e-2)
 
