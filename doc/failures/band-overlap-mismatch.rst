@@ -13,12 +13,15 @@ the 40 fixed seeds with 10 mV of threshold sigma on every transistor
 had a sigma of 0.102, 0.108 and 0.077 GHz against mean steps of 0.353,
 0.307 and 0.308 GHz, and the overlap had a sigma of 11.8, 13.9 and 11.5
 points about means of 56.6, 59.7 and 56.6 %. Without mismatch the same
-windows give 58.7, 58.2 and 58.7 %. At 125 C the sigma is smaller (9.0,
-11.7 and 9.0 points), and the mean less three sigma is 23.1 % at 7 to 8
-against 18.1 % at -40 C.
+windows give 58.7, 58.2 and 58.7 %. A run of the bench's routines at
+125 C on one core gave smaller sigmas (9.0, 11.7 and 9.0 points) and a
+mean less three sigma of 23.1 % at 7 to 8, against 18.1 % at -40 C, and
+at ss and ff it gave 25.9 and 22.8 %, against 19.1 and 18.4 % at -40 C in
+the table below.
 
 The mean less three sigma is least at 7 to 8 at every corner, as the
-following table gives (the bands bench at -40 C on ff3c229, schematic).
+following table gives (signoff sim of the bands bench at -40 C on 5c234cf,
+schematic).
 
 .. list-table::
    :header-rows: 1
@@ -29,17 +32,17 @@ following table gives (the bands bench at -40 C on ff3c229, schematic).
      - 7 to 8 (%)
      - 11 to 12 (%)
    * - tt
-     - TT34
-     - TT78
-     - TT1112
+     - 21.3
+     - 18.1
+     - 22.1
    * - ss
-     - SS34
-     - SS78
-     - SS1112
+     - 21.0
+     - 19.1
+     - 21.6
    * - ff
-     - FF34
-     - FF78
-     - FF1112
+     - 23.6
+     - 18.4
+     - 22.8
 
 The row band_overlap_mismatch (at least 40 %) therefore fails at every
 corner.
@@ -53,7 +56,7 @@ and band3 (twelve units enabled one at a time from a decoder in
 tarvik_ctrl) makes every code step add one unit and remove none, so a step
 spreads by one unit's mismatch only. Keeping the binary bank instead needs
 each unit's current spread cut by more than half. The project's mismatch
-model puts 10 mV on every transistor whatever its fin count, so that takes
-about five times as many devices in each unit at the same current, or unit
-devices biased at a larger overdrive. The bands bench and the fault
+model puts 10 mV on every transistor whatever its fin count, so if the
+units set the spread that takes about five times as many devices in each
+unit at the same current, or unit devices biased at a larger overdrive. The bands bench and the fault
 band_weight check either change.
