@@ -24,6 +24,7 @@ OFFSETS_PS    = (0.0, -10.0, 10.0)
 SETTLE_CYCLES = (1, 0, 0)      # cycles before each measured cycle
 STEP_PS       = 1
 MAX_STEP_PS   = 20
+CHARGE_TOLERANCE = 1e-18
 PRESET_AT_NS  = 1.0
 PRESET_STOP_NS = 30.0
 PRESET_STEP_PS = 50
@@ -45,16 +46,17 @@ def code_sources(prefix, code, vdd):
                      for k in range(3))
 
 
-def common(corner, title):
-    """Supply, bias block and the wire loads of the nets between blocks.
+def common(corner, title, preamble=None, tolerance=CHARGE_TOLERANCE):
+    """Supply, bias block and the wire loads of the nets between blocks, after
+    PREAMBLE (the corner's model and cells unless given).
 
     The default charge tolerance of 1e-14 C hides every femtofarad node from
     the truncation error, so the step used to be held by a 5 ps maximum. At
     1e-18 C the error control follows the detector's edges, and a 20 ps
     maximum step lands within 0.05 ps of a 1 ps reference run."""
     return f"""* {title}
-{spice.preamble(corner)}
-.option method=trap chgtol=1e-18
+{spice.preamble(corner) if preamble is None else preamble}
+.option method=trap chgtol={tolerance:g}
 
 Vdd   vdd  0  {corner.vdd:.4f}
 Vwide wsrc 0  0
@@ -241,11 +243,11 @@ def settle_time(time, signal, target, band, start):
 # ---------------------------------------------------------------------------
 # Static phase error and reset pulse
 # ---------------------------------------------------------------------------
-def schedule():
+def schedule(fb_offsets=OFFSETS_PS, settle_cycles=SETTLE_CYCLES):
     """Measured cycles as (fb offset, cycle index), and the fb offset of
     every cycle in the run."""
     measured, offsets = [], []
-    for offset, settle in zip(OFFSETS_PS, SETTLE_CYCLES):
+    for offset, settle in zip(fb_offsets, settle_cycles):
         offsets += [offset] * (settle + 1)
         measured.append((offset, len(offsets) - 1))
     offsets.append(offsets[-1])
@@ -272,12 +274,21 @@ def clock_pwl(vdd, offsets_by_cycle, count):
     return "pwl(" + " ".join(points) + ")"
 
 
-def static_deck(corner, code, level):
+def static_stop_ns(fb_offsets=OFFSETS_PS, settle_cycles=SETTLE_CYCLES):
+    """End of a static run, 0.1 ns after its last measuring window."""
+    measured, _ = schedule(fb_offsets, settle_cycles)
+    return window(measured[-1][1])[1] * 1e9 + 0.1
+
+
+def static_circuit(corner, code, level, preamble=None, tolerance=CHARGE_TOLERANCE,
+                   fb_offsets=OFFSETS_PS, settle_cycles=SETTLE_CYCLES):
+    """Detector and both pumps at CODE with vint held at LEVEL of vdd, the
+    fb edges at FB_OFFSETS (ps) after the reference, without a control block."""
     vdd = corner.vdd
-    measured, offsets = schedule()
+    _, offsets = schedule(fb_offsets, settle_cycles)
     count = len(offsets)
-    stop = window(measured[-1][1])[1] * 1e9 + 0.1
-    return f"""{common(corner, f"static offset, code {code}, vint {level:.2f} vdd")}
+    title = f"static offset, code {code}, vint {level:.2f} vdd"
+    return f"""{common(corner, title, preamble, tolerance)}
 Vref   refsrc 0  {clock_pwl(vdd, [0.0] * count, count)}
 Vfb    fbsrc  0  {clock_pwl(vdd, offsets, count)}
 Rref   refsrc ref {SOURCE_OHM}
@@ -287,10 +298,17 @@ Cwfb   fb     0 {{1f*wire_scale}}
 Xpfd   vdd 0 ref fb up upb dn dnb pfd
 Vpre   preset 0  0
 Vhold  vint   0  {level * vdd:.5f}
-{pumps(vdd, code, code)}
+{pumps(vdd, code, code)}"""
+
+
+STATIC_SIGNALS = "v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(Vhold) v(vmid)"
+
+
+def static_deck(corner, code, level):
+    return f"""{static_circuit(corner, code, level)}
 .control
-tran {STEP_PS}p {stop:.4f}n 0 {MAX_STEP_PS}p
-wrdata static.dat v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(Vhold) v(vmid)
+tran {STEP_PS}p {static_stop_ns():.4f}n 0 {MAX_STEP_PS}p
+wrdata static.dat {STATIC_SIGNALS}
 echo tarvik_run_complete
 .endc
 .end
@@ -395,12 +413,12 @@ def pair_skew(time, up, upb, down, downb, level, start, stop):
     return float(spice.entries(spreads, "skew", least=0.0).max())
 
 
-def static_result(corner, directory):
-    time, (ref, fb, up, upb, down, downb, hold, vmid) = spice.read_wrdata(
-        directory / "static.dat")
+def static_result(corner, directory, name="static.dat", fb_offsets=OFFSETS_PS,
+                  settle_cycles=SETTLE_CYCLES):
+    time, (ref, fb, up, upb, down, downb, hold, vmid) = spice.read_wrdata(directory / name)
     level = corner.vdd / 2
     capacitance = CINT * corner.cap_scale
-    cycles, _ = schedule()
+    cycles, _ = schedule(fb_offsets, settle_cycles)
     charges = []
     width = spread = None
     for offset, cycle in cycles:
@@ -409,7 +427,7 @@ def static_result(corner, directory):
         if offset == 0.0:
             width = overlap(time, up, down, level, start, stop)
             spread = pair_skew(time, up, upb, down, downb, level, start, stop)
-    offset = zero_offset(OFFSETS_PS, charges)
+    offset = zero_offset(fb_offsets, charges)
     return offset, width, spread, charges
 
 

@@ -405,3 +405,35 @@ def test_figures_without_a_pump_current_raise(key):
 def test_figures_without_a_preset_time_raise(preset_time):
     with pytest.raises(spice.SpiceError):
         pump.figures(PUMP, preset_time, *STATIC.values())
+
+
+# ---------------------------------------------------------------------------
+# Static decks shared with the mismatch bench
+# ---------------------------------------------------------------------------
+def test_schedule_with_other_offsets_and_settling():
+    measured, offsets = pump.schedule((0.0, -15.0, 40.0), (2, 0, 1))
+    assert measured == [(0.0, 2), (-15.0, 3), (40.0, 5)]
+    assert offsets == [0.0, 0.0, 0.0, -15.0, 40.0, 40.0, 40.0]
+    assert pump.static_stop_ns((0.0, -15.0, 40.0), (2, 0, 1)) == pytest.approx(
+        pump.START_NS + 5.75 * pump.TREF_NS + 0.1, abs=1e-9)
+
+
+def test_static_deck_is_the_circuit_with_its_run(tmp_path):
+    corner = corner_at(tmp_path)
+    deck = pump.static_deck(corner, 7, 0.7)
+    assert deck.startswith(pump.static_circuit(corner, 7, 0.7))
+    assert "chgtol=1e-18" in deck
+    assert f"tran 1p {pump.static_stop_ns():.4f}n 0 20p" in deck
+    assert f".include {corner.netlist}" in deck
+
+
+def test_static_circuit_takes_its_own_preamble_and_offsets(tmp_path):
+    corner = corner_at(tmp_path)
+    text = pump.static_circuit(corner, 3, 0.3, ".option seed=5\n", 3e-17,
+                               (0.0, 40.0), (1, 0))
+    lines = text.splitlines()
+    assert lines[1] == ".option seed=5"
+    assert "chgtol=3e-17" in text and f".include {corner.netlist}" not in text
+    assert ".control" not in text
+    fb = next(line for line in lines if line.startswith("Vfb"))
+    assert f"{pump.START_NS + 2 * pump.TREF_NS + 0.04:.6f}n 0" in fb
