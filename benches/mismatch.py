@@ -68,10 +68,11 @@ def nodesets(text, nodes):
     return "\n".join(lines)
 
 
-def condition_deck(text, nodes, name, then=()):
+def condition_deck(text, nodes, name, then=(), anchored=False):
     """One condition's circuit with its nodesets and a control block that
     runs the transient, writes NAME.dat and sources the files THEN, each of
-    which runs one more condition.
+    which runs one more condition. ANCHORED holds the nodes at NODES through
+    the operating point as well.
 
     On about one die in three the vmid buffer settles with one output device
     off, far from the nominal nodesets. Newton then fails, and so does gmin
@@ -79,8 +80,11 @@ def condition_deck(text, nodes, name, then=()):
     point. Gmin stepping is therefore skipped."""
     follow = "".join(f"\nsource {path}" for path in then)
     done = f"\necho {spice.DONE_MARK}" if then else ""
+    held = nodesets(text, nodes)
+    if anchored:
+        held += "\n" + held.replace(".nodeset ", ".ic ")
     return f"""{text}
-{nodesets(text, nodes)}
+{held}
 .option gminsteps=0
 .control
 tran {pump.STEP_PS}p {pump.static_stop_ns(FB_OFFSETS_PS, SETTLE_CYCLES):.4f}n 0 {MAX_STEP_PS}p
@@ -92,23 +96,62 @@ echo {CONDITION_MARK} {name}{follow}{done}
 """
 
 
-def write_run(corner, states, directory, preamble=None):
+def write_run(corner, states, directory, preamble=None, anchored=False):
     """Decks of one die, every condition in one ngspice process. The first
     deck sources the other conditions' files from its control block. Each
     file starts with the same seed, so every condition sees the same draws.
     Returns the first deck."""
     directory.mkdir(parents=True, exist_ok=True)
+    for name, _, _ in conditions():
+        for path in (directory / f"{name}.dat", directory / f"{name}_dump.dat"):
+            path.unlink(missing_ok=True)
     (first, code, level), *others = conditions()
     for name, other_code, other_level in others:
         text = circuit(corner, other_code, other_level, preamble)
-        (directory / f"{name}.cir").write_text(condition_deck(text, states[name], name))
+        (directory / f"{name}.cir").write_text(
+            condition_deck(text, states[name], name, anchored=anchored))
     return condition_deck(circuit(corner, code, level, preamble), states[first], first,
-                          [f"{name}.cir" for name, _, _ in others])
+                          [f"{name}.cir" for name, _, _ in others], anchored)
 
 
-def run_die(corner, states, directory, name, preamble=None):
-    deck = write_run(corner, states, directory, preamble)
+def run_die(corner, states, directory, name, preamble=None, anchored=False):
+    deck = write_run(corner, states, directory, preamble, anchored)
     return spice.run(deck, name, directory)
+
+
+def ramp_states(corner, directory, preamble=None):
+    """Last points of each condition's supply ramp."""
+    return {name: start.state(circuit(corner, code, level, preamble), f"{name}_state",
+                              directory, log=sys.stderr)
+            for name, code, level in conditions()}
+
+
+def no_operating_point(error):
+    text = str(error).lower()
+    return "transient op failed" in text or "operating point could not be" in text
+
+
+def run_seed(corner, cells, states, root, seed):
+    """Results of the die of SEED, from the nominal nodesets.
+
+    Some dies find no operating point from those nodesets by any of
+    ngspice's methods (seed 104 at ff, code 7, 0.70 vdd), and not from their
+    own ramp's nodesets either. Such a die is run again with every node
+    held at its own ramp's last point through the operating point, as the
+    pump bench starts its decks."""
+    directory = root / f"seed{seed}"
+    preamble = mismatch.preamble(corner, cells, seed)
+    try:
+        log_text = run_die(corner, states, directory, f"seed{seed}", preamble)
+        return die_results(corner, directory, log_text), False
+    except spice.SpiceError as error:
+        if not no_operating_point(error):
+            raise
+    log(f"seed {seed}: no operating point from the nominal nodesets, run again from its "
+        f"own ramps")
+    own = ramp_states(corner, directory / "state", preamble)
+    log_text = run_die(corner, own, directory, f"seed{seed}", preamble, anchored=True)
+    return die_results(corner, directory, log_text), True
 
 
 # ---------------------------------------------------------------------------
@@ -254,14 +297,6 @@ def worker_count(limit=WORKERS):
     return max(1, min(limit, int(free)))
 
 
-def nominal_states(corner, root):
-    states = {}
-    for name, code, level in conditions():
-        deck = pump.static_deck(corner, code, level)
-        states[name] = start.state(deck, f"{name}_state", root / "state", log=sys.stderr)
-    return states
-
-
 def main():
     corner = spice.corner_from_env()
     root = corner.directory
@@ -269,20 +304,18 @@ def main():
     log(f"seeds {mismatch.SEEDS[0]} to {mismatch.SEEDS[-1]} ({len(mismatch.SEEDS)}), "
         f"delvtrand sigma {mismatch.SIGMA_V * 1e3:g} mV on {count} devices")
 
-    states = nominal_states(corner, root)
+    states = ramp_states(corner, root / "state")
     directory = root / "nominal"
     nominal = die_results(corner, directory, run_die(corner, states, directory, "nominal"))
-
-    def one_seed(seed):
-        directory = root / f"seed{seed}"
-        preamble = mismatch.preamble(corner, cells, seed)
-        return die_results(corner, directory,
-                           run_die(corner, states, directory, f"seed{seed}", preamble))
 
     workers = worker_count()
     log(f"{workers} workers")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(one_seed, mismatch.SEEDS))
+        runs = list(pool.map(lambda seed: run_seed(corner, cells, states, root, seed),
+                             mismatch.SEEDS))
+    results = [found for found, _ in runs]
+    again = [seed for seed, (_, ramped) in zip(mismatch.SEEDS, runs) if ramped]
+    log(f"dies run again from their own ramps: {again if again else 'none'}")
 
     names = [name for name, _, _ in conditions()]
     for seed, found in zip(mismatch.SEEDS, results):

@@ -2,6 +2,9 @@
 # test_bench_mismatch.py  Static phase error over the mismatch seeds
 # ---------------------------------------------------------------------------
 
+import os
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -273,6 +276,71 @@ def test_one_process_runs_every_condition_of_one_die(tmp_path):
     assert all(spice.DONE_MARK not in deck for deck in decks[1:])
 
 
+def test_an_anchored_run_holds_its_nodes_through_the_operating_point(tmp_path):
+    corner = corner_at(tmp_path)
+    states = {name: NODES for name, _, _ in bench.conditions()}
+    first = bench.write_run(corner, states, tmp_path, anchored=True)
+    for deck in [first] + [path.read_text() for path in tmp_path.glob("*.cir")]:
+        assert ".ic v(vmid)=0.35" in deck and ".nodeset v(vmid)=0.35" in deck
+        assert ".ic v(vint)" not in deck
+
+
+def test_a_new_run_clears_the_last_records(tmp_path):
+    write_die(tmp_path)
+    states = {name: NODES for name, _, _ in bench.conditions()}
+    bench.write_run(corner_at(tmp_path), states, tmp_path)
+    assert not list(tmp_path.glob("*.dat"))
+
+
+NO_POINT = "seed104: Error: Transient op failed, timestep too small"
+
+
+def fake_seed_runs(monkeypatch, outcomes):
+    """run_die answering from OUTCOMES in turn (an error text or a log),
+    with the calls it was given."""
+    calls = []
+
+    def run_die(corner, states, directory, name, preamble=None, anchored=False):
+        calls.append({"states": states, "anchored": anchored, "preamble": preamble})
+        outcome = outcomes[len(calls) - 1]
+        if outcome.startswith("seed"):
+            raise spice.SpiceError(outcome)
+        return outcome
+
+    monkeypatch.setattr(bench, "run_die", run_die)
+    monkeypatch.setattr(bench, "ramp_states", lambda corner, directory, preamble=None:
+                        {"own": preamble})
+    monkeypatch.setattr(bench, "die_results", lambda corner, directory, log: log)
+    return calls
+
+
+def test_a_die_without_an_operating_point_runs_again_from_its_own_ramps(monkeypatch, tmp_path):
+    calls = fake_seed_runs(monkeypatch, [NO_POINT, "second log"])
+    found, again = bench.run_seed(corner_at(tmp_path), tmp_path / "cells", {"nominal": 1},
+                                  tmp_path, 104)
+    assert (found, again) == ("second log", True)
+    assert calls[0]["states"] == {"nominal": 1} and not calls[0]["anchored"]
+    assert calls[1]["anchored"] and calls[1]["states"] == {"own": calls[1]["preamble"]}
+    assert calls[1]["preamble"].startswith(".option seed=104")
+
+
+def test_a_die_that_runs_is_not_run_again(monkeypatch, tmp_path):
+    calls = fake_seed_runs(monkeypatch, ["first log"])
+    assert bench.run_seed(corner_at(tmp_path), tmp_path / "cells", {}, tmp_path, 101) == \
+        ("first log", False)
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("outcomes", [
+    ["seed104: ngspice did not finish (exit 1)\nError: no such vector v(ref)"],
+    [NO_POINT, NO_POINT],
+])
+def test_a_die_that_fails_otherwise_or_twice_is_refused(monkeypatch, tmp_path, outcomes):
+    fake_seed_runs(monkeypatch, outcomes)
+    with pytest.raises(spice.SpiceError):
+        bench.run_seed(corner_at(tmp_path), tmp_path / "cells", {}, tmp_path, 104)
+
+
 def test_conditions_hold_both_codes_at_both_window_edges():
     found = {(code, level) for _, code, level in bench.conditions()}
     assert found == {(3, 0.30), (3, 0.70), (7, 0.30), (7, 0.70)}
@@ -294,3 +362,46 @@ def test_nodesets_need_a_free_node():
 def test_worker_count_stays_in_bounds():
     assert 1 <= bench.worker_count(2) <= 2
     assert bench.worker_count(1) == 1
+
+
+# ---------------------------------------------------------------------------
+# Known answer: a sourced deck draws the same die
+# ---------------------------------------------------------------------------
+DIODES = """.subckt diodes d
+N1 d d 0 0 nmos_lvt l=20n nfin=2
+N2 d d 0 0 nmos_lvt l=20n nfin=2
+.ends diodes
+"""
+
+
+def diode_deck(corner, cells, seed, then=()):
+    follow = "".join(f"\nsource {path}" for path in then)
+    return f"""diodes of seed {seed}
+{mismatch.preamble(corner, cells, seed)}
+I1 0 d 1u
+X1 d diodes
+.control
+op
+print v(d)
+echo seed_done {seed}{follow}
+echo {spice.DONE_MARK}
+.endc
+.end
+"""
+
+
+def test_every_sourced_deck_of_one_seed_draws_the_same_die(tmp_path):
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {models / '7nm_TT.pm'}\n.option seed=1\n.temp 25\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(mismatch.varied(DIODES)[0])
+    corner = type("Corner", (), {"header": header})
+    (tmp_path / "same.cir").write_text(diode_deck(corner, cells, 121))
+    (tmp_path / "other.cir").write_text(diode_deck(corner, cells, 122))
+    log = spice.run(diode_deck(corner, cells, 121, ["same.cir", "other.cir"]), "dies", tmp_path)
+    voltages = [float(line.split("=")[1]) for line in log.splitlines()
+                if line.strip().startswith("v(d) =")]
+    assert len(voltages) == 3
+    assert voltages[0] == voltages[1]
+    assert voltages[2] != voltages[0]
