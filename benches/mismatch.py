@@ -68,18 +68,19 @@ def nodesets(text, nodes):
     return "\n".join(lines)
 
 
-def condition_deck(text, nodes, name, then=(), anchored=False):
+def condition_deck(text, nodes, name, then=None, anchored=False):
     """One condition's circuit with its nodesets and a control block that
-    runs the transient, writes NAME.dat and sources the files THEN, each of
-    which runs one more condition. ANCHORED holds the nodes at NODES through
-    the operating point as well.
+    runs the transient and writes NAME.dat. The first deck of a run (THEN
+    given) then sources the files THEN, each of which runs one more
+    condition, and marks the run done. ANCHORED holds the nodes at NODES
+    through the operating point as well.
 
     On about one die in three the vmid buffer settles with one output device
     off, far from the nominal nodesets. Newton then fails, and so does gmin
     stepping after some 3,000 iterations, while source stepping finds the
     point. Gmin stepping is therefore skipped."""
-    follow = "".join(f"\nsource {path}" for path in then)
-    done = f"\necho {spice.DONE_MARK}" if then else ""
+    follow = "".join(f"\nsource {path}" for path in then or ())
+    done = f"\necho {spice.DONE_MARK}" if then is not None else ""
     held = nodesets(text, nodes)
     if anchored:
         held += "\n" + held.replace(".nodeset ", ".ic ")
@@ -96,16 +97,19 @@ echo {CONDITION_MARK} {name}{follow}{done}
 """
 
 
-def write_run(corner, states, directory, preamble=None, anchored=False):
-    """Decks of one die, every condition in one ngspice process. The first
-    deck sources the other conditions' files from its control block. Each
-    file starts with the same seed, so every condition sees the same draws.
-    Returns the first deck."""
+def write_run(corner, states, directory, preamble=None, anchored=False, names=None):
+    """Decks of one die, every condition (or those of NAMES) in one ngspice
+    process. The first deck sources the other conditions' files from its
+    control block. Each file starts with the same seed, so every condition
+    sees the same draws. Returns the first deck."""
+    chosen = [row for row in conditions() if names is None or row[0] in names]
+    if not chosen:
+        raise spice.SpiceError(f"no condition among {names}")
     directory.mkdir(parents=True, exist_ok=True)
-    for name, _, _ in conditions():
+    for name, _, _ in chosen:
         for path in (directory / f"{name}.dat", directory / f"{name}_dump.dat"):
             path.unlink(missing_ok=True)
-    (first, code, level), *others = conditions()
+    (first, code, level), *others = chosen
     for name, other_code, other_level in others:
         text = circuit(corner, other_code, other_level, preamble)
         (directory / f"{name}.cir").write_text(
@@ -114,16 +118,16 @@ def write_run(corner, states, directory, preamble=None, anchored=False):
                           [f"{name}.cir" for name, _, _ in others], anchored)
 
 
-def run_die(corner, states, directory, name, preamble=None, anchored=False):
-    deck = write_run(corner, states, directory, preamble, anchored)
+def run_die(corner, states, directory, name, preamble=None, anchored=False, names=None):
+    deck = write_run(corner, states, directory, preamble, anchored, names)
     return spice.run(deck, name, directory)
 
 
-def ramp_states(corner, directory, preamble=None):
+def ramp_states(corner, directory, preamble=None, names=None):
     """Last points of each condition's supply ramp."""
     return {name: start.state(circuit(corner, code, level, preamble), f"{name}_state",
                               directory, log=sys.stderr)
-            for name, code, level in conditions()}
+            for name, code, level in conditions() if names is None or name in names}
 
 
 def no_operating_point(error):
@@ -132,26 +136,39 @@ def no_operating_point(error):
 
 
 def run_seed(corner, cells, states, root, seed):
-    """Results of the die of SEED, from the nominal nodesets.
+    """Results of the die of SEED from the nominal nodesets, and the
+    conditions that had to be run again.
 
     Some dies find no operating point from those nodesets by any of
     ngspice's methods (seed 104 at ff, code 7, 0.70 vdd), and not from their
-    own ramp's nodesets either. Such a die is run again with every node
-    held at its own ramp's last point through the operating point, as the
-    pump bench starts its decks."""
+    own ramp's nodesets either. The conditions of such a die that left no
+    whole record are run again in one more process, with every node held at
+    its own ramp's last point through the operating point, as the pump bench
+    starts its decks."""
     directory = root / f"seed{seed}"
     preamble = mismatch.preamble(corner, cells, seed)
+    names = [name for name, _, _ in conditions()]
     try:
         log_text = run_die(corner, states, directory, f"seed{seed}", preamble)
-        return die_results(corner, directory, log_text), False
+        return die_results(corner, directory, log_text), ()
     except spice.SpiceError as error:
         if not no_operating_point(error):
             raise
-    log(f"seed {seed}: no operating point from the nominal nodesets, run again from its "
-        f"own ramps")
-    own = ramp_states(corner, directory / "state", preamble)
-    log_text = run_die(corner, own, directory, f"seed{seed}", preamble, anchored=True)
-    return die_results(corner, directory, log_text), True
+    log_text = (directory / f"seed{seed}.log").read_text()
+    found, failed = {}, []
+    for name in names:
+        try:
+            found[name] = condition_result(corner, directory, name, log_text)
+        except spice.SpiceError:
+            failed.append(name)
+    if not failed:
+        raise spice.SpiceError(f"seed {seed}: no operating point, yet every record is whole")
+    log(f"seed {seed}: {', '.join(failed)} found no operating point from the nominal "
+        f"nodesets, run again from the die's own ramps")
+    own = ramp_states(corner, directory / "state", preamble, failed)
+    log_text = run_die(corner, own, directory, f"seed{seed}_again", preamble, True, failed)
+    found.update(die_results(corner, directory, log_text, failed))
+    return {name: found[name] for name in names}, tuple(failed)
 
 
 # ---------------------------------------------------------------------------
@@ -227,9 +244,9 @@ def side_slopes(offsets, charges):
     return float(slopes[0]), float(slopes[1])
 
 
-def die_results(corner, directory, log_text):
+def die_results(corner, directory, log_text, names=None):
     return {name: condition_result(corner, directory, name, log_text)
-            for name, _, _ in conditions()}
+            for name, _, _ in conditions() if names is None or name in names}
 
 
 # ---------------------------------------------------------------------------
@@ -314,8 +331,9 @@ def main():
         runs = list(pool.map(lambda seed: run_seed(corner, cells, states, root, seed),
                              mismatch.SEEDS))
     results = [found for found, _ in runs]
-    again = [seed for seed, (_, ramped) in zip(mismatch.SEEDS, runs) if ramped]
-    log(f"dies run again from their own ramps: {again if again else 'none'}")
+    again = [f"{seed} ({', '.join(names)})" for seed, (_, names) in zip(mismatch.SEEDS, runs)
+             if names]
+    log(f"{len(again)} dies run again from their own ramps: {', '.join(again) or 'none'}")
 
     names = [name for name, _, _ in conditions()]
     for seed, found in zip(mismatch.SEEDS, results):

@@ -293,52 +293,81 @@ def test_a_new_run_clears_the_last_records(tmp_path):
 
 
 NO_POINT = "seed104: Error: Transient op failed, timestep too small"
+NAMES = [name for name, _, _ in bench.conditions()]
 
 
-def fake_seed_runs(monkeypatch, outcomes):
+def fake_seed_runs(monkeypatch, directory, outcomes, whole=()):
     """run_die answering from OUTCOMES in turn (an error text or a log),
-    with the calls it was given."""
+    with the calls it was given. The first run leaves whole records of the
+    conditions WHOLE."""
     calls = []
 
-    def run_die(corner, states, directory, name, preamble=None, anchored=False):
-        calls.append({"states": states, "anchored": anchored, "preamble": preamble})
+    def run_die(corner, states, path, name, preamble=None, anchored=False, names=None):
+        calls.append({"states": states, "anchored": anchored, "preamble": preamble,
+                      "names": names, "name": name})
+        path.mkdir(parents=True, exist_ok=True)
+        (path / f"{name}.log").write_text("log")
         outcome = outcomes[len(calls) - 1]
         if outcome.startswith("seed"):
             raise spice.SpiceError(outcome)
         return outcome
 
+    def condition_result(corner, path, name, log_text):
+        if name not in whole:
+            raise spice.SpiceError(f"no record of {name}")
+        return f"first {name}"
+
     monkeypatch.setattr(bench, "run_die", run_die)
-    monkeypatch.setattr(bench, "ramp_states", lambda corner, directory, preamble=None:
-                        {"own": preamble})
-    monkeypatch.setattr(bench, "die_results", lambda corner, directory, log: log)
+    monkeypatch.setattr(bench, "condition_result", condition_result)
+    monkeypatch.setattr(bench, "ramp_states", lambda corner, path, preamble=None, names=None:
+                        {"own": preamble, "names": names})
+    monkeypatch.setattr(bench, "die_results", lambda corner, path, log, names=None:
+                        {name: f"{log} {name}" for name in (names or NAMES)})
     return calls
 
 
-def test_a_die_without_an_operating_point_runs_again_from_its_own_ramps(monkeypatch, tmp_path):
-    calls = fake_seed_runs(monkeypatch, [NO_POINT, "second log"])
+def test_conditions_without_an_operating_point_run_again_from_the_die_s_ramps(
+        monkeypatch, tmp_path):
+    calls = fake_seed_runs(monkeypatch, tmp_path / "seed104", [NO_POINT, "again"],
+                           whole=NAMES[:2] + NAMES[3:])
     found, again = bench.run_seed(corner_at(tmp_path), tmp_path / "cells", {"nominal": 1},
                                   tmp_path, 104)
-    assert (found, again) == ("second log", True)
+    assert again == (NAMES[2],)
+    assert list(found) == NAMES
+    assert found[NAMES[2]] == f"again {NAMES[2]}" and found[NAMES[0]] == f"first {NAMES[0]}"
     assert calls[0]["states"] == {"nominal": 1} and not calls[0]["anchored"]
-    assert calls[1]["anchored"] and calls[1]["states"] == {"own": calls[1]["preamble"]}
+    assert calls[1]["anchored"] and calls[1]["names"] == [NAMES[2]]
+    assert calls[1]["states"] == {"own": calls[1]["preamble"], "names": [NAMES[2]]}
     assert calls[1]["preamble"].startswith(".option seed=104")
+    assert calls[1]["name"] != calls[0]["name"]
 
 
 def test_a_die_that_runs_is_not_run_again(monkeypatch, tmp_path):
-    calls = fake_seed_runs(monkeypatch, ["first log"])
-    assert bench.run_seed(corner_at(tmp_path), tmp_path / "cells", {}, tmp_path, 101) == \
-        ("first log", False)
+    calls = fake_seed_runs(monkeypatch, tmp_path / "seed101", ["first"])
+    found, again = bench.run_seed(corner_at(tmp_path), tmp_path / "cells", {}, tmp_path, 101)
+    assert again == () and found[NAMES[0]] == f"first {NAMES[0]}"
     assert len(calls) == 1
 
 
-@pytest.mark.parametrize("outcomes", [
-    ["seed104: ngspice did not finish (exit 1)\nError: no such vector v(ref)"],
-    [NO_POINT, NO_POINT],
+@pytest.mark.parametrize("outcomes, whole", [
+    (["seed104: ngspice did not finish (exit 1)\nError: no such vector v(ref)"], ()),
+    ([NO_POINT, NO_POINT], ()),
+    ([NO_POINT], NAMES),
 ])
-def test_a_die_that_fails_otherwise_or_twice_is_refused(monkeypatch, tmp_path, outcomes):
-    fake_seed_runs(monkeypatch, outcomes)
+def test_a_die_that_fails_otherwise_or_twice_is_refused(monkeypatch, tmp_path, outcomes,
+                                                         whole):
+    fake_seed_runs(monkeypatch, tmp_path / "seed104", outcomes, whole)
     with pytest.raises(spice.SpiceError):
         bench.run_seed(corner_at(tmp_path), tmp_path / "cells", {}, tmp_path, 104)
+
+
+def test_a_run_of_some_conditions_holds_only_those(tmp_path):
+    states = {name: NODES for name in NAMES}
+    first = bench.write_run(corner_at(tmp_path), states, tmp_path, names=[NAMES[3]])
+    assert f"wrdata {NAMES[3]}.dat" in first and "source " not in first
+    assert first.count(spice.DONE_MARK) == 1
+    with pytest.raises(spice.SpiceError):
+        bench.write_run(corner_at(tmp_path), states, tmp_path, names=["c5_v50"])
 
 
 def test_conditions_hold_both_codes_at_both_window_edges():
