@@ -21,6 +21,8 @@ FB_OFFSETS_PS    = (0.0, -15.0, 15.0, -40.0, 40.0)
 SETTLE_CYCLES    = (1, 0, 0, 0, 0)
 MAX_STEP_PS      = 100
 CHARGE_TOLERANCE = 3e-17
+WORKERS          = 2
+CONDITION_MARK   = "tarvik_condition_done"
 
 # The charge per cycle rises faster near 0 ps than further out, so a line
 # between two offsets overstates the zero's magnitude. Between 0 and -40 ps
@@ -30,8 +32,6 @@ CHARGE_TOLERANCE = 3e-17
 #
 # 3e-17 C and 100 ps put the zero within 0.45 ps of the pump bench's 1e-18 C
 # and 20 ps (seeds 101 and 108 at tt, code 3, 0.30 vdd), at under half the CPU.
-WORKERS          = 2
-CONDITION_MARK   = "tarvik_condition_done"
 
 
 def log(text):
@@ -57,8 +57,8 @@ def circuit(corner, code, level, preamble=None):
 def nodesets(text, nodes):
     """.nodeset lines for every node of NODES that TEXT does not hold.
 
-    The nodes come from a supply ramp without mismatch. They go in as
-    .nodeset only, never as .ic, so that each die's operating point is its
+    The nodes of a first run come from the supply ramps without mismatch.
+    They go in as .nodeset only, so that each die's operating point is its
     own and the run starts settled."""
     held = start.held_nodes(text)
     lines = [f".nodeset v({node})={value:.6g}" for node, value in nodes.items()
