@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from benches import loop_agreement, vco_range
+from benches import loop_agreement, pump, vco_range
 from tarvik import measure, spice
 
 # ---------------------------------------------------------------------------
@@ -36,8 +36,12 @@ WHOLE_STOP_NS   = 640           # whole transistor run: settled by about 390 ns,
 WHOLE_WRITE_NS  = 25            # the whole run writes its data this often
 POINT_FILE      = "operating_point.txt"     # written by the whole run
 WHOLE_FIGURES   = "whole_figures.txt"
-CYCLES          = 10            # transistor run, reference cycles
+CYCLES          = 10            # transistor run, reference cycles judged
 KICK_CYCLE      = 5             # its reference edge that is advanced
+LEAD_CYCLES     = 5             # steady cycles run ahead of the judged ones
+SPUR_PERIODS    = 8             # reference periods of the spur fit, ending at the advance
+SPUR_ORDERS     = 7             # harmonics of the reference fitted to the ring's edges
+SPUR_FLOOR      = 1e-15         # least beta / 2 that the spur reads
 KICK_FRACTION   = 0.01          # by this share of Tref
 TREND_START     = 1             # first cycle of the trends, after the ring's start-up
 PROBE_NS        = 2.5           # finds the first divided edge of the whole run
@@ -52,6 +56,8 @@ KI_PLAN         = 7.0           # GHz/V, places the operating point before Ki is
 NEIGHBOUR_OFFSETS = (-0.002, 0.002, -0.005, 0.005)   # V, vint of a state run's fallbacks
 SETTLED_CYCLES  = 20
 TOLERANCE       = 2e-12
+TAIL_CYCLES     = 100           # settling run's tail fitted for its asymptote
+TAIL_RESIDUAL   = 0.1e-12       # s rms, largest residual of the tail's fit
 ERROR_MARGIN    = 0.1           # share of the advance the error must win back on its trend
 STEP_LIMIT      = 0.2e-12       # s, largest change of the error a cycle before the advance
 VINT_MARGIN     = 20e-6         # V that vint must rise above its trend
@@ -808,6 +814,81 @@ def errors_of(corner, time, waves):
 
 
 # ---------------------------------------------------------------------------
+# Counter output edges
+# ---------------------------------------------------------------------------
+# The settling run and the static runs drive fb as the counter does: the
+# output flop's storage node ob, ramped in the 10 to 90 % times that it
+# shows in the dividers' clocked run, drives the flop's output inverter,
+# which also carries the gates of the flop's keeper.
+RAMP_SHARE = 0.8                # 10 to 90 % time of a linear ramp, share of the whole
+FB_DRIVER = """\
+Npfb     fb       ob       vdd      vdd  pmos_lvt l=20n nfin=3
+Nnfb     fb       ob       0        0    nmos_lvt l=20n nfin=3
+Npfbk    vdd      fb       vdd      vdd  pmos_lvt l=20n nfin=1
+Nnfbk    0        fb       0        0    nmos_lvt l=20n nfin=1"""
+
+
+def read_raw(path, nodes):
+    """Time and the voltages of NODES over a whole transient in an ASCII raw file."""
+    if not path.exists():
+        raise spice.SpiceError(f"no raw file {path}")
+    head, values = path.read_text().split("\nValues:")
+    names = [line.split()[1] for line in head.split("\nVariables:")[1].strip().splitlines()
+             if len(line.split()) >= 2]
+    words = values.split()
+    if not names or names[0] != "time" or len(words) % (len(names) + 1):
+        raise spice.SpiceError(f"{path}: {len(words)} values do not fill whole points")
+    table = np.array(words, dtype=float).reshape(-1, len(names) + 1)[:, 1:]
+    columns = []
+    for node in nodes:
+        if f"v({node})" not in names:
+            raise spice.SpiceError(f"{path} holds no v({node})")
+        columns.append(table[:, names.index(f"v({node})")])
+    if table.shape[0] < 2 or not np.all(np.isfinite(table[:, 0])):
+        raise spice.SpiceError(f"{path} holds no transient")
+    return table[:, 0], columns
+
+
+def edge_durations(time, signal, vdd, edge, low=0.1, high=0.9):
+    """LOW to HIGH share of VDD times of every whole EDGE ("rise" or "fall")
+    of SIGNAL."""
+    if edge not in ("rise", "fall"):
+        raise spice.SpiceError(f"edge must be rise or fall, not {edge!r}")
+    first, last = (low, high) if edge == "rise" else (high, low)
+    try:
+        starts = measure.crossings(time, signal, first * vdd, edge)
+        ends = measure.crossings(time, signal, last * vdd, edge)
+    except ValueError as problem:
+        raise spice.SpiceError(f"no edges: {problem}") from None
+    durations = []
+    for k, begin in enumerate(starts):
+        later = ends[ends > begin]
+        following = starts[k + 1] if k + 1 < starts.size else np.inf
+        if later.size and later[0] < following:
+            durations.append(later[0] - begin)
+    if not durations:
+        raise spice.SpiceError(f"no whole {edge} edge between {low:g} and {high:g} of vdd")
+    return np.array(durations)
+
+
+def counter_edges(corner):
+    """10 to 90 % times of the counter's ob and fb in the dividers' run,
+    each the last whole edge of its kind, and the delay from ob falling to
+    fb rising, both at mid-swing."""
+    path = corner.directory / "dividers" / "dividers.raw"
+    time, (ob, fb) = read_raw(path, ("xcounter.ob", "fb"))
+    found = {f"{name}_{edge}": float(edge_durations(time, wave, corner.vdd, edge)[-1])
+             for name, wave in (("ob", ob), ("fb", fb)) for edge in ("rise", "fall")}
+    level = 0.5 * corner.vdd
+    rises = measure.crossings(time, fb, level, "rise")
+    falls = measure.crossings(time, ob, level, "fall")
+    if rises.size == 0 or not np.any(falls < rises[-1]):
+        raise spice.SpiceError(f"{path}: no fb rise after an ob fall")
+    found["delay"] = float(rises[-1] - falls[falls < rises[-1]][-1])
+    return found
+
+
+# ---------------------------------------------------------------------------
 # Settling run: transistor bias, detector and pumps, behavioural ring
 # ---------------------------------------------------------------------------
 SETTLE_INSTANCES = ("xbias.", "xpfd.", "xcpprop.", "xcpint.")
@@ -818,7 +899,7 @@ def settling_edges():
     return reference_edges(FIRST_REF_NS * 1e-9, int(SETTLE_STOP_NS * 1e-9 / TREF) + 1)
 
 
-def settling_deck(corner, name, f_mid, kp, ki, vint, state, steps):
+def settling_deck(corner, name, f_mid, kp, ki, vint, state, steps, counter):
     vdd = corner.vdd
     first_ps, step_ps, chgtol = steps
     options = "method=trap" + (f" chgtol={chgtol}" if chgtol else "")
@@ -827,6 +908,7 @@ def settling_deck(corner, name, f_mid, kp, ki, vint, state, steps):
     first_fb = FIRST_REF_NS * 1e-9 + STEP_FRACTION * TREF
     divphase = 1.0 - (first_fb * fdnom) % 1.0
     edges = settling_edges()
+    fall, rise = (1e12 * counter[key] / RAMP_SHARE for key in ("ob_fall", "ob_rise"))
     return f"""* loop {name}
 {spice.preamble(corner)}
 .options {options}
@@ -851,18 +933,23 @@ Xcpint   vdd 0 nref up upb dn dnb icode0 icode1 icode2 preset vmid vint         
 * Ring and dividers, fitted at this corner
 * ---------------------------------------------------------------------------
 * Only the divided clock leaves the behavioural ring, so the step is bounded
-* by its edges and the detector's, not by a 5 GHz output. Its edges take
-* 20 ps, like the counter's, and the ring's own input loads the control
-* nets, since the behavioural ring reads them without current. The clock is
-* high for half its period, not the counter's 87.5 %, so that it starts low,
-* as in the state that the detector starts from. No lock detector reads it
-* in this run.
+* by its edges and the detector's, not by a 5 GHz output. It stands for the
+* counter's output flop: ob takes the 10 to 90 % times that the flop's own
+* ob shows in the dividers' clocked run at this corner, and drives fb
+* through the flop's output inverter and keeper gates, so that the detector
+* sees the counter's edge and source impedance. The ring's own input loads
+* the control nets, since the behavioural ring reads them without current.
+* The clock is high for half its period, not the counter's 87.5 %, so that
+* it starts low, as in the state that the detector starts from. No lock
+* detector reads it in this run.
 .model ring tarvik_ring (a0_0={f_mid * 1e9:.6e} a1_0={ki * 1e9:.6e}
 +                       kp8={kp * 1e9:.6e} kp10={kp * 1e9:.6e} kp12={kp * 1e9:.6e} kp16={kp * 1e9:.6e}
 +                       fref={REF_HZ:.6e} fdnom={fdnom:.6e} high16=0.5
-+                       tfit={corner.temp} tedge={EDGE_PS}p maxstep={step_ps}p)
++                       tfit={corner.temp} tedge={fall:.3f}p tfall={rise:.3f}p maxstep={step_ps}p)
 Vtemp    tempv    0  {corner.temp}
-Nring    fb divphase vprop vint vmid band0 band1 band2 band3 ratio0 ratio1 tempv vdd 0 ring
+Nring    ring divphase vprop vint vmid band0 band1 band2 band3 ratio0 ratio1 tempv vdd 0 ring
+Bob      ob       0  V=v(vdd)-v(ring)
+{FB_DRIVER}
 Cgint    vint     0  1f
 Cgprop   vprop    0  0.3f
 
@@ -892,20 +979,27 @@ echo tarvik_run_complete
 """
 
 
-def settling_run(corner, f_mid, kp, ki, vint, start):
+def settling_run(corner, f_mid, kp, ki, vint, start, latched):
     """Phase step on the transistor bias, detector and pumps with the fitted
     ring. Every transistor node starts from START, the blocks' own operating
     point with vint, vprop, ref and fb held, because the deck's own operating
-    point fails at ff with doubled wire loads."""
+    point fails at ff with doubled wire loads. LATCHED is a future of
+    latched_states(), whose dividers' run gives the counter's edges."""
     name = "settle"
     osdi = spice.project_root() / "build" / "model" / "ring.osdi"
     if not osdi.exists():
         raise spice.SpiceError(f"{osdi} is missing; run `make build` first")
+    latched.result()
+    counter = counter_edges(corner)
+    log("counter output in the dividers' run, 10 to 90 %: ob falls in "
+        f"{counter['ob_fall'] * 1e12:.1f} ps and rises in {counter['ob_rise'] * 1e12:.1f} ps, "
+        f"fb rises in {counter['fb_rise'] * 1e12:.1f} ps and falls in "
+        f"{counter['fb_fall'] * 1e12:.1f} ps, {counter['delay'] * 1e12:.1f} ps after ob")
     state = {node: value for node, value in start.items()
              if node.startswith(SETTLE_INSTANCES) or node in SETTLE_NETS}
     for k, steps in enumerate(SETTLE_STEPS):
         try:
-            spice.run(settling_deck(corner, name, f_mid, kp, ki, vint, state, steps),
+            spice.run(settling_deck(corner, name, f_mid, kp, ki, vint, state, steps, counter),
                       name, corner.directory / name, extra_osdi=[osdi])
             break
         except spice.SpiceError as failure:
@@ -922,9 +1016,16 @@ def settling_run(corner, f_mid, kp, ki, vint, start):
                                 np.interp(cycles, time, waves["vprop"] - waves["vmid"])]),
                header="time_ns phase_error_ps vint_v vprop_minus_vmid_v",
                fmt="%.6g", delimiter=" ")
-    log(f"settling run: locked {result['locked']}, static {result['static'] * 1e12:.2f} ps, "
+    tail = time >= cycles[-SETTLED_CYCLES]
+    result["fb_rise"] = float(np.median(edge_durations(time[tail], waves["fb"][tail],
+                                                       corner.vdd, "rise")))
+    result["counter"] = counter
+    log(f"settling run: locked {result['locked']}, mean of the last {SETTLED_CYCLES} cycles "
+        f"{result['static'] * 1e12:.2f} ps, asymptote {result['asymptote'] * 1e12:.2f} ps "
+        f"(later half alone {result['asymptote_spread'] * 1e12:+.2f} ps from it, tau "
+        f"{result['tail_tau'] * 1e9:.1f} ns, rms {result['tail_residual'] * 1e15:.0f} fs), "
         f"settled at {result['settle_ns']:.1f} ns, vint {result['vint']:.4f} V, vprop - vmid "
-        f"{1e3 * result['vprop']:.2f} mV")
+        f"{1e3 * result['vprop']:.2f} mV, fb rises in {result['fb_rise'] * 1e12:.1f} ps")
     return result
 
 
@@ -939,9 +1040,14 @@ def settling_figures(corner, time, waves, driven):
     except ValueError:
         settle_ns = float("nan")
     tail = time >= cycles[-SETTLED_CYCLES]
+    asymptote = tail_asymptote(cycles, errors)
     return {
         "locked": measure.settled(errors, SETTLED_CYCLES, TOLERANCE),
         "static": measure.static_phase_error(errors, SETTLED_CYCLES),
+        "asymptote": asymptote["value"],
+        "asymptote_spread": asymptote["spread"],
+        "tail_tau": asymptote["tau"],
+        "tail_residual": asymptote["residual"],
         "settle_ns": settle_ns,
         "peak_ps": float(np.max(np.abs(errors)) * 1e12),
         "vint": float(np.mean(waves["vint"][tail])),
@@ -969,6 +1075,184 @@ def require_cover(cycles, driven, end):
                                f"{missing[0] * 1e9:.1f} ns")
 
 
+def exponential_fit(times, values, longest):
+    """Constant plus one exponential through VALUES at TIMES, its time
+    constant searched up to LONGEST: (constant, amplitude at the first
+    time, tau, rms residual)."""
+    shifted = times - times[0]
+
+    def solve(tau):
+        design = np.column_stack([np.ones_like(shifted), np.exp(-shifted / tau)])
+        found, *_ = np.linalg.lstsq(design, values, rcond=None)
+        return found, float(np.sqrt(np.mean((design @ found - values) ** 2)))
+
+    shortest = 0.5 * np.median(np.diff(times))
+    grid = np.geomspace(shortest, longest, 200)
+    best = int(np.argmin([solve(tau)[1] for tau in grid]))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    tau = optimize.minimize_scalar(lambda x: solve(x)[1], bounds=(low, high),
+                                   method="bounded", options={"xatol": 1e-3 * low}).x
+    found, residual = solve(tau)
+    return float(found[0]), float(found[1]), float(tau), residual
+
+
+def tail_asymptote(cycles, errors, count=TAIL_CYCLES):
+    """Asymptote of the last COUNT errors, a constant plus one exponential
+    fitted through them, and the change of the asymptote when only the
+    later half is fitted (spread). The time constant is searched up to the
+    span of the COUNT cycles."""
+    cycles = np.asarray(cycles, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if cycles.shape != errors.shape or errors.size < count or count < 8:
+        raise spice.SpiceError(f"{errors.size} errors, the tail's fit needs {count}")
+    cycles, errors = cycles[-count:], errors[-count:]
+    if not (np.all(np.isfinite(cycles)) and np.all(np.isfinite(errors))
+            and np.all(np.diff(cycles) > 0)):
+        raise spice.SpiceError("the tail's cycles or errors are not finite and in order")
+    span = cycles[-1] - cycles[0]
+    value, amplitude, tau, residual = exponential_fit(cycles, errors, span)
+    if residual > TAIL_RESIDUAL:
+        raise spice.SpiceError(f"one exponential leaves {residual * 1e12:.3f} ps rms on the "
+                               f"settling run's tail")
+    later, *_ = exponential_fit(cycles[count // 2:], errors[count // 2:], span)
+    return {"value": value, "amplitude": amplitude, "tau": tau, "residual": residual,
+            "spread": later - value}
+
+
+# ---------------------------------------------------------------------------
+# Static phase error: detector and pumps at a held vint
+# ---------------------------------------------------------------------------
+# In lock vint stands still, so the integral pump delivers no net charge a
+# reference cycle. Nothing but Cint and the ring's gate loads vint, so the
+# static phase error at a vint is the error at the detector's inputs at
+# which the integral pump's charge a cycle crosses zero there. Each run
+# holds vint, drives ref as the loop bench does and fb through the
+# counter's output stage, and reads the charge over one cycle at each of
+# STATIC_OFFSETS_PS, against the error measured at mid-swing on the
+# detector's pins.
+STATIC_OFFSETS_PS = (0.0, -4.0, 4.0, -10.0, 10.0)   # fb offsets, one cycle each after a lead
+STATIC_START_NS   = 0.4         # first reference edge
+STATIC_STEP_PS    = 1
+STATIC_MAX_STEP_PS = 20
+STATIC_LEVELS     = (0.30, 0.70)    # lock window's edges, share of vdd
+STATIC_RATIOS     = {8: (3, 0.75), 16: (7, 0.875)}  # pump code and fb high share by N
+STATIC_SLIP       = 3e-12       # s, largest distance of an fb edge from its offset
+
+
+def static_schedule():
+    """fb offset (s) of every cycle: one lead cycle, one cycle at each
+    measured offset and one trailing cycle; and the indices measured."""
+    offsets = [0.0] + [offset * 1e-12 for offset in STATIC_OFFSETS_PS]
+    offsets.append(offsets[-1])
+    return np.array(offsets), np.arange(1, len(STATIC_OFFSETS_PS) + 1)
+
+
+def ob_source(vdd, rises, high, fall, rise):
+    """PWL source of ob, the inverse of fb, with fb rising at each of RISES
+    and falling HIGH periods later; ob falls in FALL and rises in RISE (s,
+    whole ramps)."""
+    points = [(0.0, vdd)]
+    for start in rises:
+        end = start + high * TREF
+        points += [(start - fall / 2, vdd), (start + fall / 2, 0.0),
+                   (end - rise / 2, 0.0), (end + rise / 2, vdd)]
+    if points[1][0] <= 0 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise spice.SpiceError("the ob source's edges are out of order")
+    return "Vob      ob       0  PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def static_deck(corner, code, vint, high, counter):
+    vdd = corner.vdd
+    offsets, _ = static_schedule()
+    ref_edges = STATIC_START_NS * 1e-9 + TREF * np.arange(offsets.size)
+    fall, rise = (counter[key] / RAMP_SHARE for key in ("ob_fall", "ob_rise"))
+    stop_ns = (ref_edges[-1] + 0.5 * TREF) * 1e9
+    return f"""{pump.common(corner, f"loop zero charge, code {code}, vint {vint:.4f} V")}
+{reference_source(vdd, ref_edges)}
+Rref     refsrc   ref  {SOURCE_OHM}
+Cwref    ref      0  {{1f*wire_scale}}
+{ob_source(vdd, ref_edges + offsets - counter["delay"], high, fall, rise)}
+{FB_DRIVER}
+Cwfb     fb       0  {{1f*wire_scale}}
+Xpfd     vdd 0 ref fb up upb dn dnb pfd
+Vpre     preset   0  0
+Vhold    vint     0  {vint:.6f}
+{pump.pumps(vdd, code, code)}
+.control
+tran {STATIC_STEP_PS}p {stop_ns:.4f}n 0 {STATIC_MAX_STEP_PS}p
+wrdata static.dat v(ref) v(fb) i(Vhold) v(vmid)
+echo tarvik_run_complete
+.endc
+.end
+"""
+
+
+def static_offset(corner, time, ref, fb, hold, vmid):
+    """Error at the detector's pins (s) at which the integral pump's charge
+    a cycle crosses zero, with the errors and charges of the measured cycles."""
+    level = 0.5 * corner.vdd
+    ref_edges = measure.crossings(time, ref, level, "rise")
+    fb_edges = measure.crossings(time, fb, level, "rise")
+    offsets, measured = static_schedule()
+    if ref_edges.size != offsets.size:
+        raise spice.SpiceError(f"{ref_edges.size} reference edges, {offsets.size} driven")
+    cycles, errors = measure.phase_error(ref_edges, fb_edges)
+    errors = np.array([errors[np.argmin(np.abs(cycles - ref_edges[k]))] for k in measured])
+    if np.any(np.abs(errors - offsets[measured]) > STATIC_SLIP):
+        raise spice.SpiceError(f"an fb edge lies more than {STATIC_SLIP * 1e12:g} ps from "
+                               f"its offset: {np.round(errors * 1e12, 2).tolist()} ps")
+    capacitance = pump.CINT * corner.cap_scale
+    charges = [pump.cycle_charge(time, hold, vmid, ref_edges[k] - 0.25 * TREF,
+                                 ref_edges[k] + 0.75 * TREF, capacitance) for k in measured]
+    zero = pump.zero_offset(errors * 1e12, charges) * 1e-12
+    return zero, errors, np.array(charges)
+
+
+def static_run(corner, name, code, vint, high, counter):
+    directory = corner.directory / name
+    spice.run(static_deck(corner, code, vint, high, counter), name, directory)
+    time, (ref, fb, hold, vmid) = spice.read_wrdata(directory / "static.dat")
+    zero, errors, charges = static_offset(corner, time, ref, fb, hold, vmid)
+    log(f"{name}: code {code}, vint {vint:.4f} V, fb high {high:.3f}: zero charge at "
+        f"{zero * 1e12:+.2f} ps; errors {np.round(errors * 1e12, 2).tolist()} ps, charges "
+        f"{np.round(charges * 1e18, 1).tolist()} aC")
+    return zero
+
+
+def static_errors(corner, vint, counter):
+    """Zero-charge errors (s) of the loop's detector and pumps: at the
+    settling run's VINT and code 7, and at both edges of the lock window at
+    N = 8 and 16; and the pump bench's own zero-charge offset at VINT and
+    code 7. The settling run's fb is high for half its period, not the
+    counter's share, which moved the zero-charge error at tt by 0.01 ps."""
+    found = {}
+    for ratio, (code, high) in STATIC_RATIOS.items():
+        for side, share in zip(("low", "high"), STATIC_LEVELS):
+            found[f"{side}_n{ratio}"] = static_run(corner, f"static_{side}_n{ratio}", code,
+                                                   share * corner.vdd, high, counter)
+    code, high = STATIC_RATIOS[16]
+    found["mid"] = static_run(corner, "static_mid", code, vint, high, counter)
+    directory = corner.directory / "pump_static"
+    spice.run(pump.static_deck(corner, code, vint / corner.vdd), "pump_static", directory)
+    offset, *_ = pump.static_result(corner, directory)
+    found["pump_bench"] = offset * 1e-12
+    log(f"pump bench's static deck at code {code}, vint {vint:.4f} V: zero charge at "
+        f"{offset:+.2f} ps")
+    return found
+
+
+def worst_static(values):
+    """Largest magnitude (s) among VALUES, each a signed static error or a
+    pair of a value and its spread, taken at the worse end."""
+    magnitudes = []
+    for value in values:
+        value, spread = value if isinstance(value, tuple) else (value, 0.0)
+        if value is None or spread is None:
+            raise spice.SpiceError("a static phase error is missing")
+        magnitudes.append(abs(value) + abs(spread))
+    return float(spice.entries(magnitudes, "static phase error").max())
+
+
 # ---------------------------------------------------------------------------
 # Transistor run: ten reference cycles started in lock
 # ---------------------------------------------------------------------------
@@ -993,9 +1277,10 @@ def trend(values, count):
     return offset + slope * np.arange(count), slope
 
 
-def correction(corner, time, waves, edges):
+def correction(corner, time, waves, edges, lead=0):
     """Error and vint after the advance, each against the straight line
-    through its own cycles before the advance, the first left out.
+    through its own cycles before the advance, the first left out. The
+    first LEAD cycles of the run are not judged.
 
     Errors are taken at every reference edge of EDGES, and vint half a
     period after each one, once that edge's pump pulse has ended. Before the
@@ -1009,6 +1294,9 @@ def correction(corner, time, waves, edges):
     _, _, cycles, errors = errors_of(corner, time, waves)
     if cycles.size != edges.size or np.any(np.abs(cycles - edges) > 0.25 * TREF):
         raise spice.SpiceError(f"{cycles.size} reference cycles paired, {edges.size} driven")
+    if not 0 <= lead < edges.size:
+        raise spice.SpiceError(f"{lead} lead cycles in a run of {edges.size}")
+    edges, errors = edges[lead:], errors[lead:]
     middles = edges[:-1] + 0.5 * TREF
     if not np.all(np.isfinite(waves["vint"])):
         raise spice.SpiceError("vint holds a value that is not finite")
@@ -1050,22 +1338,75 @@ def largest_step(steps):
     return float(steps[np.argmax(np.abs(steps))])
 
 
-def steady_window(ref_edges):
-    """Whole reference cycles ahead of the advance, the first left out."""
+def steady_window(ref_edges, lead=0):
+    """Whole reference cycles ahead of the advance, the first left out, in
+    a run with LEAD cycles ahead of the judged ones."""
     ref_edges = np.asarray(ref_edges, dtype=float)
-    if ref_edges.size <= KICK_CYCLE:
+    if ref_edges.size <= lead + KICK_CYCLE:
         raise spice.SpiceError(f"{ref_edges.size} reference edges, the advance is edge "
-                               f"{KICK_CYCLE}")
-    return ref_edges[1], ref_edges[KICK_CYCLE]
+                               f"{lead + KICK_CYCLE}")
+    return ref_edges[1], ref_edges[lead + KICK_CYCLE]
 
 
-def steady_figures(corner, time, waves, ref_edges):
+def ring_spur(rises, start, stop, carrier_hz=TARGET_GHZ * 1e9):
+    """Sidebands (dBc) of the ring's phase modulation at each order 1 to
+    SPUR_ORDERS of the reference, from its rising edges RISES (s) over the
+    last SPUR_PERIODS reference periods before STOP, which must start at or
+    after START.
+
+    The edge times are fitted by the carrier's own phase, frequency and a
+    slow drift (quadratic in the edge count) and by a sine and cosine at
+    every order of the reference. A phase modulation of beta at an order
+    moves the edges by beta / (2 pi fc), and gives each sideband at
+    20 log10(beta / 2) for small beta."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise spice.SpiceError("the ring's edges are not finite and rising")
+    begin = stop - SPUR_PERIODS * TREF
+    if not (np.isfinite(begin) and begin >= start - 1e-15):
+        raise spice.SpiceError(f"the steady window of {(stop - start) / TREF:.3f} periods "
+                               f"is shorter than {SPUR_PERIODS}")
+    edges = rises[(rises >= begin) & (rises < stop)]
+    expected = SPUR_PERIODS * TREF * carrier_hz
+    if edges.size < 0.9 * expected or edges.size > 1.1 * expected:
+        raise spice.SpiceError(f"{edges.size} ring edges in {SPUR_PERIODS} reference periods, "
+                               f"about {expected:.0f} expected")
+    periods = np.diff(edges)
+    if np.any(periods > 1.5 * np.median(periods)) or np.any(periods < 0.5 * np.median(periods)):
+        raise spice.SpiceError("the ring's periods jump within the spur's window")
+    count = np.arange(edges.size) - 0.5 * (edges.size - 1)
+    columns = [np.ones_like(edges), count, count ** 2]
+    for order in range(1, SPUR_ORDERS + 1):
+        angle = 2 * np.pi * order * REF_HZ * (edges - begin)
+        columns += [np.cos(angle), np.sin(angle)]
+    design = np.column_stack(columns)
+    found, _, rank, _ = np.linalg.lstsq(design, edges - edges[0], rcond=None)
+    if rank < design.shape[1]:
+        raise spice.SpiceError("the spur's fit is singular")
+    carrier = 1.0 / found[1]
+    sidebands = {}
+    for order in range(1, SPUR_ORDERS + 1):
+        amplitude = np.hypot(found[2 * order + 1], found[2 * order + 2])
+        beta = 2 * np.pi * carrier * amplitude
+        sidebands[order] = float(20 * np.log10(max(beta / 2, SPUR_FLOOR)))
+    return {"sidebands": sidebands, "carrier": float(carrier), "edges": int(edges.size)}
+
+
+def steady_figures(corner, time, waves, ref_edges, lead=0):
     """Spur, power, duty and ring frequency over the steady cycles."""
-    start, stop = steady_window(ref_edges)
+    start, stop = steady_window(ref_edges, lead)
     level = 0.5 * corner.vdd
     ahead = time <= stop
+    try:
+        rises = vco_range.cubic_crossings(time, waves["vco_out"], level, "rise")
+    except ValueError as problem:
+        raise spice.SpiceError(f"the ring's edges: {problem}") from None
+    spur = ring_spur(rises, start, stop)
+    harmonics = [value for order, value in spur["sidebands"].items() if order > 1]
     return {
-        "spur": measure.spur_dbc(time, waves["vco_out"], TARGET_GHZ * 1e9, REF_HZ, start, stop),
+        "spur": spur["sidebands"][1],
+        "spur_harmonic": max(harmonics),
+        "spur_carrier": spur["carrier"],
         "power": measure.power_mw(time, waves["current"], corner.vdd, start, stop),
         "duty": measure.duty_pct(time[ahead], waves["clkout"][ahead], level, start),
         "frequency": measure.frequency(time[ahead], waves["vco_out"][ahead], level, start),
@@ -1087,16 +1428,38 @@ AGREEMENT_FIGURES = ("peak_error_diff_pct", "settling_diff_pct", "cycle_diff_pct
                      "kp_alone_peak_diff_pct", "kp_alone_settling_diff_pct")
 
 
-def bench_figures(point, settled, result, agreed):
+STATIC_JUDGED = ("mid", "low_n8", "high_n8", "low_n16", "high_n16")
+
+
+def bench_figures(point, settled, result, agreed, static):
     """Figures of the loop bench from the operating point POINT (band, Kp,
-    Ki), the settling run SETTLED, the transistor run RESULT and the
-    model's agreement AGREED."""
+    Ki), the settling run SETTLED, the transistor run RESULT, the model's
+    agreement AGREED and the zero-charge errors STATIC. The static phase
+    error is the largest magnitude of the settling run's asymptote, taken at
+    the worse end of its spread, and of every zero-charge error."""
     band, kp, ki = point
     check = result["check"]
+    judged = [(settled["asymptote"], settled["asymptote_spread"])]
+    judged += [static.get(key) for key in STATIC_JUDGED]
     return {
         "locked": 1 if lock_verdict(settled, result) else 0,
-        "phase_error_ps": abs(settled["static"]) * 1e12,
+        "phase_error_ps": worst_static(judged) * 1e12,
+        "phase_error_low_n8_ps": static["low_n8"] * 1e12,
+        "phase_error_high_n8_ps": static["high_n8"] * 1e12,
+        "phase_error_low_n16_ps": static["low_n16"] * 1e12,
+        "phase_error_high_n16_ps": static["high_n16"] * 1e12,
+        "static_mid_ps": static["mid"] * 1e12,
+        "pump_bench_static_ps": static["pump_bench"] * 1e12,
+        "settle_asymptote_ps": settled["asymptote"] * 1e12,
+        "settle_tail_spread_ps": settled["asymptote_spread"] * 1e12,
+        "settle_tail_tau_ns": settled["tail_tau"] * 1e9,
+        "settle_last_mean_ps": settled["static"] * 1e12,
+        "transistor_lock_error_ps": result["lock_error"] * 1e12,
+        "fb_rise_counter_ps": settled["counter"]["fb_rise"] * 1e12,
+        "fb_rise_settle_ps": settled["fb_rise"] * 1e12,
+        "fb_rise_transistor_ps": result["fb_rise"] * 1e12,
         "spur_dbc": result["spur"],
+        "spur_harmonic_dbc": result["spur_harmonic"],
         "power_mw": result["power"],
         "duty_pct": result["duty"],
         "settle_locked": 1 if settled["locked"] else 0,
@@ -1133,12 +1496,12 @@ def latched_states(corner, bias, detector):
 
 
 def transistor_run(corner, band, vint, kp, ki, latched, start):
-    """Ten cycles of the whole loop on transistors, started in lock: vint is
-    trimmed on the ring with its loop loads, vprop starts from the pump's
-    balance, and the first two reference edges meet the first two divided
-    edges. It does not wait for the settling run, so both run side by side.
-    LATCHED is a future of latched_states(), and START the blocks' state at
-    VINT."""
+    """LEAD_CYCLES and ten judged cycles of the whole loop on transistors,
+    started in lock: vint is trimmed on the ring with its loop loads, vprop
+    starts from the pump's balance, and the first two reference edges meet
+    the first two divided edges. It does not wait for the settling run, so
+    both run side by side. LATCHED is a future of latched_states(), and
+    START the blocks' state at VINT."""
     latched = latched.result()
     trim = trimmed_start(corner, band, vint, kp, ki, latched, own_nodes(start, latched))
 
@@ -1160,7 +1523,11 @@ def transistor_run(corner, band, vint, kp, ki, latched, start):
     if divided < 2 * EDGE_PS * 1e-12:
         raise spice.SpiceError(f"first divided edge at {divided * 1e9:.3f} ns is too early")
     second = second_divided_edge(corner, band, nodes, divided)
-    edges = reference_edges(second - TREF, CYCLES + 1, KICK_CYCLE)
+
+    # Steady cycles run ahead of the ten judged ones, because the spur is
+    # read over eight whole reference periods before the advance and the
+    # ten cycles alone hold four.
+    edges = reference_edges(second - TREF, LEAD_CYCLES + CYCLES + 1, LEAD_CYCLES + KICK_CYCLE)
     edges[0] = divided
     log(f"first divided edge at {divided * 1e9:.4f} ns ({(divided - early) * 1e12:+.2f} ps "
         f"from the pulse probe's), first divided period {(second - divided) * 1e12:.2f} ps")
@@ -1176,7 +1543,7 @@ def transistor_run(corner, band, vint, kp, ki, latched, start):
     time, waves = read_loop(corner, name)
     result = transistor_figures(corner, time, waves, edges)
     check = result["check"]
-    cycles = np.arange(TREND_START, CYCLES + 1)
+    cycles = np.arange(TREND_START, CYCLES + 1) + LEAD_CYCLES
     np.savetxt(corner.directory / "transistor_cycles.csv",
                np.column_stack([cycles, check["errors"] * 1e12, check["error_trend"] * 1e12,
                                 np.append(check["vint"], np.nan) * 1e6,
@@ -1186,6 +1553,11 @@ def transistor_run(corner, band, vint, kp, ki, latched, start):
     log(f"transistor run: counts {result['counts'].tolist()}, errors "
         f"{np.round(result['errors'] * 1e12, 2).tolist()} ps, "
         f"{result['frequency'] * 1e-9:.5f} GHz")
+    log(f"transistor run: cycles 1 to {LEAD_CYCLES + KICK_CYCLE - 1} ahead of the advance, "
+        f"mean error {result['lock_error'] * 1e12:+.2f} ps; ring edges over the last "
+        f"{SPUR_PERIODS} of them: carrier {result['spur_carrier'] * 1e-9:.6f} GHz, reference "
+        f"spur {result['spur']:.1f} dBc, largest of orders 2 to {SPUR_ORDERS} "
+        f"{result['spur_harmonic']:.1f} dBc")
     log(f"transistor run: steps {np.round(check['steps'] * 1e12, 3).tolist()} ps, drift "
         f"{check['drift'] * 1e12:+.3f} ps and {check['vint_drift'] * 1e6:+.2f} uV a cycle "
         f"before the advance; on the trend the error jumps {check['kick'] * 1e12:.2f} ps and "
@@ -1194,15 +1566,32 @@ def transistor_run(corner, band, vint, kp, ki, latched, start):
             "trim": trim["readings"]}
 
 
-def transistor_figures(corner, time, waves, edges):
-    """Count, correction and steady figures of the ten-cycle run driven by
-    the reference edges EDGES."""
+def transistor_figures(corner, time, waves, edges, lead=LEAD_CYCLES):
+    """Count, correction and steady figures of the transistor run driven by
+    the reference edges EDGES, LEAD steady cycles and the ten judged."""
     ref_edges, fb_edges, _, errors = errors_of(corner, time, waves)
     counts = vco_counts(corner, time, waves, fb_edges)
-    check = correction(corner, time, waves, edges)
+    check = correction(corner, time, waves, edges, lead)
     return {"counts": counts, "errors": errors, "count_ok": counts_right(counts),
             "correction_ok": check["ok"], "check": check,
-            **steady_figures(corner, time, waves, ref_edges)}
+            "lock_error": float(np.mean(errors[TREND_START:lead + KICK_CYCLE])),
+            "fb_rise": float(np.median(edge_durations(
+                time[time <= edges[lead + KICK_CYCLE]],
+                waves["fb"][time <= edges[lead + KICK_CYCLE]], corner.vdd, "rise"))),
+            **steady_figures(corner, time, waves, ref_edges, lead)}
+
+
+def judged_cycles(edges, errors, fb_edges):
+    """Reference edges, errors and divided edges of the ten judged cycles of
+    a transistor run, which has LEAD_CYCLES steady cycles ahead of them, or
+    none in a run recorded before they were added."""
+    edges, errors = np.asarray(edges, dtype=float), np.asarray(errors, dtype=float)
+    lead = edges.size - CYCLES - 1
+    if edges.shape != errors.shape or lead not in (0, LEAD_CYCLES):
+        raise spice.SpiceError(f"{edges.size} cycles paired in the transistor run, "
+                               f"{LEAD_CYCLES + CYCLES + 1} driven")
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    return edges[lead:], errors[lead:], fb_edges[fb_edges >= edges[lead] - 0.25 * TREF]
 
 
 # ---------------------------------------------------------------------------
@@ -1429,7 +1818,8 @@ def whole_report(corner, directory, point, ten_cycle=None, lag=0.0):
     if ten_cycle is not None:
         ten_cycle = replace(corner, directory=ten_cycle)
         ten_time, ten_waves = read_loop(ten_cycle, "transistor")
-        _, ten_fb, _, fit_from = errors_of(ten_cycle, ten_time, ten_waves)
+        _, ten_fb, ten_edges, fit_from = errors_of(ten_cycle, ten_time, ten_waves)
+        _, fit_from, ten_fb = judged_cycles(ten_edges, fit_from, ten_fb)
         read = loop_agreement.ring_read(ten_time, ten_waves, 0.5 * corner.vdd, lag, ten_fb)
         loop_agreement.log_ring(point[1] * 1e9, point[2] * 1e9, read, lag)
         ring_gains = (read["kp"], read["ki"])
@@ -1520,21 +1910,30 @@ def main():
             # the blocks without the ring found no operating point within
             # 5 mV of this vint, while the same blocks with the ring did.
             start = {**block_state(corner, "state", band, vint, bias), **detector}
-            settling = pool.submit(settling_run, corner, f_mid, kp, ki, vint, start)
+            settling = pool.submit(settling_run, corner, f_mid, kp, ki, vint, start, latched)
             transistor = pool.submit(transistor_run, corner, band, vint, kp, ki, latched,
                                      start)
 
-            # the lag run takes the settling run's place when it ends
+            # the lag run and the static runs take the settling run's place
             lagging = pool.submit(ring_lag, corner, band, vint)
-            settled, result = settling.result(), transistor.result()
+            settled = settling.result()
+            static = pool.submit(static_errors, corner, settled["vint"], settled["counter"])
+            result = transistor.result()
             lag, delayed = lagging.result()
+            static = static.result()
+        log(f"static error at the settling run's vint {settled['vint']:.4f} V: asymptote "
+            f"{settled['asymptote'] * 1e12:+.2f} ps, zero charge {static['mid'] * 1e12:+.2f} ps "
+            f"with the counter's fb, {static['pump_bench'] * 1e12:+.2f} ps in the pump "
+            f"bench's deck")
         time, waves = read_loop(corner, "transistor")
         _, fb_edges, transistor_edges, transistor_errors = errors_of(corner, time, waves)
+        transistor_edges, transistor_errors, fb_edges = judged_cycles(
+            transistor_edges, transistor_errors, fb_edges)
         agreed = loop_agreement.figures(corner, f_mid * 1e9, kp * 1e9, ki * 1e9,
                                         transistor_edges, transistor_errors, lag=lag["tau"],
                                         ring=(time, waves, fb_edges))
 
-        spice.emit_all(bench_figures((band, kp, ki), settled, result, agreed))
+        spice.emit_all(bench_figures((band, kp, ki), settled, result, agreed, static))
         spice.emit_all({"lag_kp_ghz_v": lag["step_hertz"] / LAG_STEP * 1e-9,
                         "lag_residual_fs": lag["residual"] * 1e15,
                         "lag_with_delay_tau_ps": delayed["tau"] * 1e12,

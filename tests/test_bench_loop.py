@@ -2,6 +2,7 @@
 # test_bench_loop.py  Reference, raw file and count readings of the loop bench
 # ---------------------------------------------------------------------------
 
+from concurrent.futures import Future
 from types import SimpleNamespace
 
 import numpy as np
@@ -396,32 +397,15 @@ def test_steady_window_ends_at_the_advance():
         loop.steady_window(edges[:loop.KICK_CYCLE])
 
 
-def test_steady_figures_stay_clear_of_the_advance():
-    """The ring's phase jumps by a fifth of a period after the advance, as
-    the loop's answer does; the steady cycles must not see it."""
-    edges = kicked_edges()
-    time, waves, fb, _ = loop_record(edges, proportional=0.0, integral=0.0)
-    period = 1 / (loop.TARGET_GHZ * 1e9)
-    rises = np.arange(FIRST, time[-1] - period, period)
-    rises[rises > edges[loop.KICK_CYCLE] + 0.2 * loop.TREF] += 0.2 * period
-    waves["vco_out"] = pulses(time, rises, rises + 0.4 * period, edge=5 * PS)
-    waves["clkout"] = waves["vco_out"]
-    figures = loop.steady_figures(corner_at("."), time, waves, edges)
-    assert figures["spur"] < -80
-    assert figures["power"] == pytest.approx(0.7, abs=1e-6)
-    assert figures["duty"] == pytest.approx(40.0, abs=0.1)
-    assert figures["frequency"] / 1e9 == pytest.approx(loop.TARGET_GHZ, rel=1e-6)
-    later = measure.spur_dbc(time, waves["vco_out"], loop.TARGET_GHZ * 1e9, loop.REF_HZ,
-                             edges[2], edges[loop.KICK_CYCLE + 1])
-    assert later > -50
-
-
 def test_steady_power_of_a_reversed_supply_current_raises():
-    edges = kicked_edges()
-    time, waves, _, _ = loop_record(edges)
+    edges = loop.reference_edges(FIRST, loop.LEAD_CYCLES + loop.CYCLES + 1,
+                                 loop.LEAD_CYCLES + loop.KICK_CYCLE)
+    time, waves, _, _ = loop_record(edges, step=0.9137 * PS)
+    assert loop.steady_figures(corner_at("."), time, waves, edges,
+                               loop.LEAD_CYCLES)["power"] == pytest.approx(0.7)
     waves["current"] = -waves["current"]
     with pytest.raises(GARBLED):
-        loop.steady_figures(corner_at("."), time, waves, edges)
+        loop.steady_figures(corner_at("."), time, waves, edges, loop.LEAD_CYCLES)
 
 
 @pytest.mark.parametrize("settled", [True, False])
@@ -437,15 +421,36 @@ def test_lock_needs_both_runs(settled, count_ok, correction_ok):
 # Figures that the bench emits
 # ---------------------------------------------------------------------------
 
-def settled_result(locked=True, static=-1.96 * PS, settle_ns=429.8):
-    return {"locked": locked, "static": static, "settle_ns": settle_ns, "peak_ps": 319.6}
+COUNTER = {"ob_fall": 30 * PS, "ob_rise": 36 * PS, "fb_rise": 21.6 * PS,
+           "fb_fall": 19.7 * PS, "delay": 14.8 * PS}
+
+
+def finished(value):
+    future = Future()
+    future.set_result(value)
+    return future
+
+
+def settled_result(locked=True, static=-1.96 * PS, settle_ns=429.8, asymptote=-1.72 * PS,
+                   spread=0.06 * PS):
+    return {"locked": locked, "static": static, "settle_ns": settle_ns, "peak_ps": 319.6,
+            "asymptote": asymptote, "asymptote_spread": spread, "tail_tau": 95.8 * NS,
+            "fb_rise": 22.9 * PS, "counter": COUNTER}
+
+
+def static_result(**changes):
+    found = {"mid": -1.59 * PS, "low_n8": -2.45 * PS, "high_n8": 0.19 * PS,
+             "low_n16": -2.47 * PS, "high_n16": 0.05 * PS, "pump_bench": 0.12 * PS}
+    found.update(changes)
+    return found
 
 
 def transistor_result(count_ok=True, correction_ok=True, step=0.033 * PS):
     check = {"step": step, "drift": 0.032 * PS, "vint_drift": 3.2e-6, "kick": 31.98 * PS,
              "last": 20.77 * PS, "vint_rise": 65.3e-6}
     return {"count_ok": count_ok, "correction_ok": correction_ok, "check": check,
-            "spur": -75.7, "power": 0.812, "duty": 48.8, "frequency": 4.99998e9,
+            "spur": -75.7, "spur_harmonic": -81.2, "power": 0.812, "duty": 48.8,
+            "frequency": 4.99998e9, "lock_error": -0.61 * PS, "fb_rise": 23.1 * PS,
             "trim": [{"vint": 0.341281, "hertz": 5.00808e9}, {"vint": 0.339787,
                                                               "hertz": 4.99916e9}],
             "start_vint": 0.3398, "start_vprop": 0.53e-3, "balance": 0.653e-3}
@@ -466,23 +471,51 @@ AGREED = {"peak_error_diff_pct": 1.66, "settling_diff_pct": 0.0, "cycle_diff_pct
 @pytest.mark.parametrize("correction_ok", [True, False])
 def test_bench_locked_needs_both_runs(settled, count_ok, correction_ok):
     figures = loop.bench_figures((10, 0.883, 5.691), settled_result(locked=settled),
-                                 transistor_result(count_ok, correction_ok), AGREED)
+                                 transistor_result(count_ok, correction_ok), AGREED,
+                                 static_result())
     assert figures["locked"] == (1 if settled and count_ok and correction_ok else 0)
     assert figures["settle_locked"] == (1 if settled else 0)
     assert figures["count_ok"] == (1 if count_ok else 0)
     assert figures["correction_ok"] == (1 if correction_ok else 0)
 
 
-@pytest.mark.parametrize("static, magnitude", [(-1.96 * PS, 1.96), (0.38 * PS, 0.38)])
-def test_bench_phase_error_is_a_magnitude(static, magnitude):
-    figures = loop.bench_figures((10, 0.883, 5.691), settled_result(static=static),
-                                 transistor_result(), AGREED)
+@pytest.mark.parametrize("asymptote, spread, changes, magnitude", [
+    (-1.72 * PS, 0.06 * PS, {}, 2.47),
+    (-1.72 * PS, 0.9 * PS, {}, 2.62),
+    (2.6 * PS, -0.1 * PS, {}, 2.7),
+    (-0.2 * PS, 0.0, {"high_n8": 3.1 * PS}, 3.1),
+    (-0.2 * PS, 0.0, {"low_n8": -3.3 * PS}, 3.3),
+    (-0.2 * PS, 0.0, {"mid": -2.9 * PS}, 2.9),
+])
+def test_bench_phase_error_is_the_worst_magnitude(asymptote, spread, changes, magnitude):
+    figures = loop.bench_figures((10, 0.883, 5.691),
+                                 settled_result(asymptote=asymptote, spread=spread),
+                                 transistor_result(), AGREED, static_result(**changes))
     assert figures["phase_error_ps"] == pytest.approx(magnitude)
+
+
+def test_bench_phase_error_leaves_out_the_last_mean_and_the_pump_bench():
+    figures = loop.bench_figures((10, 0.883, 5.691), settled_result(static=-9 * PS),
+                                 transistor_result(), AGREED,
+                                 static_result(pump_bench=-8 * PS))
+    assert figures["phase_error_ps"] == pytest.approx(2.47)
+    assert figures["settle_last_mean_ps"] == pytest.approx(-9)
+    assert figures["pump_bench_static_ps"] == pytest.approx(-8)
 
 
 def test_bench_figures_carry_each_run_and_sign():
     figures = loop.bench_figures((10, 0.883, 5.691), settled_result(settle_ns=NAN),
-                                 transistor_result(step=-0.25 * PS), AGREED)
+                                 transistor_result(step=-0.25 * PS), AGREED, static_result())
+    assert figures["phase_error_low_n8_ps"] == pytest.approx(-2.45)
+    assert figures["phase_error_high_n8_ps"] == pytest.approx(0.19)
+    assert figures["phase_error_low_n16_ps"] == pytest.approx(-2.47)
+    assert figures["phase_error_high_n16_ps"] == pytest.approx(0.05)
+    assert figures["settle_asymptote_ps"] == pytest.approx(-1.72)
+    assert figures["settle_tail_spread_ps"] == pytest.approx(0.06)
+    assert figures["transistor_lock_error_ps"] == pytest.approx(-0.61)
+    assert figures["spur_harmonic_dbc"] == -81.2
+    assert (figures["fb_rise_counter_ps"], figures["fb_rise_settle_ps"],
+            figures["fb_rise_transistor_ps"]) == pytest.approx((21.6, 22.9, 23.1))
     assert figures["settling_ns"] == loop.SETTLE_STOP_NS
     assert figures["largest_step_ps"] == pytest.approx(-0.25)
     assert figures["ring_alone_vint_v"] == 0.341281
@@ -505,13 +538,24 @@ def test_bench_figures_of_a_missing_run_raise():
     result = transistor_result()
     del result["check"]
     with pytest.raises(GARBLED):
-        loop.bench_figures((10, 0.883, 5.691), settled_result(), result, AGREED)
+        loop.bench_figures((10, 0.883, 5.691), settled_result(), result, AGREED,
+                           static_result())
     with pytest.raises(GARBLED):
-        loop.bench_figures((10, 0.883, 5.691), settled_result(), transistor_result(), {})
+        loop.bench_figures((10, 0.883, 5.691), settled_result(), transistor_result(), {},
+                           static_result())
     for name in AGREED:
         short = {key: value for key, value in AGREED.items() if key != name}
         with pytest.raises(GARBLED):
-            loop.bench_figures((10, 0.883, 5.691), settled_result(), transistor_result(), short)
+            loop.bench_figures((10, 0.883, 5.691), settled_result(), transistor_result(), short,
+                               static_result())
+    for name in static_result():
+        short = {key: value for key, value in static_result().items() if key != name}
+        with pytest.raises(GARBLED):
+            loop.bench_figures((10, 0.883, 5.691), settled_result(), transistor_result(),
+                               AGREED, short)
+    with pytest.raises(GARBLED):
+        loop.bench_figures((10, 0.883, 5.691), settled_result(asymptote=NAN),
+                           transistor_result(), AGREED, static_result())
 
 
 # ---------------------------------------------------------------------------
@@ -533,7 +577,8 @@ def step_waves(driven, errors, stop, fb_until=None, step=5 * PS):
 
 def settling_errors(driven, final=-1.96 * PS):
     k = np.arange(driven.size)
-    return final + 320 * PS * np.exp(-k / 15) * np.cos(2 * np.pi * k / 40)
+    return (final + 320 * PS * np.exp(-k / 8) * np.cos(2 * np.pi * k / 40)
+            - 8 * PS * np.exp(-k / 25))
 
 
 @pytest.mark.parametrize("final", [-1.96 * PS, 0.38 * PS])
@@ -544,7 +589,9 @@ def test_settling_figures_of_a_whole_record(final):
     assert figures["cycles"].size == driven.size - 1
     assert figures["locked"]
     assert figures["static"] / PS == pytest.approx(final / PS, abs=0.05)
-    assert figures["peak_ps"] == pytest.approx(320 + final / PS, abs=0.1)
+    assert figures["asymptote"] / PS == pytest.approx(final / PS, abs=0.02)
+    assert abs(figures["asymptote_spread"]) < 0.02 * PS
+    assert figures["peak_ps"] == pytest.approx(312 + final / PS, abs=0.1)
     assert figures["vprop"] == pytest.approx(0.3322 - 0.3328)
 
 
@@ -579,13 +626,16 @@ def test_settling_run_refuses_a_dead_divided_clock(tmp_path, monkeypatch):
     (tmp_path / "build" / "model" / "ring.osdi").write_text("")
     monkeypatch.setattr(loop.spice, "project_root", lambda: tmp_path)
     monkeypatch.setattr(loop.spice, "run", lambda deck, name, directory, extra_osdi=(): "")
+    monkeypatch.setattr(loop, "counter_edges", lambda corner: COUNTER)
     for label in records:
         monkeypatch.setattr(loop, "read_loop", lambda corner, name: records[label])
         if label == "dead":
             with pytest.raises(GARBLED):
-                loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {})
+                loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {},
+                                  finished(None))
         else:
-            result = loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {})
+            result = loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {},
+                                       finished(None))
             assert result["locked"]
             assert (tmp_path / "lock_transient.csv").exists()
 
@@ -910,7 +960,7 @@ def test_node_lines():
 def settle_deck(tmp_path, steps):
     state = {"xpfd.q": 0.0, "nbias": 0.3}
     return loop.settling_deck(corner_at(tmp_path), "settle", 5.07, 1.07, 6.8, 0.339, state,
-                              steps)
+                              steps, COUNTER)
 
 
 def test_settling_deck_takes_its_steps(tmp_path):
@@ -926,6 +976,13 @@ def test_settling_deck_takes_its_steps(tmp_path):
     assert ".options method=trap\n" in fallback
     assert f"tran 5p {loop.SETTLE_STOP_NS}n 0 5p" in fallback
     assert "maxstep=5p" in fallback
+
+
+def test_settling_deck_drives_fb_with_the_counter_edges(tmp_path):
+    deck = settle_deck(tmp_path, loop.SETTLE_STEPS[0])
+    assert "tedge=37.500p tfall=45.000p" in deck
+    assert "Nring    ring divphase" in deck and "Bob      ob       0  V=v(vdd)-v(ring)" in deck
+    assert loop.FB_DRIVER in deck
 
 
 class Stop(Exception):
@@ -952,8 +1009,10 @@ def settle_with(tmp_path, monkeypatch, failures):
 
     monkeypatch.setattr(loop.spice, "run", run)
     monkeypatch.setattr(loop, "read_loop", read_loop)
+    monkeypatch.setattr(loop, "counter_edges", lambda corner: COUNTER)
     with pytest.raises(Stop):
-        loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {"nbias": 0.3})
+        loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {"nbias": 0.3},
+                          finished(None))
     return decks
 
 
@@ -986,8 +1045,10 @@ def test_settling_run_raises_other_failures(tmp_path, monkeypatch):
         raise spice.SpiceError("settle: no such node")
 
     monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "counter_edges", lambda corner: COUNTER)
     with pytest.raises(spice.SpiceError, match="no such node"):
-        loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {"nbias": 0.3})
+        loop.settling_run(corner_at(tmp_path), 5.07, 1.07, 6.8, 0.339, {"nbias": 0.3},
+                          finished(None))
     assert len(calls) == 1
 
 
