@@ -905,7 +905,8 @@ def settling_deck(corner, name, f_mid, kp, ki, vint, state, steps, counter):
     options = "method=trap" + (f" chgtol={chgtol}" if chgtol else "")
     vmid = 0.5 * vdd
     fdnom = REF_HZ
-    first_fb = FIRST_REF_NS * 1e-9 + STEP_FRACTION * TREF
+    # the ring's edge leads fb's by the output inverter's delay
+    first_fb = FIRST_REF_NS * 1e-9 + STEP_FRACTION * TREF - counter["delay"]
     divphase = 1.0 - (first_fb * fdnom) % 1.0
     edges = settling_edges()
     fall, rise = (1e12 * counter[key] / RAMP_SHARE for key in ("ob_fall", "ob_rise"))

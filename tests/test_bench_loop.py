@@ -1058,3 +1058,15 @@ def test_state_blocks_hold_the_detector_in_reset():
               for line in loop.detector_outputs(0.7).splitlines()}
     assert levels == {"up": 0.0, "upb": 0.7, "dn": 0.0, "dnb": 0.7}
     assert "Xpfd     vdd 0 fb fb" in loop.TRIM_BLOCKS
+
+
+def test_settling_deck_starts_fb_on_the_step_at_the_detector(tmp_path):
+    state = {"xpfd.q": 0.0, "nbias": 0.3}
+
+    def divphase(delay):
+        deck = loop.settling_deck(corner_at(tmp_path), "settle", 5.07, 1.07, 6.8, 0.339, state,
+                                  loop.SETTLE_STEPS[0], {**COUNTER, "delay": delay})
+        return float(deck.split("v(divphase)=")[1].split()[0])
+
+    shift = (divphase(14.8 * PS) - divphase(0.0)) / loop.REF_HZ
+    assert shift / PS == pytest.approx(14.8, abs=0.01)
