@@ -14,7 +14,7 @@ import numpy as np
 from scipy import optimize
 
 from benches import loop_agreement, pump, vco_range
-from tarvik import measure, spice
+from tarvik import measure, spice, start as ramp_start
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -818,14 +818,16 @@ def errors_of(corner, time, waves):
 # ---------------------------------------------------------------------------
 # The settling run and the static runs drive fb as the counter does: the
 # output flop's storage node ob, ramped in the 10 to 90 % times that it
-# shows in the dividers' clocked run, drives the flop's output inverter,
-# which also carries the gates of the flop's keeper.
+# shows in the dividers' clocked run, drives the flop's output inverter.
+# fb also carries the gates of the flop's keeper pair, here a minimum
+# inverter, because a device with drain and source both on a rail left the
+# operating point singular at ff.
 RAMP_SHARE = 0.8                # 10 to 90 % time of a linear ramp, share of the whole
 FB_DRIVER = """\
 Npfb     fb       ob       vdd      vdd  pmos_lvt l=20n nfin=3
 Nnfb     fb       ob       0        0    nmos_lvt l=20n nfin=3
-Npfbk    vdd      fb       vdd      vdd  pmos_lvt l=20n nfin=1
-Nnfbk    0        fb       0        0    nmos_lvt l=20n nfin=1"""
+Npfbk    fbk      fb       vdd      vdd  pmos_lvt l=20n nfin=1
+Nnfbk    fbk      fb       0        0    nmos_lvt l=20n nfin=1"""
 
 
 def read_raw(path, nodes):
@@ -1210,8 +1212,10 @@ def static_offset(corner, time, ref, fb, hold, vmid):
 
 
 def static_run(corner, name, code, vint, high, counter):
+    # from the supply ramp's state, as the pump bench runs its decks, since
+    # the bias block's operating point at ff fails from nothing
     directory = corner.directory / name
-    spice.run(static_deck(corner, code, vint, high, counter), name, directory)
+    ramp_start.run(static_deck(corner, code, vint, high, counter), name, directory, sys.stderr)
     time, (ref, fb, hold, vmid) = spice.read_wrdata(directory / "static.dat")
     zero, errors, charges = static_offset(corner, time, ref, fb, hold, vmid)
     log(f"{name}: code {code}, vint {vint:.4f} V, fb high {high:.3f}: zero charge at "
@@ -1234,7 +1238,8 @@ def static_errors(corner, vint, counter):
     code, high = STATIC_RATIOS[16]
     found["mid"] = static_run(corner, "static_mid", code, vint, high, counter)
     directory = corner.directory / "pump_static"
-    spice.run(pump.static_deck(corner, code, vint / corner.vdd), "pump_static", directory)
+    ramp_start.run(pump.static_deck(corner, code, vint / corner.vdd), "pump_static", directory,
+                   sys.stderr)
     offset, *_ = pump.static_result(corner, directory)
     found["pump_bench"] = offset * 1e-12
     log(f"pump bench's static deck at code {code}, vint {vint:.4f} V: zero charge at "
