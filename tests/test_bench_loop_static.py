@@ -364,3 +364,16 @@ def test_counter_edges_of_a_missing_or_dead_run_raise(tmp_path):
     write_dividers(tmp_path, time, np.zeros(time.size), np.full(time.size, VDD))
     with pytest.raises(GARBLED):
         loop.counter_edges(corner_at(tmp_path))
+
+
+def test_read_raw_of_a_missing_node_or_a_broken_point_raises(tmp_path):
+    time = np.arange(0.0, 1 * NS, 1 * PS)
+    write_dividers(tmp_path, time, np.zeros(time.size), np.full(time.size, VDD))
+    path = tmp_path / "dividers" / "dividers.raw"
+    found, (fb,) = loop.read_raw(path, ("fb",))
+    assert found == pytest.approx(time) and np.all(fb == 0.0)
+    with pytest.raises(GARBLED):
+        loop.read_raw(path, ("xcounter.q",))
+    path.write_text(path.read_text().rstrip() + "\n 1000\t1.0e-9\n")
+    with pytest.raises(GARBLED):
+        loop.read_raw(path, ("fb",))
