@@ -820,14 +820,15 @@ def errors_of(corner, time, waves):
 # output flop's storage node ob, ramped in the 10 to 90 % times that it
 # shows in the dividers' clocked run, drives the flop's output inverter.
 # fb also carries the gates of the flop's keeper pair, here a minimum
-# inverter, because a device with drain and source both on a rail left the
-# operating point singular at ff.
+# inverter with the keeper's wire load, because a device with drain and
+# source both on a rail left the operating point singular at ff.
 RAMP_SHARE = 0.8                # 10 to 90 % time of a linear ramp, share of the whole
 FB_DRIVER = """\
 Npfb     fb       ob       vdd      vdd  pmos_lvt l=20n nfin=3
 Nnfb     fb       ob       0        0    nmos_lvt l=20n nfin=3
 Npfbk    fbk      fb       vdd      vdd  pmos_lvt l=20n nfin=1
-Nnfbk    fbk      fb       0        0    nmos_lvt l=20n nfin=1"""
+Nnfbk    fbk      fb       0        0    nmos_lvt l=20n nfin=1
+Cfbk     fbk      0        {0.15f*wire_scale}"""
 
 
 def read_raw(path, nodes):
