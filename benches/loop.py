@@ -358,11 +358,20 @@ Cwfb     fb       0  {{1f*wire_scale}}
 
 
 def comparator_state(corner, vint):
-    """Both comparators, clocked by the reference with the search window."""
+    """Both comparators, clocked by the reference with the search window.
+
+    The taps come through the ladder's resistance onto their 200 fF and vint
+    through a small resistance, as in the loop. Ideal sources on the inputs
+    stopped the run at 3.4 ns at tt, on the input pairs' kickback."""
     vdd = corner.vdd
-    circuit = f"""Vint     vint     0  {vint:.6f}
-Vthhigh  vth_high 0  {0.58 * vdd:.6f}
-Vthlow   vth_low  0  {0.42 * vdd:.6f}
+    circuit = f"""Vint     vintsrc  0  {vint:.6f}
+Vthhigh  thsrc    0  {0.58 * vdd:.6f}
+Vthlow   tlsrc    0  {0.42 * vdd:.6f}
+Rint     vintsrc  vint      100
+Rthhigh  thsrc    vth_high  500
+Rthlow   tlsrc    vth_low   500
+Cthhigh  vth_high 0  {{200f*cap_scale}}
+Cthlow   vth_low  0  {{200f*cap_scale}}
 Xcomphi  vdd 0 ref vint vth_high above         comp_high
 Xcomplo  vdd 0 ref vth_low vint below          comp_low
 Cwabove  above    0  {{1f*wire_scale}}
