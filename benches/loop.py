@@ -36,9 +36,10 @@ WHOLE_STOP_NS   = 640           # whole transistor run: settled by about 390 ns,
 WHOLE_WRITE_NS  = 25            # the whole run writes its data this often
 POINT_FILE      = "operating_point.txt"     # written by the whole run
 WHOLE_FIGURES   = "whole_figures.txt"
-CYCLES          = 10            # transistor run, reference cycles
+CYCLES          = 10            # transistor run, reference cycles judged
 KICK_CYCLE      = 5             # its reference edge that is advanced
-SPUR_PERIODS    = 8             # reference periods of the steady run's spur fit
+LEAD_CYCLES     = 5             # steady cycles run ahead of the judged ones
+SPUR_PERIODS    = 8             # reference periods of the spur fit, ending at the advance
 SPUR_ORDERS     = 7             # harmonics of the reference fitted to the ring's edges
 SPUR_FLOOR      = 1e-15         # least beta / 2 that the spur reads
 KICK_FRACTION   = 0.01          # by this share of Tref
@@ -46,7 +47,8 @@ TREND_START     = 1             # first cycle of the trends, after the ring's st
 PROBE_NS        = 2.5           # finds the first divided edge of the whole run
 PROBE_STOP_SHARE = 0.9          # of vdd on fb, where the probe may stop
 PROBE2_PERIODS  = 1.05          # finds the second divided edge
-STEP_PS         = 1.5           # dividers' and comparators' own runs
+STEP_PS         = 1.5           # dividers' own run
+COMPARATOR_STEP_PS = 5.0        # comparators' state, within 0.5 mV of 1.5 ps at tt
 LOOP_STEP_PS    = 2.0           # trim, probe and transistor runs
 EDGE_PS         = 20            # reference edges
 RAMP_PS         = 100           # supply ramp of the dividers' own run
@@ -308,7 +310,7 @@ echo tarvik_run_complete
             if node.startswith("xbias.") or node in BIAS_NETS}
 
 
-def clocked_state(corner, name, clock_net, hertz, cycles, circuit, owned):
+def clocked_state(corner, name, clock_net, hertz, cycles, circuit, owned, step_ps=STEP_PS):
     """Node voltages of latching blocks after CYCLES clocks on CLOCK_NET,
     ending with the clock low as it is at the loop's operating point. The
     supply ramps from 0 V, because the latches have no operating point of
@@ -331,7 +333,7 @@ Vclock   {clock_net:<8} 0  PWL({clock})
 {circuit}
 .control
 set filetype=ascii
-tran {STEP_PS}p {stop_ns:.4f}n 0 {STEP_PS}p
+tran {step_ps}p {stop_ns:.4f}n 0 {step_ps}p
 write {name}.raw
 echo tarvik_run_complete
 .endc
@@ -378,7 +380,8 @@ Cwabove  above    0  {{1f*wire_scale}}
 Cwbelow  below    0  {{1f*wire_scale}}
 """
     return clocked_state(corner, "comparators", "ref", REF_HZ, 3, circuit,
-                         {"instances": ("xcomphi", "xcomplo"), "nets": ("above", "below")})
+                         {"instances": ("xcomphi", "xcomplo"), "nets": ("above", "below")},
+                         step_ps=COMPARATOR_STEP_PS)
 
 
 def detector_state(corner):
@@ -1292,9 +1295,10 @@ def trend(values, count):
     return offset + slope * np.arange(count), slope
 
 
-def correction(corner, time, waves, edges):
+def correction(corner, time, waves, edges, lead=0):
     """Error and vint after the advance, each against the straight line
-    through its own cycles before the advance, the first left out.
+    through its own cycles before the advance, the first left out. The
+    first LEAD cycles of the run are not judged.
 
     Errors are taken at every reference edge of EDGES, and vint half a
     period after each one, once that edge's pump pulse has ended. Before the
@@ -1308,6 +1312,9 @@ def correction(corner, time, waves, edges):
     _, _, cycles, errors = errors_of(corner, time, waves)
     if cycles.size != edges.size or np.any(np.abs(cycles - edges) > 0.25 * TREF):
         raise spice.SpiceError(f"{cycles.size} reference cycles paired, {edges.size} driven")
+    if not 0 <= lead < edges.size:
+        raise spice.SpiceError(f"{lead} lead cycles in a run of {edges.size}")
+    edges, errors = edges[lead:], errors[lead:]
     middles = edges[:-1] + 0.5 * TREF
     if not np.all(np.isfinite(waves["vint"])):
         raise spice.SpiceError("vint holds a value that is not finite")
@@ -1349,14 +1356,14 @@ def largest_step(steps):
     return float(steps[np.argmax(np.abs(steps))])
 
 
-def steady_window(ref_edges):
-    """SPUR_PERIODS whole reference cycles of the steady run, the first
-    left out."""
+def steady_window(ref_edges, lead=0):
+    """Whole reference cycles ahead of the advance, the first left out, in
+    a run with LEAD cycles ahead of the judged ones."""
     ref_edges = np.asarray(ref_edges, dtype=float)
-    if ref_edges.size <= SPUR_PERIODS + 1:
-        raise spice.SpiceError(f"{ref_edges.size} reference edges, the steady window needs "
-                               f"{SPUR_PERIODS + 2}")
-    return ref_edges[1], ref_edges[SPUR_PERIODS + 1]
+    if ref_edges.size <= lead + KICK_CYCLE:
+        raise spice.SpiceError(f"{ref_edges.size} reference edges, the advance is edge "
+                               f"{lead + KICK_CYCLE}")
+    return ref_edges[1], ref_edges[lead + KICK_CYCLE]
 
 
 def ring_spur(rises, start, stop, carrier_hz=TARGET_GHZ * 1e9):
@@ -1403,10 +1410,9 @@ def ring_spur(rises, start, stop, carrier_hz=TARGET_GHZ * 1e9):
     return {"sidebands": sidebands, "carrier": float(carrier), "edges": int(edges.size)}
 
 
-def steady_figures(corner, time, waves, ref_edges):
-    """Spur, power, duty, ring frequency, mean error and fb's rise time over
-    the steady run's cycles."""
-    start, stop = steady_window(ref_edges)
+def steady_figures(corner, time, waves, ref_edges, lead=0):
+    """Spur, power, duty and ring frequency over the steady cycles."""
+    start, stop = steady_window(ref_edges, lead)
     level = 0.5 * corner.vdd
     ahead = time <= stop
     try:
@@ -1415,16 +1421,7 @@ def steady_figures(corner, time, waves, ref_edges):
         raise spice.SpiceError(f"the ring's edges: {problem}") from None
     spur = ring_spur(rises, start, stop)
     harmonics = [value for order, value in spur["sidebands"].items() if order > 1]
-    _, _, cycles, errors = errors_of(corner, time, waves)
-    inside = (cycles >= start - 0.25 * TREF) & (cycles < stop - 0.25 * TREF)
-    read = ahead & (time >= start - 0.25 * TREF)
-    if np.count_nonzero(inside) != SPUR_PERIODS:
-        raise spice.SpiceError(f"{np.count_nonzero(inside)} cycles paired in the steady "
-                               f"window, {SPUR_PERIODS} driven")
     return {
-        "lock_error": float(np.mean(errors[inside])),
-        "fb_rise": float(np.median(edge_durations(time[read], waves["fb"][read], corner.vdd,
-                                                  "rise"))),
         "spur": spur["sidebands"][1],
         "spur_harmonic": max(harmonics),
         "spur_carrier": spur["carrier"],
@@ -1516,14 +1513,13 @@ def latched_states(corner, bias, detector):
             "comparators": comparator_state(corner, 0.5 * corner.vdd)}
 
 
-def transistor_run(corner, band, vint, kp, ki, latched, start, pool):
-    """Ten cycles of the whole loop on transistors, started in lock: vint is
-    trimmed on the ring with its loop loads, vprop starts from the pump's
-    balance, and the first two reference edges meet the first two divided
-    edges. It does not wait for the settling run, so both run side by side.
-    LATCHED is a future of latched_states(), and START the blocks' state at
-    VINT. The steady run from the same state goes to POOL, and its future
-    is returned with the figures."""
+def transistor_run(corner, band, vint, kp, ki, latched, start):
+    """LEAD_CYCLES and ten judged cycles of the whole loop on transistors,
+    started in lock: vint is trimmed on the ring with its loop loads, vprop
+    starts from the pump's balance, and the first two reference edges meet
+    the first two divided edges. It does not wait for the settling run, so
+    both run side by side. LATCHED is a future of latched_states(), and
+    START the blocks' state at VINT."""
     latched = latched.result()
     trim = trimmed_start(corner, band, vint, kp, ki, latched, own_nodes(start, latched))
 
@@ -1546,11 +1542,10 @@ def transistor_run(corner, band, vint, kp, ki, latched, start, pool):
         raise spice.SpiceError(f"first divided edge at {divided * 1e9:.3f} ns is too early")
     second = second_divided_edge(corner, band, nodes, divided)
 
-    # The ten cycles hold four steady ones ahead of the advance, and the
-    # spur is read over eight, so a run without the advance gives them
-    # beside this one.
-    steady = pool.submit(steady_run, corner, band, state, divided, second)
-    edges = reference_edges(second - TREF, CYCLES + 1, KICK_CYCLE)
+    # Steady cycles run ahead of the ten judged ones, because the spur is
+    # read over eight whole reference periods before the advance and the
+    # ten cycles alone hold four.
+    edges = reference_edges(second - TREF, LEAD_CYCLES + CYCLES + 1, LEAD_CYCLES + KICK_CYCLE)
     edges[0] = divided
     log(f"first divided edge at {divided * 1e9:.4f} ns ({(divided - early) * 1e12:+.2f} ps "
         f"from the pulse probe's), first divided period {(second - divided) * 1e12:.2f} ps")
@@ -1566,7 +1561,7 @@ def transistor_run(corner, band, vint, kp, ki, latched, start, pool):
     time, waves = read_loop(corner, name)
     result = transistor_figures(corner, time, waves, edges)
     check = result["check"]
-    cycles = np.arange(TREND_START, CYCLES + 1)
+    cycles = np.arange(TREND_START, CYCLES + 1) + LEAD_CYCLES
     np.savetxt(corner.directory / "transistor_cycles.csv",
                np.column_stack([cycles, check["errors"] * 1e12, check["error_trend"] * 1e12,
                                 np.append(check["vint"], np.nan) * 1e6,
@@ -1574,48 +1569,47 @@ def transistor_run(corner, band, vint, kp, ki, latched, start, pool):
                header="cycle error_ps error_trend_ps vint_half_cycle_later_uv vint_trend_uv",
                fmt="%.6g")
     log(f"transistor run: counts {result['counts'].tolist()}, errors "
-        f"{np.round(result['errors'] * 1e12, 2).tolist()} ps")
+        f"{np.round(result['errors'] * 1e12, 2).tolist()} ps, "
+        f"{result['frequency'] * 1e-9:.5f} GHz")
+    log(f"transistor run: cycles 1 to {LEAD_CYCLES + KICK_CYCLE - 1} ahead of the advance, "
+        f"mean error {result['lock_error'] * 1e12:+.2f} ps; ring edges over the last "
+        f"{SPUR_PERIODS} of them: carrier {result['spur_carrier'] * 1e-9:.6f} GHz, reference "
+        f"spur {result['spur']:.1f} dBc, largest of orders 2 to {SPUR_ORDERS} "
+        f"{result['spur_harmonic']:.1f} dBc")
     log(f"transistor run: steps {np.round(check['steps'] * 1e12, 3).tolist()} ps, drift "
         f"{check['drift'] * 1e12:+.3f} ps and {check['vint_drift'] * 1e6:+.2f} uV a cycle "
         f"before the advance; on the trend the error jumps {check['kick'] * 1e12:.2f} ps and "
         f"ends at {check['last'] * 1e12:.2f} ps, vint ends {check['vint_rise'] * 1e6:+.2f} uV")
     return {**result, "start_vint": vint, "start_vprop": vprop, "balance": balance,
-            "trim": trim["readings"], "steady": steady}
+            "trim": trim["readings"]}
 
 
-def steady_run(corner, band, state, divided, second):
-    """SPUR_PERIODS + 1 reference cycles of the whole loop from the ten-cycle
-    run's STATE and edges, without the advance."""
-    edges = reference_edges(second - TREF, SPUR_PERIODS + 2)
-    edges[0] = divided
-    stop_ns = (edges[-1] + 0.1 * TREF) * 1e9
-    name = "steady"
-    spice.run(transistor_deck(corner, name, band, state, edges, stop_ns), name,
-              corner.directory / name)
-    time, waves = read_loop(corner, name)
-    _, fb_edges, cycles, _ = errors_of(corner, time, waves)
-    require_cover(cycles, edges, time[-1])
-    found = steady_figures(corner, time, waves, edges)
+def transistor_figures(corner, time, waves, edges, lead=LEAD_CYCLES):
+    """Count, correction and steady figures of the transistor run driven by
+    the reference edges EDGES, LEAD steady cycles and the ten judged."""
+    ref_edges, fb_edges, _, errors = errors_of(corner, time, waves)
     counts = vco_counts(corner, time, waves, fb_edges)
-    if not np.all(counts == RATIO):
-        raise spice.SpiceError(f"the steady run counts {counts.tolist()}")
-    log(f"steady run: {SPUR_PERIODS} cycles from the first, mean error "
-        f"{found['lock_error'] * 1e12:+.2f} ps, fb rises in {found['fb_rise'] * 1e12:.1f} ps; "
-        f"ring edges: carrier {found['spur_carrier'] * 1e-9:.6f} GHz, reference spur "
-        f"{found['spur']:.1f} dBc, largest of orders 2 to {SPUR_ORDERS} "
-        f"{found['spur_harmonic']:.1f} dBc, ring {found['frequency'] * 1e-9:.5f} GHz, "
-        f"{found['power']:.3f} mW")
-    return found
-
-
-def transistor_figures(corner, time, waves, edges):
-    """Count and correction figures of the ten-cycle run driven by the
-    reference edges EDGES."""
-    _, fb_edges, _, errors = errors_of(corner, time, waves)
-    counts = vco_counts(corner, time, waves, fb_edges)
-    check = correction(corner, time, waves, edges)
+    check = correction(corner, time, waves, edges, lead)
     return {"counts": counts, "errors": errors, "count_ok": counts_right(counts),
-            "correction_ok": check["ok"], "check": check}
+            "correction_ok": check["ok"], "check": check,
+            "lock_error": float(np.mean(errors[TREND_START:lead + KICK_CYCLE])),
+            "fb_rise": float(np.median(edge_durations(
+                time[time <= edges[lead + KICK_CYCLE]],
+                waves["fb"][time <= edges[lead + KICK_CYCLE]], corner.vdd, "rise"))),
+            **steady_figures(corner, time, waves, ref_edges, lead)}
+
+
+def judged_cycles(edges, errors, fb_edges):
+    """Reference edges, errors and divided edges of the ten judged cycles of
+    a transistor run, which has LEAD_CYCLES steady cycles ahead of them, or
+    none in a run recorded before they were added."""
+    edges, errors = np.asarray(edges, dtype=float), np.asarray(errors, dtype=float)
+    lead = edges.size - CYCLES - 1
+    if edges.shape != errors.shape or lead not in (0, LEAD_CYCLES):
+        raise spice.SpiceError(f"{edges.size} cycles paired in the transistor run, "
+                               f"{LEAD_CYCLES + CYCLES + 1} driven")
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    return edges[lead:], errors[lead:], fb_edges[fb_edges >= edges[lead] - 0.25 * TREF]
 
 
 # ---------------------------------------------------------------------------
@@ -1842,7 +1836,8 @@ def whole_report(corner, directory, point, ten_cycle=None, lag=0.0):
     if ten_cycle is not None:
         ten_cycle = replace(corner, directory=ten_cycle)
         ten_time, ten_waves = read_loop(ten_cycle, "transistor")
-        _, ten_fb, _, fit_from = errors_of(ten_cycle, ten_time, ten_waves)
+        _, ten_fb, ten_edges, fit_from = errors_of(ten_cycle, ten_time, ten_waves)
+        _, fit_from, ten_fb = judged_cycles(ten_edges, fit_from, ten_fb)
         read = loop_agreement.ring_read(ten_time, ten_waves, 0.5 * corner.vdd, lag, ten_fb)
         loop_agreement.log_ring(point[1] * 1e9, point[2] * 1e9, read, lag)
         ring_gains = (read["kp"], read["ki"])
@@ -1935,15 +1930,13 @@ def main():
             start = {**block_state(corner, "state", band, vint, bias), **detector}
             settling = pool.submit(settling_run, corner, f_mid, kp, ki, vint, start, latched)
             transistor = pool.submit(transistor_run, corner, band, vint, kp, ki, latched,
-                                     start, pool)
+                                     start)
 
-            # the lag run, the static runs and the steady run take the
-            # settling run's place
+            # the lag run and the static runs take the settling run's place
             lagging = pool.submit(ring_lag, corner, band, vint)
             settled = settling.result()
             static = pool.submit(static_errors, corner, settled["vint"], settled["counter"])
             result = transistor.result()
-            result.update(result.pop("steady").result())
             lag, delayed = lagging.result()
             static = static.result()
         log(f"static error at the settling run's vint {settled['vint']:.4f} V: asymptote "
@@ -1952,6 +1945,8 @@ def main():
             f"bench's deck")
         time, waves = read_loop(corner, "transistor")
         _, fb_edges, transistor_edges, transistor_errors = errors_of(corner, time, waves)
+        transistor_edges, transistor_errors, fb_edges = judged_cycles(
+            transistor_edges, transistor_errors, fb_edges)
         agreed = loop_agreement.figures(corner, f_mid * 1e9, kp * 1e9, ki * 1e9,
                                         transistor_edges, transistor_errors, lag=lag["tau"],
                                         ring=(time, waves, fb_edges))

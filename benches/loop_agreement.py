@@ -498,6 +498,7 @@ def rerun(corner, f_mid, kp, ki, run, charges=0, lag=None, band=None):
     recorded = replace(corner, directory=run)
     time, waves = loop.read_loop(recorded, "transistor")
     _, fb_edges, edges, errors = loop.errors_of(recorded, time, waves)
+    edges, errors, fb_edges = loop.judged_cycles(edges, errors, fb_edges)
     if lag is None:
         if band is None:
             raise spice.SpiceError("the ring's lag needs its band, or the lag itself")

@@ -386,14 +386,26 @@ def test_counts_right(counts, right):
     assert loop.counts_right(counts) is right
 
 
+def test_steady_window_ends_at_the_advance():
+    edges = kicked_edges()
+    start, stop = loop.steady_window(edges)
+    assert start == edges[1]
+    assert stop == edges[loop.KICK_CYCLE]
+    assert (stop - start) / loop.TREF == pytest.approx(
+        loop.KICK_CYCLE - 1 - loop.KICK_FRACTION, abs=1e-9)
+    with pytest.raises(GARBLED):
+        loop.steady_window(edges[:loop.KICK_CYCLE])
+
+
 def test_steady_power_of_a_reversed_supply_current_raises():
-    edges = loop.reference_edges(FIRST, loop.SPUR_PERIODS + 2)
+    edges = loop.reference_edges(FIRST, loop.LEAD_CYCLES + loop.CYCLES + 1,
+                                 loop.LEAD_CYCLES + loop.KICK_CYCLE)
     time, waves, _, _ = loop_record(edges, step=0.9137 * PS)
-    assert loop.steady_figures(corner_at("."), time, waves, edges)["power"] == \
-        pytest.approx(0.7)
+    assert loop.steady_figures(corner_at("."), time, waves, edges,
+                               loop.LEAD_CYCLES)["power"] == pytest.approx(0.7)
     waves["current"] = -waves["current"]
     with pytest.raises(GARBLED):
-        loop.steady_figures(corner_at("."), time, waves, edges)
+        loop.steady_figures(corner_at("."), time, waves, edges, loop.LEAD_CYCLES)
 
 
 @pytest.mark.parametrize("settled", [True, False])

@@ -95,56 +95,59 @@ def test_spur_needs_its_whole_window():
         loop.ring_spur(np.append(rises, NAN), 2 * NS, 2 * NS + loop.SPUR_PERIODS * loop.TREF)
 
 
-def steady_edges():
-    return loop.reference_edges(1.3 * NS, loop.SPUR_PERIODS + 2)
+def lead_edges():
+    return loop.reference_edges(1.3 * NS, loop.LEAD_CYCLES + loop.CYCLES + 1,
+                                loop.LEAD_CYCLES + loop.KICK_CYCLE)
 
 
-def steady_waves(edges, betas, jump_at=None, fb_lag=-0.7 * PS):
+def test_steady_figures_read_the_spur_ahead_of_the_advance():
+    """The ring's phase jumps after the advance, as the loop's answer does;
+    the spur's window ends at the advanced edge and must not see it."""
+    edges = lead_edges()
+    kick = edges[loop.LEAD_CYCLES + loop.KICK_CYCLE]
     stop = edges[-1] + 0.3 * loop.TREF
-    time, wave = carrier(betas=betas, stop=stop, jump_at=jump_at)
-    fb = edges + fb_lag
-    return time, {"vco_out": wave, "clkout": wave, "current": np.full(time.size, -1e-3),
-                  "ref": pulses(time, edges, edges + loop.TREF / 2, edge=20 * PS),
-                  "fb": pulses(time, fb, fb + 0.875 * loop.TREF, edge=25 * PS)}
-
-
-@pytest.mark.parametrize("fb_lag", [-0.7 * PS, 1.3 * PS])
-def test_steady_figures_read_the_spur_over_the_steady_window(fb_lag):
-    """The ring's phase jumps after the window, as a late disturbance
-    would; the spur's window ends at its last reference edge and must not
-    see it."""
-    edges = steady_edges()
-    time, waves = steady_waves(edges, [(1, 1e-3, 0.0)], jump_at=edges[-1] + 0.1 * loop.TREF,
-                               fb_lag=fb_lag)
-    figures = loop.steady_figures(corner_at("."), time, waves, edges)
+    time, wave = carrier(betas=[(1, 1e-3, 0.0)], stop=stop, jump_at=kick + 0.2 * loop.TREF)
+    waves = {"vco_out": wave, "clkout": wave, "current": np.full(time.size, -1e-3)}
+    figures = loop.steady_figures(corner_at("."), time, waves, edges, loop.LEAD_CYCLES)
     assert figures["spur"] == pytest.approx(sideband_dbc(1e-3), abs=0.5)
     assert figures["spur_harmonic"] < figures["spur"] - 40
     assert figures["power"] == pytest.approx(0.7, abs=1e-6)
     assert figures["duty"] == pytest.approx(50.0, abs=0.1)
-    assert figures["lock_error"] / PS == pytest.approx(fb_lag / PS, abs=0.01)
-    assert figures["fb_rise"] / PS == pytest.approx(20.0, abs=0.01)
-    later = loop.ring_spur(loop.vco_range.cubic_crossings(time, waves["vco_out"], VDD / 2,
-                                                          "rise"),
-                           edges[1] + 0.2 * loop.TREF, edges[-1] + 0.2 * loop.TREF)
+    later = loop.ring_spur(loop.vco_range.cubic_crossings(time, wave, VDD / 2, "rise"),
+                           edges[1], kick + 2 * loop.TREF)
     assert later["sidebands"][1] > figures["spur"] + 10
 
 
-def test_steady_figures_of_a_missing_cycle_raise():
-    edges = steady_edges()
-    time, waves = steady_waves(edges, [])
-    fb = np.delete(edges, 4) - 0.7 * PS
-    waves["fb"] = pulses(time, fb, fb + 0.875 * loop.TREF, edge=25 * PS)
-    with pytest.raises(GARBLED):
-        loop.steady_figures(corner_at("."), time, waves, edges)
-
-
-def test_steady_window_holds_the_spur_periods():
-    edges = steady_edges()
-    start, stop = loop.steady_window(edges)
+def test_steady_window_of_a_run_with_lead_cycles():
+    edges = lead_edges()
+    start, stop = loop.steady_window(edges, loop.LEAD_CYCLES)
     assert start == edges[1]
-    assert (stop - start) / loop.TREF == pytest.approx(loop.SPUR_PERIODS)
+    assert stop == edges[loop.LEAD_CYCLES + loop.KICK_CYCLE]
+    assert (stop - start) / loop.TREF >= loop.SPUR_PERIODS
     with pytest.raises(GARBLED):
-        loop.steady_window(edges[:-1])
+        loop.steady_window(edges[:loop.LEAD_CYCLES + loop.KICK_CYCLE], loop.LEAD_CYCLES)
+
+
+# ---------------------------------------------------------------------------
+# Judged cycles of the transistor run
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lead", [0, loop.LEAD_CYCLES])
+def test_judged_cycles_drop_the_lead(lead):
+    edges = loop.reference_edges(1.3 * NS, lead + loop.CYCLES + 1, lead + loop.KICK_CYCLE)
+    errors = np.arange(edges.size) * PS
+    fb = edges + errors
+    judged, judged_errors, judged_fb = loop.judged_cycles(edges, errors, fb)
+    assert judged.size == loop.CYCLES + 1
+    assert judged_errors[0] == lead * PS
+    assert judged_fb[0] == fb[lead] and judged_fb.size == loop.CYCLES + 1
+
+
+@pytest.mark.parametrize("count", [loop.CYCLES - 1, loop.CYCLES + 3, 0])
+def test_judged_cycles_of_a_short_run_raise(count):
+    edges = loop.reference_edges(1.3 * NS, count + 1) if count else np.array([])
+    with pytest.raises(GARBLED):
+        loop.judged_cycles(edges, np.zeros(edges.size), edges)
 
 
 # ---------------------------------------------------------------------------
