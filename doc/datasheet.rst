@@ -43,12 +43,14 @@ measured figure.
      - Circuit
      - Measured (bench, corner)
    * - bias
-     - 56
+     - 226
      - Beta multiplier with start-up leg, 0.25 vdd/R reference into the
-       nref unit, class-AB vmid buffer, switched window ladder with 200 fF
-       on each threshold line
-     - Start within 41.5 ns of a 100 ns ramp (bias, ss 125 °C). Iunit
-       7.58 / 9.75 / 12.97 µA (bias, ss / tt / ff at −40 °C)
+       nref unit, vmid buffer of one error amplifier and a floating
+       class-AB output pair whose current is set by fin ratios, switched
+       window ladder with 200 fF on each threshold line
+     - Start within 41.5 ns of a 100 ns ramp (bias, ss 125 °C). Output
+       pair 6.9 / 5.2 / 9.5 µA at −40 °C, vmid within 9.4 mV under a
+       150 µA load (bias, tt / ss / ff)
    * - pfd
      - 84
      - Tri-state detector of own flip-flops with keepers, NOR reset with a
@@ -88,10 +90,12 @@ measured figure.
      - Four tapered inverters into four INVx8 inputs and 4 fF
      - Duty 48.56 / 46.88 / 49.39 % at 5 GHz (divider, tt / ss / ff)
    * - comp_high, comp_low
-     - 69, 71
-     - StrongARM latch with a clocked tail and 16 input devices a side,
-       then a set-reset latch
-     - Trip within 1.48 mV of its tap, decision in 71 / 94 / 55 ps
+     - 109, 127
+     - StrongARM latch with a clocked tail, 32 (comp_high) and 40
+       (comp_low) input devices and 8 cross-coupled devices a side, then a
+       set-reset latch
+     - Trip within 2.65 mV of its tap, decision in 100 / 129 / 71 ps,
+       trip at three sigma under mismatch 10.5 / 11.2 / 10.4 mV
        (comparator, tt / ss / ff)
 
 3. Oscillator range
