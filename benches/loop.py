@@ -246,15 +246,20 @@ HELD_NETS = {"vdd", "wide", "settle", "preset", "ref", "fb", "ratio0", "ratio1"}
 BIAS_NETS = ("nbias", "pbias", "nref", "vmid", "vth_high", "vth_low")
 
 
-def read_operating_point(path, last=False):
-    """Node voltages of an ASCII raw file written after `op`, or at the last
-    point of a transient with LAST."""
+def raw_words(path, what):
+    """Variable names and the value words of an ASCII raw file."""
     if not path.exists():
-        raise spice.SpiceError(f"no operating point in {path}")
+        raise spice.SpiceError(f"no {what} in {path}")
     head, values = path.read_text().split("\nValues:")
     names = [line.split()[1] for line in head.split("\nVariables:")[1].strip().splitlines()
              if len(line.split()) >= 2]
-    words = values.split()
+    return names, values.split()
+
+
+def read_operating_point(path, last=False):
+    """Node voltages of an ASCII raw file written after `op`, or at the last
+    point of a transient with LAST."""
+    names, words = raw_words(path, "operating point")
     if last:
         if not names or len(words) % (len(names) + 1):
             raise spice.SpiceError(f"{path}: {len(words)} values do not fill whole points")
@@ -844,12 +849,7 @@ Cfbk     fbk      0        {0.15f*wire_scale}"""
 
 def read_raw(path, nodes):
     """Time and the voltages of NODES over a whole transient in an ASCII raw file."""
-    if not path.exists():
-        raise spice.SpiceError(f"no raw file {path}")
-    head, values = path.read_text().split("\nValues:")
-    names = [line.split()[1] for line in head.split("\nVariables:")[1].strip().splitlines()
-             if len(line.split()) >= 2]
-    words = values.split()
+    names, words = raw_words(path, "raw file")
     if not names or names[0] != "time" or len(words) % (len(names) + 1):
         raise spice.SpiceError(f"{path}: {len(words)} values do not fill whole points")
     table = np.array(words, dtype=float).reshape(-1, len(names) + 1)[:, 1:]

@@ -196,7 +196,10 @@ following table gives each measurement.
      - The band that the search ends in at each drift start temperature,
        with the corner's curves moved by that band's slope, until the band
        no longer moves (at most four rounds), at 0.30, 0.50 and 0.70 vdd at
-       −40 and 125 °C, whichever differ from the corner
+       −40 and 125 °C, whichever differ from the corner. For a start whose
+       target lies within the tap resolution of a search tap (the largest
+       trip of the fit's comparator run plus half its sample spacing), the
+       slopes of every band the search can end in
      - bias, vco
    * - High share
      - Low time of the counter's output at N = 8 and 5 GHz, one period of
@@ -286,7 +289,10 @@ cold starts and the override run first, and each drift run and the
 recovery then waits at its start for the cold start's own lock time at its
 ratio and 1 µs more (at most 6 µs, and 6 µs when the cold start never
 settled). A drift run that has not locked 100 ns
-before its ramp counts as a lost lock.
+before its ramp counts as a lost lock. A drift run that locks in the other
+band that its search can end in near a tap runs again from the same start
+on that band's slopes (folder runs/rerun), and the rerun counts. Any other
+band after lock fails the bench.
 
 .. list-table::
    :header-rows: 1

@@ -2,11 +2,12 @@
 # synthetic.py  Waveforms and records for the bench tests
 # ---------------------------------------------------------------------------
 
+import os
 from pathlib import Path
 
 import numpy as np
 
-from tarvik import spice
+from tarvik import mismatch, spice
 
 VDD = 0.7
 PS = 1e-12
@@ -93,3 +94,14 @@ def loop_record(edges, ratio=16, offset=0.0, proportional=0.1, integral=0.01,
     }
     waves["clkout"] = waves["vco_out"]
     return time, waves, fb[:-1], np.array(levels)
+
+
+def varied_tt(directory, cells_text):
+    """A typical corner at 25 C with CELLS_TEXT under mismatch, for ngspice
+    runs of a few devices: the corner (header only) and the cells' path."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
+    header = directory / "header.spice"
+    header.write_text(f".include {models / '7nm_TT.pm'}\n.option seed=1\n.temp 25\n")
+    cells = directory / "cells.spice"
+    cells.write_text(mismatch.varied(cells_text)[0])
+    return type("Corner", (), {"header": header}), cells

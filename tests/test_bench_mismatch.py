@@ -2,16 +2,13 @@
 # test_bench_mismatch.py  Static phase error over the mismatch seeds
 # ---------------------------------------------------------------------------
 
-import os
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from benches import mismatch as bench
 from benches import pump
 from tarvik import mismatch, spice
-from synthetic import VDD, PS, NS, NAN, GARBLED, pulses, corner_at, write_wrdata
+from synthetic import VDD, PS, NS, NAN, GARBLED, pulses, corner_at, varied_tt, write_wrdata
 
 RESET_PS = 34.0
 DELAY_PS = 20.0
@@ -420,12 +417,7 @@ echo {spice.DONE_MARK}
 
 
 def test_every_sourced_deck_of_one_seed_draws_the_same_die(tmp_path):
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
-    header = tmp_path / "header.spice"
-    header.write_text(f".include {models / '7nm_TT.pm'}\n.option seed=1\n.temp 25\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(mismatch.varied(DIODES)[0])
-    corner = type("Corner", (), {"header": header})
+    corner, cells = varied_tt(tmp_path, DIODES)
     (tmp_path / "same.cir").write_text(diode_deck(corner, cells, 121))
     (tmp_path / "other.cir").write_text(diode_deck(corner, cells, 122))
     log = spice.run(diode_deck(corner, cells, 121, ["same.cir", "other.cir"]), "dies", tmp_path)

@@ -2,13 +2,11 @@
 # test_mismatch.py  Threshold mismatch on every device, and its statistics
 # ---------------------------------------------------------------------------
 
-import os
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from tarvik import mismatch, spice
+from synthetic import varied_tt
 
 CELL = """* two cells
 .subckt pair d g s
@@ -77,12 +75,7 @@ N1 d d 0 0 nmos_lvt l=20n nfin=2
 
 def gate_voltage(directory, seed):
     """Gate-source voltage of one diode-connected nmos_lvt at 1 uA, in V."""
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
-    header = directory / "header.spice"
-    header.write_text(f".include {models / '7nm_TT.pm'}\n.option seed=1\n.temp 25\n")
-    cells = directory / "cells.spice"
-    cells.write_text(mismatch.varied(DIODE)[0])
-    corner = type("Corner", (), {"header": header})
+    corner, cells = varied_tt(directory, DIODE)
     deck = f"""one device over the seeds
 {mismatch.preamble(corner, cells, seed)}
 I1 0 d 1u
