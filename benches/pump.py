@@ -351,11 +351,20 @@ def zero_offset(offsets, charges):
     order = np.argsort(offsets)
     offsets = np.asarray(offsets, dtype=float)[order]
     charges = np.asarray(charges, dtype=float)[order]
-    if np.any(np.diff(charges) <= 0):
+    crossings = np.flatnonzero((charges[:-1] <= 0) & (charges[1:] >= 0))
+    if crossings.size != 1 or np.count_nonzero(np.diff(np.sign(charges))) > 1:
+        raise spice.SpiceError(f"no single zero crossing over {offsets} ps: {charges}")
+
+    # Under mismatch the charge can level off at the outermost offsets, far
+    # from the zero, so it must rise only through the bracket and its
+    # neighbours.
+    first = crossings[0]
+    near = charges[max(first - 1, 0):first + 3]
+    if np.any(np.diff(near) <= 0):
         raise spice.SpiceError(f"charge does not rise with the fb delay: {charges}")
-    if not charges[0] <= 0 <= charges[-1]:
-        raise spice.SpiceError(f"no zero crossing over {offsets} ps: {charges}")
-    return float(np.interp(0.0, charges, offsets))
+    low, high = first, first + 1
+    return float(offsets[low] + (0.0 - charges[low]) * (offsets[high] - offsets[low])
+                 / (charges[high] - charges[low]))
 
 
 def charge_gain(offsets, charges, current):

@@ -37,77 +37,27 @@ Rq1    quart  vss    {100k*res_scale}
 Cquart quart  vss    {100f*cap_scale}
 Chalf  half   vss    {100f*cap_scale}
 
-* The first stage's output o1 drives a stack of the load diode's density, so
-* o1 rests at od and both halves of the first stage see the same drain
-* voltages whatever og must be. This removes the systematic offset that a
-* single stage had from og sitting up to 0.12 V away from od.
-
-* first stage
 Npot1  ot       pbias  vdd      vdd  pmos_lvt l=20n nfin=4   $ tail, about 2 uA
 Npot2  os       pbias  ot       vdd  pmos_lvt l=20n nfin=4   $ tail, stacked
-Npoa1  od       quart  oa       vdd  pmos_lvt l=20n nfin=2   $ input, stacked lifts os
-Npoa2  oa       quart  os       vdd  pmos_lvt l=20n nfin=2   $ input, stacked lifts os
-Npob1  o1       force  ob       vdd  pmos_lvt l=20n nfin=2   $ input, stacked lifts os
-Npob2  ob       force  os       vdd  pmos_lvt l=20n nfin=2   $ input, stacked lifts os
+Npoa1  od       force  oa       vdd  pmos_lvt l=20n nfin=2   $ input, stacked lifts os
+Npoa2  oa       force  os       vdd  pmos_lvt l=20n nfin=2   $ input, stacked lifts os
+Npob1  og       quart  ob       vdd  pmos_lvt l=20n nfin=2   $ input, stacked lifts os
+Npob2  ob       quart  os       vdd  pmos_lvt l=20n nfin=2   $ input, stacked lifts os
 Nod1   od       od     odm      vss  nmos_lvt l=20n nfin=2   $ load, stacked for gain
 Nod2   odm      od     vss      vss  nmos_lvt l=20n nfin=2   $ load, stacked for gain
-Nog1   o1       od     ogm      vss  nmos_lvt l=20n nfin=2   $ load, stacked for gain
+Nog1   og       od     ogm      vss  nmos_lvt l=20n nfin=2   $ load, stacked for gain
 Nog2   ogm      od     vss      vss  nmos_lvt l=20n nfin=2   $ load, stacked for gain
-
-* second stage
-Nos1   og       o1     osm      vss  nmos_lvt l=20n nfin=4   $ twice the load diode for twice its current
-Nos2   osm      o1     vss      vss  nmos_lvt l=20n nfin=4   $ twice the load diode for twice its current
-Npol1  og       pbias  ol       vdd  pmos_lvt l=20n nfin=4   $ copy of the tail
-Npol2  ol       pbias  vdd      vdd  pmos_lvt l=20n nfin=4   $ copy of the tail
-
-* Miller compensation, zero moved past the second stage's 1/gm
-Ccc    og     ccz    {300f*cap_scale}
-Rcc    ccz    o1     {40k*res_scale}
 Cog    og     vdd    {200f*cap_scale}
 
-* Both forcing devices drain into cascodes at one source level. The forcing
-* side's cascode is a diode at rd whose gate sets the copy's, so the copy's
-* Vsd no longer follows nref. Single-height devices of 16 fins leave both in
-* saturation within the 0.23 V between vdd and nref at ss with passives at
-* 0.8. They work near weak inversion, so each is drawn as eight unit
-* instances that average their thresholds in the mismatch run.
-Npr1a  rc1      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ forcing unit, 0.6 uA per fin
-Npr1b  rc1      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ forcing unit, 0.6 uA per fin
-Npr1c  rc1      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ forcing unit, 0.6 uA per fin
-Npr1d  rc1      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ forcing unit, 0.6 uA per fin
-Npr1e  rc1      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ forcing unit, 0.6 uA per fin
-Npr1f  rc1      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ forcing unit, 0.6 uA per fin
-Npr1g  rc1      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ forcing unit, 0.6 uA per fin
-Npr1h  rc1      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ forcing unit, 0.6 uA per fin
-Npc1a  rd       rd     rc1      vdd  pmos_lvt l=20n nfin=2   $ cascode diode unit
-Npc1b  rd       rd     rc1      vdd  pmos_lvt l=20n nfin=2   $ cascode diode unit
-Npc1c  rd       rd     rc1      vdd  pmos_lvt l=20n nfin=2   $ cascode diode unit
-Npc1d  rd       rd     rc1      vdd  pmos_lvt l=20n nfin=2   $ cascode diode unit
-Npc1e  rd       rd     rc1      vdd  pmos_lvt l=20n nfin=2   $ cascode diode unit
-Npc1f  rd       rd     rc1      vdd  pmos_lvt l=20n nfin=2   $ cascode diode unit
-Npc1g  rd       rd     rc1      vdd  pmos_lvt l=20n nfin=2   $ cascode diode unit
-Npc1h  rd       rd     rc1      vdd  pmos_lvt l=20n nfin=2   $ cascode diode unit
-Rdrop  rd     force  {10k*res_scale}
+Npr1a  rd       og     rm1      vdd  pmos_lvt l=20n nfin=2   $ forcing device, stacked
+Npr1b  rm1      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ forcing device, stacked
+Rdrop  rd     force  {22.75k*res_scale}
 Rref   force  vss    {17.5k*res_scale}
 
-* Rdrop lifts rd, and with it rc1 and rc2, so that Npc2 keeps 60 mV or more
-* of Vsd above nref (ss, passives at 0.8, 125 C).
-Npr2a  rc2      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ copy of Npr1
-Npr2b  rc2      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ copy of Npr1
-Npr2c  rc2      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ copy of Npr1
-Npr2d  rc2      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ copy of Npr1
-Npr2e  rc2      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ copy of Npr1
-Npr2f  rc2      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ copy of Npr1
-Npr2g  rc2      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ copy of Npr1
-Npr2h  rc2      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ copy of Npr1
-Npc2a  nref     rd     rc2      vdd  pmos_lvt l=20n nfin=2   $ copy of Npc1
-Npc2b  nref     rd     rc2      vdd  pmos_lvt l=20n nfin=2   $ copy of Npc1
-Npc2c  nref     rd     rc2      vdd  pmos_lvt l=20n nfin=2   $ copy of Npc1
-Npc2d  nref     rd     rc2      vdd  pmos_lvt l=20n nfin=2   $ copy of Npc1
-Npc2e  nref     rd     rc2      vdd  pmos_lvt l=20n nfin=2   $ copy of Npc1
-Npc2f  nref     rd     rc2      vdd  pmos_lvt l=20n nfin=2   $ copy of Npc1
-Npc2g  nref     rd     rc2      vdd  pmos_lvt l=20n nfin=2   $ copy of Npc1
-Npc2h  nref     rd     rc2      vdd  pmos_lvt l=20n nfin=2   $ copy of Npc1
+* The drop resistor lifts the forcing device's drain to about the nref level, so
+* both PMOS copies see the same Vsd.
+Npr2a  nref     og     rm2      vdd  pmos_lvt l=20n nfin=2   $ copy of forcing device
+Npr2b  rm2      og     vdd      vdd  pmos_lvt l=20n nfin=2   $ copy of forcing device
 Nu1    nref     nref   um       vss  nmos_lvt l=20n nfin=2   $ the 10 uA unit
 Nu2    um       nref   vss      vss  nmos_lvt l=20n nfin=2   $ the 10 uA unit
 
@@ -383,9 +333,9 @@ Cw21  ogm      vss  {0.15f*wire_scale}
 Cw22  oa       vss  {0.15f*wire_scale}
 Cw23  ob       vss  {0.15f*wire_scale}
 Cw24  rd       vss  {0.15f*wire_scale}
-Cw25  rc1      vss  {0.15f*wire_scale}
+Cw25  rm1      vss  {0.15f*wire_scale}
 Cw26  force    vss  {0.15f*wire_scale}
-Cw27  rc2      vss  {0.15f*wire_scale}
+Cw27  rm2      vss  {0.15f*wire_scale}
 Cw28  um       vss  {0.15f*wire_scale}
 Cw29  vnt      vss  {0.15f*wire_scale}
 Cw30  vnm      vss  {0.15f*wire_scale}
@@ -460,9 +410,5 @@ Cw98  t58      vss  {0.15f*wire_scale}
 Cw99  t42      vss  {0.15f*wire_scale}
 Cw100 t30      vss  {0.15f*wire_scale}
 Cw101 wideb    vss  {0.15f*wire_scale}
-Cw102 o1       vss  {0.15f*wire_scale}
-Cw103 osm      vss  {0.15f*wire_scale}
-Cw104 ol       vss  {0.15f*wire_scale}
-Cw105 ccz      vss  {0.15f*wire_scale}
 
 .ends bias

@@ -437,3 +437,21 @@ def test_static_circuit_takes_its_own_preamble_and_offsets(tmp_path):
     assert ".control" not in text
     fb = next(line for line in lines if line.startswith("Vfb"))
     assert f"{pump.START_NS + 2 * pump.TREF_NS + 0.04:.6f}n 0" in fb
+
+
+def test_zero_offset_takes_a_charge_that_levels_off_far_from_the_zero():
+    offsets = [-40.0, -15.0, 0.0, 15.0, 40.0]
+    charges = [-3.99e-17, -1.85e-17, 3.88e-17, 9.84e-17, 9.08e-17]
+    expected = -15.0 + 1.85 / (1.85 + 3.88) * 15.0
+    assert pump.zero_offset(offsets, charges) == pytest.approx(expected)
+    assert pump.zero_offset(offsets[::-1], charges[::-1]) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("charges", [
+    [-4e-17, -2e-17, 3e-17, 2.5e-17, 9e-17],
+    [-4e-17, -1e-17, -2e-17, 3e-17, 9e-17],
+    [-4e-17, 2e-17, -1e-17, 3e-17, 9e-17],
+])
+def test_zero_offset_refuses_a_charge_that_falls_beside_the_zero(charges):
+    with pytest.raises(spice.SpiceError):
+        pump.zero_offset([-40.0, -15.0, 0.0, 15.0, 40.0], charges)

@@ -370,3 +370,16 @@ oscillator still add about 4 % at ff with passives 1.2. A ptail diode and
 Nyt at a higher density, with Ntc and Napt resized to match, would leave
 room for the cascode of attempt 2 at 125 °C, but the drift would then fall
 by that much more.
+
+Not kept yet
+------------
+The two-stage reference was merged and then taken out again before the
+sign-off run. In the sign-off run on commit 9574a5a, with it, the model
+bench at ss stopped on its drift-band check: drift_n16_up, started at
+−40 °C, locked in band 8 with vint 4.6 mV above the upper search tap, where
+the fit's search rule gives band 9, and the start lay outside the tap
+resolution (2.08 mV) that triggers a rerun on the other band's slopes. The
+same bench passed at ss without the new reference. The drift margin at ff
+with passives 1.2 stays listed in signoff/pending until the model bench
+runs its drift runs on the slopes of the band that the logic locks in,
+wherever that lies.
