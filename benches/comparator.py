@@ -62,24 +62,6 @@ class Ramp:
         return " ".join(f"{t:.4f}n {v:.6f}" for t, v in self.points())
 
 
-# The logic's inputs and the wires of both comparators' outputs and inputs
-OUTPUT_LOADS = """* logic inputs as loads
-Nahp aload above vdd vdd pmos_lvt l=20n nfin=2
-Nahn aload above 0   0   nmos_lvt l=20n nfin=2
-Nblp bload below vdd vdd pmos_lvt l=20n nfin=2
-Nbln bload below 0   0   nmos_lvt l=20n nfin=2
-
-* top-level wire loads
-Cw1 clk      0 {1f*wire_scale}
-Cw2 vinth    0 {1f*wire_scale}
-Cw3 vintl    0 {1f*wire_scale}
-Cw4 vth_high 0 {2f*wire_scale}
-Cw5 vth_low  0 {2f*wire_scale}
-Cw6 above    0 {1f*wire_scale}
-Cw7 below    0 {1f*wire_scale}
-"""
-
-
 def stop_ns():
     """End of a run, once the last edge inside the ramps has been sampled."""
     last = FIRST_EDGE_NS + PERIOD_NS * int((Ramp(0.0).stop_ns - FIRST_EDGE_NS) / PERIOD_NS)
@@ -116,7 +98,21 @@ Vrampl rampl 0 pwl({low.pwl()})
 Rrampl rampl vintl 200
 Cintl  vintl vmid 7.5p
 
-{OUTPUT_LOADS}Cw8 vmid     0 {{2f*wire_scale}}
+* logic inputs as loads
+Nahp aload above vdd vdd pmos_lvt l=20n nfin=2
+Nahn aload above 0   0   nmos_lvt l=20n nfin=2
+Nblp bload below vdd vdd pmos_lvt l=20n nfin=2
+Nbln bload below 0   0   nmos_lvt l=20n nfin=2
+
+* top-level wire loads
+Cw1 clk      0 {{1f*wire_scale}}
+Cw2 vinth    0 {{1f*wire_scale}}
+Cw11 vintl   0 {{1f*wire_scale}}
+Cw3 vth_high 0 {{2f*wire_scale}}
+Cw4 vth_low  0 {{2f*wire_scale}}
+Cw5 above    0 {{1f*wire_scale}}
+Cw6 below    0 {{1f*wire_scale}}
+Cw7 vmid     0 {{2f*wire_scale}}
 Cw8 nref     0 {{2f*wire_scale}}
 Cw9 nbias    0 {{2f*wire_scale}}
 Cw10 pbias   0 {{2f*wire_scale}}
@@ -331,7 +327,21 @@ Bseekh 0 seekh I = {search_current():.6g} * v(move) * tanh((vdd / 2 - v(above)) 
 Bseekl 0 seekl I = {search_current():.6g} * v(move) * tanh((v(below) - vdd / 2) * 50)
 Vmove move 0 pwl({move_pwl()})
 
-{OUTPUT_LOADS}
+* logic inputs as loads
+Nahp aload above vdd vdd pmos_lvt l=20n nfin=2
+Nahn aload above 0   0   nmos_lvt l=20n nfin=2
+Nblp bload below vdd vdd pmos_lvt l=20n nfin=2
+Nbln bload below 0   0   nmos_lvt l=20n nfin=2
+
+* top-level wire loads
+Cw1 clk      0 {{1f*wire_scale}}
+Cw2 vinth    0 {{1f*wire_scale}}
+Cw3 vintl    0 {{1f*wire_scale}}
+Cw4 vth_high 0 {{2f*wire_scale}}
+Cw5 vth_low  0 {{2f*wire_scale}}
+Cw6 above    0 {{1f*wire_scale}}
+Cw7 below    0 {{1f*wire_scale}}
+
 .options chgtol={CHARGE_TOLERANCE:g}
 .control
 tran 1p {search_stop_ns():.3f}n 0 {max_step}p
