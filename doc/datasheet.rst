@@ -378,9 +378,26 @@ several dB with its window, so it says little beyond meeting its row.
 4.2 Static phase error and spur
 -------------------------------
 
-The spur is read from the ring's output over the steady reference cycles
-ahead of the advance, with a Hann window. These runs are noiseless, so they
-give no random jitter.
+The static phase error at the detector's pins is the fb offset at which
+the integral pump's charge per reference cycle is zero, with the counter's
+output edge on fb and vint held. Across the lock window (0.30 to 0.70 vdd)
+at N = 8 and 16 it lies between −2.55 and 0.09 ps at tt, −8.22 and −0.62 ps at
+ss and −0.47 and 1.43 ps at ff. At the settling run's own vint it is
+−1.64, −4.29 and 0.30 ps, where the settling run's tail
+settles on −1.74, −4.31 and 0.24 ps, and the pump bench's own deck, with
+its 18 ps edges through 300 Ω, gives 0.15, 0.19 and 0.42 ps. The
+difference is the counter's slower fb edge. phase_error_ps is the largest
+magnitude, 8.22 ps at ss (loop bench in the sign-off run on cf89ffe,
+schematic).
+
+The reference spur is read from the ring's edge times over the eight steady
+reference periods ahead of the advance. They are fitted by the carrier's
+phase, frequency and a quadratic drift, plus a sine and a cosine at each
+reference order from 1 to 7, and each sideband is 20 log10(β/2) of its
+order's phase modulation. It reads −73.4 dBc at tt, −72.5 dBc at ss and
+−69.8 dBc at ff, with orders 2 to 7 at most −79.9 dBc (same run). A clean
+carrier 0.1 % off reads below −100 dBc in the routine's tests. These runs
+are noiseless, so they give no random jitter.
 
 4.3 Whole transistor run
 ------------------------
@@ -706,18 +723,90 @@ each crossing.
      - 0, 0, 0, 3.54
      - lock verdict 0, agreement rows 43.6 and 86.0 %
 
-Three repairs followed from these runs (doc/design_review.rst, entries 47,
-48 and 55). On the later design the model bench ran at tt with passives 0.8
-with the drift band rerun (drift_slips 0, drift_lol 0, lock time 2.58 µs),
-and vco_range gave a drift margin of 47.8 mV at ff with passives 1.2 and
-49.4 mV at ss with passives 0.8 with the bias reference of entry 55 (runs on
-the branch commits 282f449 and be40782). The loop bench's misses at ss,
-−40 °C and with passives 1.2 are open and listed in signoff/pending.
+Two repairs followed from these runs (doc/design_review.rst, entries 47 and
+48). On the later design the model bench ran at tt with passives 0.8 with
+the drift band rerun (drift_slips 0, drift_lol 0, lock time 2.58 µs, run on
+the branch commit 282f449). A two-stage bias reference gave a drift margin
+of 47.8 mV at ff with passives 1.2 (vco_range on the branch commit be40782),
+but it is not kept yet (entry 55), so that miss, and the loop bench's misses
+at ss, −40 °C and with passives 1.2, are open and listed in
+signoff/pending.
 
 6.2 Mismatch
 ------------
 
-MISMATCH_TEXT
+Five benches run fixed-seed mismatch: the same 40 seeds (101 to 140), with
+a 10 mV sigma on delvtrand of every transistor instance, drawn by ngspice
+from the seed of each die (tarvik/mismatch.py, whose test shows one
+device's threshold spreading by 10 mV over the seeds). Each row takes the
+mean and three sample sigmas over the 40 dies, and each bench prints the
+figure without mismatch beside it. The following table gives them from the
+sign-off run on cf89ffe, with the comparator row from the comparator bench
+run at tt, ss and ff on 654d1ff, whose comparator decks are those of the
+sign-off run on 9574a5a (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row (bench)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - phase_error_mismatch (mismatch), ps
+     - 22.2
+     - 26.0
+     - 20.8
+     - at most 40
+   * - Same without mismatch, ps
+     - 2.4
+     - 4.4
+     - 2.0
+     -
+   * - comparator_trip_mismatch (comparator), mV
+     - 10.5
+     - 11.1
+     - 10.4
+     - at most 15
+   * - vmid_quiescent_3sigma (bias_mismatch), µA
+     - 17.2
+     - 14.3
+     - 22.9
+     - at most 21, at tt
+   * - vmid_offset_3sigma (bias_mismatch), mV
+     - 11.9
+     - 13.2
+     - 11.5
+     - at most 15
+   * - vmid_step_dip_3sigma (bias_mismatch), mV
+     - 7.7
+     - 13.4
+     - 5.3
+     - at most 15
+   * - band_overlap_mismatch (bands), %
+     - −52.9
+     - −134.2
+     - not measured
+     - at least 40
+
+The mismatch bench runs the detector and both pumps on the bias block at
+codes 3 and 7 with vint held at 0.30 and 0.70 vdd, one ngspice process a
+die, and reads each die's zero-charge offset from five fb offsets (0, ±15
+and ±40 ps). Mismatch of the integral pump's up and down currents and the
+offset of its dump buffer set the spread, and the detector's own skew
+hardly moves it. The comparator bench brackets each die's trip at the lock
+taps by five halving steps of vint. bias_mismatch reads the vmid buffer's
+output-pair current, its offset from 0.5 vdd and its dip under a 20 µA step
+at the corner's temperature and at −40 °C. The output-pair current row
+holds at tt, where the plan gives the bias block its power. The bands bench
+runs the ring at bands 3, 4, 7, 8, 11 and 12 at both search-window edges at
+−40 °C. Its row is not met: the band units' mismatch and the spread of each
+band's span leave the overlap's mean less three sigma far under 40 %, and
+some dies run every band far below nominal where the ring's base-current
+loop loses hold (doc/failures/band-overlap-mismatch.rst). A run that stops
+prints no value, and the row stays in signoff/pending with its planted
+fault.
 
 6.3 Wire loads
 --------------

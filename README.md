@@ -77,7 +77,7 @@ The figures below come from one `signoff run signoff/tarvik.toml` on a clean clo
 | divider_count, divider_ratio_change | 0 | 0 | every corner | divider, schematic |
 | divider_high_time | ≥ 60 % | 74.95 % | ff | divider, schematic |
 
-The jitter, mismatch and flow rows are not built yet. They stand in signoff/pending with their reasons. Both planted faults (the proportional filter capacitor typed as 370 pF, and an inverted search direction) were caught in that run. The register map of tarvik_ctrl is a table in doc/datasheet.rst, section 5.
+Since that run the vmid buffer, the comparators, the loop bench's static and spur readings and the mismatch, bias_mismatch and bands benches have changed or been added. Their figures from the sign-off run on a clean clone of cf89ffe are in doc/datasheet.rst, sections 4.2 and 6.2. That run took 11185 s (3.1 hours) of ngspice CPU, fault reruns included, even though its comparator and model benches stopped early on a deck error that was mended in 654d1ff. That is over the budget of 2.6 hours, and signoff/pending lists what is not met. The jitter and flow rows are not built yet. They stand in signoff/pending with their reasons. Both planted faults (the proportional filter capacitor typed as 370 pF, and an inverted search direction) were caught in that run. The register map of tarvik_ctrl is a table in doc/datasheet.rst, section 5.
 
 The following table gives each bench's wall time per run and its ngspice CPU over its runs in that sign-off run (8 cores, every bench and corner started at once, so every figure includes that load). The datasheet, section 8, breaks them down.
 
